@@ -1,0 +1,198 @@
+"""The whole transistor loop at one corner, run by signoff as the loop bench.
+
+The blocks are measured first at the corner (band, lock voltage, sampling instant, pulse width), then the
+whole lulsa_top deck is started from those preset codes and voltages with a phase error and left to lock.
+"""
+
+import csv
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import detector  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+TARGET_HZ = 4.0e9
+REFERENCE_PERIOD = 8e-9
+REFERENCE_EDGE = 125e-12
+VSEARCH_BAND_LIMIT_HZ = TARGET_HZ * (1 + 1 / 128)
+STEP = 5e-12
+START_ERROR_AIM = 80e-12
+HANDOVER_CYCLES = 4
+LOCK_CYCLES = 150
+HELD_CYCLES = 20
+
+TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
+
+
+def top_circuit(band, reference_delay, handover, vctrl=None, force_vctrl=False, preset=False):
+    """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them."""
+    supply = spice.vdd()
+    bits = [(band >> index) & 1 for index in range(3)]
+    lines = [
+        ".include " + str(spice.ROOT / "circuits/lulsa_top.spice"),
+        "xtop ref outp outn clk_ref2 clk_fb2 en preset fll_en ss_en b0 b1 b2 vdd 0 lulsa_top",
+        f"vsupply vdd 0 {supply}",
+        "",
+        "* reference from a 50 ohm source with 100 ps edges, and the pad",
+        f"vsource source 0 pulse(0 {supply} {reference_delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        "rsource source ref 50",
+        "cpad ref 0 10f",
+        "",
+        "* outputs into 100 fF a side",
+        "cloadp outp 0 100f",
+        "cloadn outn 0 100f",
+        "",
+        "* control pins",
+        f"ven en 0 {supply}",
+        f"vpreset preset 0 {supply if preset else 0}",
+        "vfll fll_en 0 0",
+    ]
+    if handover is None:
+        lines.append("vss ss_en 0 0")
+    else:
+        lines.append(f"vss ss_en 0 pwl(0 0 {handover:.6e} 0 {handover + 50e-12:.6e} {supply})")
+    lines += [f"vb{index} b{index} 0 {supply * bit}" for index, bit in enumerate(bits)]
+    if force_vctrl:
+        lines.append(f"vforce xtop.vctrl 0 {vctrl}")
+    initial = ["v(xtop.vp)=1.1", "v(xtop.vn)=0.7"]
+    if vctrl is not None and not force_vctrl and not preset:
+        initial.append(f"v(xtop.vctrl)={vctrl}")
+    lines.append(".ic " + " ".join(initial))
+    return "\n".join(lines)
+
+
+def run_top(name, stop, **settings):
+    circuit = top_circuit(**settings)
+    analysis = f"tran {STEP} {stop:.6e} 0 {STEP}"
+    return spice.run(name, circuit, analysis, TOP_VECTORS, options="method=trap")
+
+
+def oscillator_frequency(result, start):
+    time_axis = result["scale"]
+    rising = measure.crossings(time_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
+    rising = rising[rising >= start]
+    if len(rising) < 20:
+        raise spice.SimulationError(f"the oscillator made {len(rising)} cycles after {start * 1e9:.0f} ns")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def search_band():
+    """The band search as the logic runs it: VCTRL preset at VSEARCH, one bit at a time from the top."""
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        result = run_top(f"search_{trial}", 30e-9, band=trial, reference_delay=1e-9, handover=None, preset=True)
+        if oscillator_frequency(result, 12e-9) <= VSEARCH_BAND_LIMIT_HZ:
+            band = trial
+    return band
+
+
+def lock_voltage(band):
+    """VCTRL that puts the band at 4.000 GHz, by the secant method on forced control voltages."""
+    points = []
+    for vctrl in (1.1, 0.7):
+        result = run_top(f"tune_{vctrl:.3f}", 30e-9, band=band, reference_delay=1e-9, handover=None,
+                         vctrl=vctrl, force_vctrl=True)
+        points.append((vctrl, oscillator_frequency(result, 12e-9)))
+    for attempt in range(4):
+        (v0, f0), (v1, f1) = points[-2:]
+        slope = (f1 - f0) / (v1 - v0)
+        if abs(f1 - TARGET_HZ) < 2e6:
+            break
+        vctrl = float(np.clip(v1 + (TARGET_HZ - f1) / slope, 0.3, 1.4))
+        result = run_top(f"tune_{vctrl:.3f}_{attempt}", 30e-9, band=band, reference_delay=1e-9, handover=None,
+                         vctrl=vctrl, force_vctrl=True)
+        points.append((vctrl, oscillator_frequency(result, 12e-9)))
+    (v0, f0), (v1, f1) = points[-2:]
+    return v1, (f1 - f0) / (v1 - v0), f1
+
+
+def sampling_instants(result, skew):
+    gate = result["v(xtop.clk)"]
+    return measure.crossings(result["scale"], gate, spice.vdd() / 2, edge="fall") + skew
+
+
+def errors_at_edges(result, skew):
+    instants = sampling_instants(result, skew)
+    time_axis = result["scale"]
+    instants = instants[(instants > time_axis[0] + 1e-9) & (instants < time_axis[-1] - 1e-9)]
+    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
+    return instants, measure.phase_errors(instants, time_axis, differential)
+
+
+def main():
+    folder = spice.work_folder()
+    print(f"corner = {spice.corner_name()}", file=sys.stderr)
+
+    band = search_band()
+    vctrl, kv, frequency = lock_voltage(band)
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+
+    skew = measure.bisect_zero(detector.held_difference, -100.0, 100.0, 0.25) * 1e-12
+    print(f"sample_skew_ps = {skew * 1e12:.2f}")
+    print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
+
+    # place the first active sample about 80 ps ahead of the crossing, so the loop must pull the VCO in
+    period = 1 / TARGET_HZ
+    delay = 1e-9
+    handover = delay + HANDOVER_CYCLES * REFERENCE_PERIOD
+    trial = run_top("start", handover + REFERENCE_PERIOD, band=band, reference_delay=delay, handover=None, vctrl=vctrl)
+    instants, errors = errors_at_edges(trial, skew)
+    first = errors[np.argmin(np.abs(instants - (handover + REFERENCE_PERIOD / 2)))]
+    delay += float(np.mod(first - START_ERROR_AIM, period))
+    handover = delay + HANDOVER_CYCLES * REFERENCE_PERIOD
+
+    stop = handover + LOCK_CYCLES * REFERENCE_PERIOD
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic()
+    result = run_top("lock", stop, band=band, reference_delay=delay, handover=handover, vctrl=vctrl)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    instants, errors = errors_at_edges(result, skew)
+    active = instants > handover
+    instants, errors = instants[active], errors[active]
+    held = measure.settled_window(errors, HELD_CYCLES)
+    time_axis = result["scale"]
+    vctrl_trace = result["v(xtop.vctrl)"]
+    first_move = np.interp(handover + 100e-9, time_axis, vctrl_trace) - np.interp(handover, time_axis, vctrl_trace)
+
+    window = (stop - HELD_CYCLES * REFERENCE_PERIOD, stop)
+    output = result["v(outp)"] - result["v(outn)"]
+    power = measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window)
+
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"phase_error_ps = {measure.largest_magnitude(held) * 1e12:.2f}")
+    print(f"mean_error_ps = {np.mean(held) * 1e12:.2f}")
+    print(f"vctrl_first_move_mv = {first_move * 1e3:.2f}")
+    print(f"vctrl_final_v = {vctrl_trace[-1]:.4f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"output_swing_mv = {measure.swing_pp(time_axis, output, *window) * 1e3:.1f}")
+    print(f"duty_error_pct = {measure.duty_error_pct(time_axis, output, *window):.3f}")
+    print(f"periodic_jitter_ps = {measure.periodic_jitter_pp(time_axis, output, *window) * 1e12:.3f}")
+    print(f"lock_run_cpu_s = {cpu:.0f}")
+    print(f"lock_run_wall_s = {time.monotonic() - wall:.0f}")
+
+    with open(folder / "lock_errors.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["time_s", "phase_error_s", "vctrl_v"])
+        for instant, error in zip(instants, errors):
+            writer.writerow([f"{instant:.6e}", f"{error:.6e}", f"{np.interp(instant, time_axis, vctrl_trace):.6f}"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
