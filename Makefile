@@ -31,3 +31,24 @@ plots:
 
 pending:
 	@cat signoff/pending
+
+# behavioural loop at tt, outside sign-off
+PDK_ROOT ?= /opt/pdk
+
+# rewritten on every run so that a changed PDK_ROOT is picked up
+build/behavioural/models.spice: FORCE
+	mkdir -p $(dir $@)
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > $@
+
+# without hsa compatibility ngspice bins nf>1 sky130 devices on the wrong width
+build/behavioural/.spiceinit:
+	mkdir -p $(dir $@)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $@
+
+behavioural: build/behavioural/vco_behavioural.osdi build/behavioural/models.spice build/behavioural/.spiceinit
+	rm -f build/behavioural/lock.dat
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
+	$(PYTHON) benches/behavioural/lock_figures.py build/behavioural/lock.dat build/behavioural/loop_behavioural.log
+
+.PHONY: FORCE
+FORCE:

@@ -19,13 +19,20 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_HZ = 4.0e9
+TANK_COMMON_SHARE = 0.52
 REFERENCE_PERIOD = 8e-9
 REFERENCE_EDGE = 125e-12
 VSEARCH_BAND_LIMIT_HZ = TARGET_HZ * (1 + 1 / 128)
 STEP = 5e-12
 START_ERROR_AIM = 80e-12
-HANDOVER_CYCLES = 4
-LOCK_CYCLES = 150
+REFERENCE_DELAY = 1e-9
+HANDOVER_CYCLES = 2
+HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
+SHORT_RUN = HANDOVER + REFERENCE_PERIOD * 3 / 4
+SETTLED = 8e-9
+TUNE_STEPS = 5
+TUNE_TOLERANCE_HZ = 0.3e6
+LOCK_CYCLES = 100
 HELD_CYCLES = 20
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
@@ -62,7 +69,12 @@ def top_circuit(band, reference_delay, handover, vctrl=None, force_vctrl=False, 
     lines += [f"vb{index} b{index} 0 {supply * bit}" for index, bit in enumerate(bits)]
     if force_vctrl:
         lines.append(f"vforce xtop.vctrl 0 {vctrl}")
-    initial = ["v(xtop.vp)=1.1", "v(xtop.vn)=0.7"]
+    # a 20 mV tank imbalance starts the oscillator; a larger one drives the coil's dc current far past
+    # the tail's and the first cycles swing beyond the rails. the scl dividers start from a small
+    # imbalance too, since a noiseless simulation would leave them balanced.
+    common = TANK_COMMON_SHARE * supply
+    initial = [f"v(xtop.vp)={common + 0.01:.4f}", f"v(xtop.vn)={common - 0.01:.4f}",
+               "v(xtop.div2p)=1.45", "v(xtop.div2n)=1.25", "v(xtop.div4p)=1.7", "v(xtop.div4n)=1.5"]
     if vctrl is not None and not force_vctrl and not preset:
         initial.append(f"v(xtop.vctrl)={vctrl}")
     lines.append(".ic " + " ".join(initial))
@@ -89,30 +101,35 @@ def search_band():
     band = 0
     for bit in (4, 2, 1):
         trial = band | bit
-        result = run_top(f"search_{trial}", 30e-9, band=trial, reference_delay=1e-9, handover=None, preset=True)
-        if oscillator_frequency(result, 12e-9) <= VSEARCH_BAND_LIMIT_HZ:
+        result = run_top(f"search_{trial}", SHORT_RUN, band=trial, reference_delay=REFERENCE_DELAY, handover=None,
+                         preset=True)
+        if oscillator_frequency(result, SETTLED) <= VSEARCH_BAND_LIMIT_HZ:
             band = trial
     return band
 
 
 def lock_voltage(band):
-    """VCTRL that puts the band at 4.000 GHz, by the secant method on forced control voltages."""
+    """VCTRL that puts the band at 4.000 GHz, by the secant method on forced control voltages.
+
+    Returns the voltage, the slope and the last run, whose reference and tank serve to place the start.
+    """
     points = []
-    for vctrl in (1.1, 0.7):
-        result = run_top(f"tune_{vctrl:.3f}", 30e-9, band=band, reference_delay=1e-9, handover=None,
+    for vctrl in (1.0, 0.7):
+        result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
                          vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, 12e-9)))
-    for attempt in range(4):
-        (v0, f0), (v1, f1) = points[-2:]
-        slope = (f1 - f0) / (v1 - v0)
-        if abs(f1 - TARGET_HZ) < 2e6:
+        points.append((vctrl, oscillator_frequency(result, SETTLED), result))
+    for attempt in range(TUNE_STEPS):
+        (v0, f0, _), (v1, f1, _) = points[-2:]
+        if abs(f1 - TARGET_HZ) < TUNE_TOLERANCE_HZ:
             break
-        vctrl = float(np.clip(v1 + (TARGET_HZ - f1) / slope, 0.3, 1.4))
-        result = run_top(f"tune_{vctrl:.3f}_{attempt}", 30e-9, band=band, reference_delay=1e-9, handover=None,
+        vctrl = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
+        result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
                          vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, 12e-9)))
-    (v0, f0), (v1, f1) = points[-2:]
-    return v1, (f1 - f0) / (v1 - v0), f1
+        points.append((vctrl, oscillator_frequency(result, SETTLED), result))
+    (v0, f0, _), (v1, f1, last) = points[-2:]
+    if abs(f1 - TARGET_HZ) >= TUNE_TOLERANCE_HZ:
+        raise spice.SimulationError(f"band {band} reaches {f1 / 1e9:.4f} GHz at best, not 4.000 GHz")
+    return v1, (f1 - f0) / (v1 - v0), last
 
 
 def sampling_instants(result, skew):
@@ -133,7 +150,7 @@ def main():
     print(f"corner = {spice.corner_name()}", file=sys.stderr)
 
     band = search_band()
-    vctrl, kv, frequency = lock_voltage(band)
+    vctrl, kv, tuned = lock_voltage(band)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
@@ -142,15 +159,12 @@ def main():
     print(f"sample_skew_ps = {skew * 1e12:.2f}")
     print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
 
-    # place the first active sample about 80 ps ahead of the crossing, so the loop must pull the VCO in
-    period = 1 / TARGET_HZ
-    delay = 1e-9
-    handover = delay + HANDOVER_CYCLES * REFERENCE_PERIOD
-    trial = run_top("start", handover + REFERENCE_PERIOD, band=band, reference_delay=delay, handover=None, vctrl=vctrl)
-    instants, errors = errors_at_edges(trial, skew)
-    first = errors[np.argmin(np.abs(instants - (handover + REFERENCE_PERIOD / 2)))]
-    delay += float(np.mod(first - START_ERROR_AIM, period))
-    handover = delay + HANDOVER_CYCLES * REFERENCE_PERIOD
+    # the last tuning run holds VCTRL where the lock run starts, so its error at the first active edge
+    # tells how far to move the reference for a start about 80 ps late
+    instants, errors = errors_at_edges(tuned, skew)
+    first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
+    shift = float(np.mod(first - START_ERROR_AIM, 1 / TARGET_HZ))
+    delay, handover = REFERENCE_DELAY + shift, HANDOVER + shift
 
     stop = handover + LOCK_CYCLES * REFERENCE_PERIOD
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Attempts at a specification limit
+that was missed are marked as such, because only a recorded attempt counts toward calling a limit out of
+reach. All runs are schematic simulations unless an entry says otherwise.
+
+Oscillator
+----------
+
+No oscillation at 1.35 mA
+   The first core used standard-threshold devices. At 0.9 V of gate drive the NMOS carries about
+   49 uA/um and the PMOS about 9 uA/um, so the tail was pushed into triode. The core now uses lvt devices.
+
+Tail dead at the start of a transient
+   With ``uic`` the 0.8 pF filter on the tail gate charged from 25 uA in about 27 ns. Benches now solve
+   the operating point with the tank unbalanced by ``.ic`` and never use ``uic``.
+
+Varactor tuned the wrong way
+   With the gate on the tank and source, drain and well on VCTRL, inversion only began above 1.3 V at a
+   0.9 V tank common mode, and Kv was positive over 0.4 to 1.3 V. The varactor gate is now AC-coupled
+   from the tank through 1.6 pF and biased to VSS through about 27 kohm, with source and drain on VCTRL
+   and the well on VDD. A higher VCTRL inverts more of the channel, so Kv is negative as the loop needs.
+
+Band range too wide
+   Kv reached about -450 MHz/V. The bank and the varactors were scaled by about 0.7.
+
+Low-band swing of 0.77 V at ss_hot
+   The bank switches' on-resistance loaded the tank. Their widths were doubled.
+
+Real loads heavier than estimated
+   The divider, buffer and sampler pulled the frequency down by about 1.2% against the 40 fF a side that
+   was first assumed. The fixed capacitor was re-centred.
+
+Room below VSEARCH thin at ss_hot
+   The varactors saturate near 1.3 V at ss_hot, leaving 35 MHz against the 32 MHz the search needs. An
+   hvt share of the varactor lifted it to 37.5 MHz (oscillator bench, ss_hot, run outside sign-off).
+   The margin is still small.
+
+Kv above the plan
+   The vco bench at tt measures about -400 MHz/V at 4 GHz against the -200 MHz/V of the plan. The
+   pump's Gm is set from the measured Kv and tank amplitude so the loop gain holds its planned value.
+
+Dividers
+--------
+
+SCL dividers never started in simulation
+   Both stages are exactly symmetric and ngspice is noiseless, so they sat at their balance point. The
+   divider bench injects a 0.5 ns current kick into one output of each stage, and the loop bench starts
+   the stages from an unbalanced operating point.
+
+No regeneration in the first latches
+   With these models the nfet_01v8 at L = 0.15 um needs 0.8 to 0.9 V of gate drive, so the latch gain was
+   below one and a static latch lost its state. The track and hold pairs are now lvt devices of 10 to
+   16 um.
+
+No headroom for div2_scl_b's clock pair
+   Its clock and data common modes were equal. div2_scl_a now has a 300 ohm common load resistor per latch
+   that lowers its output common mode, and div2_scl_b has a standard-threshold clock pair under lvt data
+   pairs.
+
+BSIM4 stopped on a non-positive mobility
+   nfet_01v8 at w = 6 um, l = 0.15 um with nf = 3 at tt (nf = 2 at ff) stopped with "u0 at current
+   temperature is not positive". The device was changed to w = 4 um, nf = 2, and every distinct device
+   of the divide chain was simulated alone at five corners.
+
+cml2cmos coupling capacitor shorted
+   An inner node named ``inp`` was the port INP, because SPICE names are case-insensitive. The inner
+   nodes were renamed.
+
+div2_tspc stalled at 1.5 GHz at ff_cold
+   An l = 1 um keeper on the first dynamic node held it near 0.9 V. The keepers on both dynamic nodes
+   are now l = 2 um.
+
+div2_tspc lost its state through a 2 us stop
+   Without keepers, the stage at ff, 1.89 V and 110 C made 9 false transitions with its clock held low and
+   1 to 2 with it held high. With the keepers it makes none at tt, ss_hot and ff at 110 C, and toggles on
+   each of the four clock edges after the stop (scratch decks, run outside sign-off).
+
+Measurement code
+----------------
+
+Divider count window past the record
+   Floating-point rounding put the end of the counting window after the last sample, and the crossing
+   code refused it. The window end is now clamped to the last sample.

@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import divider_bench as bench  # noqa: E402
+
+INPUT_PERIOD = 250e-12
+START = 2e-9
+STOP = 20e-9
+
+
+def trace(period, stop=24e-9, phase=0.0, amplitude=0.4, steps=50):
+    time = np.arange(0.0, stop, INPUT_PERIOD / steps)
+    return time, amplitude * np.sin(2 * np.pi * time / period + phase)
+
+
+def input_edges():
+    time, clock = trace(INPUT_PERIOD)
+    return bench.measure.crossings(time, clock, 0.0, "rise")
+
+
+def output_edges(period, **options):
+    time, output = trace(period, **options)
+    return bench.clean_edges(time, output)
+
+
+def test_half_rate_output_divides():
+    assert bench.divides_exactly(input_edges(), output_edges(2 * INPUT_PERIOD), START, STOP)
+
+
+def test_any_output_phase_divides():
+    for phase in np.linspace(0.0, 2 * np.pi, 7, endpoint=False):
+        edges = output_edges(2 * INPUT_PERIOD, phase=phase)
+        assert bench.divides_exactly(input_edges(), edges, START, STOP)
+
+
+def test_divide_by_three_fails():
+    assert not bench.divides_exactly(input_edges(), output_edges(3 * INPUT_PERIOD), START, STOP)
+
+
+def test_divide_by_one_fails():
+    assert not bench.divides_exactly(input_edges(), output_edges(INPUT_PERIOD), START, STOP)
+
+
+def test_six_percent_slow_output_fails():
+    assert not bench.divides_exactly(input_edges(), output_edges(2.12 * INPUT_PERIOD), START, STOP)
+
+
+def test_missing_edge_fails():
+    edges = output_edges(2 * INPUT_PERIOD)
+    assert not bench.divides_exactly(input_edges(), np.delete(edges, len(edges) // 2), START, STOP)
+
+
+def test_output_stopping_early_fails():
+    edges = output_edges(2 * INPUT_PERIOD)
+    assert not bench.divides_exactly(input_edges(), edges[edges < 0.6 * STOP], START, STOP)
+
+
+def test_no_output_fails():
+    assert not bench.divides_exactly(input_edges(), np.array([]), START, STOP)
+
+
+def test_small_chatter_gives_no_edges():
+    assert output_edges(2 * INPUT_PERIOD, amplitude=0.03).size == 0
+
+
+def test_chatter_on_a_slow_edge_counts_once():
+    time = np.linspace(0.0, 4e-9, 4001)
+    signal = np.where(time < 2e-9, -0.3, 0.3) + 0.02 * np.sin(2 * np.pi * time / 50e-12)
+    assert bench.clean_edges(time, signal).size == 1
+
+
+def test_garbled_inputs_raise():
+    edges = output_edges(2 * INPUT_PERIOD)
+    with pytest.raises(ValueError):
+        bench.divides_exactly(np.array([np.nan, 1e-9]), edges, START, STOP)
+    with pytest.raises(ValueError):
+        bench.divides_exactly(input_edges()[:3], edges, START, STOP)
+    with pytest.raises(ValueError):
+        bench.divides_exactly(input_edges(), edges, STOP, START)
+    time, output = trace(2 * INPUT_PERIOD)
+    output[100] = np.nan
+    with pytest.raises(ValueError):
+        bench.clean_edges(time, output)
+    with pytest.raises(ValueError):
+        bench.clean_edges(time[:-1], output)
+
+
+def test_range_edge_steps_then_bisects():
+    calls = []
+
+    def passes(ghz):
+        calls.append(ghz)
+        return ghz <= 5.3
+
+    edge = bench.range_edge(passes, 4.0, 8.0, 0.25, 0.025)
+    assert 5.275 <= edge <= 5.3
+    assert min(calls) > 4.0
+
+
+def test_range_edge_downwards():
+    edge = bench.range_edge(lambda ghz: ghz >= 2.6, 4.0, 1.0, 0.25, 0.025)
+    assert 2.6 <= edge <= 2.625
+
+
+def test_range_edge_stops_at_the_limit():
+    assert bench.range_edge(lambda ghz: True, 4.0, 8.0, 0.25, 0.025) == 8.0
+    assert bench.range_edge(lambda ghz: True, 4.0, 1.0, 0.25, 0.025) == 1.0
+
+
+def test_range_edge_first_step_failing():
+    edge = bench.range_edge(lambda ghz: ghz <= 4.1, 4.0, 8.0, 0.25, 0.025)
+    assert 4.075 <= edge <= 4.1
