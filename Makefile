@@ -23,10 +23,9 @@ loop vco divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:
-	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) vco --corner $$corner || exit 1; \
-		mkdir -p build/plots/vco/$$corner && cp $(SIM).vco/spec/vco/$$corner/*.csv build/plots/vco/$$corner/; done
+	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold
+	$(PYTHON) model/plot_tuning.py
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) model/plot_tuning.py build/plots/vco
 	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/tt/lock_errors.csv doc/lock_transient.png
 
 pending:

@@ -109,9 +109,13 @@ reviewers.
        curve moves by about 0.15 V. That is outside the pump's compliance, and every row calibrates afresh
        at its own temperature, so none of them shows it.
      - high
-     - Still open. Kv, the band overlap and VSEARCH must leave room for the drift, and a code chosen at one
-       temperature extreme must be checked at the other.
-     - Listed in ``signoff/pending`` as ``temperature_drift``, with the vco bench's figures at -40 and 110 C.
+     - Still open. The case holds on the schematic at the tt process (vco bench with ``--at temp=-40,110``).
+       Calibrated cold, the search keeps band 4 with lock near 0.97 V, and at 110 C the same band locks near
+       0.63 V, which is inside the range. Calibrated hot, it keeps band 6 with lock near 1.07 V, and at -40 C
+       that band is still at 4.022 GHz with VCTRL at 1.3 V, so 4.000 GHz is out of reach. The drift is about
+       120 MHz over the range. A VSEARCH near the middle of the control range with a nearest-band rule, or
+       a wider varactor range, would give room on both sides.
+     - Listed in ``signoff/pending`` as ``temperature_drift``.
    * - DR11
      - A dropout during FLL acquisition leaves FLL_EN high while CLK_REF2 is stopped. The PFD sees only
        feedback edges and drives VCTRL to the rail, and on return the sequencer goes through HOLD to the

@@ -77,6 +77,83 @@ div2_tspc lost its state through a 2 us stop
    1 to 2 with it held high. With the keepers it makes none at tt, ss_hot and ff at 110 C, and toggles on
    each of the four clock edges after the stop (scratch decks, run outside sign-off).
 
+Sub-sampling path
+-----------------
+
+Long PMOS devices starved
+   At L of 0.5 um and more, pfet_01v8 needs 1.1 to 1.4 V of gate drive at microamp currents, so the pump's
+   tails and several bias mirrors fell into triode. Every long analog PMOS is now pfet_01v8_lvt, whose
+   models start at L = 0.35 um. pfet_01v8 is kept at L = 0.15 um for logic and switches.
+
+Sizes that stop the simulator
+   nfet_01v8 at w = 6 um with nf = 2 to 4, and nfet_01v8_lvt at w = 4 um with nf = 2 or 4, stop ngspice
+   with "u0 at current temperature is not positive" at some corners. Every size in the sub-sampling path
+   was run in an operating point at the three corners.
+
+Pass-gate pins swapped
+   In ref_buffer and pulser the always-on pass gates had gate and source exchanged, which gave a 70 ps
+   edge. The gates now sit on the rails.
+
+Pulser latched at ff_cold
+   A keeper overpowered the NOR's series PMOS and held PULSE low. The keeper was removed.
+
+Tracking lag from the pump's input gates
+   The pump's input gates added about 65 fF to the 50 fF hold capacitor and gave about 60 ps of lag. The
+   input pair was reduced to w = 4 um, l = 0.5 um.
+
+Bisection bracket lost at ss_hot
+   The sampling skew fell below -25 ps at ss_hot. The switches were widened to w = 8 um, which brought it to
+   -21.6 ps.
+
+Pump mirrors too slow for the pulse
+   Output mirrors of l = 4 um settled in 2 to 3 ns of the 4 ns pulse and delivered about 40% of the
+   charge. They are now l = 1 um. The cost is a standing offset of about +0.1 uA at OUT = 0.9 V, worth
+   1.4 to 1.9 ps of static phase error before mismatch. Cascoded mirrors would remove it.
+
+Helper loop and bias
+--------------------
+
+Up and down mismatch of the helper pump
+   Mirrors of l = 1 um and a 3% drain-voltage offset gave 6 to 8% DC mismatch at OUT = 0.4 V. Mirrors of
+   l = 4 um and a 1.5% narrower source device brought it under 4%. In switching, the dummy buffer still
+   sits 70 to 185 mV from OUT while one source is on, and the charge mismatch reaches 17% at OUT = 1.3 V
+   at ss_hot. The helper is off in lock, so this does not reach the static phase error.
+
+CML buffer tail out of saturation at ss_hot
+   With a standard-threshold input pair the tail node sat at 0.1 to 0.2 V and the current fell to 2.07 mA.
+   The input pair is now lvt.
+
+VSEARCH from a resistive divider
+   A divider moved by 55 mV with VDD alone. VSEARCH now comes from a shunt regulator that scales one NMOS
+   gate-source voltage by 1.37.
+
+PFD nodes floating through a reference stop
+   The dynamic nodes floated for the whole of a missing-reference interval, which risks a false UP or DN at
+   110 C. Weak keepers were added, at the cost of about 70 ps of minimum pulse width.
+
+Whole loop
+----------
+
+Oscillator start with a large tank imbalance
+   The first loop runs started the tank from a 0.4 V imbalance set by ``.ic``. Since the coil is a short at
+   DC, the operating point carried 110 mA through it, the first cycles swung from -0.4 to 2.3 V, and one
+   band's run collapsed its time step near 55 ps. The benches now start the tank from a 20 mV imbalance.
+
+Static error read against the wrong instant
+   The behavioural loop at tt settled at -14.3 ps from the sampler gate's VDD/2 crossing, which is the
+   sampler's own skew (-14.2 ps at tt). The lock figures of the transistor loop are taken from the
+   effective sampling instant, as the design review asks. The behavioural loop's script still measures from
+   the gate crossing and fails its own 10 ps check for that reason.
+
+Cycle slip from a 2 MHz start offset
+   With an early draft of the pump, the behavioural loop slipped cycles from a 2 MHz start offset, because
+   the pump saturates beyond about 0.1 V and corrects only about 0.6 ps a reference cycle against 4 ps of
+   drift. Frequency acquisition is the helper loop's task, so the lock runs start within 0.3 MHz.
+
+XSPICE instance read as a diode
+   An XSPICE instance named ``dbridge`` was read as a diode, because ngspice takes the element type from
+   the first letter. Every XSPICE instance now starts with ``a``.
+
 Measurement code
 ----------------
 

@@ -101,13 +101,6 @@ def tank_delay(time, vp, vn, fall):
     return nearest(measure.crossings(time, vp - vn, 0.0, "rise"), fall) - fall
 
 
-def distinct_times(result):
-    """The vectors without repeated time points, which ngspice writes at breakpoints."""
-    time = result["scale"]
-    keep = np.concatenate((np.diff(time) > 0, [True]))
-    return {name: values[keep] for name, values in result.items()}
-
-
 def bench(crossing, supply):
     return "\n".join([
         f"vdd vdd 0 {supply}",
@@ -143,7 +136,6 @@ def simulate(name, crossing):
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
                 raise
-    result = distinct_times(result)
     time = result["scale"]
     fall = measured_fall(time, result["v(clk)"], supply)
     delay = tank_delay(time, result["v(vp)"], result["v(vn)"], fall)

@@ -155,7 +155,7 @@ def main():
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
 
-    skew = measure.bisect_zero(detector.held_difference, -100.0, 100.0, 0.25) * 1e-12
+    skew = measure.bisect_zero(detector.held_difference, -50.0, 30.0, 0.5) * 1e-12
     print(f"sample_skew_ps = {skew * 1e12:.2f}")
     print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
 

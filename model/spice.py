@@ -90,6 +90,9 @@ def read_columns(path, vectors):
         raise SimulationError(f"{path} has {table.shape[1]} columns for {len(vectors)} vectors and a scale")
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path} holds a value that is not finite")
+    # ngspice can write a breakpoint's time twice; the later row is kept
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    table = table[keep]
     result = {"scale": table[:, 0]}
     for index, vector in enumerate(vectors):
         result[vector] = table[:, index + 1]

@@ -153,13 +153,6 @@ def test_tank_delay_with_swapped_sides_is_half_a_period_off():
     assert abs(delay - 10 * PS) > 100 * PS
 
 
-def test_distinct_times_drops_repeated_breakpoints():
-    result = {"scale": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([0.0, 5.0, 1.0, 2.0])}
-    clean = detector.distinct_times(result)
-    assert list(clean["scale"]) == [0.0, 1.0, 2.0]
-    assert list(clean["v(a)"]) == [0.0, 1.0, 2.0]
-
-
 def test_placement_outside_half_a_period_raises():
     with pytest.raises(ValueError):
         detector.placed_run(130.0)

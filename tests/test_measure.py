@@ -349,3 +349,10 @@ def test_read_columns_of_interleaved_table():
     except spice.SimulationError:
         return
     assert table["v(b)"][3] == pytest.approx(1.457222764343e-06)
+
+
+def test_read_columns_keeps_the_later_row_of_a_repeated_time():
+    table = spice.read_columns(CASES / "measure_repeated_time.dat", ["v(a)", "v(b)"])
+    assert np.all(np.diff(table["scale"]) > 0)
+    assert table["scale"][2] == pytest.approx(6e-13)
+    assert table["v(a)"][2] == pytest.approx(1.08e-3)
