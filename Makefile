@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lulsa.toml
 SIM := build/signoff/lulsa.sim
 
-.PHONY: all build test signoff loop vco divider plots behavioural pending
+.PHONY: all build test signoff loop vco divider plots behavioural transistor-vco pending
 
 all: build test
 
@@ -48,6 +48,12 @@ behavioural: build/behavioural/vco_behavioural.osdi build/behavioural/models.spi
 	rm -f build/behavioural/lock.dat
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(PYTHON) benches/behavioural/lock_figures.py build/behavioural/lock.dat build/behavioural/loop_behavioural.log
+
+# the same loop with the oscillator and output buffer on transistors
+transistor-vco: build/behavioural/models.spice build/behavioural/.spiceinit
+	rm -f build/behavioural/lock.dat
+	cd build/behavioural && ngspice -b ../../benches/loop_transistor_vco.sp > loop_transistor_vco.log 2>&1
+	$(PYTHON) benches/behavioural/lock_figures.py build/behavioural/lock.dat build/behavioural/loop_transistor_vco.log
 
 .PHONY: FORCE
 FORCE:

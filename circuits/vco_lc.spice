@@ -33,9 +33,10 @@ xpcore_n VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=1
 * 1.6 pf, about 4x the varactor, so little tuning is lost in series
 xcc_p VP vg_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcc_n VN vg_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* ~27 kohm, loads the tank far less than the coil
-xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=30
-xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=30
+* ~5 kohm, so the gate bias settles within 15 ns of a start (27 kohm drifted the band by 7 mhz over
+* 200 ns at ss_hot); it costs about 4% of the tank's q
+xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.6
+xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.6
 * main share, tuning around vctrl 0.9 to 1.3 v
 xvar_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
 xvar_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74

@@ -150,6 +150,29 @@ Cycle slip from a 2 MHz start offset
    the pump saturates beyond about 0.1 V and corrects only about 0.6 ps a reference cycle against 4 ps of
    drift. Frequency acquisition is the helper loop's task, so the lock runs start within 0.3 MHz.
 
+Cycle slips at ss_hot and ff_cold (first attempt at the lock row at every corner)
+   The first lock runs preset VCTRL from tuning runs in which an ideal source held VCTRL. In the lock run
+   the tank's start drew charge from the filter and VCTRL fell by about 55 mV, so at the handover the
+   oscillator ran 13.6 MHz fast at ss_hot and 7.4 MHz fast at ff_cold. The pump saturates beyond about
+   0.1 V of held difference, so the sub-sampling path could not pull that in, and both runs slipped cycles
+   for the whole 800 ns (largest error over the last 20 cycles 121.7 ps at ss_hot and 121.2 ps at
+   ff_cold). At tt the same start left 19 MHz and the loop still locked, to 1.8 ps. The preset is now
+   corrected from runs of the whole deck with the sub-sampling path still off, until the oscillator is
+   within 0.5 MHz of 4.000 GHz at the handover. Frequency acquisition beyond that is the helper loop's task.
+
+Intermediate loop with the transistor oscillator slips cycles
+   ``benches/loop_transistor_vco.sp`` (transistor oscillator and output buffer, XSPICE dividers, transistor
+   sub-sampling path, tt) was run twice with a preset set by hand. From VCTRL = 1.03 V it slipped cycles
+   with FB125 at 8.030 ns (the oscillator 15 MHz low on average), and from 1.09 V with FB125 at 8.083 ns.
+   The cause is the same as at ss_hot and ff_cold in the whole loop: the preset does not account for the
+   charge that the tank's start draws from the filter. The deck still needs the loop bench's preset
+   correction, and it is listed as open.
+
+Measuring window past the end of the record
+   The loop bench's last window ended at the requested stop time, which ngspice had rounded down in the
+   record, so the power measurement refused it and the first lock runs ended without figures. The window
+   now ends at the last sample.
+
 XSPICE instance read as a diode
    An XSPICE instance named ``dbridge`` was read as a diode, because ngspice takes the element type from
    the first letter. Every XSPICE instance now starts with ``a``.

@@ -7,7 +7,6 @@ whole lulsa_top deck is started from those preset codes and voltages with a phas
 import csv
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -24,15 +23,17 @@ REFERENCE_PERIOD = 8e-9
 REFERENCE_EDGE = 125e-12
 VSEARCH_BAND_LIMIT_HZ = TARGET_HZ * (1 + 1 / 128)
 STEP = 5e-12
-START_ERROR_AIM = 80e-12
+START_ERROR_AIM = 55e-12
 REFERENCE_DELAY = 1e-9
-HANDOVER_CYCLES = 2
+HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
-SHORT_RUN = HANDOVER + REFERENCE_PERIOD * 3 / 4
+SHORT_RUN = 24e-9
 SETTLED = 8e-9
-TUNE_STEPS = 5
-TUNE_TOLERANCE_HZ = 0.3e6
-LOCK_CYCLES = 100
+TUNE_STEPS = 4
+TUNE_TOLERANCE_HZ = 2e6
+PRESET_STEPS = 4
+PRESET_TOLERANCE_HZ = 0.5e6
+LOCK_CYCLES = 70
 HELD_CYCLES = 20
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
@@ -145,12 +146,36 @@ def errors_at_edges(result, skew):
     return instants, measure.phase_errors(instants, time_axis, differential)
 
 
+def lock_figures(result, skew, handover):
+    """Phase error at each active sampling instant, and the figures of the loop bench, from the lock run."""
+    instants, errors = errors_at_edges(result, skew)
+    active = instants > handover
+    instants, errors = instants[active], errors[active]
+    held = measure.settled_window(errors, HELD_CYCLES)
+    time_axis = result["scale"]
+    vctrl = result["v(xtop.vctrl)"]
+    window = (time_axis[-1] - HELD_CYCLES * REFERENCE_PERIOD, time_axis[-1])
+    output = result["v(outp)"] - result["v(outn)"]
+    figures = {
+        "start_error_ps": errors[0] * 1e12,
+        "phase_error_ps": measure.largest_magnitude(held) * 1e12,
+        "mean_error_ps": float(np.mean(held)) * 1e12,
+        "vctrl_first_move_mv": (np.interp(handover + 100e-9, time_axis, vctrl) - np.interp(handover, time_axis, vctrl)) * 1e3,
+        "vctrl_final_v": float(np.mean(np.interp(instants[-HELD_CYCLES:], time_axis, vctrl))),
+        "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
+        "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
+        "duty_error_pct": measure.duty_error_pct(time_axis, output, *window),
+        "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
+    }
+    edges = [(instant, error, float(np.interp(instant, time_axis, vctrl))) for instant, error in zip(instants, errors)]
+    return figures, edges
+
+
 def main():
     folder = spice.work_folder()
-    print(f"corner = {spice.corner_name()}", file=sys.stderr)
 
     band = search_band()
-    vctrl, kv, tuned = lock_voltage(band)
+    vctrl, kv, _ = lock_voltage(band)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
@@ -159,49 +184,42 @@ def main():
     print(f"sample_skew_ps = {skew * 1e12:.2f}")
     print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
 
-    # the last tuning run holds VCTRL where the lock run starts, so its error at the first active edge
-    # tells how far to move the reference for a start about 80 ps late
-    instants, errors = errors_at_edges(tuned, skew)
+    # the tank's start draws charge from the filter and moves VCTRL away from its preset, so the preset is
+    # corrected from runs of the same deck with the sub-sampling path still off, until the oscillator runs
+    # at 4.000 GHz by the handover. the last of them places the reference for a first active error about
+    # 55 ps late.
+    preset = vctrl
+    for attempt in range(PRESET_STEPS):
+        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4, band=band,
+                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset)
+        offset = oscillator_frequency(start, HANDOVER - 2 * REFERENCE_PERIOD) - TARGET_HZ
+        if abs(offset) < PRESET_TOLERANCE_HZ:
+            break
+        preset += -offset / kv
+    else:
+        raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off at the handover")
+    print(f"vctrl_preset_v = {preset:.4f}")
+    print(f"handover_offset_mhz = {offset / 1e6:.3f}")
+
+    instants, errors = errors_at_edges(start, skew)
     first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
     shift = float(np.mod(first - START_ERROR_AIM, 1 / TARGET_HZ))
     delay, handover = REFERENCE_DELAY + shift, HANDOVER + shift
 
-    stop = handover + LOCK_CYCLES * REFERENCE_PERIOD
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wall = time.monotonic()
-    result = run_top("lock", stop, band=band, reference_delay=delay, handover=handover, vctrl=vctrl)
+    result = run_top("lock", handover + LOCK_CYCLES * REFERENCE_PERIOD, band=band, reference_delay=delay,
+                     handover=handover, vctrl=preset)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    instants, errors = errors_at_edges(result, skew)
-    active = instants > handover
-    instants, errors = instants[active], errors[active]
-    held = measure.settled_window(errors, HELD_CYCLES)
-    time_axis = result["scale"]
-    vctrl_trace = result["v(xtop.vctrl)"]
-    first_move = np.interp(handover + 100e-9, time_axis, vctrl_trace) - np.interp(handover, time_axis, vctrl_trace)
-
-    window = (stop - HELD_CYCLES * REFERENCE_PERIOD, stop)
-    output = result["v(outp)"] - result["v(outn)"]
-    power = measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window)
-
-    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {measure.largest_magnitude(held) * 1e12:.2f}")
-    print(f"mean_error_ps = {np.mean(held) * 1e12:.2f}")
-    print(f"vctrl_first_move_mv = {first_move * 1e3:.2f}")
-    print(f"vctrl_final_v = {vctrl_trace[-1]:.4f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"output_swing_mv = {measure.swing_pp(time_axis, output, *window) * 1e3:.1f}")
-    print(f"duty_error_pct = {measure.duty_error_pct(time_axis, output, *window):.3f}")
-    print(f"periodic_jitter_ps = {measure.periodic_jitter_pp(time_axis, output, *window) * 1e12:.3f}")
-    print(f"lock_run_cpu_s = {cpu:.0f}")
-    print(f"lock_run_wall_s = {time.monotonic() - wall:.0f}")
+    figures, edges = lock_figures(result, skew, handover)
+    figures["lock_run_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
     with open(folder / "lock_errors.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["time_s", "phase_error_s", "vctrl_v"])
-        for instant, error in zip(instants, errors):
-            writer.writerow([f"{instant:.6e}", f"{error:.6e}", f"{np.interp(instant, time_axis, vctrl_trace):.6f}"])
+        writer.writerows([f"{instant:.6e}", f"{error:.6e}", f"{level:.6f}"] for instant, error, level in edges)
 
 
 if __name__ == "__main__":

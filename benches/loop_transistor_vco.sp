@@ -1,0 +1,110 @@
+lulsa sub-sampling loop with the transistor oscillator and xspice dividers, tt
+
+* models.spice holds the .lib line for $PDK_ROOT, written by make behavioural
+.include ../build/behavioural/models.spice
+.include ../circuits/ref_buffer.spice
+.include ../circuits/sspd.spice
+.include ../circuits/pulser.spice
+.include ../circuits/gm_pump.spice
+.include ../circuits/loop_filter.spice
+.include ../circuits/vco_lc.spice
+.include ../circuits/coil_pi.spice
+.include ../circuits/cml_buffer.spice
+
+.param vdd=1.8 coil_q=11
+.temp 27
+
+* band 5 locks near vctrl 1.03 v at tt, and the tank's start draws about 55 mv from the filter
+.param vctrl_start=1.09
+.param ref_delay=0.2n
+
+* supplies and mode
+vdd vdd 0 {vdd}
+vss vss 0 0
+vss_en ss_en 0 {vdd}
+vpreset preset 0 0
+vsearch vsearch 0 1.1
+
+* reference, 100 ps 10-90 edges through 50 ohm
+vref ref_source 0 pulse(0 {vdd} {ref_delay} 125p 125p 3.875n 8n)
+rref ref_source ref 50
+cw_ref ref vss 10f
+
+* ideal 25 ua source from vdd stands for the bias cell's pmos mirror
+ibias_gm vdd ibias_gm dc 25u
+
+* detector path
+xref ref clk clkb vdd vss ref_buffer
+xsspd vp vn clk clkb hp hn vdd vss sspd
+xpulser clk ss_en pulse pulseb vdd vss pulser
+xgm hp hn pulse pulseb ibias_gm vctrl vdd vss gm_pump
+xfilter vctrl preset vsearch vdd vss loop_filter
+
+* oscillator and output buffer on transistors, band 5
+* ideal 25 ua sources from vdd stand for the bias cell's mirrors
+ibias_vco vdd ibias_vco dc 25u
+ibias_buf vdd ibias_buf dc 25u
+ven en 0 {vdd}
+vb0 b0 0 {vdd}
+vb1 b1 0 0
+vb2 b2 0 {vdd}
+xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd vss vco_lc
+xcoil vp vn vss coil_pi
+xbuffer vp vn outp outn ibias_buf vdd vss cml_buffer
+cloadp outp vss 100f
+cloadn outn vss 100f
+
+* loads of the transistor loop
+* the scl divider's clock pair on the tank, the pfd and div2_tspc on the reference
+cl_vp vp vss 40f
+cl_vn vn vss 40f
+cl_clk clk vss 10f
+cw_vp vp vss 15f
+cw_vn vn vss 15f
+cw_clk clk vss 8f
+cw_clkb clkb vss 4f
+cw_hp hp vss 2f
+cw_hn hn vss 2f
+cw_pulse pulse vss 3f
+cw_pulseb pulseb vss 3f
+cw_vctrl vctrl vss 20f
+cw_ibias_gm ibias_gm vss 5f
+
+* dividers, unused in sub-sampling mode
+* xspice delays default to 1 ns, so every one is set here
+evco_difference vco_difference 0 vp vn 1
+aadc_vco [vco_difference] [vco_digital] adc_zero
+aadc_ref [clk] [ref_digital] adc_half
+adiv32 vco_digital fb_digital divide_32
+adiv_ref2 ref_digital ref2_digital divide_2
+adiv_fb2 fb_digital fb2_digital divide_2
+adac [fb_digital ref2_digital fb2_digital] [fb125 clk_ref2 clk_fb2] dac_rail
+.model adc_zero adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
+.model adc_half adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p)
+.model divide_32 d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay=1p fall_delay=1p)
+.model divide_2 d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
+.model dac_rail dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
+
+* both filter capacitors start at vctrl_start
+* a 20 mv tank imbalance starts the oscillator
+.ic v(vctrl)={vctrl_start} v(xfilter.vc)={vctrl_start} v(vp)=0.946 v(vn)=0.926
+
+.options method=trap
+.control
+set num_threads=1
+save v(vp) v(vn) v(clk) v(vctrl) v(hp) v(hn) v(pulse) v(fb125) v(clk_ref2) v(clk_fb2)
+tran 1p 1.5u 0 5p
+meas tran fb125_period trig v(fb125) val=0.9 rise=100 targ v(fb125) val=0.9 rise=101
+meas tran clk_ref2_period trig v(clk_ref2) val=0.9 rise=50 targ v(clk_ref2) val=0.9 rise=51
+meas tran clk_fb2_period trig v(clk_fb2) val=0.9 rise=50 targ v(clk_fb2) val=0.9 rise=51
+rusage time
+rusage traniter
+rusage accept
+rusage rejected
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata lock.dat v(vp) v(vn) v(clk) v(vctrl)
+quit
+.endc
+.end
