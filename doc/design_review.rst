@@ -24,8 +24,9 @@ First review
      - high
      - Kv < 0 (a higher VCTRL gives a lower frequency), the pump drives +Gm(HP-HN), the helper's UP lowers
        VCTRL, and the loop locks on the rising crossing of VP-VN.
-     - The loop bench starts the transistor loop about 80 ps late and prints ``vctrl_first_move_mv``, which
-       must be negative, and the phase error to the rising crossing. The pump-charge sign at 10 ps early and
+     - The loop bench starts the transistor loop about 55 ps late and prints ``first_correction_mv``, the
+       move of VCTRL over the first active reference cycle, which is negative at every corner, and the
+       phase error to the rising crossing. The pump-charge sign at 10 ps early and
        late is part of the detector bench, which is not built yet.
    * - DR2
      - An NMOS switch with its source at the 0.9 V tank level opens 12 to 22 ps before its gate's VDD/2
@@ -69,8 +70,8 @@ First review
      - high
      - Loss of reference acts in the CLK_FB2 domain, drops SS_EN directly and voids the open window. The
        div2_tspc stage that makes CLK_REF2 keeps its state through the stop.
-     - The div2_tspc stop test at 110 C (run outside CI, recorded in ``doc/failures.rst`` and the
-       datasheet notes). The logic bench dropout cases are not built yet.
+     - The div2_tspc stop test at 110 C, run once outside CI in scratch decks and recorded in
+       ``doc/failures.rst``; it is not a bench of the sign-off yet. The logic bench dropout cases are not built yet.
    * - DR8
      - Both edges of CLK_FB2 counted in one window always give an even count, so the resolution is 1.6%,
        not 0.8%, and a band at 4.045 GHz is kept about a quarter of the time.

@@ -160,6 +160,18 @@ Cycle slips at ss_hot and ff_cold (first attempt at the lock row at every corner
    corrected from runs of the whole deck with the sub-sampling path still off, until the oscillator is
    within 0.5 MHz of 4.000 GHz at the handover. Frequency acquisition beyond that is the helper loop's task.
 
+Slips after the start at every corner (second attempt at the lock rows)
+   With the corrected preset, a handover at 33 ns and a start 80 ps late, the loop slipped cycles at tt,
+   ss_hot and ff_cold (loop bench, ``signoff sim``, all three corners). At constant VCTRL and amplitude
+   the oscillator kept drifting after its start, by -7 MHz over 200 ns at tt and +7 MHz over 90 ns at
+   ss_hot. The varactor gates are AC-coupled and biased through 27 kohm, so their bias settled with a time
+   constant of 45 to 70 ns. The pump gives at most about 2.5 uA, which moves the 30 pF integrating
+   capacitor too slowly to follow such a drift, and an 80 ps start left only 45 ps before the detector's
+   sign turns. The gate bias resistors are now about 5 kohm (time constant about 13 ns, 4% of the tank's
+   Q), the handover is at 41 ns, and the start is placed 55 ps late. With these changes the third attempt
+   locked at all three corners in the sign-off run (largest error over the last 20 cycles 4.97 ps at tt,
+   7.05 ps at ss_hot and 4.50 ps at ff_cold).
+
 Intermediate loop with the transistor oscillator slips cycles
    ``benches/loop_transistor_vco.sp`` (transistor oscillator and output buffer, XSPICE dividers, transistor
    sub-sampling path, tt) was run twice with a preset set by hand. From VCTRL = 1.03 V it slipped cycles

@@ -160,7 +160,7 @@ def lock_figures(result, skew, handover):
         "start_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.largest_magnitude(held) * 1e12,
         "mean_error_ps": float(np.mean(held)) * 1e12,
-        "vctrl_first_move_mv": (np.interp(handover + 100e-9, time_axis, vctrl) - np.interp(handover, time_axis, vctrl)) * 1e3,
+        "first_correction_mv": (np.interp(instants[1], time_axis, vctrl) - np.interp(instants[0], time_axis, vctrl)) * 1e3,
         "vctrl_final_v": float(np.mean(np.interp(instants[-HELD_CYCLES:], time_axis, vctrl))),
         "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
         "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
