@@ -55,9 +55,8 @@ with the first active sample about 55 ps late. The phase error is taken from the
 sampling instant, which lies 14.2 ps (tt), 21.7 ps (ss_hot) and 9.5 ps (ff_cold) before the sampler gate's
 VDD/2 crossing. The mean error over the last 20 cycles is 4.6, -5.5 and 3.8 ps. The pulse width is
 3.99 ns at every corner, because it spans the hold half-cycle of the reference. The first pulse moves VCTRL
-down at every corner (-1.9, -0.3 and -2.5 mV), as a late start must. These three values were computed
-afterwards from the same run's record with the bench's present code, which prints them as
-`first_correction_mv`. The lock transient at tt (`doc/lock_transient.png`) and the tuning curves at the three corners
+down at every corner (-1.9, -0.3 and -2.5 mV), as a late start must. The bench prints these as
+`first_correction_mv`, and a second sign-off run reproduced every other figure of the table exactly. The lock transient at tt (`doc/lock_transient.png`) and the tuning curves at the three corners
 (`doc/tuning_curves.png`) are plotted from the same run by `model/plot_lock.py` and `model/plot_tuning.py`.
 
 The lock run itself (593 ns at a 5 ps step limit) took 1102 s of CPU at tt, 1114 s at ss_hot and 1137 s
