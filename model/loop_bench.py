@@ -110,27 +110,24 @@ def search_band():
 
 
 def lock_voltage(band):
-    """VCTRL that puts the band at 4.000 GHz, by the secant method on forced control voltages.
-
-    Returns the voltage, the slope and the last run, whose reference and tank serve to place the start.
-    """
+    """VCTRL that puts the band at 4.000 GHz, and the slope there, by the secant method on forced control voltages."""
     points = []
     for vctrl in (1.0, 0.7):
         result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
                          vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, SETTLED), result))
+        points.append((vctrl, oscillator_frequency(result, SETTLED)))
     for attempt in range(TUNE_STEPS):
-        (v0, f0, _), (v1, f1, _) = points[-2:]
+        (v0, f0), (v1, f1) = points[-2:]
         if abs(f1 - TARGET_HZ) < TUNE_TOLERANCE_HZ:
             break
         vctrl = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
         result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
                          vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, SETTLED), result))
-    (v0, f0, _), (v1, f1, last) = points[-2:]
+        points.append((vctrl, oscillator_frequency(result, SETTLED)))
+    (v0, f0), (v1, f1) = points[-2:]
     if abs(f1 - TARGET_HZ) >= TUNE_TOLERANCE_HZ:
         raise spice.SimulationError(f"band {band} reaches {f1 / 1e9:.4f} GHz at best, not 4.000 GHz")
-    return v1, (f1 - f0) / (v1 - v0), last
+    return v1, (f1 - f0) / (v1 - v0)
 
 
 def sampling_instants(result, skew):
@@ -175,7 +172,7 @@ def main():
     folder = spice.work_folder()
 
     band = search_band()
-    vctrl, kv, _ = lock_voltage(band)
+    vctrl, kv = lock_voltage(band)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")

@@ -35,10 +35,6 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def corner_name():
-    return os.environ.get("SIGNOFF_CORNER", "")
-
-
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):
     header, netlist = corner_files()
     lines = [title, f".include {header}", f".include {netlist}"]
