@@ -24,9 +24,9 @@ loop vco divider:
 
 plots:
 	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold
-	$(PYTHON) model/plot_tuning.py
+	$(PYTHON) benches/plot_tuning.py
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/tt/lock_errors.csv doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt/lock_errors.csv doc/lock_transient.png
 
 pending:
 	@cat signoff/pending

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 # found from here or from tests/, wherever the file is kept
-ROOT = next(folder for folder in Path(__file__).resolve().parents if (folder / "model" / "measure.py").is_file())
+ROOT = next(folder for folder in Path(__file__).resolve().parents if (folder / "benches" / "measure.py").is_file())
 sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
 
 import lock_figures  # noqa: E402

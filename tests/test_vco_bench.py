@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import vco_bench  # noqa: E402
 
 MHZ = 1e6

@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from model import measure, spice  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
 
 VECTORS = ["v(vp)", "v(vn)", "v(clk)", "v(vctrl)"]
 VDD = 1.8
@@ -81,7 +82,7 @@ def settled_at(instants, values, band):
 
 
 def write_edges(path, instants, errors, held):
-    """Per-instant record in the columns that model/plot_lock.py reads."""
+    """Per-instant record in the columns that benches/plot_lock.py reads."""
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["time_s", "phase_error_s", "vctrl_v"])

@@ -57,7 +57,7 @@ VDD/2 crossing. The mean error over the last 20 cycles is 4.6, -5.5 and 3.8 ps. 
 3.99 ns at every corner, because it spans the hold half-cycle of the reference. The first pulse moves VCTRL
 down at every corner (-1.9, -0.3 and -2.5 mV), as a late start must. The bench prints these as
 `first_correction_mv`, and a second sign-off run reproduced every other figure of the table exactly. The lock transient at tt (`doc/lock_transient.png`) and the tuning curves at the three corners
-(`doc/tuning_curves.png`) are plotted from the same run by `model/plot_lock.py` and `model/plot_tuning.py`.
+(`doc/tuning_curves.png`) are plotted from the same run by `benches/plot_lock.py` and `benches/plot_tuning.py`.
 
 The lock run itself (593 ns at a 5 ps step limit) took 1102 s of CPU at tt, 1114 s at ss_hot and 1137 s
 at ff_cold, with the three corners running side by side. With the band search, the tuning runs, the
@@ -91,8 +91,8 @@ at one corner (`CORNER=ss_hot`, for example). `make plots` remakes the PNG files
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `lulsa_top.spice`, which connects them |
-| `model/` | the bench scripts that signoff runs, their measurement code and the plot scripts |
-| `benches/` | the behavioural loop deck and its Verilog-A oscillator |
+| `benches/` | the bench scripts that signoff runs, their measurement code, the plot scripts, the behavioural loop deck and its Verilog-A oscillator |
+| `model/` | the Python loop model |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design review, design failures and plots |
