@@ -1,0 +1,42 @@
+"""What the loop model takes from the block benches at one corner.
+
+Signs follow the loop: Kv is negative (a higher VCTRL gives a lower frequency), a tank that is late at the
+sampling instant has a positive phase error, and the pump's charge is positive when it raises VCTRL, so a
+late tank draws a negative charge, VCTRL falls and the oscillator speeds up.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+@dataclass
+class Corner:
+    name: str
+
+    # loop filter at the corner: R in series with C1, both in parallel with C2
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+
+    # oscillator: per band, VCTRL in volts (rising) and frequency in Hz, at least seven points over 0.4 to 1.3 V
+    tuning: dict
+    # differential tank amplitude (peak) at the lock point, volts
+    amplitude_v: float
+
+    # sub-sampling path: net charge into VCTRL per reference cycle against the tank's phase error in seconds,
+    # over one whole VCO period, phase rising
+    detector_phase_s: np.ndarray
+    detector_charge_c: np.ndarray
+
+    # helper loop: pump current (magnitude, amperes) and the delay of the divide-by-32 chain, seconds
+    helper_current_a: float
+    divider_delay_s: float
+
+    # search level and the preset's settling time constant at the first window, seconds
+    vsearch_v: float
+    preset_tau_s: float
+
+    reference_hz: float = 125e6
+    ratio: int = 32
+    extra: dict = field(default_factory=dict)
