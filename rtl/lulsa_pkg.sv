@@ -12,6 +12,10 @@ package lulsa_pkg;
   localparam int WINDOW_CYCLES = 64;
   localparam int COUNT_TARGET = 128;
 
+  // a count this far from the target at VCTRL = VSEARCH is out of reach of any band, since a whole band
+  // spans about 320 MHz (0.8 V at 400 MHz/V) and one count is 31 MHz
+  localparam int BAND_REACH = 10;
+
   // frequency-locked helper
   localparam int LOCK_TOLERANCE = 1;
   localparam int FLL_SETTLE_CYCLES = 32;
@@ -28,5 +32,25 @@ package lulsa_pkg;
   // loss of reference and holdover
   localparam int LOR_FB2_CYCLES = 4;
   localparam int RELOCK_WAIT_CYCLES = 32;
+
+  // feedback counter, CLK_REF2 cycles after a window closes before CLK_FB2 counts as stopped
+  localparam int COUNT_TIMEOUT_CYCLES = 16;
+  localparam int EDGE_COUNT_BITS = 12;
+  localparam int COUNT_BITS = EDGE_COUNT_BITS + 1;
+
+  // sequencer states, as read in STATUS
+  typedef enum logic [3:0] {
+    S_IDLE    = 4'd0,
+    S_STARTUP = 4'd1,
+    S_SEARCH  = 4'd2,
+    S_PRESET  = 4'd3,
+    S_FLL     = 4'd4,
+    S_SETTLE  = 4'd5,
+    S_TRACK   = 4'd6,
+    S_LOCKED  = 4'd7,
+    S_HOLD    = 4'd8,
+    S_RELOCK  = 4'd9,
+    S_FAIL    = 4'd10
+  } state_t;
 
 endpackage

@@ -1,0 +1,89 @@
+module ref_monitor
+  import lulsa_pkg::*;
+(
+  input  logic clk_ref2,
+  input  logic rst_ref_n,
+  input  logic clk_fb2,
+  input  logic rst_fb_n,
+  input  logic clear,      // CLK_REF2 domain, held by the sequencer in HOLD
+  output logic lor,        // CLK_FB2 domain
+  output logic lor_seen    // CLK_REF2 domain, set at once by lor, released two cycles after clear
+);
+
+  localparam int QUIET_BITS = $clog2(LOR_FB2_CYCLES + 1);
+
+  // watched bit, changing every second CLK_REF2 cycle
+  logic [1:0] divider;
+
+  always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+    if (!rst_ref_n)
+      divider <= '0;
+    else
+      divider <= divider + 2'd1;
+
+  // the first stage samples on the falling edge, so that lor (and with it SS_EN) falls within 100 ns of a
+  // stop in every phase; half a CLK_FB2 cycle (8 ns) is ample to resolve
+  logic first_stage;
+
+  always_ff @(negedge clk_fb2 or negedge rst_fb_n)
+    if (!rst_fb_n)
+      first_stage <= 1'b0;
+    else
+      first_stage <= divider[1];
+
+  logic sampled, previous, armed, lor_set;
+  logic [QUIET_BITS-1:0] quiet;
+
+  always_ff @(posedge clk_fb2 or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      sampled <= 1'b0;
+      previous <= 1'b0;
+      armed <= 1'b0;
+      quiet <= '0;
+      lor <= 1'b0;
+      lor_set <= 1'b0;
+    end else begin
+      sampled <= first_stage;
+      previous <= sampled;
+      if (sampled != previous) begin
+        armed <= 1'b1;
+        quiet <= '0;
+        lor <= 1'b0;
+        lor_set <= 1'b0;
+      end else if (armed && quiet != QUIET_BITS'(LOR_FB2_CYCLES)) begin
+        quiet <= quiet + 1'b1;
+        lor <= quiet == QUIET_BITS'(LOR_FB2_CYCLES - 1);
+        lor_set <= quiet == QUIET_BITS'(LOR_FB2_CYCLES - 1);
+      end
+    end
+
+  // flag into the CLK_REF2 domain, set through a copy of lor kept for asynchronous use alone; it acts while
+  // CLK_REF2 is stopped, and every D input is already high when it falls, so the release can't upset a flop
+  logic started, flag;
+  logic [1:0] flag_sync;
+
+  always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+    if (!rst_ref_n)
+      started <= 1'b0;
+    else
+      started <= 1'b1;
+
+  // cleared synchronously, since the set is these flops' one asynchronous input; CLK_REF2 runs for two cycles
+  // with rst_ref_n low before the sequencer leaves reset, which clears them in time
+  always_ff @(posedge clk_ref2 or posedge lor_set)
+    if (lor_set)
+      flag <= 1'b1;
+    else if (!started || clear)
+      flag <= 1'b0;
+
+  always_ff @(posedge clk_ref2 or posedge lor_set)
+    if (lor_set)
+      flag_sync <= 2'b11;
+    else if (!started)
+      flag_sync <= '0;
+    else
+      flag_sync <= {flag_sync[0], flag};
+
+  assign lor_seen = flag_sync[1];
+
+endmodule

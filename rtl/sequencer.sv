@@ -1,0 +1,315 @@
+module sequencer
+  import lulsa_pkg::*;
+(
+  input  logic                 clk,
+  input  logic                 rst_n,
+
+  // register block
+  input  logic                 enable,
+  input  logic                 restart,
+  input  logic                 band_override,
+  input  logic [BAND_BITS-1:0] band_value,
+
+  // loss of reference, CLK_REF2 domain
+  input  logic                 lor_seen,
+  output logic                 lor_clear,
+
+  // band search
+  input  logic [BAND_BITS-1:0] search_band,
+  input  logic                 search_done,
+  input  logic                 search_outside,
+  output logic                 search_start,
+
+  // feedback counter and lock detector
+  input  logic                 busy,
+  input  logic                 dead,
+  input  logic                 valid,
+  input  logic                 close,
+  input  logic                 slow,
+  input  logic                 good,
+  input  logic                 bad,
+  output logic                 window_start,
+  output logic                 window_long,
+  output logic                 abort,
+  output logic                 detect_clear,
+
+  // outputs, all registered
+  output state_t               state,
+  output logic                 en,
+  output logic                 preset,
+  output logic                 fll_en,
+  output logic                 ss_en,
+  output logic [BAND_BITS-1:0] band,
+  output logic                 locked,
+  output logic                 lol,
+  output logic                 cal_fail
+);
+
+  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES + 1);
+  localparam int WINDOWS_BITS = $clog2(FLL_WINDOWS_MAX + 1);
+  localparam logic [BAND_BITS-1:0] BAND_TOP = '1;
+
+  state_t next, resume, resume_next;
+  logic [TIMER_BITS-1:0] timer, timer_next;
+  logic [WINDOWS_BITS-1:0] windows, windows_next;
+  logic [BAND_BITS-1:0] band_next, base, base_next;
+  logic [1:0] trial, trial_next;
+  logic upward, upward_next;
+  logic locked_next, lol_next, cal_fail_next;
+  logic search_start_next;
+
+  // after a failed FLL run the neighbour in the direction of the error is tried first, then the other one
+  logic [BAND_BITS-1:0] second_try;
+  logic second_fits;
+
+  always_comb begin
+    second_try = upward ? base - 1'b1 : base + 1'b1;
+    second_fits = upward ? base != '0 : base != BAND_TOP;
+  end
+
+  function automatic state_t resume_of(state_t from);
+    case (from)
+      S_STARTUP:                 return S_STARTUP;
+      S_SEARCH:                  return S_SEARCH;
+      S_PRESET:                  return S_PRESET;
+      S_FLL, S_SETTLE, S_TRACK:  return S_FLL;
+      default:                   return S_RELOCK;
+    endcase
+  endfunction
+
+  always_comb begin
+    next = state;
+    resume_next = resume;
+    timer_next = timer;
+    windows_next = windows;
+    band_next = band;
+    base_next = base;
+    trial_next = trial;
+    upward_next = upward;
+    locked_next = locked;
+    lol_next = lol;
+    cal_fail_next = cal_fail;
+    search_start_next = 1'b0;
+
+    if (!enable) begin
+      next = S_IDLE;
+    end else if (restart) begin
+      next = S_STARTUP;
+      timer_next = '0;
+      band_next = '0;
+      locked_next = 1'b0;
+      lol_next = 1'b0;
+      cal_fail_next = 1'b0;
+    end else if (lor_seen && state != S_IDLE && state != S_FAIL && state != S_HOLD) begin
+      next = S_HOLD;
+      resume_next = resume_of(state);
+    end else begin
+      case (state)
+        S_IDLE: begin
+          next = S_STARTUP;
+          timer_next = '0;
+          band_next = '0;
+          locked_next = 1'b0;
+          lol_next = 1'b0;
+          cal_fail_next = 1'b0;
+        end
+
+        S_STARTUP:
+          if (timer == TIMER_BITS'(STARTUP_CYCLES - 1)) begin
+            timer_next = '0;
+            trial_next = '0;
+            if (band_override) begin
+              band_next = band_value;
+              base_next = band_value;
+              next = S_PRESET;
+            end else begin
+              search_start_next = 1'b1;
+              next = S_SEARCH;
+            end
+          end else begin
+            timer_next = timer + 1'b1;
+          end
+
+        S_SEARCH: begin
+          band_next = search_band;
+          if (dead) begin
+            next = S_FAIL;
+          end else if (search_done) begin
+            if (search_outside) begin
+              next = S_FAIL;
+            end else begin
+              base_next = search_band;
+              trial_next = '0;
+              windows_next = '0;
+              next = S_FLL;
+            end
+          end
+        end
+
+        S_PRESET:
+          if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
+            timer_next = '0;
+            windows_next = '0;
+            next = S_FLL;
+          end else begin
+            timer_next = timer + 1'b1;
+          end
+
+        S_FLL:
+          if (dead) begin
+            next = S_FAIL;
+          end else if (valid && close) begin
+            timer_next = '0;
+            next = S_SETTLE;
+          end else if (valid) begin
+            if (windows == WINDOWS_BITS'(FLL_WINDOWS_MAX - 1)) begin
+              windows_next = '0;
+              timer_next = '0;
+              next = S_PRESET;
+              if (band_override || trial == 2'd2) begin
+                next = S_FAIL;
+              end else if (trial == 2'd0) begin
+                upward_next = slow;
+                if (slow ? base != BAND_TOP : base != '0) begin
+                  trial_next = 2'd1;
+                  band_next = slow ? base + 1'b1 : base - 1'b1;
+                end else if (slow ? base != '0 : base != BAND_TOP) begin
+                  trial_next = 2'd2;
+                  band_next = slow ? base - 1'b1 : base + 1'b1;
+                end else begin
+                  next = S_FAIL;
+                end
+              end else if (second_fits) begin
+                trial_next = 2'd2;
+                band_next = second_try;
+              end else begin
+                next = S_FAIL;
+              end
+            end else begin
+              windows_next = windows + 1'b1;
+            end
+          end
+
+        S_SETTLE:
+          if (timer == TIMER_BITS'(FLL_SETTLE_CYCLES - 1)) begin
+            timer_next = '0;
+            windows_next = '0;
+            next = S_TRACK;
+          end else begin
+            timer_next = timer + 1'b1;
+          end
+
+        S_TRACK, S_RELOCK:
+          if (state == S_RELOCK && timer != TIMER_BITS'(RELOCK_WAIT_CYCLES)) begin
+            timer_next = timer + 1'b1;
+          end else if (dead) begin
+            next = S_FAIL;
+          end else if (good) begin
+            locked_next = 1'b1;
+            lol_next = 1'b0;
+            next = S_LOCKED;
+          end else if (bad || (valid && windows == WINDOWS_BITS'(FLL_WINDOWS_MAX - 1))) begin
+            // the FLL again only on counts that are off, never while they are within one
+            lol_next = lol || locked;
+            locked_next = 1'b0;
+            base_next = band;
+            trial_next = '0;
+            windows_next = '0;
+            next = S_FLL;
+          end else if (valid) begin
+            windows_next = windows + 1'b1;
+          end
+
+        S_LOCKED:
+          if (dead) begin
+            next = S_FAIL;
+          end else if (bad) begin
+            lol_next = 1'b1;
+            locked_next = 1'b0;
+            base_next = band;
+            trial_next = '0;
+            windows_next = '0;
+            next = S_FLL;
+          end
+
+        S_HOLD:
+          if (!lor_seen) begin
+            next = resume;
+            timer_next = '0;
+            windows_next = '0;
+            search_start_next = resume == S_SEARCH;
+          end
+
+        S_FAIL:
+          cal_fail_next = 1'b1;
+
+        default:
+          next = S_IDLE;
+      endcase
+    end
+
+    if (next == S_FAIL) begin
+      cal_fail_next = 1'b1;
+      locked_next = 1'b0;
+    end
+    if (next == S_IDLE) begin
+      locked_next = 1'b0;
+      lol_next = 1'b0;
+      cal_fail_next = 1'b0;
+      band_next = '0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= S_IDLE;
+      resume <= S_STARTUP;
+      timer <= '0;
+      windows <= '0;
+      base <= '0;
+      trial <= '0;
+      upward <= 1'b0;
+      band <= '0;
+      locked <= 1'b0;
+      lol <= 1'b0;
+      cal_fail <= 1'b0;
+      search_start <= 1'b0;
+      en <= 1'b0;
+      preset <= 1'b0;
+      fll_en <= 1'b0;
+      ss_en <= 1'b0;
+      abort <= 1'b1;
+    end else begin
+      state <= next;
+      resume <= resume_next;
+      timer <= timer_next;
+      windows <= windows_next;
+      base <= base_next;
+      trial <= trial_next;
+      upward <= upward_next;
+      band <= band_next;
+      locked <= locked_next;
+      lol <= lol_next;
+      cal_fail <= cal_fail_next;
+      search_start <= search_start_next;
+
+      // outputs follow the next state, so FLL_EN falls and SS_EN rises on the same edge at handover
+      en <= next != S_IDLE;
+      preset <= next == S_SEARCH || next == S_PRESET || next == S_FAIL;
+      fll_en <= next == S_FLL || next == S_SETTLE;
+      ss_en <= next == S_TRACK || next == S_LOCKED || next == S_RELOCK;
+
+      // windows in flight are dropped on every change of state
+      abort <= next != state || next == S_IDLE || next == S_HOLD || next == S_FAIL;
+    end
+
+  // window requests outside the search
+  always_comb begin
+    window_long = state == S_LOCKED;
+    window_start = !busy && !abort && (state == S_FLL || state == S_TRACK || state == S_LOCKED
+                   || (state == S_RELOCK && timer == TIMER_BITS'(RELOCK_WAIT_CYCLES)));
+    detect_clear = abort;
+    lor_clear = state == S_HOLD;
+  end
+
+endmodule
