@@ -58,7 +58,10 @@ module band_search
             if (timer != '0) begin
               timer <= timer - 1'b1;
             end else begin
-              step <= step == WAIT ? COUNT : CHECK_COUNT;
+              if (step == WAIT)
+                step <= COUNT;
+              else
+                step <= CHECK_COUNT;
               issued <= 1'b0;
             end
 
@@ -71,7 +74,10 @@ module band_search
             end else if (ready) begin
               timer <= TIMER_BITS'(BIT_WAIT_CYCLES - 1);
               if (void_window) begin
-                step <= step == COUNT ? WAIT : CHECK_WAIT;
+                if (step == COUNT)
+                  step <= WAIT;
+                else
+                  step <= CHECK_WAIT;
               end else if (step == CHECK_COUNT) begin
                 step <= IDLE;
                 done <= 1'b1;

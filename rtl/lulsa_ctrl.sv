@@ -84,12 +84,14 @@ module lulsa_ctrl
   );
 
   // band search
-  logic search_start, search_done, search_outside;
+  logic search_start, search_done, search_outside, search_ready;
   logic [BAND_BITS-1:0] search_band;
+
+  assign search_ready = ready && state == S_SEARCH;
 
   band_search u_band_search (
     .clk(clk_ref2), .rst_n(rst_ref_n),
-    .start(search_start), .busy, .ready(ready && state == S_SEARCH), .void_window, .count,
+    .start(search_start), .busy, .ready(search_ready), .void_window, .count,
     .window_start(search_window_start), .band(search_band), .done(search_done), .outside(search_outside)
   );
 

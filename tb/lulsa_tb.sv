@@ -1,0 +1,598 @@
+`timescale 1ns / 1fs
+
+// closed-loop testbench of lulsa_ctrl; +case=NAME picks the case, +table=FILE the tuning table
+module lulsa_tb;
+  import lulsa_pkg::*;
+
+  localparam real REF_HALF = 4.0;
+  localparam real TARGET_HZ = 4.0e9;
+
+  logic ref_clk = 1'b0;
+  logic clk_ref2 = 1'b0;
+  logic rst_n;
+  logic [1:0] reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic en, preset, fll_en, ss_en, locked, lol, lor, cal_fail;
+  logic [2:0] band;
+  logic clk_fb2;
+
+  lulsa_ctrl dut (
+    .clk_ref2, .clk_fb2, .rst_n,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .en, .preset, .fll_en, .ss_en, .band, .locked, .lol, .lor, .cal_fail
+  );
+
+  vco_model vco (
+    .ref_clk, .en, .preset, .fll_en, .ss_en, .band, .clk_fb2
+  );
+
+  // reference: 125 MHz with a real start phase; the divide-by-2 that makes CLK_REF2 keeps its state while
+  // rising edges are missing
+  real ref_start = 1.3;
+  bit ref_gate = 1'b1;
+  real ref_stop_time = -1.0;
+
+  initial begin
+    #(ref_start);
+    forever begin
+      #(REF_HALF);
+      if (ref_gate) begin
+        ref_clk = 1'b1;
+        clk_ref2 = !clk_ref2;
+      end
+      #(REF_HALF);
+      ref_clk = 1'b0;
+    end
+  end
+
+  // time of the next rising reference edge
+  function automatic real next_ref_edge();
+    real period, t;
+    period = 2.0 * REF_HALF;
+    t = $realtime - ref_start - REF_HALF;
+    return ref_start + REF_HALF + ($floor(t / period) + 1.0) * period;
+  endfunction
+
+  // stops the reference from its next rising edge for a number of its cycles
+  task automatic drop_reference(input int cycles);
+    real edge_time;
+    edge_time = next_ref_edge();
+    #(edge_time - $realtime - 1.0);
+    ref_gate = 1'b0;
+    ref_stop_time = edge_time;
+    #(cycles * 2.0 * REF_HALF);
+    ref_gate = 1'b1;
+  endtask
+
+  // bookkeeping
+  string case_name;
+  int failures = 0;
+  int checks = 0;
+
+  task automatic check(input bit condition, input string what);
+    checks = checks + 1;
+    if (!condition) begin
+      failures = failures + 1;
+      $display("check %s: FAIL at %0.1f ns: %s", case_name, $realtime, what);
+    end
+  endtask
+
+  state_t state;
+  assign state = dut.u_sequencer.state;
+
+  int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, ss_rises = 0;
+  real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
+  int handover_errors = 0;
+
+  always @(state)
+    if (state == S_HOLD)
+      hold_entries++;
+  always @(posedge fll_en) begin
+    fll_rises++;
+    fll_rise_time = $realtime;
+  end
+  always @(negedge fll_en) fll_fall_time = $realtime;
+  always @(posedge ss_en) begin
+    ss_rises++;
+    ss_rise_time = $realtime;
+  end
+  always @(negedge ss_en) ss_fall_time = $realtime;
+  always @(posedge lol) lol_rises++;
+  always @(posedge lor) lor_rises++;
+  always @(negedge locked) if (rst_n) locked_falls++;
+
+  // FLL_EN must fall on the edge at which SS_EN rises
+  always @(posedge ss_en)
+    if (!lor && fll_fall_time != $realtime)
+      handover_errors++;
+
+  // window counts as returned to the sequencer
+  int count_log [0:255];
+  int band_log [0:255];
+  int count_entries = 0;
+
+  always @(posedge clk_ref2)
+    if (dut.u_fb_counter.ready && !dut.u_fb_counter.void_window && count_entries < 256) begin
+      count_log[count_entries] = dut.u_fb_counter.count;
+      band_log[count_entries] = band;
+      count_entries++;
+    end
+
+  // bus
+  task automatic reg_write(input logic [1:0] address, input logic [15:0] data);
+    @(negedge clk_ref2);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge clk_ref2);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [1:0] address, output logic [15:0] data);
+    @(negedge clk_ref2);
+    reg_addr = address;
+    @(negedge clk_ref2);
+    @(negedge clk_ref2);
+    data = reg_rdata;
+  endtask
+
+  // waits for a condition, up to a time limit in ns; from the main thread only
+  real wait_limit;
+
+  `define WAIT_FOR(condition, limit) \
+    begin \
+      wait_limit = $realtime + (limit); \
+      while (!(condition) && $realtime < wait_limit) #2.0; \
+    end
+
+  task automatic reset_pulse();
+    rst_n = 1'b0;
+    #100.0;
+    rst_n = 1'b1;
+  endtask
+
+  function automatic bit outputs_low();
+    return en === 1'b0 && preset === 1'b0 && fll_en === 1'b0 && ss_en === 1'b0 && band === 3'd0
+           && locked === 1'b0 && lol === 1'b0 && lor === 1'b0 && cal_fail === 1'b0;
+  endfunction
+
+  function automatic bit outputs_known();
+    logic [26:0] outputs;
+    outputs = {en, preset, fll_en, ss_en, band, locked, lol, lor, cal_fail, reg_rdata};
+    return (^outputs) !== 1'bx;
+  endfunction
+
+  // band that the search should pick: the highest whose frequency at VSEARCH is not above the target
+  function automatic int expected_band();
+    int b;
+    expected_band = 0;
+    for (b = 0; b < 8; b++)
+      if (vco.table_n[b] > 1 && band_at_vsearch(b) <= TARGET_HZ)
+        expected_band = b;
+  endfunction
+
+  function automatic real band_at_vsearch(input int b);
+    int i, n;
+    n = vco.table_n[b];
+    for (i = 1; i < n; i++)
+      if (vco.vsearch <= vco.table_v[b * vco.POINTS + i])
+        return vco.table_f[b * vco.POINTS + i - 1] + (vco.vsearch - vco.table_v[b * vco.POINTS + i - 1])
+               * (vco.table_f[b * vco.POINTS + i] - vco.table_f[b * vco.POINTS + i - 1])
+               / (vco.table_v[b * vco.POINTS + i] - vco.table_v[b * vco.POINTS + i - 1]);
+    return vco.table_f[b * vco.POINTS + n - 1];
+  endfunction
+
+  // cold start to lock, with the checks every start must pass
+  task automatic cold_start(input real limit_us, output real lock_us);
+    real start;
+    start = $realtime;
+    reset_pulse();
+    `WAIT_FOR(locked === 1'b1 || cal_fail === 1'b1, limit_us * 1000.0)
+    lock_us = ($realtime - start) / 1000.0;
+    check(locked === 1'b1, $sformatf("no lock within %0.1f us (state %0d, band %0d)", limit_us, state, band));
+    check(cal_fail === 1'b0, "cal_fail on a tunable oscillator");
+  endtask
+
+  // the loop is locked in phase
+  task automatic check_phase(input real limit_ps);
+    real worst;
+    int i;
+    worst = 0.0;
+    for (i = 0; i < 40; i++) begin
+      @(posedge ref_clk);
+      #0.1;
+      if ((vco.last_error < 0.0 ? -vco.last_error : vco.last_error) * 250.0 > worst)
+        worst = (vco.last_error < 0.0 ? -vco.last_error : vco.last_error) * 250.0;
+    end
+    check(worst < limit_ps, $sformatf("phase error %0.2f ps in lock", worst));
+  endtask
+
+  // a dropout in the state the sequencer is in now; the reference returns in phase
+  task automatic dropout_here(input int cycles, input real leak_volts);
+    state_t interrupted, resumed;
+    int holds, flls, lols, falls;
+    bit ss_was, fll_was, was_locked;
+    real stop;
+    interrupted = state;
+    holds = hold_entries;
+    flls = fll_rises;
+    lols = lol_rises;
+    falls = locked_falls;
+    was_locked = locked;
+    fork
+      drop_reference(cycles);
+      begin
+        #(next_ref_edge() - $realtime - 0.5);
+        ss_was = ss_en;
+        fll_was = fll_en;
+        stop = next_ref_edge();
+        #150.0;
+        if (ss_was)
+          check(ss_en === 1'b0 && ss_fall_time - stop <= 100.0,
+                $sformatf("SS_EN fell %0.1f ns after the stop in state %0d", ss_fall_time - stop, interrupted));
+        if (fll_was)
+          check(fll_en === 1'b0 && fll_fall_time - stop <= 100.0,
+                $sformatf("FLL_EN fell %0.1f ns after the stop in state %0d", fll_fall_time - stop, interrupted));
+        check(lor === 1'b1, "lor not raised during the dropout");
+        if (leak_volts != 0.0) begin
+          vco.advance();
+          vco.vctrl = vco.vctrl + leak_volts;
+          vco.vc1 = vco.vc1 + leak_volts;
+        end
+      end
+    join
+    `WAIT_FOR(state != S_HOLD && hold_entries > holds, 2000.0)
+    resumed = state;
+    check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
+    case (interrupted)
+      S_STARTUP:                check(resumed == S_STARTUP, $sformatf("state %0d after HOLD from STARTUP", resumed));
+      S_SEARCH:                 check(resumed == S_SEARCH, $sformatf("state %0d after HOLD from SEARCH", resumed));
+      S_FLL, S_SETTLE, S_TRACK: check(resumed == S_FLL, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
+      S_LOCKED, S_RELOCK:       check(resumed == S_RELOCK, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
+      default: ;
+    endcase
+    if (leak_volts == 0.0 && (interrupted == S_LOCKED || interrupted == S_RELOCK)) begin
+      `WAIT_FOR(state == S_LOCKED, 4000.0)
+      check(state == S_LOCKED, $sformatf("not back in LOCKED after a dropout in state %0d", interrupted));
+      check(fll_rises == flls, "FLL_EN rose after a return in phase from lock");
+      check(lol_rises == lols, "lol after a return in phase");
+      if (was_locked)
+        check(locked === 1'b1 && locked_falls == falls, "locked fell across a dropout from lock");
+    end
+  endtask
+
+  // waits until the open window has run a share of its length in the given state
+  task automatic wait_window_share(input state_t wanted, input real share, input real limit_ns);
+    int cycles;
+    `WAIT_FOR(state == wanted && dut.u_fb_counter.request === 1'b1, limit_ns)
+    cycles = (state == S_LOCKED ? LONG_WINDOW_CYCLES : WINDOW_CYCLES) * share;
+    repeat (cycles) @(posedge clk_ref2);
+  endtask
+
+  // cases
+  task automatic case_cold_start(input bit nominal);
+    real lock_us, lock_v;
+    int b;
+    cold_start(12.0, lock_us);
+    $display("note %s: locked after %0.2f us on band %0d", case_name, lock_us, band);
+    b = band;
+    lock_v = vco.lock_voltage(b, TARGET_HZ);
+    check(lock_v >= 0.4 && lock_v <= 1.3, $sformatf("band %0d does not reach 4 GHz in its table", b));
+    check(b == expected_band() || b == expected_band() + 1 || b == expected_band() - 1,
+          $sformatf("band %0d, search should end on %0d or a neighbour", b, expected_band()));
+    check(handover_errors == 0, "FLL_EN and SS_EN did not change on the same edge at handover");
+    check(fll_en === 1'b0 && ss_en === 1'b1 && preset === 1'b0 && en === 1'b1, "outputs in lock");
+    #2000.0;
+    check_phase(10.0);
+    if (nominal) begin
+      // two long windows in lock: no error, no loss
+      #(2.2 * LONG_WINDOW_CYCLES * 16.0);
+      check(locked === 1'b1 && lol === 1'b0 && lor === 1'b0 && lor_rises == 0, "lock held over two long windows");
+      check(fll_rises == 1, $sformatf("FLL_EN rose %0d times in a clean lock", fll_rises));
+      check(hold_entries == 0, "HOLD without a dropout");
+      check_phase(10.0);
+    end
+  endtask
+
+  task automatic case_no_band();
+    reset_pulse();
+    `WAIT_FOR(cal_fail === 1'b1, 150000.0)
+    check(cal_fail === 1'b1, $sformatf("no cal_fail (state %0d, band %0d)", state, band));
+    check(locked === 1'b0 && ss_rises == 0, "lock or SS_EN on an oscillator that no band tunes");
+    check(state == S_FAIL, "not in FAIL");
+    $display("note %s: cal_fail at %0.2f us on band %0d", case_name, $realtime / 1000.0, band);
+  endtask
+
+  task automatic case_stopped_feedback();
+    vco.fb_stopped = 1'b1;
+    reset_pulse();
+    `WAIT_FOR(cal_fail === 1'b1, 20000.0)
+    check(cal_fail === 1'b1, $sformatf("no cal_fail with CLK_FB2 stopped (state %0d)", state));
+    check(outputs_known(), $sformatf("unknown output with CLK_FB2 stopped: %b %b %b %b %b %b %b %b %b %b", en, preset,
+          fll_en, ss_en, band, locked, lol, lor, cal_fail, reg_rdata));
+    check(fll_en === 1'b0 && ss_en === 1'b0 && locked === 1'b0, "pumps or lock with CLK_FB2 stopped");
+  endtask
+
+  task automatic reset_in(input state_t wanted);
+    real lock_us;
+    case (wanted)
+      S_IDLE: begin
+        reg_write(2'd0, 16'h0000);
+        `WAIT_FOR(state == S_IDLE, 1000.0)
+      end
+      S_PRESET: begin
+        reg_write(2'd1, 16'd5);
+        reg_write(2'd0, 16'h0007);
+        `WAIT_FOR(state == S_PRESET, 3000.0)
+      end
+      S_FAIL: begin
+        vco.fb_stopped = 1'b1;
+        reg_write(2'd0, 16'h0003);
+        `WAIT_FOR(state == S_FAIL, 20000.0)
+        vco.fb_stopped = 1'b0;
+      end
+      S_HOLD, S_RELOCK: begin
+        `WAIT_FOR(state == S_LOCKED, 20000.0)
+        fork
+          drop_reference(250);
+        join_none
+        `WAIT_FOR(state == wanted, 5000.0)
+      end
+      default: begin
+        `WAIT_FOR(state == wanted, 20000.0)
+        if (wanted != S_LOCKED)
+          repeat (3) @(posedge clk_ref2);
+      end
+    endcase
+    check(state == wanted, $sformatf("state %0d never reached", wanted));
+    rst_n = 1'b0;
+    #1.0;
+    check(outputs_low(), $sformatf("outputs not low at once on reset in state %0d", wanted));
+    wait (ref_gate === 1'b1);
+    #200.0;
+    check(outputs_low(), $sformatf("outputs not low during reset in state %0d", wanted));
+    rst_n = 1'b1;
+    `WAIT_FOR(locked === 1'b1, 14000.0)
+    check(locked === 1'b1 && outputs_known(), $sformatf("no lock after reset in state %0d", wanted));
+  endtask
+
+  task automatic case_reset_every_state();
+    real lock_us;
+    state_t wanted;
+    cold_start(12.0, lock_us);
+    for (int s = S_IDLE; s <= S_FAIL; s++) begin
+      wanted = state_t'(s);
+      if (wanted >= S_STARTUP && wanted <= S_LOCKED && wanted != S_PRESET)
+        reset_pulse();
+      reset_in(wanted);
+    end
+  endtask
+
+  // dropouts of both lengths at several points of a window in each state
+  task automatic case_dropouts();
+    real lock_us;
+    int lengths [0:1];
+    lengths[0] = 250;
+    lengths[1] = 256;
+    cold_start(12.0, lock_us);
+    foreach (lengths[i]) begin
+      // interrupted the first lock: each state from a fresh start
+      reset_pulse();
+      `WAIT_FOR(state == S_STARTUP, 200.0)
+      repeat (10) @(posedge clk_ref2);
+      dropout_here(lengths[i], 0.0);
+      for (int point = 0; point < 4; point++) begin
+        reset_pulse();
+        wait_window_share(S_SEARCH, 0.05 + 0.3 * point, 10000.0);
+        dropout_here(lengths[i], 0.0);
+        `WAIT_FOR(locked === 1'b1, 14000.0)
+        check(locked === 1'b1, "no lock after a dropout in SEARCH");
+      end
+      for (int point = 0; point < 2; point++) begin
+        reset_pulse();
+        wait_window_share(S_FLL, 0.1 + 0.5 * point, 12000.0);
+        if (state == S_FLL)
+          dropout_here(lengths[i], 0.0);
+        else
+          check(0, "FLL state ended before the dropout point");
+        `WAIT_FOR(locked === 1'b1, 14000.0)
+        check(locked === 1'b1, "no lock after a dropout in FLL");
+      end
+      reset_pulse();
+      `WAIT_FOR(state == S_SETTLE, 12000.0)
+      repeat (10) @(posedge clk_ref2);
+      dropout_here(lengths[i], 0.0);
+      `WAIT_FOR(locked === 1'b1, 14000.0)
+      check(locked === 1'b1, "no lock after a dropout in SETTLE");
+      for (int point = 0; point < 2; point++) begin
+        reset_pulse();
+        wait_window_share(S_TRACK, 0.2 + 0.5 * point, 14000.0);
+        if (state == S_TRACK)
+          dropout_here(lengths[i], 0.0);
+        else
+          check(0, "TRACK state ended before the dropout point");
+        `WAIT_FOR(locked === 1'b1, 14000.0)
+        check(locked === 1'b1, "no lock after a dropout in TRACK");
+      end
+
+      // from lock: 8 points of the long window, then twice in RELOCK
+      `WAIT_FOR(state == S_LOCKED, 20000.0)
+      for (int point = 0; point < 8; point++) begin
+        wait_window_share(S_LOCKED, 0.02 + 0.124 * point, 40000.0);
+        dropout_here(lengths[i], 0.0);
+      end
+      for (int point = 0; point < 2; point++) begin
+        `WAIT_FOR(state == S_LOCKED, 20000.0)
+        fork
+          drop_reference(lengths[i]);
+        join_none
+        `WAIT_FOR(state == S_RELOCK, 4000.0)
+        wait (ref_gate === 1'b1);
+        if (point == 0)
+          repeat (8) @(posedge clk_ref2);
+        else
+          wait_window_share(S_RELOCK, 0.5, 4000.0);
+        check(state == S_RELOCK, "not in RELOCK for the second dropout");
+        dropout_here(lengths[i], 0.0);
+      end
+      // resumed the last dropout a long window must pass without an error
+      `WAIT_FOR(state == S_LOCKED, 6000.0)
+      #(2.2 * LONG_WINDOW_CYCLES * 16.0);
+      check(locked === 1'b1 && lol === 1'b0 && state == S_LOCKED, "lock lost after the dropouts");
+    end
+    check(lol_rises == 0, $sformatf("lol rose %0d times in dropouts that returned in phase", lol_rises));
+  endtask
+
+  // oscillator returning off frequency: the FLL must run again
+  task automatic case_offset_return(input real offset_hz);
+    real lock_us, volts;
+    int flls, lols;
+    cold_start(12.0, lock_us);
+    #3000.0;
+    // the step on C1 that moves the oscillator by the offset, downward where the band allows
+    volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) - offset_hz);
+    if (volts < 0.0)
+      volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) + offset_hz);
+    check(volts >= 0.0, "the band cannot move by the offset");
+    volts = volts - vco.vctrl;
+    flls = fll_rises;
+    lols = lol_rises;
+    `WAIT_FOR(state == S_LOCKED, 1000.0)
+    dropout_here(250, volts);
+    $display("note %s: VCO %0.1f MHz off after the dropout (%0.1f mV on C1)", case_name,
+             (vco.frequency(vco.vctrl) - TARGET_HZ) / 1.0e6, volts * 1000.0);
+    `WAIT_FOR(fll_rises > flls, 60000.0)
+    check(fll_rises > flls, "FLL_EN never rose after returning off frequency");
+    check(lol_rises > lols, "lol not raised after returning off frequency");
+    $display("note %s: FLL again %0.2f us after the return", case_name, ($realtime - ref_stop_time) / 1000.0 - 2.0);
+    `WAIT_FOR(locked === 1'b1, 20000.0)
+    check(locked === 1'b1, "no lock after the FLL run");
+    #2000.0;
+    check_phase(10.0);
+  endtask
+
+  // a few missing reference edges in lock
+  task automatic case_missing_edges();
+    real lock_us;
+    int flls, lols, falls;
+    cold_start(12.0, lock_us);
+    `WAIT_FOR(state == S_LOCKED, 1000.0)
+    flls = fll_rises;
+    lols = lol_rises;
+    falls = locked_falls;
+    for (int missing = 1; missing <= 5; missing++) begin
+      wait_window_share(S_LOCKED, 0.1 * missing, 40000.0);
+      drop_reference(missing);
+      $display("note %s: %0d missing edges, lor %s", case_name, missing, lor_rises > 0 ? "seen" : "not seen");
+      #(2.5 * LONG_WINDOW_CYCLES * 16.0);
+      check(locked === 1'b1 && locked_falls == falls, $sformatf("locked fell after %0d missing edges", missing));
+      check(fll_rises == flls, $sformatf("FLL_EN rose after %0d missing edges", missing));
+      check(lol_rises == lols, $sformatf("lol after %0d missing edges", missing));
+    end
+  endtask
+
+  // equal frequencies, CLK_FB2 moved against CLK_REF2 over 16 ns in 50 ps steps with random resolution
+  task automatic case_phase_sweep();
+    real lock_us;
+    int holds;
+    cold_start(12.0, lock_us);
+    `WAIT_FOR(state == S_LOCKED, 1000.0)
+    holds = hold_entries;
+    vco.jitter = 0.02;
+    for (int step = 0; step < 320; step++) begin
+      vco.fb2_delay = 1.0 + 0.05 * step;
+      #1000.0;
+    end
+    check(lor_rises == 0, $sformatf("lor rose %0d times at equal frequencies", lor_rises));
+    check(hold_entries == holds && locked === 1'b1 && lol === 1'b0, "lock disturbed by the phase of CLK_REF2");
+  endtask
+
+  // counts at 4.045 and 4.001 GHz over many window phases
+  task automatic case_count_resolution();
+    int odd, kept_fast, seen_fast, seen_slow, low_fast;
+    odd = 0;
+    kept_fast = 0;
+    seen_fast = 0;
+    seen_slow = 0;
+    low_fast = 0;
+    reset_pulse();
+    for (int run = 0; run < 24; run++) begin
+      vco.shift_divider(1.37 + 0.61 * run);
+      count_entries = 0;
+      reg_write(2'd0, 16'h0003);
+      `WAIT_FOR(state == S_SEARCH, 2000.0)
+      `WAIT_FOR(state != S_SEARCH, 8000.0)
+      if (band == 3'd4)
+        kept_fast++;
+      for (int i = 0; i < count_entries; i++) begin
+        if (band_log[i] == 4) begin
+          seen_fast++;
+          if (count_log[i] <= COUNT_TARGET)
+            low_fast++;
+        end
+        if (band_log[i] == 3) begin
+          seen_slow++;
+          if (count_log[i] % 2 == 1)
+            odd++;
+        end
+      end
+    end
+    $display("note %s: %0d windows at 4.045 GHz, %0d at 4.001 GHz, %0d odd", case_name, seen_fast, seen_slow, odd);
+    check(seen_fast >= 24 && seen_slow >= 1, "too few windows at the two frequencies");
+    check(low_fast == 0, $sformatf("%0d windows at 4.045 GHz read 128 or less", low_fast));
+    check(kept_fast == 0, $sformatf("the 4.045 GHz band was kept %0d times", kept_fast));
+    check(odd > 0, "no odd count at 4.001 GHz");
+  endtask
+
+  initial begin
+    string table_path;
+    int points;
+    if (!$value$plusargs("case=%s", case_name))
+      case_name = "nominal";
+    if (!$value$plusargs("table=%s", table_path))
+      table_path = "table.txt";
+    vco.load_table(table_path, points);
+    if (points < 16) begin
+      $display("error: tuning table %s unreadable (%0d points)", table_path, points);
+      $finish(1);
+    end
+    vco.vctrl = vco.vsearch;
+    vco.vc1 = vco.vsearch;
+
+    if (case_name == "nominal")
+      case_cold_start(1'b1);
+    else if (case_name == "corner_tt" || case_name == "corner_ss_hot" || case_name == "corner_ff_cold")
+      case_cold_start(1'b0);
+    else if (case_name == "no_band" || case_name == "no_band_edge")
+      case_no_band();
+    else if (case_name == "stopped_feedback")
+      case_stopped_feedback();
+    else if (case_name == "reset_every_state")
+      case_reset_every_state();
+    else if (case_name == "dropouts")
+      case_dropouts();
+    else if (case_name == "return_20mhz")
+      case_offset_return(20.0e6);
+    else if (case_name == "return_60mhz")
+      case_offset_return(60.0e6);
+    else if (case_name == "return_125mhz")
+      case_offset_return(125.0e6);
+    else if (case_name == "missing_edges")
+      case_missing_edges();
+    else if (case_name == "phase_sweep")
+      case_phase_sweep();
+    else if (case_name == "count_resolution")
+      case_count_resolution();
+    else begin
+      $display("error: unknown case %s", case_name);
+      $finish(1);
+    end
+
+    $display("case %s %s checks=%0d failed=%0d time_us=%0.1f", case_name, failures == 0 ? "pass" : "miss",
+             checks, failures, $realtime / 1000.0);
+    $finish(0);
+  end
+
+endmodule
