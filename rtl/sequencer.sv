@@ -56,6 +56,7 @@ module sequencer
   logic [1:0] trial, trial_next;
   logic upward, upward_next;
   logic locked_next, lol_next, cal_fail_next;
+  logic relapses, relapses_next, give_up;
   logic search_start_next;
 
   // after a failed FLL run the neighbour in the direction of the error is tried first, then the other one
@@ -90,6 +91,8 @@ module sequencer
     lol_next = lol;
     cal_fail_next = cal_fail;
     search_start_next = 1'b0;
+    relapses_next = relapses;
+    give_up = 1'b0;
 
     if (!enable) begin
       next = S_IDLE;
@@ -121,6 +124,7 @@ module sequencer
             if (band_override) begin
               band_next = band_value;
               base_next = band_value;
+              relapses_next = 1'b0;
               next = S_PRESET;
             end else begin
               search_start_next = 1'b1;
@@ -139,6 +143,7 @@ module sequencer
               next = S_FAIL;
             end else begin
               base_next = search_band;
+              relapses_next = 1'b0;
               trial_next = '0;
               windows_next = '0;
               next = S_FLL;
@@ -162,32 +167,10 @@ module sequencer
             timer_next = '0;
             next = S_SETTLE;
           end else if (valid) begin
-            if (windows == WINDOWS_BITS'(FLL_WINDOWS_MAX - 1)) begin
-              windows_next = '0;
-              timer_next = '0;
-              next = S_PRESET;
-              if (band_override || trial == 2'd2) begin
-                next = S_FAIL;
-              end else if (trial == 2'd0) begin
-                upward_next = slow;
-                if (slow ? base != BAND_TOP : base != '0) begin
-                  trial_next = 2'd1;
-                  band_next = slow ? base + 1'b1 : base - 1'b1;
-                end else if (slow ? base != '0 : base != BAND_TOP) begin
-                  trial_next = 2'd2;
-                  band_next = slow ? base - 1'b1 : base + 1'b1;
-                end else begin
-                  next = S_FAIL;
-                end
-              end else if (second_fits) begin
-                trial_next = 2'd2;
-                band_next = second_try;
-              end else begin
-                next = S_FAIL;
-              end
-            end else begin
+            if (windows == WINDOWS_BITS'(FLL_WINDOWS_MAX - 1))
+              give_up = 1'b1;
+            else
               windows_next = windows + 1'b1;
-            end
           end
 
         S_SETTLE:
@@ -212,8 +195,6 @@ module sequencer
             // the FLL again only on counts that are off, never while they are within one
             lol_next = lol || locked;
             locked_next = 1'b0;
-            base_next = band;
-            trial_next = '0;
             windows_next = '0;
             next = S_FLL;
           end else if (valid) begin
@@ -226,10 +207,17 @@ module sequencer
           end else if (bad) begin
             lol_next = 1'b1;
             locked_next = 1'b0;
-            base_next = band;
-            trial_next = '0;
             windows_next = '0;
-            next = S_FLL;
+            // a band that loses lock twice without holding a long window in between counts as a failed
+            // FLL run, since a short window can't tell an oscillator held 30 MHz off at a rail
+            if (relapses == 1'b1) begin
+              give_up = 1'b1;
+            end else begin
+              relapses_next = 1'b1;
+              next = S_FLL;
+            end
+          end else if (valid && close) begin
+            relapses_next = 1'b0;
           end
 
         S_HOLD:
@@ -246,6 +234,33 @@ module sequencer
         default:
           next = S_IDLE;
       endcase
+    end
+
+    // next band after a failed FLL run
+    if (give_up) begin
+      windows_next = '0;
+      timer_next = '0;
+      relapses_next = 1'b0;
+      next = S_PRESET;
+      if (band_override || trial == 2'd2) begin
+        next = S_FAIL;
+      end else if (trial == 2'd0) begin
+        upward_next = slow;
+        if (slow ? base != BAND_TOP : base != '0) begin
+          trial_next = 2'd1;
+          band_next = slow ? base + 1'b1 : base - 1'b1;
+        end else if (slow ? base != '0 : base != BAND_TOP) begin
+          trial_next = 2'd2;
+          band_next = slow ? base - 1'b1 : base + 1'b1;
+        end else begin
+          next = S_FAIL;
+        end
+      end else if (second_fits) begin
+        trial_next = 2'd2;
+        band_next = second_try;
+      end else begin
+        next = S_FAIL;
+      end
     end
 
     if (next == S_FAIL) begin
@@ -269,6 +284,7 @@ module sequencer
       base <= '0;
       trial <= '0;
       upward <= 1'b0;
+      relapses <= 1'b0;
       band <= '0;
       locked <= 1'b0;
       lol <= 1'b0;
@@ -287,6 +303,7 @@ module sequencer
       base <= base_next;
       trial <= trial_next;
       upward <= upward_next;
+      relapses <= relapses_next;
       band <= band_next;
       locked <= locked_next;
       lol <= lol_next;

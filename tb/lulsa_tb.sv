@@ -85,6 +85,7 @@ module lulsa_tb;
   int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, ss_rises = 0;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
   int handover_errors = 0;
+  real worst_ss_delay = 0.0;
 
   always @(state)
     if (state == S_HOLD)
@@ -229,6 +230,8 @@ module lulsa_tb;
         fll_was = fll_en;
         stop = next_ref_edge();
         #150.0;
+        if (ss_was && ss_fall_time - stop > worst_ss_delay)
+          worst_ss_delay = ss_fall_time - stop;
         if (ss_was)
           check(ss_en === 1'b0 && ss_fall_time - stop <= 100.0,
                 $sformatf("SS_EN fell %0.1f ns after the stop in state %0d", ss_fall_time - stop, interrupted));
@@ -248,6 +251,7 @@ module lulsa_tb;
     check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
     case (interrupted)
       S_STARTUP:                check(resumed == S_STARTUP, $sformatf("state %0d after HOLD from STARTUP", resumed));
+      S_PRESET:                 check(resumed == S_PRESET, $sformatf("state %0d after HOLD from PRESET", resumed));
       S_SEARCH:                 check(resumed == S_SEARCH, $sformatf("state %0d after HOLD from SEARCH", resumed));
       S_FLL, S_SETTLE, S_TRACK: check(resumed == S_FLL, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
       S_LOCKED, S_RELOCK:       check(resumed == S_RELOCK, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
@@ -296,11 +300,17 @@ module lulsa_tb;
     end
   endtask
 
-  task automatic case_no_band();
+  // far: every band far above 4 GHz; edge: band 0 ends 40 MHz above it, within a count of the short window,
+  // so the search hands over and the long window has to find the error
+  task automatic case_no_band(input bit far);
     reset_pulse();
     `WAIT_FOR(cal_fail === 1'b1, 150000.0)
     check(cal_fail === 1'b1, $sformatf("no cal_fail (state %0d, band %0d)", state, band));
-    check(locked === 1'b0 && ss_rises == 0, "lock or SS_EN on an oscillator that no band tunes");
+    if (far)
+      check(ss_rises == 0, "SS_EN on an oscillator far from every band");
+    else
+      $display("note %s: %0d handovers, lol raised %0d times before cal_fail", case_name, ss_rises, lol_rises);
+    check(locked === 1'b0, "locked on an oscillator that no band tunes");
     check(state == S_FAIL, "not in FAIL");
     $display("note %s: cal_fail at %0.2f us on band %0d", case_name, $realtime / 1000.0, band);
   endtask
@@ -442,7 +452,18 @@ module lulsa_tb;
       #(2.2 * LONG_WINDOW_CYCLES * 16.0);
       check(locked === 1'b1 && lol === 1'b0 && state == S_LOCKED, "lock lost after the dropouts");
     end
+    // PRESET, before an FLL run on a band set through the registers
+    reg_write(2'd1, 16'd5);
+    reg_write(2'd0, 16'h0007);
+    `WAIT_FOR(state == S_PRESET, 3000.0)
+    repeat (4) @(posedge clk_ref2);
+    check(state == S_PRESET, "PRESET not reached");
+    dropout_here(lengths[0], 0.0);
+    check(state == S_PRESET, "PRESET not resumed after HOLD");
+    `WAIT_FOR(locked === 1'b1, 14000.0)
+    check(locked === 1'b1, "no lock after a dropout in PRESET");
     check(lol_rises == 0, $sformatf("lol rose %0d times in dropouts that returned in phase", lol_rises));
+    $display("note %s: SS_EN fell at most %0.1f ns after the reference stopped", case_name, worst_ss_delay);
   endtask
 
   // oscillator returning off frequency: the FLL must run again
@@ -501,9 +522,13 @@ module lulsa_tb;
     `WAIT_FOR(state == S_LOCKED, 1000.0)
     holds = hold_entries;
     vco.jitter = 0.02;
+    // CLK_FB2 falls as the watched bit changes near 1.1 and 9.1 ns, where the sampling is held 50 us
     for (int step = 0; step < 320; step++) begin
       vco.fb2_delay = 1.0 + 0.05 * step;
-      #1000.0;
+      if (step <= 4 || (step >= 160 && step <= 164))
+        #50000.0;
+      else
+        #1000.0;
     end
     check(lor_rises == 0, $sformatf("lor rose %0d times at equal frequencies", lor_rises));
     check(hold_entries == holds && locked === 1'b1 && lol === 1'b0, "lock disturbed by the phase of CLK_REF2");
@@ -565,8 +590,10 @@ module lulsa_tb;
       case_cold_start(1'b1);
     else if (case_name == "corner_tt" || case_name == "corner_ss_hot" || case_name == "corner_ff_cold")
       case_cold_start(1'b0);
-    else if (case_name == "no_band" || case_name == "no_band_edge")
-      case_no_band();
+    else if (case_name == "no_band")
+      case_no_band(1'b1);
+    else if (case_name == "no_band_edge")
+      case_no_band(1'b0);
     else if (case_name == "stopped_feedback")
       case_stopped_feedback();
     else if (case_name == "reset_every_state")

@@ -1,0 +1,242 @@
+"""Logic bench: Verilator lint and Yosys synthesis of lulsa_ctrl, then the Icarus testbenches.
+
+The closed-loop testbench runs each case in its own vvp process around the real-number loop model, with the
+oscillator's tuning table written here from tests/cases. Figures: failures (failed checks, lint and synthesis
+complaints, inferred latches), unknown_outputs (from the reset test) and cases.
+"""
+
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# package first, then every module of the design
+RTL = ("rtl/lulsa_pkg.sv", "rtl/ref_monitor.sv", "rtl/fb_counter.sv", "rtl/lock_detect.sv", "rtl/band_search.sv",
+       "rtl/sequencer.sv", "rtl/regs.sv", "rtl/lulsa_ctrl.sv")
+TOP = "lulsa_ctrl"
+TESTBENCH = ("tb/vco_model.sv", "tb/lulsa_tb.sv")
+RESET_TESTBENCH = ("tb/lulsa_reset_tb.sv",)
+TOOLS = ("iverilog", "vvp", "verilator", "yosys")
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+BANDS = tuple(range(8))
+COLUMNS = ("band", "vctrl_v", "frequency_ghz")
+
+# oscillators that no band tunes to 4 GHz: far above it, and just above the reach of band 0
+NO_BAND_SHIFT_HZ = 700e6
+EDGE_BAND_LOWEST_HZ = 4.04e9
+
+# flat bands 44 MHz apart with band 3 at 4.001 GHz and band 4 at 4.045 GHz
+RESOLUTION_BAND3_HZ = 4.001e9
+RESOLUTION_STEP_HZ = 44e6
+
+CASES = (
+    ("nominal", "tt"),
+    ("corner_tt", "tt"),
+    ("corner_ss_hot", "ss_hot"),
+    ("corner_ff_cold", "ff_cold"),
+    ("no_band", "no_band"),
+    ("no_band_edge", "no_band_edge"),
+    ("stopped_feedback", "tt"),
+    ("reset_every_state", "tt"),
+    ("dropouts", "tt"),
+    ("return_20mhz", "tt"),
+    ("return_60mhz", "tt"),
+    ("return_125mhz", "tt"),
+    ("missing_edges", "tt"),
+    ("phase_sweep", "tt"),
+    ("count_resolution", "resolution"),
+)
+WORKERS = 2
+
+CASE_LINE = re.compile(r"^case (\S+) (pass|miss) checks=(\d+) failed=(\d+)")
+UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
+CELLS_LINE = re.compile(r"^\s+(\d+)\s+cells$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_band_table(path):
+    """{band: [(vctrl_v, frequency_hz), ...]} rising in VCTRL, from a CSV with '#' comment lines."""
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or any(column not in rows[0] for column in COLUMNS):
+        raise ValueError(f"{path}: no {', '.join(COLUMNS)} columns")
+    table = {}
+    for row in rows:
+        try:
+            band = int(row["band"])
+            vctrl = float(row["vctrl_v"])
+            frequency = float(row["frequency_ghz"]) * 1e9
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"{path}: unreadable row {row}") from error
+        if band not in BANDS or not math.isfinite(vctrl) or not math.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"{path}: bad row {row}")
+        table.setdefault(band, []).append((vctrl, frequency))
+    if sorted(table) != list(BANDS):
+        raise ValueError(f"{path}: bands {sorted(table)}, all of {BANDS[0]} to {BANDS[-1]} needed")
+    for band, points in table.items():
+        points.sort()
+        voltages = [vctrl for vctrl, _ in points]
+        if len(points) < 2 or len(set(voltages)) != len(voltages):
+            raise ValueError(f"{path}: band {band} needs two or more distinct VCTRL points")
+    return table
+
+
+def shifted(table, offset_hz):
+    return {band: [(vctrl, frequency + offset_hz) for vctrl, frequency in points] for band, points in table.items()}
+
+
+def edge_table(table, lowest_hz=EDGE_BAND_LOWEST_HZ):
+    """The table moved up until its lowest frequency of band 0 is lowest_hz."""
+    return shifted(table, lowest_hz - min(frequency for _, frequency in table[BANDS[0]]))
+
+
+def resolution_table(voltages=(0.4, 1.1, 1.3)):
+    return {band: [(vctrl, RESOLUTION_BAND3_HZ + (band - 3) * RESOLUTION_STEP_HZ) for vctrl in voltages]
+            for band in BANDS}
+
+
+def write_table(table, path):
+    with open(path, "w") as stream:
+        for band in BANDS:
+            for vctrl, frequency in table[band]:
+                stream.write(f"{band} {vctrl:.6g} {frequency:.9e}\n")
+
+
+def parse_case(text):
+    """(name, passed, checks, failed) from the last case line of a vvp run."""
+    found = [CASE_LINE.match(line) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if not found:
+        raise BenchError("no case line in the simulation's output")
+    match = found[-1]
+    return match.group(1), match.group(2) == "pass", int(match.group(3)), int(match.group(4))
+
+
+def parse_unknown(text):
+    found = [UNKNOWN_LINE.match(line) for line in text.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise BenchError("the reset test printed no unknown_outputs line")
+    return int(found[0].group(1))
+
+
+def tool_complaints(text, prefixes):
+    return [line for line in text.splitlines() if line.lstrip().startswith(prefixes)]
+
+
+def run(command, work, log_name):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (work / log_name).write_text(text)
+    return result.returncode, text
+
+
+def lint(work):
+    code, text = run(["verilator", "--lint-only", "-Wall", "-Irtl", *RTL, "--top-module", TOP], work, "lint.log")
+    complaints = tool_complaints(text, ("%Warning", "%Error"))
+    if code != 0 and not complaints:
+        complaints = [f"verilator exited with {code}"]
+    return complaints
+
+
+def synthesis(work):
+    script = (f"read_slang {' '.join(RTL)} --top {TOP}; hierarchy -check -top {TOP}; proc; flatten; "
+              f"synth -top {TOP}; check -assert; stat")
+    code, text = run(["yosys", "-p", script], work, "synthesis.log")
+    complaints = tool_complaints(text, ("Warning:", "ERROR:"))
+    complaints += [line for line in text.splitlines() if "Latch inferred" in line or "$dlatch" in line
+                   or "$_DLATCH" in line]
+    if code != 0 and not complaints:
+        complaints = [f"yosys exited with {code}"]
+    cells = [int(match.group(1)) for match in map(CELLS_LINE.match, text.splitlines()) if match]
+    if code == 0 and not cells:
+        raise BenchError("yosys printed no cell count")
+    return complaints, cells[-1] if cells else 0
+
+
+def tables(work):
+    corners = {corner: read_band_table(ROOT / f"tests/cases/band_table_{corner}.csv") for corner in CORNERS}
+    built = dict(corners)
+    built["no_band"] = shifted(corners["tt"], NO_BAND_SHIFT_HZ)
+    built["no_band_edge"] = edge_table(corners["tt"])
+    built["resolution"] = resolution_table()
+    paths = {}
+    for name, table in built.items():
+        paths[name] = work / f"table_{name}.txt"
+        write_table(table, paths[name])
+    return paths
+
+
+def simulate_case(work, image, name, table):
+    result = subprocess.run(["vvp", "-n", str(image), f"+case={name}", f"+table={table}"], cwd=work,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (work / f"case_{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"case {name}: vvp exited with {result.returncode}")
+    found = parse_case(text)
+    if found[0] != name:
+        raise BenchError(f"case {name}: the simulation reported case {found[0]}")
+    return found
+
+
+def main():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"missing tools: {', '.join(missing)}")
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    lint_complaints = lint(work)
+    synthesis_complaints, cells = synthesis(work)
+    for line in lint_complaints + synthesis_complaints:
+        print(f"complaint: {line.strip()}")
+
+    image = work / "lulsa_tb.vvp"
+    reset_image = work / "lulsa_reset_tb.vvp"
+    for target, top, sources in ((image, "lulsa_tb", TESTBENCH), (reset_image, "lulsa_reset_tb", RESET_TESTBENCH)):
+        code, text = run(["iverilog", "-g2012", "-o", str(target), "-s", top, *RTL, *sources], work,
+                         f"compile_{top}.log")
+        if code != 0:
+            raise BenchError(f"iverilog failed on {top}: {text.strip()[:400]}")
+
+    code, text = run(["vvp", "-n", str(reset_image)], work, "reset.log")
+    if code != 0:
+        raise BenchError(f"the reset test exited with {code}")
+    unknown = parse_unknown(text)
+
+    paths = tables(work)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda case: simulate_case(work, image, case[0], paths[case[1]]), CASES))
+
+    failed_checks = 0
+    for name, passed, checks, failed in results:
+        failed_checks += failed
+        print(f"case {name}: {'pass' if passed else 'miss'} ({checks} checks, {failed} failed)")
+
+    print(f"lint_complaints = {len(lint_complaints)}")
+    print(f"synthesis_complaints = {len(synthesis_complaints)}")
+    print(f"synthesis_cells = {cells}")
+    print(f"failures = {failed_checks + len(lint_complaints) + len(synthesis_complaints)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cases = {len(results)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
