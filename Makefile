@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lulsa.toml
 SIM := build/signoff/lulsa.sim
 
-.PHONY: all build test signoff loop vco divider plots behavioural transistor-vco pending
+.PHONY: all build test signoff loop vco divider logic plots behavioural transistor-vco pending
 
 all: build test
 
@@ -21,6 +21,10 @@ signoff: build
 
 loop vco divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# lint, synthesis, the closed-loop testbench and the reset test, as the logic bench runs them
+logic:
+	$(PYTHON) benches/logic_bench.py
 
 plots:
 	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold

@@ -195,3 +195,34 @@ Measurement code
 Divider count window past the record
    Floating-point rounding put the end of the counting window after the last sample, and the crossing
    code refused it. The window end is now clamped to the last sample.
+
+Logic
+-----
+
+Band search never saw its counts in Icarus
+   An enum comparison inside a port connection (``.ready(ready && state == S_SEARCH)``) was always false in
+   Icarus 13, so the search waited for ever on its first window. The condition is now a separate
+   continuous assignment.
+
+Flop with both an asynchronous reset and set refused by Yosys
+   ``read_slang`` does not accept a flop with two asynchronous controls, which the loss-of-reference flag
+   first had. The flag and its synchroniser now keep the set alone, and are cleared synchronously while
+   the CLK_REF2 domain leaves reset.
+
+lor flopped both as data and as an asynchronous set
+   Verilator's lint (SYNCASYNCNET) refused lor as the flag's set and as data in the feedback counter. The
+   set now comes from a copy of lor that is used for nothing else.
+
+Band 40 MHz short of 4 GHz at its rail was never given up
+   In the bench's edge case band 0 reaches only 4.04 GHz with VCTRL at the rail. The helper loop stopped
+   there, a short window read 129, the sequencer handed over and locked, and the long window then raised
+   lol and restarted the helper on the same band, for ever and without cal_fail. A band that now loses
+   lock twice without holding a long window in between counts as a failed helper run, so the neighbours
+   are tried and cal_fail follows (logic bench, case no_band_edge, at 99 us). locked is still asserted for
+   about 17 us on each of the two attempts, because one count of the short window is 31 MHz.
+
+Neighbour band tried after a dropout
+   A first form of that rule gave up on any band that had not yet held a long window. A dropout 3 us into
+   the first lock, with the oscillator returning 20 MHz off, then sent the sequencer to band 6, where the
+   helper ran VCTRL into the rail and a short window read within one while it slewed, so it locked 26 MHz
+   off (case return_20mhz, phase error 124 ps). The rule now counts relapses instead.

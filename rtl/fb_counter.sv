@@ -76,10 +76,12 @@ module fb_counter
         if (done_sync[2] != done_sync[1]) begin
           waiting <= 1'b0;
           busy <= 1'b0;
-          ready <= !discard && !abort;
-          count <= fb_sum;
-          void_window <= fb_void;
-          result_long <= pending_long;
+          if (!discard && !abort) begin
+            ready <= 1'b1;
+            count <= fb_sum;
+            void_window <= fb_void;
+            result_long <= pending_long;
+          end
         end else if (patience == PATIENCE_BITS'(COUNT_TIMEOUT_CYCLES)) begin
           waiting <= 1'b0;
           busy <= 1'b0;

@@ -33,10 +33,11 @@ package lulsa_pkg;
   localparam int LOR_FB2_CYCLES = 4;
   localparam int RELOCK_WAIT_CYCLES = 32;
 
-  // feedback counter, CLK_REF2 cycles after a window closes before CLK_FB2 counts as stopped
+  // feedback counter: CLK_REF2 cycles after a window closes before CLK_FB2 counts as stopped, and the widths
+  // of each edge's counter and of their sum
   localparam int COUNT_TIMEOUT_CYCLES = 16;
   localparam int EDGE_COUNT_BITS = 12;
-  localparam int COUNT_BITS = EDGE_COUNT_BITS + 1;
+  localparam int COUNT_BITS = 13;
 
   // sequencer states, as read in STATUS
   typedef enum logic [3:0] {

@@ -279,8 +279,10 @@ module lulsa_tb;
   task automatic case_cold_start(input bit nominal);
     real lock_us, lock_v;
     int b;
+    logic [15:0] status, value;
     cold_start(12.0, lock_us);
-    $display("note %s: locked after %0.2f us on band %0d", case_name, lock_us, band);
+    if (locked === 1'b1)
+      $display("note %s: locked after %0.2f us on band %0d", case_name, lock_us, band);
     b = band;
     lock_v = vco.lock_voltage(b, TARGET_HZ);
     check(lock_v >= 0.4 && lock_v <= 1.3, $sformatf("band %0d does not reach 4 GHz in its table", b));
@@ -291,12 +293,23 @@ module lulsa_tb;
     #2000.0;
     check_phase(10.0);
     if (nominal) begin
+      // registers in lock
+      reg_read(2'd2, status);
+      check(status[0] === 1'b1 && status[3:1] === 3'b000 && status[7:4] === 4'(S_LOCKED),
+            $sformatf("STATUS reads %h in lock", status));
+      reg_read(2'd1, value);
+      check(value === {13'd0, band}, $sformatf("BAND reads %h on band %0d", value, band));
+      reg_read(2'd3, value);
+      check(value > 16'd120 && value < 16'd136, $sformatf("COUNT reads %0d after the short windows", value));
+
       // two long windows in lock: no error, no loss
       #(2.2 * LONG_WINDOW_CYCLES * 16.0);
       check(locked === 1'b1 && lol === 1'b0 && lor === 1'b0 && lor_rises == 0, "lock held over two long windows");
       check(fll_rises == 1, $sformatf("FLL_EN rose %0d times in a clean lock", fll_rises));
       check(hold_entries == 0, "HOLD without a dropout");
       check_phase(10.0);
+      reg_read(2'd3, value);
+      check(value >= 16'd2047 && value <= 16'd2049, $sformatf("COUNT reads %0d after the long windows", value));
     end
   endtask
 
