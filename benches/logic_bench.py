@@ -137,23 +137,23 @@ def tool_complaints(text, prefixes):
 
 
 def run(command, work, log_name):
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (work / log_name).write_text(text)
     return result.returncode, text
 
 
-def lint(work):
-    code, text = run(["verilator", "--lint-only", "-Wall", "-Irtl", *RTL, "--top-module", TOP], work, "lint.log")
+def lint(work, sources=RTL, top=TOP):
+    code, text = run(["verilator", "--lint-only", "-Wall", *sources, "--top-module", top], work, "lint.log")
     complaints = tool_complaints(text, ("%Warning", "%Error"))
     if code != 0 and not complaints:
         complaints = [f"verilator exited with {code}"]
     return complaints
 
 
-def synthesis(work):
-    script = (f"read_slang {' '.join(RTL)} --top {TOP}; hierarchy -check -top {TOP}; proc; flatten; "
-              f"synth -top {TOP}; check -assert; stat")
+def synthesis(work, sources=RTL, top=TOP):
+    script = (f"read_slang {' '.join(str(source) for source in sources)} --top {top}; hierarchy -check -top {top}; "
+              f"proc; flatten; synth -top {top}; check -assert; stat")
     code, text = run(["yosys", "-p", script], work, "synthesis.log")
     complaints = tool_complaints(text, ("Warning:", "ERROR:"))
     complaints += [line for line in text.splitlines() if "Latch inferred" in line or "$dlatch" in line

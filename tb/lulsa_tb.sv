@@ -440,10 +440,10 @@ module lulsa_tb;
         check(locked === 1'b1, "no lock after a dropout in TRACK");
       end
 
-      // from lock: 8 points of the long window, then twice in RELOCK
+      // from lock: 16 points of the long window, then twice in RELOCK
       `WAIT_FOR(state == S_LOCKED, 20000.0)
-      for (int point = 0; point < 8; point++) begin
-        wait_window_share(S_LOCKED, 0.02 + 0.124 * point, 40000.0);
+      for (int point = 0; point < 16; point++) begin
+        wait_window_share(S_LOCKED, 0.01 + 0.0615 * point, 40000.0);
         dropout_here(lengths[i], 0.0);
       end
       for (int point = 0; point < 2; point++) begin

@@ -136,6 +136,53 @@ def test_tool_complaints():
     assert logic_bench.tool_complaints("ABC: Warning: combinational\nWarning: latch\n", ("Warning:",)) == ["Warning: latch"]
 
 
+# lint and synthesis on small modules with a known answer
+
+LATCH = """module held (input logic enable, input logic d, output logic q);
+  always_comb if (enable) q = d;
+endmodule
+"""
+
+FLOP = """module held (input logic clk, input logic rst_n, input logic d, output logic q);
+  always_ff @(posedge clk or negedge rst_n) if (!rst_n) q <= 1'b0; else q <= d;
+endmodule
+"""
+
+UNUSED = """module held (input logic clk, input logic d, input logic spare, output logic q);
+  always_ff @(posedge clk) q <= d;
+endmodule
+"""
+
+
+def test_a_latch_is_refused(tmp_path):
+    # read_slang elaborates the latch as a loop through a multiplexer, which Yosys reports; Verilator names it
+    source = tmp_path / "held.sv"
+    source.write_text(LATCH)
+    complaints, _ = logic_bench.synthesis(tmp_path, (source,), "held")
+    assert any("logic loop" in line for line in complaints)
+    assert any("LATCH" in line for line in logic_bench.lint(tmp_path, (source,), "held"))
+
+
+def test_synthesis_of_a_flop(tmp_path):
+    source = tmp_path / "held.sv"
+    source.write_text(FLOP)
+    complaints, cells = logic_bench.synthesis(tmp_path, (source,), "held")
+    assert complaints == [] and cells == 1
+
+
+def test_lint_counts_an_unused_input(tmp_path):
+    source = tmp_path / "held.sv"
+    source.write_text(UNUSED)
+    assert len(logic_bench.lint(tmp_path, (source,), "held")) >= 1
+    source.write_text(FLOP)
+    assert logic_bench.lint(tmp_path, (source,), "held") == []
+
+
+def test_missing_source_fails_synthesis(tmp_path):
+    complaints, _ = logic_bench.synthesis(tmp_path, (tmp_path / "absent.sv",), "held")
+    assert complaints
+
+
 # the testbench itself, on the design and on the planted fault
 
 def compile_and_run(tmp_path, rtl_root, case, table):
