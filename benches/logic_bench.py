@@ -33,9 +33,11 @@ COLUMNS = ("band", "vctrl_v", "frequency_ghz")
 NO_BAND_SHIFT_HZ = 700e6
 EDGE_BAND_LOWEST_HZ = 4.04e9
 
-# flat bands 44 MHz apart with band 3 at 4.001 GHz and band 4 at 4.045 GHz
+# flat bands 44 MHz apart with band 3 at 4.001 GHz and band 4 at 4.045 GHz, and band 2 at exactly 4.000 GHz
 RESOLUTION_BAND3_HZ = 4.001e9
 RESOLUTION_STEP_HZ = 44e6
+RESOLUTION_EXACT_BAND = 2
+TARGET_HZ = 4.0e9
 
 CASES = (
     ("nominal", "tt"),
@@ -103,8 +105,10 @@ def edge_table(table, lowest_hz=EDGE_BAND_LOWEST_HZ):
 
 
 def resolution_table(voltages=(0.4, 1.1, 1.3)):
-    return {band: [(vctrl, RESOLUTION_BAND3_HZ + (band - 3) * RESOLUTION_STEP_HZ) for vctrl in voltages]
-            for band in BANDS}
+    table = {band: [(vctrl, RESOLUTION_BAND3_HZ + (band - 3) * RESOLUTION_STEP_HZ) for vctrl in voltages]
+             for band in BANDS}
+    table[RESOLUTION_EXACT_BAND] = [(vctrl, TARGET_HZ) for vctrl in voltages]
+    return table
 
 
 def write_table(table, path):

@@ -547,17 +547,20 @@ module lulsa_tb;
     check(hold_entries == holds && locked === 1'b1 && lol === 1'b0, "lock disturbed by the phase of CLK_REF2");
   endtask
 
-  // counts at 4.045 and 4.001 GHz over many window phases
+  // counts at 4.045, 4.001 and exactly 4.000 GHz over many window phases
   task automatic case_count_resolution();
-    int odd, kept_fast, seen_fast, seen_slow, low_fast;
+    int odd, kept_fast, seen_fast, seen_slow, low_fast, seen_exact, wrong_exact;
+    seen_exact = 0;
+    wrong_exact = 0;
     odd = 0;
     kept_fast = 0;
     seen_fast = 0;
     seen_slow = 0;
     low_fast = 0;
     reset_pulse();
-    for (int run = 0; run < 24; run++) begin
-      vco.shift_divider(1.37 + 0.61 * run);
+    // the window phase moves by about half an oscillator cycle a run, so 128 runs sweep a whole CLK_FB2 period
+    for (int run = 0; run < 128; run++) begin
+      vco.shift_divider(0.53);
       count_entries = 0;
       reg_write(2'd0, 16'h0003);
       `WAIT_FOR(state == S_SEARCH, 2000.0)
@@ -570,6 +573,11 @@ module lulsa_tb;
           if (count_log[i] <= COUNT_TARGET)
             low_fast++;
         end
+        if (band_log[i] == 2) begin
+          seen_exact++;
+          if (count_log[i] != COUNT_TARGET)
+            wrong_exact++;
+        end
         if (band_log[i] == 3) begin
           seen_slow++;
           if (count_log[i] % 2 == 1)
@@ -577,11 +585,14 @@ module lulsa_tb;
         end
       end
     end
-    $display("note %s: %0d windows at 4.045 GHz, %0d at 4.001 GHz, %0d odd", case_name, seen_fast, seen_slow, odd);
-    check(seen_fast >= 24 && seen_slow >= 1, "too few windows at the two frequencies");
+    $display("note %s: %0d windows at 4.045 GHz, %0d at 4.001 GHz (%0d odd), %0d at 4.000 GHz", case_name,
+             seen_fast, seen_slow, odd, seen_exact);
+    check(seen_fast >= 128 && seen_slow >= 64, "too few windows at the two frequencies");
     check(low_fast == 0, $sformatf("%0d windows at 4.045 GHz read 128 or less", low_fast));
     check(kept_fast == 0, $sformatf("the 4.045 GHz band was kept %0d times", kept_fast));
     check(odd > 0, "no odd count at 4.001 GHz");
+    check(seen_exact >= 128 && wrong_exact == 0, $sformatf("%0d of %0d windows at 4.000 GHz did not read 128",
+          wrong_exact, seen_exact));
   endtask
 
   initial begin

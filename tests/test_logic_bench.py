@@ -92,6 +92,8 @@ def test_resolution_table():
     table = logic_bench.resolution_table()
     assert all(frequency == pytest.approx(4.001 * GHZ) for _, frequency in table[3])
     assert all(frequency == pytest.approx(4.045 * GHZ) for _, frequency in table[4])
+    assert all(frequency == 4.0 * GHZ for _, frequency in table[2])
+    assert table[1][0][1] < table[2][0][1] < table[3][0][1]
 
 
 def test_written_table(tmp_path):
