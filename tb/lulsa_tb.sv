@@ -104,10 +104,19 @@ module lulsa_tb;
   always @(posedge lor) lor_rises++;
   always @(negedge locked) if (rst_n) locked_falls++;
 
-  // FLL_EN must fall on the edge at which SS_EN rises
-  always @(posedge ss_en)
-    if (!lor && fll_fall_time != $realtime)
-      handover_errors++;
+  // at handover FLL_EN must fall on the edge at which SS_EN rises
+  int handovers = 0;
+
+  always @(posedge ss_en) begin : handover
+    real rise;
+    rise = $realtime;
+    #0.01;
+    if (state == S_TRACK) begin
+      handovers++;
+      if (fll_fall_time != rise)
+        handover_errors++;
+    end
+  end
 
   // window counts as returned to the sequencer
   int count_log [0:255];
@@ -288,7 +297,7 @@ module lulsa_tb;
     check(lock_v >= 0.4 && lock_v <= 1.3, $sformatf("band %0d does not reach 4 GHz in its table", b));
     check(b == expected_band() || b == expected_band() + 1 || b == expected_band() - 1,
           $sformatf("band %0d, search should end on %0d or a neighbour", b, expected_band()));
-    check(handover_errors == 0, "FLL_EN and SS_EN did not change on the same edge at handover");
+    check(handovers > 0 && handover_errors == 0, "FLL_EN and SS_EN did not change on the same edge at handover");
     check(fll_en === 1'b0 && ss_en === 1'b1 && preset === 1'b0 && en === 1'b1, "outputs in lock");
     #2000.0;
     check_phase(10.0);
@@ -339,7 +348,6 @@ module lulsa_tb;
   endtask
 
   task automatic reset_in(input state_t wanted);
-    real lock_us;
     case (wanted)
       S_IDLE: begin
         reg_write(2'd0, 16'h0000);
@@ -401,7 +409,7 @@ module lulsa_tb;
     lengths[1] = 256;
     cold_start(12.0, lock_us);
     foreach (lengths[i]) begin
-      // interrupted the first lock: each state from a fresh start
+      // before the first lock: each state from a fresh start
       reset_pulse();
       `WAIT_FOR(state == S_STARTUP, 200.0)
       repeat (10) @(posedge clk_ref2);
@@ -460,7 +468,7 @@ module lulsa_tb;
         check(state == S_RELOCK, "not in RELOCK for the second dropout");
         dropout_here(lengths[i], 0.0);
       end
-      // resumed the last dropout a long window must pass without an error
+      // after the last dropout a long window must pass without an error
       `WAIT_FOR(state == S_LOCKED, 6000.0)
       #(2.2 * LONG_WINDOW_CYCLES * 16.0);
       check(locked === 1'b1 && lol === 1'b0 && state == S_LOCKED, "lock lost after the dropouts");
@@ -507,10 +515,10 @@ module lulsa_tb;
     check_phase(10.0);
   endtask
 
-  // a few missing reference edges in lock
+  // a few missing reference edges in lock; each stretches the open long window by one count unless lor voids it
   task automatic case_missing_edges();
     real lock_us;
-    int flls, lols, falls;
+    int flls, lols, falls, lors, worst;
     cold_start(12.0, lock_us);
     `WAIT_FOR(state == S_LOCKED, 1000.0)
     flls = fll_rises;
@@ -518,9 +526,20 @@ module lulsa_tb;
     falls = locked_falls;
     for (int missing = 1; missing <= 5; missing++) begin
       wait_window_share(S_LOCKED, 0.1 * missing, 40000.0);
+      lors = lor_rises;
+      count_entries = 0;
       drop_reference(missing);
-      $display("note %s: %0d missing edges, lor %s", case_name, missing, lor_rises > 0 ? "seen" : "not seen");
       #(2.5 * LONG_WINDOW_CYCLES * 16.0);
+      worst = 0;
+      for (int i = 0; i < count_entries; i++)
+        if (count_log[i] > 1000 && (count_log[i] - LONG_COUNT_TARGET > worst || LONG_COUNT_TARGET - count_log[i] > worst))
+          worst = count_log[i] > LONG_COUNT_TARGET ? count_log[i] - LONG_COUNT_TARGET : LONG_COUNT_TARGET - count_log[i];
+      if (lor_rises > lors)
+        $display("note %s: %0d missing edges, lor raised, the window void", case_name, missing);
+      else
+        $display("note %s: %0d missing edges, lor not raised, largest long-window error %0d", case_name, missing, worst);
+      if (missing >= 3 && lor_rises == lors)
+        check(worst >= LONG_ERROR, $sformatf("%0d missing edges left no error in the long window", missing));
       check(locked === 1'b1 && locked_falls == falls, $sformatf("locked fell after %0d missing edges", missing));
       check(fll_rises == flls, $sformatf("FLL_EN rose after %0d missing edges", missing));
       check(lol_rises == lols, $sformatf("lol after %0d missing edges", missing));
