@@ -86,6 +86,7 @@ module lulsa_tb;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
   int handover_errors = 0;
   real worst_ss_delay = 0.0;
+  int ss_stops = 0;
 
   always @(state)
     if (state == S_HOLD)
@@ -239,6 +240,8 @@ module lulsa_tb;
         fll_was = fll_en;
         stop = next_ref_edge();
         #150.0;
+        if (ss_was)
+          ss_stops++;
         if (ss_was && ss_fall_time - stop > worst_ss_delay)
           worst_ss_delay = ss_fall_time - stop;
         if (ss_was)
@@ -484,7 +487,8 @@ module lulsa_tb;
     `WAIT_FOR(locked === 1'b1, 14000.0)
     check(locked === 1'b1, "no lock after a dropout in PRESET");
     check(lol_rises == 0, $sformatf("lol rose %0d times in dropouts that returned in phase", lol_rises));
-    $display("note %s: SS_EN fell at most %0.1f ns after the reference stopped", case_name, worst_ss_delay);
+    $display("note %s: %0d stops with SS_EN high, SS_EN fell at most %0.1f ns after the reference stopped", case_name,
+             ss_stops, worst_ss_delay);
   endtask
 
   // oscillator returning off frequency: the FLL must run again

@@ -1,0 +1,116 @@
+# Control logic
+
+`lulsa_ctrl` starts the oscillator, picks its band, runs the frequency-locked helper until the sub-sampling
+path can take over, and watches the lock and the reference. It runs on CLK_REF2 and CLK_FB2, both 62.5 MHz.
+Every window, wait and count is a constant of `lulsa_pkg.sv`, and the loop model reads them from there.
+
+| Module | Clock | Function |
+|---|---|---|
+| lulsa_ctrl | both | top level, reset synchronisers, the pump enables gated by lor |
+| sequencer | CLK_REF2 | states, registered outputs, window requests outside the search |
+| band_search | CLK_REF2 | binary search of BAND with PRESET high, and the range check of bands 0 and 7 |
+| fb_counter | both | window timer and handshake on CLK_REF2, one counter and one window synchroniser on each edge of CLK_FB2 |
+| ref_monitor | both | toggle bit on CLK_REF2, lor on CLK_FB2, the loss-of-reference flag back on CLK_REF2 |
+| lock_detect | CLK_REF2 | runs of valid windows within the tolerance and off by the error limit |
+| regs | CLK_REF2 | register block |
+
+Reset is asserted asynchronously and released on the second edge of each domain's own clock. A domain whose
+clock does not run stays in reset, so every output is defined from the moment rst_n falls.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_ref2, clk_fb2 | in | reference and feedback divided to 62.5 MHz |
+| rst_n | in | asynchronous reset, low active |
+| reg_addr[1:0], reg_wdata[15:0], reg_we | in | register bus, sampled on CLK_REF2 |
+| reg_rdata[15:0] | out | read data, one cycle after the address |
+| en | out | bias and oscillator on |
+| preset | out | VCTRL and C1 held at VSEARCH |
+| fll_en | out | helper pump on |
+| ss_en | out | sub-sampling pump on |
+| band[2:0] | out | bank code |
+| locked, lol, cal_fail | out | status, CLK_REF2 domain |
+| lor | out | loss of reference, CLK_FB2 domain |
+
+## Registers
+
+| Address | Name | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable (reset 1), 1 restart (write 1, reads 0), 2 band_override |
+| 1 | BAND | 2:0 band used when band_override is set; reads the band in use |
+| 2 | STATUS | 0 locked, 1 lol, 2 lor, 3 cal_fail, 7:4 state |
+| 3 | COUNT | 12:0 count of the last window that completed |
+
+## States
+
+The outputs are registered from the next state, so FLL_EN falls and SS_EN rises on the same CLK_REF2 edge at
+handover. lor clears FLL_EN and SS_EN at once, whatever the state.
+
+| Code | State | EN | PRESET | FLL_EN | SS_EN | locked | Leaves |
+|---|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | 0 | 0 | 0 | at once while enable is set |
+| 1 | STARTUP | 1 | 0 | 0 | 0 | 0 | after STARTUP_CYCLES, to SEARCH, or to PRESET with band_override |
+| 2 | SEARCH | 1 | 1 | 0 | 0 | 0 | to FLL when the search ends, to FAIL |
+| 3 | PRESET | 1 | 1 | 0 | 0 | 0 | after PRESET_CYCLES, to FLL |
+| 4 | FLL | 1 | 0 | 1 | 0 | 0 | to SETTLE on a window within LOCK_TOLERANCE |
+| 5 | SETTLE | 1 | 0 | 1 | 0 | 0 | after FLL_SETTLE_CYCLES, to TRACK |
+| 6 | TRACK | 1 | 0 | 0 | 1 | 0 | to LOCKED or back to FLL |
+| 7 | LOCKED | 1 | 0 | 0 | 1 | 1 | to FLL on two long windows in error |
+| 8 | HOLD | 1 | 0 | 0 | 0 | kept | when the loss-of-reference flag has cleared |
+| 9 | RELOCK | 1 | 0 | 0 | 1 | kept | to LOCKED or to FLL |
+| 10 | FAIL | 1 | 1 | 0 | 0 | 0 | on restart or enable cleared |
+
+BAND is 0 in IDLE and STARTUP, follows the search in SEARCH, and holds the band under trial afterwards.
+restart sends every state to STARTUP and clears locked, lol and cal_fail.
+
+## Counting
+
+A window lasts WINDOW_CYCLES (64) or LONG_WINDOW_CYCLES (1024) cycles of CLK_REF2. Each edge of CLK_FB2 has
+its own synchroniser of the window request and its own counter, so the sum reads 128 (or 2048) at exactly
+4.000 GHz and can be odd. The sum returns by a toggle handshake. A window that lor touched is marked void
+and ignored by the lock detector. Windows in flight when the state changes are discarded. When no handshake
+returns within COUNT_TIMEOUT_CYCLES of the window's end, CLK_FB2 is taken as stopped and the sequencer goes
+to FAIL.
+
+## Band search
+
+The search starts from band 4 with PRESET high. For each bit from the top it waits (PRESET_CYCLES for the
+first, BIT_WAIT_CYCLES for the others), counts one short window, and clears the bit if the count exceeds
+COUNT_TARGET. When it ends on band 0 or 7, one more window is counted there, and a count BAND_REACH or more
+above (band 0) or below (band 7) the target ends in FAIL, since no band tunes that far from VSEARCH.
+
+## Lock and loss of lock
+
+| Rule | Windows | Action |
+|---|---|---|
+| FLL run | one short window within LOCK_TOLERANCE | SETTLE, then handover |
+| lock | LOCK_WINDOWS short windows in a row within LOCK_TOLERANCE (TRACK, RELOCK) | LOCKED, locked set, lol cleared |
+| short-window error | ERROR_WINDOWS short windows in a row off by RELOCK_ERROR or more (TRACK, RELOCK) | FLL on the same band, lol set if locked was |
+| no lock | FLL_WINDOWS_MAX short windows in TRACK or RELOCK without a lock | the same |
+| long-window error | ERROR_WINDOWS long windows in a row off by LONG_ERROR or more (LOCKED) | locked cleared, lol set, FLL on the same band |
+| failed FLL run | FLL_WINDOWS_MAX windows without one within the tolerance, or a second long-window error before any long window within it | the neighbour band in the direction of the error, then the other neighbour, with PRESET first; then FAIL |
+
+A count error acts only when two valid windows in a row show it, so a few missing reference edges, which
+stretch one window by a count each, leave the lock alone. The FLL is never restarted while the counts are
+within one.
+
+## Loss of reference
+
+ref_monitor watches a bit that changes every second CLK_REF2 cycle. Its first synchroniser stage samples on
+the falling edge of CLK_FB2, and lor rises after LOR_FB2_CYCLES cycles without a change. In the logic
+bench's dropouts (RTL in Icarus, 40 stops with SS_EN high) SS_EN fell at most 88 ns after the first missing
+reference edge, against 100 ns required. lor clears FLL_EN and SS_EN directly, voids the open window, and
+sets a flag on CLK_REF2 that is seen at the first edge after the return. The sequencer then enters HOLD,
+clears the flag there, and resumes by the state that was interrupted:
+
+| Interrupted | Resumes in |
+|---|---|
+| STARTUP | STARTUP, from the start of the wait |
+| SEARCH | SEARCH, from its first bit |
+| PRESET | PRESET |
+| FLL, SETTLE, TRACK | FLL on the same band |
+| LOCKED, RELOCK | RELOCK: SS_EN on at once, the band kept, locked kept, the first window after RELOCK_WAIT_CYCLES |
+
+Five missing reference edges in a row can raise lor in some phases. The lock then passes through HOLD and
+RELOCK with locked held and FLL_EN low.
