@@ -1,7 +1,8 @@
 """Write tests/cases/band_table_CORNER.csv from the vco bench's tuning table at each corner.
 
-Runs `signoff sim signoff/lulsa.toml vco` one corner at a time, because each run empties the bench's folder,
-and keeps band, VCTRL and frequency. With --from-runs it only reads the folders that a run left.
+Runs `signoff sim signoff/lulsa.toml vco` one corner at a time, which keeps to the bench's own two ngspice
+processes, and copies each corner's table before the next run empties the folder. Only band, VCTRL and
+frequency are kept. With --from-runs it reads the folders that an earlier run left.
 """
 
 import argparse
