@@ -258,18 +258,20 @@ module lulsa_tb;
         end
       end
     join
-    `WAIT_FOR(state != S_HOLD && hold_entries > holds, 2000.0)
+    `WAIT_FOR(state != S_HOLD && (hold_entries > holds || interrupted == S_HOLD), 2000.0)
     resumed = state;
-    check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
+    if (interrupted != S_HOLD)
+      check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
     case (interrupted)
       S_STARTUP:                check(resumed == S_STARTUP, $sformatf("state %0d after HOLD from STARTUP", resumed));
       S_PRESET:                 check(resumed == S_PRESET, $sformatf("state %0d after HOLD from PRESET", resumed));
       S_SEARCH:                 check(resumed == S_SEARCH, $sformatf("state %0d after HOLD from SEARCH", resumed));
       S_FLL, S_SETTLE, S_TRACK: check(resumed == S_FLL, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
-      S_LOCKED, S_RELOCK:       check(resumed == S_RELOCK, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
+      S_LOCKED, S_RELOCK, S_HOLD:
+        check(resumed == S_RELOCK, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
       default: ;
     endcase
-    if (leak_volts == 0.0 && (interrupted == S_LOCKED || interrupted == S_RELOCK)) begin
+    if (leak_volts == 0.0 && (interrupted == S_LOCKED || interrupted == S_RELOCK || interrupted == S_HOLD)) begin
       `WAIT_FOR(state == S_LOCKED, 4000.0)
       check(state == S_LOCKED, $sformatf("not back in LOCKED after a dropout in state %0d", interrupted));
       check(fll_rises == flls, "FLL_EN rose after a return in phase from lock");
@@ -487,6 +489,31 @@ module lulsa_tb;
     `WAIT_FOR(locked === 1'b1, 14000.0)
     check(locked === 1'b1, "no lock after a dropout in PRESET");
     check(lol_rises == 0, $sformatf("lol rose %0d times in dropouts that returned in phase", lol_rises));
+
+    // HOLD: a second stop right after the return from lock
+    `WAIT_FOR(state == S_LOCKED, 20000.0)
+    fork
+      drop_reference(lengths[1]);
+    join_none
+    `WAIT_FOR(state == S_HOLD && ref_gate === 1'b1, 4000.0)
+    check(state == S_HOLD, "HOLD not reached for the second stop");
+    dropout_here(lengths[0], 0.0);
+    `WAIT_FOR(state == S_LOCKED, 4000.0)
+    check(state == S_LOCKED && locked === 1'b1 && lol === 1'b0, "lock not kept across a stop in HOLD");
+
+    // FAIL stays FAIL: band 0 set through the registers cannot reach 4 GHz
+    reg_write(2'd1, 16'd0);
+    reg_write(2'd0, 16'h0007);
+    `WAIT_FOR(state == S_FAIL, 40000.0)
+    check(state == S_FAIL, "FAIL not reached on band 0");
+    fork
+      drop_reference(lengths[0]);
+    join_none
+    #(lengths[0] * 2.0 * REF_HALF + 500.0);
+    check(state == S_FAIL && cal_fail === 1'b1 && ss_en === 1'b0 && fll_en === 1'b0, "FAIL left on a dropout");
+    reg_write(2'd0, 16'h0003);
+    `WAIT_FOR(locked === 1'b1, 14000.0)
+    check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
     $display("note %s: %0d stops with SS_EN high, SS_EN fell at most %0.1f ns after the reference stopped", case_name,
              ss_stops, worst_ss_delay);
   endtask
