@@ -110,7 +110,8 @@ clears the flag there, and resumes by the state that was interrupted:
 | SEARCH | SEARCH, from its first bit |
 | PRESET | PRESET |
 | FLL, SETTLE, TRACK | FLL on the same band |
-| LOCKED, RELOCK, HOLD | RELOCK: SS_EN on at once, the band kept, locked kept, the first window after RELOCK_WAIT_CYCLES |
+| LOCKED, RELOCK | RELOCK: SS_EN on at once, the band kept, locked kept, the first window after RELOCK_WAIT_CYCLES |
+| HOLD | HOLD stays until the flag clears, then resumes as for the first stop |
 | FAIL | FAIL, without passing through HOLD |
 
 Five missing reference edges in a row can raise lor in some phases. The lock then passes through HOLD and
