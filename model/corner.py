@@ -40,3 +40,10 @@ class Corner:
     reference_hz: float = 125e6
     ratio: int = 32
     extra: dict = field(default_factory=dict)
+
+    # pump pulse, from the sampling instant; the hold half-cycle of the reference
+    pulse_width_s: float = 4e-9
+    # VCTRL and C1 at reset, before the preset
+    vctrl_start_v: float = 0.0
+    # current leaving VCTRL while both pumps are off (positive lowers VCTRL), amperes
+    hold_leakage_a: float = 0.0

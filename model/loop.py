@@ -1,0 +1,217 @@
+import copy
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .blocks import Detector, Tuning, check_corner
+
+
+@dataclass
+class LoopState:
+    """The loop at a reference sampling instant (the reference's falling edge)."""
+
+    time_s: float
+    vctrl_v: float
+    c1_v: float
+    band: int
+    # tank cycles since reset; the divide-by-32 chain's edges fall on whole multiples of the ratio
+    cycles: float = 0.0
+    pfd_up: bool = False
+    pfd_down: bool = False
+    feedback_edge: int = -1
+
+    def copy(self):
+        return copy.copy(self)
+
+
+class Loop:
+    """The loop's blocks at one corner, stepped one reference cycle at a time."""
+
+    def __init__(self, corner):
+        check_corner(corner)
+        self.corner = corner
+        self.tuning = Tuning(corner)
+        self.detector = Detector(corner)
+        self.r = corner.r_ohm
+        self.c1 = corner.c1_f
+        self.c2 = corner.c2_f
+        self.c_total = self.c1 + self.c2
+        self.tau_pole = self.r * self.c1 * self.c2 / self.c_total
+        self.reference_period = 1.0 / corner.reference_hz
+        self.pulse = corner.pulse_width_s
+        self.tank_hz = corner.ratio * corner.reference_hz
+        self.tank_period = 1.0 / self.tank_hz
+        self.ratio = corner.ratio
+
+    # filter and tank
+
+    def frequency(self, state):
+        return self.tuning.frequency(state.band, state.vctrl_v)
+
+    def phase_error(self, state):
+        """Time from the sampling instant to the tank's nearest rising crossing, + when the tank is late."""
+        fraction = state.cycles - math.floor(state.cycles + 0.5)
+        return -fraction * self.tank_period
+
+    def set_phase_error(self, state, error):
+        fraction = -self.detector.wrap(error) * self.tank_hz
+        state.cycles = math.floor(state.cycles + 0.5) + fraction
+
+    def drive(self, state, current, duration):
+        """Constant current into VCTRL for duration: the filter solved exactly, the tank's cycles added.
+
+        The charge sum m moves at I / (C1 + C2); the difference d = VCTRL - V(C1) settles to I R C1 / (C1 + C2)
+        with the pole's time constant R C1 C2 / (C1 + C2).
+        """
+        if duration <= 0:
+            return
+        m0 = (self.c1 * state.c1_v + self.c2 * state.vctrl_v) / self.c_total
+        d0 = state.vctrl_v - state.c1_v
+        d_final = current * self.r * self.c1 / self.c_total
+        decay = math.exp(-duration / self.tau_pole)
+
+        m_mean = m0 + current * duration / (2 * self.c_total)
+        d_mean = d_final + (d0 - d_final) * self.tau_pole * (1 - decay) / duration
+        vctrl_mean = m_mean + d_mean * self.c1 / self.c_total
+        state.cycles += duration * self.tuning.frequency(state.band, vctrl_mean)
+
+        m1 = m0 + current * duration / self.c_total
+        d1 = d_final + (d0 - d_final) * decay
+        state.vctrl_v = m1 + d1 * self.c1 / self.c_total
+        state.c1_v = m1 - d1 * self.c2 / self.c_total
+        state.time_s += duration
+
+    def preset(self, state, duration):
+        """PRESET pulls VCTRL and C1's node to VSEARCH with the preset's time constant."""
+        tau = self.corner.preset_tau_s
+        target = self.corner.vsearch_v
+        decay = math.exp(-duration / tau)
+        mean_share = tau * (1 - decay) / duration
+        vctrl_mean = target + (state.vctrl_v - target) * mean_share
+        state.cycles += duration * self.tuning.frequency(state.band, vctrl_mean)
+        state.vctrl_v = target + (state.vctrl_v - target) * decay
+        state.c1_v = target + (state.c1_v - target) * decay
+        state.time_s += duration
+
+    # helper loop
+
+    def feedback_edges(self, state, stop):
+        """Times of FB125's rising edges not yet taken that fall before stop, from the tank's present frequency."""
+        frequency = self.frequency(state)
+        delay = self.corner.divider_delay_s
+        edges = []
+        index = state.feedback_edge + 1
+        while True:
+            time = state.time_s + (index * self.ratio - state.cycles) / frequency + delay
+            if time >= stop:
+                break
+            edges.append((max(time, state.time_s), index))
+            index += 1
+        return edges
+
+    def pfd_intervals(self, state, duration, reference_edge):
+        """Tri-state PFD from the reference's rising edge and FB125's: [(start, stop, current)], UP lowering VCTRL."""
+        events = [(time, "feedback", index) for time, index in self.feedback_edges(state, state.time_s + duration)]
+        if reference_edge is not None:
+            events.append((state.time_s + reference_edge, "reference", None))
+        events.sort(key=lambda event: event[0])
+
+        current = self.corner.helper_current_a
+        intervals = []
+        last = state.time_s
+        for time, kind, index in events:
+            level = current * (int(state.pfd_down) - int(state.pfd_up))
+            if time > last and level:
+                intervals.append((last - state.time_s, time - state.time_s, level))
+            last = max(last, time)
+            if kind == "reference":
+                state.pfd_up = True
+            else:
+                state.pfd_down = True
+                state.feedback_edge = index
+            if state.pfd_up and state.pfd_down:
+                state.pfd_up = state.pfd_down = False
+        level = current * (int(state.pfd_down) - int(state.pfd_up))
+        if level and last < state.time_s + duration:
+            intervals.append((last - state.time_s, duration, level))
+        return intervals
+
+    def skip_feedback(self, state, duration):
+        edges = self.feedback_edges(state, state.time_s + duration)
+        if edges:
+            state.feedback_edge = edges[-1][1]
+        state.pfd_up = state.pfd_down = False
+
+    # one reference cycle
+
+    def step(self, state, sub_sampling=False, helper=False, preset=False, duration=None):
+        """From one sampling instant to the next; returns (phase error, charge) at the first of them."""
+        duration = self.reference_period if duration is None else duration
+        error = self.phase_error(state)
+        if preset:
+            self.skip_feedback(state, duration)
+            self.preset(state, duration)
+            return error, 0.0
+
+        pieces = []
+        charge = 0.0
+        if sub_sampling:
+            charge = self.detector(error)
+            pieces.append((0.0, min(self.pulse, duration), charge / self.pulse))
+        if helper:
+            pieces += self.pfd_intervals(state, duration, duration - self.reference_period / 2)
+        else:
+            self.skip_feedback(state, duration)
+
+        bounds = sorted({0.0, duration, *(start for start, _, _ in pieces), *(stop for _, stop, _ in pieces)})
+        leakage = -self.corner.hold_leakage_a
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            current = leakage + sum(level for a, b, level in pieces if a <= start and stop <= b)
+            self.drive(state, current, stop - start)
+        return error, charge
+
+    def free_run(self, state, duration):
+        """No reference edge: both pumps idle, VCTRL held on C1."""
+        self.skip_feedback(state, duration)
+        self.drive(state, -self.corner.hold_leakage_a, duration)
+
+
+def empty_trace():
+    return {"time_s": [], "phase_error_s": [], "vctrl_v": [], "frequency_hz": [], "charge_c": [], "band": [],
+            "mode": []}
+
+
+def record(trace, loop, state, error, charge, mode, time_s, vctrl_v, frequency_hz, band):
+    trace["time_s"].append(time_s)
+    trace["phase_error_s"].append(error)
+    trace["vctrl_v"].append(vctrl_v)
+    trace["frequency_hz"].append(frequency_hz)
+    trace["charge_c"].append(charge)
+    trace["band"].append(band)
+    trace["mode"].append(mode)
+
+
+def mode_name(sub_sampling, helper, preset):
+    if preset:
+        return "preset"
+    if sub_sampling and helper:
+        return "both"
+    return "ss" if sub_sampling else "fll" if helper else "idle"
+
+
+def simulate(corner_or_loop, state, cycles, sub_sampling=False, helper=False, preset=False, trace=None):
+    """Run cycles reference cycles with the paths given; returns the trace, with state moved on in place."""
+    loop = corner_or_loop if isinstance(corner_or_loop, Loop) else Loop(corner_or_loop)
+    trace = empty_trace() if trace is None else trace
+    mode = mode_name(sub_sampling, helper, preset)
+    for _ in range(cycles):
+        time_s, vctrl_v, band = state.time_s, state.vctrl_v, state.band
+        frequency_hz = loop.frequency(state)
+        error, charge = loop.step(state, sub_sampling, helper, preset)
+        record(trace, loop, state, error, charge, mode, time_s, vctrl_v, frequency_hz, band)
+    return trace
+
+
+def as_arrays(trace):
+    return {name: np.asarray(values) for name, values in trace.items()}

@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import bandwidth_and_peaking, charge_pump_linear, linear, second_order
+from model.blocks import LockPointError
+from model.linear import GAIN_WINDOW, closed_loop, least_margin, open_loop
+from model_cases import reversed_detector, rising_tuning, synthetic
+
+PI = math.pi
+
+
+# the published charge-pump example ('A Monolithic 0.18 um 4GHz CMOS Frequency Synthesizer', section 3):
+# 160 MHz/V, 1 mA, N = 1036, 87 pF, 4.2 kohm in series with 1450 pF
+
+def test_published_charge_pump_example():
+    figures = charge_pump_linear(160e6, 1e-3, 1036, 4.2e3, 1450e-12, 87e-12)
+    assert figures["damping"] == pytest.approx(0.97, abs=0.01)
+    assert figures["natural_hz"] == pytest.approx(50e3, rel=0.02)
+
+
+def test_second_order_matches_the_charge_pump_form():
+    zeta, omega_n = second_order(1e-3 / (2 * PI), 2 * PI * 160e6, 4.2e3, 1450e-12, 87e-12, n=1036)
+    assert zeta == pytest.approx(0.965, abs=0.003)
+    assert omega_n / (2 * PI) == pytest.approx(50.45e3, rel=0.005)
+
+
+@pytest.mark.parametrize("change", [dict(pump_a=2e-3), dict(n=518), dict(r=8.4e3)])
+def test_a_factor_of_two_moves_the_example(change):
+    arguments = dict(kv_hz_per_v=160e6, pump_a=1e-3, n=1036, r=4.2e3, c1=1450e-12, c2=87e-12)
+    arguments.update(change)
+    figures = charge_pump_linear(**arguments)
+    assert abs(figures["damping"] - 0.97) > 0.2
+
+
+# sub-sampling loop on the synthetic corner
+
+def test_gain_from_the_characteristic_slope():
+    figures = linear(synthetic())
+    # 0.21 fC/ps a cycle over 8 ns, per radian of a 4 GHz tank
+    expected = 0.21e-15 / 1e-12 / 8e-9 / (2 * PI * 4e9)
+    assert figures["k_a_per_rad"] == pytest.approx(expected, rel=0.01)
+    assert figures["band"] == 4
+    assert figures["kv_hz_per_v"] == pytest.approx(-342e6, rel=0.01)
+
+
+def test_crossover_has_no_division():
+    # with the zero far below and the pole far above, |L| = K 2 pi |Kv| R / (2 pi f) crosses 1 at K |Kv| R
+    corner = synthetic(c1_f=30e-9, c2_f=1e-16)
+    figures = linear(corner)
+    expected = figures["k_a_per_rad"] * abs(figures["kv_hz_per_v"]) * corner.r_ohm
+    assert figures["crossover_hz"] == pytest.approx(expected, rel=0.01)
+    assert linear(corner, gain=2.0)["crossover_hz"] == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_figures_solve_their_own_definitions():
+    corner = synthetic()
+    figures = linear(corner)
+    k = figures["k_a_per_rad"]
+    kvco = 2 * PI * abs(figures["kv_hz_per_v"])
+    arguments = (k, kvco, corner.r_ohm, corner.c1_f, corner.c2_f)
+    assert abs(open_loop(figures["crossover_hz"], *arguments)) == pytest.approx(1, rel=1e-6)
+    tau_zero = corner.r_ohm * corner.c1_f
+    tau_pole = corner.r_ohm * corner.c1_f * corner.c2_f / (corner.c1_f + corner.c2_f)
+    omega = 2 * PI * figures["crossover_hz"]
+    margin = math.degrees(math.atan(omega * tau_zero) - math.atan(omega * tau_pole))
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
+    assert abs(closed_loop(figures["bandwidth_hz"], *arguments)) ** 2 == pytest.approx(0.5, rel=1e-6)
+    grid = np.logspace(4, 9, 20001)
+    peak = 20 * np.log10(np.max(np.abs(closed_loop(grid, *arguments))))
+    assert figures["peaking_db"] == pytest.approx(peak, abs=1e-3)
+
+
+def test_gain_window_table():
+    corner = synthetic()
+    bandwidth, peaking, table = bandwidth_and_peaking(corner)
+    assert [row["gain"] for row in table] == list(GAIN_WINDOW)
+    bandwidths = [row["bandwidth_hz"] for row in table]
+    assert bandwidths == sorted(bandwidths)
+    # the fitted gain sits 1.21 times the plan's, so the top of the window is nearest a limit
+    assert bandwidth == bandwidths[2]
+    assert peaking == max(row["peaking_db"] for row in table)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([3.5e6, 4.3e6, 5.8e6], 2), ([5.8e6, 4.3e6, 3.5e6], 0),
+    ([3.2e6, 4.3e6, 5.6e6], 0), ([5.6e6, 4.3e6, 3.2e6], 2),
+    ([2.9e6, 4.0e6, 6.05e6], 0), ([6.05e6, 4.0e6, 2.9e6], 2),
+])
+def test_least_margin_in_both_orders(values, worst):
+    assert least_margin(values) == worst
+
+
+# signs and inputs
+
+def test_reversed_detector_is_refused():
+    with pytest.raises(LockPointError):
+        linear(reversed_detector(synthetic()))
+
+
+def test_rising_tuning_is_refused():
+    with pytest.raises(ValueError, match="Kv"):
+        linear(rising_tuning(synthetic()))
+
+
+@pytest.mark.parametrize("field", ["r_ohm", "c1_f", "vsearch_v", "reference_hz"])
+def test_nan_field_is_refused(field):
+    with pytest.raises(ValueError):
+        linear(synthetic(**{field: float("nan")}))
+
+
+def test_missing_field_is_refused():
+    with pytest.raises(ValueError):
+        linear(synthetic(helper_current_a=None))
+
+
+def test_nan_in_the_characteristic_is_refused():
+    corner = synthetic()
+    charge = np.array(corner.detector_charge_c)
+    charge[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        linear(synthetic(detector_charge_c=charge))

@@ -1,0 +1,174 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import Loop, LoopState, linear_range_s, simulate, step_response
+from model.linear import lock_band
+from model.sequence import count, linear_limits_s, locked_state
+from model_cases import reversed_detector, synthetic
+
+TANK_HZ = 4e9
+REFERENCE_PERIOD = 8e-9
+
+
+def state_at(loop, band, vctrl):
+    return LoopState(time_s=0.0, vctrl_v=vctrl, c1_v=vctrl, band=band)
+
+
+# filter
+
+def test_charge_ends_on_both_capacitors():
+    loop = Loop(synthetic())
+    state = state_at(loop, 4, 0.8)
+    loop.drive(state, 1e-6, 4e-9)
+    loop.drive(state, 0.0, 2e-6)
+    assert state.vctrl_v == pytest.approx(0.8 + 4e-15 / 30.8e-12, rel=1e-9)
+    assert state.c1_v == pytest.approx(state.vctrl_v, abs=1e-12)
+
+
+def test_filter_against_small_steps():
+    corner = synthetic()
+    loop = Loop(corner)
+    state = state_at(loop, 4, 0.8)
+    loop.drive(state, 1e-6, 4e-9)
+    vctrl, c1 = 0.8, 0.8
+    dt = 1e-13
+    for _ in range(40000):
+        through = (vctrl - c1) / corner.r_ohm
+        vctrl += (1e-6 - through) * dt / corner.c2_f
+        c1 += through * dt / corner.c1_f
+    assert state.vctrl_v == pytest.approx(vctrl, abs=2e-6)
+    assert state.c1_v == pytest.approx(c1, abs=2e-6)
+
+
+# tank, phase error and count
+
+def test_fast_tank_runs_early():
+    loop = Loop(synthetic())
+    vctrl = loop.tuning.lock_voltage(4, TANK_HZ + 1e6)
+    state = state_at(loop, 4, vctrl)
+    trace = simulate(loop, state, 11)
+    drift = np.diff(trace["phase_error_s"])
+    # 1 MHz fast: the crossing moves 1e6 / 4e9 x 8 ns = 2 ps earlier every cycle
+    assert drift == pytest.approx(np.full(10, -2e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, counts", [(4.000e9, {128}), (4.045e9, {129, 130})])
+def test_count_of_a_window(frequency, counts):
+    loop = Loop(synthetic())
+    vctrl = loop.tuning.lock_voltage(4, frequency)
+    seen = set()
+    for start in np.linspace(0, 31.9, 40):
+        state = state_at(loop, 4, vctrl)
+        state.cycles = start
+        begin = state.cycles
+        simulate(loop, state, 128)
+        seen.add(count(loop, begin, state.cycles))
+    assert seen <= counts and seen
+
+
+# signs
+
+def test_late_tank_lowers_vctrl_and_speeds_up():
+    loop = Loop(synthetic())
+    state = state_at(loop, 4, loop.tuning.lock_voltage(4, TANK_HZ))
+    loop.set_phase_error(state, 10e-12)
+    start = loop.frequency(state)
+    vctrl = state.vctrl_v
+    error, charge = loop.step(state, sub_sampling=True)
+    assert error == pytest.approx(10e-12)
+    assert charge < 0
+    assert state.vctrl_v < vctrl
+    assert loop.frequency(state) > start
+
+
+def test_slow_tank_gives_up_pulses_that_lower_vctrl():
+    loop = Loop(synthetic())
+    vctrl = loop.tuning.lock_voltage(4, TANK_HZ - 2e6)
+    state = state_at(loop, 4, vctrl)
+    state.cycles = 16.0
+    simulate(loop, state, 40, helper=True)
+    assert state.vctrl_v < vctrl - 0.005
+
+
+def test_helper_locks_frequency():
+    loop = Loop(synthetic())
+    vctrl = loop.tuning.lock_voltage(4, TANK_HZ - 20e6)
+    state = state_at(loop, 4, vctrl)
+    simulate(loop, state, 400, helper=True)
+    assert loop.frequency(state) == pytest.approx(TANK_HZ, abs=0.2e6)
+
+
+def test_reversed_detector_never_locks():
+    corner = reversed_detector(synthetic())
+    loop = Loop(corner)
+    band = lock_band(corner)
+    state = state_at(loop, band, loop.tuning.lock_voltage(band, TANK_HZ))
+    loop.set_phase_error(state, 3e-12)
+    trace = simulate(loop, state, 600, sub_sampling=True)
+    assert np.min(np.abs(trace["phase_error_s"][-50:])) > 100e-12
+
+
+# step response against the continuous loop
+
+def continuous_step(corner, step, cycles, slope=-0.21e-3, kv=-342e6):
+    """The averaged loop: pump current slope e / T, tank phase error falling at Kv VCTRL / f0."""
+    r, c1, c2 = corner.r_ohm, corner.c1_f, corner.c2_f
+    matrix = np.array([[0, -kv / TANK_HZ, 0],
+                       [slope / REFERENCE_PERIOD / c2, -1 / (r * c2), 1 / (r * c2)],
+                       [0, 1 / (r * c1), -1 / (r * c1)]])
+    values, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.array([-step, 0, 0]))
+    times = np.arange(cycles) * REFERENCE_PERIOD
+    return np.real((vectors[0] * weights) @ np.exp(np.outer(values, times)))
+
+
+@pytest.mark.parametrize("step", [1e-12, -2e-12])
+def test_small_step_follows_the_averaged_loop(step):
+    corner = synthetic()
+    response = step_response(corner, step, 150)
+    assert response.shape == (150,)
+    assert response[0] == pytest.approx(-step, abs=1e-16)
+    difference = np.max(np.abs(response - continuous_step(corner, step, 150)))
+    assert difference < 0.08 * abs(step)
+
+
+def test_doubled_gain_leaves_the_averaged_loop():
+    corner = synthetic()
+    doubled = synthetic(detector_charge_c=2 * np.asarray(corner.detector_charge_c))
+    difference = np.max(np.abs(step_response(doubled, 1e-12, 150) - continuous_step(corner, 1e-12, 150)))
+    assert difference > 0.15e-12
+
+
+def test_step_settles_back():
+    response = step_response(synthetic(), 20e-12, 400)
+    assert abs(response[-1]) < 0.05e-12
+
+
+def test_locked_state_is_at_rest():
+    loop = Loop(synthetic())
+    state = locked_state(loop)
+    trace = simulate(loop, state, 20, sub_sampling=True)
+    assert np.max(np.abs(trace["phase_error_s"])) < 1e-15
+
+
+# linear range
+
+def clipped(corner, knee=5e-12):
+    phase = np.asarray(corner.detector_phase_s)
+    return synthetic(detector_charge_c=-0.21e-3 * np.clip(phase, -knee, knee))
+
+
+def test_linear_range_of_a_clipped_characteristic():
+    # flat beyond 5 ps: charge over the tangent is 5 / x, which leaves 0.8 at 6.25 ps
+    corner = clipped(synthetic())
+    low, high = linear_limits_s(corner)
+    assert low == pytest.approx(-6.25e-12, abs=0.1e-12)
+    assert high == pytest.approx(6.25e-12, abs=0.1e-12)
+    assert linear_range_s(corner) == pytest.approx(12.5e-12, abs=0.2e-12)
+
+
+def test_linear_range_of_the_synthetic_corners():
+    assert linear_range_s(synthetic("narrow")) < 12e-12
+    assert linear_range_s(synthetic()) > 50e-12
