@@ -140,13 +140,13 @@ def linear(corner, gain=1.0, band=None):
     # no divider in the sub-sampling path: N = 1
     figures = loop_figures(gain * k, 2 * math.pi * abs(kv), corner.r_ohm, corner.c1_f, corner.c2_f, 1)
     figures.update({
-        "gain": gain,
-        "k_a_per_rad": k,
-        "kv_hz_per_v": kv,
-        "band": band,
-        "lock_voltage_v": vctrl,
-        "lock_phase_s": point,
-        "slope_c_per_s": slope,
+        "gain": float(gain),
+        "k_a_per_rad": float(k),
+        "kv_hz_per_v": float(kv),
+        "band": int(band),
+        "lock_voltage_v": float(vctrl),
+        "lock_phase_s": float(point),
+        "slope_c_per_s": float(slope),
     })
     return figures
 

@@ -177,19 +177,11 @@ class Loop:
         self.drive(state, -self.corner.hold_leakage_a, duration)
 
 
+TRACE = ("time_s", "phase_error_s", "vctrl_v", "frequency_hz", "charge_c", "band", "mode")
+
+
 def empty_trace():
-    return {"time_s": [], "phase_error_s": [], "vctrl_v": [], "frequency_hz": [], "charge_c": [], "band": [],
-            "mode": []}
-
-
-def record(trace, loop, state, error, charge, mode, time_s, vctrl_v, frequency_hz, band):
-    trace["time_s"].append(time_s)
-    trace["phase_error_s"].append(error)
-    trace["vctrl_v"].append(vctrl_v)
-    trace["frequency_hz"].append(frequency_hz)
-    trace["charge_c"].append(charge)
-    trace["band"].append(band)
-    trace["mode"].append(mode)
+    return {name: [] for name in TRACE}
 
 
 def mode_name(sub_sampling, helper, preset):
@@ -209,7 +201,8 @@ def simulate(corner_or_loop, state, cycles, sub_sampling=False, helper=False, pr
         time_s, vctrl_v, band = state.time_s, state.vctrl_v, state.band
         frequency_hz = loop.frequency(state)
         error, charge = loop.step(state, sub_sampling, helper, preset)
-        record(trace, loop, state, error, charge, mode, time_s, vctrl_v, frequency_hz, band)
+        for name, value in zip(TRACE, (time_s, error, vctrl_v, frequency_hz, charge, band, mode)):
+            trace[name].append(value)
     return trace
 
 

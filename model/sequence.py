@@ -10,7 +10,7 @@ from .package import constant
 LOCK_TOLERANCE_S = 10e-12
 HELD_S = 2e-6
 RELOCK_RUN_S = 5e-6
-SETTLE_LIMIT_S = 20e-6
+SETTLE_LIMIT_S = 40e-6
 LOCKED_SETTLE_CYCLES = 256
 # the sequencer passes HOLD on the first CLK_REF2 edge after the return and raises SS_EN on the next
 HOLD_CLOCK_CYCLES = 1
@@ -36,6 +36,9 @@ class Sequence:
         self.lock_tolerance = constant(package, "LOCK_TOLERANCE")
         self.fll_windows = constant(package, "FLL_WINDOWS_MAX")
         self.relock_error = constant(package, "RELOCK_ERROR")
+        self.long_window = cycles("LONG_WINDOW_CYCLES")
+        self.long_target = constant(package, "LONG_COUNT_TARGET")
+        self.long_error = constant(package, "LONG_ERROR")
         self.error_windows = constant(package, "ERROR_WINDOWS")
 
 
@@ -56,6 +59,7 @@ def band_search(loop, state, sequence, trace):
     for bit in reversed(range(sequence.band_bits)):
         state.band = band | (1 << bit)
         simulate(loop, state, sequence.bit_wait, preset=True, trace=trace)
+        trace.setdefault("window_vctrl_v", []).append(state.vctrl_v)
         if counted_window(loop, state, sequence.window, trace, preset=True) <= sequence.count_target:
             band = state.band
     state.band = band
@@ -94,40 +98,65 @@ def held_index(errors, tolerance=LOCK_TOLERANCE_S):
     return index if index < len(errors) else None
 
 
+class LockWindow:
+    """One of lock_detect's back-to-back count windows; flags the FLL after enough bad windows in a row."""
+
+    def __init__(self, length, target, error, windows_in_row):
+        self.length = length
+        self.target = target
+        self.error = error
+        self.windows_in_row = windows_in_row
+        self.start = None
+        self.elapsed = 0
+        self.bad = 0
+
+    def open(self, state):
+        if self.start is None:
+            self.start = state.cycles
+            self.elapsed = 0
+
+    def close_if_done(self, loop, state):
+        """True when this window's verdict sends the loop back to the FLL."""
+        self.elapsed += 1
+        if self.elapsed < self.length:
+            return False
+        error = count(loop, self.start, state.cycles) - self.target
+        self.start = None
+        self.bad = self.bad + 1 if abs(error) >= self.error else 0
+        if self.bad >= self.windows_in_row:
+            self.bad = 0
+            return True
+        return False
+
+
 def locked_run(loop, state, sequence, trace, first_window, minimum_cycles):
-    """Sub-sampling path on, with lock_detect's windows: two windows in a row off by RELOCK_ERROR or more
-    send the loop back to the FLL. Runs until the error has been held for HELD_S and for minimum_cycles.
+    """Sub-sampling path on, with lock_detect's short and long windows, either of which sends the loop back
+    to the FLL. Runs until the error has been held for HELD_S and for minimum_cycles.
 
     Returns the index into the trace from which the error is held, or None within SETTLE_LIMIT_S.
     """
     start = len(trace["phase_error_s"])
     held_cycles = math.ceil(HELD_S / loop.reference_period)
     limit = math.ceil(SETTLE_LIMIT_S / loop.reference_period)
+    windows = [LockWindow(sequence.window, sequence.count_target, sequence.relock_error, sequence.error_windows),
+               LockWindow(sequence.long_window, sequence.long_target, sequence.long_error, sequence.error_windows)]
     wait = first_window
-    window_start = None
-    window_cycles = 0
-    bad_windows = 0
     run = 0
     while run < limit:
         if wait > 0:
             wait -= 1
-        elif window_start is None:
-            window_start = state.cycles
-            window_cycles = 0
+        else:
+            for window in windows:
+                window.open(state)
         simulate(loop, state, 1, sub_sampling=True, trace=trace)
         run += 1
-        if window_start is not None:
-            window_cycles += 1
-            if window_cycles == sequence.window:
-                error = count(loop, window_start, state.cycles) - sequence.count_target
-                window_start = None
-                bad_windows = bad_windows + 1 if abs(error) >= sequence.relock_error else 0
-                if bad_windows >= sequence.error_windows:
-                    bad_windows = 0
-                    locked = frequency_lock(loop, state, sequence, trace)
-                    run = len(trace["phase_error_s"]) - start
-                    if not locked:
-                        return None
+
+        if wait == 0 and any([window.close_if_done(loop, state) for window in windows]):
+            for window in windows:
+                window.start = None
+            if not frequency_lock(loop, state, sequence, trace):
+                return None
+            run = len(trace["phase_error_s"]) - start
 
         if run >= minimum_cycles and run % 16 == 0:
             index = held_index(trace["phase_error_s"][start:])
@@ -177,7 +206,7 @@ def cold_start(corner, package):
             break
     worst = longest([item[0] for item in settled])
     seconds, phase, case_trace = settled[worst]
-    for name in trace:
+    for name in case_trace:
         trace[name] += case_trace[name]
     trace = as_arrays(trace)
     trace["handover_s"] = state.time_s
@@ -204,31 +233,38 @@ def return_delays(period):
     return uniform + near_half
 
 
+def relock_case(loop, sequence, locked, dropout_s, delay, drift_v=0.0):
+    """One return of the reference, delay after the old edge grid; drift_v moves VCTRL and C1 during the dropout."""
+    hold = CLOCK_DIVIDE * HOLD_CLOCK_CYCLES
+    minimum = math.ceil(RELOCK_RUN_S / loop.reference_period)
+    state = locked.copy()
+    loop.free_run(state, dropout_s + delay)
+    state.vctrl_v += drift_v
+    state.c1_v += drift_v
+    returned = state.time_s
+    trace = empty_trace()
+    simulate(loop, state, hold, trace=trace)
+    index = locked_run(loop, state, sequence, trace, sequence.relock_wait - hold, minimum - hold)
+    if index is not None:
+        index = held_index(trace["phase_error_s"])
+    seconds = None if index is None else trace["time_s"][index] - returned
+    return {"delay_s": delay, "error_at_return_s": trace["phase_error_s"][0],
+            "relock_s": math.inf if seconds is None else seconds, "fll_again": "fll" in trace["mode"]}
+
+
 def relock(corner, package, dropout_s=2e-6):
     """Longest time from the first returning reference edge to a phase error held within 10 ps, over the
-    returning reference's phase; returns (seconds, table of (delay, seconds))."""
+    returning reference's phase; returns (seconds, one row for each phase)."""
     check_corner(corner)
     finite("dropout_s", dropout_s, positive=True)
     sequence = Sequence(package)
     loop = Loop(corner)
     locked = locked_state(loop)
-    hold = CLOCK_DIVIDE * HOLD_CLOCK_CYCLES
-    minimum = math.ceil(RELOCK_RUN_S / loop.reference_period)
 
     table = []
     for delay in return_delays(loop.tank_period):
-        state = locked.copy()
-        loop.free_run(state, dropout_s + delay)
-        returned = state.time_s
-        trace = empty_trace()
-        simulate(loop, state, hold, trace=trace)
-        index = locked_run(loop, state, sequence, trace, sequence.relock_wait - hold, minimum - hold)
-        if index is not None:
-            index = held_index(trace["phase_error_s"])
-        seconds = None if index is None else trace["time_s"][index] - returned
-        table.append({"delay_s": delay, "error_at_return_s": trace["phase_error_s"][0],
-                      "relock_s": math.inf if seconds is None else seconds})
-        if seconds is None:
+        table.append(relock_case(loop, sequence, locked, dropout_s, delay))
+        if math.isinf(table[-1]["relock_s"]):
             break
     worst = longest([row["relock_s"] for row in table])
     return table[worst]["relock_s"], table

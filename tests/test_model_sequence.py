@@ -8,7 +8,8 @@ import pytest
 
 from model import cold_start, load_corner, relock
 from model.blocks import LockPointError
-from model.sequence import handover_phases, longest, return_delays
+from model import Loop
+from model.sequence import Sequence, handover_phases, locked_state, longest, relock_case, return_delays
 from model_cases import CASES, ROOT, package, reversed_detector, rising_tuning, synthetic
 
 TANK_PERIOD = 250e-12
@@ -113,3 +114,19 @@ def test_command_line_prints_the_figures():
     names = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
     for name in ("cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "area_mm2"):
         assert name in names
+
+
+def test_first_window_sees_vctrl_at_vsearch(synthetic_cold_start):
+    _, trace = synthetic_cold_start
+    assert trace["window_vctrl_v"][0] == pytest.approx(0.85, abs=1e-3)
+
+
+def test_vco_moved_during_the_dropout_falls_back_to_the_fll():
+    # VCTRL 0.36 V lower on the return: the tank is about 125 MHz fast
+    loop = Loop(synthetic())
+    sequence = Sequence(package())
+    locked = locked_state(loop)
+    row = relock_case(loop, sequence, locked, 2e-6, 0.0, drift_v=-0.36)
+    assert row["fll_again"]
+    assert 2e-6 < row["relock_s"] < 20e-6
+    assert not relock_case(loop, sequence, locked, 2e-6, 0.0)["fll_again"]
