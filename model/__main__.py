@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (area_mm2, bandwidth_and_peaking, cold_start, linear_limits_s, load_corner, read_package, relock)
+from . import (area_mm2, bandwidth_and_peaking, centred_gain, cold_start, discrete_figures, linear_limits_s, load_corner,
+               read_package, relock)
 
 ROOT = Path(__file__).resolve().parent.parent
 # a 1.6 nH differential coil of about 200 um across, until one is drawn
@@ -38,6 +39,12 @@ def main():
         print(f"{row['gain']:6.2f} {row['damping']:8.3f} {row['natural_hz'] / 1e6:8.3f} "
               f"{row['crossover_hz'] / 1e6:8.3f} {row['phase_margin_deg']:7.1f} {row['bandwidth_hz'] / 1e6:8.3f} "
               f"{row['peaking_db']:8.3f}")
+    print("discrete-time loop, from its step response:")
+    for row in table:
+        figures = discrete_figures(corner, row["gain"])
+        print(f"{row['gain']:6.2f} {'':8} {'':8} {'':8} {'':7} {figures['bandwidth_hz'] / 1e6:8.3f} "
+              f"{figures['peaking_db']:8.3f}")
+    print(f"centring_gain = {centred_gain(corner):.3f}")
     low, high = linear_limits_s(corner)
     print(f"linear_range_ps = {low * 1e12:.2f} to {high * 1e12:.2f}")
 
@@ -49,7 +56,7 @@ def main():
     print(f"relock_us = {longest * 1e6:.3f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
-    print(f"area_mm2 = {area:.4f}")
+    print(f"area_mm2 = {area:.4f}", flush=True)
     print(f"cpu_s = bandwidth {bandwidth_cpu:.2f}, cold start {cold_cpu:.2f}, relock {relock_cpu:.2f}, "
           f"area {area_cpu:.2f}", file=sys.stderr)
 

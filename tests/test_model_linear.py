@@ -121,3 +121,25 @@ def test_nan_in_the_characteristic_is_refused():
     charge[100] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         linear(synthetic(detector_charge_c=charge))
+
+
+# discrete-time loop and the gain that centres the window
+
+def test_discrete_loop_is_near_the_linear_one():
+    from model import discrete_figures
+    corner = synthetic()
+    continuous = linear(corner)
+    discrete = discrete_figures(corner)
+    assert discrete["bandwidth_hz"] == pytest.approx(continuous["bandwidth_hz"], rel=0.15)
+    assert discrete["peaking_db"] == pytest.approx(continuous["peaking_db"], abs=0.3)
+    assert discrete_figures(corner, 2.0)["bandwidth_hz"] > 1.6 * discrete["bandwidth_hz"]
+
+
+def test_centred_gain_balances_the_margins():
+    from model import centred_gain
+    corner = synthetic()
+    scale = centred_gain(corner)
+    low = linear(corner, GAIN_WINDOW[0] * scale)["bandwidth_hz"] - 3e6
+    high = 6e6 - linear(corner, GAIN_WINDOW[-1] * scale)["bandwidth_hz"]
+    assert low == pytest.approx(high, abs=1e3)
+    assert 0.85 < scale < 0.95
