@@ -195,3 +195,16 @@ Measurement code
 Divider count window past the record
    Floating-point rounding put the end of the counting window after the last sample, and the crossing
    code refused it. The window end is now clamped to the last sample.
+
+Loop model
+----------
+
+Bandwidth over the gain window on the first loop's gain
+   On the synthetic corner made from the first loop's figures, with K Kv at 1.21 times the plan's, the
+   linear loop's bandwidth at 1.37 times the fitted gain is 6.61 MHz, above the 6 MHz limit (model,
+   ``python3 -m model tests/cases/model_synthetic_tt.json``). The window of 0.73 to 1.37 spans a bandwidth
+   ratio of about 1.9, so it fits inside 3 to 6 MHz only near its centre, which the model finds at 0.90 of
+   that gain (3.12 to 5.88 MHz). The discrete-time loop, which includes the sampling and the pulse's delay,
+   gives 3.23 to 6.35 MHz at the same gains. Gm must be re-set to the centring gain that the model prints
+   at each measured corner, and the spread of A Kv that the window covers must shrink. No measured corner
+   has been run yet, so this is not an attempt at the bandwidth row.

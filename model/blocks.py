@@ -10,7 +10,7 @@ TUNING_POINTS_MIN = 7
 TUNING_LOW_V = 0.4
 TUNING_HIGH_V = 1.3
 DETECTOR_POINTS_MIN = 16
-SLOPE_FIT_SPAN_S = 2e-12
+SLOPE_FIT_SPAN_S = 1e-12
 
 
 class LockPointError(ValueError):
@@ -133,7 +133,8 @@ class Detector:
         span = phase[-1] - phase[0]
         if span >= self.period * (1 + 1e-9):
             raise ValueError(f"{label}: spans {span * 1e12:.1f} ps, more than one VCO period")
-        if span < self.period * (1 - 2.0 / phase.size):
+        wrap_gap = self.period - span
+        if wrap_gap > np.max(np.diff(phase)) * 1.01 + 1e-18:
             raise ValueError(f"{label}: spans {span * 1e12:.1f} ps, not a whole VCO period")
         if not np.any(charge != 0):
             raise ValueError(f"{label}: the charge is zero everywhere")

@@ -172,3 +172,23 @@ def test_linear_range_of_a_clipped_characteristic():
 def test_linear_range_of_the_synthetic_corners():
     assert linear_range_s(synthetic("narrow")) < 12e-12
     assert linear_range_s(synthetic()) > 50e-12
+
+
+def test_characteristic_short_of_a_period_is_refused():
+    corner = synthetic()
+    keep = np.asarray(corner.detector_phase_s) < 100e-12
+    with pytest.raises(ValueError, match="whole VCO period"):
+        linear_range_s(synthetic(detector_phase_s=np.asarray(corner.detector_phase_s)[keep],
+                                 detector_charge_c=np.asarray(corner.detector_charge_c)[keep]))
+
+
+def test_uneven_characteristic_over_a_period_is_taken():
+    # dense near the lock point, 10 ps apart elsewhere, from 0 to 240 ps
+    phase = np.concatenate([np.arange(0, 10e-12, 0.5e-12), np.arange(10e-12, 241e-12, 10e-12)])
+    phase = np.where(phase >= 125e-12, phase - 250e-12, phase)
+    order = np.argsort(phase)
+    charge = -10e-15 * np.tanh(0.21e-3 * np.sin(2 * np.pi * phase / 250e-12) * 250e-12 / (2 * np.pi) / 10e-15)
+    corner = synthetic(detector_phase_s=phase[order], detector_charge_c=charge[order])
+    point, slope = Loop(corner).detector.lock_point()
+    assert abs(point) < 1e-15
+    assert slope == pytest.approx(-0.21e-3, rel=0.02)

@@ -1,0 +1,201 @@
+Loop model
+==========
+
+The loop model in ``model/`` gives the rows that no transistor run can reach in CI time: cold start, relock,
+closed-loop bandwidth and peaking, and the area estimate. It takes one corner's block measurements as a
+``model.corner.Corner`` and the sequence's windows, waits and counts from ``rtl/lulsa_pkg.sv``. Every figure
+that it prints is a model figure.
+
+Linear loop
+-----------
+
+The sub-sampling detector has no divider, so N = 1. Its gain comes from the slope of the measured
+characteristic at the lock point, the zero crossing with negative slope nearest zero phase error. The
+characteristic gives charge per reference cycle, so
+
+.. math::
+
+   K = \frac{-\,dQ/dt_e}{T_{ref}\; 2\pi f_0}\quad \mathrm{A/rad}, \qquad
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))}, \qquad
+   L(s) = \frac{K\, Z(s)\, 2\pi |K_v|}{N s}
+
+with f0 = 4.000 GHz and Kv taken from the tuning table at the lock voltage of the band that the search
+chooses. The crossover solves \|L\| = 1, the phase margin is 180 degrees plus the phase of L there, and the
+bandwidth and peaking come from H = L / (1 + L). Damping and natural frequency use the second-order
+relations of 'A Monolithic 0.18 um 4GHz CMOS Frequency Synthesizer', section 3, with the filter's large
+capacitor named C1:
+
+.. math::
+
+   \omega_n = \sqrt{\frac{K\, 2\pi |K_v|}{N (C_1 + C_2)}}, \qquad \zeta = \frac{R C_1 \omega_n}{2}
+
+``charge_pump_linear`` runs the same equations with K = Icp / 2 pi and a divider. The published example of
+that section (160 MHz/V, 1 mA, N = 1036, 87 pF, 4.2 kohm and 1450 pF) gives a damping of 0.965 and a
+natural frequency of 50.4 kHz, which ``tests/test_model_linear.py`` checks.
+
+The bandwidth row is taken at the fitted gain and at 0.73 and 1.37 times it. The bandwidth reported is the
+one of the three with the least margin inside 3 to 6 MHz, and the peaking is the largest of the three.
+``centred_gain`` gives the scale of the fitted gain that leaves equal margins at both ends.
+
+Discrete-time loop
+------------------
+
+``simulate`` steps the loop one reference cycle at a time, from one sampling instant (the reference's
+falling edge) to the next. The state is VCTRL, the voltage on C1, the band, the tank's cycle count since
+reset and the PFD's two flip-flops.
+
+In each cycle the sub-sampling pump delivers the charge that the characteristic gives at the present phase
+error, as a constant current over the pulse width from the sampling instant. The helper's tri-state PFD
+compares the reference's rising edge, half a reference period before the next sampling instant, with the
+rising edges of FB125, which fall where the tank's cycle count passes a multiple of 32, delayed by the
+chain. UP lowers VCTRL. Within each interval of constant current the filter is solved exactly. The charge
+sum m and the difference d = VCTRL - V(C1) obey
+
+.. math::
+
+   m(t) = m_0 + \frac{I t}{C_1 + C_2}, \qquad
+   d(t) = d_\infty + (d_0 - d_\infty)\, e^{-t/\tau_p}, \qquad
+   d_\infty = \frac{I R C_1}{C_1 + C_2}, \qquad \tau_p = \frac{R C_1 C_2}{C_1 + C_2}
+
+with VCTRL = m + d C1 / (C1 + C2). The tank's cycles over the interval are its length times the tuning
+table's frequency at the interval's mean VCTRL, which is exact to first order in the change of Kv. The phase
+error is the time from the sampling instant to the nearest rising crossing of the tank, positive when the
+tank is late, and it wraps over one VCO period. PRESET pulls VCTRL and C1's node to VSEARCH with the
+corner's preset time constant. While both pumps are off, VCTRL holds on C1, less the corner's leakage.
+
+The tuning table is linear between its points and flat beyond them. The two-edge count of CLK_FB2 in a
+window is the number of FB125 rising edges in it, which reads 128 at 4.000 GHz over 64 CLK_REF2 cycles.
+
+The discrete loop's own bandwidth and peaking, from its response to a 0.1 ps step, are printed beside the
+linear figures. They include the sampling and the pulse's delay, which the continuous form leaves out.
+
+Sequence
+--------
+
+Every count below is a package constant, in CLK_REF2 cycles of two reference periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - As modelled
+   * - Start-up
+     - STARTUP_CYCLES with EN high, band 0, VCTRL at its reset value and no pump.
+   * - Preset
+     - PRESET high for PRESET_CYCLES before the first bit.
+   * - Band search
+     - For each of BAND_BITS bits from the top: set it, wait BIT_WAIT_CYCLES, count over WINDOW_CYCLES, and
+       keep it unless the count exceeds COUNT_TARGET. PRESET stays high.
+   * - FLL
+     - PRESET low and FLL_EN high. Windows of WINDOW_CYCLES run back to back until one is within
+       LOCK_TOLERANCE of COUNT_TARGET, then FLL_SETTLE_CYCLES follow. After FLL_WINDOWS_MAX windows
+       without one, the band above and then the band below are tried, and calibration fails after those.
+   * - Handover
+     - FLL_EN falls and SS_EN rises in the same cycle.
+   * - Locked
+     - Short windows (WINDOW_CYCLES, error of RELOCK_ERROR or more) and long windows (LONG_WINDOW_CYCLES
+       against LONG_COUNT_TARGET, error of LONG_ERROR or more) run back to back. ERROR_WINDOWS bad windows
+       in a row of either kind start the FLL again.
+   * - Dropout
+     - No reference edge, SS_EN and FLL_EN low, the band kept.
+   * - Return
+     - HOLD for one CLK_REF2 cycle, then SS_EN high. The first windows open RELOCK_WAIT_CYCLES after the
+       return.
+
+Cold start is timed from reset. The phase left at the handover depends on delays in the reference buffer
+and the sampler that the model does not hold, so the model sweeps it over one VCO period (15 even points
+and points 0.25, 1 and 4 ps either side of half a period) and reports the longest. Relock is timed from
+the first returning reference edge, with the returning reference delayed against the old edge grid by 16
+even points over one VCO period (the point at exactly half a period replaced by the same six points near
+it), and the longest is reported. In both, the phase error is held once it stays within 10 ps to the end
+of a run that goes on at least 2 us longer, and a relock run lasts at least 5 us past the return. A run
+that is not held within 40 us reads as infinite.
+
+The sweep is needed because a noiseless loop that holds VCTRL sees an in-phase return, and the
+characteristic's second zero crossing at half a period holds a noiseless loop for as long as it starts
+there.
+
+Area
+----
+
+``area_mm2`` reads the kit devices of the SPICE netlists, flattens the top cells and multiplies each kind's
+drawn area by a layout factor. The coil is added as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 15
+
+   * - Kind
+     - Drawn area
+     - Factor
+   * - MOS
+     - m x w x (l + 0.5 um)
+     - 4.0
+   * - MIM
+     - m x w x l
+     - 1.3
+   * - res_high_po
+     - m x w x l
+     - 3.0
+
+The command line takes 0.04 mm2 for a 1.6 nH differential coil of about 200 um across until one is drawn.
+
+Running it
+----------
+
+``python3 -m model CORNER.json`` prints the figures at one corner. ``tests/cases/model_synthetic.py``
+writes two synthetic corners from the first loop's figures (R 10 kohm, C1 30 pF, C2 0.8 pF, Kv about
+-342 MHz/V at the lock point, eight bands 65 MHz apart, a detector slope of 0.21 fC/ps, helper pump
+150 uA, chain delay 0.5 ns, VSEARCH 0.85 V, preset time constant 50 ns). Their characteristic is
+-Qsat tanh(slope x / Qsat) with x = sin(2 pi e / T) T / 2 pi, with Qsat = 10 fC (the pump's full 2.5 uA
+over 4 ns) in ``synthetic_tt`` and 1.05 fC (saturated beyond about 5 ps) in ``synthetic_narrow``. Neither
+is a measurement.
+
+Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - synthetic_tt
+     - synthetic_narrow
+   * - bandwidth at 0.73, 1.0 and 1.37 of the fitted gain, linear (MHz)
+     - 3.45, 4.73, 6.61
+     - 3.42, 4.68, 6.53
+   * - peaking at the same gains, linear (dB)
+     - 1.19, 0.94, 0.75
+     - 1.20, 0.95, 0.75
+   * - bandwidth at the same gains, discrete (MHz)
+     - 3.59, 5.02, 7.19
+     - 3.58, 5.00, 7.16
+   * - peaking at the same gains, discrete (dB)
+     - 1.22, 0.98, 0.78
+     - 1.23, 0.98, 0.78
+   * - phase margin at the fitted gain (degrees)
+     - 71.7
+     - 71.7
+   * - gain that centres the window
+     - 0.898
+     - 0.908
+   * - handover (us)
+     - 5.760
+     - 5.760
+   * - cold start (us)
+     - 6.368
+     - 7.072
+   * - relock after 2 us (us)
+     - 0.576
+     - 1.280
+   * - linear range (ps)
+     - -32.1 to 32.1
+     - -4.55 to 4.55
+
+With the first loop's gain the top of the window reaches 6.61 MHz, above the 6 MHz limit. Centred, the
+linear figures of ``synthetic_tt`` span 3.12 to 5.88 MHz, while the discrete loop at the same gains spans
+3.23 to 6.35 MHz. The window of 0.73 to 1.37 spans a bandwidth ratio of about 1.9 in the linear form and
+2.0 in the discrete one, against the limits' ratio of 2.
+
+On this machine one call took 0.4 to 0.6 s of CPU for ``cold_start``, 0.7 to 1.0 s for ``relock``, 0.01 s
+for ``bandwidth_and_peaking`` and about 0.7 s for the three discrete responses.
