@@ -6,3 +6,8 @@ from .loop import Loop, LoopState, simulate
 from .package import MissingConstant, constant, read_package
 from .sequence import cold_start, linear_limits_s, linear_range_s, relock, step_response
 from .response import centred_gain, discrete_figures
+
+__all__ = ["Corner", "Loop", "LoopState", "MissingConstant", "area_mm2", "bandwidth_and_peaking", "centred_gain",
+           "charge_pump_linear", "cold_start", "constant", "corner_json", "discrete_figures", "linear",
+           "linear_limits_s", "linear_range_s", "load_corner", "read_package", "relock", "second_order", "simulate",
+           "step_response"]

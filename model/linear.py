@@ -164,5 +164,10 @@ def bandwidth_and_peaking(corner):
     The bandwidth returned is the one with the least margin inside the limits, the peaking the largest.
     """
     table = [linear(corner, gain) for gain in GAIN_WINDOW]
+    return (*worst_of(table), table)
+
+
+def worst_of(table):
+    """(bandwidth with the least margin, largest peaking) over rows of figures."""
     worst = least_margin([row["bandwidth_hz"] for row in table])
-    return table[worst]["bandwidth_hz"], max(row["peaking_db"] for row in table), table
+    return table[worst]["bandwidth_hz"], max(row["peaking_db"] for row in table)

@@ -143,3 +143,15 @@ def test_centred_gain_balances_the_margins():
     high = 6e6 - linear(corner, GAIN_WINDOW[-1] * scale)["bandwidth_hz"]
     assert low == pytest.approx(high, abs=1e3)
     assert 0.85 < scale < 0.95
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([(3.5e6, 1.2), (4.3e6, 0.9), (5.8e6, 0.7)], (5.8e6, 1.2)),
+    ([(5.8e6, 0.7), (4.3e6, 0.9), (3.5e6, 1.2)], (5.8e6, 1.2)),
+    ([(3.1e6, 0.7), (4.3e6, 2.1), (5.5e6, 1.2)], (3.1e6, 2.1)),
+    ([(5.5e6, 1.2), (4.3e6, 2.1), (3.1e6, 0.7)], (3.1e6, 2.1)),
+])
+def test_worst_of_in_both_orders(rows, expected):
+    from model.linear import worst_of
+    table = [{"bandwidth_hz": bandwidth, "peaking_db": peaking} for bandwidth, peaking in rows]
+    assert worst_of(table) == expected
