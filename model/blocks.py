@@ -169,7 +169,7 @@ class Detector:
         if abs(point) > self.period / 4:
             raise LockPointError(f"the only falling zero crossing is at {point * 1e12:.1f} ps, on the tank's "
                                  "falling crossing: the detector's sign is reversed")
-        return point, self.slope(point)
+        return float(point), self.slope(point)
 
     def slope(self, point, span=SLOPE_FIT_SPAN_S):
         """Least-squares slope of the points within +-span of point, with at least the two around it."""

@@ -113,8 +113,7 @@ class Loop:
     def pfd_intervals(self, state, duration, reference_edge):
         """Tri-state PFD from the reference's rising edge and FB125's: [(start, stop, current)], UP lowering VCTRL."""
         events = [(time, "feedback", index) for time, index in self.feedback_edges(state, state.time_s + duration)]
-        if reference_edge is not None:
-            events.append((state.time_s + reference_edge, "reference", None))
+        events.append((state.time_s + reference_edge, "reference", None))
         events.sort(key=lambda event: event[0])
 
         current = self.corner.helper_current_a

@@ -42,6 +42,13 @@ class Sequence:
         self.error_windows = constant(package, "ERROR_WINDOWS")
 
 
+def check_bands(loop, sequence):
+    bands = len(loop.tuning.bands)
+    if bands != 1 << sequence.band_bits:
+        raise ValueError(f"the tuning table holds {bands} bands, BAND_BITS = {sequence.band_bits} needs "
+                         f"{1 << sequence.band_bits}")
+
+
 def count(loop, start_cycles, stop_cycles):
     """Edges of CLK_FB2, both of them, between two instants: one for every FB125 rising edge."""
     return math.floor(stop_cycles / loop.ratio) - math.floor(start_cycles / loop.ratio)
@@ -187,6 +194,7 @@ def cold_start(corner, package):
     check_corner(corner)
     sequence = Sequence(package)
     loop = Loop(corner)
+    check_bands(loop, sequence)
     trace = empty_trace()
     state = LoopState(time_s=0.0, vctrl_v=corner.vctrl_start_v, c1_v=corner.vctrl_start_v, band=0)
 
@@ -259,6 +267,7 @@ def relock(corner, package, dropout_s=2e-6):
     finite("dropout_s", dropout_s, positive=True)
     sequence = Sequence(package)
     loop = Loop(corner)
+    check_bands(loop, sequence)
     locked = locked_state(loop)
 
     table = []

@@ -130,3 +130,18 @@ def test_vco_moved_during_the_dropout_falls_back_to_the_fll():
     assert row["fll_again"]
     assert 2e-6 < row["relock_s"] < 20e-6
     assert not relock_case(loop, sequence, locked, 2e-6, 0.0)["fll_again"]
+
+
+def test_table_short_of_a_band_is_refused():
+    corner = synthetic()
+    tuning = {band: points for band, points in corner.tuning.items() if band < 7}
+    with pytest.raises(ValueError, match="7 bands"):
+        cold_start(synthetic(tuning=tuning), package())
+
+
+def test_model_figures():
+    from model import model_figures
+    figures = model_figures(synthetic(), package(), [CASES / "model_area.spice"], 0.04)
+    assert set(figures) == {"cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "area_mm2"}
+    assert 5.76 < figures["cold_start_us"] < 12
+    assert figures["bandwidth_mhz"] == pytest.approx(6.61, abs=0.01)
