@@ -6,9 +6,9 @@ from .linear import bandwidth_and_peaking, charge_pump_linear, linear, second_or
 from .loop import Loop, LoopState, simulate
 from .package import MissingConstant, constant, read_package
 from .response import centred_gain, discrete_figures
-from .sequence import cold_start, linear_limits_s, linear_range_s, relock, step_response
+from .sequence import cold_start, linear_limits_s, linear_range_s, pull_in, relock, step_response
 
 __all__ = ["Corner", "Loop", "LoopState", "MissingConstant", "area_mm2", "bandwidth_and_peaking", "centred_gain",
            "charge_pump_linear", "cold_start", "constant", "corner_json", "discrete_figures", "linear",
-           "linear_limits_s", "linear_range_s", "load_corner", "model_figures", "read_package", "relock",
+           "linear_limits_s", "linear_range_s", "load_corner", "model_figures", "pull_in", "read_package", "relock",
            "second_order", "simulate", "step_response"]

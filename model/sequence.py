@@ -297,6 +297,18 @@ def step_response(corner, step_s, cycles):
     return np.asarray(trace["phase_error_s"])
 
 
+def pull_in(corner, start_error_s, cycles):
+    """Phase error at each of cycles reference edges after the sub-sampling path starts at start_error_s from
+    lock, with VCTRL at the lock voltage, as the loop bench's transistor run starts."""
+    finite("start_error_s", start_error_s)
+    if not isinstance(cycles, int) or cycles <= 0:
+        raise ValueError(f"cycles is {cycles!r}")
+    loop = Loop(corner)
+    state = locked_state(loop, settle_cycles=0)
+    loop.set_phase_error(state, start_error_s)
+    return np.asarray(simulate(loop, state, cycles, sub_sampling=True)["phase_error_s"])
+
+
 def linear_limits_s(corner):
     check_corner(corner)
     return Detector(corner).linear_limits()

@@ -192,3 +192,12 @@ def test_uneven_characteristic_over_a_period_is_taken():
     point, slope = Loop(corner).detector.lock_point()
     assert abs(point) < 1e-15
     assert slope == pytest.approx(-0.21e-3, rel=0.02)
+
+
+def test_pull_in_from_a_late_start():
+    from model import pull_in
+    errors = pull_in(synthetic(), 55e-12, 200)
+    assert errors[0] == pytest.approx(55e-12, abs=1e-16)
+    # a late tank is sped up, so the error falls from the first cycle on
+    assert errors[1] < errors[0]
+    assert np.max(np.abs(errors[-50:])) < 1e-12
