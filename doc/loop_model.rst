@@ -69,6 +69,10 @@ window is the number of FB125 rising edges in it, which reads 128 at 4.000 GHz o
 The discrete loop's own bandwidth and peaking, from its response to a 0.1 ps step, are printed beside the
 linear figures. They include the sampling and the pulse's delay, which the continuous form leaves out.
 
+``step_response`` starts from lock and delays every reference edge from the step on by the step, so its
+first phase error lies one step below the lock point. ``pull_in`` starts the sub-sampling path from the
+lock voltage with a given phase error, as the loop bench's transistor run does.
+
 Sequence
 --------
 
@@ -150,7 +154,9 @@ writes two synthetic corners from the first loop's figures (R 10 kohm, C1 30 pF,
 150 uA, chain delay 0.5 ns, VSEARCH 0.85 V, preset time constant 50 ns). Their characteristic is
 -Qsat tanh(slope x / Qsat) with x = sin(2 pi e / T) T / 2 pi, with Qsat = 10 fC (the pump's full 2.5 uA
 over 4 ns) in ``synthetic_tt`` and 1.05 fC (saturated beyond about 5 ps) in ``synthetic_narrow``. Neither
-is a measurement.
+is a measurement. In the model a start 55 ps late moves VCTRL over the first reference cycle by -4.1 mV on
+``synthetic_tt`` and -0.63 mV on ``synthetic_narrow``, against -1.9 mV in the first transistor loop at tt
+(``first_correction_mv`` of the loop bench), so the pump's charge at 55 ps lies between the two.
 
 Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
 
