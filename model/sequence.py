@@ -124,6 +124,8 @@ class LockWindow:
 
     def close_if_done(self, loop, state):
         """True when this window's verdict sends the loop back to the FLL."""
+        if self.start is None:
+            return False
         self.elapsed += 1
         if self.elapsed < self.length:
             return False

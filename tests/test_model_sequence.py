@@ -145,3 +145,30 @@ def test_model_figures():
     assert set(figures) == {"cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "area_mm2"}
     assert 5.76 < figures["cold_start_us"] < 12
     assert figures["bandwidth_mhz"] == pytest.approx(6.61, abs=0.01)
+
+
+def test_lock_window_needs_bad_windows_in_a_row():
+    from model.sequence import LockWindow
+
+    class Counting:
+        cycles = 0.0
+
+    class Ratio:
+        ratio = 32
+
+    def verdicts(counts):
+        window = LockWindow(length=4, target=128, error=3, windows_in_row=2)
+        state = Counting()
+        results = []
+        for value in counts:
+            window.open(state)
+            for cycle in range(4):
+                state.cycles += value * 32 / 4
+                done = window.close_if_done(Ratio, state)
+            results.append(done)
+        return results
+
+    assert verdicts([131, 128, 131, 128]) == [False, False, False, False]
+    assert verdicts([131, 131]) == [False, True]
+    assert verdicts([125, 131]) == [False, True]
+    assert verdicts([130, 130]) == [False, False]
