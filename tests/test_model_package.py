@@ -18,6 +18,17 @@ def test_literals(text, value):
     assert parse_value(text) == value
 
 
+def test_expressions_of_earlier_constants():
+    package = read_package(CASES / "model_package_expression.sv")
+    assert package == {"EDGE_COUNT_BITS": 12, "COUNT_BITS": 13, "LONG_WINDOW_CYCLES": 1024, "MASK": 8191}
+
+
+@pytest.mark.parametrize("text", ["LATER + 1", "$clog2(4)", "1.5", "2 ** 3", "", "X1_2 + 1"])
+def test_unreadable_values_raise(text):
+    with pytest.raises(ValueError):
+        parse_value(text, {"X12": 1})
+
+
 def test_missing_constant_raises():
     with pytest.raises(MissingConstant):
         constant(read_package(PACKAGE), "NO_SUCH_WINDOW")
