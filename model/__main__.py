@@ -51,6 +51,7 @@ def main():
     (cold, trace), cold_cpu = timed(cold_start, corner, package)
     (longest, relock_table), relock_cpu = timed(relock, corner, package)
     (area, _), area_cpu = timed(area_mm2, arguments.netlists, arguments.coil_mm2)
+    print(f"first_window_vctrl_v = {trace['window_vctrl_v'][0]:.4f}")
     print(f"handover_us = {trace['handover_s'] * 1e6:.3f}")
     print(f"cold_start_us = {cold * 1e6:.3f}")
     print(f"relock_us = {longest * 1e6:.3f}")

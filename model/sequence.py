@@ -12,34 +12,49 @@ HELD_S = 2e-6
 RELOCK_RUN_S = 5e-6
 SETTLE_LIMIT_S = 40e-6
 LOCKED_SETTLE_CYCLES = 256
-# the sequencer passes HOLD on the first CLK_REF2 edge after the return and raises SS_EN on the next
-HOLD_CLOCK_CYCLES = 1
+HELD_CHECK_CYCLES = 8
+
 # CLK_REF2 is the reference divided by 2
 CLOCK_DIVIDE = 2
 
+# latencies of the logic, in CLK_REF2 cycles, taken from its synchronisers rather than from the package.
+# A count reaches the sequencer about six cycles after its window closes (the counter closes on both CLK_FB2
+# edges, then a three-flop toggle synchroniser), and the next window starts a cycle later.
+HANDSHAKE_CYCLES = 7
+# After a return the reference monitor sees its watched bit change within two CLK_REF2 and two and a half
+# CLK_FB2 cycles, the flag clears on the next CLK_REF2 edge and passes two flops, and the sequencer leaves
+# HOLD on the edge after; eight cycles is the latest case.
+HOLD_CYCLES = 8
+
 
 class Sequence:
-    """The sequence's windows, waits and counts in reference cycles, read from the package."""
+    """The sequence's windows, waits and counts, in CLK_REF2 cycles, read from the package."""
 
     def __init__(self, package):
-        def cycles(name):
-            return CLOCK_DIVIDE * constant(package, name)
-
-        self.startup = cycles("STARTUP_CYCLES")
-        self.preset = cycles("PRESET_CYCLES")
-        self.bit_wait = cycles("BIT_WAIT_CYCLES")
-        self.window = cycles("WINDOW_CYCLES")
-        self.fll_settle = cycles("FLL_SETTLE_CYCLES")
-        self.relock_wait = cycles("RELOCK_WAIT_CYCLES")
+        self.startup = constant(package, "STARTUP_CYCLES")
+        self.preset = constant(package, "PRESET_CYCLES")
+        self.bit_wait = constant(package, "BIT_WAIT_CYCLES")
+        self.window = constant(package, "WINDOW_CYCLES")
         self.band_bits = constant(package, "BAND_BITS")
         self.count_target = constant(package, "COUNT_TARGET")
         self.lock_tolerance = constant(package, "LOCK_TOLERANCE")
+        self.fll_settle = constant(package, "FLL_SETTLE_CYCLES")
         self.fll_windows = constant(package, "FLL_WINDOWS_MAX")
+        self.lock_windows = constant(package, "LOCK_WINDOWS")
         self.relock_error = constant(package, "RELOCK_ERROR")
-        self.long_window = cycles("LONG_WINDOW_CYCLES")
+        self.long_window = constant(package, "LONG_WINDOW_CYCLES")
         self.long_target = constant(package, "LONG_COUNT_TARGET")
         self.long_error = constant(package, "LONG_ERROR")
         self.error_windows = constant(package, "ERROR_WINDOWS")
+        self.relock_wait = constant(package, "RELOCK_WAIT_CYCLES")
+
+    def judge(self, count, long_window):
+        """(near, far) for one valid window, as lock_detect reads it."""
+        if long_window:
+            error = abs(count - self.long_target)
+            return error < self.long_error, error >= self.long_error
+        error = abs(count - self.count_target)
+        return error <= self.lock_tolerance, error >= self.relock_error
 
 
 def check_bands(loop, sequence):
@@ -54,48 +69,6 @@ def count(loop, start_cycles, stop_cycles):
     return math.floor(stop_cycles / loop.ratio) - math.floor(start_cycles / loop.ratio)
 
 
-def counted_window(loop, state, cycles, trace, **paths):
-    start = state.cycles
-    simulate(loop, state, cycles, trace=trace, **paths)
-    return count(loop, start, state.cycles)
-
-
-def band_search(loop, state, sequence, trace):
-    simulate(loop, state, sequence.preset, preset=True, trace=trace)
-    band = 0
-    for bit in reversed(range(sequence.band_bits)):
-        state.band = band | (1 << bit)
-        simulate(loop, state, sequence.bit_wait, preset=True, trace=trace)
-        trace.setdefault("window_vctrl_v", []).append(state.vctrl_v)
-        if counted_window(loop, state, sequence.window, trace, preset=True) <= sequence.count_target:
-            band = state.band
-    state.band = band
-    return band
-
-
-def frequency_lock(loop, state, sequence, trace):
-    """FLL windows until one is within tolerance, then the settling wait; False when none is."""
-    state.pfd_up = state.pfd_down = False
-    for _ in range(sequence.fll_windows):
-        error = counted_window(loop, state, sequence.window, trace, helper=True) - sequence.count_target
-        if abs(error) <= sequence.lock_tolerance:
-            simulate(loop, state, sequence.fll_settle, helper=True, trace=trace)
-            return True
-    return False
-
-
-def calibrate(loop, state, sequence, trace):
-    """Search, then the FLL on the chosen band and, failing that, on each neighbour; False on cal_fail."""
-    band = band_search(loop, state, sequence, trace)
-    bands = len(loop.tuning.bands)
-    for trial in (band, band + 1, band - 1):
-        if 0 <= trial < bands:
-            state.band = trial
-            if frequency_lock(loop, state, sequence, trace):
-                return True
-    return False
-
-
 def held_index(errors, tolerance=LOCK_TOLERANCE_S):
     """Index of the first error after which every one stays within tolerance, or None."""
     outside = np.flatnonzero(np.abs(np.asarray(errors)) > tolerance)
@@ -105,73 +78,120 @@ def held_index(errors, tolerance=LOCK_TOLERANCE_S):
     return index if index < len(errors) else None
 
 
-class LockWindow:
-    """One of lock_detect's back-to-back count windows; flags the FLL after enough bad windows in a row."""
+class Sequencer:
+    """The sequencer's states around the loop, one CLK_REF2 cycle (two reference cycles) at a time."""
 
-    def __init__(self, length, target, error, windows_in_row):
-        self.length = length
-        self.target = target
-        self.error = error
-        self.windows_in_row = windows_in_row
-        self.start = None
-        self.elapsed = 0
-        self.bad = 0
+    def __init__(self, loop, sequence, state, trace):
+        self.loop = loop
+        self.sequence = sequence
+        self.state = state
+        self.trace = trace
+        self.top_band = (1 << sequence.band_bits) - 1
 
-    def open(self, state):
-        if self.start is None:
-            self.start = state.cycles
-            self.elapsed = 0
+    def run(self, clock_cycles, **paths):
+        simulate(self.loop, self.state, CLOCK_DIVIDE * clock_cycles, trace=self.trace, **paths)
 
-    def close_if_done(self, loop, state):
-        """True when this window's verdict sends the loop back to the FLL."""
-        if self.start is None:
-            return False
-        self.elapsed += 1
-        if self.elapsed < self.length:
-            return False
-        error = count(loop, self.start, state.cycles) - self.target
-        self.start = None
-        self.bad = self.bad + 1 if abs(error) >= self.error else 0
-        if self.bad >= self.windows_in_row:
-            self.bad = 0
-            return True
+    def window(self, clock_cycles, **paths):
+        """A count over clock_cycles, returned once the handshake has brought it back."""
+        start = self.state.cycles
+        self.run(clock_cycles, **paths)
+        result = count(self.loop, start, self.state.cycles)
+        self.run(HANDSHAKE_CYCLES, **paths)
+        return result
+
+    def band_search(self):
+        """One bit at a time from the top, PRESET high throughout; a band that ends at either end is counted
+        once more, which the logic uses to judge whether the target lies outside every band."""
+        sequence = self.sequence
+        self.state.band = 1 << (sequence.band_bits - 1)
+        self.run(sequence.preset, preset=True)
+        for position in reversed(range(sequence.band_bits)):
+            self.trace.setdefault("window_vctrl_v", []).append(self.state.vctrl_v)
+            if self.window(sequence.window, preset=True) > sequence.count_target:
+                self.state.band &= ~(1 << position)
+            if position:
+                self.state.band |= 1 << (position - 1)
+                self.run(sequence.bit_wait, preset=True)
+        if self.state.band in (0, self.top_band):
+            self.run(sequence.bit_wait, preset=True)
+            self.window(sequence.window, preset=True)
+        return self.state.band
+
+    def frequency_lock(self):
+        """FLL windows until one is within tolerance, then the settling wait. After FLL_WINDOWS_MAX windows
+        the neighbour in the direction of the error is preset and tried, then the other; False when all fail."""
+        sequence = self.sequence
+        base = self.state.band
+        upward = None
+        for trial in range(3):
+            self.state.pfd_up = self.state.pfd_down = False
+            for _ in range(sequence.fll_windows):
+                result = self.window(sequence.window, helper=True)
+                if abs(result - sequence.count_target) <= sequence.lock_tolerance:
+                    self.run(sequence.fll_settle, helper=True)
+                    return True
+            slow = result < sequence.count_target
+            if trial == 0:
+                upward = slow
+            choices = [base + 1, base - 1] if upward else [base - 1, base + 1]
+            choices = [band for band in choices[trial:] if 0 <= band <= self.top_band]
+            if not choices:
+                return False
+            self.state.band = choices[0]
+            self.run(sequence.preset, preset=True)
         return False
 
+    def track(self, first_wait, minimum_cycles):
+        """SS_EN high: short windows until LOCK_WINDOWS in a row are within tolerance, then long windows in
+        lock. ERROR_WINDOWS bad windows in a row, or FLL_WINDOWS_MAX short ones without lock, start the FLL
+        again. Runs until the error has been held for HELD_S and minimum_cycles reference cycles have passed.
 
-def locked_run(loop, state, sequence, trace, first_window, minimum_cycles):
-    """Sub-sampling path on, with lock_detect's short and long windows, either of which sends the loop back
-    to the FLL. Runs until the error has been held for HELD_S and for minimum_cycles.
+        Returns the index into the trace from which the error is held, or None within SETTLE_LIMIT_S.
+        """
+        sequence = self.sequence
+        errors = self.trace["phase_error_s"]
+        start = len(errors)
+        held_cycles = math.ceil(HELD_S / self.loop.reference_period)
+        limit = math.ceil(SETTLE_LIMIT_S / self.loop.reference_period)
 
-    Returns the index into the trace from which the error is held, or None within SETTLE_LIMIT_S.
-    """
-    start = len(trace["phase_error_s"])
-    held_cycles = math.ceil(HELD_S / loop.reference_period)
-    limit = math.ceil(SETTLE_LIMIT_S / loop.reference_period)
-    windows = [LockWindow(sequence.window, sequence.count_target, sequence.relock_error, sequence.error_windows),
-               LockWindow(sequence.long_window, sequence.long_target, sequence.long_error, sequence.error_windows)]
-    wait = first_window
-    run = 0
-    while run < limit:
-        if wait > 0:
-            wait -= 1
-        else:
-            for window in windows:
-                window.open(state)
-        simulate(loop, state, 1, sub_sampling=True, trace=trace)
-        run += 1
+        locked = False
+        windows = good = bad = 0
+        phase, remaining = ("wait", first_wait) if first_wait > 0 else ("open", 0)
+        window_start = result = None
+        clock = 0
+        while len(errors) - start < limit:
+            if phase == "open":
+                window_start = self.state.cycles
+                phase, remaining = "count", sequence.long_window if locked else sequence.window
+            self.run(1, sub_sampling=True)
+            clock += 1
+            remaining -= 1
 
-        if wait == 0 and any([window.close_if_done(loop, state) for window in windows]):
-            for window in windows:
-                window.start = None
-            if not frequency_lock(loop, state, sequence, trace):
-                return None
-            run = len(trace["phase_error_s"]) - start
+            if remaining == 0:
+                if phase == "wait":
+                    phase = "open"
+                elif phase == "count":
+                    result = count(self.loop, window_start, self.state.cycles)
+                    phase, remaining = "handshake", HANDSHAKE_CYCLES
+                else:
+                    phase = "open"
+                    near, far = sequence.judge(result, locked)
+                    good, bad = (good + 1, 0) if near else (0, bad + 1) if far else (0, 0)
+                    if not locked and good >= sequence.lock_windows:
+                        locked, windows, good, bad = True, 0, 0, 0
+                    elif bad >= sequence.error_windows or (not locked and windows == sequence.fll_windows - 1):
+                        if not self.frequency_lock():
+                            return None
+                        locked, windows, good, bad = False, 0, 0, 0
+                    elif not locked:
+                        windows += 1
 
-        if run >= minimum_cycles and run % 16 == 0:
-            index = held_index(trace["phase_error_s"][start:])
-            if index is not None and run - index >= held_cycles:
-                return start + index
-    return None
+            run = len(errors) - start
+            if run >= minimum_cycles and clock % HELD_CHECK_CYCLES == 0:
+                index = held_index(errors[start:])
+                if index is not None and run - index >= held_cycles:
+                    return start + index
+        return None
 
 
 def handover_phases(period):
@@ -199,23 +219,23 @@ def cold_start(corner, package):
     check_bands(loop, sequence)
     trace = empty_trace()
     state = LoopState(time_s=0.0, vctrl_v=corner.vctrl_start_v, c1_v=corner.vctrl_start_v, band=0)
+    sequencer = Sequencer(loop, sequence, state, trace)
 
-    simulate(loop, state, sequence.startup, trace=trace)
-    if not calibrate(loop, state, sequence, trace):
+    sequencer.run(sequence.startup)
+    sequencer.band_search()
+    if not sequencer.frequency_lock():
         return math.inf, as_arrays(trace)
 
     settled = []
     for phase in handover_phases(loop.tank_period):
-        case = state.copy()
-        loop.set_phase_error(case, phase)
-        case_trace = empty_trace()
-        index = locked_run(loop, case, sequence, case_trace, 0, 0)
-        seconds = None if index is None else case_trace["time_s"][index]
-        settled.append((seconds, phase, case_trace))
+        case = Sequencer(loop, sequence, state.copy(), empty_trace())
+        loop.set_phase_error(case.state, phase)
+        index = case.track(0, 0)
+        seconds = None if index is None else case.trace["time_s"][index]
+        settled.append((seconds, phase, case.trace))
         if seconds is None:
             break
-    worst = longest([item[0] for item in settled])
-    seconds, phase, case_trace = settled[worst]
+    seconds, phase, case_trace = settled[longest([item[0] for item in settled])]
     for name in case_trace:
         trace[name] += case_trace[name]
     trace = as_arrays(trace)
@@ -245,16 +265,16 @@ def return_delays(period):
 
 def relock_case(loop, sequence, locked, dropout_s, delay, drift_v=0.0):
     """One return of the reference, delay after the old edge grid; drift_v moves VCTRL and C1 during the dropout."""
-    hold = CLOCK_DIVIDE * HOLD_CLOCK_CYCLES
-    minimum = math.ceil(RELOCK_RUN_S / loop.reference_period)
     state = locked.copy()
     loop.free_run(state, dropout_s + delay)
     state.vctrl_v += drift_v
     state.c1_v += drift_v
     returned = state.time_s
-    trace = empty_trace()
-    simulate(loop, state, hold, trace=trace)
-    index = locked_run(loop, state, sequence, trace, sequence.relock_wait - hold, minimum - hold)
+    sequencer = Sequencer(loop, sequence, state, empty_trace())
+    sequencer.run(HOLD_CYCLES)
+    minimum = math.ceil(RELOCK_RUN_S / loop.reference_period) - CLOCK_DIVIDE * HOLD_CYCLES
+    index = sequencer.track(sequence.relock_wait, minimum)
+    trace = sequencer.trace
     if index is not None:
         index = held_index(trace["phase_error_s"])
     seconds = None if index is None else trace["time_s"][index] - returned
@@ -277,8 +297,7 @@ def relock(corner, package, dropout_s=2e-6):
         table.append(relock_case(loop, sequence, locked, dropout_s, delay))
         if math.isinf(table[-1]["relock_s"]):
             break
-    worst = longest([row["relock_s"] for row in table])
-    return table[worst]["relock_s"], table
+    return table[longest([row["relock_s"] for row in table])]["relock_s"], table
 
 
 def step_response(corner, step_s, cycles):

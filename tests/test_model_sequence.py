@@ -9,7 +9,7 @@ import pytest
 from model import cold_start, load_corner, relock
 from model.blocks import LockPointError
 from model import Loop
-from model.sequence import Sequence, handover_phases, locked_state, longest, relock_case, return_delays
+from model.sequence import HANDSHAKE_CYCLES, Sequence, handover_phases, locked_state, longest, relock_case, return_delays
 from model_cases import CASES, ROOT, package, reversed_detector, rising_tuning, synthetic
 
 TANK_PERIOD = 250e-12
@@ -22,9 +22,10 @@ def synthetic_cold_start():
 
 def test_cold_start_sequence_timing(synthetic_cold_start):
     seconds, trace = synthetic_cold_start
-    # start-up 32, preset 16, three bits of 8 + 64, one FLL window of 64 and the settling wait of 32,
-    # all in CLK_REF2 cycles of 16 ns
-    assert trace["handover_s"] == pytest.approx((32 + 16 + 3 * 72 + 64 + 32) * 16e-9, abs=1e-12)
+    # start-up 32, preset 16, three windows of 64 with two bit waits of 8 between them, one FLL window of 64
+    # and the settling wait of 32, each window followed by its handshake, all in CLK_REF2 cycles of 16 ns
+    windows = 4 * (64 + HANDSHAKE_CYCLES)
+    assert trace["handover_s"] == pytest.approx((32 + 16 + 2 * 8 + windows + 32) * 16e-9, abs=1e-12)
     assert trace["handover_s"] < seconds < 12e-6
 
 
@@ -116,9 +117,10 @@ def test_command_line_prints_the_figures():
         assert name in names
 
 
-def test_first_window_sees_vctrl_at_vsearch(synthetic_cold_start):
+def test_first_window_sees_the_preset_settling(synthetic_cold_start):
     _, trace = synthetic_cold_start
-    assert trace["window_vctrl_v"][0] == pytest.approx(0.85, abs=1e-3)
+    # PRESET_CYCLES of 16 ns from 0 V with a 50 ns time constant
+    assert trace["window_vctrl_v"][0] == pytest.approx(0.85 * (1 - math.exp(-16 * 16e-9 / 50e-9)), abs=1e-6)
 
 
 def test_vco_moved_during_the_dropout_falls_back_to_the_fll():
@@ -147,28 +149,26 @@ def test_model_figures():
     assert figures["bandwidth_mhz"] == pytest.approx(6.61, abs=0.01)
 
 
-def test_lock_window_needs_bad_windows_in_a_row():
-    from model.sequence import LockWindow
+@pytest.mark.parametrize("result, long_window, verdict", [
+    (128, False, (True, False)), (129, False, (True, False)), (127, False, (True, False)),
+    (130, False, (False, False)), (126, False, (False, False)), (131, False, (False, True)),
+    (125, False, (False, True)), (2049, True, (True, False)), (2047, True, (True, False)),
+    (2050, True, (False, True)), (2046, True, (False, True)),
+])
+def test_windows_judged_as_lock_detect_does(result, long_window, verdict):
+    assert Sequence(package()).judge(result, long_window) == verdict
 
-    class Counting:
-        cycles = 0.0
 
-    class Ratio:
-        ratio = 32
-
-    def verdicts(counts):
-        window = LockWindow(length=4, target=128, error=3, windows_in_row=2)
-        state = Counting()
-        results = []
-        for value in counts:
-            window.open(state)
-            for cycle in range(4):
-                state.cycles += value * 32 / 4
-                done = window.close_if_done(Ratio, state)
-            results.append(done)
-        return results
-
-    assert verdicts([131, 128, 131, 128]) == [False, False, False, False]
-    assert verdicts([131, 131]) == [False, True]
-    assert verdicts([125, 131]) == [False, True]
-    assert verdicts([130, 130]) == [False, False]
+def test_fll_moves_to_the_neighbour_in_the_direction_of_the_error():
+    # band 4 stays more than a count below 4.000 GHz, so its FLL runs out of windows with the count low
+    corner = synthetic()
+    voltages = corner.tuning[4][0]
+    tuning = dict(corner.tuning)
+    tuning[4] = (voltages, [3.90e9 - 40e6 * (v - 0.85) for v in voltages])
+    seconds, trace = cold_start(synthetic(tuning=tuning), package())
+    assert trace["band"][-1] == 5
+    # sixteen failed FLL windows of 64 + 7 cycles come before the neighbour's preset
+    assert trace["handover_s"] > 4.4e-6 + 16 * 71 * 16e-9
+    assert math.isfinite(seconds)
+    after_search = trace["mode"][np.flatnonzero(trace["mode"] == "fll")[0]:]
+    assert "preset" in set(after_search)
