@@ -76,36 +76,43 @@ lock voltage with a given phase error, as the loop bench's transistor run does.
 Sequence
 --------
 
-Every count below is a package constant, in CLK_REF2 cycles of two reference periods.
+The model follows the sequencer's states. Every count below is a package constant, in CLK_REF2 cycles of
+two reference periods. Two latencies of the logic are the model's own: a count reaches the sequencer 7
+cycles after its window closes (the counter's closing on both CLK_FB2 edges and a three-flop toggle
+synchroniser), and SS_EN rises 8 cycles after the reference returns (the reference monitor's watched bit,
+its two CLK_FB2 flops, the flag's two flops and the sequencer's own edge, in the latest case).
 
 .. list-table::
    :header-rows: 1
    :widths: 22 78
 
-   * - Step
+   * - State
      - As modelled
    * - Start-up
      - STARTUP_CYCLES with EN high, band 0, VCTRL at its reset value and no pump.
-   * - Preset
-     - PRESET high for PRESET_CYCLES before the first bit.
-   * - Band search
-     - For each of BAND_BITS bits from the top: set it, wait BIT_WAIT_CYCLES, count over WINDOW_CYCLES, and
-       keep it unless the count exceeds COUNT_TARGET. PRESET stays high.
+   * - Search
+     - PRESET rises with the top bit set. After PRESET_CYCLES the first window of WINDOW_CYCLES counts,
+       and the bit is dropped if the count exceeds COUNT_TARGET. Each lower bit is then set, waits
+       BIT_WAIT_CYCLES and is counted the same way. A search that ends on the lowest or highest band counts
+       once more.
    * - FLL
-     - PRESET low and FLL_EN high. Windows of WINDOW_CYCLES run back to back until one is within
-       LOCK_TOLERANCE of COUNT_TARGET, then FLL_SETTLE_CYCLES follow. After FLL_WINDOWS_MAX windows
-       without one, the band above and then the band below are tried, and calibration fails after those.
-   * - Handover
-     - FLL_EN falls and SS_EN rises in the same cycle.
+     - PRESET low and FLL_EN high. Windows run back to back until one is within LOCK_TOLERANCE of
+       COUNT_TARGET, and FLL_SETTLE_CYCLES follow. After FLL_WINDOWS_MAX windows without one, the
+       neighbouring band in the direction of the last error is preset for PRESET_CYCLES and tried, then
+       the other neighbour, and calibration fails after those.
+   * - Track
+     - FLL_EN falls and SS_EN rises in the same cycle. Short windows run until LOCK_WINDOWS in a row are
+       within LOCK_TOLERANCE.
    * - Locked
-     - Short windows (WINDOW_CYCLES, error of RELOCK_ERROR or more) and long windows (LONG_WINDOW_CYCLES
-       against LONG_COUNT_TARGET, error of LONG_ERROR or more) run back to back. ERROR_WINDOWS bad windows
-       in a row of either kind start the FLL again.
+     - Long windows of LONG_WINDOW_CYCLES against LONG_COUNT_TARGET.
+   * - Back to the FLL
+     - ERROR_WINDOWS windows in a row off by RELOCK_ERROR (short) or LONG_ERROR (long) or more, or
+       FLL_WINDOWS_MAX short windows without lock.
    * - Dropout
      - No reference edge, SS_EN and FLL_EN low, the band kept.
-   * - Return
-     - HOLD for one CLK_REF2 cycle, then SS_EN high. The first windows open RELOCK_WAIT_CYCLES after the
-       return.
+   * - Hold and relock
+     - SS_EN rises 8 cycles after the return. The first short window opens RELOCK_WAIT_CYCLES later, and
+       the windows then run as in Track.
 
 Cold start is timed from reset. The phase left at the handover depends on delays in the reference buffer
 and the sampler that the model does not hold, so the model sweeps it over one VCO period (15 even points
@@ -185,15 +192,18 @@ Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
    * - gain that centres the window
      - 0.898
      - 0.908
+   * - VCTRL at the first search window (V)
+     - 0.8449
+     - 0.8449
    * - handover (us)
-     - 5.760
-     - 5.760
+     - 6.080
+     - 6.080
    * - cold start (us)
-     - 6.368
-     - 7.072
+     - 6.880
+     - 7.624
    * - relock after 2 us (us)
-     - 0.576
-     - 1.280
+     - 0.688
+     - 1.392
    * - linear range (ps)
      - -32.1 to 32.1
      - -4.55 to 4.55
@@ -203,5 +213,8 @@ linear figures of ``synthetic_tt`` span 3.12 to 5.88 MHz, while the discrete loo
 3.23 to 6.35 MHz. The window of 0.73 to 1.37 spans a bandwidth ratio of about 1.9 in the linear form and
 2.0 in the discrete one, against the limits' ratio of 2.
 
-On this machine one call took 0.4 to 0.6 s of CPU for ``cold_start``, 0.7 to 1.0 s for ``relock``, 0.01 s
+On this machine one call took 0.35 to 0.4 s of CPU for ``cold_start``, 0.7 to 0.85 s for ``relock``, 0.01 s
 for ``bandwidth_and_peaking`` and about 0.7 s for the three discrete responses.
+
+With VSEARCH at 0.85 V, a start from 0 V and a 50 ns preset time constant, VCTRL sits 5 mV below VSEARCH
+when the first search window opens (1.8 MHz at -342 MHz/V, under a tenth of a count).
