@@ -4,7 +4,7 @@ import numpy as np
 
 from .blocks import Detector, Tuning, check_corner, finite
 
-# the plan's window of loop gain around the fitted one, and the specification's bandwidth limits
+# loop gain window around the fitted gain, and the bandwidth limits
 GAIN_WINDOW = (0.73, 1.0, 1.37)
 BANDWIDTH_LIMITS_HZ = (3e6, 6e6)
 

@@ -78,7 +78,7 @@ def test_gain_window_table():
     assert [row["gain"] for row in table] == list(GAIN_WINDOW)
     bandwidths = [row["bandwidth_hz"] for row in table]
     assert bandwidths == sorted(bandwidths)
-    # the fitted gain sits 1.21 times the plan's, so the top of the window is nearest a limit
+    # the first loop's gain is high, so the top of the window is nearest a limit
     assert bandwidth == bandwidths[2]
     assert peaking == max(row["peaking_db"] for row in table)
 
