@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import numpy as np
 
@@ -300,30 +301,35 @@ def relock(corner, package, dropout_s=2e-6):
     return table[longest([row["relock_s"] for row in table])]["relock_s"], table
 
 
-def step_response(corner, step_s, cycles):
+def step_response(corner, step_s, cycles, relative=False):
     """Phase error at each of the next cycles reference edges after a reference phase step from lock.
 
     A positive step delays every reference edge from the step on, so the first error is about step_s below
-    the lock point.
+    the lock point. With relative, the settled error before the step is taken off.
     """
     finite("step_s", step_s)
-    if not isinstance(cycles, int) or cycles <= 0:
-        raise ValueError(f"cycles is {cycles!r}")
+    cycles = whole_cycles(cycles)
     loop = Loop(corner)
     state = locked_state(loop)
     if loop.reference_period + step_s <= loop.pulse:
         raise ValueError("the step is larger than the reference period less the pulse")
+    settled = loop.phase_error(state)
     loop.step(state, sub_sampling=True, duration=loop.reference_period + step_s)
-    trace = simulate(loop, state, cycles, sub_sampling=True)
-    return np.asarray(trace["phase_error_s"])
+    errors = np.asarray(simulate(loop, state, cycles, sub_sampling=True)["phase_error_s"])
+    return errors - settled if relative else errors
+
+
+def whole_cycles(cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles <= 0:
+        raise ValueError(f"cycles is {cycles!r}, not a positive whole number")
+    return int(cycles)
 
 
 def pull_in(corner, start_error_s, cycles):
     """Phase error at each of cycles reference edges after the sub-sampling path starts at start_error_s from
     lock, with VCTRL at the lock voltage, as the loop bench's transistor run starts."""
     finite("start_error_s", start_error_s)
-    if not isinstance(cycles, int) or cycles <= 0:
-        raise ValueError(f"cycles is {cycles!r}")
+    cycles = whole_cycles(cycles)
     loop = Loop(corner)
     state = locked_state(loop, settle_cycles=0)
     loop.set_phase_error(state, start_error_s)

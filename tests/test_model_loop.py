@@ -201,3 +201,21 @@ def test_pull_in_from_a_late_start():
     # a late tank is sped up, so the error falls from the first cycle on
     assert errors[1] < errors[0]
     assert np.max(np.abs(errors[-50:])) < 1e-12
+
+
+def test_relative_step_response_takes_off_the_settled_error():
+    # a pump offset of 0.5 fC a cycle moves the lock point off zero
+    corner = synthetic()
+    offset = synthetic(detector_charge_c=np.asarray(corner.detector_charge_c) + 0.5e-15)
+    absolute = step_response(offset, 2e-12, 50)
+    relative = step_response(offset, 2e-12, 50, relative=True)
+    settled = absolute[0] + 2e-12
+    assert settled == pytest.approx(0.5e-15 / 0.21e-3, rel=0.05)
+    assert relative == pytest.approx(absolute - settled, abs=1e-18)
+    assert relative[0] == pytest.approx(-2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("cycles", [0, -3, 2.5, True, None])
+def test_cycles_must_be_a_positive_whole_number(cycles):
+    with pytest.raises(ValueError):
+        step_response(synthetic(), 1e-12, cycles)
