@@ -141,7 +141,7 @@ drawn area by a layout factor. The coil is added as given.
      - Drawn area
      - Factor
    * - MOS
-     - m x w x (l + 0.5 um)
+     - m x (w / nf) x (nf l + (nf + 1) 0.5 um), a contacted strip beside every finger
      - 4.0
    * - MIM
      - m x w x l
@@ -151,6 +151,8 @@ drawn area by a layout factor. The coil is added as given.
      - 3.0
 
 The command line takes 0.04 mm2 for a 1.6 nH differential coil of about 200 um across until one is drawn.
+On the netlists in ``circuits/`` the estimate is 0.126 mm2: 0.059 mm2 of transistors, 0.026 mm2 of MIM
+(15,000 um2 of it drawn in the loop filter), 0.002 mm2 of resistors and the coil.
 
 Running it
 ----------

@@ -8,7 +8,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 # layout area over drawn area, by kind of device: wells, taps, guard rings, spacing and local wiring for
 # transistors; the top plate's enclosure and spacing for MIM; heads, contacts and spacing for poly resistors
 LAYOUT_FACTORS = {"mos": 4.0, "mim": 1.3, "resistor": 3.0}
-# one contacted source or drain strip beside each gate
+# a contacted source or drain strip, one more than the fingers; w is the total width
 MOS_DIFFUSION_UM = 0.5
 RESISTOR_WIDTH = re.compile(r"_(\d+)p(\d+)$")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
@@ -63,7 +63,10 @@ def drawn_um2(model, parameters, where):
     w = number(parameters["w"], where)
     length = number(parameters["l"], where)
     if kind == "mos":
-        return kind, count * w * (length + MOS_DIFFUSION_UM)
+        fingers = number(parameters.get("nf", "1"), where)
+        if fingers != int(fingers):
+            raise ValueError(f"{where}: nf={parameters['nf']} is not a whole number")
+        return kind, count * (w / fingers) * (fingers * length + (fingers + 1) * MOS_DIFFUSION_UM)
     return kind, count * w * length
 
 
