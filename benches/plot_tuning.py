@@ -16,6 +16,7 @@ RUNS = ROOT / "build/signoff/lulsa.sim.vco/spec/vco"
 OUTPUT = ROOT / "doc/tuning_curves.png"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WINDOW_GHZ = (3.92, 4.08)
+MIN_POINTS = 7
 
 
 def read_table(path):
@@ -26,6 +27,9 @@ def read_table(path):
             curves.setdefault(band, []).append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
     if not curves:
         raise ValueError(f"{path} holds no tuning points")
+    for band, points in curves.items():
+        if len(points) < MIN_POINTS:
+            raise ValueError(f"{path} holds {len(points)} points of band {band}, {MIN_POINTS} needed")
     return {band: sorted(points) for band, points in curves.items()}
 
 

@@ -1,8 +1,11 @@
-"""Tuning table of vco_lc on its coil and tank loads: band edges, overlap, room for the band search, Kv, swing and current."""
+"""Tuning table of vco_lc on its coil and tank loads: band edges, overlap, room for the band search and the
+temperature drift, Kv, pushing, swing and current."""
 
 import csv
 import math
+import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,11 +17,18 @@ import spice  # noqa: E402
 
 BANDS = tuple(range(8))
 VCTRL_LOW = 0.4
-VSEARCH = 1.1
 VCTRL_HIGH = 1.3
-VCTRL_POINTS = (VCTRL_LOW, VSEARCH, VCTRL_HIGH)
+LOCK_LOW = 0.45
+LOCK_HIGH = 1.25
+VCTRL_POINTS = (VCTRL_LOW, LOCK_LOW, 0.65, 0.85, 1.05, LOCK_HIGH, VCTRL_HIGH)
 TARGET_HZ = 4.0e9
+# one count of 128 in the search window
+COUNT_RESOLUTION = 1 / 128
 KV_SPAN = 0.05
+PUSH_SPAN = 0.05
+COLD = -40.0
+HOT = 110.0
+LOCK_REFINEMENTS = 2
 
 SETTLE_SECONDS = 20e-9
 MEASURE_SECONDS = 8e-9
@@ -26,10 +36,14 @@ MIN_CYCLES = 20
 STEP_SECONDS = 4e-12
 TANK_COMMON_SHARE = 0.52
 BIAS_AMPS = 25e-6
+BIAS_LOAD_VOLTS = 0.7
 WORKERS = 2
 
 # "estimated" until the load blocks exist and simulate, then "blocks"
 LOAD_SET = "blocks"
+
+# every simulation, from any thread, takes one of these
+SIMULATOR_SLOTS = threading.Semaphore(WORKERS)
 
 
 class MeasurementError(RuntimeError):
@@ -63,11 +77,17 @@ xsspd vp vn clk clkb hp hn vdd 0 sspd
     raise ValueError(f"unknown load set {kind!r}")
 
 
-def bench_circuit(band, vctrl, loads):
-    common = TANK_COMMON_SHARE * spice.vdd()
+def temperature_card(temp):
+    # a .temp after signoff's header replaces the corner's temperature for this deck alone
+    return "" if temp is None else f".temp {temp:g}"
+
+
+def bench_circuit(band, vctrl, loads, temp=None, supply_offset=0.0):
+    supply = spice.vdd() + supply_offset
+    common = TANK_COMMON_SHARE * supply
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
     return f"""
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 {{vdd+{supply_offset:g}}}
 vdd_vco vdd vdd_vco 0
 ibias_vco vdd ibias_vco {BIAS_AMPS}
 ven en 0 {{vdd}}
@@ -79,6 +99,19 @@ xcoil vp vn 0 coil_pi
 * a 20 mV tank imbalance at the operating point starts the oscillation; more would push a large
 * dc current through the coil
 .ic v(vp)={common + 0.01:.4f} v(vn)={common - 0.01:.4f}
+{temperature_card(temp)}
+"""
+
+
+def bias_circuit():
+    outputs = ("vco", "diva", "divb", "gm", "cp", "buf")
+    loads = "\n".join(f"vload_{name} ibias_{name} 0 {BIAS_LOAD_VOLTS}" for name in outputs)
+    ports = " ".join(f"ibias_{name}" for name in outputs)
+    return f"""
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias en {ports} vsearch vdd 0 bias
+{loads}
 """
 
 
@@ -91,24 +124,59 @@ def frequency(time, vdiff, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def simulate(band, vctrl, loads, includes=()):
+def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0):
     stop = SETTLE_SECONDS + MEASURE_SECONDS
     name = f"vco_b{band}_v{vctrl * 1000:.0f}"
+    if temp is not None:
+        name += f"_t{temp:g}"
+    if supply_offset:
+        name += f"_s{supply_offset * 1000:+.0f}"
     analysis = f"tran {STEP_SECONDS:.6g} {stop:.6g} 0 {STEP_SECONDS:.6g}"
     vectors = ["v(vp)", "v(vn)", "i(vdd_vco)"]
-    data = spice.run(name, bench_circuit(band, vctrl, loads), analysis, vectors,
-                     options="method=trap", includes=includes)
+    with SIMULATOR_SLOTS:
+        data = spice.run(name, bench_circuit(band, vctrl, loads, temp, supply_offset), analysis, vectors,
+                         options="method=trap", includes=includes)
     time = data["scale"]
     vdiff = data["v(vp)"] - data["v(vn)"]
-    supply = spice.vdd()
+    supply = spice.vdd() + supply_offset
     power = measure.average_power(time, data["i(vdd_vco)"], supply, SETTLE_SECONDS, stop)
     return {
         "band": band,
         "vctrl": vctrl,
+        "temp": temp,
         "frequency": frequency(time, vdiff, SETTLE_SECONDS, stop),
         "amplitude": measure.swing_pp(time, vdiff, SETTLE_SECONDS, stop) / 2,
         "current": power / supply,
     }
+
+
+def search_levels(includes):
+    """VSEARCH from the bias block over -40 to 110 C in 1 K steps, as {temperature: volts}."""
+    with SIMULATOR_SLOTS:
+        data = spice.run("vsearch", bias_circuit(), f"dc temp {COLD:g} {HOT:g} 1", ["v(vsearch)"],
+                         includes=includes)
+    levels = dict(zip(np.round(data["scale"], 6), data["v(vsearch)"]))
+    return check_levels(levels)
+
+
+def check_levels(levels):
+    if not levels or COLD not in levels or HOT not in levels:
+        raise MeasurementError(f"VSEARCH sweep does not reach {COLD:g} and {HOT:g} C")
+    for temp, level in levels.items():
+        if not math.isfinite(level) or not 0.0 < level < 2.0:
+            raise MeasurementError(f"VSEARCH at {temp} C is {level!r} V")
+    return levels
+
+
+def level_at(levels, temp):
+    temps = sorted(levels)
+    if not temps[0] <= temp <= temps[-1]:
+        raise ValueError(f"{temp} C lies outside the VSEARCH sweep")
+    return float(np.interp(temp, temps, [levels[t] for t in temps]))
+
+
+def slope_mv_per_k(levels):
+    return 1000 * (levels[HOT] - levels[COLD]) / (HOT - COLD)
 
 
 def tuning_table(runs):
@@ -123,7 +191,7 @@ def check_table(table):
     if not isinstance(table, dict) or sorted(table) != list(BANDS):
         raise ValueError(f"tuning table must hold bands {BANDS[0]} to {BANDS[-1]}")
     for band, points in table.items():
-        for vctrl in (VCTRL_LOW, VSEARCH, VCTRL_HIGH):
+        for vctrl in VCTRL_POINTS:
             if vctrl not in points:
                 raise ValueError(f"band {band} has no point at {vctrl} V")
         for vctrl, value in points.items():
@@ -142,7 +210,11 @@ def ceiling_hz(table):
 
 
 def overlap_pct(table):
-    """Least overlap of adjacent bands as a share of the narrower band; negative for a gap."""
+    """Least overlap of adjacent bands as a share of the narrower band; negative for a gap.
+
+    A band that does not reach above the one below it, at its top or at its bottom, breaks the bank's order
+    that the search relies on. Its pair counts the shortfall as a negative share.
+    """
     check_table(table)
     shares = []
     for lower, upper in zip(BANDS[:-1], BANDS[1:]):
@@ -151,31 +223,57 @@ def overlap_pct(table):
         widths = (max(low_points) - min(low_points), max(high_points) - min(high_points))
         if min(widths) <= 0:
             raise ValueError(f"band {lower} or {upper} does not tune")
-        shares.append(100.0 * (max(low_points) - min(high_points)) / min(widths))
+        rise = min(max(high_points) - max(low_points), min(high_points) - min(low_points))
+        if rise <= 0:
+            shares.append(100.0 * rise / min(widths))
+        else:
+            shares.append(100.0 * (max(low_points) - min(high_points)) / min(widths))
     return min(shares)
 
 
-def room_below_hz(table):
-    """Least tuning from VSEARCH down to the top of the VCTRL range."""
+def frequency_at(points, vctrl):
+    """One band's frequency at vctrl, linear between the two nearest points of its curve."""
+    voltages = sorted(points)
+    if not voltages[0] <= vctrl <= voltages[-1]:
+        raise ValueError(f"{vctrl} V lies outside the band's points")
+    return float(np.interp(vctrl, voltages, [points[v] for v in voltages]))
+
+
+def room_below_hz(table, vsearch):
+    """Least tuning from VSEARCH down to the top of the lock range."""
     check_table(table)
-    return min(table[band][VSEARCH] - table[band][VCTRL_HIGH] for band in BANDS)
+    return min(frequency_at(table[band], vsearch) - table[band][LOCK_HIGH] for band in BANDS)
 
 
-def room_above_hz(table):
-    """Least tuning from VSEARCH up to the bottom of the VCTRL range beyond one band step."""
+def room_above_hz(table, vsearch):
+    """Least tuning from VSEARCH up to the bottom of the lock range beyond one band step."""
     check_table(table)
     rooms = []
     for band, upper in zip(BANDS[:-1], BANDS[1:]):
-        step = table[upper][VSEARCH] - table[band][VSEARCH]
-        rooms.append(table[band][VCTRL_LOW] - table[band][VSEARCH] - step)
+        here = frequency_at(table[band], vsearch)
+        step = frequency_at(table[upper], vsearch) - here
+        rooms.append(table[band][LOCK_LOW] - here - step)
     return min(rooms)
 
 
-def search_band(table, target=TARGET_HZ):
-    """Band the search settles in: the highest one not above the target at VSEARCH, else the lowest."""
+def keeps_band(frequency_hz, target=TARGET_HZ):
+    """The search keeps a bit unless the count exceeds the target's by one."""
+    return frequency_hz <= target * (1 + COUNT_RESOLUTION)
+
+
+def search(frequency_of, target=TARGET_HZ):
+    """Band that the search ends on: one bit at a time from the top, each kept by keeps_band()."""
+    band = 0
+    for bit in (2, 1, 0):
+        trial = band | 1 << bit
+        if keeps_band(frequency_of(trial), target):
+            band = trial
+    return band
+
+
+def search_band(table, vsearch, target=TARGET_HZ):
     check_table(table)
-    below = [band for band in BANDS if table[band][VSEARCH] <= target]
-    return max(below) if below else BANDS[0]
+    return search(lambda band: frequency_at(table[band], vsearch), target)
 
 
 def vctrl_at(points, target=TARGET_HZ):
@@ -188,16 +286,59 @@ def vctrl_at(points, target=TARGET_HZ):
     raise ValueError(f"the band does not reach {target / 1e9:.3f} GHz between {voltages[0]} and {voltages[-1]} V")
 
 
+def lock_estimate(points, target=TARGET_HZ):
+    """Lock voltage from a band's points: interpolated where the points reach target, else extrapolated
+    along the outermost pair, so that a band that cannot reach it gives a voltage outside the points."""
+    voltages = sorted(points)
+    if len(voltages) < 2:
+        raise ValueError("a lock voltage needs at least two points")
+    frequencies = [points[v] for v in voltages]
+    if any(not math.isfinite(f) or f <= 0 for f in frequencies):
+        raise ValueError("a band's point is not a frequency")
+    if min(frequencies) <= target <= max(frequencies):
+        return vctrl_at(points, target)
+    if target > frequencies[0]:
+        left, right = voltages[0], voltages[1]
+    else:
+        left, right = voltages[-2], voltages[-1]
+    slope = (points[right] - points[left]) / (right - left)
+    if slope >= 0:
+        raise ValueError("the band does not tune downward at the end of its points")
+    return left + (target - points[left]) / slope
+
+
+def lock_room_v(lock_voltage):
+    """Distance of a lock voltage inside the lock range; negative outside it."""
+    return min(lock_voltage - LOCK_LOW, LOCK_HIGH - lock_voltage)
+
+
+def find_lock(run_at, target=TARGET_HZ):
+    """Lock voltage of one band from run_at(vctrl) -> frequency: three points over the lock range, then
+    LOCK_REFINEMENTS runs at the interpolated voltage."""
+    points = {}
+    for vctrl in (LOCK_LOW, 0.5 * (LOCK_LOW + LOCK_HIGH), LOCK_HIGH):
+        points[vctrl] = run_at(vctrl)
+    for _ in range(LOCK_REFINEMENTS):
+        estimate = lock_estimate(points, target)
+        if not LOCK_LOW < estimate < LOCK_HIGH:
+            break
+        estimate = round(estimate, 4)
+        if estimate in points:
+            break
+        points[estimate] = run_at(estimate)
+    return lock_estimate(points, target), points
+
+
 def kv_points(center):
     low = max(VCTRL_LOW, center - KV_SPAN)
     high = min(VCTRL_HIGH, center + KV_SPAN)
     return round(low, 4), round(high, 4)
 
 
-def slope_mhz_per_v(low_run, high_run):
-    span = high_run["vctrl"] - low_run["vctrl"]
+def slope_mhz_per_v(low_run, high_run, key="vctrl"):
+    span = high_run[key] - low_run[key]
     if span <= 0:
-        raise ValueError("kv points are not in increasing VCTRL order")
+        raise ValueError(f"the two runs are not in increasing {key} order")
     return (high_run["frequency"] - low_run["frequency"]) / span / 1e6
 
 
@@ -211,22 +352,36 @@ def write_csv(path, runs):
 
 
 def load_includes(kind):
-    """Load blocks that signoff's netlist for this bench does not hold."""
-    if kind != "blocks":
-        return []
+    """Blocks that signoff's netlist for this bench does not hold."""
     netlist = spice.corner_files()[1].read_text().lower()
-    cells = ("div2_scl_a", "div2_scl_b", "cml_buffer", "sspd")
+    cells = ["bias"]
+    if kind == "blocks":
+        cells += ["div2_scl_a", "div2_scl_b", "cml_buffer", "sspd"]
     return [f"circuits/{cell}.spice" for cell in cells if f".subckt {cell} " not in netlist]
 
 
 def run_all(jobs, loads, includes):
+    """Runs of (band, vctrl) or (band, vctrl, temp, supply_offset), in order."""
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: simulate(*job, loads, includes), jobs))
+        return list(pool.map(lambda job: simulate(job[0], job[1], loads, includes, *job[2:]), jobs))
+
+
+def drift_case(calibration, operation, levels, loads, includes):
+    """Band chosen by the search at one temperature extreme, and its lock voltage at the other."""
+    vsearch = levels[calibration]
+    band = search(lambda trial: simulate(trial, vsearch, loads, includes, calibration)["frequency"])
+    lock, _ = find_lock(lambda vctrl: simulate(band, vctrl, loads, includes, operation)["frequency"])
+    return band, lock
 
 
 def main():
     loads = tank_loads(LOAD_SET)
     includes = load_includes(LOAD_SET)
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+
+    levels = search_levels(includes)
+    vsearch = level_at(levels, corner_temp)
+
     runs = run_all([(band, vctrl) for band in BANDS for vctrl in VCTRL_POINTS], loads, includes)
     table = tuning_table(runs)
     write_csv(spice.work_folder() / "tuning.csv", runs)
@@ -235,18 +390,39 @@ def main():
         "floor_ghz": floor_hz(table) / 1e9,
         "ceiling_ghz": ceiling_hz(table) / 1e9,
         "overlap_pct": overlap_pct(table),
-        "room_below_mhz": room_below_hz(table) / 1e6,
-        "room_above_mhz": room_above_hz(table) / 1e6,
+        "vsearch_v": vsearch,
+        "vsearch_slope_mv_per_k": slope_mv_per_k(levels),
+        "room_below_mhz": room_below_hz(table, vsearch) / 1e6,
+        "room_above_mhz": room_above_hz(table, vsearch) / 1e6,
     }
 
-    # kv from two extra runs either side of 4 GHz in the band the search picks
-    band = search_band(table)
-    low, high = kv_points(vctrl_at(table[band]))
-    low_run, high_run = run_all([(band, low), (band, high)], loads, includes)
+    # kv and pushing at the lock point of the band the search picks at this corner
+    # held inside the table, so that a bank out of order still gives its figures
+    band = search_band(table, vsearch)
+    lock = min(max(lock_estimate(table[band]), VCTRL_LOW), VCTRL_HIGH)
+    low, high = kv_points(lock)
+    low_run, high_run, weak_run, strong_run = run_all(
+        [(band, low), (band, high), (band, lock, None, -PUSH_SPAN), (band, lock, None, PUSH_SPAN)],
+        loads, includes)
+    weak_run["supply"], strong_run["supply"] = -PUSH_SPAN, PUSH_SPAN
+    figures["lock_band"] = band
+    figures["lock_vctrl_v"] = lock
     figures["kv_mhz_per_v"] = slope_mhz_per_v(low_run, high_run)
-
+    figures["pushing_mhz_per_v"] = slope_mhz_per_v(weak_run, strong_run, "supply")
+    figures["lock_amplitude_v"] = 0.5 * (low_run["amplitude"] + high_run["amplitude"])
     figures["amplitude_v"] = min(run["amplitude"] for run in runs)
     figures["vco_current_ma"] = max(run["current"] for run in runs) * 1e3
+
+    # calibrated at one extreme, run at the other
+    with ThreadPoolExecutor(2) as pool:
+        cases = list(pool.map(lambda pair: drift_case(*pair, levels, loads, includes), ((COLD, HOT), (HOT, COLD))))
+    (cold_band, cold_band_hot_lock), (hot_band, hot_band_cold_lock) = cases
+    figures["cold_band"] = cold_band
+    figures["cold_band_hot_lock_v"] = cold_band_hot_lock
+    figures["hot_band"] = hot_band
+    figures["hot_band_cold_lock_v"] = hot_band_cold_lock
+    figures["drift_room_mv"] = 1000 * min(lock_room_v(cold_band_hot_lock), lock_room_v(hot_band_cold_lock))
+
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}")
@@ -256,6 +432,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasurementError, ValueError, OSError) as error:
+    except (spice.SimulationError, MeasurementError, ValueError, OSError, KeyError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

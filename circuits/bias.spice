@@ -42,14 +42,23 @@ xogm IBIAS_GM pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2
 xocp IBIAS_CP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xobuf IBIAS_BUF pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* search level, a shunt regulator of vgs times 1.37
-* 100 ua, sources the preset current of the 30 pf filter through its 10 kohm
-xosrc VSEARCH pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sized to run near 0.8 v gate-source, where the slow-hot and fast-cold corners cross the typical one
-xshunt VSEARCH sg VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* about 30 and 80 kohm, 10 ua divider, ratio set for 1.1 v
-xr1 VSEARCH sg VSS sky130_fd_pr__res_high_po_0p35 l=29.9
-xr2 sg VSS VSS sky130_fd_pr__res_high_po_0p35 l=80
+* search level
+* vsearch must fall with temperature as a fixed band's lock voltage does (about -1.9 mv/k) and hold
+* over process and supply. a wide shunt in moderate inversion gives a process-stable gate-source
+* voltage with a negative slope, the divider scales it, and a small ptat current pushed into the tap
+* steepens the slope to match.
+* 500 ua at tt, charges the 30 pf filter from 0 v to within 5 mv of vsearch 70 to 180 ns after
+* preset over the corners and temperatures
+xosrc VSEARCH pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 0.15 ua/sq, below the zero-temperature-coefficient point at every corner
+xshunt VSEARCH sg VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=32 ad=232 as=246.5 pd=1609 ps=1710
+* 25 ua ptat, a copy of one output
+xpush sg pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 7 kohm each, ratio and push set 1.07 v at -40 c and 0.80 v at 110 c at tt; the low
+* impedance keeps the shunt's gate fast, so vsearch does not overshoot after a preset
+xr1 VSEARCH sg VSS sky130_fd_pr__res_high_po_0p35 l=7
+xr2 sg VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.25
+cw_sg sg VSS 5f
 cw_vsearch VSEARCH VSS 5f
 
 .ends bias

@@ -29,27 +29,28 @@ xpcore_n VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=1
 * varactors
 * inversion-mode pmos with its gate ac-coupled from the tank and held at vss, so the inversion threshold
 * falls inside vctrl 0.4 to 1.3 v. three threshold flavours in parallel keep kv from collapsing at
-* either end of the range over the corners.
-* 1.6 pf, about 4x the varactor, so little tuning is lost in series
-xcc_p VP vg_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcc_n VN vg_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* ~5 kohm, so the gate bias settles within 15 ns of a start (27 kohm drifted the band by 7 mhz over
-* 200 ns at ss_hot); it costs about 4% of the tank's q
-xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.6
-xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.6
+* either end of the range over the corners. the varactor is 1.5x the first cut's so that each band
+* spans the temperature drift and the search's step over 0.45 to 1.25 v.
+* 2.4 pf, about 4x the varactor, so little tuning is lost in series
+xcc_p VP vg_p sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
+xcc_n VN vg_n sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
+* ~3.3 kohm, so the gate bias settles within 15 ns of a start (27 kohm drifted the band by 7 mhz over
+* 200 ns at ss_hot); it costs about 5% of the tank's q
+xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
+xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
 * main share, tuning around vctrl 0.9 to 1.3 v
-xvar_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
-xvar_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+xvar_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=106 ps=106
+xvar_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=106 ps=106
 * lvt share, tuning at low vctrl for ff_cold
-xvarl_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xvarl_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xvarl_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=5 ad=13.05 as=13.05 pd=92 ps=92
+xvarl_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=5 ad=13.05 as=13.05 pd=92 ps=92
 * hvt share, tuning near 1.3 v for ss_hot
-xvarh_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xvarh_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xvarh_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=105 l=0.5 nf=7 ad=17.4 as=17.4 pd=122 ps=122
+xvarh_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=105 l=0.5 nf=7 ad=17.4 as=17.4 pd=122 ps=122
 
 * fixed tank capacitance
-* 0.46 pf differential, centers the bands on 4 ghz at tt with the tank loads
-xcfix VP VN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 0.43 pf differential, centers the bands on 4 ghz at tt with the tank loads
+xcfix VP VN sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * capacitor bank
 * each bit removes its capacitors when high, so code 7 is the highest band. the switch gate is the
@@ -69,26 +70,26 @@ xpinv2 bn2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xnbuf2 bh2 bn2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbuf2 bh2 bn2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bit 0, 77 ff a side, one 65 mhz step at tt
-xcb0_p VP sw0_p sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcb0_n VN sw0_n sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+* bit 0, 60 ff a side, one 50 mhz step at tt
+xcb0_p VP sw0_p sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+xcb0_n VN sw0_n sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 * switch width for bank q; larger would add off capacitance
-xnsw0 sw0_p bn0 sw0_n VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xnsw0 sw0_p bn0 sw0_n VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * ~27 kohm bias feeds
 xrb0_p sw0_p bh0 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb0_n sw0_n bh0 VSS sky130_fd_pr__res_high_po_0p35 l=30
 
 * bit 1, twice bit 0
-xcb1_p VP sw1_p sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xcb1_n VN sw1_n sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xnsw1 sw1_p bn1 sw1_n VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xcb1_p VP sw1_p sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63
+xcb1_n VN sw1_n sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63
+xnsw1 sw1_p bn1 sw1_n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xrb1_p sw1_p bh1 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb1_n sw1_n bh1 VSS sky130_fd_pr__res_high_po_0p35 l=30
 
 * bit 2, four times bit 0
-xcb2_p VP sw2_p sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xcb2_n VN sw2_n sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xnsw2 sw2_p bn2 sw2_n VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcb2_p VP sw2_p sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
+xcb2_n VN sw2_n sky130_fd_pr__cap_mim_m3_1 w=10.88 l=10.88
+xnsw2 sw2_p bn2 sw2_n VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xrb2_p sw2_p bh2 VSS sky130_fd_pr__res_high_po_0p35 l=30
 xrb2_n sw2_n bh2 VSS sky130_fd_pr__res_high_po_0p35 l=30
 

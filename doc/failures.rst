@@ -41,6 +41,37 @@ Kv above the plan
    The vco bench at tt measures about -400 MHz/V at 4 GHz against the -200 MHz/V of the plan. The
    pump's Gm is set from the measured Kv and tank amplitude so the loop gain holds its planned value.
 
+Band chosen at one temperature out of range at the other (first attempt at the drift room)
+   A fixed band's lock voltage falls by about 0.34 V from -40 to 110 C at tt (band 3 of the first cut
+   locked at 0.815, 0.620 and 0.405 V at -40, 27 and 110 C), and the first cut's bands spanned about
+   220 MHz over 0.4 to 1.3 V. With VSEARCH fixed at 1.1 V, band 6 chosen at 110 C stayed at 4.022 GHz at
+   -40 C with VCTRL at 1.3 V. Even a VSEARCH that tracks the drift would have left only 26 to 51 mV of room
+   in the worst case of the search (the target 32 MHz below to one step plus 32 MHz above the band at
+   VSEARCH), from a model of the search over the tuning curves at -40 and 110 C (scratch runs of the
+   oscillator bench deck at tt, outside sign-off). The varactor is now 1.5 times wider, with its coupling
+   capacitor and gate bias scaled to match, and the bank 0.77 times smaller (steps of about 50 MHz). Kv at
+   the lock point is -595 MHz/V at tt, each band spans 340 to 430 MHz, and the same model leaves 92 to
+   119 mV at tt, ss_hot and ff_cold. Half of the drift is the varactor's threshold shift, so in volts it
+   hardly shrinks (0.29 V at tt).
+
+VSEARCH fixed while the lock voltage drifts
+   The shunt regulator ran its NMOS near the zero-temperature-coefficient point, so VSEARCH stayed at
+   1.10 V from -40 to 110 C. A gate-source voltage in weak inversion falls by only 0.4 to 0.8 mV/K here,
+   because the bias current rises with temperature, so scaling it to the needed slope puts VSEARCH near
+   1.2 V. The shunt is now a wide device in moderate inversion, which holds its gate-source voltage within
+   about 10 mV over process, and a 25 uA PTAT current pushed into the divider tap steepens the slope.
+   VSEARCH is 1.07 to 0.80 V from -40 to 110 C at tt (-1.77 mV/K), and sits 30 mV higher at ss_hot and
+   30 mV lower at ff_cold, within the window that the model above allows.
+
+Filter still charging when the search counts
+   C1 charged through the 10 kohm zero resistor. It now has its own preset gate from VSEARCH. The
+   standard-threshold gates barely conducted at a mid-rail VSEARCH (C1 still 0.1 V short 400 ns after
+   PRESET at tt and -40 C), so both gates are lvt. VSEARCH's 500 uA source then sets the slew, and a
+   30 kohm divider left the shunt's gate so slow that VSEARCH overshot by 0.13 V. With a 7 kohm divider,
+   C1 comes within 5 mV of VSEARCH 70 to 180 ns after PRESET, from 0 V, in a deck of bias and loop_filter
+   alone with 2 pF on VCTRL (tt, ss_hot and ff_cold process and supply at -40 and 110 C, outside
+   sign-off). The slowest case, ss at -40 C, settles about 50 ns after the first search window opens.
+
 Dividers
 --------
 
@@ -191,6 +222,13 @@ XSPICE instance read as a diode
 
 Measurement code
 ----------------
+
+Overlap figure blind to a band out of order
+   The overlap took the top of each band less the bottom of the next, so a band that tuned below its
+   neighbour read as a large overlap. With the wider bands, the swapped bank bits left every upward gap
+   inside one band width (about 50% overlap at tt) and would have passed. A band that does not reach above
+   the one below it now counts as a negative overlap (-81% at tt with bits 0 and 2 swapped, from the tt
+   tuning table).
 
 Divider count window past the record
    Floating-point rounding put the end of the counting window after the last sample, and the crossing

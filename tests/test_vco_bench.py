@@ -10,30 +10,34 @@ import vco_bench  # noqa: E402
 MHZ = 1e6
 
 
-def linear_table(base=3.7e9, step=60 * MHZ, below=40 * MHZ, above=150 * MHZ):
-    """Bands a fixed step apart, each falling by `above` from 0.4 to 1.1 V and by `below` from 1.1 to 1.3 V."""
-    table = {}
-    for band in vco_bench.BANDS:
-        at_search = base + band * step
-        table[band] = {0.4: at_search + above, 0.7: at_search + above / 2, 1.1: at_search, 1.3: at_search - below}
-    return table
+def linear_table(base=3.7e9, step=60 * MHZ, kv=-300 * MHZ, search=0.85):
+    """Bands a fixed step apart, each falling linearly with VCTRL and at base + band * step at `search` V."""
+    return {band: {vctrl: base + band * step + kv * (vctrl - search) for vctrl in vco_bench.VCTRL_POINTS}
+            for band in vco_bench.BANDS}
 
 
 # tuning table figures
 
 def test_known_table():
     table = linear_table()
-    assert vco_bench.floor_hz(table) == pytest.approx(3.66e9)
-    assert vco_bench.ceiling_hz(table) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 150 * MHZ)
-    # each band spans 190 MHz, the next starts 60 MHz higher: 130 MHz shared
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 130 / 190)
-    assert vco_bench.room_below_hz(table) == pytest.approx(40 * MHZ)
-    assert vco_bench.room_above_hz(table) == pytest.approx(90 * MHZ)
+    assert vco_bench.floor_hz(table) == pytest.approx(3.7e9 - 300 * MHZ * 0.45)
+    assert vco_bench.ceiling_hz(table) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 300 * MHZ * 0.45)
+    # each band spans 270 MHz over 0.4 to 1.3 V, the next starts 60 MHz higher: 210 MHz shared
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270)
+    # 0.4 V from 0.85 down to 1.25 V, and 0.4 V up to 0.45 V less a 60 MHz step
+    assert vco_bench.room_below_hz(table, 0.85) == pytest.approx(120 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ)
+
+
+def test_room_follows_vsearch():
+    table = linear_table()
+    assert vco_bench.room_below_hz(table, 0.95) == pytest.approx(90 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.95) == pytest.approx(90 * MHZ)
 
 
 def test_gap_gives_negative_overlap():
-    table = linear_table(step=250 * MHZ)
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * (190 - 250) / 190)
+    table = linear_table(step=330 * MHZ)
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * (270 - 330) / 270)
 
 
 @pytest.mark.parametrize("band", [1, 6])
@@ -41,35 +45,53 @@ def test_overlap_takes_the_worst_pair(band):
     table = linear_table()
     for vctrl in table[band]:
         table[band][vctrl] += 50 * MHZ
-    # band shifted up: the pair below it shares 80 MHz, the pair above 180 MHz
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 80 / 190)
+    # band shifted up: the pair below it shares 160 MHz, the pair above 260 MHz
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 160 / 270)
 
 
 def test_overlap_uses_the_narrower_band():
     table = linear_table()
-    table[3][0.4] += 100 * MHZ
-    table[3][0.7] += 50 * MHZ
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 130 / 190)
+    table[3][0.4] += 50 * MHZ
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270)
+
+
+def test_band_below_its_neighbour_is_a_negative_overlap():
+    # codes 3 and 4 exchanged: code 4 now tunes 60 MHz below code 3
+    table = linear_table()
+    table[3], table[4] = table[4], table[3]
+    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 60 / 270)
+
+
+@pytest.mark.parametrize("band, shift", [(5, 70), (6, -70)])
+def test_band_out_of_order_from_either_side(band, shift):
+    # band 5 raised past band 6, or band 6 lowered past band 5, by 10 MHz
+    table = linear_table()
+    for vctrl in table[band]:
+        table[band][vctrl] += shift * MHZ
+    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 10 / 270)
 
 
 @pytest.mark.parametrize("band", [0, 7])
 def test_room_below_takes_the_worst_band(band):
     table = linear_table()
-    table[band][1.3] = table[band][1.1] - 10 * MHZ
-    assert vco_bench.room_below_hz(table) == pytest.approx(10 * MHZ)
+    table[band][1.25] = table[band][1.05] - 10 * MHZ
+    table[band][1.3] = table[band][1.25] - 1 * MHZ
+    assert vco_bench.room_below_hz(table, 1.05) == pytest.approx(10 * MHZ)
 
 
 @pytest.mark.parametrize("band", [0, 6])
 def test_room_above_takes_the_worst_band(band):
     table = linear_table()
-    table[band][0.4] -= 70 * MHZ
-    assert vco_bench.room_above_hz(table) == pytest.approx(20 * MHZ)
+    table[band][0.45] -= 40 * MHZ
+    table[band][0.4] -= 40 * MHZ
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(20 * MHZ)
 
 
 def test_room_above_ignores_the_top_band():
     table = linear_table()
-    table[7][0.4] = table[7][1.1] + 1 * MHZ
-    assert vco_bench.room_above_hz(table) == pytest.approx(90 * MHZ)
+    table[7][0.45] = table[7][0.65] + 1 * MHZ
+    table[7][0.4] = table[7][0.45] + 1 * MHZ
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ)
 
 
 def test_room_above_counts_a_wider_step():
@@ -77,21 +99,56 @@ def test_room_above_counts_a_wider_step():
     for vctrl in table[4]:
         table[4][vctrl] += 30 * MHZ
     # the step from band 3 to 4 is now 90 MHz
-    assert vco_bench.room_above_hz(table) == pytest.approx(60 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(30 * MHZ)
 
 
-# band search and kv
+def test_frequency_at_interpolates_and_refuses_outside():
+    points = {0.4: 4.2e9, 0.8: 4.0e9, 1.3: 3.9e9}
+    assert vco_bench.frequency_at(points, 0.6) == pytest.approx(4.1e9)
+    assert vco_bench.frequency_at(points, 1.05) == pytest.approx(3.95e9)
+    with pytest.raises(ValueError):
+        vco_bench.frequency_at(points, 1.35)
 
-def test_search_band_is_highest_not_above_target():
+
+# band search
+
+def test_search_band_is_highest_within_one_count():
+    # band 5 at 4.0 GHz at 0.85 V, band 6 at 4.06 GHz, past the 4.031 GHz that one count allows
     table = linear_table(base=3.7e9, step=60 * MHZ)
-    # band 5 sits at 4.0 GHz exactly, band 6 above it
-    assert vco_bench.search_band(table) == 5
-    assert vco_bench.search_band(table, 3.99e9) == 4
+    assert vco_bench.search_band(table, 0.85) == 5
+    # band 6 at 4.030 GHz reads within one count and is kept
+    assert vco_bench.search_band(table, 0.85 + 0.03 / 0.3) == 6
 
 
 def test_search_band_falls_back_to_the_lowest():
-    assert vco_bench.search_band(linear_table(base=4.1e9)) == 0
+    assert vco_bench.search_band(linear_table(base=4.1e9), 0.85) == 0
 
+
+def test_search_band_reaches_the_top():
+    assert vco_bench.search_band(linear_table(base=3.0e9), 0.85) == 7
+
+
+@pytest.mark.parametrize("limit_band", range(8))
+def test_search_matches_the_highest_kept_band(limit_band):
+    frequencies = {band: 3.8e9 + 0.1e9 * (band - limit_band) + 0.2e9 for band in vco_bench.BANDS}
+    frequencies[limit_band] = 4.0e9
+    asked = []
+
+    def frequency_of(band):
+        asked.append(band)
+        return frequencies[band]
+
+    assert vco_bench.search(frequency_of) == limit_band
+    # one run a bit, the top bit first
+    assert len(asked) == 3 and asked[0] == 4
+
+
+def test_keeps_band_at_the_count_boundary():
+    assert vco_bench.keeps_band(4.0e9 * (1 + 1 / 128) * 0.9999)
+    assert not vco_bench.keeps_band(4.0e9 * (1 + 1 / 128) * 1.0001)
+
+
+# lock voltage and drift room
 
 def test_vctrl_at_interpolates_on_a_falling_curve():
     points = {0.4: 4.2e9, 0.7: 4.1e9, 1.1: 3.9e9, 1.3: 3.85e9}
@@ -104,12 +161,105 @@ def test_vctrl_at_outside_the_band_raises():
         vco_bench.vctrl_at({0.4: 3.9e9, 1.1: 3.8e9, 1.3: 3.7e9}, 4.0e9)
 
 
+def test_lock_estimate_extrapolates_both_ways():
+    # -400 MHz/V through 4.0 GHz at 0.85 V
+    points = {0.45: 4.16e9, 0.85: 4.0e9, 1.25: 3.84e9}
+    assert vco_bench.lock_estimate(points) == pytest.approx(0.85)
+    # a band too fast everywhere locks beyond 1.25 V, one too slow below 0.45 V
+    assert vco_bench.lock_estimate(points, 3.8e9) == pytest.approx(1.35)
+    assert vco_bench.lock_estimate(points, 4.2e9) == pytest.approx(0.35)
+
+
+def test_lock_estimate_refuses_a_rising_end():
+    with pytest.raises(ValueError):
+        vco_bench.lock_estimate({0.45: 4.1e9, 0.85: 4.15e9, 1.25: 4.05e9}, 4.3e9)
+
+
+@pytest.mark.parametrize("garble", [{}, {0.45: 4.0e9}, {0.45: float("nan"), 1.25: 3.9e9}])
+def test_lock_estimate_refuses_garbled_points(garble):
+    with pytest.raises(ValueError):
+        vco_bench.lock_estimate(garble)
+
+
+def test_lock_room_sign():
+    assert vco_bench.lock_room_v(0.85) == pytest.approx(0.4)
+    assert vco_bench.lock_room_v(0.5) == pytest.approx(0.05)
+    assert vco_bench.lock_room_v(1.2) == pytest.approx(0.05)
+    assert vco_bench.lock_room_v(1.3) == pytest.approx(-0.05)
+    assert vco_bench.lock_room_v(0.4) == pytest.approx(-0.05)
+
+
+def test_find_lock_on_a_curved_band():
+    # steep in the middle, flat at both ends, 4.0 GHz at 0.73 V
+    def run_at(vctrl):
+        return 4.0e9 - 250 * MHZ * np.tanh(2.5 * (vctrl - 0.73))
+
+    lock, points = vco_bench.find_lock(run_at)
+    assert lock == pytest.approx(0.73, abs=2e-3)
+    assert len(points) == 3 + vco_bench.LOCK_REFINEMENTS
+
+
+def test_find_lock_out_of_reach_is_negative_room():
+    def run_at(vctrl):
+        return 4.1e9 - 300 * MHZ * (vctrl - 0.45)
+
+    lock, points = vco_bench.find_lock(run_at)
+    # 4.0 GHz needs 0.783 V; 3.85 GHz would need 1.283 V
+    assert lock == pytest.approx(0.45 + 0.1 / 0.3)
+    lock, points = vco_bench.find_lock(run_at, 3.85e9)
+    assert vco_bench.lock_room_v(lock) == pytest.approx(1.25 - (0.45 + 0.25 / 0.3))
+    assert len(points) == 3
+
+
+# search level
+
+def test_search_levels_and_slope():
+    levels = {temp: 0.93 - 1.9e-3 * (temp - 27) for temp in np.arange(-40.0, 111.0)}
+    vco_bench.check_levels(levels)
+    assert vco_bench.slope_mv_per_k(levels) == pytest.approx(-1.9)
+    assert vco_bench.level_at(levels, 27.0) == pytest.approx(0.93)
+    assert vco_bench.level_at(levels, 26.5) == pytest.approx(0.93 + 0.95e-3)
+    rising = {temp: 0.8 + 1e-3 * temp for temp in levels}
+    assert vco_bench.slope_mv_per_k(rising) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "dead", "rail"])
+def test_garbled_levels_raise(garble):
+    levels = {temp: 0.9 for temp in np.arange(-40.0, 111.0)}
+    if garble == "short":
+        del levels[110.0]
+    elif garble == "nan":
+        levels[50.0] = float("nan")
+    elif garble == "dead":
+        levels[0.0] = 0.0
+    else:
+        levels[0.0] = 2.5
+    with pytest.raises(vco_bench.MeasurementError):
+        vco_bench.check_levels(levels)
+
+
+def test_level_outside_the_sweep_raises():
+    levels = {temp: 0.9 for temp in np.arange(-40.0, 111.0)}
+    with pytest.raises(ValueError):
+        vco_bench.level_at(levels, 125.0)
+
+
+# kv and pushing
+
 def test_slope_sign_and_size():
     low = {"vctrl": 0.85, "frequency": 4.01e9}
     high = {"vctrl": 0.95, "frequency": 3.99e9}
     assert vco_bench.slope_mhz_per_v(low, high) == pytest.approx(-200.0)
     with pytest.raises(ValueError):
         vco_bench.slope_mhz_per_v(high, low)
+
+
+def test_pushing_from_the_supply_offsets():
+    weak = {"supply": -0.05, "frequency": 4.004e9}
+    strong = {"supply": 0.05, "frequency": 3.994e9}
+    assert vco_bench.slope_mhz_per_v(weak, strong, "supply") == pytest.approx(-100.0)
+    with pytest.raises(ValueError):
+        vco_bench.slope_mhz_per_v(strong, weak, "supply")
 
 
 def test_kv_points_stay_inside_the_range():
@@ -126,19 +276,21 @@ def test_garbled_table_raises(garble):
     if garble == "missing_band":
         del table[4]
     elif garble == "missing_point":
-        del table[2][1.1]
+        del table[2][0.85]
     elif garble == "nan":
         table[3][0.4] = float("nan")
     elif garble == "negative":
         table[5][1.3] = -1.0
     elif garble == "text":
-        table[1][0.7] = "4.0e9"
+        table[1][0.65] = "4.0e9"
     else:
         table = list(table.values())
-    for figure in (vco_bench.floor_hz, vco_bench.ceiling_hz, vco_bench.overlap_pct,
-                   vco_bench.room_below_hz, vco_bench.room_above_hz, vco_bench.search_band):
+    for figure in (vco_bench.floor_hz, vco_bench.ceiling_hz, vco_bench.overlap_pct):
         with pytest.raises(ValueError):
             figure(table)
+    for figure in (vco_bench.room_below_hz, vco_bench.room_above_hz, vco_bench.search_band):
+        with pytest.raises(ValueError):
+            figure(table, 0.85)
 
 
 def test_flat_band_raises():
@@ -190,9 +342,18 @@ def test_tuning_table_and_csv(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "band,vctrl_v,frequency_ghz,amplitude_v,current_ma"
     assert len(lines) == 1 + len(runs)
-    assert lines[1].split(",")[:3] == ["0", "0.4", "3.850000"]
+    assert lines[1].split(",")[:3] == ["0", "0.4", "3.835000"]
 
 
 def test_unknown_load_set_raises():
     with pytest.raises(ValueError):
         vco_bench.tank_loads("typical")
+
+
+def test_deck_carries_its_temperature_supply_and_band(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    text = vco_bench.bench_circuit(5, 0.9, "", temp=-40.0, supply_offset=0.05)
+    assert ".temp -40" in text
+    assert "vsupply vdd 0 {vdd+0.05}" in text
+    assert "vb0 b0 0 {vdd}" in text and "vb1 b1 0 0" in text and "vb2 b2 0 {vdd}" in text
+    assert ".temp" not in vco_bench.bench_circuit(5, 0.9, "")
