@@ -16,6 +16,7 @@ RUNS = ROOT / "build/signoff/lulsa.sim.vco/spec/vco"
 OUTPUT = ROOT / "doc/tuning_curves.png"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WINDOW_GHZ = (3.92, 4.08)
+LOCK_RANGE_V = (0.45, 1.25)
 MIN_POINTS = 7
 
 
@@ -44,6 +45,8 @@ def main():
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True, dpi=90)
     for axis, corner in zip(axes, CORNERS):
         axis.axhspan(*WINDOW_GHZ, color="0.85", zorder=0)
+        for vctrl in LOCK_RANGE_V:
+            axis.axvline(vctrl, color="0.5", linewidth=0.6, linestyle="--", zorder=0)
         for band, points in sorted(tables[corner].items()):
             voltages, frequencies = zip(*points)
             axis.plot(voltages, frequencies, marker=".", linewidth=1, label=str(band))

@@ -49,8 +49,8 @@ xvarh_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=105 l=0.5 nf=7 ad=17.
 xvarh_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_hvt w=105 l=0.5 nf=7 ad=17.4 as=17.4 pd=122 ps=122
 
 * fixed tank capacitance
-* 0.43 pf differential, centers the bands on 4 ghz at tt with the tank loads
-xcfix VP VN sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* 0.40 pf differential, centres the bank so that ss_hot locks in band 6 and ff_cold in band 1
+xcfix VP VN sky130_fd_pr__cap_mim_m3_1 w=14.05 l=14.05
 
 * capacitor bank
 * each bit removes its capacitors when high, so code 7 is the highest band. the switch gate is the

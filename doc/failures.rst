@@ -63,6 +63,12 @@ VSEARCH fixed while the lock voltage drifts
    VSEARCH is 1.07 to 0.80 V from -40 to 110 C at tt (-1.77 mV/K), and sits 30 mV higher at ss_hot and
    30 mV lower at ff_cold, within the window that the model above allows.
 
+Bank centred low after the widening
+   With the widened bands, ss_hot locked in band 7 at both temperature extremes, so the slow corner had no
+   band in reserve above the one it used (oscillator bench, ss_hot). The fixed capacitor was reduced from
+   0.43 to 0.40 pF, which raises the bank by about 65 MHz. ss_hot now locks in band 6 and ff_cold in band 1,
+   with the floor 102 MHz under 3.92 GHz at ff_cold and the ceiling 187 MHz over 4.08 GHz at ss_hot.
+
 Filter still charging when the search counts
    C1 charged through the 10 kohm zero resistor. It now has its own preset gate from VSEARCH. The
    standard-threshold gates barely conducted at a mid-rail VSEARCH (C1 still 0.1 V short 400 ns after
