@@ -31,16 +31,16 @@ xpcore_n VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=1
 * falls inside vctrl 0.4 to 1.3 v. three threshold flavours in parallel keep kv from collapsing at
 * either end of the range over the corners. the varactor is 1.5x the first cut's so that each band
 * spans the temperature drift and the search's step over 0.45 to 1.25 v.
-* 2.4 pf, about 4x the varactor, so little tuning is lost in series
+* 2.4 pf, scaled with the varactor, so the same share of tuning is lost in series
 xcc_p VP vg_p sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
 xcc_n VN vg_n sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
-* ~3.3 kohm, so the gate bias settles within 15 ns of a start (27 kohm drifted the band by 7 mhz over
-* 200 ns at ss_hot); it costs about 5% of the tank's q
+* ~3.3 kohm holds the gate bias time constant near 13 ns with the larger varactor, so it settles
+* within 15 ns of a start (27 kohm drifted the band by 7 mhz over 200 ns at ss_hot)
 xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
 xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
 * main share, tuning around vctrl 0.9 to 1.3 v
-xvar_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=106 ps=106
-xvar_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=106 ps=106
+xvar_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=109.74 ps=109.74
+xvar_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=5 ad=15.66 as=15.66 pd=109.74 ps=109.74
 * lvt share, tuning at low vctrl for ff_cold
 xvarl_p VCTRL vg_p VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=5 ad=13.05 as=13.05 pd=92 ps=92
 xvarl_n VCTRL vg_n VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=5 ad=13.05 as=13.05 pd=92 ps=92
