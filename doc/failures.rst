@@ -50,9 +50,12 @@ Band chosen at one temperature out of range at the other (first attempt at the d
    VSEARCH), from a model of the search over the tuning curves at -40 and 110 C (scratch runs of the
    oscillator bench deck at tt, outside sign-off). The varactor is now 1.5 times wider, with its coupling
    capacitor and gate bias scaled to match, and the bank 0.77 times smaller (steps of about 50 MHz). Kv at
-   the lock point is -595 MHz/V at tt, each band spans 340 to 430 MHz, and the same model leaves 92 to
-   119 mV at tt, ss_hot and ff_cold. Half of the drift is the varactor's threshold shift, so in volts it
-   hardly shrinks (0.29 V at tt).
+   the lock point is -595 MHz/V at tt, each band spans 340 to 430 MHz, and the same model, with the
+   largest step of the bank, leaves 121, 106 and 76 mV at tt, ss_hot and ff_cold. Half of the drift is
+   the varactor's threshold shift, so in volts it hardly shrinks (0.27 V at tt). The drift room that the
+   oscillator bench measures is 152, 153 and 211 mV at the three corners, and 171 and 135 mV at tt with
+   VDD at 1.71 and 1.89 V, 110 mV at ss_hot with 1.89 V and 164 mV at ff_cold with 1.71 V
+   (``signoff sim`` with ``--at vdd``).
 
 VSEARCH fixed while the lock voltage drifts
    The shunt regulator ran its NMOS near the zero-temperature-coefficient point, so VSEARCH stayed at
