@@ -16,6 +16,8 @@ RUNS = ROOT / "build/signoff/lulsa.sim.vco/spec/vco"
 OUTPUT = ROOT / "doc/tuning_curves.png"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WINDOW_GHZ = (3.92, 4.08)
+LOCK_RANGE_V = (0.45, 1.25)
+MIN_POINTS = 7
 
 
 def read_table(path):
@@ -26,6 +28,9 @@ def read_table(path):
             curves.setdefault(band, []).append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
     if not curves:
         raise ValueError(f"{path} holds no tuning points")
+    for band, points in curves.items():
+        if len(points) < MIN_POINTS:
+            raise ValueError(f"{path} holds {len(points)} points of band {band}, {MIN_POINTS} needed")
     return {band: sorted(points) for band, points in curves.items()}
 
 
@@ -40,6 +45,8 @@ def main():
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True, dpi=90)
     for axis, corner in zip(axes, CORNERS):
         axis.axhspan(*WINDOW_GHZ, color="0.85", zorder=0)
+        for vctrl in LOCK_RANGE_V:
+            axis.axvline(vctrl, color="0.5", linewidth=0.6, linestyle="--", zorder=0)
         for band, points in sorted(tables[corner].items()):
             voltages, frequencies = zip(*points)
             axis.plot(voltages, frequencies, marker=".", linewidth=1, label=str(band))
