@@ -29,12 +29,31 @@ xdn SND CLKB HND VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32
 xchpd HPD VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xchnd HND VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* copy of the pump's input pair on the dummy hold nodes
+* the main hold nodes carry the pump's input gates while they track, so the dummies carry the same
+* gates, biased and degenerated as in gm_pump, to keep the tank's load the same in both half-cycles
+xrpd VDD pbd VSS sky130_fd_pr__res_high_po w=0.35 l=113 $ about 115 k, 10 ua into the diode like the pump's bias
+xmpbd pbd pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pump's tail diode
+xmtd1 s1d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua, copy of the pump's tails
+xmtd2 s2d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1d d1d HPD s1d VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same device as the pump's input
+xm2d d2d HND s2d VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd1d s1d smd VSS sky130_fd_pr__res_high_po w=0.35 l=31.5 $ same degeneration, so the sources follow the gates alike
+xrd2d smd s2d VSS sky130_fd_pr__res_high_po w=0.35 l=31.5
+xmn1d d1d d1d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drain load as the pump's mirror
+xmn2d d2d d2d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 cw_sp SP VSS 3f
 cw_sn SN VSS 3f
 cw_spd SPD VSS 3f
 cw_snd SND VSS 3f
 cw_hp HP VSS 2f
 cw_hn HN VSS 2f
-cw_hpd HPD VSS 2f
-cw_hnd HND VSS 2f
+cw_hpd HPD VSS 4f $ own 2 ff and the 2 ff route that hp has to the pump
+cw_hnd HND VSS 4f
+cw_pbd pbd VSS 2f
+cw_s1d s1d VSS 2f
+cw_s2d s2d VSS 2f
+cw_d1d d1d VSS 2f
+cw_d2d d2d VSS 2f
 .ends sspd
