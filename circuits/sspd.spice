@@ -32,7 +32,7 @@ xchnd HND VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * copy of the pump's input pair on the dummy hold nodes
 * the main hold nodes carry the pump's input gates while they track, so the dummies carry the same
 * gates, biased and degenerated as in gm_pump, to keep the tank's load the same in both half-cycles
-xrpd VDD pbd VSS sky130_fd_pr__res_high_po w=0.35 l=113 $ about 115 k, 10 ua into the diode like the pump's bias
+xrpd pbd VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 k under the diode, 10 ua as in the pump
 xmpbd pbd pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pump's tail diode
 xmtd1 s1d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua, copy of the pump's tails
 xmtd2 s2d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
