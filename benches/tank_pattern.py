@@ -39,10 +39,10 @@ SETTLE_SECONDS = 40e-9
 PATTERN_CYCLES = 8
 STEP_SECONDS = 4e-12
 
-VECTORS = ["v(vp)", "v(vn)", "v(vctrl)"]
+VECTORS = ["v(vp)", "v(vn)", "v(vctrl)", "v(clk)"]
 
 
-def bench_circuit(band, vctrl):
+def bench_circuit(band, vctrl, delay=REFERENCE_DELAY):
     supply = spice.vdd()
     bits = "\n".join(f"vb{bit} b{bit} 0 {supply if band >> bit & 1 else 0}" for bit in range(3))
     common = TANK_COMMON_SHARE * supply
@@ -54,7 +54,7 @@ vss_en ss_en 0 {supply}
 {bits}
 
 * reference from a 50 ohm source with real edges, and the pad
-vsource source 0 pulse(0 {supply} {REFERENCE_DELAY:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})
+vsource source 0 pulse(0 {supply} {delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})
 rsource source ref 50
 cpad ref 0 10f
 
@@ -110,9 +110,9 @@ cw_ibias_buf ibias_buf 0 5f
 """
 
 
-def simulate(name, band, vctrl, stop):
+def simulate(name, band, vctrl, stop, delay=REFERENCE_DELAY):
     analysis = f"tran {STEP_SECONDS:.6g} {stop:.6g} 0 {STEP_SECONDS:.6g}"
-    return spice.run(name, bench_circuit(band, vctrl), analysis, VECTORS, options="method=trap")
+    return spice.run(name, bench_circuit(band, vctrl, delay), analysis, VECTORS, options="method=trap")
 
 
 def tank_frequency(data, start):
@@ -202,26 +202,56 @@ def spur_dbc(amplitude_s, carrier_hz):
     return 20 * math.log10(beta / 2)
 
 
+def pattern_run(name, band, vctrl, delay):
+    """Rising tank crossings in the pattern window, and the sampling instants (the gate's falling VDD/2
+    crossings) with their phase errors."""
+    stop = SETTLE_SECONDS + PATTERN_CYCLES * REFERENCE_PERIOD
+    data = simulate(name, band, vctrl, stop, delay)
+    time = data["scale"]
+    start = stop - PATTERN_CYCLES * REFERENCE_PERIOD
+    difference = data["v(vp)"] - data["v(vn)"]
+    rising = measure.crossings(time, difference, 0.0, "rise")
+    rising = rising[(rising >= start) & (rising <= time[-1])]
+    instants = measure.crossings(time, data["v(clk)"], spice.vdd() / 2, "fall")
+    instants = instants[(instants >= start) & (instants <= time[-1] - 1e-9)]
+    return rising, instants, measure.phase_errors(instants, time, difference)
+
+
+def aligned_delay(instants, errors, offset_hz, delay=REFERENCE_DELAY, carrier=TARGET_HZ):
+    """Reference delay that puts the middle sampling instant on a rising tank crossing once the tank's
+    frequency is moved by -offset_hz from the start of the run, modulo one carrier period."""
+    middle = len(instants) // 2
+    shift = errors[middle] + instants[middle] * offset_hz / carrier
+    return delay + float(np.mod(shift, 1 / carrier))
+
+
 def main():
     band, vctrl, kv, tuned = lock_point()
     print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
 
-    stop = SETTLE_SECONDS + PATTERN_CYCLES * REFERENCE_PERIOD
+    # a first pattern run corrects the frequency over the pattern window itself and places the reference
+    # so that the sampler holds near the tank's rising crossing, as in lock
+    rising, instants, errors = pattern_run("pattern_first", band, vctrl, REFERENCE_DELAY)
+    _, carrier = reference_pattern(rising)
+    offset = carrier - TARGET_HZ
+    delay = aligned_delay(instants, errors, offset)
+    vctrl = round(vctrl - offset / kv, 5)
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = simulate("pattern", band, vctrl, stop)
+    rising, instants, errors = pattern_run("pattern", band, vctrl, delay)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    time = data["scale"]
-    rising = measure.crossings(time, data["v(vp)"] - data["v(vn)"], 0.0, "rise")
-    rising = rising[(rising >= stop - PATTERN_CYCLES * REFERENCE_PERIOD) & (rising <= stop)]
     amplitude, carrier = reference_pattern(rising)
     print(f"tank_mhz_offset = {(carrier - TARGET_HZ) / 1e6:.3f}")
+    print(f"sampling_error_ps = {measure.largest_magnitude(errors) * 1e12:.2f}")
     print(f"pattern_pp_ps = {folded_pp(rising) * 1e12:.3f}")
     print(f"pattern_fundamental_ps = {amplitude * 1e12:.4f}")
     print(f"spur_dbc = {spur_dbc(amplitude, carrier):.2f}")
     print(f"pattern_run_cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -76,3 +76,18 @@ def test_garbled_inputs_raise():
         bench.spur_dbc(0.0, CARRIER)
     with pytest.raises(ValueError):
         bench.spur_dbc(float("nan"), CARRIER)
+
+
+def test_aligned_delay_moves_the_reference_onto_the_crossing():
+    instants = np.array([50e-9, 58e-9, 66e-9])
+    # tank crossing 30 ps after the middle instant, tank on frequency
+    assert bench.aligned_delay(instants, np.array([0.0, 30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 30e-12)
+    # 30 ps before it: the reference moves 220 ps later, not 30 ps earlier
+    assert bench.aligned_delay(instants, np.array([0.0, -30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 220e-12)
+
+
+def test_aligned_delay_counts_the_frequency_correction():
+    instants = np.array([50e-9, 58e-9, 66e-9])
+    # 1 MHz fast: slowing the tank by 1 MHz makes the crossing at 58 ns later by 58 ns / 4000 = 14.5 ps
+    assert bench.aligned_delay(instants, np.zeros(3), 1e6) == pytest.approx(1e-9 + 14.5e-12)
+    assert bench.aligned_delay(instants, np.zeros(3), -1e6) == pytest.approx(1e-9 + 250e-12 - 14.5e-12)
