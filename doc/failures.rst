@@ -110,6 +110,42 @@ Pump mirrors too slow for the pulse
    charge. They are now l = 1 um. The cost is a standing offset of about +0.1 uA at OUT = 0.9 V, worth
    1.4 to 1.9 ps of static phase error before mismatch. Cascoded mirrors would remove it.
 
+Reference spur from the sampler's load
+   The lock runs showed a 125 MHz phase pattern of 1.8 to 2.4 ps peak to peak on the tank's rising
+   crossings, a spur of -42.0 dBc at tt, -43.4 at ss_hot and -41.1 at ff_cold. While a main sampler
+   tracks, its hold node also carries the pump's input gate, and the dummy's hold node did not, so the
+   tank's load changed every half reference cycle. The tank pattern bench holds VCTRL with a bench
+   source, so the pump's current cannot reach the oscillator, and it reproduced the pattern from the
+   load alone. The dummy hold nodes now carry a copy of the pump's input pair with its degeneration,
+   tails and drain diodes, biased from a resistor under a copy of the pump's tail diode.
+
+   The first attempt placed that resistor between VDD and the diode, so the dummy pair carried no
+   current. Its gates then loaded the dummy hold nodes with about 2.8 fF against the 8.5 fF of the
+   pump's input device (operating point at tt), and the spur fell only to -48.8 dBc at tt, -48.2 at
+   ss_hot and -53.0 at ff_cold (an earlier version of the bench, without the reference placed near
+   lock). With the resistor under the diode the dummy pair carries 10.07 uA against the pump's
+   10.21 uA at tt.
+
+   The figures below are from the tank pattern bench (``make tank-pattern``, schematic) with the
+   sampler before the change (sspd as in commit 3feb30b) and after it (commit dee9c61). Peak to peak is
+   that of the crossing times averaged over the reference phase, and the spur is 20 log10(beta/2) of
+   the fundamental.
+
+   ========  =============================  =============================
+   Corner    Before: pp, fundamental, spur  After: pp, fundamental, spur
+   ========  =============================  =============================
+   tt        1.71 ps, 0.646 ps, -41.8 dBc   0.34 ps, 0.168 ps, -53.5 dBc
+   ss_hot    1.74 ps, 0.658 ps, -41.7 dBc   0.61 ps, 0.246 ps, -50.2 dBc
+   ff_cold   1.76 ps, 0.686 ps, -41.3 dBc   0.24 ps, 0.115 ps, -56.8 dBc
+   ========  =============================  =============================
+
+   What is left is mostly a phase step at each clock edge rather than a slope between them, that is a
+   kick as one sampler connects and the other lets go. It depends on where the sampler holds, and the
+   bench places the sampling instant within 1 to 8 ps of the tank's rising crossing, without the
+   sampler's skew. The kick has not been traced further. CLK and CLKB come from drivers of different
+   strength with different loads, so their edges are not alike, and the reference buffer has not been
+   changed.
+
 Helper loop and bias
 --------------------
 
