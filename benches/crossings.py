@@ -62,7 +62,7 @@ def configuration():
     limits = tomllib.loads((ROOT / project["include"]).read_text())
     benches = [bench for bench in project["bench"] if bench["name"] in dict(RUNS)] + [TANK_BENCH]
     names = {bench["name"] for bench in benches}
-    rows = [row for row in limits["spec"]
+    rows = [row for row in limits["spec"] + project.get("spec", [])
             if row["figure"].split(".")[0] in names and "samples" not in row] + [TANK_SPUR_ROW]
     library = dict(project["library"], bench="tank")
 

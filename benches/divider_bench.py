@@ -1,5 +1,9 @@
-"""Input range over which div2_scl_a, loaded by the rest of the divide chain, divides by exactly two."""
+"""Input range over which div2_scl_a, loaded by the rest of the divide chain and driven like the tank, divides by
+exactly two, and the least drive that divides at 4 GHz."""
 
+import math
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -8,18 +12,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+import vco_bench  # noqa: E402
 
 START_GHZ = 4.0
-STEP_GHZ = 0.25
-LOWEST_GHZ = 1.0
-HIGHEST_GHZ = 8.0
-RESOLUTION_GHZ = 0.025
+LOWEST_GHZ = 0.1
+LOW_STEPS = 16
+HIGH_FACTOR = 1.15
+HIGH_STEPS = 16
+RESOLUTION_SHARE = 0.01
+AMPLITUDE_RESOLUTION = 0.01
 
-COMMON_MODE = 0.9
-AMPLITUDE = 0.5
-SOURCE_OHMS = 50
+TANK_BAND = 4
+TANK_VCTRL = 0.85
+COIL_HENRY = 1.6e-9
 BIAS_AMPS = 25e-6
 SETTLE_SECONDS = 10e-9
+SETTLE_CYCLES = 8
 COUNTED_CYCLES = 64
 STEPS_PER_CYCLE = 50
 
@@ -27,8 +35,49 @@ TOLERANCE = 0.05
 HYSTERESIS = 0.05
 
 
+class DriveError(RuntimeError):
+    pass
 
-def bench_circuit(frequency):
+
+def source_ohms():
+    """Each side of the tank seen from a load at 4 GHz: half the coil's parallel loss resistance."""
+    value = os.environ.get("SIGNOFF_COIL_Q")
+    if value is None:
+        raise DriveError("SIGNOFF_COIL_Q is not set; run this bench through signoff")
+    quality = float(value)
+    if not math.isfinite(quality) or quality <= 0:
+        raise DriveError(f"coil_q is {value!r}")
+    return quality * 2 * math.pi * START_GHZ * 1e9 * COIL_HENRY / 2
+
+
+def tank_includes():
+    """Tank blocks that signoff's netlist for this bench does not hold."""
+    netlist = spice.corner_files()[1].read_text().lower()
+    cells = ("vco_lc", "coil_pi", "div2_scl_a", "div2_scl_b", "cml_buffer", "sspd")
+    return [f"circuits/{cell}.spice" for cell in cells if f".subckt {cell} " not in netlist]
+
+
+def tank_drive():
+    """Differential peak amplitude, common mode and frequency of vco_lc on coil_pi with its loads."""
+    circuit = vco_bench.bench_circuit(TANK_BAND, TANK_VCTRL, vco_bench.tank_loads("blocks"))
+    stop = vco_bench.SETTLE_SECONDS + vco_bench.MEASURE_SECONDS
+    step = vco_bench.STEP_SECONDS
+    data = spice.run("tank", circuit, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ["v(vp)", "v(vn)"],
+                     options="method=trap", includes=tank_includes())
+    time = data["scale"]
+    start = vco_bench.SETTLE_SECONDS
+    difference = data["v(vp)"] - data["v(vn)"]
+    common = 0.5 * (data["v(vp)"] + data["v(vn)"])
+    amplitude = measure.swing_pp(time, difference, start, stop) / 2
+    # time average of the common mode, through the power routine at 1 V
+    level = measure.average_power(time, common, 1.0, start, stop)
+    frequency = vco_bench.frequency(time, difference, start, stop)
+    if amplitude < 0.05:
+        raise DriveError(f"the tank swings only {amplitude * 1e3:.1f} mV")
+    return amplitude, level, frequency
+
+
+def bench_circuit(frequency, amplitude, common, ohms):
     """div2_scl_a -> div2_scl_b -> cml2cmos -> two div2_tspc, each block on its own supply source."""
     return f"""
 vsupply vdd 0 {{vdd}}
@@ -37,10 +86,10 @@ vdd_b vdd vdd_b 0
 vdd_c vdd vdd_c 0
 vdd_t vdd vdd_t 0
 
-vclkp srcp 0 sin({COMMON_MODE} {AMPLITUDE} {frequency:.6g} 0 0 0)
-vclkn srcn 0 sin({COMMON_MODE} {-AMPLITUDE} {frequency:.6g} 0 0 0)
-rsrcp srcp ckp {SOURCE_OHMS}
-rsrcn srcn ckn {SOURCE_OHMS}
+vclkp srcp 0 sin({common:.6g} {amplitude / 2:.6g} {frequency:.6g} 0 0 0)
+vclkn srcn 0 sin({common:.6g} {-amplitude / 2:.6g} {frequency:.6g} 0 0 0)
+rsrcp srcp ckp {ohms:.6g}
+rsrcn srcn ckn {ohms:.6g}
 
 ibias_a vdd ibias_a {BIAS_AMPS}
 ibias_b vdd ibias_b {BIAS_AMPS}
@@ -57,15 +106,16 @@ ikick_b q2p 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 """
 
 
-def simulate(frequency):
+def simulate(frequency, drive):
     period = 1.0 / frequency
     step = period / STEPS_PER_CYCLE
-    stop = SETTLE_SECONDS + COUNTED_CYCLES * period
-    name = f"divider_{frequency / 1e6:.0f}mhz"
+    settle = max(SETTLE_SECONDS, SETTLE_CYCLES * period)
+    stop = settle + COUNTED_CYCLES * period
+    name = f"divider_{frequency / 1e6:.1f}mhz_{drive[0] * 1e3:.1f}mv"
     analysis = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
     vectors = ["v(ckp)", "v(ckn)", "v(qp)", "v(qn)", "i(vdd_a)", "i(vdd_b)", "i(vdd_c)", "i(vdd_t)"]
-    data = spice.run(name, bench_circuit(frequency), analysis, vectors, options="method=trap")
-    return data, SETTLE_SECONDS, stop
+    data = spice.run(name, bench_circuit(frequency, *drive), analysis, vectors, options="method=trap")
+    return data, settle, stop
 
 
 def clean_edges(time, signal, hysteresis=HYSTERESIS):
@@ -110,9 +160,10 @@ def divides_exactly(input_edges, output_edges, start, stop, ratio=2, tolerance=T
     return between == ratio * (outputs.size - 1)
 
 
-def point(frequency):
-    """Whether div2_scl_a divides exactly at this input frequency, and the supply currents in amperes."""
-    data, start, stop = simulate(frequency)
+def point(frequency, drive):
+    """Whether div2_scl_a divides exactly at this input frequency and drive (differential peak amplitude,
+    common mode, source resistance a side), and the supply currents in amperes."""
+    data, start, stop = simulate(frequency, drive)
     time = data["scale"]
     stop = min(stop, time[-1])
     clock = data["v(ckp)"] - data["v(ckn)"]
@@ -125,24 +176,43 @@ def point(frequency):
     return ok, currents
 
 
-def range_edge(passes, start, limit, step, resolution):
-    """Last frequency from start towards limit for which passes() holds, stepping then bisecting.
+def range_edge(passes, start, trials, resolution_share):
+    """Last frequency from start along trials (moving away from it) for which passes() holds, refined by
+    bisection to resolution_share of the frequency.
 
-    passes(start) must hold. The answer is limit when every step up to it passes.
+    passes(start) must hold. Every trial passing is an error: the scan did not reach the edge.
     """
-    direction = 1.0 if limit > start else -1.0
     good = start
-    while True:
-        trial = good + direction * step
-        if direction * (trial - limit) >= 0:
-            trial = limit
+    for trial in trials:
         if not passes(trial):
             bad = trial
             break
         good = trial
-        if trial == limit:
-            return good
-    while abs(bad - good) > resolution:
+    else:
+        raise ValueError(f"still divides at {good:.4g} GHz, the last of {len(trials)} steps; no edge found")
+    while abs(bad - good) > resolution_share * min(good, bad):
+        middle = 0.5 * (good + bad)
+        if passes(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def low_trials(start=START_GHZ, lowest=LOWEST_GHZ, steps=LOW_STEPS):
+    ratio = (lowest / start) ** (1.0 / steps)
+    return [start * ratio ** index for index in range(1, steps)] + [lowest]
+
+
+def high_trials(start=START_GHZ, factor=HIGH_FACTOR, steps=HIGH_STEPS):
+    return [start * factor ** index for index in range(1, steps + 1)]
+
+
+def least_amplitude(passes, largest, resolution):
+    """Least amplitude in (0, largest] for which passes() holds, by bisection; passes(largest) must hold
+    and zero amplitude is taken to fail without a run."""
+    good, bad = largest, 0.0
+    while good - bad > resolution:
         middle = 0.5 * (good + bad)
         if passes(middle):
             good = middle
@@ -152,28 +222,43 @@ def range_edge(passes, start, limit, step, resolution):
 
 
 def main():
-    ok, currents = point(START_GHZ * 1e9)
+    amplitude, common, tank_hz = tank_drive()
+    ohms = source_ohms()
+    drive = (amplitude, common, ohms)
+    print(f"tank_ghz = {tank_hz / 1e9:.4f}")
+    print(f"tank_amplitude_mv = {amplitude * 1e3:.1f}")
+    print(f"tank_common_mode_v = {common:.4f}")
+    print(f"source_ohms = {ohms:.1f}")
+
+    ok, currents = point(START_GHZ * 1e9, drive)
     if not ok:
         print(f"div2_scl_a does not divide by two at {START_GHZ} GHz, so it has no range", file=sys.stderr)
         return 1
 
     def passes(ghz):
-        return point(ghz * 1e9)[0]
+        return point(ghz * 1e9, drive)[0]
 
-    low = range_edge(passes, START_GHZ, LOWEST_GHZ, STEP_GHZ, RESOLUTION_GHZ)
-    high = range_edge(passes, START_GHZ, HIGHEST_GHZ, STEP_GHZ, RESOLUTION_GHZ)
+    def passes_amplitude(volts):
+        return point(START_GHZ * 1e9, (volts, common, ohms))[0]
+
+    low = range_edge(passes, START_GHZ, low_trials(), RESOLUTION_SHARE)
+    high = range_edge(passes, START_GHZ, high_trials(), RESOLUTION_SHARE)
+    least = least_amplitude(passes_amplitude, amplitude, AMPLITUDE_RESOLUTION)
     print(f"low_ghz = {low:.4f}")
     print(f"high_ghz = {high:.4f}")
+    print(f"min_amplitude_mv = {least * 1e3:.1f}")
     print(f"divider_current_ma = {currents['a'] * 1e3:.4f}")
     print(f"div2_scl_b_current_ma = {currents['b'] * 1e3:.4f}")
     print(f"cml2cmos_current_ma = {currents['c'] * 1e3:.4f}")
     print(f"tspc_pair_current_ma = {currents['t'] * 1e3:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, DriveError, ValueError, OSError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(2)

@@ -96,21 +96,68 @@ def test_range_edge_steps_then_bisects():
         calls.append(ghz)
         return ghz <= 5.3
 
-    edge = bench.range_edge(passes, 4.0, 8.0, 0.25, 0.025)
-    assert 5.275 <= edge <= 5.3
+    edge = bench.range_edge(passes, 4.0, bench.high_trials(), 0.01)
+    assert 5.3 * 0.99 <= edge <= 5.3
     assert min(calls) > 4.0
 
 
 def test_range_edge_downwards():
-    edge = bench.range_edge(lambda ghz: ghz >= 2.6, 4.0, 1.0, 0.25, 0.025)
-    assert 2.6 <= edge <= 2.625
+    edge = bench.range_edge(lambda ghz: ghz >= 0.6, 4.0, bench.low_trials(), 0.01)
+    assert 0.6 <= edge <= 0.6 * 1.01
 
 
-def test_range_edge_stops_at_the_limit():
-    assert bench.range_edge(lambda ghz: True, 4.0, 8.0, 0.25, 0.025) == 8.0
-    assert bench.range_edge(lambda ghz: True, 4.0, 1.0, 0.25, 0.025) == 1.0
+def test_range_edge_that_never_fails_is_an_error():
+    with pytest.raises(ValueError):
+        bench.range_edge(lambda ghz: True, 4.0, bench.high_trials(), 0.01)
+    with pytest.raises(ValueError):
+        bench.range_edge(lambda ghz: True, 4.0, bench.low_trials(), 0.01)
 
 
 def test_range_edge_first_step_failing():
-    edge = bench.range_edge(lambda ghz: ghz <= 4.1, 4.0, 8.0, 0.25, 0.025)
-    assert 4.075 <= edge <= 4.1
+    edge = bench.range_edge(lambda ghz: ghz <= 4.1, 4.0, bench.high_trials(), 0.01)
+    assert 4.1 * 0.99 <= edge <= 4.1
+    edge = bench.range_edge(lambda ghz: ghz >= 3.9, 4.0, bench.low_trials(), 0.01)
+    assert 3.9 <= edge <= 3.9 * 1.01
+
+
+def test_scan_reaches_past_the_old_ends():
+    low = bench.low_trials()
+    high = bench.high_trials()
+    assert low[-1] == pytest.approx(0.1)
+    assert all(later < earlier for earlier, later in zip([4.0] + low, low))
+    assert len(low) == bench.LOW_STEPS
+    assert all(later > earlier for earlier, later in zip([4.0] + high, high))
+    assert high[-1] > 20.0
+
+
+def test_least_amplitude_bisects():
+    calls = []
+
+    def passes(volts):
+        calls.append(volts)
+        return volts >= 0.237
+
+    least = bench.least_amplitude(passes, 1.2, 0.01)
+    assert 0.237 <= least <= 0.247
+    assert max(calls) < 1.2
+    assert bench.least_amplitude(lambda volts: volts >= 0.9, 1.2, 0.01) > 0.89
+
+
+def test_source_like_the_tank(monkeypatch):
+    # 1.6 nH with q = 11 at 4 GHz is 442 ohm across the tank, 221 ohm a side
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "11")
+    assert bench.source_ohms() == pytest.approx(221.2, abs=0.1)
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "10")
+    assert bench.source_ohms() == pytest.approx(201.1, abs=0.1)
+
+
+def test_missing_or_garbled_coil_q_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_COIL_Q", raising=False)
+    with pytest.raises(bench.DriveError):
+        bench.source_ohms()
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "nan")
+    with pytest.raises(bench.DriveError):
+        bench.source_ohms()
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "eleven")
+    with pytest.raises(ValueError):
+        bench.source_ohms()
