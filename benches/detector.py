@@ -17,7 +17,7 @@ REFERENCE_EDGE = 125e-12
 REFERENCE_DELAY = 1e-9
 TANK_HZ = 4.0e9
 TANK_COMMON = 0.9
-TANK_PEAK = 0.5
+TANK_AMPLITUDE = 1.0
 TANK_SOURCE_OHMS = 100
 PUMP_OUT_VOLTS = 0.9
 SETTLE_CYCLES = 2
@@ -101,7 +101,9 @@ def tank_delay(time, vp, vn, fall):
     return nearest(measure.crossings(time, vp - vn, 0.0, "rise"), fall) - fall
 
 
-def bench(crossing, supply):
+def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
+    """The sampler's bench; amplitude is the differential peak of VP-VN, common its mean."""
+    peak = amplitude / 2
     return "\n".join([
         f"vdd vdd 0 {supply}",
         f"vsource source 0 pulse(0 {supply} {REFERENCE_DELAY} {REFERENCE_EDGE} {REFERENCE_EDGE} "
@@ -111,8 +113,8 @@ def bench(crossing, supply):
         "xbuffer ref clk clkb vdd 0 ref_buffer",
         "* pfd, divider clock and wire beyond the sampler and pulser",
         "cclk clk 0 20f",
-        f"vtp tp 0 sin({TANK_COMMON} {TANK_PEAK} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
-        f"vtn tn 0 sin({TANK_COMMON} {-TANK_PEAK} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
+        f"vtp tp 0 sin({common:.6g} {peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
+        f"vtn tn 0 sin({common:.6g} {-peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
         f"rtp tp vp {TANK_SOURCE_OHMS}",
         f"rtn tn vn {TANK_SOURCE_OHMS}",
         "xsampler vp vn clk clkb hp hn vdd 0 sspd",
@@ -125,12 +127,12 @@ def bench(crossing, supply):
     ])
 
 
-def simulate(name, crossing):
+def simulate(name, crossing, tank=(TANK_AMPLITUDE, TANK_COMMON)):
     supply = spice.vdd()
     stop = REFERENCE_DELAY + (SETTLE_CYCLES + 1.5) * REFERENCE_PERIOD
     for max_step in MAX_STEPS:
         try:
-            result = spice.run(name, bench(crossing, supply), f"tran {STEP} {stop} 0 {max_step}", VECTORS,
+            result = spice.run(name, bench(crossing, supply, *tank), f"tran {STEP} {stop} 0 {max_step}", VECTORS,
                                options=OPTIONS)
             break
         except spice.SimulationError as error:
@@ -142,35 +144,41 @@ def simulate(name, crossing):
     return result, fall, delay
 
 
-def corner_key():
-    return (os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+def corner_key(tank=(TANK_AMPLITUDE, TANK_COMMON)):
+    return (os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), tuple(round(value, 6) for value in tank))
 
 
-def calibration():
+def tank_label(tank):
+    if tuple(tank) == (TANK_AMPLITUDE, TANK_COMMON):
+        return ""
+    return f"_a{tank[0] * 1000:.0f}_c{tank[1] * 1000:.0f}"
+
+
+def calibration(tank=(TANK_AMPLITUDE, TANK_COMMON)):
     """One run with the tank placed by the clock's nominal timing; its clock edge and tank lag are reused."""
-    key = corner_key()
+    key = corner_key(tank)
     if key not in _cache:
         guess = REFERENCE_DELAY + (SETTLE_CYCLES + 0.5) * REFERENCE_PERIOD + 0.2e-9
-        result, fall, delay = simulate("detector_calibration", guess)
+        result, fall, delay = simulate("detector_calibration" + tank_label(tank), guess, tank)
         _cache[key] = {"result": result, "fall": fall, "lag": delay - (guess - fall)}
     return _cache[key]
 
 
-def placed_run(delay_ps):
+def placed_run(delay_ps, tank=(TANK_AMPLITUDE, TANK_COMMON)):
     """A run whose VP-VN rising crossing at the pins lies delay_ps after the clock's falling VDD/2 crossing."""
     target = float(delay_ps) * 1e-12
     if not math.isfinite(target) or abs(target) > 0.5 / TANK_HZ:
         raise ValueError(f"delay {delay_ps} ps is outside half a tank period")
-    key = (corner_key(), round(target * 1e15))
+    key = (corner_key(tank), round(target * 1e15))
     if key in _runs:
         return _runs[key]
-    state = calibration()
+    state = calibration(tank)
     crossing = state["fall"] + target - state["lag"]
     # the sampler's kick steepens the pin crossing near the clock edge, so the steps use the secant slope
     slope = 1.0
     previous = None
     for run in range(PLACEMENT_RUNS):
-        result, fall, delay = simulate(f"detector_{delay_ps:+.3f}ps_{run}", crossing)
+        result, fall, delay = simulate(f"detector_{delay_ps:+.3f}ps_{run}{tank_label(tank)}", crossing, tank)
         state["lag"] = delay - (crossing - fall)
         error = delay - target
         if abs(error) < PLACEMENT_TOLERANCE:
@@ -184,22 +192,147 @@ def placed_run(delay_ps):
                                 f"{PLACEMENT_RUNS} runs")
 
 
-def held_difference(delay_ps):
+def held_difference(delay_ps, tank=(TANK_AMPLITUDE, TANK_COMMON)):
     """HP-HN in volts over the hold phase, for a tank crossing delay_ps after the sampling clock's fall."""
-    result, fall = placed_run(delay_ps)
+    result, fall = placed_run(delay_ps, tank)
     held = result["v(hp)"] - result["v(hn)"]
     return window_mean(result["scale"], held, fall + 0.5e-9, fall + 3.5e-9)
 
 
-def pump_charge_fc(delay_ps):
+def pump_charge_fc(delay_ps, tank=(TANK_AMPLITUDE, TANK_COMMON)):
     """Net charge in fC that the pump drives into its output over one reference cycle."""
-    result, fall = placed_run(delay_ps)
+    result, fall = placed_run(delay_ps, tank)
     start = fall - REFERENCE_PERIOD / 4
     return 1e15 * window_integral(result["scale"], result["i(vout)"], start, start + REFERENCE_PERIOD)
 
 
-def pulse_width_ns():
-    state = calibration()
+def pulse_width_ns(tank=(TANK_AMPLITUDE, TANK_COMMON)):
+    state = calibration(tank)
     result = state["result"]
     after = state["fall"] - REFERENCE_PERIOD / 4
     return 1e9 * high_time(result["scale"], result["v(pulse)"], spice.vdd() / 2, after)
+
+
+# detector characteristic: the tank's phase is stepped once a reference cycle, while the sampler tracks,
+# so one run gives the pump's charge at many phase errors
+
+SWEEP_VECTORS = ["v(clk)", "v(vp)", "v(vn)", "v(hp)", "v(hn)", "v(pulse)", "v(vctrl)", "i(vmeter)"]
+SHIFT_START = 0.2e-9
+SHIFT_RAMP = 0.5e-9
+
+
+def wrap(delay, period=1.0 / TANK_HZ):
+    """delay folded into [-period/2, period/2)."""
+    return (np.asarray(delay, dtype=float) + period / 2) % period - period / 2
+
+
+def source_shifts(delays, fall, lag):
+    """Delay of the tank source for each cycle, unwrapped so that neighbouring cycles differ by under half a period.
+
+    fall is the clock's falling crossing of any cycle and lag the pin crossing's delay behind the source's.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise ValueError("delays must be a non-empty list of numbers")
+    targets = wrap(fall + delays - lag)
+    shifts = [float(targets[0])]
+    for target in targets[1:]:
+        shifts.append(shifts[-1] + float(wrap(target - shifts[-1])))
+    return np.array(shifts)
+
+
+def shift_points(shifts, clock_rise):
+    """PWL points (time, shift) that hold shift k through cycle k and move between cycles while the sampler tracks.
+
+    clock_rise is the clock's rising crossing in cycle 0. The tank starts at a rising zero crossing, so the
+    operating point leaves no differential charge on the sampler's coupling capacitors; such a charge decays
+    over about six reference cycles and shifts the held difference as a phase error would.
+    """
+    start = round(shifts[0] * TANK_HZ) / TANK_HZ
+    points = [(0.0, start)]
+    previous = start
+    for cycle, shift in enumerate(shifts):
+        begin = clock_rise + cycle * REFERENCE_PERIOD + SHIFT_START
+        points += [(begin, previous), (begin + SHIFT_RAMP, shift)]
+        previous = shift
+    return points
+
+
+def sweep_bench(points, supply, tank, vctrl):
+    amplitude, common = tank
+    peak = amplitude / 2
+    pwl = " ".join(f"{time:.6e} {shift * 1e12:.6f}" for time, shift in points)
+    phase = f"2*pi*{TANK_HZ}*(time-1e-12*v(shift))"
+    return "\n".join([
+        f"vdd vdd 0 {supply}",
+        f"vsource source 0 pulse(0 {supply} {REFERENCE_DELAY} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD})",
+        "rsource source ref 50",
+        "cpad ref 0 10f",
+        "xbuffer ref clk clkb vdd 0 ref_buffer",
+        "* pfd, divider clock and wire beyond the sampler and pulser",
+        "cclk clk 0 20f",
+        "* tank source delay in ps",
+        f"vshift shift 0 pwl({pwl})",
+        f"btp tp 0 v={common:.6g}+{peak:.6g}*sin({phase})",
+        f"btn tn 0 v={common:.6g}-{peak:.6g}*sin({phase})",
+        f"rtp tp vp {TANK_SOURCE_OHMS}",
+        f"rtn tn vn {TANK_SOURCE_OHMS}",
+        "cw_vp vp 0 15f",
+        "cw_vn vn 0 15f",
+        "xsampler vp vn clk clkb hp hn vdd 0 sspd",
+        "xpulser clk vdd pulse pulseb vdd 0 pulser",
+        "xbias vdd 0 0 0 ibias_gm 0 0 vsearch vdd 0 bias",
+        "xpump hp hn pulse pulseb ibias_gm out vdd 0 gm_pump",
+        "* ammeter between the pump and the filter",
+        "vmeter out vctrl 0",
+        "xfilter vctrl 0 vsearch vdd 0 loop_filter",
+        "cw_vctrl vctrl 0 20f",
+        "cw_ibias_gm ibias_gm 0 5f",
+        "cw_vsearch vsearch 0 5f",
+        f".ic v(vctrl)={vctrl:.4f} v(xfilter.vc)={vctrl:.4f}",
+    ])
+
+
+def sweep(name, delays, tank, vctrl, skew):
+    """Pump charge per reference cycle for tank crossings delays (seconds) after the clock's falling crossing.
+
+    The first delay is held for SETTLE_CYCLES cycles before the measured ones. Returns the phase errors
+    (pin crossing against the effective sampling instant, clock fall plus skew), the charges, the held
+    differences and the pulse width of the first measured cycle.
+    """
+    supply = spice.vdd()
+    state = calibration(tank)
+    clock_offset = state["fall"] - (REFERENCE_DELAY + (SETTLE_CYCLES + 0.5) * REFERENCE_PERIOD)
+    delays = np.concatenate([[delays[0]] * SETTLE_CYCLES, delays])
+    shifts = source_shifts(delays, state["fall"], state["lag"])
+    points = shift_points(shifts, REFERENCE_DELAY + clock_offset)
+    stop = REFERENCE_DELAY + (len(delays) + 0.35) * REFERENCE_PERIOD
+    for max_step in MAX_STEPS:
+        try:
+            result = spice.run(name, sweep_bench(points, supply, tank, vctrl), f"tran {STEP} {stop:.6e} 0 {max_step}",
+                               SWEEP_VECTORS, options=OPTIONS)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
+                raise
+    return cycle_figures(result, supply, clock_offset, len(delays), skew)
+
+
+def cycle_figures(result, supply, clock_offset, cycles, skew):
+    time = result["scale"]
+    falls = measure.crossings(time, result["v(clk)"], supply / 2, "fall")
+    held = result["v(hp)"] - result["v(hn)"]
+    errors, charges, helds = [], [], []
+    for cycle in range(SETTLE_CYCLES, cycles):
+        expected = REFERENCE_DELAY + (cycle + 0.5) * REFERENCE_PERIOD + clock_offset
+        fall = nearest(falls, expected)
+        if abs(fall - expected) > 0.1 * REFERENCE_PERIOD:
+            raise ValueError(f"clock fall at {fall} is far from the expected {expected}")
+        errors.append(float(wrap(tank_delay(time, result["v(vp)"], result["v(vn)"], fall) - skew)))
+        start = fall - REFERENCE_PERIOD / 4
+        charges.append(window_integral(time, result["i(vmeter)"], start, start + REFERENCE_PERIOD))
+        helds.append(window_mean(time, held, fall + 0.5e-9, fall + 3.5e-9))
+    first = REFERENCE_DELAY + (SETTLE_CYCLES + 0.25) * REFERENCE_PERIOD + clock_offset
+    width = high_time(time, result["v(pulse)"], supply / 2, first)
+    return np.array(errors), np.array(charges), np.array(helds), width

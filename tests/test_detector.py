@@ -158,3 +158,43 @@ def test_placement_outside_half_a_period_raises():
         detector.placed_run(130.0)
     with pytest.raises(ValueError):
         detector.placed_run(float("nan"))
+
+
+# stepped-phase sweep
+
+def test_wrap_folds_into_half_periods():
+    assert detector.wrap(130 * PS) == pytest.approx(-120 * PS)
+    assert detector.wrap(-130 * PS) == pytest.approx(120 * PS)
+    assert detector.wrap(40 * PS) == pytest.approx(40 * PS)
+
+
+def test_source_shifts_place_the_pin_crossing_and_unwrap():
+    fall, lag = 21.0 * NS, 7 * PS
+    delays = np.array([-120, -60, 0, 60, 120]) * PS
+    shifts = detector.source_shifts(delays, fall, lag)
+    assert np.all(np.abs(np.diff(shifts)) < 0.5 / TANK)
+    # a source crossing at shift plus whole periods lands lag before the wanted pin crossing
+    offsets = detector.wrap(shifts + lag - fall - delays)
+    assert np.allclose(offsets, 0.0, atol=1e-18)
+
+
+def test_source_shifts_refuse_garbled_delays():
+    with pytest.raises(ValueError):
+        detector.source_shifts([], 0.0, 0.0)
+    with pytest.raises(ValueError):
+        detector.source_shifts([0.0, np.nan], 0.0, 0.0)
+
+
+def test_shift_points_start_on_a_crossing_and_move_while_tracking():
+    shifts = np.array([30, 30, 40, 55]) * PS
+    rise = 1.05 * NS
+    points = detector.shift_points(shifts, rise)
+    times = [time for time, _ in points]
+    assert points[0] == (0.0, 0.0)
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    # each cycle's shift holds from the end of its ramp to the start of the next one
+    for cycle, shift in enumerate(shifts):
+        held = rise + cycle * detector.REFERENCE_PERIOD + detector.SHIFT_START + detector.SHIFT_RAMP
+        assert np.interp(held + 1 * NS, times, [value for _, value in points]) == pytest.approx(shift)
+        # the hold phase starts half a period after the rise, after the ramp has ended
+        assert held < rise + cycle * detector.REFERENCE_PERIOD + detector.REFERENCE_PERIOD / 2

@@ -1,0 +1,630 @@
+"""The loop model's inputs, measured on the transistor blocks at the corner that signoff sets, and its figures."""
+
+import math
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import fields
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import detector  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco_bench  # noqa: E402
+from model.corner import Corner  # noqa: E402
+
+TARGET_HZ = 4.0e9
+REFERENCE_HZ = 125e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+RATIO = 32
+BANDS = tuple(range(8))
+TUNING_GRID = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
+KV_SPAN = 0.025
+WORKERS = 2
+
+# oscillator runs: the frequency is within about 0.5 MHz of its final value 12 ns after the start
+TUNING_SETTLE = 12e-9
+TUNING_MEASURE = 4e-9
+TUNING_STEP = 5e-12
+TUNING_CYCLES = 12
+
+# detector characteristic, phase error against the effective sampling instant
+DENSE_PS = tuple(range(-10, 11))
+COARSE_PS = (15, 30, 45, 60, 75, 90, 105)
+SKEW_BRACKET_PS = (-50.0, 30.0)
+SKEW_TOLERANCE_PS = 0.5
+
+# loop filter fit
+FILTER_BIAS_OHMS = 1e9
+FILTER_START_HZ = 1e4
+FILTER_STOP_HZ = 1e9
+
+# helper pump, divide chain, preset
+HELPER_SWEEP = (0.4, 1.3, 0.05)
+DIVIDER_STOP = 34e-9
+DIVIDER_STEP = 5e-12
+PRESET_RISE = 20e-9
+PRESET_STEP = 2e-9
+CLK_REF2_PERIOD = 2 * REFERENCE_PERIOD
+PACKAGE = spice.ROOT / "rtl/lulsa_pkg.sv"
+
+# printed as an estimate for the area row: a 1.6 nH differential coil of about 250 um across, with its keep-out
+COIL_MM2 = 0.09
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def finite(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {value}")
+    return value
+
+
+def bias_line(en="vdd", gm="0", cp="0", diva="0", divb="0", vsearch="vsearch"):
+    """The bias block with the outputs that a deck does not use returned to ground."""
+    return f"xbias {en} 0 {diva} {divb} {gm} {cp} 0 {vsearch} vdd 0 bias"
+
+
+# search level
+
+def measure_vsearch():
+    supply = spice.vdd()
+    circuit = "\n".join([f"vdd vdd 0 {supply}", bias_line(), "cw_vsearch vsearch 0 5f"])
+    result = spice.run("vsearch", circuit, f"dc vdd {supply} {supply} 0.1", ["v(vsearch)"])
+    return finite("vsearch", result["v(vsearch)"][-1])
+
+
+# oscillator
+
+def tuning_voltages(vsearch):
+    """The grid over 0.4 to 1.3 V with the inner point nearest VSEARCH moved onto it."""
+    grid = list(TUNING_GRID)
+    inner = range(1, len(grid) - 1)
+    nearest = min(inner, key=lambda index: abs(grid[index] - vsearch))
+    grid[nearest] = round(vsearch, 4)
+    if sorted(grid) != grid or len(set(grid)) != len(grid):
+        raise MeasurementError(f"VSEARCH {vsearch:.3f} V does not fit the tuning grid")
+    return grid
+
+
+def tank_figures(time, vp, vn, start, stop):
+    differential = vp - vn
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < TUNING_CYCLES + 1:
+        raise MeasurementError(f"{edges.size} rising crossings in the window, {TUNING_CYCLES + 1} needed")
+    return {
+        "frequency": (edges.size - 1) / (edges[-1] - edges[0]),
+        "amplitude": measure.swing_pp(time, differential, start, stop) / 2,
+        "common": detector.window_mean(time, (vp + vn) / 2, edges[0], edges[-1]),
+    }
+
+
+def tuning_runs(band, voltages, loads, includes):
+    """One ngspice process that runs the band at each VCTRL in turn."""
+    stop = TUNING_SETTLE + TUNING_MEASURE
+    analysis = f"tran {TUNING_STEP:.6g} {stop:.6g} 0 {TUNING_STEP:.6g}"
+    vectors = ["v(vp)", "v(vn)"]
+    folder = spice.work_folder()
+    name = f"tuning_b{band}_{len(voltages)}"
+    files = [folder / f"{name}_{index}.dat" for index in range(len(voltages) - 1)]
+    steps = []
+    for index, vctrl in enumerate(voltages):
+        if index:
+            steps.append(f"alter vctrl dc = {vctrl:.6g}")
+        steps.append(analysis)
+        if index < len(voltages) - 1:
+            files[index].unlink(missing_ok=True)
+            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
+    last = spice.run(name, vco_bench.bench_circuit(band, voltages[0], loads), "\n".join(steps), vectors,
+                     options="method=trap", includes=includes)
+    results = [spice.read_columns(path, vectors) for path in files] + [last]
+    runs = []
+    for vctrl, result in zip(voltages, results):
+        figures = tank_figures(result["scale"], result["v(vp)"], result["v(vn)"], TUNING_SETTLE, stop)
+        runs.append({"band": band, "vctrl": vctrl, **figures})
+    return runs
+
+
+def search_band(vsearch_hz):
+    """The band the search ends on: the highest one not above the target by more than a count at VSEARCH."""
+    limit = TARGET_HZ * (1 + 1 / 128)
+    below = [band for band in BANDS if vsearch_hz[band] <= limit]
+    return max(below) if below else BANDS[0]
+
+
+def lock_point(runs, target=TARGET_HZ):
+    """VCTRL, amplitude and common mode where one band's runs pass the target, linear between runs."""
+    runs = sorted(runs, key=lambda run: run["vctrl"])
+    for left, right in zip(runs[:-1], runs[1:]):
+        low, high = sorted((left["frequency"], right["frequency"]))
+        if low <= target <= high and left["frequency"] != right["frequency"]:
+            share = (target - left["frequency"]) / (right["frequency"] - left["frequency"])
+            return {key: left[key] + share * (right[key] - left[key]) for key in ("vctrl", "amplitude", "common")}
+    raise MeasurementError(f"band {runs[0]['band']} does not reach {target / 1e9:.3f} GHz between "
+                           f"{runs[0]['vctrl']} and {runs[-1]['vctrl']} V")
+
+
+def table_slope(runs, vctrl, span=KV_SPAN):
+    """Slope in Hz/V of the runs' piecewise-linear curve, a centred difference over +-span."""
+    voltages = [run["vctrl"] for run in runs]
+    frequencies = [run["frequency"] for run in runs]
+    low, high = max(vctrl - span, voltages[0]), min(vctrl + span, voltages[-1])
+    return (np.interp(high, voltages, frequencies) - np.interp(low, voltages, frequencies)) / (high - low)
+
+
+def kv_window(runs, vsearch, step_hz, count_hz=TARGET_HZ / 128):
+    """Least and greatest Kv magnitude (Hz/V) over the lock voltages that the search can leave at this corner.
+
+    After the search the target lies from one count below to one band step and a count above the band's
+    frequency at VSEARCH, so the lock voltage lies between the VCTRL of those two frequencies.
+    """
+    runs = sorted(runs, key=lambda run: run["vctrl"])
+    voltages = np.array([run["vctrl"] for run in runs])
+    frequencies = np.array([run["frequency"] for run in runs])
+    if np.any(np.diff(frequencies) >= 0):
+        raise MeasurementError("the band's frequency does not fall with VCTRL")
+    at_vsearch = np.interp(vsearch, voltages, frequencies)
+    ends = [float(np.interp(frequency, frequencies[::-1], voltages[::-1]))
+            for frequency in (at_vsearch + step_hz + count_hz, at_vsearch - count_hz)]
+    inside = [v for v in voltages if ends[0] < v < ends[1]]
+    slopes = np.abs([table_slope(runs, v) for v in [ends[0], *inside, ends[1]]])
+    return float(np.min(slopes)), float(np.max(slopes)), ends[0], ends[1]
+
+
+# loop filter
+
+def filter_admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency)
+    return s * c2 + 1 / (r + 1 / (s * c1))
+
+
+def fit_filter(frequency, impedance):
+    """R, C1 and C2 of R in series with C1, both across C2, from the filter's impedance, by least squares."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 4 or not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise MeasurementError("the filter's impedance is not usable")
+    admittance = 1 / impedance
+    if not np.all(np.isfinite(admittance)):
+        raise MeasurementError("the filter's impedance is not usable")
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    r = 1 / admittance[-1].real
+    guess = np.log([r, max(total - c2, c2), c2])
+
+    def residual(parameters):
+        model = filter_admittance(frequency, *np.exp(parameters))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, guess, x_scale=1.0)
+    r, c1, c2 = np.exp(fit.x)
+    if np.max(np.abs(residual(fit.x))) > 0.02:
+        raise MeasurementError("the filter's impedance does not fit R, C1 and C2 within 2%")
+    return float(r), float(c1), float(c2)
+
+
+def measure_filter(vctrl):
+    supply = spice.vdd()
+    circuit = "\n".join([
+        f"vdd vdd 0 {supply}",
+        bias_line(),
+        "cw_vsearch vsearch 0 5f",
+        "xfilter vctrl 0 vsearch vdd 0 loop_filter",
+        "* a 1 gohm bias path, removed from the admittance before the fit",
+        f"rbias vctrl bias {FILTER_BIAS_OHMS:g}",
+        f"vbias bias 0 {vctrl:.4f}",
+        "iac 0 vctrl dc 0 ac 1",
+    ])
+    result = spice.run("filter_ac", circuit, f"ac dec 10 {FILTER_START_HZ:g} {FILTER_STOP_HZ:g}",
+                       ["real(v(vctrl))", "imag(v(vctrl))"])
+    frequency = result["scale"]
+    impedance = result["real(v(vctrl))"] + 1j * result["imag(v(vctrl))"]
+    admittance = 1 / impedance - 1 / FILTER_BIAS_OHMS
+    return fit_filter(frequency, 1 / admittance)
+
+
+# helper pump
+
+def helper_deck(up):
+    supply = spice.vdd()
+    high, low = (supply, 0) if up else (0, supply)
+    return "\n".join([
+        f"vdd vdd 0 {supply}",
+        bias_line(cp="ibias_cp"),
+        "cw_vsearch vsearch 0 5f",
+        "cw_ibias_cp ibias_cp 0 5f",
+        f"vup up 0 {high}",
+        f"vupb upb 0 {low}",
+        f"vdn dn 0 {low}",
+        f"vdnb dnb 0 {high}",
+        f"ven en 0 {supply}",
+        "xpump up upb dn dnb en ibias_cp out vdd 0 cp_helper",
+        "vout out 0 0.9",
+    ])
+
+
+def helper_sweep(up):
+    """OUT against the current that the pump drives into it, with UP (or DN) held on; UP lowers OUT, so it sinks."""
+    start, stop, step = HELPER_SWEEP
+    result = spice.run(f"helper_{'up' if up else 'dn'}", helper_deck(up), f"dc vout {start} {stop} {step}",
+                       ["i(vout)"])
+    # i(vout) flows into the source's positive pin, so it is the current that the pump drives into OUT
+    return result["scale"], result["i(vout)"]
+
+
+# divide chain
+
+def divider_circuit(tank):
+    amplitude, common = tank
+    supply = spice.vdd()
+    return "\n".join([
+        f"vdd vdd 0 {supply}",
+        f"vtp tp 0 sin({common:.6g} {amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
+        f"vtn tn 0 sin({common:.6g} {-amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
+        f"rtp tp vp {detector.TANK_SOURCE_OHMS}",
+        f"rtn tn vn {detector.TANK_SOURCE_OHMS}",
+        bias_line(diva="ibias_diva", divb="ibias_divb"),
+        "xdiva vp vn div2p div2n ibias_diva vdd 0 div2_scl_a",
+        "xdivb div2p div2n div4p div4n ibias_divb vdd 0 div2_scl_b",
+        "xlevel div4p div4n div4 vdd 0 cml2cmos",
+        "xdiv8 div4 div8 vdd 0 div2_tspc",
+        "xdiv16 div8 div16 vdd 0 div2_tspc",
+        "xdiv32 div16 fb125 vdd 0 div2_tspc",
+        "xfb2 fb125 clk_fb2 vdd 0 div2_tspc",
+        "* the pfd's feedback input, with its reference input and enable held low",
+        "xpfd 0 fb125 up upb dn dnb 0 vdd 0 pfd",
+        "cw_vp vp 0 15f", "cw_vn vn 0 15f",
+        "cw_div2p div2p 0 4f", "cw_div2n div2n 0 4f", "cw_div4p div4p 0 3f", "cw_div4n div4n 0 3f",
+        "cw_div4 div4 0 3f", "cw_div8 div8 0 2f", "cw_div16 div16 0 2f", "cw_fb125 fb125 0 4f",
+        "cw_vsearch vsearch 0 5f", "cw_ibias_diva ibias_diva 0 5f", "cw_ibias_divb ibias_divb 0 5f",
+        "* the scl stages start from an imbalance, since a noiseless simulation would leave them balanced",
+        ".ic v(div2p)=1.45 v(div2n)=1.25 v(div4p)=1.7 v(div4n)=1.5",
+    ])
+
+
+def last_crossing(time, signal, level, edge_time, kinds):
+    crossings = np.sort(np.concatenate([measure.crossings(time, signal, level, kind) for kind in kinds]))
+    earlier = crossings[crossings < edge_time]
+    if earlier.size == 0:
+        raise MeasurementError(f"no input crossing before the edge at {edge_time * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def chain_delay(time, traces, supply):
+    """Tank crossing to FB125's last rising edge, summed stage by stage back from FB125.
+
+    Each stage's edge is taken from the last crossing of its input that can trigger it, so a stage delay must
+    stay below the input's spacing of such crossings; a longer one is refused.
+    """
+    # input, its threshold, the input edges that trigger the stage, their spacing
+    stages = [
+        ("div16", supply / 2, ("rise",), 4e-9),
+        ("div8", supply / 2, ("rise",), 2e-9),
+        ("div4", supply / 2, ("rise",), 1e-9),
+        ("div4d", 0.0, ("rise", "fall"), 0.5e-9),
+        ("div2d", 0.0, ("rise", "fall"), 0.25e-9),
+        ("vd", 0.0, ("rise", "fall"), 0.125e-9),
+    ]
+    rises = measure.crossings(time, traces["fb125"], supply / 2, "rise")
+    if rises.size == 0:
+        raise MeasurementError("FB125 never rose")
+    edge = float(rises[-1])
+    total = 0.0
+    for name, level, kinds, spacing in stages:
+        earlier = last_crossing(time, traces[name], level, edge, kinds)
+        if edge - earlier >= 0.8 * spacing:
+            raise MeasurementError(f"the stage after {name} takes {(edge - earlier) * 1e12:.0f} ps, too near "
+                                   f"its input's {spacing * 1e12:.0f} ps")
+        total += edge - earlier
+        edge = earlier
+    return total
+
+
+def measure_divider_delay(tank):
+    vectors = ["v(vp)", "v(vn)", "v(div2p)", "v(div2n)", "v(div4p)", "v(div4n)", "v(div4)", "v(div8)",
+               "v(div16)", "v(fb125)"]
+    result = spice.run("divider_delay", divider_circuit(tank), f"tran {DIVIDER_STEP} {DIVIDER_STOP} 0 {DIVIDER_STEP}",
+                       vectors, options="method=trap")
+    traces = {
+        "vd": result["v(vp)"] - result["v(vn)"],
+        "div2d": result["v(div2p)"] - result["v(div2n)"],
+        "div4d": result["v(div4p)"] - result["v(div4n)"],
+        "div4": result["v(div4)"],
+        "div8": result["v(div8)"],
+        "div16": result["v(div16)"],
+        "fb125": result["v(fb125)"],
+    }
+    return chain_delay(result["scale"], traces, spice.vdd())
+
+
+# preset
+
+def package_constant(name, path=PACKAGE):
+    match = re.search(rf"\b{name}\s*=\s*(\d+)\s*;", Path(path).read_text())
+    if not match:
+        raise MeasurementError(f"{name} is not in {path}")
+    return int(match.group(1))
+
+
+def first_window():
+    """PRESET's rise to the first search window's opening and closing, in seconds."""
+    opening = (package_constant("PRESET_CYCLES") + package_constant("BIT_WAIT_CYCLES")) * CLK_REF2_PERIOD
+    return opening, opening + package_constant("WINDOW_CYCLES") * CLK_REF2_PERIOD
+
+
+def settling_figures(time, vctrl, vsearch, rise, opening, closing):
+    """VCTRL less VSEARCH at the window's opening, and the time constant of the settling over the window.
+
+    The preset settles in two steps, VCTRL at once and C1 through the zero resistor, so the time constant is
+    taken from the error's logarithmic slope across the window. An error already under a millivolt at the
+    window's close gives the time to reach a millivolt over the logarithm of the start's share of it.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(vctrl, dtype=float) - np.asarray(vsearch, dtype=float)
+    if time[-1] < rise + closing:
+        raise MeasurementError("the preset run ends before the first window closes")
+    start = abs(float(np.interp(rise, time, error)))
+    at_opening = float(np.interp(rise + opening, time, error))
+    at_closing = float(np.interp(rise + closing, time, error))
+    if start < 1e-3:
+        raise MeasurementError("VCTRL starts at VSEARCH")
+    if abs(at_closing) >= 1e-3:
+        if abs(at_opening) <= abs(at_closing) or at_opening * at_closing <= 0:
+            raise MeasurementError("VCTRL does not approach VSEARCH over the first window")
+        return at_opening, float((closing - opening) / math.log(at_opening / at_closing))
+    after = (time >= rise) & (np.abs(error) < 1e-3)
+    settled = time[np.argmax(after)]
+    return at_opening, float((settled - rise) / math.log(start / 1e-3))
+
+
+def measure_preset():
+    supply = spice.vdd()
+    opening, closing = first_window()
+    circuit = "\n".join([
+        f"vdd vdd 0 {supply}",
+        bias_line(),
+        "xfilter vctrl preset vsearch vdd 0 loop_filter",
+        f"vpreset preset 0 pwl(0 0 {PRESET_RISE:.6e} 0 {PRESET_RISE + 100e-12:.6e} {supply})",
+        "cw_vctrl vctrl 0 20f",
+        "cw_vsearch vsearch 0 5f",
+        "* the filter starts discharged",
+        ".ic v(vctrl)=0 v(xfilter.vc)=0",
+    ])
+    stop = PRESET_RISE + closing + PRESET_STEP
+    result = spice.run("preset", circuit, f"tran {PRESET_STEP / 10:.6g} {stop:.6e} 0 {PRESET_STEP:.6g}",
+                       ["v(vctrl)", "v(vsearch)"], options="method=trap")
+    return settling_figures(result["scale"], result["v(vctrl)"], result["v(vsearch)"], PRESET_RISE, opening, closing)
+
+
+# detector
+
+def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
+    """Tank delays after the clock's fall for the two sweep runs, together one VCO period of phase error.
+
+    The first run holds the dense points around the lock point and the coarse ones above them, the second
+    the rest, rising through half a period; memory of the previous cycles then stays alike across the
+    dense points.
+    """
+    period_ps = 1e12 / TARGET_HZ
+    top = max(coarse)
+    middle = [value for value in coarse if value <= top / 2 + 1e-9]
+    first = sorted(set(dense) | set(middle))
+    rest = [value for value in coarse if value not in middle]
+    second = rest + [period_ps / 2] + [period_ps - value for value in sorted(coarse, reverse=True)]
+    return np.array(first) * 1e-12 + skew, np.array(second) * 1e-12 + skew
+
+
+def measure_skew(tank):
+    """The clock fall to the effective sampling instant, where the held HP-HN is zero, by bisection.
+
+    Each step is one run with the tank placed from the calibration run's lag; the pin crossing is read from
+    the run itself, and the instant is interpolated between the last two steps that straddle zero.
+    """
+    state = detector.calibration(tank)
+    steps = []
+
+    def held(delay_ps):
+        crossing = state["fall"] + delay_ps * 1e-12 - state["lag"]
+        result, fall, delay = detector.simulate(f"skew_{delay_ps:+.3f}ps", crossing, tank)
+        value = detector.window_mean(result["scale"], result["v(hp)"] - result["v(hn)"], fall + 0.5e-9, fall + 3.5e-9)
+        steps.append((delay, value))
+        return value
+
+    low, high = SKEW_BRACKET_PS
+    measure.bisect_zero(held, low, high, SKEW_TOLERANCE_PS)
+    return straddled_zero(steps)
+
+
+def straddled_zero(steps):
+    """Where a line through the last two (x, y) steps of opposite sign crosses zero."""
+    for index in range(len(steps) - 1, 0, -1):
+        later = steps[index]
+        for earlier in steps[index - 1::-1]:
+            if earlier[1] * later[1] < 0:
+                (x1, y1), (x2, y2) = earlier, later
+                return float(x1 - y1 * (x2 - x1) / (y2 - y1))
+            if earlier[1] == 0:
+                return float(earlier[0])
+    raise MeasurementError("the held difference never changed sign")
+
+
+def characteristic(pool, tank, vctrl, skew):
+    halves = sweep_delays(skew)
+    jobs = [pool.submit(detector.sweep, f"characteristic_{index}", delays, tank, vctrl, skew)
+            for index, delays in enumerate(halves)]
+    parts = [job.result() for job in jobs]
+    phase = np.concatenate([part[0] for part in parts])
+    charge = np.concatenate([part[1] for part in parts])
+    order = np.argsort(phase)
+    phase, charge = phase[order], charge[order]
+    if np.any(np.diff(phase) <= 0):
+        raise MeasurementError("two points of the characteristic landed on the same phase")
+    return phase, charge, parts[0][3]
+
+
+def slope_and_range(phase, charge, span=2e-12):
+    """Charge slope at the lock point (C/s) from a fit over +-span, and the span of phase around the lock point
+    over which the charge stays within 20% of that line."""
+    phase = np.asarray(phase)
+    charge = np.asarray(charge)
+    falling = np.nonzero((charge[:-1] > 0) & (charge[1:] <= 0))[0]
+    if falling.size == 0:
+        raise MeasurementError("the characteristic has no falling zero crossing")
+    index = falling[np.argmin(np.abs(phase[falling]))]
+    zero = phase[index] - charge[index] * (phase[index + 1] - phase[index]) / (charge[index + 1] - charge[index])
+    near = np.abs(phase - zero) <= span + 1e-15
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError("too few points near the lock point for the slope")
+    slope = float(np.polyfit(phase[near] - zero, charge[near], 1)[0])
+    line = slope * (phase - zero)
+    good = np.abs(charge - line) <= 0.2 * np.abs(line) + 1e-18
+    low = high = int(np.argmin(np.abs(phase - zero)))
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < phase.size - 1 and good[high + 1]:
+        high += 1
+    return slope, float(zero), float(phase[high] - phase[low])
+
+
+# the corner
+
+def build_corner(values):
+    names = {item.name for item in fields(Corner)}
+    return Corner(**{key: value for key, value in values.items() if key in names})
+
+
+def measure_corner():
+    """Every figure the loop model takes, measured at this corner; the pool holds two ngspice runs at most."""
+    supply = spice.vdd()
+    loads = vco_bench.tank_loads("blocks")
+    includes = vco_bench.load_includes("blocks")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        vsearch = measure_vsearch()
+        voltages = tuning_voltages(vsearch)
+        tuning_jobs = {band: pool.submit(tuning_runs, band, voltages, loads, includes) for band in BANDS}
+        helper_jobs = [pool.submit(helper_sweep, up) for up in (True, False)]
+        preset_job = pool.submit(measure_preset)
+        runs = {band: job.result() for band, job in tuning_jobs.items()}
+
+        vsearch_hz = {band: next(run["frequency"] for run in runs[band] if run["vctrl"] == round(vsearch, 4))
+                      for band in BANDS}
+        band = search_band(vsearch_hz)
+        estimate = lock_point(runs[band])
+        kv_voltages = [round(estimate["vctrl"] - KV_SPAN, 4), round(estimate["vctrl"] + KV_SPAN, 4)]
+        runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()
+        runs[band].sort(key=lambda run: run["vctrl"])
+        lock = lock_point(runs[band])
+        near = [run for run in runs[band] if run["vctrl"] in kv_voltages]
+        kv = (near[1]["frequency"] - near[0]["frequency"]) / (near[1]["vctrl"] - near[0]["vctrl"])
+        tank = (round(lock["amplitude"], 4), round(lock["common"], 4))
+
+        filter_job = pool.submit(measure_filter, lock["vctrl"])
+        divider_job = pool.submit(measure_divider_delay, tank)
+        skew = pool.submit(measure_skew, tank).result()
+        phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
+        r, c1, c2 = filter_job.result()
+        up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
+        preset_error, preset_tau = preset_job.result()
+        divider_delay = divider_job.result()
+
+    tuning = {b: {run["vctrl"]: run["frequency"] for run in runs[b]} for b in BANDS}
+    slope, zero, linear_range = slope_and_range(phase, charge)
+    upper = band + 1 if band < BANDS[-1] else band
+    step = vsearch_hz[upper] - vsearch_hz[upper - 1]
+    window_low, window_high, window_start, window_stop = kv_window(runs[band], vsearch, step)
+    values = {
+        "name": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "r_ohm": r, "c1_f": c1, "c2_f": c2,
+        "tuning": tuning,
+        "amplitude_v": lock["amplitude"],
+        "detector_phase_s": phase,
+        "detector_charge_c": charge,
+        "helper_current_a": (abs(up) + abs(down)) / 2,
+        "divider_delay_s": divider_delay,
+        "vsearch_v": vsearch,
+        "preset_tau_s": preset_tau,
+        "pulse_width_s": pulse_width,
+        "vctrl_start_v": 0.0,
+        "extra": {
+            "band": band,
+            "lock_vctrl_v": lock["vctrl"],
+            "kv_hz_per_v": kv,
+            "kv_window_hz_per_v": (-window_high, -window_low),
+            "lock_window_v": (window_start, window_stop),
+            "amplitude_v": lock["amplitude"],
+            "common_mode_v": lock["common"],
+            "sample_skew_s": skew,
+            "pulse_width_s": pulse_width,
+            "preset_error_v": preset_error,
+            "helper_up_a": up,
+            "helper_down_a": down,
+            "detector_slope_c_per_s": slope,
+            "detector_zero_s": zero,
+            "linear_range_s": linear_range,
+            "vsearch_hz": vsearch_hz,
+            "supply_v": supply,
+        },
+    }
+    return build_corner(values)
+
+
+def measured_figures(corner):
+    extra = corner.extra
+    return {
+        "band": extra["band"],
+        "vsearch_v": corner.vsearch_v,
+        "vctrl_lock_v": extra["lock_vctrl_v"],
+        "kv_mhz_per_v": extra["kv_hz_per_v"] / 1e6,
+        "kv_window_high_mhz_per_v": extra["kv_window_hz_per_v"][0] / 1e6,
+        "kv_window_low_mhz_per_v": extra["kv_window_hz_per_v"][1] / 1e6,
+        "lock_window_low_v": extra["lock_window_v"][0],
+        "lock_window_high_v": extra["lock_window_v"][1],
+        "amplitude_v": corner.amplitude_v,
+        "common_mode_v": extra["common_mode_v"],
+        "sample_skew_ps": extra["sample_skew_s"] * 1e12,
+        "pulse_width_ns": extra["pulse_width_s"] * 1e9,
+        "slope_fc_per_ps": extra["detector_slope_c_per_s"] * 1e15 / 1e12,
+        "detector_zero_ps": extra["detector_zero_s"] * 1e12,
+        "linear_range_ps": extra["linear_range_s"] * 1e12,
+        "r_kohm": corner.r_ohm / 1e3,
+        "c1_pf": corner.c1_f * 1e12,
+        "c2_pf": corner.c2_f * 1e12,
+        "helper_ua": corner.helper_current_a * 1e6,
+        "helper_up_ua": extra["helper_up_a"] * 1e6,
+        "helper_down_ua": extra["helper_down_a"] * 1e6,
+        "divider_delay_ns": corner.divider_delay_s * 1e9,
+        "preset_error_mv": extra["preset_error_v"] * 1e3,
+        "preset_tau_ns": corner.preset_tau_s * 1e9,
+    }
+
+
+def main():
+    corner = measure_corner()
+    figures = measured_figures(corner)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["measure_cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {finite(name, value):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

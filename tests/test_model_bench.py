@@ -1,0 +1,282 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench as bench
+
+PS = 1e-12
+NS = 1e-9
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def grid(stop, step):
+    return np.arange(0.0, stop + step / 2, step)
+
+
+# tuning grid
+
+def test_vsearch_replaces_the_nearest_inner_point():
+    assert bench.tuning_voltages(1.104) == [0.4, 0.55, 0.7, 0.85, 1.0, 1.104, 1.3]
+    assert bench.tuning_voltages(0.83) == [0.4, 0.55, 0.7, 0.83, 1.0, 1.15, 1.3]
+
+
+def test_vsearch_never_replaces_an_end():
+    assert bench.tuning_voltages(1.29)[-1] == 1.3
+    assert bench.tuning_voltages(0.41)[0] == 0.4
+
+
+@pytest.mark.parametrize("vsearch", [1.35, 0.3])
+def test_vsearch_outside_the_grid_raises(vsearch):
+    with pytest.raises(bench.MeasurementError):
+        bench.tuning_voltages(vsearch)
+
+
+# tank figures
+
+def test_tank_figures_of_a_known_sine():
+    time = grid(20 * NS, 2 * PS)
+    wave = 0.6 * np.sin(2 * np.pi * 3.9e9 * time)
+    figures = bench.tank_figures(time, 0.95 + wave / 2, 0.95 - wave / 2, 10 * NS, 20 * NS)
+    assert figures["frequency"] == pytest.approx(3.9e9, rel=1e-4)
+    assert figures["amplitude"] == pytest.approx(0.6, rel=0.01)
+    assert figures["common"] == pytest.approx(0.95, abs=1e-3)
+
+
+def test_tank_figures_without_enough_cycles_raise():
+    time = grid(20 * NS, 2 * PS)
+    wave = np.sin(2 * np.pi * 0.3e9 * time)
+    with pytest.raises(bench.MeasurementError):
+        bench.tank_figures(time, 0.9 + wave, 0.9 - wave, 10 * NS, 20 * NS)
+
+
+# band search
+
+def test_search_band_takes_the_highest_band_within_a_count():
+    frequencies = {band: 3.80e9 + 0.065e9 * band for band in bench.BANDS}
+    # band 3 at 3.995 GHz, band 4 at 4.06 GHz, beyond the 4.031 GHz limit
+    assert bench.search_band(frequencies) == 3
+    frequencies[4] = 4.03e9
+    assert bench.search_band(frequencies) == 4
+
+
+def test_search_band_with_every_band_high_ends_on_the_lowest():
+    assert bench.search_band({band: 4.1e9 + band * 1e7 for band in bench.BANDS}) == 0
+
+
+# lock point and kv
+
+def runs_of(points, band=3):
+    return [{"band": band, "vctrl": v, "frequency": f, "amplitude": a, "common": c} for v, f, a, c in points]
+
+
+def test_lock_point_interpolates_in_either_order():
+    points = [(0.9, 4.02e9, 1.2, 0.93), (1.0, 3.98e9, 1.1, 0.94)]
+    for order in (points, points[::-1]):
+        lock = bench.lock_point(runs_of(order))
+        assert lock["vctrl"] == pytest.approx(0.95)
+        assert lock["amplitude"] == pytest.approx(1.15)
+        assert lock["common"] == pytest.approx(0.935)
+
+
+def test_lock_point_out_of_reach_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.lock_point(runs_of([(0.4, 3.9e9, 1, 1), (1.3, 3.7e9, 1, 1)]))
+
+
+def test_table_slope_is_a_centred_difference():
+    runs = runs_of([(0.4, 4.2e9, 1, 1), (0.7, 4.1e9, 1, 1), (1.0, 3.95e9, 1, 1), (1.3, 3.9e9, 1, 1)])
+    assert bench.table_slope(runs, 0.85) == pytest.approx(-0.15e9 / 0.3)
+    assert bench.table_slope(runs, 0.7) == pytest.approx(-(0.1e9 / 0.3 + 0.15e9 / 0.3) / 2)
+
+
+def test_kv_window_spans_the_search_outcomes_in_either_order():
+    points = [(0.4, 4.30e9, 1, 1), (0.7, 4.15e9, 1, 1), (1.0, 4.00e9, 1, 1), (1.3, 3.94e9, 1, 1)]
+    for order in (points, points[::-1]):
+        # 4.0 GHz at VSEARCH, a 100 MHz step: lock between 3.96875 and 4.13125 GHz
+        low, high, start, stop = bench.kv_window(runs_of(order), 1.0, 100e6)
+        assert start == pytest.approx(0.7 + 0.01875 / 0.5, abs=1e-6)
+        assert stop == pytest.approx(1.0 + 0.03125 / 0.2, abs=1e-6)
+        assert low == pytest.approx(0.2e9)
+        assert high == pytest.approx(0.5e9)
+
+
+def test_kv_window_refuses_a_band_that_rises():
+    runs = runs_of([(0.4, 3.9e9, 1, 1), (0.7, 4.0e9, 1, 1), (1.0, 4.1e9, 1, 1)])
+    with pytest.raises(bench.MeasurementError):
+        bench.kv_window(runs, 0.7, 100e6)
+
+
+# sampling instant
+
+def test_straddled_zero_uses_the_last_pair_of_opposite_sign():
+    steps = [(-50e-12, 0.5), (30e-12, -0.3), (-10e-12, -0.1), (-30e-12, 0.1)]
+    assert bench.straddled_zero(steps) == pytest.approx(-20e-12)
+    steps = [(-50e-12, -0.5), (30e-12, 0.3), (-10e-12, 0.1), (-30e-12, -0.1)]
+    assert bench.straddled_zero(steps) == pytest.approx(-20e-12)
+
+
+def test_straddled_zero_without_a_sign_change_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.straddled_zero([(0.0, 0.2), (1.0, 0.1)])
+
+
+# loop filter
+
+def impedance(frequency, r, c1, c2):
+    return 1 / bench.filter_admittance(frequency, r, c1, c2)
+
+
+def test_fit_filter_recovers_r_c1_c2():
+    frequency = np.logspace(4, 9, 51)
+    r, c1, c2 = bench.fit_filter(frequency, impedance(frequency, 10e3, 30e-12, 0.8e-12))
+    assert r == pytest.approx(10e3, rel=1e-3)
+    assert c1 == pytest.approx(30e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_fit_filter_tells_a_doubled_resistor():
+    frequency = np.logspace(4, 9, 51)
+    r, _, _ = bench.fit_filter(frequency, impedance(frequency, 20e3, 30e-12, 0.8e-12))
+    assert r == pytest.approx(20e3, rel=1e-3)
+
+
+def test_fit_filter_refuses_garbled_input():
+    frequency = np.logspace(4, 9, 51)
+    z = impedance(frequency, 10e3, 30e-12, 0.8e-12)
+    z[10] = np.nan
+    with pytest.raises(bench.MeasurementError):
+        bench.fit_filter(frequency, z)
+    with pytest.raises(bench.MeasurementError):
+        bench.fit_filter(frequency, 1 / (2j * np.pi * frequency * 1e-12) + 5e3 * np.sin(frequency))
+
+
+# divide chain
+
+def square(time, period, delay, low=0.0, high=1.8):
+    return np.where(np.mod(time - delay, period) < period / 2, high, low)
+
+
+def chain_traces(time, delays, supply=1.8):
+    """A divide-by-32 chain with the given stage delays, each stage toggling on its input's rising edges."""
+    tank = np.sin(2 * np.pi * 4e9 * time)
+    traces = {"vd": tank}
+    edge = delays[0]
+    div2 = square(time, 0.5 * NS, edge) - 0.9
+    edge += delays[1]
+    div4 = square(time, 1 * NS, edge) - 0.9
+    edge += delays[2]
+    cmos4 = square(time, 1 * NS, edge)
+    edge += delays[3]
+    div8 = square(time, 2 * NS, edge)
+    edge += delays[4]
+    div16 = square(time, 4 * NS, edge)
+    edge += delays[5]
+    fb125 = square(time, 8 * NS, edge)
+    traces.update({"div2d": div2, "div4d": div4, "div4": cmos4, "div8": div8, "div16": div16, "fb125": fb125})
+    return traces, sum(delays)
+
+
+def test_chain_delay_adds_the_stages():
+    time = grid(30 * NS, 1 * PS)
+    delays = [40 * PS, 60 * PS, 150 * PS, 120 * PS, 130 * PS, 140 * PS]
+    traces, total = chain_traces(time, delays)
+    assert bench.chain_delay(time, traces, 1.8) == pytest.approx(total, abs=3 * PS)
+
+
+def test_chain_delay_refuses_a_stage_too_slow_to_tell():
+    time = grid(30 * NS, 1 * PS)
+    traces, _ = chain_traces(time, [40 * PS, 60 * PS, 450 * PS, 120 * PS, 130 * PS, 140 * PS])
+    with pytest.raises(bench.MeasurementError):
+        bench.chain_delay(time, traces, 1.8)
+
+
+def test_chain_delay_without_an_fb125_edge_raises():
+    time = grid(30 * NS, 1 * PS)
+    traces, _ = chain_traces(time, [40 * PS] * 6)
+    traces["fb125"] = np.zeros_like(time)
+    with pytest.raises(bench.MeasurementError):
+        bench.chain_delay(time, traces, 1.8)
+
+
+# preset
+
+def test_settling_figures_of_a_known_exponential():
+    time = grid(2000 * NS, 1 * NS)
+    rise = 20 * NS
+    tau = 600 * NS
+    vctrl = np.where(time < rise, 0.0, 1.1 - 1.1 * np.exp(-(time - rise) / tau))
+    error, fitted = bench.settling_figures(time, vctrl, np.full_like(time, 1.1), rise, 384 * NS, 1408 * NS)
+    assert error == pytest.approx(-1.1 * math.exp(-384 / 600), rel=1e-3)
+    assert fitted == pytest.approx(tau, rel=1e-3)
+
+
+def test_settling_figures_of_a_fast_preset():
+    time = grid(2000 * NS, 0.1 * NS)
+    rise = 20 * NS
+    tau = 20 * NS
+    vctrl = np.where(time < rise, 0.0, 1.1 - 1.1 * np.exp(-(time - rise) / tau))
+    error, fitted = bench.settling_figures(time, vctrl, np.full_like(time, 1.1), rise, 384 * NS, 1408 * NS)
+    assert abs(error) < 1e-6
+    assert fitted == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_figures_moving_away_raises():
+    time = grid(2000 * NS, 1 * NS)
+    vctrl = np.where(time < 20 * NS, 0.0, -time)
+    with pytest.raises(bench.MeasurementError):
+        bench.settling_figures(time, vctrl, np.full_like(time, 1.1), 20 * NS, 384 * NS, 1408 * NS)
+
+
+def test_settling_figures_of_a_short_run_raise():
+    time = grid(500 * NS, 1 * NS)
+    with pytest.raises(bench.MeasurementError):
+        bench.settling_figures(time, time, np.full_like(time, 1.1), 20 * NS, 384 * NS, 1408 * NS)
+
+
+def test_package_constants_and_a_missing_one():
+    path = CASES / "model_bench_package.sv"
+    assert bench.package_constant("PRESET_CYCLES", path) == 16
+    assert bench.package_constant("WINDOW_CYCLES", path) == 64
+    with pytest.raises(bench.MeasurementError):
+        bench.package_constant("BIT_WAIT_CYCLES", path)
+
+
+# detector characteristic
+
+def test_sweep_delays_cover_one_period_densely_near_the_instant():
+    skew = -14 * PS
+    first, second = bench.sweep_delays(skew)
+    for run in (first, second):
+        assert np.all(np.diff(run) > 0)
+    errors = np.sort(bench.detector.wrap(np.concatenate([first, second]) - skew))
+    assert np.all(np.diff(errors) > 0)
+    assert errors[0] == pytest.approx(-125 * PS)
+    assert errors[-1] < 125 * PS
+    dense = first[np.abs(first - skew) <= 10.5 * PS] - skew
+    assert dense.size == 21
+    assert np.allclose(np.diff(dense), 1 * PS)
+    assert np.all(np.abs(bench.detector.wrap(second - skew)) > 10.5 * PS)
+
+
+def characteristic(slope_fc_per_ps, zero_ps, limit_fc=6.0):
+    phase = np.arange(-125, 125, 1.0)
+    charge = -limit_fc * np.tanh(slope_fc_per_ps * (phase - zero_ps) / limit_fc)
+    return phase * PS, charge * 1e-15
+
+
+@pytest.mark.parametrize("slope, zero", [(0.2, 1.5), (0.4, -2.0)])
+def test_slope_and_range_of_a_known_characteristic(slope, zero):
+    phase, charge = characteristic(slope, zero)
+    fitted, lock, span = bench.slope_and_range(phase, charge)
+    assert fitted == pytest.approx(-slope * 1e-15 / PS, rel=0.02)
+    assert lock == pytest.approx(zero * PS, abs=0.05 * PS)
+    # tanh(x)/x falls to 0.8 at x = 0.8 or so, so the range is about 1.6 limit/slope
+    assert span == pytest.approx(2 * 0.82 * 6.0 / slope * PS, rel=0.1)
+
+
+def test_slope_and_range_refuses_a_rising_characteristic():
+    phase, charge = characteristic(0.2, 0.0)
+    with pytest.raises(bench.MeasurementError):
+        bench.slope_and_range(phase, -charge)
