@@ -19,6 +19,7 @@ import detector  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vco_bench  # noqa: E402
+import model  # noqa: E402
 from model.corner import Corner  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -56,8 +57,11 @@ PRESET_STEP = 2e-9
 CLK_REF2_PERIOD = 2 * REFERENCE_PERIOD
 PACKAGE = spice.ROOT / "rtl/lulsa_pkg.sv"
 
-# printed as an estimate for the area row: a 1.6 nH differential coil of about 250 um across, with its keep-out
-COIL_MM2 = 0.09
+# a 1.6 nH differential coil of about 200 um across, until one is drawn
+COIL_MM2 = 0.04
+
+# the plan's loop gain: 1.5 uA/rad times 200 MHz/V
+PLAN_K_KV = 1.5e-6 * 200e6
 
 
 class MeasurementError(RuntimeError):
@@ -542,7 +546,8 @@ def measure_corner():
         preset_error, preset_tau = preset_job.result()
         divider_delay = divider_job.result()
 
-    tuning = {b: {run["vctrl"]: run["frequency"] for run in runs[b]} for b in BANDS}
+    tuning = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
+              for b in BANDS}
     slope, zero, linear_range = slope_and_range(phase, charge)
     upper = band + 1 if band < BANDS[-1] else band
     step = vsearch_hz[upper] - vsearch_hz[upper - 1]
@@ -613,13 +618,43 @@ def measured_figures(corner):
     }
 
 
+def loop_figures(corner):
+    """The model's rows and the loop gain against the plan's, at the fitted gain."""
+    package = model.read_package(PACKAGE)
+    bandwidth, peaking, table = model.bandwidth_and_peaking(corner)
+    fitted = next(row for row in table if row["gain"] == 1.0)
+    cold, _ = model.cold_start(corner, package)
+    longest, _ = model.relock(corner, package)
+    area, _ = model.area_mm2([spice.corner_files()[1]], COIL_MM2)
+    low, high = model.linear_limits_s(corner)
+    return {
+        "cold_start_us": cold * 1e6,
+        "relock_us": longest * 1e6,
+        "bandwidth_mhz": bandwidth / 1e6,
+        "peaking_db": peaking,
+        "area_mm2": area,
+        "fitted_bandwidth_mhz": fitted["bandwidth_hz"] / 1e6,
+        "fitted_peaking_db": fitted["peaking_db"],
+        "phase_margin_deg": fitted["phase_margin_deg"],
+        "k_ua_per_rad": fitted["k_a_per_rad"] * 1e6,
+        "k_kv_of_plan": fitted["k_a_per_rad"] * abs(fitted["kv_hz_per_v"]) / PLAN_K_KV,
+        "centred_gain": model.centred_gain(corner),
+        "model_linear_low_ps": low * 1e12,
+        "model_linear_high_ps": high * 1e12,
+    }
+
+
 def main():
     corner = measure_corner()
     figures = measured_figures(corner)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["measure_cpu_s"] = usage.ru_utime + usage.ru_stime
+    (spice.work_folder() / "corner.json").write_text(model.corner_json(corner, "measured by benches/model_bench.py"))
     for name, value in figures.items():
-        print(f"{name} = {finite(name, value):.6g}")
+        print(f"{name} = {finite(name, value):.6g}", flush=True)
+    # cold start and relock are inf when the model never holds lock, which fails their rows as it should
+    for name, value in loop_figures(corner).items():
+        print(f"{name} = {float(value):.6g}")
 
 
 if __name__ == "__main__":
