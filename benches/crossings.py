@@ -36,7 +36,7 @@ TANK_SPUR_ROW = {
     "unit": "dBc",
     "about": "125 MHz component of the tank's rising crossings with VCTRL held, from the load alone",
 }
-RUNS = [("vco", 1), ("divider", 2), ("tank", 2)]
+RUNS = [("tank", 2), ("divider", 2), ("vco", 1)]
 
 
 def value(item):
