@@ -226,7 +226,7 @@ def aligned_delay(instants, errors, offset_hz, delay=REFERENCE_DELAY, carrier=TA
 
 
 def main():
-    band, vctrl, kv, tuned = lock_point()
+    band, vctrl, kv, _ = lock_point()
     print(f"band = {band}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
 

@@ -176,6 +176,9 @@ Reference spur from the sampler's load
    ff_cold   1.76 ps, 0.686 ps, -41.3 dBc   0.24 ps, 0.115 ps, -56.8 dBc
    ========  =============================  =============================
 
+   With the widened bands of the later oscillator (commit c7b376d merged, run on commit 377ad92) the
+   same bench reads -53.7 dBc at tt, -50.2 at ss_hot and -56.0 at ff_cold after the change.
+
    What is left is mostly a phase step at each clock edge rather than a slope between them, that is a
    kick as one sampler connects and the other lets go. It depends on where the sampler holds, and the
    bench places the sampling instant within 1 to 8 ps of the tank's rising crossing, without the
