@@ -50,20 +50,13 @@ def source_ohms():
     return quality * 2 * math.pi * START_GHZ * 1e9 * COIL_HENRY / 2
 
 
-def tank_includes():
-    """Tank blocks that signoff's netlist for this bench does not hold."""
-    netlist = spice.corner_files()[1].read_text().lower()
-    cells = ("vco_lc", "coil_pi", "div2_scl_a", "div2_scl_b", "cml_buffer", "sspd")
-    return [f"circuits/{cell}.spice" for cell in cells if f".subckt {cell} " not in netlist]
-
-
 def tank_drive():
     """Differential peak amplitude, common mode and frequency of vco_lc on coil_pi with its loads."""
     circuit = vco_bench.bench_circuit(TANK_BAND, TANK_VCTRL, vco_bench.tank_loads("blocks"))
     stop = vco_bench.SETTLE_SECONDS + vco_bench.MEASURE_SECONDS
     step = vco_bench.STEP_SECONDS
     data = spice.run("tank", circuit, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ["v(vp)", "v(vn)"],
-                     options="method=trap", includes=tank_includes())
+                     options="method=trap")
     time = data["scale"]
     start = vco_bench.SETTLE_SECONDS
     difference = data["v(vp)"] - data["v(vn)"]
