@@ -270,6 +270,36 @@ def helper_sweep(up):
     return result["scale"], result["i(vout)"]
 
 
+def leakage_deck(vctrl, hold):
+    supply = spice.vdd()
+    return "\n".join([
+        f"vdd vdd 0 {supply}",
+        bias_line(gm="ibias_gm", cp="ibias_cp"),
+        "cw_vsearch vsearch 0 5f",
+        "* both pumps off: no pulse, helper disabled; the hold nodes at the sampler's bias",
+        f"vhp hp 0 {hold:.4f}",
+        f"vhn hn 0 {hold:.4f}",
+        "vpulse pulse 0 0",
+        f"vpulseb pulseb 0 {supply}",
+        "xgm hp hn pulse pulseb ibias_gm vctrl vdd 0 gm_pump",
+        "vup up 0 0",
+        f"vupb upb 0 {supply}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {supply}",
+        "xcp up upb dn dnb 0 ibias_cp vctrl vdd 0 cp_helper",
+        "xfilter vctrl 0 vsearch vdd 0 loop_filter",
+        f"vhold vctrl 0 {vctrl:.4f}",
+    ])
+
+
+def measure_leakage(vctrl):
+    """Current that leaves VCTRL with both pumps off and the preset open (positive lowers VCTRL)."""
+    hold = spice.vdd() / 4
+    result = spice.run("leakage", leakage_deck(vctrl, hold), f"dc vhold {vctrl:.4f} {vctrl:.4f} 0.1", ["i(vhold)"])
+    # i(vhold) is the current that the blocks push into VCTRL and the source takes away
+    return -finite("leakage", result["i(vhold)"][-1])
+
+
 # divide chain
 
 def divider_circuit(tank):
@@ -539,12 +569,14 @@ def measure_corner():
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
         divider_job = pool.submit(measure_divider_delay, tank)
+        leakage_job = pool.submit(measure_leakage, lock["vctrl"])
         skew = pool.submit(measure_skew, tank).result()
         phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
         divider_delay = divider_job.result()
+        leakage = leakage_job.result()
 
     tuning = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
               for b in BANDS}
@@ -565,6 +597,7 @@ def measure_corner():
         "preset_tau_s": preset_tau,
         "pulse_width_s": pulse_width,
         "vctrl_start_v": 0.0,
+        "hold_leakage_a": leakage,
         "extra": {
             "band": band,
             "lock_vctrl_v": lock["vctrl"],
@@ -615,6 +648,7 @@ def measured_figures(corner):
         "divider_delay_ns": corner.divider_delay_s * 1e9,
         "preset_error_mv": extra["preset_error_v"] * 1e3,
         "preset_tau_ns": corner.preset_tau_s * 1e9,
+        "hold_leakage_na": corner.hold_leakage_a * 1e9,
     }
 
 

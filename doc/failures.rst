@@ -246,3 +246,48 @@ Bandwidth over the gain window on the first loop's gain
    gives 3.23 to 6.35 MHz at the same gains. Gm must be re-set to the centring gain that the model prints
    at each measured corner, and the spread of A Kv that the window covers must shrink. No measured corner
    has been run yet, so this is not an attempt at the bandwidth row.
+
+Loop gain and model bench
+-------------------------
+
+Detector characteristic read about 18 ps late
+   The first stepped-phase sweep started its tank source in mid-cycle, so the operating point left a
+   differential charge on the sampler's 300 fF coupling capacitors. It decayed through the 130 kohm bias
+   resistors over about six reference cycles and moved the held difference as a phase error would: the
+   zero of the held HP-HN sat about 18 ps from the bisected sampling instant at tt. The source now starts
+   at a rising zero crossing, like the SIN source of the bisection runs, and the two agree within about
+   0.5 ps. The dense points around the lock point are swept in one run, in order, so the memory of the
+   previous cycles is alike for all of them.
+
+Preset 268 mV short at the first search window (DR14)
+   The model bench's first runs, with the first-cut filter and bias, read VCTRL 268 mV (tt), 334 mV
+   (ss_hot) and 194 mV (ff_cold) below VSEARCH where the first search window opens, with a settling time
+   constant of about 2 us over the window. C1 charged through the 10 kohm and the transmission gate from a
+   VSEARCH source that sagged under the load. With C1 preset through its own gate and the stronger
+   VSEARCH source, the bench reads under 1 uV at all three corners.
+
+Loop gain four times the plan's window (first attempt at the bandwidth row)
+   With the first-cut pump (2 x 32 kohm degeneration, 10 uA split tails, 7:1 mirrors) and the first-cut
+   oscillator, the model bench measured K Kv at 2.02 (tt), 1.43 (ss_hot) and 2.38 (ff_cold) times the
+   plan's, at the tank's own amplitudes of 1.34, 1.22 and 1.41 V and Kv of -405, -420 and -378 MHz/V. The
+   bandwidth row read 11.7, 9.9 and 11.3 MHz (model, worst of the gain window) and the model's centring
+   gains were 0.53, 0.62 and 0.54.
+
+Gm cut, spread moved to ff_cold (second attempt at the bandwidth row)
+   On the widened oscillator (Kv -591, -608 and -552 MHz/V) the degeneration was raised to 2 x 250 kohm, the
+   tails to 20 uA so that the mirrors settle earlier in the pulse at ss_hot, and the mirrors to 8:1. K Kv
+   came to 0.99, 0.90 and 1.03 times the plan's, but the bandwidth row read 2.89, 6.01 and 2.67 MHz. The
+   centring gains were 1.08, 0.99 and 1.24: the heavy degeneration had made ss_hot too strong against the
+   other two. Its charge slope also stopped following the resistor (0.42 of the first cut's at 500 kohm
+   against 0.49 at 320 kohm, stepped-phase runs at tt), so part of the pump's output does not scale with
+   the degeneration.
+
+Degeneration eased, gain trimmed at the output copies (third and fourth attempts at the bandwidth row)
+   The degeneration went back to 2 x 100 kohm with 20 uA tails, which moved ss_hot against tt by about
+   8%, and the gain was trimmed by the width of the output copies alone, so the diodes' settling stays as
+   it was. With 1.35 um copies the row read 3.08, 6.12 and 2.9996 MHz (centring gains 1.011, 0.975 and
+   1.079). The rows pass at a corner only within 1 to 5% of its centring gain (0.975 to 1.025 at tt, 0.96 to
+   0.98 at ss_hot, 1.005 to 1.115 at ff_cold), because the window of 0.73 to 1.37 around the fitted gain
+   spans a bandwidth ratio close to the 2:1 of the limits. ss_hot and ff_cold are 2.6% apart at best, so
+   no Gm passes all three. The output copies are now 1.37 um, which keeps tt and ff_cold inside and leaves
+   ss_hot out.
