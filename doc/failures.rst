@@ -50,9 +50,12 @@ Band chosen at one temperature out of range at the other (first attempt at the d
    VSEARCH), from a model of the search over the tuning curves at -40 and 110 C (scratch runs of the
    oscillator bench deck at tt, outside sign-off). The varactor is now 1.5 times wider, with its coupling
    capacitor and gate bias scaled to match, and the bank 0.77 times smaller (steps of about 50 MHz). Kv at
-   the lock point is -595 MHz/V at tt, each band spans 340 to 430 MHz, and the same model leaves 92 to
-   119 mV at tt, ss_hot and ff_cold. Half of the drift is the varactor's threshold shift, so in volts it
-   hardly shrinks (0.29 V at tt).
+   the lock point is -595 MHz/V at tt, each band spans 340 to 430 MHz, and the same model, with the
+   largest step of the bank, leaves 121, 106 and 76 mV at tt, ss_hot and ff_cold. Half of the drift is
+   the varactor's threshold shift, so in volts it hardly shrinks (0.27 V at tt). The drift room that the
+   oscillator bench measures is 152, 153 and 211 mV at the three corners, and 171 and 135 mV at tt with
+   VDD at 1.71 and 1.89 V, 110 mV at ss_hot with 1.89 V and 164 mV at ff_cold with 1.71 V
+   (``signoff sim`` with ``--at vdd``).
 
 VSEARCH fixed while the lock voltage drifts
    The shunt regulator ran its NMOS near the zero-temperature-coefficient point, so VSEARCH stayed at
@@ -62,6 +65,12 @@ VSEARCH fixed while the lock voltage drifts
    about 10 mV over process, and a 25 uA PTAT current pushed into the divider tap steepens the slope.
    VSEARCH is 1.07 to 0.80 V from -40 to 110 C at tt (-1.77 mV/K), and sits 30 mV higher at ss_hot and
    30 mV lower at ff_cold, within the window that the model above allows.
+
+Bank centred low after the widening
+   With the widened bands, ss_hot locked in band 7 at both temperature extremes, so the slow corner had no
+   band in reserve above the one it used (oscillator bench, ss_hot). The fixed capacitor was reduced from
+   0.43 to 0.40 pF, which raises the bank by about 65 MHz. ss_hot now locks in band 6 and ff_cold in band 1,
+   with the floor 102 MHz under 3.92 GHz at ff_cold and the ceiling 187 MHz over 4.08 GHz at ss_hot.
 
 Filter still charging when the search counts
    C1 charged through the 10 kohm zero resistor. It now has its own preset gate from VSEARCH. The
