@@ -141,6 +141,17 @@ def tuning_runs(band, voltages, loads, includes):
     return runs
 
 
+def kv_points(center, taken, span=KV_SPAN, clearance=0.002):
+    """VCTRL either side of center for Kv, each moved outward off any point already in the table."""
+    points = []
+    for sign in (-1, 1):
+        vctrl = round(center + sign * span, 4)
+        while any(abs(vctrl - other) < clearance for other in taken):
+            vctrl = round(vctrl + sign * 2 * clearance, 4)
+        points.append(vctrl)
+    return points
+
+
 def search_band(vsearch_hz):
     """The band the search ends on: the highest one not above the target by more than a count at VSEARCH."""
     limit = TARGET_HZ * (1 + 1 / 128)
@@ -559,7 +570,7 @@ def measure_corner():
                       for band in BANDS}
         band = search_band(vsearch_hz)
         estimate = lock_point(runs[band])
-        kv_voltages = [round(estimate["vctrl"] - KV_SPAN, 4), round(estimate["vctrl"] + KV_SPAN, 4)]
+        kv_voltages = kv_points(estimate["vctrl"], voltages)
         runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()
         runs[band].sort(key=lambda run: run["vctrl"])
         lock = lock_point(runs[band])

@@ -299,4 +299,12 @@ Degeneration eased, gain trimmed at the output copies (third and fourth attempts
    0.98 at ss_hot, 1.005 to 1.115 at ff_cold), because the window of 0.73 to 1.37 around the fitted gain
    spans a bandwidth ratio close to the 2:1 of the limits. ss_hot and ff_cold are 2.6% apart at best, so
    no Gm passes all three. The output copies are now 1.37 um, which keeps tt and ff_cold inside and leaves
-   ss_hot out.
+   ss_hot out. On the re-centred bank (ss_hot in band 6, ff_cold in band 1) the row reads 5.92, 6.12 and
+   3.03 MHz, with peaking of at most 1.68 dB (model bench, ``signoff sim``, each corner). The pass bands are
+   now 0.957 to 1.012 at tt, 0.960 to 0.980 at ss_hot and 0.987 to 1.100 at ff_cold, so ss_hot's loop gain must fall
+   by at least 0.7% against ff_cold's before one Gm can serve both, and by about 9% to centre them (centring
+   gains 0.974 and 1.066). Gm cannot do this alone, because it moves every corner together. The pulse is
+   the reference's low half, so the reference's duty cycle scales the loop gain as well: tt and ff_cold
+   stay inside for a high time of 49.5 to 50.8% of the period, and K Kv stays within 0.73 to 1.37 times the
+   plan's at all three corners for 43 to 60% (scaled from the measured 3.99 ns pulse, ignoring the mirrors'
+   settling at the pulse's start).

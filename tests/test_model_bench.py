@@ -280,3 +280,15 @@ def test_slope_and_range_refuses_a_rising_characteristic():
     phase, charge = characteristic(0.2, 0.0)
     with pytest.raises(bench.MeasurementError):
         bench.slope_and_range(phase, -charge)
+
+
+def test_kv_points_straddle_the_lock_point():
+    assert bench.kv_points(0.9, [0.4, 0.55, 1.3]) == [0.875, 0.925]
+
+
+def test_kv_points_step_off_a_table_point():
+    low, high = bench.kv_points(0.975, [0.4, 0.85, 0.945, 1.0, 1.3])
+    assert high == pytest.approx(1.004)
+    assert low == pytest.approx(0.95)
+    low, high = bench.kv_points(0.97, [0.4, 0.945, 1.3])
+    assert low == pytest.approx(0.941)
