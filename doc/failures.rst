@@ -298,13 +298,19 @@ Degeneration eased, gain trimmed at the output copies (third and fourth attempts
    1.079). The rows pass at a corner only within 1 to 5% of its centring gain (0.975 to 1.025 at tt, 0.96 to
    0.98 at ss_hot, 1.005 to 1.115 at ff_cold), because the window of 0.73 to 1.37 around the fitted gain
    spans a bandwidth ratio close to the 2:1 of the limits. ss_hot and ff_cold are 2.6% apart at best, so
-   no Gm passes all three. The output copies are now 1.37 um, which keeps tt and ff_cold inside and leaves
-   ss_hot out. On the re-centred bank (ss_hot in band 6, ff_cold in band 1) the row reads 5.92, 6.12 and
-   3.03 MHz, with peaking of at most 1.68 dB (model bench, ``signoff sim``, each corner). The pass bands are
-   now 0.957 to 1.012 at tt, 0.960 to 0.980 at ss_hot and 0.987 to 1.100 at ff_cold, so ss_hot's loop gain must fall
-   by at least 0.7% against ff_cold's before one Gm can serve both, and by about 9% to centre them (centring
-   gains 0.974 and 1.066). Gm cannot do this alone, because it moves every corner together. The pulse is
-   the reference's low half, so the reference's duty cycle scales the loop gain as well: tt and ff_cold
-   stay inside for a high time of 49.5 to 50.8% of the period, and K Kv stays within 0.73 to 1.37 times the
-   plan's at all three corners for 43 to 60% (scaled from the measured 3.99 ns pulse, ignoring the mirrors'
-   settling at the pulse's start).
+   no Gm passed all three. The output copies were set to 1.37 um, which kept tt and ff_cold inside and left
+   ss_hot out. On the re-centred bank (ss_hot in band 6, ff_cold in band 1) the row read 5.92, 6.12 and
+   3.03 MHz, with pass bands of 0.957 to 1.012 at tt, 0.960 to 0.980 at ss_hot and 0.987 to 1.100 at
+   ff_cold (centring gains 0.995, 0.974 and 1.066).
+
+Degeneration eased further (fifth and sixth attempts at the bandwidth row)
+   2 x 75 kohm moved ss_hot down against ff_cold by about 4% (stepped-phase runs at the three corners),
+   which opened a common band. With 1.15 um copies the row read 3.02, 2.97 and 2.97 MHz, and the pass bands
+   were 0.995 to 1.052 (tt), 1.010 to 1.032 (ss_hot) and 1.012 to 1.127 (ff_cold). The copies are now
+   1.175 um, the middle of the common band, and the row reads 3.09, 3.05 and 3.04 MHz with peaking of at
+   most 1.68 dB (model bench, ``signoff sim``, each corner). The pass bands are now 0.970 to 1.025 (tt),
+   0.985 to 1.007 (ss_hot) and 0.987 to 1.100 (ff_cold) of the present gain, so the margin is about 1% of
+   loop gain at ss_hot and ff_cold. The pulse is the reference's low half, so the reference's duty cycle
+   scales the loop gain as well: all three corners stay inside for a high time of 49.7 to 50.8% of the
+   period, and K Kv stays within 0.73 to 1.37 times the plan's for 43 to 59% (scaled from the measured
+   3.99 ns pulse, ignoring the mirrors' settling at the pulse's start).
