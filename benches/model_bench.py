@@ -141,6 +141,17 @@ def tuning_runs(band, voltages, loads, includes):
     return runs
 
 
+def kv_points(center, taken, span=KV_SPAN, clearance=0.002):
+    """VCTRL either side of center for Kv, each moved outward off any point already in the table."""
+    points = []
+    for sign in (-1, 1):
+        vctrl = round(center + sign * span, 4)
+        while any(abs(vctrl - other) < clearance for other in taken):
+            vctrl = round(vctrl + sign * 2 * clearance, 4)
+        points.append(vctrl)
+    return points
+
+
 def search_band(vsearch_hz):
     """The band the search ends on: the highest one not above the target by more than a count at VSEARCH."""
     limit = TARGET_HZ * (1 + 1 / 128)
@@ -268,6 +279,36 @@ def helper_sweep(up):
                        ["i(vout)"])
     # i(vout) flows into the source's positive pin, so it is the current that the pump drives into OUT
     return result["scale"], result["i(vout)"]
+
+
+def leakage_deck(vctrl, hold):
+    supply = spice.vdd()
+    return "\n".join([
+        f"vdd vdd 0 {supply}",
+        bias_line(gm="ibias_gm", cp="ibias_cp"),
+        "cw_vsearch vsearch 0 5f",
+        "* both pumps off: no pulse, helper disabled; the hold nodes at the sampler's bias",
+        f"vhp hp 0 {hold:.4f}",
+        f"vhn hn 0 {hold:.4f}",
+        "vpulse pulse 0 0",
+        f"vpulseb pulseb 0 {supply}",
+        "xgm hp hn pulse pulseb ibias_gm vctrl vdd 0 gm_pump",
+        "vup up 0 0",
+        f"vupb upb 0 {supply}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {supply}",
+        "xcp up upb dn dnb 0 ibias_cp vctrl vdd 0 cp_helper",
+        "xfilter vctrl 0 vsearch vdd 0 loop_filter",
+        f"vhold vctrl 0 {vctrl:.4f}",
+    ])
+
+
+def measure_leakage(vctrl):
+    """Current that leaves VCTRL with both pumps off and the preset open (positive lowers VCTRL)."""
+    hold = spice.vdd() / 4
+    result = spice.run("leakage", leakage_deck(vctrl, hold), f"dc vhold {vctrl:.4f} {vctrl:.4f} 0.1", ["i(vhold)"])
+    # i(vhold) is the current that the blocks push into VCTRL and the source takes away
+    return -finite("leakage", result["i(vhold)"][-1])
 
 
 # divide chain
@@ -529,7 +570,7 @@ def measure_corner():
                       for band in BANDS}
         band = search_band(vsearch_hz)
         estimate = lock_point(runs[band])
-        kv_voltages = [round(estimate["vctrl"] - KV_SPAN, 4), round(estimate["vctrl"] + KV_SPAN, 4)]
+        kv_voltages = kv_points(estimate["vctrl"], voltages)
         runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()
         runs[band].sort(key=lambda run: run["vctrl"])
         lock = lock_point(runs[band])
@@ -539,12 +580,14 @@ def measure_corner():
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
         divider_job = pool.submit(measure_divider_delay, tank)
+        leakage_job = pool.submit(measure_leakage, lock["vctrl"])
         skew = pool.submit(measure_skew, tank).result()
         phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
         divider_delay = divider_job.result()
+        leakage = leakage_job.result()
 
     tuning = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
               for b in BANDS}
@@ -565,6 +608,7 @@ def measure_corner():
         "preset_tau_s": preset_tau,
         "pulse_width_s": pulse_width,
         "vctrl_start_v": 0.0,
+        "hold_leakage_a": leakage,
         "extra": {
             "band": band,
             "lock_vctrl_v": lock["vctrl"],
@@ -615,6 +659,7 @@ def measured_figures(corner):
         "divider_delay_ns": corner.divider_delay_s * 1e9,
         "preset_error_mv": extra["preset_error_v"] * 1e3,
         "preset_tau_ns": corner.preset_tau_s * 1e9,
+        "hold_leakage_na": corner.hold_leakage_a * 1e9,
     }
 
 
