@@ -42,44 +42,47 @@ First review
      - high
      - C1 = 30 pF (zero at 0.53 MHz). The bandwidth and peaking rows then hold for a loop gain of 0.73 to
        1.37 times nominal at every corner, and A Kv is budgeted to -25% to +35% at the lock voltage.
-     - ``circuits/loop_filter.spice`` has C1 = 30 pF. The gain sweep in the model and the bandwidth and
-       peaking rows belong to the model, which is not built yet.
+     - The model bench's ``bandwidth_mhz`` and ``peaking_db`` at each corner, each the worst over the fitted
+       gain and 0.73 and 1.37 times it, with R, C1 and C2 fitted to an AC run of the filter at the corner.
    * - DR4
      - A pulse width made of gate delays scales by 0.77 at ff_cold and 1.3 at ss_hot, which alone takes
        peaking to 2.3 dB and bandwidth to 5.7 MHz.
      - high
      - The pulse spans the hold half-cycle of the reference, so Tp is referred to the reference period.
-     - The loop bench prints ``pulse_width_ns`` from a short pulser run at each corner. The crossings are
-       listed as not run yet.
+     - The model bench prints ``pulse_width_ns`` at each corner (3.987, 3.994 and 3.984 ns at tt, ss_hot and
+       ff_cold), and the model uses it. The loop bench was not run at the crossings.
    * - DR5
      - Lock is reported only after two 64-cycle windows (2.05 us), so the 2 us fallback always hands the
        loop back to the FLL, which pulls the VCO by up to 16 cycles and takes 3.5 to 4.2 us to relock.
      - high
      - The sub-sampling path stays on after the reference returns. The first window opens 0.5 us later, and
        the FLL is used only when a valid window is off by 3 or more, never on a timeout.
-     - Logic bench dropout cases and the model's relock run, both not built yet.
+     - The logic bench's cases ``return_20mhz``, ``return_60mhz``, ``return_125mhz`` and its dropouts (no
+       FLL_EN on a return in phase, the FLL after a 125 MHz move), and the model bench's ``relock_us``.
    * - DR6
      - In lock CLK_REF2 and CLK_FB2 run at one frequency with a fixed phase, so CLK_REF2 sampled by CLK_FB2
        never changes and loss of reference is asserted 64 ns into every lock.
      - high
      - ref_monitor watches a bit that toggles every second CLK_REF2 cycle through a two-flop synchroniser.
-     - Logic bench case with the phase of CLK_REF2 swept at equal frequency, not built yet.
+     - The logic bench's ``phase_sweep`` (320 steps of 50 ps with metastable samples resolved at random, lor
+       never asserted) and its dropouts (SS_EN low within 88 ns of every stop).
    * - DR7
      - The sequencer, lock detector and count window all run on CLK_REF2, which stops with the reference.
        HOLD is never entered, and a 2.048 us dropout wraps the counter to exactly 128.
      - high
      - Loss of reference acts in the CLK_FB2 domain, drops SS_EN directly and voids the open window. The
        div2_tspc stage that makes CLK_REF2 keeps its state through the stop.
-     - The div2_tspc stop test at 110 C, run once outside CI in scratch decks and recorded in
-       ``doc/failures.rst``; it is not a bench of the sign-off yet. The logic bench dropout cases are not built yet.
+     - The logic bench's dropouts of 2.000 and 2.048 us in every state and at 16 points of the long window
+       (HOLD every time, the window voided). The div2_tspc stop test at 110 C was run once outside CI in
+       scratch decks and is recorded in ``doc/failures.rst``; it is not a bench of the sign-off.
    * - DR8
      - Both edges of CLK_FB2 counted in one window always give an even count, so the resolution is 1.6%,
        not 0.8%, and a band at 4.045 GHz is kept about a quarter of the time.
      - medium
      - One counter on each edge, each with its own window synchroniser. The vco bench prints the room below
        and above VSEARCH at each corner.
-     - ``room_below_mhz`` and ``room_above_mhz`` of the vco bench at each corner. The logic bench counts at
-       4.045 and 4.001 GHz are not built yet.
+     - ``room_below_mhz`` and ``room_above_mhz`` of the vco bench at each corner, and the logic bench's
+       ``count_resolution`` (odd counts at 4.001 GHz, the 4.045 GHz band never kept over 128 window phases).
 
 Second review
 -------------
@@ -103,20 +106,19 @@ reviewers.
      - high
      - Lock is also judged on a 1024-cycle window (2 MHz a count). An error of 2 or more there clears
        locked and restarts the FLL. The short window stays for the search and for gross errors.
-     - Not built yet. The rule stands in the description of the logic in ``signoff/pending``, with a logic
-       bench case of a VCO returning 20 and 60 MHz off.
+     - The logic bench's ``return_20mhz`` and ``return_60mhz``: the FLL runs again 36.0 and 18.6 us after the
+       return and the loop locks again.
    * - DR10
      - A band chosen at -40 C with lock near 0.45 V needs about 0.30 V at 110 C, because the varactor's
        curve moves by about 0.15 V. That is outside the pump's compliance, and every row calibrates afresh
        at its own temperature, so none of them shows it.
      - high
-     - Still open. The case holds on the schematic at the tt process (vco bench with ``--at temp=-40,110``).
-       Calibrated cold, the search keeps band 4 with lock near 0.97 V, and at 110 C the same band locks near
-       0.63 V, which is inside the range. Calibrated hot, it keeps band 6 with lock near 1.07 V, and at -40 C
-       that band is still at 4.022 GHz with VCTRL at 1.3 V, so 4.000 GHz is out of reach. The drift is about
-       120 MHz over the range. A VSEARCH near the middle of the control range with a nearest-band rule, or
-       a wider varactor range, would give room on both sides.
-     - Listed in ``signoff/pending`` as ``temperature_drift``.
+     - The case held on the first cut at the tt process: calibrated hot, band 6 locked near 1.07 V, and at
+       -40 C it stayed at 4.022 GHz with VCTRL at 1.3 V. The varactor is now 1.5 times wider against a bank
+       0.77 times smaller, so each band spans 340 to 430 MHz over 0.4 to 1.3 V with steps of about 50 MHz,
+       and VSEARCH falls with temperature at about the rate of a fixed band's lock voltage (-1.77 mV/K
+       against -1.82 mV/K at tt).
+     - The vco bench's ``drift_room_mv`` at each corner, the project's own row ``drift_room`` (at least 0 mV).
    * - DR11
      - A dropout during FLL acquisition leaves FLL_EN high while CLK_REF2 is stopped. The PFD sees only
        feedback edges and drives VCTRL to the rail, and on return the sequencer goes through HOLD to the
@@ -124,11 +126,73 @@ reviewers.
      - high
      - Loss of reference also drops FLL_EN directly. A dropout before the first lock restarts the band
        search, one during a later FLL run restarts the FLL, and only the locked state goes through HOLD.
-     - Not built yet. The rule stands in the description of the logic in ``signoff/pending``.
+     - The logic bench's dropouts in the FLL and SETTLE states.
    * - DR12
      - A 2.000 us dropout is exactly 250 reference cycles, so a noiseless model that holds VCTRL sees the
        reference return in phase and reads a relock time of about zero even with a broken relock path.
      - high
      - The relock run sweeps the returning reference's phase over one VCO period, with points near half a
        period, and reports the longest time from the first returning edge.
-     - Not built yet. The rule stands in the description of the model in ``signoff/pending``.
+     - The model bench's ``relock_us``, the longest over 21 returning phases, with points 0.25, 1 and 4 ps
+       either side of half a VCO period.
+
+Review of the revision after the first loop
+-------------------------------------------
+
+The revision was read against the first loop's results and netlists. DR13 was checked against the first
+loop's lock waveforms and the others by recomputing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The main sampler's hold nodes carry the pump's input gates and the dummy's do not, so the tank's load
+       changes every half reference cycle. The first loop's tank crossings carried a 125 MHz pattern worth
+       -42.0 dBc at tt, -43.4 dBc at ss_hot and -41.1 dBc at ff_cold, while VCTRL's ripple alone reads about
+       -70 dBc.
+     - high
+     - The dummy sampler's hold nodes carry a copy of the pump's input pair, biased as in the pump. With VCTRL
+       held, the tank's pattern reads -53.7, -50.2 and -56.0 dBc (``make tank-pattern``, schematic).
+     - The loop bench's ``spur_dbc`` from the tank's crossings in lock at every corner, the project's own row
+       ``tank_spur`` (at most -42 dBc). The detector bench's ``reference_spur`` row is not built yet.
+   * - DR14
+     - C1 charges through the 10 kohm zero resistor while PRESET holds VCTRL, so the first search window
+       counts with VCTRL some 0.2 to 0.3 V below VSEARCH.
+     - medium
+     - C1 is preset through its own transmission gate, and the VSEARCH source is stronger. The model bench
+       reads VCTRL within 1 uV of VSEARCH at the first window at every corner (it read 268, 334 and 194 mV
+       short with the first-cut filter).
+     - The model bench's ``preset_error_mv`` and the model's cold start, which includes the preset's
+       settling. At the slow and cold crossing C1 settles about 50 ns after the first window opens, which
+       stays listed as ``preset_settling``.
+   * - DR15
+     - Drift plus the search's quantisation fill about 0.71 V of the 0.80 V from 0.45 to 1.25 V, so VSEARCH
+       must sit within about 0.09 V of one point.
+     - high
+     - Wider bands against a finer bank (see DR10) and a VSEARCH that tracks the drift near the middle of the
+       range.
+     - ``drift_room_mv`` of the vco bench at every corner and at the supply extremes, and the vco bench at
+       the crossings (``doc/crossings.rst``).
+   * - DR16
+     - Two to five missing reference edges, too few for lor, add 2 or more counts to the open long window,
+       so a good lock is thrown back to the FLL.
+     - medium
+     - A count error acts only when two valid windows in a row show it.
+     - The logic bench's ``missing_edges`` (1 to 5 edges in lock: locked stays, FLL_EN stays low). In the
+       bench's phase five missing edges did raise lor, so that case went through HOLD and RELOCK with
+       locked held.
+   * - DR17
+     - The loop bench is a serial chain of whole-deck runs, about 40 minutes a corner, which does not fit
+       CI's 120 minutes on a 2-core machine.
+     - medium
+     - The band, lock voltage, Kv and sampling instant come from the model bench's block runs, only the
+       preset correction and the lock run use the whole deck, and the lock run's length is fixed in
+       reference cycles.
+     - The CPU time of each bench, recorded in the README from the CI run.
+
