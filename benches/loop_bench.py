@@ -1,10 +1,12 @@
 """The whole transistor loop at one corner, run by signoff as the loop bench.
 
-The blocks are measured first at the corner (band, lock voltage, sampling instant, pulse width), then the
-whole lulsa_top deck is started from those preset codes and voltages with a phase error and left to lock.
+The blocks are measured first at the corner (band, lock voltage, sampling instant, detector characteristic),
+then the whole lulsa_top deck is started from those preset codes and voltages with a phase error, left to
+lock, and given a reference phase step once it has settled.
 """
 
 import csv
+import math
 import resource
 import sys
 from pathlib import Path
@@ -12,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import detector  # noqa: E402
 import measure  # noqa: E402
@@ -19,6 +22,7 @@ import spice  # noqa: E402
 
 TARGET_HZ = 4.0e9
 TANK_COMMON_SHARE = 0.52
+REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 8e-9
 REFERENCE_EDGE = 125e-12
 VSEARCH_BAND_LIMIT_HZ = TARGET_HZ * (1 + 1 / 128)
@@ -33,13 +37,71 @@ TUNE_STEPS = 4
 TUNE_TOLERANCE_HZ = 2e6
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
-LOCK_CYCLES = 70
+
+# lock run, in reference cycles from the handover
+SETTLE_CYCLES = 40
+RESPONSE_CYCLES = 32
 HELD_CYCLES = 20
+SPUR_CYCLES = 20
+
+# phase step, against the detector's linear range
+LINEAR_TOLERANCE = 0.1
+STEP_SHARE = 0.5
+STEP_RESOLUTION = 0.5e-12
+STEP_LEAST = 1e-12
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
+# slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
+PROBES = {
+    "vc_v": "v(xtop.xfilter.vc)",
+    "varactor_gate_v": "v(xtop.xvco.vg_p)",
+    "tail_v": "v(xtop.xvco.tail)",
+    "tail_gate_v": "v(xtop.xvco.ntail_g)",
+    "sampler_input_v": "v(xtop.xsspd.sp)",
+    "sampler_bias_v": "v(xtop.xsspd.nb)",
+    "vsearch_v": "v(xtop.vsearch)",
+    "pump_dummy_v": "v(xtop.xgm.dum)",
+}
 
-def top_circuit(band, reference_delay, handover, vctrl=None, force_vctrl=False, preset=False):
+
+class Stages:
+    """CPU time of the bench's own process and of its ngspice runs, stage by stage."""
+
+    def __init__(self):
+        self.seconds = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def close(self, name):
+        now = self.now()
+        self.seconds[name] = self.seconds.get(name, 0.0) + now - self.last
+        self.last = now
+
+
+def reference_source(supply, delay, stop, step_time=None, step_s=0.0):
+    """The reference as a PWL source: 125 MHz with 125 ps edges, every cycle from step_time on delayed by step_s."""
+    points = [(0.0, 0.0)]
+    start = delay
+    while start < stop:
+        if step_time is not None and start >= step_time - 1e-15:
+            start += step_s
+            step_time = None
+        points += [(start, 0.0), (start + REFERENCE_EDGE, supply), (start + REFERENCE_PERIOD / 2, supply),
+                   (start + REFERENCE_PERIOD / 2 + REFERENCE_EDGE, 0.0)]
+        start += REFERENCE_PERIOD
+    pairs = [f"{time:.9e} {level:.4f}" for time, level in points]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "vsource source 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
+def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
+                step_time=None, step_s=0.0):
     """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them."""
     supply = spice.vdd()
     bits = [(band >> index) & 1 for index in range(3)]
@@ -48,9 +110,8 @@ def top_circuit(band, reference_delay, handover, vctrl=None, force_vctrl=False, 
         "xtop ref outp outn clk_ref2 clk_fb2 en preset fll_en ss_en b0 b1 b2 vdd 0 lulsa_top",
         f"vsupply vdd 0 {supply}",
         "",
-        "* reference from a 50 ohm source with 100 ps edges, and the pad",
-        f"vsource source 0 pulse(0 {supply} {reference_delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
-        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        "* reference from a 50 ohm source with 125 ps edges, and the pad",
+        reference_source(supply, reference_delay, stop, step_time, step_s),
         "rsource source ref 50",
         "cpad ref 0 10f",
         "",
@@ -82,10 +143,10 @@ def top_circuit(band, reference_delay, handover, vctrl=None, force_vctrl=False, 
     return "\n".join(lines)
 
 
-def run_top(name, stop, **settings):
-    circuit = top_circuit(**settings)
+def run_top(name, stop, vectors=TOP_VECTORS, **settings):
+    circuit = top_circuit(stop=stop, **settings)
     analysis = f"tran {STEP} {stop:.6e} 0 {STEP}"
-    return spice.run(name, circuit, analysis, TOP_VECTORS, options="method=trap")
+    return spice.run(name, circuit, analysis, vectors, options="method=trap")
 
 
 def oscillator_frequency(result, start):
@@ -95,6 +156,17 @@ def oscillator_frequency(result, start):
     if len(rising) < 20:
         raise spice.SimulationError(f"the oscillator made {len(rising)} cycles after {start * 1e9:.0f} ns")
     return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def tank_level(result, start):
+    """Differential peak amplitude and common mode of the tank from start to the end of the record."""
+    time_axis = result["scale"]
+    keep = time_axis >= start
+    if np.count_nonzero(keep) < 100:
+        raise spice.SimulationError(f"too few samples after {start * 1e9:.0f} ns to read the tank")
+    differential = result["v(xtop.vp)"][keep] - result["v(xtop.vn)"][keep]
+    common = 0.5 * (result["v(xtop.vp)"][keep] + result["v(xtop.vn)"][keep])
+    return 0.5 * float(differential.max() - differential.min()), float(np.mean(common))
 
 
 def search_band():
@@ -143,7 +215,151 @@ def errors_at_edges(result, skew):
     return instants, measure.phase_errors(instants, time_axis, differential)
 
 
-def lock_figures(result, skew, handover):
+def preset_correction(band, vctrl, kv):
+    """Whole-deck starts with the sub-sampling path off, until the oscillator is at 4.000 GHz by the handover.
+
+    The tank's start draws charge from the filter and moves VCTRL away from its preset, so the preset is
+    corrected by the secant through the runs so far (the tuning slope for the first step).
+    """
+    tries = []
+    preset = vctrl
+    for attempt in range(PRESET_STEPS):
+        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4, band=band,
+                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset)
+        offset = oscillator_frequency(start, HANDOVER - 2 * REFERENCE_PERIOD) - TARGET_HZ
+        tries.append((preset, offset))
+        if abs(offset) < PRESET_TOLERANCE_HZ:
+            return preset, offset, start, len(tries)
+        slope = kv
+        if len(tries) > 1:
+            (p0, o0), (p1, o1) = tries[-2:]
+            if p1 != p0 and (o1 - o0) / (p1 - p0) * kv > 0:
+                slope = (o1 - o0) / (p1 - p0)
+        preset += -offset / slope
+    raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off at the handover")
+
+
+def detector_characteristic(skew_s, offsets_ps):
+    """The pump's net charge a reference cycle against the tank's phase error from the effective instant."""
+    phase = np.array(sorted(offsets_ps), dtype=float) * 1e-12
+    charge = np.array([detector.pump_charge_fc((skew_s + value) * 1e12) for value in phase]) * 1e-15
+    return phase, charge
+
+
+def lock_point(phase_s, charge_c):
+    """Phase error at which the pump's net charge falls through zero, and the slope there (C/s)."""
+    phase_s, charge_c = _characteristic(phase_s, charge_c)
+    falling = np.nonzero((charge_c[:-1] > 0) & (charge_c[1:] <= 0))[0]
+    if falling.size == 0:
+        raise ValueError("the characteristic never falls through zero")
+    index = falling[np.argmin(np.abs(phase_s[falling]))]
+    fraction = charge_c[index] / (charge_c[index] - charge_c[index + 1])
+    point = phase_s[index] + fraction * (phase_s[index + 1] - phase_s[index])
+    slope = (charge_c[index + 1] - charge_c[index]) / (phase_s[index + 1] - phase_s[index])
+    return float(point), float(slope)
+
+
+def linear_range(phase_s, charge_c, tolerance=LINEAR_TOLERANCE):
+    """Half-width about the lock point within which the charge stays within tolerance of its slope there.
+
+    The smaller side counts. Between the lock point and the first point that strays, the range is
+    interpolated on the relative deviation.
+    """
+    phase_s, charge_c = _characteristic(phase_s, charge_c)
+    point, slope = lock_point(phase_s, charge_c)
+    sides = []
+    for direction in (1, -1):
+        distance = (phase_s - point) * direction
+        order = np.argsort(distance)
+        reach = 0.0
+        previous = (0.0, 0.0)
+        for index in order:
+            if distance[index] <= 0:
+                continue
+            linear = slope * (phase_s[index] - point)
+            deviation = abs(charge_c[index] - linear) / abs(linear)
+            if deviation > tolerance:
+                last_distance, last_deviation = previous
+                reach = last_distance + (tolerance - last_deviation) * (distance[index] - last_distance) / (
+                    deviation - last_deviation)
+                break
+            previous = (distance[index], deviation)
+            reach = distance[index]
+        else:
+            raise ValueError("the characteristic stays linear to its end; measure it wider")
+        sides.append(reach)
+    return float(min(sides))
+
+
+def _characteristic(phase_s, charge_c):
+    phase_s = np.asarray(phase_s, dtype=float)
+    charge_c = np.asarray(charge_c, dtype=float)
+    if phase_s.ndim != 1 or phase_s.shape != charge_c.shape or phase_s.size < 3:
+        raise ValueError("the characteristic needs at least three points of phase and charge")
+    if not (np.all(np.isfinite(phase_s)) and np.all(np.isfinite(charge_c))):
+        raise ValueError("the characteristic holds NaN or inf")
+    if np.any(np.diff(phase_s) <= 0):
+        raise ValueError("the characteristic's phase is not rising")
+    return phase_s, charge_c
+
+
+def step_size(range_s):
+    """A step inside the linear range: a share of it, on a 0.5 ps grid."""
+    if not math.isfinite(range_s) or range_s <= 0:
+        raise ValueError(f"linear range {range_s} is not a positive number")
+    step = math.floor(STEP_SHARE * range_s / STEP_RESOLUTION) * STEP_RESOLUTION
+    if step < STEP_LEAST:
+        raise ValueError(f"a linear range of {range_s * 1e12:.2f} ps leaves no step of at least "
+                         f"{STEP_LEAST * 1e12:.1f} ps")
+    return step
+
+
+def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
+    """Sideband of the spur_hz phase pattern of the rising crossings, in dBc, as 20 log10(beta / 2).
+
+    The crossings are fitted with a quadratic in their count (period and slow drift) and a sine and cosine
+    at spur_hz in time; beta is the peak of that sinusoid in radians of the fitted carrier.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 16:
+        raise ValueError("the spur needs at least 16 rising crossings")
+    if not np.all(np.isfinite(crossings)):
+        raise ValueError("crossings hold NaN or inf")
+    if np.any(np.diff(crossings) <= 0):
+        raise ValueError("crossings are not rising in time")
+    span = crossings[-1] - crossings[0]
+    if span * spur_hz < 1:
+        raise ValueError(f"the crossings span {span * 1e9:.2f} ns, less than one period of the spur")
+
+    count = np.arange(crossings.size, dtype=float)
+    centred = count - count.mean()
+    angle = 2 * np.pi * spur_hz * (crossings - crossings[0])
+    basis = np.column_stack([np.ones_like(centred), centred, centred ** 2, np.cos(angle), np.sin(angle)])
+    offset = crossings - crossings[0]
+    coefficients, *_ = np.linalg.lstsq(basis, offset, rcond=None)
+    period = coefficients[1]
+    beta = 2 * np.pi * math.hypot(coefficients[3], coefficients[4]) / period
+    if beta <= 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+def model_error_pct(model, measured, step_s):
+    """Largest difference of two step responses, edge by edge, as a share of the step, in percent."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.ndim != 1 or measured.ndim != 1 or model.size == 0 or measured.size == 0:
+        raise ValueError("both responses need at least one edge")
+    if model.size != measured.size:
+        raise ValueError(f"the model gives {model.size} edges, the transistors {measured.size}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise ValueError("a response holds NaN or inf")
+    if not math.isfinite(step_s) or step_s == 0:
+        raise ValueError(f"step {step_s} is not a finite, nonzero number")
+    return float(np.max(np.abs(model - measured)) / abs(step_s) * 100)
+
+
+def lock_figures(result, skew, handover, step_time):
     """Phase error at each active sampling instant, and the figures of the loop bench, from the lock run."""
     instants, errors = errors_at_edges(result, skew)
     active = instants > handover
@@ -153,70 +369,135 @@ def lock_figures(result, skew, handover):
     vctrl = result["v(xtop.vctrl)"]
     window = (time_axis[-1] - HELD_CYCLES * REFERENCE_PERIOD, time_axis[-1])
     output = result["v(outp)"] - result["v(outn)"]
+
+    before = errors[instants < step_time]
+    settled = measure.settled_window(before, HELD_CYCLES)
+
+    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
+    rising = measure.crossings(time_axis, differential)
+    spur_window = rising[(rising >= step_time - SPUR_CYCLES * REFERENCE_PERIOD) & (rising < step_time)]
+
     figures = {
         "start_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.largest_magnitude(held) * 1e12,
         "mean_error_ps": float(np.mean(held)) * 1e12,
+        "settled_error_ps": float(np.mean(settled)) * 1e12,
         "first_correction_mv": (np.interp(instants[1], time_axis, vctrl) - np.interp(instants[0], time_axis, vctrl)) * 1e3,
+        "vctrl_handover_v": float(np.interp(handover, time_axis, vctrl)),
         "vctrl_final_v": float(np.mean(np.interp(instants[-HELD_CYCLES:], time_axis, vctrl))),
+        "spur_dbc": spur_dbc(spur_window),
         "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
         "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
         "duty_error_pct": measure.duty_error_pct(time_axis, output, *window),
         "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
     }
-    edges = [(instant, error, float(np.interp(instant, time_axis, vctrl))) for instant, error in zip(instants, errors)]
-    return figures, edges
+    after = instants >= step_time
+    response = errors[after] - float(np.mean(settled))
+    return figures, instants, errors, response
+
+
+def cycle_means(result, starts):
+    """Mean of each probe over each reference cycle that begins at one of starts."""
+    time_axis = result["scale"]
+    table = []
+    for start in starts:
+        row = [start, oscillator_cycle_hz(result, start)]
+        for vector in ["v(xtop.vctrl)"] + list(PROBES.values()):
+            row.append(detector.window_mean(time_axis, result[vector], start, start + REFERENCE_PERIOD))
+        table.append(row)
+    return table
+
+
+def oscillator_cycle_hz(result, start):
+    time_axis = result["scale"]
+    rising = measure.crossings(time_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
+    rising = rising[(rising >= start) & (rising < start + REFERENCE_PERIOD)]
+    if rising.size < 2:
+        return float("nan")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def write_table(path, header, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(header)
+        writer.writerows(rows)
 
 
 def main():
     folder = spice.work_folder()
+    stages = Stages()
 
+    # band, lock voltage and Kv
     band = search_band()
     vctrl, kv = lock_voltage(band)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    stages.close("corner")
 
-    skew = measure.bisect_zero(detector.held_difference, -50.0, 30.0, 0.5) * 1e-12
-    print(f"sample_skew_ps = {skew * 1e12:.2f}")
-    print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
-
-    # the tank's start draws charge from the filter and moves VCTRL away from its preset, so the preset is
-    # corrected from runs of the same deck with the sub-sampling path still off, until the oscillator runs
-    # at 4.000 GHz by the handover. the last of them places the reference for a first active error about
-    # 55 ps late.
-    preset = vctrl
-    for attempt in range(PRESET_STEPS):
-        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4, band=band,
-                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset)
-        offset = oscillator_frequency(start, HANDOVER - 2 * REFERENCE_PERIOD) - TARGET_HZ
-        if abs(offset) < PRESET_TOLERANCE_HZ:
-            break
-        preset += -offset / kv
-    else:
-        raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off at the handover")
+    # preset, from whole-deck starts
+    preset, offset, start, runs = preset_correction(band, vctrl, kv)
+    amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
     print(f"vctrl_preset_v = {preset:.4f}")
     print(f"handover_offset_mhz = {offset / 1e6:.3f}")
+    print(f"preset_runs = {runs}")
+    print(f"tank_amplitude_v = {amplitude:.4f}")
+    print(f"tank_common_v = {common:.4f}")
+    stages.close("preset")
 
+    # sampling instant and detector characteristic at the tank's own amplitude, common mode and VCTRL
+    detector.TANK_PEAK = amplitude / 2
+    detector.TANK_COMMON = common
+    detector.PUMP_OUT_VOLTS = preset
+    skew = measure.bisect_zero(detector.held_difference, -50.0, 30.0, 0.5) * 1e-12
+    phase, charge = detector_characteristic(skew, (-12, -8, -5, -3, -1.5, 0, 1.5, 3, 5, 8, 12))
+    point, slope = lock_point(phase, charge)
+    reach = linear_range(phase, charge)
+    step = step_size(reach)
+    print(f"sample_skew_ps = {skew * 1e12:.2f}")
+    print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
+    print(f"pump_zero_ps = {point * 1e12:.2f}")
+    print(f"detector_slope_fc_per_ps = {slope * 1e3:.4f}")
+    print(f"linear_range_ps = {reach * 1e12:.2f}")
+    print(f"step_ps = {step * 1e12:.2f}")
+    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
+                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(phase, charge)])
+    stages.close("detector")
+
+    # reference placed for a first active error about 55 ps late
     instants, errors = errors_at_edges(start, skew)
     first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
     shift = float(np.mod(first - START_ERROR_AIM, 1 / TARGET_HZ))
     delay, handover = REFERENCE_DELAY + shift, HANDOVER + shift
+    step_time = handover + SETTLE_CYCLES * REFERENCE_PERIOD
+    stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = run_top("lock", handover + LOCK_CYCLES * REFERENCE_PERIOD, band=band, reference_delay=delay,
-                     handover=handover, vctrl=preset)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), band=band, reference_delay=delay,
+                     handover=handover, vctrl=preset, step_time=step_time, step_s=step)
+    stages.close("lock")
 
-    figures, edges = lock_figures(result, skew, handover)
-    figures["lock_run_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures, instants, errors, response = lock_figures(result, skew, handover, step_time)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
-    with open(folder / "lock_errors.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["time_s", "phase_error_s", "vctrl_v"])
-        writer.writerows([f"{instant:.6e}", f"{error:.6e}", f"{level:.6f}"] for instant, error, level in edges)
+    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
+                [[f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, result['scale'], result['v(xtop.vctrl)']):.6f}"]
+                 for t, e in zip(instants, errors)])
+    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s"],
+                [[index, f"{t:.6e}", f"{r:.6e}"] for index, (t, r) in
+                 enumerate(zip(instants[instants >= step_time], response))])
+    starts = REFERENCE_DELAY + np.arange(int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) - 1) * REFERENCE_PERIOD
+    write_table(folder / "lock_nodes.csv", ["start_s", "frequency_hz", "vctrl_v"] + list(PROBES),
+                [[f"{value:.6e}" for value in row] for row in cycle_means(result, starts)])
+
+    print("model_error_pct is not printed: the loop model's step response is not in the project yet",
+          file=sys.stderr)
+    stages.close("figures")
+
+    for name, seconds in stages.seconds.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(stages.seconds.values()):.1f}")
 
 
 if __name__ == "__main__":

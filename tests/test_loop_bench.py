@@ -1,0 +1,164 @@
+import math
+
+import numpy as np
+import pytest
+
+import loop_bench
+import measure
+
+PS = 1e-12
+CARRIER = 4e9
+SPUR = 125e6
+
+
+def modulated_crossings(peak_s, cycles=20, drift=0.0, spur_hz=SPUR, phase=0.3):
+    """Rising crossings of a 4 GHz carrier whose timing carries a sinusoid of peak_s at spur_hz."""
+    ideal = np.arange(int(cycles * CARRIER / SPUR)) / CARRIER + 3e-9
+    return ideal + peak_s * np.sin(2 * np.pi * spur_hz * ideal + phase) + drift * (ideal - 3e-9) ** 2
+
+
+def expected_dbc(peak_s):
+    return 20 * math.log10(2 * math.pi * CARRIER * peak_s / 2)
+
+
+# spur
+
+def test_spur_of_known_pattern():
+    assert loop_bench.spur_dbc(modulated_crossings(0.6 * PS)) == pytest.approx(expected_dbc(0.6 * PS), abs=0.05)
+    assert expected_dbc(0.6 * PS) == pytest.approx(-42.45, abs=0.01)
+
+
+def test_spur_doubles_with_the_pattern():
+    small = loop_bench.spur_dbc(modulated_crossings(0.5 * PS))
+    large = loop_bench.spur_dbc(modulated_crossings(1.0 * PS))
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_spur_ignores_slow_drift_and_other_tones():
+    drifting = modulated_crossings(0.6 * PS, drift=2e3)
+    assert loop_bench.spur_dbc(drifting) == pytest.approx(expected_dbc(0.6 * PS), abs=0.1)
+    harmonic = modulated_crossings(0.6 * PS, spur_hz=2 * SPUR)
+    assert loop_bench.spur_dbc(harmonic) < expected_dbc(0.6 * PS) - 40
+
+
+def test_spur_from_a_sampled_tank():
+    step = 5 * PS
+    time = np.arange(0, 170e-9, step)
+    peak = 0.7 * PS
+    signal = np.sin(2 * np.pi * CARRIER * (time - peak * np.sin(2 * np.pi * SPUR * time)))
+    rising = measure.crossings(time, signal)
+    rising = rising[rising >= 10e-9][:640]
+    assert loop_bench.spur_dbc(rising) == pytest.approx(expected_dbc(peak), abs=0.1)
+
+
+@pytest.mark.parametrize("crossings", [[], [1e-9] * 40, np.full(100, np.nan), np.arange(10) / CARRIER,
+                                       np.arange(100)[::-1] / CARRIER])
+def test_spur_refuses_missing_or_garbled_crossings(crossings):
+    with pytest.raises(ValueError):
+        loop_bench.spur_dbc(crossings)
+
+
+# model agreement
+
+def decaying_response(step, cycles=30):
+    edges = np.arange(cycles)
+    return -step * np.exp(-edges / 6.0) * np.cos(edges / 5.0)
+
+
+def test_model_error_of_a_response_against_itself():
+    response = decaying_response(2 * PS)
+    assert loop_bench.model_error_pct(response, response, 2 * PS) == 0
+
+
+def test_model_error_of_twice_the_response():
+    response = decaying_response(2 * PS)
+    assert loop_bench.model_error_pct(response, 2 * response, 2 * PS) == pytest.approx(100)
+    assert loop_bench.model_error_pct(2 * response, response, -2 * PS) == pytest.approx(100)
+
+
+def test_model_error_takes_the_largest_difference_in_either_order():
+    response = decaying_response(2 * PS)
+    early, late = response.copy(), response.copy()
+    early[2] += 0.4 * PS
+    late[2] += 0.1 * PS
+    late[20] -= 0.3 * PS
+    assert loop_bench.model_error_pct(early, late, 2 * PS) == pytest.approx(15)
+    assert loop_bench.model_error_pct(late, early, 2 * PS) == pytest.approx(15)
+
+
+@pytest.mark.parametrize("model, measured, step", [
+    (None, [1.0], 1.0), ([], [], 1.0), ([1.0, 2.0], [1.0], 1.0), ([np.nan], [1.0], 1.0), ([1.0], [1.0], 0.0)])
+def test_model_error_refuses_missing_input(model, measured, step):
+    with pytest.raises(ValueError):
+        loop_bench.model_error_pct(model, measured, step)
+
+
+# detector characteristic
+
+def characteristic(left_width, right_width, centre=4 * PS, slope=-0.2e-15 / PS):
+    phase = np.linspace(-40, 40, 161) * PS
+    width = np.where(phase < centre, left_width, right_width)
+    charge = slope * width * np.tanh((phase - centre) / width)
+    return phase, charge
+
+
+def test_lock_point_and_slope():
+    point, slope = loop_bench.lock_point(*characteristic(6 * PS, 6 * PS))
+    assert point == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert slope == pytest.approx(-0.2e-15 / PS, rel=0.01)
+
+
+def test_linear_range_of_a_tanh():
+    # tanh(x) falls 10% below x at x = 0.5592
+    assert loop_bench.linear_range(*characteristic(6 * PS, 6 * PS)) == pytest.approx(0.5592 * 6 * PS, rel=0.03)
+
+
+def test_linear_range_takes_the_narrower_side_in_either_order():
+    narrow = 0.5592 * 4 * PS
+    assert loop_bench.linear_range(*characteristic(4 * PS, 10 * PS)) == pytest.approx(narrow, rel=0.03)
+    assert loop_bench.linear_range(*characteristic(10 * PS, 4 * PS)) == pytest.approx(narrow, rel=0.03)
+
+
+def test_linear_range_refuses_a_rising_or_short_characteristic():
+    phase, charge = characteristic(6 * PS, 6 * PS)
+    with pytest.raises(ValueError):
+        loop_bench.linear_range(phase, -charge)
+    with pytest.raises(ValueError):
+        loop_bench.linear_range(phase[75:86], charge[75:86])
+    with pytest.raises(ValueError):
+        loop_bench.linear_range(phase[:2], charge[:2])
+    with pytest.raises(ValueError):
+        loop_bench.linear_range(phase[::-1], charge[::-1])
+
+
+def test_step_size():
+    assert loop_bench.step_size(4.3 * PS) == pytest.approx(2 * PS)
+    assert loop_bench.step_size(2.0 * PS) == pytest.approx(1 * PS)
+    with pytest.raises(ValueError):
+        loop_bench.step_size(1.5 * PS)
+    with pytest.raises(ValueError):
+        loop_bench.step_size(float("nan"))
+
+
+# reference
+
+def pwl_points(line):
+    body = line.split("pwl(", 1)[1].rstrip(")").replace("\n+", " ")
+    values = np.array(body.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_reference_step_delays_every_later_cycle():
+    period = loop_bench.REFERENCE_PERIOD
+    times, levels = pwl_points(loop_bench.reference_source(1.8, 1e-9, 60e-9, 1e-9 + 3 * period, 2 * PS))
+    rises = times[1:][(levels[1:] > 0.9) & (levels[:-1] < 0.9)] - loop_bench.REFERENCE_EDGE
+    expected = 1e-9 + np.arange(rises.size) * period + np.where(np.arange(rises.size) >= 3, 2 * PS, 0)
+    assert rises == pytest.approx(expected, abs=1e-16)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_reference_without_step_is_periodic():
+    times, levels = pwl_points(loop_bench.reference_source(1.71, 1.1e-9, 40e-9))
+    rises = times[1:][(levels[1:] > 0.8) & (levels[:-1] < 0.8)]
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, loop_bench.REFERENCE_PERIOD), abs=1e-16)
+    assert levels.max() == pytest.approx(1.71)
