@@ -49,6 +49,7 @@ LINEAR_TOLERANCE = 0.1
 STEP_SHARE = 0.5
 STEP_RESOLUTION = 0.5e-12
 STEP_LEAST = 1e-12
+CHARACTERISTIC_PS = (-30, -20, -16, -12, -8, -4, 0, 4, 8, 12, 16, 20, 30)
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
@@ -240,10 +241,21 @@ def preset_correction(band, vctrl, kv):
 
 
 def detector_characteristic(skew_s, offsets_ps):
-    """The pump's net charge a reference cycle against the tank's phase error from the effective instant."""
-    phase = np.array(sorted(offsets_ps), dtype=float) * 1e-12
-    charge = np.array([detector.pump_charge_fc((skew_s + value) * 1e12) for value in phase]) * 1e-15
-    return phase, charge
+    """The pump's net charge a reference cycle against the tank's phase error from the effective instant.
+
+    Each point is one detector run with the tank placed by the calibration run's lag, and its phase is the
+    delay that the run itself shows, so no point needs the placement's repeated runs.
+    """
+    state = detector.calibration()
+    points = []
+    for value in sorted(offsets_ps):
+        crossing = state["fall"] + skew_s + value * 1e-12 - state["lag"]
+        result, fall, delay = detector.simulate(f"characteristic_{value:+.1f}ps", crossing)
+        start = fall - REFERENCE_PERIOD / 4
+        charge = detector.window_integral(result["scale"], result["i(vout)"], start, start + REFERENCE_PERIOD)
+        points.append((delay - skew_s, charge))
+    points.sort()
+    return np.array([p for p, _ in points]), np.array([q for _, q in points])
 
 
 def lock_point(phase_s, charge_c):
@@ -451,7 +463,7 @@ def main():
     detector.TANK_COMMON = common
     detector.PUMP_OUT_VOLTS = preset
     skew = measure.bisect_zero(detector.held_difference, -50.0, 30.0, 0.5) * 1e-12
-    phase, charge = detector_characteristic(skew, (-12, -8, -5, -3, -1.5, 0, 1.5, 3, 5, 8, 12))
+    phase, charge = detector_characteristic(skew, CHARACTERISTIC_PS)
     point, slope = lock_point(phase, charge)
     reach = linear_range(phase, charge)
     step = step_size(reach)
