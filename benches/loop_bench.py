@@ -39,16 +39,16 @@ PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 
 # lock run, in reference cycles from the handover
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 50
 RESPONSE_CYCLES = 32
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
 
-# phase step, against the detector's linear range
+# phase step. after the 55 ps pull-in the settled error still wanders by about 2 ps over the response's
+# cycles while C1 relaxes through R, which is 40% of a step inside the detector's linear range (about
+# 11 ps at tt). the step is therefore 20 ps, and the model carries the measured characteristic.
 LINEAR_TOLERANCE = 0.1
-STEP_SHARE = 0.5
-STEP_RESOLUTION = 0.5e-12
-STEP_LEAST = 1e-12
+PHASE_STEP = 20e-12
 CHARACTERISTIC_PS = (-30, -20, -16, -12, -8, -4, 0, 4, 8, 12, 16, 20, 30)
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
@@ -315,17 +315,6 @@ def _characteristic(phase_s, charge_c):
     return phase_s, charge_c
 
 
-def step_size(range_s):
-    """A step inside the linear range: a share of it, on a 0.5 ps grid."""
-    if not math.isfinite(range_s) or range_s <= 0:
-        raise ValueError(f"linear range {range_s} is not a positive number")
-    step = math.floor(STEP_SHARE * range_s / STEP_RESOLUTION) * STEP_RESOLUTION
-    if step < STEP_LEAST:
-        raise ValueError(f"a linear range of {range_s * 1e12:.2f} ps leaves no step of at least "
-                         f"{STEP_LEAST * 1e12:.1f} ps")
-    return step
-
-
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
     """Sideband of the spur_hz phase pattern of the rising crossings, in dBc, as 20 log10(beta / 2).
 
@@ -372,14 +361,18 @@ def model_error_pct(model, measured, step_s):
 
 
 def lock_figures(result, skew, handover, step_time):
-    """Phase error at each active sampling instant, and the figures of the loop bench, from the lock run."""
+    """Phase error at each active sampling instant, and the figures of the loop bench, from the lock run.
+
+    The phase error row is read over the last cycles of the run, after the step's response. Power, output,
+    jitter and spur are read over the settled cycles just before the step.
+    """
     instants, errors = errors_at_edges(result, skew)
     active = instants > handover
     instants, errors = instants[active], errors[active]
     held = measure.settled_window(errors, HELD_CYCLES)
     time_axis = result["scale"]
     vctrl = result["v(xtop.vctrl)"]
-    window = (time_axis[-1] - HELD_CYCLES * REFERENCE_PERIOD, time_axis[-1])
+    window = (step_time - HELD_CYCLES * REFERENCE_PERIOD, step_time)
     output = result["v(outp)"] - result["v(outn)"]
 
     before = errors[instants < step_time]
@@ -389,14 +382,20 @@ def lock_figures(result, skew, handover, step_time):
     rising = measure.crossings(time_axis, differential)
     spur_window = rising[(rising >= step_time - SPUR_CYCLES * REFERENCE_PERIOD) & (rising < step_time)]
 
+    # vctrl carries the varactors' ripple at twice the tank frequency, so it is read as a mean over the
+    # reference cycle before each instant; a value sampled at the instant moves with the phase error
+    levels = np.array([detector.window_mean(time_axis, vctrl, instant - REFERENCE_PERIOD, instant)
+                       for instant in instants])
     figures = {
         "start_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.largest_magnitude(held) * 1e12,
         "mean_error_ps": float(np.mean(held)) * 1e12,
         "settled_error_ps": float(np.mean(settled)) * 1e12,
+        "settled_span_ps": float(np.ptp(settled)) * 1e12,
         "first_correction_mv": (np.interp(instants[1], time_axis, vctrl) - np.interp(instants[0], time_axis, vctrl)) * 1e3,
-        "vctrl_handover_v": float(np.interp(handover, time_axis, vctrl)),
-        "vctrl_final_v": float(np.mean(np.interp(instants[-HELD_CYCLES:], time_axis, vctrl))),
+        "vctrl_handover_v": detector.window_mean(time_axis, vctrl, handover - REFERENCE_PERIOD, handover),
+        "vctrl_settled_v": float(np.mean(levels[instants < step_time][-HELD_CYCLES:])),
+        "vctrl_final_v": float(np.mean(levels[-HELD_CYCLES:])),
         "spur_dbc": spur_dbc(spur_window),
         "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
         "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
@@ -405,7 +404,7 @@ def lock_figures(result, skew, handover, step_time):
     }
     after = instants >= step_time
     response = errors[after] - float(np.mean(settled))
-    return figures, instants, errors, response
+    return figures, instants, errors, levels, response
 
 
 def cycle_means(result, starts):
@@ -466,7 +465,7 @@ def main():
     phase, charge = detector_characteristic(skew, CHARACTERISTIC_PS)
     point, slope = lock_point(phase, charge)
     reach = linear_range(phase, charge)
-    step = step_size(reach)
+    step = PHASE_STEP
     print(f"sample_skew_ps = {skew * 1e12:.2f}")
     print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
     print(f"pump_zero_ps = {point * 1e12:.2f}")
@@ -489,13 +488,12 @@ def main():
                      handover=handover, vctrl=preset, step_time=step_time, step_s=step)
     stages.close("lock")
 
-    figures, instants, errors, response = lock_figures(result, skew, handover, step_time)
+    figures, instants, errors, levels, response = lock_figures(result, skew, handover, step_time)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
     write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
-                [[f"{t:.6e}", f"{e:.6e}", f"{np.interp(t, result['scale'], result['v(xtop.vctrl)']):.6f}"]
-                 for t, e in zip(instants, errors)])
+                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
     write_table(folder / "step_response.csv", ["edge", "time_s", "response_s"],
                 [[index, f"{t:.6e}", f"{r:.6e}"] for index, (t, r) in
                  enumerate(zip(instants[instants >= step_time], response))])

@@ -131,15 +131,6 @@ def test_linear_range_refuses_a_rising_or_short_characteristic():
         loop_bench.linear_range(phase[::-1], charge[::-1])
 
 
-def test_step_size():
-    assert loop_bench.step_size(4.3 * PS) == pytest.approx(2 * PS)
-    assert loop_bench.step_size(2.0 * PS) == pytest.approx(1 * PS)
-    with pytest.raises(ValueError):
-        loop_bench.step_size(1.5 * PS)
-    with pytest.raises(ValueError):
-        loop_bench.step_size(float("nan"))
-
-
 # reference
 
 def pwl_points(line):
