@@ -1,8 +1,9 @@
 """The whole transistor loop at one corner, run by signoff as the loop bench.
 
-The blocks are measured first at the corner (band, lock voltage, sampling instant, detector characteristic),
-then the whole lulsa_top deck is started from those preset codes and voltages with a phase error, left to
-lock, and given a reference phase step once it has settled.
+The blocks are measured first at the corner by the model bench (band, lock voltage, Kv, sampling instant,
+detector characteristic), then the whole lulsa_top deck is started from those preset codes and voltages
+with a phase error, left to lock, and given a reference phase step once it has settled. The loop model,
+fitted to the same measurements, gives the step response that the transistors are compared with.
 """
 
 import csv
@@ -18,6 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import detector  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
+import model_bench  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -25,16 +28,11 @@ TANK_COMMON_SHARE = 0.52
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 8e-9
 REFERENCE_EDGE = 125e-12
-VSEARCH_BAND_LIMIT_HZ = TARGET_HZ * (1 + 1 / 128)
 STEP = 5e-12
 START_ERROR_AIM = 55e-12
 REFERENCE_DELAY = 1e-9
 HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
-SHORT_RUN = 24e-9
-SETTLED = 8e-9
-TUNE_STEPS = 4
-TUNE_TOLERANCE_HZ = 2e6
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 
@@ -47,9 +45,7 @@ SPUR_CYCLES = 20
 # phase step. after the 55 ps pull-in the settled error still wanders by about 2 ps over the response's
 # cycles while C1 relaxes through R, which is 40% of a step inside the detector's linear range (about
 # 11 ps at tt). the step is therefore 20 ps, and the model carries the measured characteristic.
-LINEAR_TOLERANCE = 0.1
 PHASE_STEP = 20e-12
-CHARACTERISTIC_PS = (-30, -20, -16, -12, -8, -4, 0, 4, 8, 12, 16, 20, 30)
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
@@ -170,39 +166,6 @@ def tank_level(result, start):
     return 0.5 * float(differential.max() - differential.min()), float(np.mean(common))
 
 
-def search_band():
-    """The band search as the logic runs it: VCTRL preset at VSEARCH, one bit at a time from the top."""
-    band = 0
-    for bit in (4, 2, 1):
-        trial = band | bit
-        result = run_top(f"search_{trial}", SHORT_RUN, band=trial, reference_delay=REFERENCE_DELAY, handover=None,
-                         preset=True)
-        if oscillator_frequency(result, SETTLED) <= VSEARCH_BAND_LIMIT_HZ:
-            band = trial
-    return band
-
-
-def lock_voltage(band):
-    """VCTRL that puts the band at 4.000 GHz, and the slope there, by the secant method on forced control voltages."""
-    points = []
-    for vctrl in (1.0, 0.7):
-        result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
-                         vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, SETTLED)))
-    for attempt in range(TUNE_STEPS):
-        (v0, f0), (v1, f1) = points[-2:]
-        if abs(f1 - TARGET_HZ) < TUNE_TOLERANCE_HZ:
-            break
-        vctrl = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.3, 1.4))
-        result = run_top(f"tune_{vctrl:.4f}", SHORT_RUN, band=band, reference_delay=REFERENCE_DELAY, handover=None,
-                         vctrl=vctrl, force_vctrl=True)
-        points.append((vctrl, oscillator_frequency(result, SETTLED)))
-    (v0, f0), (v1, f1) = points[-2:]
-    if abs(f1 - TARGET_HZ) >= TUNE_TOLERANCE_HZ:
-        raise spice.SimulationError(f"band {band} reaches {f1 / 1e9:.4f} GHz at best, not 4.000 GHz")
-    return v1, (f1 - f0) / (v1 - v0)
-
-
 def sampling_instants(result, skew):
     gate = result["v(xtop.clk)"]
     return measure.crossings(result["scale"], gate, spice.vdd() / 2, edge="fall") + skew
@@ -240,81 +203,6 @@ def preset_correction(band, vctrl, kv):
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off at the handover")
 
 
-def detector_characteristic(skew_s, offsets_ps):
-    """The pump's net charge a reference cycle against the tank's phase error from the effective instant.
-
-    Each point is one detector run with the tank placed by the calibration run's lag, and its phase is the
-    delay that the run itself shows, so no point needs the placement's repeated runs.
-    """
-    state = detector.calibration()
-    points = []
-    for value in sorted(offsets_ps):
-        crossing = state["fall"] + skew_s + value * 1e-12 - state["lag"]
-        result, fall, delay = detector.simulate(f"characteristic_{value:+.1f}ps", crossing)
-        start = fall - REFERENCE_PERIOD / 4
-        charge = detector.window_integral(result["scale"], result["i(vout)"], start, start + REFERENCE_PERIOD)
-        points.append((delay - skew_s, charge))
-    points.sort()
-    return np.array([p for p, _ in points]), np.array([q for _, q in points])
-
-
-def lock_point(phase_s, charge_c):
-    """Phase error at which the pump's net charge falls through zero, and the slope there (C/s)."""
-    phase_s, charge_c = _characteristic(phase_s, charge_c)
-    falling = np.nonzero((charge_c[:-1] > 0) & (charge_c[1:] <= 0))[0]
-    if falling.size == 0:
-        raise ValueError("the characteristic never falls through zero")
-    index = falling[np.argmin(np.abs(phase_s[falling]))]
-    fraction = charge_c[index] / (charge_c[index] - charge_c[index + 1])
-    point = phase_s[index] + fraction * (phase_s[index + 1] - phase_s[index])
-    slope = (charge_c[index + 1] - charge_c[index]) / (phase_s[index + 1] - phase_s[index])
-    return float(point), float(slope)
-
-
-def linear_range(phase_s, charge_c, tolerance=LINEAR_TOLERANCE):
-    """Half-width about the lock point within which the charge stays within tolerance of its slope there.
-
-    The smaller side counts. Between the lock point and the first point that strays, the range is
-    interpolated on the relative deviation.
-    """
-    phase_s, charge_c = _characteristic(phase_s, charge_c)
-    point, slope = lock_point(phase_s, charge_c)
-    sides = []
-    for direction in (1, -1):
-        distance = (phase_s - point) * direction
-        order = np.argsort(distance)
-        reach = 0.0
-        previous = (0.0, 0.0)
-        for index in order:
-            if distance[index] <= 0:
-                continue
-            linear = slope * (phase_s[index] - point)
-            deviation = abs(charge_c[index] - linear) / abs(linear)
-            if deviation > tolerance:
-                last_distance, last_deviation = previous
-                reach = last_distance + (tolerance - last_deviation) * (distance[index] - last_distance) / (
-                    deviation - last_deviation)
-                break
-            previous = (distance[index], deviation)
-            reach = distance[index]
-        else:
-            raise ValueError("the characteristic stays linear to its end; measure it wider")
-        sides.append(reach)
-    return float(min(sides))
-
-
-def _characteristic(phase_s, charge_c):
-    phase_s = np.asarray(phase_s, dtype=float)
-    charge_c = np.asarray(charge_c, dtype=float)
-    if phase_s.ndim != 1 or phase_s.shape != charge_c.shape or phase_s.size < 3:
-        raise ValueError("the characteristic needs at least three points of phase and charge")
-    if not (np.all(np.isfinite(phase_s)) and np.all(np.isfinite(charge_c))):
-        raise ValueError("the characteristic holds NaN or inf")
-    if np.any(np.diff(phase_s) <= 0):
-        raise ValueError("the characteristic's phase is not rising")
-    return phase_s, charge_c
-
-
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
     """Sideband of the spur_hz phase pattern of the rising crossings, in dBc, as 20 log10(beta / 2).
 
@@ -345,19 +233,19 @@ def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
     return 20 * math.log10(beta / 2)
 
 
-def model_error_pct(model, measured, step_s):
+def model_error_pct(predicted, measured, step_s):
     """Largest difference of two step responses, edge by edge, as a share of the step, in percent."""
-    model = np.asarray(model, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
     measured = np.asarray(measured, dtype=float)
-    if model.ndim != 1 or measured.ndim != 1 or model.size == 0 or measured.size == 0:
+    if predicted.ndim != 1 or measured.ndim != 1 or predicted.size == 0 or measured.size == 0:
         raise ValueError("both responses need at least one edge")
-    if model.size != measured.size:
-        raise ValueError(f"the model gives {model.size} edges, the transistors {measured.size}")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+    if predicted.size != measured.size:
+        raise ValueError(f"the model gives {predicted.size} edges, the transistors {measured.size}")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(measured))):
         raise ValueError("a response holds NaN or inf")
     if not math.isfinite(step_s) or step_s == 0:
         raise ValueError(f"step {step_s} is not a finite, nonzero number")
-    return float(np.max(np.abs(model - measured)) / abs(step_s) * 100)
+    return float(np.max(np.abs(predicted - measured)) / abs(step_s) * 100)
 
 
 def lock_figures(result, skew, handover, step_time):
@@ -439,12 +327,25 @@ def main():
     folder = spice.work_folder()
     stages = Stages()
 
-    # band, lock voltage and Kv
-    band = search_band()
-    vctrl, kv = lock_voltage(band)
+    # blocks at the corner, one ngspice process at a time, since signoff runs two corners side by side
+    model_bench.WORKERS = 1
+    corner = model_bench.measure_corner()
+    extra = corner.extra
+    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
+    low, high = model.linear_limits_s(corner)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
+    print(f"sample_skew_ps = {skew * 1e12:.2f}")
+    print(f"pulse_width_ns = {extra['pulse_width_s'] * 1e9:.3f}")
+    print(f"pump_zero_ps = {extra['detector_zero_s'] * 1e12:.2f}")
+    print(f"detector_slope_fc_per_ps = {extra['detector_slope_c_per_s'] * 1e3:.4f}")
+    print(f"linear_low_ps = {low * 1e12:.2f}")
+    print(f"linear_high_ps = {high * 1e12:.2f}")
+    print(f"linear_range_ps = {(high - low) * 1e12:.2f}")
+    print(f"step_ps = {PHASE_STEP * 1e12:.2f}")
+    print(f"bench_amplitude_v = {corner.amplitude_v:.4f}")
+    print(f"bench_common_v = {extra['common_mode_v']:.4f}")
     stages.close("corner")
 
     # preset, from whole-deck starts
@@ -457,25 +358,6 @@ def main():
     print(f"tank_common_v = {common:.4f}")
     stages.close("preset")
 
-    # sampling instant and detector characteristic at the tank's own amplitude, common mode and VCTRL
-    detector.TANK_PEAK = amplitude / 2
-    detector.TANK_COMMON = common
-    detector.PUMP_OUT_VOLTS = preset
-    skew = measure.bisect_zero(detector.held_difference, -50.0, 30.0, 0.5) * 1e-12
-    phase, charge = detector_characteristic(skew, CHARACTERISTIC_PS)
-    point, slope = lock_point(phase, charge)
-    reach = linear_range(phase, charge)
-    step = PHASE_STEP
-    print(f"sample_skew_ps = {skew * 1e12:.2f}")
-    print(f"pulse_width_ns = {detector.pulse_width_ns():.3f}")
-    print(f"pump_zero_ps = {point * 1e12:.2f}")
-    print(f"detector_slope_fc_per_ps = {slope * 1e3:.4f}")
-    print(f"linear_range_ps = {reach * 1e12:.2f}")
-    print(f"step_ps = {step * 1e12:.2f}")
-    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
-                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(phase, charge)])
-    stages.close("detector")
-
     # reference placed for a first active error about 55 ps late
     instants, errors = errors_at_edges(start, skew)
     first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
@@ -485,24 +367,28 @@ def main():
     stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
     result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), band=band, reference_delay=delay,
-                     handover=handover, vctrl=preset, step_time=step_time, step_s=step)
+                     handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
     stages.close("lock")
 
     figures, instants, errors, levels, response = lock_figures(result, skew, handover, step_time)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
+    # model against transistors, edge by edge after the step
+    predicted = model.step_response(corner, PHASE_STEP, response.size, relative=True)
+    print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
+    stages.close("model")
+
     write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
                 [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
-    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s"],
-                [[index, f"{t:.6e}", f"{r:.6e}"] for index, (t, r) in
-                 enumerate(zip(instants[instants >= step_time], response))])
+    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
+                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
+                 enumerate(zip(instants[instants >= step_time], response, predicted))])
     starts = REFERENCE_DELAY + np.arange(int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) - 1) * REFERENCE_PERIOD
     write_table(folder / "lock_nodes.csv", ["start_s", "frequency_hz", "vctrl_v"] + list(PROBES),
                 [[f"{value:.6e}" for value in row] for row in cycle_means(result, starts)])
-
-    print("model_error_pct is not printed: the loop model's step response is not in the project yet",
-          file=sys.stderr)
+    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
+                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
     stages.close("figures")
 
     for name, seconds in stages.seconds.items():
@@ -513,6 +399,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, model_bench.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

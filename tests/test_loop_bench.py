@@ -93,44 +93,6 @@ def test_model_error_refuses_missing_input(model, measured, step):
         loop_bench.model_error_pct(model, measured, step)
 
 
-# detector characteristic
-
-def characteristic(left_width, right_width, centre=4 * PS, slope=-0.2e-15 / PS):
-    phase = np.linspace(-40, 40, 161) * PS
-    width = np.where(phase < centre, left_width, right_width)
-    charge = slope * width * np.tanh((phase - centre) / width)
-    return phase, charge
-
-
-def test_lock_point_and_slope():
-    point, slope = loop_bench.lock_point(*characteristic(6 * PS, 6 * PS))
-    assert point == pytest.approx(4 * PS, abs=0.01 * PS)
-    assert slope == pytest.approx(-0.2e-15 / PS, rel=0.01)
-
-
-def test_linear_range_of_a_tanh():
-    # tanh(x) falls 10% below x at x = 0.5592
-    assert loop_bench.linear_range(*characteristic(6 * PS, 6 * PS)) == pytest.approx(0.5592 * 6 * PS, rel=0.03)
-
-
-def test_linear_range_takes_the_narrower_side_in_either_order():
-    narrow = 0.5592 * 4 * PS
-    assert loop_bench.linear_range(*characteristic(4 * PS, 10 * PS)) == pytest.approx(narrow, rel=0.03)
-    assert loop_bench.linear_range(*characteristic(10 * PS, 4 * PS)) == pytest.approx(narrow, rel=0.03)
-
-
-def test_linear_range_refuses_a_rising_or_short_characteristic():
-    phase, charge = characteristic(6 * PS, 6 * PS)
-    with pytest.raises(ValueError):
-        loop_bench.linear_range(phase, -charge)
-    with pytest.raises(ValueError):
-        loop_bench.linear_range(phase[75:86], charge[75:86])
-    with pytest.raises(ValueError):
-        loop_bench.linear_range(phase[:2], charge[:2])
-    with pytest.raises(ValueError):
-        loop_bench.linear_range(phase[::-1], charge[::-1])
-
-
 # reference
 
 def pwl_points(line):
