@@ -182,15 +182,16 @@ def errors_at_edges(result, skew):
 def preset_correction(band, vctrl, kv):
     """Whole-deck starts with the sub-sampling path off, until the oscillator is at 4.000 GHz by the handover.
 
-    The tank's start draws charge from the filter and moves VCTRL away from its preset, so the preset is
-    corrected by the secant through the runs so far (the tuning slope for the first step).
+    The tank's start draws charge from C2 and the varactors, and VCTRL returns to C1's level through R
+    for some 40 ns, so the frequency is read over the last reference cycle before the handover only. The
+    preset is corrected by the secant through the runs so far (the tuning slope for the first step).
     """
     tries = []
     preset = vctrl
     for attempt in range(PRESET_STEPS):
         start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4, band=band,
                         reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset)
-        offset = oscillator_frequency(start, HANDOVER - 2 * REFERENCE_PERIOD) - TARGET_HZ
+        offset = oscillator_frequency(start, HANDOVER - REFERENCE_PERIOD / 4) - TARGET_HZ
         tries.append((preset, offset))
         if abs(offset) < PRESET_TOLERANCE_HZ:
             return preset, offset, start, len(tries)
