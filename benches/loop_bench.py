@@ -37,14 +37,15 @@ PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 
 # lock run, in reference cycles from the handover
-SETTLE_CYCLES = 50
-RESPONSE_CYCLES = 32
+SETTLE_CYCLES = 70
+RESPONSE_CYCLES = 40
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
 
-# phase step. after the 55 ps pull-in the settled error still wanders by about 2 ps over the response's
-# cycles while C1 relaxes through R, which is 40% of a step inside the detector's linear range (about
-# 11 ps at tt). the step is therefore 20 ps, and the model carries the measured characteristic.
+# phase step. after the 55 ps pull-in the settled error still wanders by 2 to 4 ps while the loop rings
+# out, so a step of a few ps would be lost in it. 20 ps keeps that wander near a tenth of the step and
+# still lies within the model's linear limits about the lock point, where the error starts (-17 to
+# +20 ps at tt); the model carries the measured characteristic either way.
 PHASE_STEP = 20e-12
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
@@ -388,6 +389,7 @@ def main():
     starts = REFERENCE_DELAY + np.arange(int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) - 1) * REFERENCE_PERIOD
     write_table(folder / "lock_nodes.csv", ["start_s", "frequency_hz", "vctrl_v"] + list(PROBES),
                 [[f"{value:.6e}" for value in row] for row in cycle_means(result, starts)])
+    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
     write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
                 [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
     stages.close("figures")
