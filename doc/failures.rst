@@ -265,6 +265,42 @@ XSPICE instance read as a diode
    An XSPICE instance named ``dbridge`` was read as a diode, because ngspice takes the element type from
    the first letter. Every XSPICE instance now starts with ``a``.
 
+Loop bench
+----------
+
+VCTRL read at the sampling instant
+   In the first loop's lock transient VCTRL ended about 60 mV above its value at the handover, which read
+   as the oscillator drifting by some 20 MHz after its start. VCTRL carries the varactors' current at twice
+   the tank frequency, and the bench sampled it at each sampling instant, whose place in that ripple moves
+   with the phase error, so the pull-in from 55 ps to 5 ps moved the sampled value by 65 mV. Averaged over
+   each reference cycle, VCTRL at tt stayed within 1 mV of 1.003 V from the handover to the end, apart from
+   the 5 mV that the pull-in itself took (loop bench at tt on the first-cut blocks, ``signoff sim``). With
+   VCTRL held at 1.0 V by a bench source and the sub-sampling path off, the oscillator stayed within
+   0.2 MHz of 4.0003 GHz from 17 to 200 ns, and the varactor gate bias, the tail and its gate, VSEARCH and
+   the tank's common mode had settled within the first 30 ns (scratch deck, tt, outside sign-off). What
+   does move after the start is VCTRL itself. The tank's start draws about 50 mV from C2 and the varactors
+   within 2 ns, and VCTRL returns to C1's level through R with a time constant of 18 to 20 ns, because the
+   varactors add about 1 pF to C2's 0.8 pF. The bench now records VCTRL as its mean over the reference cycle
+   before each instant. No circuit was changed for this.
+
+Slip after the handover with the widened varactor
+   With the oscillator's wider varactor (Kv -591 MHz/V at tt), the first lock run at tt slipped cycles
+   from the 55 ps start. The preset correction read the frequency from 25 to 47 ns, while VCTRL was still
+   returning to C1's level, and reported -0.28 MHz, but the oscillator ran 2.6 MHz slow from the handover
+   on. The error grew by 5 ps a reference cycle, faster than the pump's 6.5 fC a cycle could turn it.
+   The preset correction now reads the frequency over the last reference cycle before the handover only,
+   and the next run at tt started 0.19 MHz slow and locked.
+
+Step placed before the loop had settled
+   In the first trimmed lock run the step came 40 reference cycles after the handover, while the pull-in
+   from 55 ps was still ending (it took about 30 cycles at tt), and the 20 cycles before the step, which
+   set the spur, the output figures and the settled error, held errors from 22 ps down to 4 ps. The
+   periodic jitter read 14.4 ps there. After the pull-in the error also rings out over some 40 cycles
+   (from 5 to 10 ps and back at tt on the widened varactor), so a step of a few ps inside the detector's
+   linear range would be lost in that wander. The step is now 20 ps, 70 cycles after the handover, and
+   the run goes on for 40 cycles after it. With only 32 cycles after the step, the last 20 cycles still
+   held the response's overshoot at tt and the largest error read 12.4 ps.
+
 Measurement code
 ----------------
 
