@@ -181,28 +181,35 @@ def errors_at_edges(result, skew):
 
 
 def preset_correction(band, vctrl, kv):
-    """Whole-deck starts with the sub-sampling path off, until the oscillator is at 4.000 GHz by the handover.
+    """Whole-deck starts with the sub-sampling path off, until the oscillator will settle at 4.000 GHz.
 
     The tank's start draws charge from C2 and the varactors, and VCTRL returns to C1's level through R
-    for some 40 ns, so the frequency is read over the last reference cycle before the handover only. The
-    preset is corrected by the secant through the runs so far (the tuning slope for the first step).
+    with a time constant near 20 ns, so at the handover it still lies some mV below C1 and the oscillator
+    slows by Kv times that gap afterwards. The offset that counts is therefore the one read over the last
+    reference cycle before the handover plus Kv times the gap there. The preset is corrected by the secant
+    through the runs so far (the tuning slope for the first step).
     """
     tries = []
     preset = vctrl
+    window = HANDOVER - REFERENCE_PERIOD / 4
     for attempt in range(PRESET_STEPS):
-        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4, band=band,
-                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset)
-        offset = oscillator_frequency(start, HANDOVER - REFERENCE_PERIOD / 4) - TARGET_HZ
+        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4,
+                        vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band, reference_delay=REFERENCE_DELAY,
+                        handover=None, vctrl=preset)
+        time_axis = start["scale"]
+        gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
+               - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
+        offset = oscillator_frequency(start, window) - TARGET_HZ + kv * gap
         tries.append((preset, offset))
         if abs(offset) < PRESET_TOLERANCE_HZ:
-            return preset, offset, start, len(tries)
+            return preset, offset, gap, start, len(tries)
         slope = kv
         if len(tries) > 1:
             (p0, o0), (p1, o1) = tries[-2:]
             if p1 != p0 and (o1 - o0) / (p1 - p0) * kv > 0:
                 slope = (o1 - o0) / (p1 - p0)
         preset += -offset / slope
-    raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off at the handover")
+    raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled")
 
 
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
@@ -351,10 +358,11 @@ def main():
     stages.close("corner")
 
     # preset, from whole-deck starts
-    preset, offset, start, runs = preset_correction(band, vctrl, kv)
+    preset, offset, gap, start, runs = preset_correction(band, vctrl, kv)
     amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
     print(f"vctrl_preset_v = {preset:.4f}")
     print(f"handover_offset_mhz = {offset / 1e6:.3f}")
+    print(f"handover_gap_mv = {gap * 1e3:.2f}")
     print(f"preset_runs = {runs}")
     print(f"tank_amplitude_v = {amplitude:.4f}")
     print(f"tank_common_v = {common:.4f}")
