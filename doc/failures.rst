@@ -288,8 +288,19 @@ Slip after the handover with the widened varactor
    from the 55 ps start. The preset correction read the frequency from 25 to 47 ns, while VCTRL was still
    returning to C1's level, and reported -0.28 MHz, but the oscillator ran 2.6 MHz slow from the handover
    on. The error grew by 5 ps a reference cycle, faster than the pump's 6.5 fC a cycle could turn it.
-   The preset correction now reads the frequency over the last reference cycle before the handover only,
+   The preset correction then read the frequency over the last reference cycle before the handover only,
    and the next run at tt started 0.19 MHz slow and locked.
+
+Drift after the start with the re-set pump
+   With the pump's Gm re-set (charge slope -0.12 fC/ps at tt against -0.30 before), the lock runs at tt and
+   ff_cold slipped cycles for their whole length although the preset left the oscillator within 0.11 MHz
+   of 4.000 GHz over the last cycle before the handover. VCTRL then still lay 6 to 7 mV below C1, and it
+   kept rising toward C1 through R with a time constant near 20 ns (C2 and about 1 pF of the varactors at
+   VCTRL), so the oscillator slowed by about 4 MHz over the next 100 ns at Kv -590 MHz/V. The weaker pump
+   could no longer hold the 55 ps start against that. This is the drift after the start: the oscillator's
+   own tuning at a fixed VCTRL does not move. The preset correction now aims at the frequency that the
+   oscillator settles at, the offset over the last cycle before the handover plus Kv times the gap
+   between C1 and VCTRL there.
 
 Step placed before the loop had settled
    In the first trimmed lock run the step came 40 reference cycles after the handover, while the pull-in
