@@ -312,6 +312,15 @@ Step placed before the loop had settled
    the run goes on for 40 cycles after it. With only 32 cycles after the step, the last 20 cycles still
    held the response's overshoot at tt and the largest error read 12.4 ps.
 
+Lock row missed after the step at tt (attempt at the lock rows on the re-set pump)
+   With the preset aimed at the settled frequency, the loop locked at tt and ss_hot (loop bench,
+   ``signoff sim``, commit before this entry). At tt the error before the step held 6.18 ps within a
+   0.25 ps span, but 40 cycles after the 20 ps step it was still 3.5 ps above that, so the largest error
+   over the last 20 cycles read 11.96 ps against the 10 ps row. The re-set pump makes the loop slower
+   than the 40 cycles allow. At ss_hot the last 20 cycles read 5.17 ps, but the pull-in overshot to about
+   -32 ps and had not settled by the step. ff_cold has not been run with this preset. The run after the
+   step must be longer, or the step smaller, before the rows can hold.
+
 Measurement code
 ----------------
 
