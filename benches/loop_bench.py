@@ -36,17 +36,16 @@ HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 
-# lock run, in reference cycles from the handover
-SETTLE_CYCLES = 70
-RESPONSE_CYCLES = 40
+# lock run, in reference cycles from the handover. the re-set pump pulls in from 55 ps in 30 to 90 cycles
+# and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for both
+# before the last 20 cycles are read.
+SETTLE_CYCLES = 90
+RESPONSE_CYCLES = 60
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
 
-# phase step. after the 55 ps pull-in the settled error still wanders by 2 to 4 ps while the loop rings
-# out, so a step of a few ps would be lost in it. 20 ps keeps that wander near a tenth of the step and
-# still lies within the model's linear limits about the lock point, where the error starts (-17 to
-# +20 ps at tt); the model carries the measured characteristic either way.
-PHASE_STEP = 20e-12
+# phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
+PHASE_STEP = 10e-12
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
