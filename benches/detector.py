@@ -101,10 +101,9 @@ def tank_delay(time, vp, vn, fall):
     return nearest(measure.crossings(time, vp - vn, 0.0, "rise"), fall) - fall
 
 
-def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
-    """The sampler's bench; amplitude is the differential peak of VP-VN, common its mean."""
-    peak = amplitude / 2
-    return "\n".join([
+def reference_lines(supply):
+    """Supply, the reference through its 50 ohm source and pad, and ref_buffer with its clock load."""
+    return [
         f"vdd vdd 0 {supply}",
         f"vsource source 0 pulse(0 {supply} {REFERENCE_DELAY} {REFERENCE_EDGE} {REFERENCE_EDGE} "
         f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD})",
@@ -113,6 +112,14 @@ def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
         "xbuffer ref clk clkb vdd 0 ref_buffer",
         "* pfd, divider clock and wire beyond the sampler and pulser",
         "cclk clk 0 20f",
+    ]
+
+
+def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
+    """The sampler's bench; amplitude is the differential peak of VP-VN, common its mean."""
+    peak = amplitude / 2
+    return "\n".join([
+        *reference_lines(supply),
         f"vtp tp 0 sin({common:.6g} {peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
         f"vtn tn 0 sin({common:.6g} {-peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
         f"rtp tp vp {TANK_SOURCE_OHMS}",
@@ -264,14 +271,7 @@ def sweep_bench(points, supply, tank, vctrl):
     pwl = " ".join(f"{time:.6e} {shift * 1e12:.6f}" for time, shift in points)
     phase = f"2*pi*{TANK_HZ}*(time-1e-12*v(shift))"
     return "\n".join([
-        f"vdd vdd 0 {supply}",
-        f"vsource source 0 pulse(0 {supply} {REFERENCE_DELAY} {REFERENCE_EDGE} {REFERENCE_EDGE} "
-        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE:.6e} {REFERENCE_PERIOD})",
-        "rsource source ref 50",
-        "cpad ref 0 10f",
-        "xbuffer ref clk clkb vdd 0 ref_buffer",
-        "* pfd, divider clock and wire beyond the sampler and pulser",
-        "cclk clk 0 20f",
+        *reference_lines(supply),
         "* tank source delay in ps",
         f"vshift shift 0 pwl({pwl})",
         f"btp tp 0 v={common:.6g}+{peak:.6g}*sin({phase})",

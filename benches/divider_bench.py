@@ -3,7 +3,6 @@ exactly two, and the least drive that divides at 4 GHz."""
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -244,8 +243,7 @@ def main():
     print(f"div2_scl_b_current_ma = {currents['b'] * 1e3:.4f}")
     print(f"cml2cmos_current_ma = {currents['c'] * 1e3:.4f}")
     print(f"tspc_pair_current_ma = {currents['t'] * 1e3:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"bench_cpu_s = {spice.children_cpu_s():.1f}")
     return 0
 
 

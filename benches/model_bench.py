@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import fields
@@ -692,8 +691,7 @@ def loop_figures(corner):
 def main():
     corner = measure_corner()
     figures = measured_figures(corner)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["measure_cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["measure_cpu_s"] = spice.children_cpu_s()
     (spice.work_folder() / "corner.json").write_text(model.corner_json(corner, "measured by benches/model_bench.py"))
     for name, value in figures.items():
         print(f"{name} = {finite(name, value):.6g}", flush=True)

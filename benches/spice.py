@@ -1,6 +1,7 @@
 """ngspice runs for the bench scripts, at the corner that signoff sets."""
 
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -29,6 +30,12 @@ def work_folder():
     if not folder:
         raise SimulationError("SIGNOFF_DIR is not set; run this bench through signoff")
     return Path(folder)
+
+
+def children_cpu_s():
+    """CPU seconds, user and system, of every ngspice run of this process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def vdd():

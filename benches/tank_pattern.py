@@ -250,8 +250,7 @@ def main():
     print(f"pattern_fundamental_ps = {amplitude * 1e12:.4f}")
     print(f"spur_dbc = {spur_dbc(amplitude, carrier):.2f}")
     print(f"pattern_run_cpu_s = {(after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime):.1f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"bench_cpu_s = {spice.children_cpu_s():.1f}")
     return 0
 
 

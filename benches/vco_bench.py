@@ -422,6 +422,7 @@ def main():
     figures["hot_band"] = hot_band
     figures["hot_band_cold_lock_v"] = hot_band_cold_lock
     figures["drift_room_mv"] = 1000 * min(lock_room_v(cold_band_hot_lock), lock_room_v(hot_band_cold_lock))
+    figures["bench_cpu_s"] = spice.children_cpu_s()
 
     for name, value in figures.items():
         if not math.isfinite(value):

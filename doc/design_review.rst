@@ -24,10 +24,11 @@ First review
      - high
      - Kv < 0 (a higher VCTRL gives a lower frequency), the pump drives +Gm(HP-HN), the helper's UP lowers
        VCTRL, and the loop locks on the rising crossing of VP-VN.
-     - The loop bench starts the transistor loop about 55 ps late and prints ``first_correction_mv``, the
-       move of VCTRL over the first active reference cycle, which is negative at every corner, and the
-       phase error to the rising crossing. The pump-charge sign at 10 ps early and
-       late is part of the detector bench, which is not built yet.
+     - The model bench's detector characteristic at each corner: the pump's charge per reference cycle
+       falls through zero with a negative slope at the lock point (-0.118, -0.088 and -0.149 fC/ps at tt,
+       ss_hot and ff_cold), so a late tank lowers VCTRL and speeds the oscillator up. The transistor lock
+       run pulls in from 54 ps to the rising crossing at every corner. The detector bench's own sign check
+       is not built yet.
    * - DR2
      - An NMOS switch with its source at the 0.9 V tank level opens 12 to 22 ps before its gate's VDD/2
        crossing, and its R C lag adds 10 to 25 ps. A perfectly locked loop reads 15 to 47 ps.

@@ -324,6 +324,20 @@ Lock row missed after the step at tt (attempt at the lock rows on the re-set pum
    -32 ps and had not settled by the step. ff_cold has not been run with this preset. The run after the
    step must be longer, or the step smaller, before the rows can hold.
 
+Longer run around a 10 ps step (lock rows met, model agreement missed)
+   The lock run now settles 90 cycles before the step and runs 60 after it, and the step is 10 ps, inside
+   the detector's linear limits at every corner (-16.6 ps at ss_hot). In the CI run of 3855693 the lock
+   rows read 9.37, 1.17 and 5.09 ps at tt, ss_hot and ff_cold, and the tank's spur -53.1, -54.9 and
+   -56.0 dBc. The tt figure holds by only 0.6 ps, because the step's tail is still 3.0 ps above the settled
+   error at the end of the run. The model's agreement, the third attempt at its row, read 27.97%, 148.2%
+   and 17.47%. At ss_hot the pull-in from 54 ps overshot to about -53 ps and was still ending at the step,
+   so the two responses start from different errors. At tt and ff_cold the transistors overshoot the step
+   by 3.9 and 2.8 ps against the model's 1.2 and 1.5 ps, and the tail decays more slowly. The model takes
+   C2 from the filter alone, while the varactors add about 1 pF at VCTRL (VCTRL returns to C1 with a
+   20 ns time constant after the tank's start, against 8 ns for R and 0.81 pF). The next step is to
+   measure the capacitance at VCTRL with the oscillator attached, carry it into the model, and start the
+   ss_hot run nearer lock.
+
 Measurement code
 ----------------
 
