@@ -324,6 +324,13 @@ Lock row missed after the step at tt (attempt at the lock rows on the re-set pum
    -32 ps and had not settled by the step. ff_cold has not been run with this preset. The run after the
    step must be longer, or the step smaller, before the rows can hold.
 
+Model agreement on the trimmed lock run (first and second attempts at the row)
+   With the pump before its Gm was re-set and a 20 ps step 40 cycles after the handover, the model's and
+   the transistors' responses differed by 31% of the step at tt and 29% at ss_hot (loop bench, ``signoff
+   sim``). On the re-set pump, with the step 70 cycles after the handover, they differed by 19.6% at tt
+   and 144.7% at ss_hot, where the pull-in had not ended by the step, and by 625% at ff_cold, where the
+   run slipped cycles before the preset was aimed at the settled frequency.
+
 Longer run around a 10 ps step (lock rows met, model agreement missed)
    The lock run now settles 90 cycles before the step and runs 60 after it, and the step is 10 ps, inside
    the detector's linear limits at every corner (-16.6 ps at ss_hot). In the CI run of 3855693 the lock
