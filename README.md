@@ -169,7 +169,10 @@ The loop bench's 1727 s at tt split into 404 s of block runs, 82 s of preset run
 run of 155 reference cycles. The whole sign-off took 2835 s (47 minutes) on 8 cores, the faults 644 s
 of it, and the unit tests 10 s. The simulation adds up to about 200 CPU-minutes, about 10% above the
 180 to which the sign-off is held so that CI fits its 120 minutes on a machine of 2 cores. The loop bench is the largest share, and its lock
-run cannot be shortened without losing the settled window after the step.
+run cannot be shortened without losing the settled window after the step. A second CI run, on commit
+3198f85, reproduced every figure of the table exactly, but its CPU times were 15 to 20% higher (loop
+2002, 2003 and 2108 s, vco 540, 540 and 548 s), because a busy machine stretches CPU time, and its
+sign-off took 3288 s against 2835 s.
 
 ## Running it
 
