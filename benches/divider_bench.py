@@ -182,13 +182,7 @@ def range_edge(passes, start, trials, resolution_share):
         good = trial
     else:
         raise ValueError(f"still divides at {good:.4g} GHz, the last of {len(trials)} steps; no edge found")
-    while abs(bad - good) > resolution_share * min(good, bad):
-        middle = 0.5 * (good + bad)
-        if passes(middle):
-            good = middle
-        else:
-            bad = middle
-    return good
+    return narrow(passes, good, bad, lambda good, bad: abs(bad - good) > resolution_share * min(good, bad))
 
 
 def low_trials(start=START_GHZ, lowest=LOWEST_GHZ, steps=LOW_STEPS):
@@ -203,8 +197,12 @@ def high_trials(start=START_GHZ, factor=HIGH_FACTOR, steps=HIGH_STEPS):
 def least_amplitude(passes, largest, resolution):
     """Least amplitude in (0, largest] for which passes() holds, by bisection; passes(largest) must hold
     and zero amplitude is taken to fail without a run."""
-    good, bad = largest, 0.0
-    while good - bad > resolution:
+    return narrow(passes, largest, 0.0, lambda good, bad: good - bad > resolution)
+
+
+def narrow(passes, good, bad, wide):
+    """Bisect between a passing and a failing value while wide(good, bad) holds; the last passing value."""
+    while wide(good, bad):
         middle = 0.5 * (good + bad)
         if passes(middle):
             good = middle

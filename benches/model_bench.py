@@ -665,18 +665,10 @@ def measured_figures(corner):
 def loop_figures(corner):
     """The model's rows and the loop gain against the plan's, at the fitted gain."""
     package = model.read_package(PACKAGE)
-    bandwidth, peaking, table = model.bandwidth_and_peaking(corner)
-    fitted = next(row for row in table if row["gain"] == 1.0)
-    cold, _ = model.cold_start(corner, package)
-    longest, _ = model.relock(corner, package)
-    area, _ = model.area_mm2([spice.corner_files()[1]], COIL_MM2)
+    figures = model.model_figures(corner, package, [spice.corner_files()[1]], COIL_MM2)
+    fitted = model.linear(corner)
     low, high = model.linear_limits_s(corner)
-    return {
-        "cold_start_us": cold * 1e6,
-        "relock_us": longest * 1e6,
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
-        "area_mm2": area,
+    figures.update({
         "fitted_bandwidth_mhz": fitted["bandwidth_hz"] / 1e6,
         "fitted_peaking_db": fitted["peaking_db"],
         "phase_margin_deg": fitted["phase_margin_deg"],
@@ -685,7 +677,8 @@ def loop_figures(corner):
         "centred_gain": model.centred_gain(corner),
         "model_linear_low_ps": low * 1e12,
         "model_linear_high_ps": high * 1e12,
-    }
+    })
+    return figures
 
 
 def main():
