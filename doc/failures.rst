@@ -345,6 +345,24 @@ Longer run around a 10 ps step (lock rows met, model agreement missed)
    measure the capacitance at VCTRL with the oscillator attached, carry it into the model, and start the
    ss_hot run nearer lock.
 
+What the third attempt's run shows (analysis, no new attempt)
+   The recorded runs of the CI run of 3855693 were read again, cycle by cycle (lock_errors.csv,
+   lock_nodes.csv and step_response.csv of each corner). At tt the error before the step held 6.2 ps, and
+   from the 40th cycle after the step it held 9.2 ps (within 0.2 ps), while VCTRL and C1 returned within
+   0.1 mV of their values before the step. The loop therefore settled at an error 3 ps later than before
+   the same step, which no linear loop with an integrator can do. Something outside the static
+   characteristic moves the detector's zero: the cycle means recorded do not show what (the sampler's
+   bias and input, the pump's dummy, the varactor gate bias and the tail return within a few mV), and
+   the hold nodes, SN and the helper pump's idle state were not recorded. Before the step C1 was still
+   charging at about 6 nA, so the loop had not quite settled either. At ff_cold the error before the step
+   wandered from 7.2 to 3.4 ps over 60 cycles and went on doing so after it. Two effects that the model
+   leaves out were tried on the recorded responses, offline: the sampler's AC coupling (the hold
+   capacitor takes about 14% of a change from the 300 fF coupling capacitor, which recovers through
+   130 kohm in about 46 ns) and about 1 pF of varactor at VCTRL. Together they bring ff_cold from 17.5%
+   to 9.0% of the step, but tt only from 28.0% to 25.4%, since they cannot make the 3 ps shift. The next
+   attempt records the hold nodes and the helper pump's output at each edge to find that shift, and
+   measures the capacitance at VCTRL with the oscillator running.
+
 Measurement code
 ----------------
 
