@@ -5,6 +5,7 @@ The configuration is written into build/crossings/ from signoff/lulsa.toml and i
 crossing corners in place of the locked ones, and never into signoff/, where CI would run it.
 """
 
+import argparse
 import subprocess
 import sys
 import tomllib
@@ -36,7 +37,12 @@ TANK_SPUR_ROW = {
     "unit": "dBc",
     "about": "125 MHz component of the tank's rising crossings with VCTRL held, from the load alone",
 }
-RUNS = [("tank", 2), ("divider", 2), ("vco", 1)]
+PRESET_BENCH = {
+    "name": "preset",
+    "command": "python3 benches/preset_settling.py",
+    "cell": ["bias", "loop_filter"],
+}
+RUNS = [("tank", 2), ("divider", 2), ("vco", 1), ("preset", 1)]
 
 
 def value(item):
@@ -60,7 +66,7 @@ def table(header, entries):
 def configuration():
     project = tomllib.loads((ROOT / "signoff" / "lulsa.toml").read_text())
     limits = tomllib.loads((ROOT / project["include"]).read_text())
-    benches = [bench for bench in project["bench"] if bench["name"] in dict(RUNS)] + [TANK_BENCH]
+    benches = [bench for bench in project["bench"] if bench["name"] in dict(RUNS)] + [TANK_BENCH, PRESET_BENCH]
     names = {bench["name"] for bench in benches}
     rows = [row for row in limits["spec"] + project.get("spec", [])
             if row["figure"].split(".")[0] in names and "samples" not in row] + [TANK_SPUR_ROW]
@@ -87,6 +93,11 @@ def commit():
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=[bench for bench, _ in RUNS], help="run this bench only")
+    arguments = parser.parse_args()
+    runs = [run for run in RUNS if arguments.bench in (None, run[0])]
+
     FOLDER.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(configuration())
     check = subprocess.run(["signoff", "validate", str(CONFIG.relative_to(ROOT))], cwd=ROOT)
@@ -96,7 +107,7 @@ def main():
 
     report = [f"commit {commit()}", f"configuration {CONFIG.relative_to(ROOT)}", ""]
     failed = []
-    for bench, cores in RUNS:
+    for bench, cores in runs:
         command = ["signoff", "sim", "-j", str(cores), "--samples", "0", "--out",
                    str((FOLDER / bench).relative_to(ROOT)), str(CONFIG.relative_to(ROOT)), bench]
         print(" ".join(command), flush=True)
@@ -106,7 +117,8 @@ def main():
                    f"exit {result.returncode}", ""]
         if result.returncode != 0:
             failed.append(bench)
-    (FOLDER / "results.txt").write_text("\n".join(report) + "\n")
+    results = FOLDER / ("results.txt" if arguments.bench is None else f"results_{arguments.bench}.txt")
+    results.write_text("\n".join(report) + "\n")
     if failed:
         print(f"crossing runs failed: {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -2,7 +2,8 @@
 
 The closed-loop testbench runs each case in its own vvp process around the real-number loop model, with the
 oscillator's tuning table written here from tests/cases. Figures: failures (failed checks, lint and synthesis
-complaints, inferred latches), unknown_outputs (from the reset test) and cases.
+complaints, inferred latches, and latencies that differ from the loop model's), unknown_outputs (from the
+reset test) and cases.
 """
 
 import csv
@@ -16,6 +17,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.sequence import HANDSHAKE_CYCLES, HOLD_CYCLES  # noqa: E402
 
 # package first, then every module of the design
 RTL = ("rtl/lulsa_pkg.sv", "rtl/ref_monitor.sv", "rtl/fb_counter.sv", "rtl/lock_detect.sv", "rtl/band_search.sv",
@@ -59,6 +63,11 @@ CASES = (
 WORKERS = 2
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|miss) checks=(\d+) failed=(\d+)")
+LATENCY_LINE = re.compile(r"^latency (\S+) (\w+) (\d+) (\S+) (\S+)$")
+LATENCIES = ("first_window", "bit_gap", "handshake", "hold")
+
+# the loop model steps whole CLK_REF2 cycles, so it takes the latest measured case rounded up
+MODEL_LATENCIES = {"handshake": HANDSHAKE_CYCLES, "hold": HOLD_CYCLES}
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 CELLS_LINE = re.compile(r"^\s+(\d+)\s+cells$")
 
@@ -128,6 +137,46 @@ def parse_case(text):
     return match.group(1), match.group(2) == "pass", int(match.group(3)), int(match.group(4))
 
 
+def parse_latencies(text):
+    """{name: (count, least, most)} in CLK_REF2 cycles from a vvp run's latency lines, one for each name."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("latency "):
+            continue
+        match = LATENCY_LINE.match(line.strip())
+        if not match or match.group(2) not in LATENCIES or match.group(2) in found:
+            raise BenchError(f"unreadable latency line: {line.strip()}")
+        count = int(match.group(3))
+        try:
+            least, most = float(match.group(4)), float(match.group(5))
+        except ValueError:
+            raise BenchError(f"unreadable latency line: {line.strip()}") from None
+        if count and not (0 <= least <= most and math.isfinite(most)):
+            raise BenchError(f"latency line out of order: {line.strip()}")
+        found[match.group(2)] = (count, least, most)
+    missing = [name for name in LATENCIES if name not in found]
+    if missing:
+        raise BenchError(f"no latency line for {', '.join(missing)}")
+    return found
+
+
+def merge_latencies(runs):
+    """{name: (least, most)} over every run that timed it; a name that no run timed is an error."""
+    merged = {}
+    for name in LATENCIES:
+        timed = [(least, most) for run in runs for count, least, most in [run[name]] if count]
+        if not timed:
+            raise BenchError(f"no case timed the {name} latency")
+        merged[name] = (min(least for least, _ in timed), max(most for _, most in timed))
+    return merged
+
+
+def latency_mismatches(merged, model=MODEL_LATENCIES):
+    """Lines naming each latency whose latest case, rounded up to a whole cycle, is not the model's figure."""
+    return [f"{name}: the testbench's latest {merged[name][1]:g} cycles, the loop model's {cycles}"
+            for name, cycles in model.items() if math.ceil(merged[name][1] - 1e-9) != cycles]
+
+
 def parse_unknown(text):
     found = [UNKNOWN_LINE.match(line) for line in text.splitlines()]
     found = [match for match in found if match]
@@ -193,7 +242,7 @@ def simulate_case(work, image, name, table):
     found = parse_case(text)
     if found[0] != name:
         raise BenchError(f"case {name}: the simulation reported case {found[0]}")
-    return found
+    return found, parse_latencies(text)
 
 
 def main():
@@ -223,13 +272,23 @@ def main():
 
     paths = tables(work)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda case: simulate_case(work, image, case[0], paths[case[1]]), CASES))
+        runs = list(pool.map(lambda case: simulate_case(work, image, case[0], paths[case[1]]), CASES))
+    results = [result for result, _ in runs]
+    latencies = merge_latencies([latency for _, latency in runs])
+    mismatches = latency_mismatches(latencies)
+    for line in mismatches:
+        print(f"complaint: {line}")
 
-    failed_checks = 0
+    failed_checks = len(mismatches)
     for name, passed, checks, failed in results:
         failed_checks += failed
         print(f"case {name}: {'pass' if passed else 'miss'} ({checks} checks, {failed} failed)")
 
+    for name in LATENCIES:
+        least, most = latencies[name]
+        print(f"{name}_least_cycles = {least:g}")
+        print(f"{name}_latest_cycles = {most:g}")
+    print(f"latency_mismatches = {len(mismatches)}")
     print(f"lint_complaints = {len(lint_complaints)}")
     print(f"synthesis_complaints = {len(synthesis_complaints)}")
     print(f"synthesis_cells = {cells}")

@@ -33,6 +33,7 @@ module lulsa_tb;
   real ref_start = 1.3;
   bit ref_gate = 1'b1;
   real ref_stop_time = -1.0;
+  real return_time = -1.0;
 
   initial begin
     #(ref_start);
@@ -62,6 +63,7 @@ module lulsa_tb;
     #(edge_time - $realtime - 1.0);
     ref_gate = 1'b0;
     ref_stop_time = edge_time;
+    return_time = edge_time + cycles * 2.0 * REF_HALF;
     #(cycles * 2.0 * REF_HALF);
     ref_gate = 1'b1;
   endtask
@@ -130,6 +132,73 @@ module lulsa_tb;
       band_log[count_entries] = band;
       count_entries++;
     end
+
+  // latencies that the loop model takes from the logic, in CLK_REF2 cycles: PRESET's rise to the next
+  // search window's request, a window's close to the next request in the same state, and the first
+  // returning reference edge to SS_EN's rise in RELOCK
+  localparam real CLK_REF2_NS = 4.0 * REF_HALF;
+  real preset_rise_time = -1.0, request_fall_time = -1.0;
+  bit search_waiting = 1'b0;
+  int state_changes = 0, changes_at_fall = -1;
+  state_t state_at_fall;
+  real first_window_min = 1.0e9, first_window_max = -1.0, handshake_min = 1.0e9, handshake_max = -1.0;
+  real bit_gap_min = 1.0e9, bit_gap_max = -1.0, hold_min = 1.0e9, hold_max = -1.0;
+  int first_windows = 0, handshakes = 0, bit_gaps = 0, holds_timed = 0;
+
+  always @(state) state_changes++;
+
+  always @(posedge preset) begin
+    preset_rise_time = $realtime;
+    search_waiting = 1'b1;
+  end
+  always @(negedge preset) search_waiting = 1'b0;
+
+  always @(negedge dut.u_fb_counter.request) begin
+    request_fall_time = $realtime;
+    state_at_fall = state;
+    changes_at_fall = state_changes;
+  end
+
+  always @(posedge dut.u_fb_counter.request) begin : latency
+    real cycles;
+    if (search_waiting && state == S_SEARCH) begin
+      cycles = ($realtime - preset_rise_time) / CLK_REF2_NS;
+      first_windows++;
+      if (cycles < first_window_min)
+        first_window_min = cycles;
+      if (cycles > first_window_max)
+        first_window_max = cycles;
+    end else if (changes_at_fall == state_changes && state == S_SEARCH && state_at_fall == S_SEARCH) begin
+      cycles = ($realtime - request_fall_time) / CLK_REF2_NS;
+      bit_gaps++;
+      if (cycles < bit_gap_min)
+        bit_gap_min = cycles;
+      if (cycles > bit_gap_max)
+        bit_gap_max = cycles;
+    end
+    search_waiting = 1'b0;
+    if (changes_at_fall == state_changes && state == state_at_fall
+        && (state == S_FLL || state == S_TRACK || state == S_LOCKED || state == S_RELOCK)) begin
+      cycles = ($realtime - request_fall_time) / CLK_REF2_NS;
+      handshakes++;
+      if (cycles < handshake_min)
+        handshake_min = cycles;
+      if (cycles > handshake_max)
+        handshake_max = cycles;
+    end
+  end
+
+  task automatic time_hold();
+    real cycles;
+    if (ss_rise_time <= return_time)
+      return;
+    cycles = (ss_rise_time - return_time) / CLK_REF2_NS;
+    holds_timed++;
+    if (cycles < hold_min)
+      hold_min = cycles;
+    if (cycles > hold_max)
+      hold_max = cycles;
+  endtask
 
   // bus
   task automatic reg_write(input logic [1:0] address, input logic [15:0] data);
@@ -260,6 +329,8 @@ module lulsa_tb;
     join
     `WAIT_FOR(state != S_HOLD && (hold_entries > holds || interrupted == S_HOLD), 2000.0)
     resumed = state;
+    if (resumed == S_RELOCK)
+      time_hold();
     if (interrupted != S_HOLD)
       check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
     case (interrupted)
@@ -691,6 +762,10 @@ module lulsa_tb;
       $finish(1);
     end
 
+    $display("latency %s first_window %0d %0.3f %0.3f", case_name, first_windows, first_window_min, first_window_max);
+    $display("latency %s bit_gap %0d %0.3f %0.3f", case_name, bit_gaps, bit_gap_min, bit_gap_max);
+    $display("latency %s handshake %0d %0.3f %0.3f", case_name, handshakes, handshake_min, handshake_max);
+    $display("latency %s hold %0d %0.3f %0.3f", case_name, holds_timed, hold_min, hold_max);
     $display("case %s %s checks=%0d failed=%0d time_us=%0.1f", case_name, failures == 0 ? "pass" : "miss",
              checks, failures, $realtime / 1000.0);
     $finish(0);

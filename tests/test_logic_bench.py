@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -130,6 +131,69 @@ def test_unreadable_unknown_outputs_fails(text):
         logic_bench.parse_unknown(text)
 
 
+LATENCY_TEXT = """note nominal: locked after 6.20 us on band 5
+latency nominal first_window 1 23.000 23.000
+latency nominal bit_gap 2 15.000 17.000
+latency nominal handshake 6 6.000 7.000
+latency nominal hold 0 1000000000.000 -1.000
+case nominal pass checks=15 failed=0 time_us=47.5
+"""
+
+
+def test_latency_lines():
+    found = logic_bench.parse_latencies(LATENCY_TEXT)
+    assert found["first_window"] == (1, 23.0, 23.0)
+    assert found["bit_gap"] == (2, 15.0, 17.0)
+    assert found["handshake"] == (6, 6.0, 7.0)
+    assert found["hold"][0] == 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "repeated", "reversed", "unknown_name"])
+def test_damaged_latency_lines_fail(damage):
+    lines = LATENCY_TEXT.splitlines()
+    if damage == "missing":
+        lines = [line for line in lines if " hold " not in line]
+    elif damage == "garbled":
+        lines[3] = "latency nominal handshake 6 six 7.000"
+    elif damage == "repeated":
+        lines.append(lines[3])
+    elif damage == "reversed":
+        lines[3] = "latency nominal handshake 6 7.000 6.000"
+    else:
+        lines[3] = "latency nominal shake 6 6.000 7.000"
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_latencies("\n".join(lines))
+
+
+def runs_of(handshakes, holds):
+    return [{"first_window": (1, 23.0, 23.0), "bit_gap": (2, 15.0, 16.0), "handshake": handshake, "hold": hold}
+            for handshake, hold in zip(handshakes, holds)]
+
+
+def test_latencies_merge_over_cases_in_either_order():
+    handshakes = [(4, 6.0, 6.0), (9, 5.0, 7.0), (0, 1e9, -1.0)]
+    holds = [(0, 1e9, -1.0), (3, 6.0, 7.5), (1, 5.5, 5.5)]
+    forward = logic_bench.merge_latencies(runs_of(handshakes, holds))
+    backward = logic_bench.merge_latencies(runs_of(handshakes[::-1], holds[::-1]))
+    assert forward == backward
+    assert forward["handshake"] == (5.0, 7.0)
+    assert forward["hold"] == (5.5, 7.5)
+
+
+def test_a_latency_no_case_timed_fails():
+    with pytest.raises(logic_bench.BenchError, match="hold"):
+        logic_bench.merge_latencies(runs_of([(4, 6.0, 6.0)], [(0, 1e9, -1.0)]))
+
+
+def test_model_latencies_are_compared_rounded_up():
+    merged = {"handshake": (5.0, 7.0), "hold": (5.5, 7.5)}
+    assert logic_bench.latency_mismatches(merged, {"handshake": 7, "hold": 8}) == []
+    assert len(logic_bench.latency_mismatches(merged, {"handshake": 6, "hold": 8})) == 1
+    assert len(logic_bench.latency_mismatches(merged, {"handshake": 7, "hold": 7})) == 1
+    assert len(logic_bench.latency_mismatches({"handshake": (6.0, 8.5), "hold": (5.5, 7.5)},
+                                              {"handshake": 7, "hold": 8})) == 1
+
+
 def test_tool_complaints():
     text = ("%Warning-UNUSEDSIGNAL: rtl/regs.sv:9:33: Bits of signal are not used\n"
             "                       ... For warning description see\n"
@@ -194,7 +258,7 @@ def compile_and_run(tmp_path, rtl_root, case, table):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lulsa_tb", *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", f"+table={table}"], cwd=tmp_path,
                             capture_output=True, text=True, check=True)
-    return logic_bench.parse_case(result.stdout)
+    return logic_bench.parse_case(result.stdout), logic_bench.parse_latencies(result.stdout)
 
 
 def tt_table(tmp_path):
@@ -204,8 +268,12 @@ def tt_table(tmp_path):
 
 
 def test_corner_case_passes_on_the_design(tmp_path):
-    name, passed, checks, failed = compile_and_run(tmp_path, ROOT, "corner_tt", tt_table(tmp_path))
+    (name, passed, checks, failed), latencies = compile_and_run(tmp_path, ROOT, "corner_tt", tt_table(tmp_path))
     assert (name, passed, failed) == ("corner_tt", True, 0) and checks >= 5
+    # the first search window is requested three cycles after the preset wait
+    preset = int(re.search(r"PRESET_CYCLES = (\d+);", (ROOT / "rtl/lulsa_pkg.sv").read_text()).group(1))
+    assert latencies["first_window"] == (1, preset + 3, preset + 3)
+    assert latencies["handshake"][0] > 0 and latencies["handshake"][2] <= logic_bench.HANDSHAKE_CYCLES
 
 
 def test_corner_case_catches_the_reversed_search(tmp_path):
@@ -213,5 +281,5 @@ def test_corner_case_catches_the_reversed_search(tmp_path):
     shutil.copytree(ROOT / "rtl", patched / "rtl")
     patch = (ROOT / "tests/faults/search_compare_reversed.patch").read_text()
     subprocess.run(["patch", "-p1"], cwd=patched, input=patch, text=True, check=True, capture_output=True)
-    name, passed, _, failed = compile_and_run(tmp_path, patched, "corner_tt", tt_table(tmp_path))
+    (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "corner_tt", tt_table(tmp_path))
     assert name == "corner_tt" and not passed and failed > 0
