@@ -19,7 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.sequence import HANDSHAKE_CYCLES, HOLD_CYCLES  # noqa: E402
+from model.package import MissingConstant, constant, read_package  # noqa: E402
+from model.sequence import HANDSHAKE_CYCLES, HOLD_CYCLES, SEARCH_ISSUE_CYCLES, SEARCH_START_CYCLES  # noqa: E402
 
 # package first, then every module of the design
 RTL = ("rtl/lulsa_pkg.sv", "rtl/ref_monitor.sv", "rtl/fb_counter.sv", "rtl/lock_detect.sv", "rtl/band_search.sv",
@@ -57,6 +58,7 @@ CASES = (
     ("return_60mhz", "tt"),
     ("return_125mhz", "tt"),
     ("missing_edges", "tt"),
+    ("return_phases", "tt"),
     ("phase_sweep", "tt"),
     ("count_resolution", "resolution"),
 )
@@ -64,10 +66,7 @@ WORKERS = 2
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|miss) checks=(\d+) failed=(\d+)")
 LATENCY_LINE = re.compile(r"^latency (\S+) (\w+) (\d+) (\S+) (\S+)$")
-LATENCIES = ("first_window", "bit_gap", "handshake", "hold")
-
-# the loop model steps whole CLK_REF2 cycles, so it takes the latest measured case rounded up
-MODEL_LATENCIES = {"handshake": HANDSHAKE_CYCLES, "hold": HOLD_CYCLES}
+LATENCIES = ("first_window", "count_return", "issue", "search_issue", "hold")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 CELLS_LINE = re.compile(r"^\s+(\d+)\s+cells$")
 
@@ -102,6 +101,20 @@ def read_band_table(path):
         if len(points) < 2 or len(set(voltages)) != len(voltages):
             raise ValueError(f"{path}: band {band} needs two or more distinct VCTRL points")
     return table
+
+
+def read_vsearch(path):
+    """VSEARCH in volts from a band table's '# vsearch_v = ' line; exactly one is needed."""
+    found = re.findall(r"^# vsearch_v = (\S+)$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} vsearch_v lines, one needed")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: unreadable vsearch_v {found[0]}") from None
+    if not 0.4 <= value <= 1.3:
+        raise ValueError(f"{path}: vsearch_v {value} outside the control range")
+    return value
 
 
 def shifted(table, offset_hz):
@@ -171,10 +184,30 @@ def merge_latencies(runs):
     return merged
 
 
-def latency_mismatches(merged, model=MODEL_LATENCIES):
-    """Lines naming each latency whose latest case, rounded up to a whole cycle, is not the model's figure."""
-    return [f"{name}: the testbench's latest {merged[name][1]:g} cycles, the loop model's {cycles}"
-            for name, cycles in model.items() if math.ceil(merged[name][1] - 1e-9) != cycles]
+def model_latencies(package_path=ROOT / "rtl/lulsa_pkg.sv"):
+    """The loop model's figures, in CLK_REF2 cycles, against which the testbench's latencies are compared."""
+    package = read_package(package_path)
+    return {"first_window": constant(package, "PRESET_CYCLES") + SEARCH_START_CYCLES,
+            "handshake": HANDSHAKE_CYCLES,
+            "bit_gap": HANDSHAKE_CYCLES + constant(package, "BIT_WAIT_CYCLES") + SEARCH_ISSUE_CYCLES,
+            "hold": HOLD_CYCLES}
+
+
+def measured_latencies(merged):
+    """The testbench's figures for the model's, from the latest case of each part. The model steps whole cycles,
+    so a part measured in half cycles is rounded up. A window's count returns by the same handshake in every
+    state, so its latest case, taken over every window, counts in the search as well."""
+    count_return = math.ceil(merged["count_return"][1] - 1e-9)
+    return {"first_window": math.ceil(merged["first_window"][1] - 1e-9),
+            "handshake": count_return + math.ceil(merged["issue"][1] - 1e-9),
+            "bit_gap": count_return + math.ceil(merged["search_issue"][1] - 1e-9),
+            "hold": math.ceil(merged["hold"][1] - 1e-9)}
+
+
+def latency_mismatches(measured, model):
+    """Lines naming each figure on which the testbench and the loop model differ."""
+    return [f"{name}: the testbench's {measured[name]} cycles, the loop model's {cycles}"
+            for name, cycles in model.items() if measured[name] != cycles]
 
 
 def parse_unknown(text):
@@ -220,21 +253,24 @@ def synthesis(work, sources=RTL, top=TOP):
 
 
 def tables(work):
-    corners = {corner: read_band_table(ROOT / f"tests/cases/band_table_{corner}.csv") for corner in CORNERS}
+    """{name: (path of the testbench's table, VSEARCH)}; the made-up tables take VSEARCH at tt."""
+    sources = {corner: ROOT / f"tests/cases/band_table_{corner}.csv" for corner in CORNERS}
+    corners = {corner: read_band_table(path) for corner, path in sources.items()}
+    levels = {corner: read_vsearch(path) for corner, path in sources.items()}
     built = dict(corners)
     built["no_band"] = shifted(corners["tt"], NO_BAND_SHIFT_HZ)
     built["no_band_edge"] = edge_table(corners["tt"])
     built["resolution"] = resolution_table()
     paths = {}
     for name, table in built.items():
-        paths[name] = work / f"table_{name}.txt"
-        write_table(table, paths[name])
+        paths[name] = (work / f"table_{name}.txt", levels.get(name, levels["tt"]))
+        write_table(table, paths[name][0])
     return paths
 
 
-def simulate_case(work, image, name, table):
-    result = subprocess.run(["vvp", "-n", str(image), f"+case={name}", f"+table={table}"], cwd=work,
-                            capture_output=True, text=True)
+def simulate_case(work, image, name, table, vsearch):
+    result = subprocess.run(["vvp", "-n", str(image), f"+case={name}", f"+table={table}", f"+vsearch={vsearch:.4f}"],
+                            cwd=work, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (work / f"case_{name}.log").write_text(text)
     if result.returncode != 0:
@@ -272,10 +308,12 @@ def main():
 
     paths = tables(work)
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda case: simulate_case(work, image, case[0], paths[case[1]]), CASES))
+        runs = list(pool.map(lambda case: simulate_case(work, image, case[0], *paths[case[1]]), CASES))
     results = [result for result, _ in runs]
     latencies = merge_latencies([latency for _, latency in runs])
-    mismatches = latency_mismatches(latencies)
+    model = model_latencies()
+    measured = measured_latencies(latencies)
+    mismatches = latency_mismatches(measured, model)
     for line in mismatches:
         print(f"complaint: {line}")
 
@@ -288,6 +326,9 @@ def main():
         least, most = latencies[name]
         print(f"{name}_least_cycles = {least:g}")
         print(f"{name}_latest_cycles = {most:g}")
+    for name, cycles in model.items():
+        print(f"{name}_testbench_cycles = {measured[name]}")
+        print(f"{name}_model_cycles = {cycles}")
     print(f"latency_mismatches = {len(mismatches)}")
     print(f"lint_complaints = {len(lint_complaints)}")
     print(f"synthesis_complaints = {len(synthesis_complaints)}")
@@ -300,6 +341,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, MissingConstant, ValueError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

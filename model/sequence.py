@@ -18,14 +18,16 @@ HELD_CHECK_CYCLES = 8
 # CLK_REF2 is the reference divided by 2
 CLOCK_DIVIDE = 2
 
-# latencies of the logic, in CLK_REF2 cycles, taken from its synchronisers rather than from the package.
-# A count reaches the sequencer about six cycles after its window closes (the counter closes on both CLK_FB2
-# edges, then a three-flop toggle synchroniser), and the next window starts a cycle later.
+# latencies of the logic, in CLK_REF2 cycles, that the package does not hold. Each is the latest case that the
+# logic bench measures in the RTL, rounded up to a whole cycle, and the bench fails when they differ.
+# a window's close to the next window's request in the same state
 HANDSHAKE_CYCLES = 7
-# After a return the reference monitor sees its watched bit change within two CLK_REF2 and two and a half
-# CLK_FB2 cycles, the flag clears on the next CLK_REF2 edge and passes two flops, and the sequencer leaves
-# HOLD on the edge after; eight cycles is the latest case.
+# the first returning reference edge to SS_EN's rise (7.5 cycles measured)
 HOLD_CYCLES = 8
+# PRESET's rise to the first search window's request, beyond PRESET_CYCLES
+SEARCH_START_CYCLES = 3
+# the end of a bit's wait to its window's request, beyond BIT_WAIT_CYCLES
+SEARCH_ISSUE_CYCLES = 2
 
 
 class Sequence:
@@ -105,16 +107,16 @@ class Sequencer:
         once more, which the logic uses to judge whether the target lies outside every band."""
         sequence = self.sequence
         self.state.band = 1 << (sequence.band_bits - 1)
-        self.run(sequence.preset, preset=True)
+        self.run(sequence.preset + SEARCH_START_CYCLES, preset=True)
         for position in reversed(range(sequence.band_bits)):
             self.trace.setdefault("window_vctrl_v", []).append(self.state.vctrl_v)
             if self.window(sequence.window, preset=True) > sequence.count_target:
                 self.state.band &= ~(1 << position)
             if position:
                 self.state.band |= 1 << (position - 1)
-                self.run(sequence.bit_wait, preset=True)
+                self.run(sequence.bit_wait + SEARCH_ISSUE_CYCLES, preset=True)
         if self.state.band in (0, self.top_band):
-            self.run(sequence.bit_wait, preset=True)
+            self.run(sequence.bit_wait + SEARCH_ISSUE_CYCLES, preset=True)
             self.window(sequence.window, preset=True)
         return self.state.band
 

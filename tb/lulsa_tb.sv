@@ -1,6 +1,7 @@
 `timescale 1ns / 1fs
 
-// closed-loop testbench of lulsa_ctrl; +case=NAME picks the case, +table=FILE the tuning table
+// closed-loop testbench of lulsa_ctrl; +case=NAME picks the case, +table=FILE the tuning table and
+// +vsearch=VOLTS the search level of the same corner
 module lulsa_tb;
   import lulsa_pkg::*;
 
@@ -133,17 +134,44 @@ module lulsa_tb;
       count_entries++;
     end
 
-  // latencies that the loop model takes from the logic, in CLK_REF2 cycles: PRESET's rise to the next
-  // search window's request, a window's close to the next request in the same state, and the first
-  // returning reference edge to SS_EN's rise in RELOCK
+  // latencies that the loop model takes from the logic, in CLK_REF2 cycles: PRESET's rise to the search's
+  // first window request, a window's close to its count's return, the return to the next request in the
+  // same state (in the search and elsewhere), and the first returning reference edge to SS_EN's rise
   localparam real CLK_REF2_NS = 4.0 * REF_HALF;
-  real preset_rise_time = -1.0, request_fall_time = -1.0;
-  bit search_waiting = 1'b0;
-  int state_changes = 0, changes_at_fall = -1;
-  state_t state_at_fall;
-  real first_window_min = 1.0e9, first_window_max = -1.0, handshake_min = 1.0e9, handshake_max = -1.0;
-  real bit_gap_min = 1.0e9, bit_gap_max = -1.0, hold_min = 1.0e9, hold_max = -1.0;
-  int first_windows = 0, handshakes = 0, bit_gaps = 0, holds_timed = 0;
+  localparam int LATENCIES = 5;
+  localparam int FIRST_WINDOW = 0, COUNT_RETURN = 1, ISSUE = 2, SEARCH_ISSUE = 3, HOLD = 4;
+  string latency_names [0:LATENCIES-1];
+  real latency_min [0:LATENCIES-1];
+  real latency_max [0:LATENCIES-1];
+  int latency_count [0:LATENCIES-1];
+
+  initial begin
+    latency_names[FIRST_WINDOW] = "first_window";
+    latency_names[COUNT_RETURN] = "count_return";
+    latency_names[ISSUE] = "issue";
+    latency_names[SEARCH_ISSUE] = "search_issue";
+    latency_names[HOLD] = "hold";
+    for (int kind = 0; kind < LATENCIES; kind++) begin
+      latency_min[kind] = 1.0e9;
+      latency_max[kind] = -1.0;
+      latency_count[kind] = 0;
+    end
+  end
+  int holds_timed = 0;
+
+  task automatic note_latency(input int kind, input real from_time, input real to_time);
+    real cycles;
+    cycles = (to_time - from_time) / CLK_REF2_NS;
+    latency_count[kind]++;
+    if (cycles < latency_min[kind])
+      latency_min[kind] = cycles;
+    if (cycles > latency_max[kind])
+      latency_max[kind] = cycles;
+  endtask
+
+  real preset_rise_time = -1.0, request_fall_time = -1.0, ready_time = -1.0;
+  bit search_waiting = 1'b0, count_returned = 1'b0;
+  int state_changes = 0, changes_at_ready = -1;
 
   always @(state) state_changes++;
 
@@ -155,49 +183,33 @@ module lulsa_tb;
 
   always @(negedge dut.u_fb_counter.request) begin
     request_fall_time = $realtime;
-    state_at_fall = state;
-    changes_at_fall = state_changes;
+    count_returned = 1'b0;
   end
 
-  always @(posedge dut.u_fb_counter.request) begin : latency
-    real cycles;
-    if (search_waiting && state == S_SEARCH) begin
-      cycles = ($realtime - preset_rise_time) / CLK_REF2_NS;
-      first_windows++;
-      if (cycles < first_window_min)
-        first_window_min = cycles;
-      if (cycles > first_window_max)
-        first_window_max = cycles;
-    end else if (changes_at_fall == state_changes && state == S_SEARCH && state_at_fall == S_SEARCH) begin
-      cycles = ($realtime - request_fall_time) / CLK_REF2_NS;
-      bit_gaps++;
-      if (cycles < bit_gap_min)
-        bit_gap_min = cycles;
-      if (cycles > bit_gap_max)
-        bit_gap_max = cycles;
-    end
+  always @(posedge dut.u_fb_counter.ready) begin
+    note_latency(COUNT_RETURN, request_fall_time, $realtime);
+    ready_time = $realtime;
+    changes_at_ready = state_changes;
+    count_returned = 1'b1;
+  end
+
+  always @(posedge dut.u_fb_counter.request) begin
+    if (search_waiting && state == S_SEARCH)
+      note_latency(FIRST_WINDOW, preset_rise_time, $realtime);
+    else if (count_returned && changes_at_ready == state_changes && state == S_SEARCH)
+      note_latency(SEARCH_ISSUE, ready_time, $realtime);
+    else if (count_returned && changes_at_ready == state_changes
+             && (state == S_FLL || state == S_TRACK || state == S_LOCKED || state == S_RELOCK))
+      note_latency(ISSUE, ready_time, $realtime);
     search_waiting = 1'b0;
-    if (changes_at_fall == state_changes && state == state_at_fall
-        && (state == S_FLL || state == S_TRACK || state == S_LOCKED || state == S_RELOCK)) begin
-      cycles = ($realtime - request_fall_time) / CLK_REF2_NS;
-      handshakes++;
-      if (cycles < handshake_min)
-        handshake_min = cycles;
-      if (cycles > handshake_max)
-        handshake_max = cycles;
-    end
+    count_returned = 1'b0;
   end
 
   task automatic time_hold();
-    real cycles;
-    if (ss_rise_time <= return_time)
-      return;
-    cycles = (ss_rise_time - return_time) / CLK_REF2_NS;
-    holds_timed++;
-    if (cycles < hold_min)
-      hold_min = cycles;
-    if (cycles > hold_max)
-      hold_max = cycles;
+    if (ss_rise_time > return_time) begin
+      holds_timed++;
+      note_latency(HOLD, return_time, ss_rise_time);
+    end
   endtask
 
   // bus
@@ -572,11 +584,13 @@ module lulsa_tb;
     `WAIT_FOR(state == S_LOCKED, 4000.0)
     check(state == S_LOCKED && locked === 1'b1 && lol === 1'b0, "lock not kept across a stop in HOLD");
 
-    // FAIL stays FAIL: band 0 set through the registers cannot reach 4 GHz
-    reg_write(2'd1, 16'd0);
-    reg_write(2'd0, 16'h0007);
-    `WAIT_FOR(state == S_FAIL, 40000.0)
-    check(state == S_FAIL, "FAIL not reached on band 0");
+    // FAIL stays FAIL: a restart with CLK_FB2 stopped ends in FAIL, which must outlast the dropout after
+    // CLK_FB2 runs again
+    vco.fb_stopped = 1'b1;
+    reg_write(2'd0, 16'h0003);
+    `WAIT_FOR(state == S_FAIL, 20000.0)
+    vco.fb_stopped = 1'b0;
+    check(state == S_FAIL, "FAIL not reached with CLK_FB2 stopped");
     fork
       drop_reference(lengths[0]);
     join_none
@@ -646,6 +660,21 @@ module lulsa_tb;
       check(fll_rises == flls, $sformatf("FLL_EN rose after %0d missing edges", missing));
       check(lol_rises == lols, $sformatf("lol after %0d missing edges", missing));
     end
+  endtask
+
+  // returns from lock with CLK_FB2 moved against CLK_REF2 over 16 ns in 0.5 ns steps, with dropouts of an even
+  // and an odd number of reference cycles, for the latest HOLD
+  task automatic case_return_phases();
+    real lock_us;
+    cold_start(12.0, lock_us);
+    for (int step = 0; step < 64; step++) begin
+      `WAIT_FOR(state == S_LOCKED, 20000.0)
+      check(state == S_LOCKED, $sformatf("not locked before return %0d", step));
+      vco.fb2_delay = 1.0 + 0.5 * (step / 2);
+      repeat (8) @(posedge clk_ref2);
+      dropout_here(250 + step % 2, 0.0);
+    end
+    check(holds_timed == 64, $sformatf("%0d of 64 returns timed", holds_timed));
   endtask
 
   // equal frequencies, CLK_FB2 moved against CLK_REF2 over 16 ns in 50 ps steps with random resolution
@@ -728,6 +757,10 @@ module lulsa_tb;
       $display("error: tuning table %s unreadable (%0d points)", table_path, points);
       $finish(1);
     end
+    if (!$value$plusargs("vsearch=%f", vco.vsearch) || vco.vsearch < 0.4 || vco.vsearch > 1.3) begin
+      $display("error: no +vsearch within the control range");
+      $finish(1);
+    end
     vco.vctrl = vco.vsearch;
     vco.vc1 = vco.vsearch;
 
@@ -753,6 +786,8 @@ module lulsa_tb;
       case_offset_return(125.0e6);
     else if (case_name == "missing_edges")
       case_missing_edges();
+    else if (case_name == "return_phases")
+      case_return_phases();
     else if (case_name == "phase_sweep")
       case_phase_sweep();
     else if (case_name == "count_resolution")
@@ -762,10 +797,9 @@ module lulsa_tb;
       $finish(1);
     end
 
-    $display("latency %s first_window %0d %0.3f %0.3f", case_name, first_windows, first_window_min, first_window_max);
-    $display("latency %s bit_gap %0d %0.3f %0.3f", case_name, bit_gaps, bit_gap_min, bit_gap_max);
-    $display("latency %s handshake %0d %0.3f %0.3f", case_name, handshakes, handshake_min, handshake_max);
-    $display("latency %s hold %0d %0.3f %0.3f", case_name, holds_timed, hold_min, hold_max);
+    for (int kind = 0; kind < LATENCIES; kind++)
+      $display("latency %s %s %0d %0.3f %0.3f", case_name, latency_names[kind], latency_count[kind],
+               latency_min[kind], latency_max[kind]);
     $display("case %s %s checks=%0d failed=%0d time_us=%0.1f", case_name, failures == 0 ? "pass" : "miss",
              checks, failures, $realtime / 1000.0);
     $finish(0);

@@ -27,11 +27,12 @@ def full_rows():
 def test_committed_tt_table():
     table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
     assert sorted(table) == list(range(8))
-    assert [vctrl for vctrl, _ in table[0]] == [0.4, 1.1, 1.3]
-    assert table[0][1][1] == pytest.approx(3.676153 * GHZ)
+    assert [vctrl for vctrl, _ in table[0]] == [0.4, 0.45, 0.65, 0.85, 1.05, 1.25, 1.3]
+    assert table[0][3][1] == pytest.approx(3.865010 * GHZ)
     # a higher VCTRL tunes lower, a higher band higher
-    assert table[5][0][1] > table[5][2][1]
-    assert table[6][1][1] > table[5][1][1]
+    assert table[5][0][1] > table[5][6][1]
+    assert table[6][3][1] > table[5][3][1]
+    assert logic_bench.read_vsearch(ROOT / "tests/cases/band_table_tt.csv") == pytest.approx(0.9448)
 
 
 @pytest.mark.parametrize("corner", logic_bench.CORNERS)
@@ -73,6 +74,22 @@ def test_damaged_table_fails(tmp_path, damage):
         logic_bench.read_band_table(write_csv(tmp_path / "table.csv", rows, header))
 
 
+@pytest.mark.parametrize("lines, expected", [(["# vsearch_v = 0.8367"], 0.8367), (["# vsearch_v = 1.0353"], 1.0353)])
+def test_vsearch_line(tmp_path, lines, expected):
+    path = write_csv(tmp_path / "table.csv", full_rows())
+    path.write_text("\n".join(lines) + "\n" + path.read_text())
+    assert logic_bench.read_vsearch(path) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lines", [[], ["# vsearch_v = 0.9", "# vsearch_v = 0.9"], ["# vsearch_v = low"],
+                                   ["# vsearch_v = 1.8"]])
+def test_missing_or_bad_vsearch_fails(tmp_path, lines):
+    path = write_csv(tmp_path / "table.csv", full_rows())
+    path.write_text("\n".join(lines) + "\n" + path.read_text())
+    with pytest.raises(ValueError):
+        logic_bench.read_vsearch(path)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(OSError):
         logic_bench.read_band_table(tmp_path / "absent.csv")
@@ -86,7 +103,7 @@ def test_edge_table_puts_band_zero_at_its_floor():
     assert min(frequency for _, frequency in edge[0]) == pytest.approx(4.04 * GHZ)
     # every band moves by the same amount
     offset = edge[5][1][1] - table[5][1][1]
-    assert offset == pytest.approx(4.04 * GHZ - table[0][2][1])
+    assert offset == pytest.approx(4.04 * GHZ - table[0][-1][1])
 
 
 def test_resolution_table():
@@ -133,8 +150,9 @@ def test_unreadable_unknown_outputs_fails(text):
 
 LATENCY_TEXT = """note nominal: locked after 6.20 us on band 5
 latency nominal first_window 1 23.000 23.000
-latency nominal bit_gap 2 15.000 17.000
-latency nominal handshake 6 6.000 7.000
+latency nominal count_return 6 4.000 6.000
+latency nominal issue 5 1.000 1.000
+latency nominal search_issue 2 11.000 11.000
 latency nominal hold 0 1000000000.000 -1.000
 case nominal pass checks=15 failed=0 time_us=47.5
 """
@@ -143,8 +161,8 @@ case nominal pass checks=15 failed=0 time_us=47.5
 def test_latency_lines():
     found = logic_bench.parse_latencies(LATENCY_TEXT)
     assert found["first_window"] == (1, 23.0, 23.0)
-    assert found["bit_gap"] == (2, 15.0, 17.0)
-    assert found["handshake"] == (6, 6.0, 7.0)
+    assert found["count_return"] == (6, 4.0, 6.0)
+    assert found["search_issue"] == (2, 11.0, 11.0)
     assert found["hold"][0] == 0
 
 
@@ -154,29 +172,29 @@ def test_damaged_latency_lines_fail(damage):
     if damage == "missing":
         lines = [line for line in lines if " hold " not in line]
     elif damage == "garbled":
-        lines[3] = "latency nominal handshake 6 six 7.000"
+        lines[2] = "latency nominal count_return 6 four 6.000"
     elif damage == "repeated":
-        lines.append(lines[3])
+        lines.append(lines[2])
     elif damage == "reversed":
-        lines[3] = "latency nominal handshake 6 7.000 6.000"
+        lines[2] = "latency nominal count_return 6 6.000 4.000"
     else:
-        lines[3] = "latency nominal shake 6 6.000 7.000"
+        lines[2] = "latency nominal return 6 4.000 6.000"
     with pytest.raises(logic_bench.BenchError):
         logic_bench.parse_latencies("\n".join(lines))
 
 
-def runs_of(handshakes, holds):
-    return [{"first_window": (1, 23.0, 23.0), "bit_gap": (2, 15.0, 16.0), "handshake": handshake, "hold": hold}
-            for handshake, hold in zip(handshakes, holds)]
+def runs_of(returns, holds):
+    return [{"first_window": (1, 23.0, 23.0), "count_return": count_return, "issue": (3, 1.0, 1.0),
+             "search_issue": (2, 11.0, 11.0), "hold": hold} for count_return, hold in zip(returns, holds)]
 
 
 def test_latencies_merge_over_cases_in_either_order():
-    handshakes = [(4, 6.0, 6.0), (9, 5.0, 7.0), (0, 1e9, -1.0)]
+    returns = [(4, 5.0, 5.0), (9, 4.0, 6.0), (0, 1e9, -1.0)]
     holds = [(0, 1e9, -1.0), (3, 6.0, 7.5), (1, 5.5, 5.5)]
-    forward = logic_bench.merge_latencies(runs_of(handshakes, holds))
-    backward = logic_bench.merge_latencies(runs_of(handshakes[::-1], holds[::-1]))
+    forward = logic_bench.merge_latencies(runs_of(returns, holds))
+    backward = logic_bench.merge_latencies(runs_of(returns[::-1], holds[::-1]))
     assert forward == backward
-    assert forward["handshake"] == (5.0, 7.0)
+    assert forward["count_return"] == (4.0, 6.0)
     assert forward["hold"] == (5.5, 7.5)
 
 
@@ -185,13 +203,37 @@ def test_a_latency_no_case_timed_fails():
         logic_bench.merge_latencies(runs_of([(4, 6.0, 6.0)], [(0, 1e9, -1.0)]))
 
 
-def test_model_latencies_are_compared_rounded_up():
-    merged = {"handshake": (5.0, 7.0), "hold": (5.5, 7.5)}
-    assert logic_bench.latency_mismatches(merged, {"handshake": 7, "hold": 8}) == []
-    assert len(logic_bench.latency_mismatches(merged, {"handshake": 6, "hold": 8})) == 1
-    assert len(logic_bench.latency_mismatches(merged, {"handshake": 7, "hold": 7})) == 1
-    assert len(logic_bench.latency_mismatches({"handshake": (6.0, 8.5), "hold": (5.5, 7.5)},
-                                              {"handshake": 7, "hold": 8})) == 1
+def test_measured_figures_from_their_parts():
+    merged = {"first_window": (23.0, 23.0), "count_return": (4.0, 6.0), "issue": (1.0, 1.0),
+              "search_issue": (11.0, 11.0), "hold": (5.5, 7.5)}
+    assert logic_bench.measured_latencies(merged) == {"first_window": 23, "handshake": 7, "bit_gap": 17, "hold": 8}
+    merged["count_return"] = (4.0, 5.0)
+    merged["hold"] = (5.5, 8.5)
+    assert logic_bench.measured_latencies(merged) == {"first_window": 23, "handshake": 6, "bit_gap": 16, "hold": 9}
+
+
+def test_model_latencies_from_the_package(tmp_path):
+    source = (ROOT / "rtl/lulsa_pkg.sv").read_text()
+    path = tmp_path / "lulsa_pkg.sv"
+    path.write_text(re.sub(r"PRESET_CYCLES = \d+;", "PRESET_CYCLES = 11;", source))
+    model = logic_bench.model_latencies(path)
+    assert model["first_window"] == 11 + logic_bench.SEARCH_START_CYCLES
+    path.write_text(re.sub(r"BIT_WAIT_CYCLES = \d+;", "BIT_WAIT_CYCLES = 5;", source))
+    model = logic_bench.model_latencies(path)
+    assert model["bit_gap"] == logic_bench.HANDSHAKE_CYCLES + 5 + logic_bench.SEARCH_ISSUE_CYCLES
+    path.write_text(source.replace("BIT_WAIT_CYCLES", "BIT_PAUSE_CYCLES"))
+    with pytest.raises(logic_bench.MissingConstant):
+        logic_bench.model_latencies(path)
+
+
+def test_a_differing_model_figure_is_named():
+    measured = {"first_window": 23, "handshake": 7, "bit_gap": 17, "hold": 8}
+    assert logic_bench.latency_mismatches(measured, dict(measured)) == []
+    for name in measured:
+        model = dict(measured)
+        model[name] += 1
+        found = logic_bench.latency_mismatches(measured, model)
+        assert len(found) == 1 and found[0].startswith(name)
 
 
 def test_tool_complaints():
@@ -256,8 +298,9 @@ def compile_and_run(tmp_path, rtl_root, case, table):
     image = tmp_path / "tb.vvp"
     sources = [str(rtl_root / name) for name in logic_bench.RTL] + [str(ROOT / name) for name in logic_bench.TESTBENCH]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lulsa_tb", *sources], check=True)
-    result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", f"+table={table}"], cwd=tmp_path,
-                            capture_output=True, text=True, check=True)
+    vsearch = logic_bench.read_vsearch(ROOT / "tests/cases/band_table_tt.csv")
+    result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", f"+table={table}", f"+vsearch={vsearch}"],
+                            cwd=tmp_path, capture_output=True, text=True, check=True)
     return logic_bench.parse_case(result.stdout), logic_bench.parse_latencies(result.stdout)
 
 
@@ -273,7 +316,7 @@ def test_corner_case_passes_on_the_design(tmp_path):
     # the first search window is requested three cycles after the preset wait
     preset = int(re.search(r"PRESET_CYCLES = (\d+);", (ROOT / "rtl/lulsa_pkg.sv").read_text()).group(1))
     assert latencies["first_window"] == (1, preset + 3, preset + 3)
-    assert latencies["handshake"][0] > 0 and latencies["handshake"][2] <= logic_bench.HANDSHAKE_CYCLES
+    assert latencies["count_return"][0] > 0 and latencies["issue"][1:] == (1.0, 1.0)
 
 
 def test_corner_case_catches_the_reversed_search(tmp_path):
@@ -283,3 +326,15 @@ def test_corner_case_catches_the_reversed_search(tmp_path):
     subprocess.run(["patch", "-p1"], cwd=patched, input=patch, text=True, check=True, capture_output=True)
     (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "corner_tt", tt_table(tmp_path))
     assert name == "corner_tt" and not passed and failed > 0
+
+
+def test_testbench_without_vsearch_fails(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed"
+    image = tmp_path / "tb.vvp"
+    sources = [str(ROOT / name) for name in logic_bench.RTL + logic_bench.TESTBENCH]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "lulsa_tb", *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), "+case=corner_tt", f"+table={tt_table(tmp_path)}"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert "no +vsearch" in result.stdout
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case(result.stdout)
