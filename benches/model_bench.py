@@ -406,7 +406,7 @@ def package_constant(name, path=PACKAGE):
 
 def first_window():
     """PRESET's rise to the first search window's opening and closing, in seconds."""
-    opening = (package_constant("PRESET_CYCLES") + package_constant("BIT_WAIT_CYCLES")) * CLK_REF2_PERIOD
+    opening = (package_constant("PRESET_CYCLES") + model.sequence.SEARCH_START_CYCLES) * CLK_REF2_PERIOD
     return opening, opening + package_constant("WINDOW_CYCLES") * CLK_REF2_PERIOD
 
 

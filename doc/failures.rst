@@ -390,6 +390,32 @@ Neighbour band tried after a dropout
    helper ran VCTRL into the rail and a short window read within one while it slewed, so it locked 26 MHz
    off (case return_20mhz, phase error 124 ps). The rule now counts relapses instead.
 
+First search window opened close to C1's settling (DR14)
+   The open list gave the first search window as opening about 50 ns before C1 settled at ss, 1.71 V and
+   -40 C, from a wait of 8 cycles. The logic bench measured the window's request 19 cycles (304 ns) after
+   PRESET with PRESET_CYCLES at 16, because the search's start and the request are each registered. The
+   preset settling bench (bias and loop_filter, 2 pF on VCTRL) put C1 within 5 mV of VSEARCH 177.5 ns
+   after PRESET from 0 V and 72.3 ns from 1.71 V at that crossing, and VCTRL 160.5 and 53.1 ns. PRESET_CYCLES
+   is now 20, so the request comes 368 ns after PRESET, twice the slowest settling.
+
+Band 0 at its table's end read as locked 2.8 MHz slow
+   With the band tables of the seven-point oscillator runs, band 0 at tt reaches 3.997 GHz at VCTRL =
+   0.4 V, the table's end, where the testbench's oscillator stops tuning. The dropouts case forced band 0
+   through the registers to reach FAIL. The helper ran VCTRL to the rail, the short windows read within one
+   count, and the long windows, whose error limit of two counts is 3.9 MHz, did not show two errors in a
+   row within 40 us, so the sequencer stayed in LOCKED (logic bench). The case now reaches FAIL with
+   CLK_FB2 stopped, which does not depend on the table. An oscillator held at a rail within about 3.9 MHz
+   of 4.000 GHz still reads as locked, and this is listed as open.
+
+FLL_EN late after a stop in SETTLE
+   With each corner's VSEARCH from the oscillator runs in the testbench, in place of a fixed 1.1 V, the
+   dropouts case saw FLL_EN fall 101.5 ns after the first missing reference edge in SETTLE, for both
+   dropout lengths, against the testbench's 100 ns (logic bench). The watched bit had last changed 8 ns
+   before the stop, just after a falling CLK_FB2 edge, which is the latest phase (96 ns at 62.5 MHz). The
+   helper pump runs on without reference edges and slowed the oscillator by about 6% before lor rose, which
+   stretched the CLK_FB2 cycles that lor counts. SS_EN, whose pump stops with the reference, fell within
+   88 ns. This is not fixed and the logic bench's failure count is 2.
+
 Loop model
 ----------
 
@@ -402,6 +428,13 @@ Bandwidth over the gain window on the first loop's gain
    gives 3.23 to 6.35 MHz at the same gains. Gm must be re-set to the centring gain that the model prints
    at each measured corner, and the spread of A Kv that the window covers must shrink. No measured corner
    has been run yet, so this is not an attempt at the bandwidth row.
+
+Search latencies left out of the model
+   The model opened the first search window PRESET_CYCLES after PRESET and each later bit's window
+   BIT_WAIT_CYCLES after the handshake, 3 and up to 2 cycles earlier than the RTL (logic bench, latencies
+   measured in Icarus). It now adds both, and the model bench reads the preset's settling at the same
+   opening. The handshake's 7 cycles and the hold's 8 matched the latest measured cases (6 plus 1, and 7.5
+   rounded up).
 
 Loop gain and model bench
 -------------------------

@@ -77,10 +77,12 @@ Sequence
 --------
 
 The model follows the sequencer's states. Every count below is a package constant, in CLK_REF2 cycles of
-two reference periods. Two latencies of the logic are the model's own: a count reaches the sequencer 7
-cycles after its window closes (the counter's closing on both CLK_FB2 edges and a three-flop toggle
-synchroniser), and SS_EN rises 8 cycles after the reference returns (the reference monitor's watched bit,
-its two CLK_FB2 flops, the flag's two flops and the sequencer's own edge, in the latest case).
+two reference periods. Four latencies of the logic are not in the package and are held in
+``model/sequence.py``. The next window starts 7 cycles after a window closes, the first search window 3
+cycles after PRESET_CYCLES, each later bit's window 2 cycles after BIT_WAIT_CYCLES (on top of the 7), and
+SS_EN rises 8 cycles after the first returning reference edge. Each is the latest case that the logic bench
+measures in the RTL, rounded up to a whole cycle, and the logic bench fails when they differ (the control
+logic's own description, Latencies).
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +93,9 @@ its two CLK_FB2 flops, the flag's two flops and the sequencer's own edge, in the
    * - Start-up
      - STARTUP_CYCLES with EN high, band 0, VCTRL at its reset value and no pump.
    * - Search
-     - PRESET rises with the top bit set. After PRESET_CYCLES the first window of WINDOW_CYCLES counts,
+     - PRESET rises with the top bit set. After PRESET_CYCLES + 3 the first window of WINDOW_CYCLES counts,
        and the bit is dropped if the count exceeds COUNT_TARGET. Each lower bit is then set, waits
-       BIT_WAIT_CYCLES and is counted the same way. A search that ends on the lowest or highest band counts
+       BIT_WAIT_CYCLES + 2 and is counted the same way. A search that ends on the lowest or highest band counts
        once more.
    * - FLL
      - PRESET low and FLL_EN high. Windows run back to back until one is within LOCK_TOLERANCE of
@@ -218,5 +220,6 @@ linear figures of ``synthetic_tt`` span 3.12 to 5.88 MHz, while the discrete loo
 On this machine one call took 0.35 to 0.4 s of CPU for ``cold_start``, 0.7 to 0.85 s for ``relock``, 0.01 s
 for ``bandwidth_and_peaking`` and about 0.7 s for the three discrete responses.
 
-With VSEARCH at 0.85 V, a start from 0 V and a 50 ns preset time constant, VCTRL sits 5 mV below VSEARCH
-when the first search window opens (1.8 MHz at -342 MHz/V, under a tenth of a count).
+With VSEARCH at 0.85 V, a start from 0 V and a 50 ns preset time constant, VCTRL sits 0.54 mV below
+VSEARCH when the first search window opens 23 cycles after PRESET (0.2 MHz at -342 MHz/V, under a hundredth
+of a count; test_model_sequence, synthetic corner).

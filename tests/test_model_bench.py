@@ -292,3 +292,12 @@ def test_kv_points_step_off_a_table_point():
     assert low == pytest.approx(0.95)
     low, high = bench.kv_points(0.97, [0.4, 0.945, 1.3])
     assert low == pytest.approx(0.941)
+
+
+def test_first_window_opens_with_the_search_start():
+    # PRESET_CYCLES and the search's start of 3 cycles, then WINDOW_CYCLES, each of 16 ns
+    preset = bench.package_constant("PRESET_CYCLES")
+    window = bench.package_constant("WINDOW_CYCLES")
+    opening, closing = bench.first_window()
+    assert opening == pytest.approx((preset + 3) * 16 * NS)
+    assert closing - opening == pytest.approx(window * 16 * NS)

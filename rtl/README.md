@@ -77,8 +77,28 @@ to FAIL.
 
 The search starts from band 4 with PRESET high. For each bit from the top it waits (PRESET_CYCLES for the
 first, BIT_WAIT_CYCLES for the others), counts one short window, and clears the bit if the count exceeds
-COUNT_TARGET. When it ends on band 0 or 7, one more window is counted there, and a count BAND_REACH or more
+COUNT_TARGET. The first window is requested PRESET_CYCLES + 3 cycles (368 ns) after PRESET rises. That is
+twice the slowest settling of VCTRL and C1 to within 5 mV of VSEARCH found on bias and loop_filter, 177 ns
+at ss, 1.71 V and -40 C from a discharged filter (`make preset-settling`, schematic, and the crossings). When it ends on band 0 or 7, one more window is counted there, and a count BAND_REACH or more
 above (band 0) or below (band 7) the target ends in FAIL, since no band tunes that far from VSEARCH.
+
+## Latencies
+
+The loop model steps whole CLK_REF2 cycles and takes the latencies below from the logic, since the package
+does not hold them. The logic bench measures each in the RTL over all of its cases and fails when the
+latest case, rounded up to a whole cycle, differs from the model's figure. The count's return is taken
+over every window, in every state, so that the search is held to the latest phase as well.
+
+| Latency | From | To | Measured | Model |
+|---|---|---|---|---|
+| first search window | PRESET rises | the window's request | PRESET_CYCLES + 3 | PRESET_CYCLES + 3 |
+| count return | a window's close | ready | 4 to 6 | |
+| next window, outside the search | ready | the next request in the same state | 1 | 7 from a close |
+| next window, in the search | ready | the next bit's request | BIT_WAIT_CYCLES + 3 | 7 + BIT_WAIT_CYCLES + 2 from a close |
+| hold | the first returning reference edge | SS_EN rises in RELOCK | 5.5 to 7.5 | 8 |
+
+The hold was measured over 64 returns from lock with CLK_FB2 moved against CLK_REF2 in 0.5 ns steps over
+16 ns, after dropouts of 250 and 251 reference cycles, and over the dropout cases.
 
 ## Lock and loss of lock
 
@@ -100,7 +120,9 @@ within one.
 ref_monitor watches a bit that changes every second CLK_REF2 cycle. Its first synchroniser stage samples on
 the falling edge of CLK_FB2, and lor rises after LOR_FB2_CYCLES cycles without a change. In the logic
 bench's dropouts (RTL in Icarus, 40 stops with SS_EN high) SS_EN fell at most 88 ns after the first missing
-reference edge, against 100 ns required. lor clears FLL_EN and SS_EN directly, voids the open window, and
+reference edge, against 100 ns required. FLL_EN fell 101.5 ns after a stop in SETTLE with the tuning tables
+of the seven-point oscillator runs, because the helper pump drives the oscillator slow once the reference
+edges stop and so stretches the CLK_FB2 cycles that lor counts. This case is an open miss. lor clears FLL_EN and SS_EN directly, voids the open window, and
 sets a flag on CLK_REF2 that is seen at the first edge after the return. The sequencer then enters HOLD,
 clears the flag there, and resumes by the state that was interrupted:
 
