@@ -121,8 +121,9 @@ ref_monitor watches a bit that changes every second CLK_REF2 cycle. Its first sy
 the falling edge of CLK_FB2, and lor rises after LOR_FB2_CYCLES cycles without a change. In the logic
 bench's dropouts (RTL in Icarus, 40 stops with SS_EN high) SS_EN fell at most 88 ns after the first missing
 reference edge, against 100 ns required. FLL_EN fell 101.5 ns after a stop in SETTLE with the tuning tables
-of the seven-point oscillator runs, because the helper pump drives the oscillator slow once the reference
-edges stop and so stretches the CLK_FB2 cycles that lor counts. This case is an open miss. lor clears FLL_EN and SS_EN directly, voids the open window, and
+and VSEARCH of the seven-point oscillator runs. The helper pump runs on without reference edges and slowed
+the oscillator by about 6% before lor rose, which stretches the CLK_FB2 cycles that lor counts. This is an
+open miss. lor clears FLL_EN and SS_EN directly, voids the open window, and
 sets a flag on CLK_REF2 that is seen at the first edge after the return. The sequencer then enters HOLD,
 clears the flag there, and resumes by the state that was interrupted:
 
