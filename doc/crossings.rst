@@ -120,7 +120,7 @@ ss_hot      0.837 V   112.4 ns       146.5 ns       112.4 ns       136.9 ns     
 ff_cold     1.035 V   101.2 ns       130.1 ns       98.0 ns        128.4 ns       58.0 ns
 ==========  ========  =============  =============  =============  =============  =============
 
-From 0 V the cold corners, where VSEARCH is highest, are the slowest. Every run took under 2 s of CPU.
+From 0 V the cold corners, where VSEARCH is highest, are the slowest. Every run took about 2 s of CPU.
 The first search window is requested 368 ns after PRESET.
 
 No block stopped working and no row that was run was missed at any crossing.

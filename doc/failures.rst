@@ -391,8 +391,8 @@ Neighbour band tried after a dropout
    off (case return_20mhz, phase error 124 ps). The rule now counts relapses instead.
 
 First search window opened close to C1's settling (DR14)
-   The open list gave the first search window as opening about 50 ns before C1 settled at ss, 1.71 V and
-   -40 C, from a wait of 8 cycles. The logic bench measured the window's request 19 cycles (304 ns) after
+   The open list had the first search window opening about 50 ns before C1 settled at ss, 1.71 V and
+   -40 C, on the design review's wait of 8 cycles (DR14). The logic bench measured the window's request 19 cycles (304 ns) after
    PRESET with PRESET_CYCLES at 16, because the search's start and the request are each registered. The
    preset settling bench (bias and loop_filter, 2 pF on VCTRL) put C1 within 5 mV of VSEARCH 177.5 ns
    after PRESET from 0 V and 72.3 ns from 1.71 V at that crossing, and VCTRL 160.5 and 53.1 ns. PRESET_CYCLES
