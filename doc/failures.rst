@@ -414,7 +414,12 @@ FLL_EN late after a stop in SETTLE
    before the stop, just after a falling CLK_FB2 edge, which is the latest phase (96 ns at 62.5 MHz). The
    helper pump runs on without reference edges and slowed the oscillator by about 6% before lor rose, which
    stretched the CLK_FB2 cycles that lor counts. SS_EN, whose pump stops with the reference, fell within
-   88 ns. This is not fixed and the logic bench's failure count is 2.
+   88 ns. ref_monitor now watches a two-bit Gray count of CLK_REF2 cycles instead of one bit that changed
+   every second cycle, so a stop shows one cycle sooner, and lor needs three quiet CLK_FB2 cycles instead
+   of four. A sample on a change is wrong in one bit at most, so in lock no more than two samples agree
+   and a false lor would need CLK_FB2 near three times CLK_REF2. FLL_EN now falls at most 84.6 ns and
+   SS_EN at most 80.0 ns after the stop, and the returning reference raises SS_EN one cycle sooner
+   (HOLD_CYCLES 7 in the loop model, 6.5 cycles measured) (logic bench, failures 0).
 
 Loop model
 ----------

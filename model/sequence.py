@@ -22,8 +22,8 @@ CLOCK_DIVIDE = 2
 # logic bench measures in the RTL, rounded up to a whole cycle, and the bench fails when they differ.
 # a window's close to the next window's request in the same state
 HANDSHAKE_CYCLES = 7
-# the first returning reference edge to SS_EN's rise (7.5 cycles measured)
-HOLD_CYCLES = 8
+# the first returning reference edge to SS_EN's rise (6.5 cycles measured)
+HOLD_CYCLES = 7
 # PRESET's rise to the first search window's request, beyond PRESET_CYCLES
 SEARCH_START_CYCLES = 3
 # the end of a bit's wait to its window's request, beyond BIT_WAIT_CYCLES

@@ -32,7 +32,8 @@ package lulsa_pkg;
   localparam int ERROR_WINDOWS = 2;
 
   // loss of reference and holdover
-  localparam int LOR_FB2_CYCLES = 4;
+  // CLK_FB2 cycles without a change of the watched pair; a false lor needs CLK_FB2 near three times CLK_REF2
+  localparam int LOR_FB2_CYCLES = 3;
   localparam int RELOCK_WAIT_CYCLES = 32;
 
   // feedback counter: CLK_REF2 cycles after a window closes before CLK_FB2 counts as stopped, and the widths

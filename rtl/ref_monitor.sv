@@ -12,32 +12,35 @@ module ref_monitor
 
   localparam int QUIET_BITS = $clog2(LOR_FB2_CYCLES + 1);
 
-  // watched bit, changing every second CLK_REF2 cycle
-  logic [1:0] divider;
+  // watched pair, a two-bit Gray count of CLK_REF2 cycles
+  // The pair changes every cycle, yet each bit holds for two, so a sample taken on a change can be wrong in
+  // one bit alone and reads as the old or the new state. In lock at most two samples in a row agree.
+  logic [1:0] gray;
 
   always_ff @(posedge clk_ref2 or negedge rst_ref_n)
     if (!rst_ref_n)
-      divider <= '0;
+      gray <= '0;
     else
-      divider <= divider + 2'd1;
+      gray <= {gray[0], ~gray[1]};
 
-  // the first stage samples on the falling edge, so that lor (and with it SS_EN) falls within 100 ns of a
-  // stop in every phase; half a CLK_FB2 cycle (8 ns) is ample to resolve
-  logic first_stage;
+  // the first stage samples on the falling edge, so that lor (and with it SS_EN and FLL_EN) falls within
+  // 100 ns of a stop in every phase; half a CLK_FB2 cycle (8 ns) is ample to resolve
+  logic [1:0] first_stage;
 
   always_ff @(negedge clk_fb2 or negedge rst_fb_n)
     if (!rst_fb_n)
-      first_stage <= 1'b0;
+      first_stage <= '0;
     else
-      first_stage <= divider[1];
+      first_stage <= gray;
 
-  logic sampled, previous, armed, lor_set;
+  logic [1:0] sampled, previous;
+  logic armed, lor_set;
   logic [QUIET_BITS-1:0] quiet;
 
   always_ff @(posedge clk_fb2 or negedge rst_fb_n)
     if (!rst_fb_n) begin
-      sampled <= 1'b0;
-      previous <= 1'b0;
+      sampled <= '0;
+      previous <= '0;
       armed <= 1'b0;
       quiet <= '0;
       lor <= 1'b0;

@@ -88,7 +88,8 @@ module lulsa_tb;
   int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, ss_rises = 0;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
   int handover_errors = 0;
-  real worst_ss_delay = 0.0;
+  real worst_ss_delay = 0.0, worst_fll_delay = 0.0;
+  int fll_stops = 0;
   int ss_stops = 0;
 
   always @(state)
@@ -328,6 +329,10 @@ module lulsa_tb;
         if (ss_was)
           check(ss_en === 1'b0 && ss_fall_time - stop <= 100.0,
                 $sformatf("SS_EN fell %0.1f ns after the stop in state %0d", ss_fall_time - stop, interrupted));
+        if (fll_was)
+          fll_stops++;
+        if (fll_was && fll_fall_time - stop > worst_fll_delay)
+          worst_fll_delay = fll_fall_time - stop;
         if (fll_was)
           check(fll_en === 1'b0 && fll_fall_time - stop <= 100.0,
                 $sformatf("FLL_EN fell %0.1f ns after the stop in state %0d", fll_fall_time - stop, interrupted));
@@ -601,6 +606,8 @@ module lulsa_tb;
     check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
     $display("note %s: %0d stops with SS_EN high, SS_EN fell at most %0.1f ns after the reference stopped", case_name,
              ss_stops, worst_ss_delay);
+    $display("note %s: %0d stops with FLL_EN high, FLL_EN fell at most %0.1f ns after the reference stopped",
+             case_name, fll_stops, worst_fll_delay);
   endtask
 
   // oscillator returning off frequency: the FLL must run again

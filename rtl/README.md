@@ -117,14 +117,18 @@ within one.
 
 ## Loss of reference
 
-ref_monitor watches a bit that changes every second CLK_REF2 cycle. Its first synchroniser stage samples on
-the falling edge of CLK_FB2, and lor rises after LOR_FB2_CYCLES cycles without a change. In the logic
-bench's dropouts (RTL in Icarus, 40 stops with SS_EN high) SS_EN fell at most 88 ns after the first missing
-reference edge, against 100 ns required. FLL_EN fell 101.5 ns after a stop in SETTLE with the tuning tables
-and VSEARCH of the seven-point oscillator runs. The helper pump runs on without reference edges and slowed
-the oscillator by about 6% before lor rose, which stretches the CLK_FB2 cycles that lor counts. This is an
-open miss. lor clears FLL_EN and SS_EN directly, voids the open window, and
-sets a flag on CLK_REF2 that is seen at the first edge after the return. The sequencer then enters HOLD,
+ref_monitor watches a two-bit Gray count of CLK_REF2 cycles. The pair changes every cycle while each bit
+holds for two, so a sample taken on a change is wrong in one bit at most and reads as the old or the new
+state. In lock no more than two samples in a row agree, and a false lor would need CLK_FB2 near three times
+CLK_REF2. The first synchroniser stage samples on the falling edge of CLK_FB2, and lor rises after
+LOR_FB2_CYCLES cycles without a change. In the logic bench's dropouts (RTL in Icarus, with the seven-point
+tuning tables and each corner's VSEARCH) SS_EN fell at most 80.0 ns after the first missing reference edge
+(40 stops with SS_EN high) and FLL_EN at most 84.6 ns (6 stops with FLL_EN high), against 100 ns required.
+The helper pump runs on without reference edges and slows the oscillator during the stop, which stretches
+the CLK_FB2 cycles that lor counts, so the margin is kept for that case.
+
+lor clears FLL_EN and SS_EN directly, voids the open window, and sets a flag on CLK_REF2 that is seen at the
+first edge after the return. The sequencer then enters HOLD,
 clears the flag there, and resumes by the state that was interrupted:
 
 | Interrupted | Resumes in |
