@@ -1,6 +1,7 @@
 `timescale 1ns / 1fs
 
-// closed-loop testbench of lulsa_ctrl; +case=NAME picks the case, +table=FILE the tuning table
+// closed-loop testbench of lulsa_ctrl; +case=NAME picks the case, +table=FILE the tuning table and
+// +vsearch=VOLTS the search level of the same corner
 module lulsa_tb;
   import lulsa_pkg::*;
 
@@ -33,6 +34,7 @@ module lulsa_tb;
   real ref_start = 1.3;
   bit ref_gate = 1'b1;
   real ref_stop_time = -1.0;
+  real return_time = -1.0;
 
   initial begin
     #(ref_start);
@@ -62,6 +64,7 @@ module lulsa_tb;
     #(edge_time - $realtime - 1.0);
     ref_gate = 1'b0;
     ref_stop_time = edge_time;
+    return_time = edge_time + cycles * 2.0 * REF_HALF;
     #(cycles * 2.0 * REF_HALF);
     ref_gate = 1'b1;
   endtask
@@ -85,7 +88,8 @@ module lulsa_tb;
   int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, ss_rises = 0;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
   int handover_errors = 0;
-  real worst_ss_delay = 0.0;
+  real worst_ss_delay = 0.0, worst_fll_delay = 0.0;
+  int fll_stops = 0;
   int ss_stops = 0;
 
   always @(state)
@@ -130,6 +134,84 @@ module lulsa_tb;
       band_log[count_entries] = band;
       count_entries++;
     end
+
+  // latencies that the loop model takes from the logic, in CLK_REF2 cycles: PRESET's rise to the search's
+  // first window request, a window's close to its count's return, the return to the next request in the
+  // same state (in the search and elsewhere), and the first returning reference edge to SS_EN's rise
+  localparam real CLK_REF2_NS = 4.0 * REF_HALF;
+  localparam int LATENCIES = 5;
+  localparam int FIRST_WINDOW = 0, COUNT_RETURN = 1, ISSUE = 2, SEARCH_ISSUE = 3, HOLD = 4;
+  string latency_names [0:LATENCIES-1];
+  real latency_min [0:LATENCIES-1];
+  real latency_max [0:LATENCIES-1];
+  int latency_count [0:LATENCIES-1];
+
+  initial begin
+    latency_names[FIRST_WINDOW] = "first_window";
+    latency_names[COUNT_RETURN] = "count_return";
+    latency_names[ISSUE] = "issue";
+    latency_names[SEARCH_ISSUE] = "search_issue";
+    latency_names[HOLD] = "hold";
+    for (int kind = 0; kind < LATENCIES; kind++) begin
+      latency_min[kind] = 1.0e9;
+      latency_max[kind] = -1.0;
+      latency_count[kind] = 0;
+    end
+  end
+  int holds_timed = 0;
+
+  task automatic note_latency(input int kind, input real from_time, input real to_time);
+    real cycles;
+    cycles = (to_time - from_time) / CLK_REF2_NS;
+    latency_count[kind]++;
+    if (cycles < latency_min[kind])
+      latency_min[kind] = cycles;
+    if (cycles > latency_max[kind])
+      latency_max[kind] = cycles;
+  endtask
+
+  real preset_rise_time = -1.0, request_fall_time = -1.0, ready_time = -1.0;
+  bit search_waiting = 1'b0, count_returned = 1'b0;
+  int state_changes = 0, changes_at_ready = -1;
+
+  always @(state) state_changes++;
+
+  always @(posedge preset) begin
+    preset_rise_time = $realtime;
+    search_waiting = 1'b1;
+  end
+  always @(negedge preset) search_waiting = 1'b0;
+
+  always @(negedge dut.u_fb_counter.request) begin
+    request_fall_time = $realtime;
+    count_returned = 1'b0;
+  end
+
+  always @(posedge dut.u_fb_counter.ready) begin
+    note_latency(COUNT_RETURN, request_fall_time, $realtime);
+    ready_time = $realtime;
+    changes_at_ready = state_changes;
+    count_returned = 1'b1;
+  end
+
+  always @(posedge dut.u_fb_counter.request) begin
+    if (search_waiting && state == S_SEARCH)
+      note_latency(FIRST_WINDOW, preset_rise_time, $realtime);
+    else if (count_returned && changes_at_ready == state_changes && state == S_SEARCH)
+      note_latency(SEARCH_ISSUE, ready_time, $realtime);
+    else if (count_returned && changes_at_ready == state_changes
+             && (state == S_FLL || state == S_TRACK || state == S_LOCKED || state == S_RELOCK))
+      note_latency(ISSUE, ready_time, $realtime);
+    search_waiting = 1'b0;
+    count_returned = 1'b0;
+  end
+
+  task automatic time_hold();
+    if (ss_rise_time > return_time) begin
+      holds_timed++;
+      note_latency(HOLD, return_time, ss_rise_time);
+    end
+  endtask
 
   // bus
   task automatic reg_write(input logic [1:0] address, input logic [15:0] data);
@@ -248,6 +330,10 @@ module lulsa_tb;
           check(ss_en === 1'b0 && ss_fall_time - stop <= 100.0,
                 $sformatf("SS_EN fell %0.1f ns after the stop in state %0d", ss_fall_time - stop, interrupted));
         if (fll_was)
+          fll_stops++;
+        if (fll_was && fll_fall_time - stop > worst_fll_delay)
+          worst_fll_delay = fll_fall_time - stop;
+        if (fll_was)
           check(fll_en === 1'b0 && fll_fall_time - stop <= 100.0,
                 $sformatf("FLL_EN fell %0.1f ns after the stop in state %0d", fll_fall_time - stop, interrupted));
         check(lor === 1'b1, "lor not raised during the dropout");
@@ -260,6 +346,8 @@ module lulsa_tb;
     join
     `WAIT_FOR(state != S_HOLD && (hold_entries > holds || interrupted == S_HOLD), 2000.0)
     resumed = state;
+    if (resumed == S_RELOCK)
+      time_hold();
     if (interrupted != S_HOLD)
       check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
     case (interrupted)
@@ -501,11 +589,13 @@ module lulsa_tb;
     `WAIT_FOR(state == S_LOCKED, 4000.0)
     check(state == S_LOCKED && locked === 1'b1 && lol === 1'b0, "lock not kept across a stop in HOLD");
 
-    // FAIL stays FAIL: band 0 set through the registers cannot reach 4 GHz
-    reg_write(2'd1, 16'd0);
-    reg_write(2'd0, 16'h0007);
-    `WAIT_FOR(state == S_FAIL, 40000.0)
-    check(state == S_FAIL, "FAIL not reached on band 0");
+    // FAIL stays FAIL: a restart with CLK_FB2 stopped ends in FAIL, which must outlast the dropout after
+    // CLK_FB2 runs again
+    vco.fb_stopped = 1'b1;
+    reg_write(2'd0, 16'h0003);
+    `WAIT_FOR(state == S_FAIL, 20000.0)
+    vco.fb_stopped = 1'b0;
+    check(state == S_FAIL, "FAIL not reached with CLK_FB2 stopped");
     fork
       drop_reference(lengths[0]);
     join_none
@@ -516,6 +606,8 @@ module lulsa_tb;
     check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
     $display("note %s: %0d stops with SS_EN high, SS_EN fell at most %0.1f ns after the reference stopped", case_name,
              ss_stops, worst_ss_delay);
+    $display("note %s: %0d stops with FLL_EN high, FLL_EN fell at most %0.1f ns after the reference stopped",
+             case_name, fll_stops, worst_fll_delay);
   endtask
 
   // oscillator returning off frequency: the FLL must run again
@@ -575,6 +667,21 @@ module lulsa_tb;
       check(fll_rises == flls, $sformatf("FLL_EN rose after %0d missing edges", missing));
       check(lol_rises == lols, $sformatf("lol after %0d missing edges", missing));
     end
+  endtask
+
+  // returns from lock with CLK_FB2 moved against CLK_REF2 over 16 ns in 0.5 ns steps, with dropouts of an even
+  // and an odd number of reference cycles, for the latest HOLD
+  task automatic case_return_phases();
+    real lock_us;
+    cold_start(12.0, lock_us);
+    for (int step = 0; step < 64; step++) begin
+      `WAIT_FOR(state == S_LOCKED, 20000.0)
+      check(state == S_LOCKED, $sformatf("not locked before return %0d", step));
+      vco.fb2_delay = 1.0 + 0.5 * (step / 2);
+      repeat (8) @(posedge clk_ref2);
+      dropout_here(250 + step % 2, 0.0);
+    end
+    check(holds_timed == 64, $sformatf("%0d of 64 returns timed", holds_timed));
   endtask
 
   // equal frequencies, CLK_FB2 moved against CLK_REF2 over 16 ns in 50 ps steps with random resolution
@@ -657,6 +764,10 @@ module lulsa_tb;
       $display("error: tuning table %s unreadable (%0d points)", table_path, points);
       $finish(1);
     end
+    if (!$value$plusargs("vsearch=%f", vco.vsearch) || vco.vsearch < 0.4 || vco.vsearch > 1.3) begin
+      $display("error: no +vsearch within the control range");
+      $finish(1);
+    end
     vco.vctrl = vco.vsearch;
     vco.vc1 = vco.vsearch;
 
@@ -682,6 +793,8 @@ module lulsa_tb;
       case_offset_return(125.0e6);
     else if (case_name == "missing_edges")
       case_missing_edges();
+    else if (case_name == "return_phases")
+      case_return_phases();
     else if (case_name == "phase_sweep")
       case_phase_sweep();
     else if (case_name == "count_resolution")
@@ -691,6 +804,9 @@ module lulsa_tb;
       $finish(1);
     end
 
+    for (int kind = 0; kind < LATENCIES; kind++)
+      $display("latency %s %s %0d %0.3f %0.3f", case_name, latency_names[kind], latency_count[kind],
+               latency_min[kind], latency_max[kind]);
     $display("case %s %s checks=%0d failed=%0d time_us=%0.1f", case_name, failures == 0 ? "pass" : "miss",
              checks, failures, $realtime / 1000.0);
     $finish(0);
