@@ -337,7 +337,7 @@ def main():
 
     # blocks at the corner, one ngspice process at a time, since signoff runs two corners side by side
     model_bench.WORKERS = 1
-    corner = model_bench.measure_corner()
+    corner = model_bench.measure_corner(lock_only=True)
     extra = corner.extra
     band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
     low, high = model.linear_limits_s(corner)

@@ -158,6 +158,19 @@ def search_band(vsearch_hz):
     return max(below) if below else BANDS[0]
 
 
+def model_band(vsearch_hz, target=TARGET_HZ):
+    """The band that the loop model's own search ends on: the highest one not above the target at VSEARCH, else
+    the lowest. It allows no count, so it can lie one band below search_band()."""
+    below = [band for band in vsearch_hz if vsearch_hz[band] <= target]
+    return max(below) if below else min(vsearch_hz)
+
+
+def kept_bands(vsearch_hz):
+    """Bands from the lower to the higher of the two searches' choices, the only ones the lock model visits."""
+    chosen = (search_band(vsearch_hz), model_band(vsearch_hz))
+    return list(range(min(chosen), max(chosen) + 1))
+
+
 def lock_point(runs, target=TARGET_HZ):
     """VCTRL, amplitude and common mode where one band's runs pass the target, linear between runs."""
     runs = sorted(runs, key=lambda run: run["vctrl"])
@@ -551,8 +564,13 @@ def build_corner(values):
     return Corner(**{key: value for key, value in values.items() if key in names})
 
 
-def measure_corner():
-    """Every figure the loop model takes, measured at this corner; the pool holds two ngspice runs at most."""
+def measure_corner(lock_only=False):
+    """Every figure the loop model takes, measured at this corner; the pool holds two ngspice runs at most.
+
+    With lock_only, as the loop bench needs, only the bands that kept_bands() names get their whole tuning
+    curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds the kept bands
+    renumbered from 0, so it serves the step response and the linear limits but not the search or cold start.
+    """
     supply = spice.vdd()
     loads = vco_bench.tank_loads("blocks")
     includes = vco_bench.load_includes("blocks")
@@ -560,7 +578,8 @@ def measure_corner():
     with ThreadPoolExecutor(WORKERS) as pool:
         vsearch = measure_vsearch()
         voltages = tuning_voltages(vsearch)
-        tuning_jobs = {band: pool.submit(tuning_runs, band, voltages, loads, includes) for band in BANDS}
+        searched = voltages if not lock_only else [round(vsearch, 4)]
+        tuning_jobs = {band: pool.submit(tuning_runs, band, searched, loads, includes) for band in BANDS}
         helper_jobs = [pool.submit(helper_sweep, up) for up in (True, False)]
         preset_job = pool.submit(measure_preset)
         runs = {band: job.result() for band, job in tuning_jobs.items()}
@@ -568,6 +587,11 @@ def measure_corner():
         vsearch_hz = {band: next(run["frequency"] for run in runs[band] if run["vctrl"] == round(vsearch, 4))
                       for band in BANDS}
         band = search_band(vsearch_hz)
+        kept = kept_bands(vsearch_hz) if lock_only else list(BANDS)
+        if lock_only:
+            # the same decks as the whole table's, so the kept curves match the model bench's
+            curve_jobs = {b: pool.submit(tuning_runs, b, voltages, loads, includes) for b in kept}
+            runs = {b: job.result() for b, job in curve_jobs.items()}
         estimate = lock_point(runs[band])
         kv_voltages = kv_points(estimate["vctrl"], voltages)
         runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()
@@ -588,8 +612,8 @@ def measure_corner():
         divider_delay = divider_job.result()
         leakage = leakage_job.result()
 
-    tuning = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
-              for b in BANDS}
+    tuning = {b - kept[0]: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
+              for b in kept}
     slope, zero, linear_range = slope_and_range(phase, charge)
     upper = band + 1 if band < BANDS[-1] else band
     step = vsearch_hz[upper] - vsearch_hz[upper - 1]
@@ -625,6 +649,7 @@ def measure_corner():
             "detector_zero_s": zero,
             "linear_range_s": linear_range,
             "vsearch_hz": vsearch_hz,
+            "tuning_bands": kept,
             "supply_v": supply,
         },
     }

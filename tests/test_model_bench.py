@@ -65,6 +65,23 @@ def test_search_band_with_every_band_high_ends_on_the_lowest():
     assert bench.search_band({band: 4.1e9 + band * 1e7 for band in bench.BANDS}) == 0
 
 
+def test_model_band_allows_no_count():
+    frequencies = {band: 3.80e9 + 0.065e9 * band for band in bench.BANDS}
+    frequencies[4] = 4.03e9
+    assert bench.model_band(frequencies) == 3
+    assert bench.model_band({band: 4.1e9 + band * 1e7 for band in bench.BANDS}) == 0
+
+
+def test_kept_bands_span_both_choices():
+    frequencies = {band: 3.80e9 + 0.065e9 * band for band in bench.BANDS}
+    assert bench.kept_bands(frequencies) == [3]
+    frequencies[4] = 4.03e9
+    assert bench.kept_bands(frequencies) == [3, 4]
+    # a bank out of order: the count takes band 6, the model band 2
+    frequencies = {0: 3.9e9, 1: 3.95e9, 2: 3.99e9, 3: 4.2e9, 4: 4.3e9, 5: 4.4e9, 6: 4.02e9, 7: 4.5e9}
+    assert bench.kept_bands(frequencies) == [2, 3, 4, 5, 6]
+
+
 # lock point and kv
 
 def runs_of(points, band=3):
