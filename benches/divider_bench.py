@@ -18,8 +18,10 @@ LOWEST_GHZ = 0.1
 LOW_STEPS = 8
 HIGH_FACTOR = 1.3
 HIGH_STEPS = 10
-RESOLUTION_SHARE = 0.02
-AMPLITUDE_RESOLUTION = 0.01
+# both edges lie over three times beyond their limits (0.2 against 3.0 GHz, 15.7 against 4.5 GHz), so 10% of the
+# edge is fine enough and saves two runs at each edge, the slowest of the bench among them
+RESOLUTION_SHARE = 0.1
+AMPLITUDE_RESOLUTION = 0.02
 
 TANK_BAND = 4
 TANK_VCTRL = 0.85

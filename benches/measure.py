@@ -150,6 +150,60 @@ def bisect_zero(function, low, high, tolerance, max_steps=200):
     raise ValueError(f"bisection did not reach {tolerance} in {max_steps} steps")
 
 
+def false_position_zero(function, low, high, tolerance, max_steps=200):
+    """x in [low, high] where the scalar function changes sign, to within tolerance, by false position.
+
+    Each step tries the secant's zero of the bracket. When the same end moves twice running, the value kept at
+    the other end is halved (the Illinois rule), so both ends close in and the bracket falls below tolerance
+    in far fewer steps than bisection takes on a smooth function.
+    """
+    low = _number(low, "low")
+    high = _number(high, "high")
+    tolerance = _number(tolerance, "tolerance")
+    if not low < high:
+        raise ValueError(f"low {low} is not below high {high}")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+
+    def value(x):
+        result = float(function(x))
+        if not math.isfinite(result):
+            raise ValueError(f"function returned {result} at {x}")
+        return result
+
+    value_low = value(low)
+    value_high = value(high)
+    if value_low == 0:
+        return low
+    if value_high == 0:
+        return high
+    if (value_low > 0) == (value_high > 0):
+        raise ValueError(f"no sign change between {low} ({value_low}) and {high} ({value_high})")
+
+    moved = None
+    for _ in range(max_steps):
+        if high - low < tolerance:
+            return high - value_high * (high - low) / (value_high - value_low)
+        trial = high - value_high * (high - low) / (value_high - value_low)
+        # a secant zero that lands on an end would stall the bracket
+        margin = 0.25 * tolerance
+        trial = min(max(trial, low + margin), high - margin)
+        value_trial = value(trial)
+        if value_trial == 0:
+            return trial
+        if (value_trial > 0) == (value_low > 0):
+            low, value_low = trial, value_trial
+            if moved == "low":
+                value_high /= 2
+            moved = "low"
+        else:
+            high, value_high = trial, value_trial
+            if moved == "high":
+                value_low /= 2
+            moved = "high"
+    raise ValueError(f"false position did not reach {tolerance} in {max_steps} steps")
+
+
 def average_power(time, current, volts, start, stop):
     """Mean of volts*current over [start, stop], in watts, by the trapezoidal rule on the simulator's grid.
 

@@ -486,7 +486,7 @@ def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
 
 
 def measure_skew(tank):
-    """The clock fall to the effective sampling instant, where the held HP-HN is zero, by bisection.
+    """The clock fall to the effective sampling instant, where the held HP-HN is zero, by false position.
 
     Each step is one run with the tank placed from the calibration run's lag; the pin crossing is read from
     the run itself, and the instant is interpolated between the last two steps that straddle zero.
@@ -502,7 +502,7 @@ def measure_skew(tank):
         return value
 
     low, high = SKEW_BRACKET_PS
-    measure.bisect_zero(held, low, high, SKEW_TOLERANCE_PS)
+    measure.false_position_zero(held, low, high, SKEW_TOLERANCE_PS)
     return straddled_zero(steps)
 
 

@@ -179,6 +179,46 @@ def test_bisect_zero_refuses_bad_input(function, low, high, tolerance):
         measure.bisect_zero(function, low, high, tolerance)
 
 
+# false_position_zero
+
+@pytest.mark.parametrize("aperture", [13 * PS, -21 * PS])
+def test_false_position_finds_sampling_instant_in_fewer_runs(aperture):
+    calls = []
+
+    def counted(delay):
+        calls.append(delay)
+        return held_difference(aperture)(delay)
+
+    root = measure.false_position_zero(counted, -50 * PS, 30 * PS, 0.5 * PS)
+    assert abs(root - aperture) < 0.05 * PS
+    # bisection takes 10 runs over this bracket
+    assert len(calls) <= 6
+
+
+def test_false_position_either_slope_and_a_bent_function():
+    assert measure.false_position_zero(lambda x: x - 0.3, 0.0, 1.0, 1e-6) == pytest.approx(0.3, abs=1e-6)
+    assert measure.false_position_zero(lambda x: 0.3 - x, 0.0, 1.0, 1e-6) == pytest.approx(0.3, abs=1e-6)
+    # nearly flat on one side, where plain false position keeps one end for many steps
+    assert measure.false_position_zero(lambda x: x ** 5 - 0.3 ** 5, 0.0, 1.0, 1e-6) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_false_position_refuses_unbracketed_root():
+    with pytest.raises(ValueError):
+        measure.false_position_zero(held_difference(13 * PS), 20 * PS, 60 * PS, 0.05 * PS)
+
+
+@pytest.mark.parametrize("function, low, high, tolerance", [
+    (lambda x: np.nan, 0.0, 1.0, 1e-3),
+    (lambda x: x - 0.5 if x < 0.45 else np.nan, 0.0, 1.0, 1e-3),
+    (lambda x: x - 0.5, 1.0, 0.0, 1e-3),
+    (lambda x: x - 0.5, 0.0, 1.0, 0.0),
+    (lambda x: x - 0.5, 0.0, np.nan, 1e-3),
+])
+def test_false_position_refuses_bad_input(function, low, high, tolerance):
+    with pytest.raises(ValueError):
+        measure.false_position_zero(function, low, high, tolerance)
+
+
 # average_power
 
 def pulse_train(amplitude, width, period, count, edge=10 * PS):
