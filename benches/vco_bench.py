@@ -45,6 +45,9 @@ LOAD_SET = "blocks"
 # every simulation, from any thread, takes one of these
 SIMULATOR_SLOTS = threading.Semaphore(WORKERS)
 
+ANALYSIS = f"tran {STEP_SECONDS:.6g} {SETTLE_SECONDS + MEASURE_SECONDS:.6g} 0 {STEP_SECONDS:.6g}"
+VECTORS = ["v(vp)", "v(vn)", "i(vdd_vco)"]
+
 
 class MeasurementError(RuntimeError):
     pass
@@ -125,17 +128,38 @@ def frequency(time, vdiff, start, stop):
 
 
 def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0):
-    stop = SETTLE_SECONDS + MEASURE_SECONDS
     name = f"vco_b{band}_v{vctrl * 1000:.0f}"
     if temp is not None:
         name += f"_t{temp:g}"
     if supply_offset:
         name += f"_s{supply_offset * 1000:+.0f}"
-    analysis = f"tran {STEP_SECONDS:.6g} {stop:.6g} 0 {STEP_SECONDS:.6g}"
-    vectors = ["v(vp)", "v(vn)", "i(vdd_vco)"]
     with SIMULATOR_SLOTS:
-        data = spice.run(name, bench_circuit(band, vctrl, loads, temp, supply_offset), analysis, vectors,
+        data = spice.run(name, bench_circuit(band, vctrl, loads, temp, supply_offset), ANALYSIS, VECTORS,
                          options="method=trap", includes=includes)
+    return run_figures(band, vctrl, temp, supply_offset, data)
+
+
+def simulate_band(band, voltages, loads, includes):
+    """The band at each VCTRL in turn, in one ngspice process, so that the kit's models are read once."""
+    folder = spice.work_folder()
+    files = [folder / f"vco_b{band}_v{vctrl * 1000:.0f}.dat" for vctrl in voltages[:-1]]
+    steps = []
+    for index, vctrl in enumerate(voltages):
+        if index:
+            steps.append(f"alter vctrl dc = {vctrl:.6g}")
+        steps.append(ANALYSIS)
+        if index < len(voltages) - 1:
+            files[index].unlink(missing_ok=True)
+            steps.append(f"wrdata {files[index].name} " + " ".join(VECTORS))
+    with SIMULATOR_SLOTS:
+        last = spice.run(f"vco_b{band}", bench_circuit(band, voltages[0], loads), "\n".join(steps), VECTORS,
+                         options="method=trap", includes=includes)
+    results = [spice.read_columns(path, VECTORS) for path in files] + [last]
+    return [run_figures(band, vctrl, None, 0.0, data) for vctrl, data in zip(voltages, results)]
+
+
+def run_figures(band, vctrl, temp, supply_offset, data):
+    stop = SETTLE_SECONDS + MEASURE_SECONDS
     time = data["scale"]
     vdiff = data["v(vp)"] - data["v(vn)"]
     supply = spice.vdd() + supply_offset
@@ -382,7 +406,9 @@ def main():
     levels = search_levels(includes)
     vsearch = level_at(levels, corner_temp)
 
-    runs = run_all([(band, vctrl) for band in BANDS for vctrl in VCTRL_POINTS], loads, includes)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [run for band_runs in pool.map(lambda band: simulate_band(band, VCTRL_POINTS, loads, includes), BANDS)
+                for run in band_runs]
     table = tuning_table(runs)
     write_csv(spice.work_folder() / "tuning.csv", runs)
 
