@@ -461,3 +461,22 @@ Degeneration eased further (fifth and sixth attempts at the bandwidth row)
    scales the loop gain as well: all three corners stay inside for a high time of 49.7 to 50.8% of the
    period, and K Kv stays within 0.73 to 1.37 times the plan's for 43 to 59% (scaled from the measured
    3.99 ns pulse, ignoring the mirrors' settling at the pulse's start).
+
+Sign-off run time
+-----------------
+
+Sign-off above its CPU budget
+   Two CI runs of one commit added up to about 174 and 200 CPU-minutes of simulation, against the 180 to
+   which the sign-off is held so that CI fits a machine of 2 cores. The loop bench repeated the model bench's
+   whole block measurement, although its lock run and the model's step response use only the lock band and
+   the band that the model's own search takes (one band lower at tt and ff_cold, since the model allows no
+   count). The loop bench now runs the other bands at VSEARCH alone, which leaves 24 tuning points of 58 at
+   tt. The effective sampling instant is found by false position instead of bisection (5 or 6 runs instead
+   of 10, within the same 0.5 ps bracket). The divider bench bisects its range edges to 10% instead of 2%
+   and its least drive to 20 mV instead of 10 mV, and the vco bench runs the seven points of each band in one
+   ngspice process. The loop bench's block stage fell from 403 to 290 s of CPU at tt. Every figure of the
+   model bench at the three corners and of the loop and vco benches at tt is the CI run's (the sampling skew
+   moved by under 0.0001 ps), and the divider's edges and least drive moved within their new resolution
+   (``signoff sim`` runs). The whole sign-off still comes to about 187 CPU-minutes on the design machine
+   (those runs, with the other corners and the faults' runs scaled from the CI run), because the three lock
+   runs take about 60 minutes and the faults' vco and model benches about 42.
