@@ -19,7 +19,7 @@ LOW_STEPS = 8
 HIGH_FACTOR = 1.3
 HIGH_STEPS = 10
 # both edges lie over three times beyond their limits (0.2 against 3.0 GHz, 15.7 against 4.5 GHz), so 10% of the
-# edge is fine enough and saves two runs at each edge, the slowest of the bench among them
+# edge is fine enough and saves two runs at each edge. the least drive has no row.
 RESOLUTION_SHARE = 0.1
 AMPLITUDE_RESOLUTION = 0.02
 

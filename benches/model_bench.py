@@ -171,6 +171,11 @@ def kept_bands(vsearch_hz):
     return list(range(min(chosen), max(chosen) + 1))
 
 
+def renumbered(curves, kept):
+    """The kept bands' curves, numbered from 0 as the model's tuning table must be."""
+    return {band - kept[0]: curves[band] for band in kept}
+
+
 def lock_point(runs, target=TARGET_HZ):
     """VCTRL, amplitude and common mode where one band's runs pass the target, linear between runs."""
     runs = sorted(runs, key=lambda run: run["vctrl"])
@@ -612,8 +617,8 @@ def measure_corner(lock_only=False):
         divider_delay = divider_job.result()
         leakage = leakage_job.result()
 
-    tuning = {b - kept[0]: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]])
-              for b in kept}
+    curves = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]]) for b in kept}
+    tuning = renumbered(curves, kept)
     slope, zero, linear_range = slope_and_range(phase, charge)
     upper = band + 1 if band < BANDS[-1] else band
     step = vsearch_hz[upper] - vsearch_hz[upper - 1]

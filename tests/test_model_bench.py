@@ -82,6 +82,25 @@ def test_kept_bands_span_both_choices():
     assert bench.kept_bands(frequencies) == [2, 3, 4, 5, 6]
 
 
+def test_kept_bands_renumbered_leave_the_step_response_as_it_was():
+    import dataclasses
+    import sys
+    sys.path.insert(0, str(CASES.parent))
+    import model
+    from model_cases import synthetic
+
+    full = synthetic()
+    # band 5 within a count of the target: the count keeps band 5, the model's own search band 4
+    shifted = {band: (points[0], [f * 4.02 / 4.0349 for f in points[1]]) for band, points in full.tuning.items()}
+    for tuning in (full.tuning, shifted):
+        corner = dataclasses.replace(full, tuning=tuning)
+        at_vsearch = {band: float(np.interp(corner.vsearch_v, *points)) for band, points in tuning.items()}
+        kept = bench.kept_bands(at_vsearch)
+        lock = dataclasses.replace(corner, tuning=bench.renumbered(tuning, kept))
+        assert model.step_response(lock, 10 * PS, 40) == pytest.approx(model.step_response(corner, 10 * PS, 40), abs=1e-18)
+    assert kept == [4, 5]
+
+
 # lock point and kv
 
 def runs_of(points, band=3):
