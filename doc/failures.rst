@@ -477,6 +477,7 @@ Sign-off above its CPU budget
    ngspice process. The loop bench's block stage fell from 403 to 290 s of CPU at tt. Every figure of the
    model bench at the three corners and of the loop and vco benches at tt is the CI run's (the sampling skew
    moved by under 0.0001 ps), and the divider's edges and least drive moved within their new resolution
-   (``signoff sim`` runs). The whole sign-off still comes to about 187 CPU-minutes on the design machine
-   (those runs, with the other corners and the faults' runs scaled from the CI run), because the three lock
+   (``signoff sim`` runs). The whole sign-off still comes to about 184 CPU-minutes on the design machine
+   (those runs, the loop bench at ss_hot and ff_cold, the mismatch samples and the faults' runs taken from the
+   CI run less the trimmed runs), because the three lock
    runs take about 60 minutes and the faults' vco and model benches about 42.
