@@ -475,9 +475,9 @@ Sign-off above its CPU budget
    of 10, within the same 0.5 ps bracket). The divider bench bisects its range edges to 10% instead of 2%
    and its least drive to 20 mV instead of 10 mV, and the vco bench runs the seven points of each band in one
    ngspice process. The loop bench's block stage fell from 403 to 290 s of CPU at tt. Every figure of the
-   model bench at the three corners and of the loop and vco benches at tt is the CI run's (the sampling skew
+   model and vco benches at the three corners and of the loop bench at tt is the CI run's (the sampling skew
    moved by under 0.0001 ps), and the divider's edges and least drive moved within their new resolution
-   (``signoff sim`` runs). The whole sign-off still comes to about 184 CPU-minutes on the design machine
-   (those runs, the loop bench at ss_hot and ff_cold, the mismatch samples and the faults' runs taken from the
-   CI run less the trimmed runs), because the three lock
-   runs take about 60 minutes and the faults' vco and model benches about 42.
+   (``signoff sim`` runs). The whole sign-off still comes to about 184 CPU-minutes on the design machine.
+   That sum takes the loop bench at ss_hot and ff_cold, the mismatch samples and the faults' runs from the
+   CI run less the trimmed runs. The three lock runs take about 60 minutes of it and the faults' vco and
+   model benches about 40.
