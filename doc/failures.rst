@@ -478,6 +478,6 @@ Sign-off above its CPU budget
    model and vco benches at the three corners and of the loop bench at tt is the CI run's (the sampling skew
    moved by under 0.0001 ps), and the divider's edges and least drive moved within their new resolution
    (``signoff sim`` runs). The whole sign-off still comes to about 184 CPU-minutes on the design machine.
-   That sum takes the loop bench at ss_hot and ff_cold, the mismatch samples and the faults' runs from the
-   CI run less the trimmed runs. The three lock runs take about 60 minutes of it and the faults' vco and
-   model benches about 40.
+   That sum takes the loop bench at ss_hot and ff_cold and the mismatch samples from the CI run less the
+   trimmed runs, and counts each fault's vco or model bench as long as the clean one. The three lock runs
+   take about 60 minutes of it and the faults' vco and model benches about 40.
