@@ -19,6 +19,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 import vco_bench  # noqa: E402
 import model  # noqa: E402
+from model.blocks import SEARCH_RESOLUTION  # noqa: E402
 from model.corner import Corner  # noqa: E402
 
 TARGET_HZ = 4.0e9
@@ -153,22 +154,14 @@ def kv_points(center, taken, span=KV_SPAN, clearance=0.002):
 
 def search_band(vsearch_hz):
     """The band the search ends on: the highest one not above the target by more than a count at VSEARCH."""
-    limit = TARGET_HZ * (1 + 1 / 128)
+    limit = TARGET_HZ * (1 + SEARCH_RESOLUTION)
     below = [band for band in BANDS if vsearch_hz[band] <= limit]
     return max(below) if below else BANDS[0]
 
 
-def model_band(vsearch_hz, target=TARGET_HZ):
-    """The band that the loop model's own search ends on: the highest one not above the target at VSEARCH, else
-    the lowest. It allows no count, so it can lie one band below search_band()."""
-    below = [band for band in vsearch_hz if vsearch_hz[band] <= target]
-    return max(below) if below else min(vsearch_hz)
-
-
 def kept_bands(vsearch_hz):
-    """Bands from the lower to the higher of the two searches' choices, the only ones the lock model visits."""
-    chosen = (search_band(vsearch_hz), model_band(vsearch_hz))
-    return list(range(min(chosen), max(chosen) + 1))
+    """The one band whose whole curve the lock model needs: the one the search ends on."""
+    return [search_band(vsearch_hz)]
 
 
 def renumbered(curves, kept):
@@ -572,9 +565,9 @@ def build_corner(values):
 def measure_corner(lock_only=False):
     """Every figure the loop model takes, measured at this corner; the pool holds two ngspice runs at most.
 
-    With lock_only, as the loop bench needs, only the bands that kept_bands() names get their whole tuning
-    curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds the kept bands
-    renumbered from 0, so it serves the step response and the linear limits but not the search or cold start.
+    With lock_only, as the loop bench needs, only the band that the search ends on gets its whole tuning
+    curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds that band as band 0,
+    so it serves the step response and the linear limits but not the search or cold start.
     """
     supply = spice.vdd()
     loads = vco_bench.tank_loads("blocks")

@@ -11,6 +11,9 @@ TUNING_LOW_V = 0.4
 TUNING_HIGH_V = 1.3
 DETECTOR_POINTS_MIN = 16
 SLOPE_FIT_SPAN_S = 1e-12
+# the search keeps a band whose count does not exceed the target, so a band up to one count of the window
+# (1 / COUNT_TARGET of the package) above the target is kept
+SEARCH_RESOLUTION = 1 / 128
 
 
 class LockPointError(ValueError):
@@ -109,8 +112,10 @@ class Tuning:
                          f"between {voltages[0]} and {voltages[-1]} V")
 
     def search_band(self, vsearch, target_hz):
-        """The band the search ends on: the highest one not above the target at VSEARCH, else the lowest."""
-        below = [band for band in self.bands if self.frequency(band, vsearch) <= target_hz]
+        """The band the search ends on: the highest one not above the target by more than a count at VSEARCH,
+        else the lowest."""
+        limit = target_hz * (1 + SEARCH_RESOLUTION)
+        below = [band for band in self.bands if self.frequency(band, vsearch) <= limit]
         return max(below) if below else min(self.bands)
 
 

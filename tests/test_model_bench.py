@@ -65,24 +65,14 @@ def test_search_band_with_every_band_high_ends_on_the_lowest():
     assert bench.search_band({band: 4.1e9 + band * 1e7 for band in bench.BANDS}) == 0
 
 
-def test_model_band_allows_no_count():
-    frequencies = {band: 3.80e9 + 0.065e9 * band for band in bench.BANDS}
-    frequencies[4] = 4.03e9
-    assert bench.model_band(frequencies) == 3
-    assert bench.model_band({band: 4.1e9 + band * 1e7 for band in bench.BANDS}) == 0
-
-
-def test_kept_bands_span_both_choices():
+def test_kept_bands_hold_the_band_the_search_ends_on():
     frequencies = {band: 3.80e9 + 0.065e9 * band for band in bench.BANDS}
     assert bench.kept_bands(frequencies) == [3]
     frequencies[4] = 4.03e9
-    assert bench.kept_bands(frequencies) == [3, 4]
-    # a bank out of order: the count takes band 6, the model band 2
-    frequencies = {0: 3.9e9, 1: 3.95e9, 2: 3.99e9, 3: 4.2e9, 4: 4.3e9, 5: 4.4e9, 6: 4.02e9, 7: 4.5e9}
-    assert bench.kept_bands(frequencies) == [2, 3, 4, 5, 6]
+    assert bench.kept_bands(frequencies) == [4]
 
 
-def test_kept_bands_renumbered_leave_the_step_response_as_it_was():
+def test_the_kept_band_renumbered_leaves_the_step_response_as_it_was():
     import dataclasses
     import sys
     sys.path.insert(0, str(CASES.parent))
@@ -90,7 +80,7 @@ def test_kept_bands_renumbered_leave_the_step_response_as_it_was():
     from model_cases import synthetic
 
     full = synthetic()
-    # band 5 within a count of the target: the count keeps band 5, the model's own search band 4
+    # band 5 within a count of the target, so the search keeps it
     shifted = {band: (points[0], [f * 4.02 / 4.0349 for f in points[1]]) for band, points in full.tuning.items()}
     for tuning in (full.tuning, shifted):
         corner = dataclasses.replace(full, tuning=tuning)
@@ -98,7 +88,7 @@ def test_kept_bands_renumbered_leave_the_step_response_as_it_was():
         kept = bench.kept_bands(at_vsearch)
         lock = dataclasses.replace(corner, tuning=bench.renumbered(tuning, kept))
         assert model.step_response(lock, 10 * PS, 40) == pytest.approx(model.step_response(corner, 10 * PS, 40), abs=1e-18)
-    assert kept == [4, 5]
+    assert kept == [5]
 
 
 # lock point and kv

@@ -155,3 +155,20 @@ def test_worst_of_in_both_orders(rows, expected):
     from model.linear import worst_of
     table = [{"bandwidth_hz": bandwidth, "peaking_db": peaking} for bandwidth, peaking in rows]
     assert worst_of(table) == expected
+
+
+def test_search_keeps_a_band_up_to_one_count_above_the_target():
+    import dataclasses
+    from model.blocks import Tuning
+    corner = synthetic()
+    tuning = Tuning(corner)
+    target = corner.ratio * corner.reference_hz
+    chosen = tuning.search_band(corner.vsearch_v, target)
+    above = chosen + 1
+    at_vsearch = tuning.frequency(above, corner.vsearch_v)
+    for count, kept in ((0.5, True), (1.5, False)):
+        scale = target * (1 + count / 128) / at_vsearch
+        moved = {band: (points[0], [f * scale for f in points[1]]) if band == above else points
+                 for band, points in corner.tuning.items()}
+        shifted = Tuning(dataclasses.replace(corner, tuning=moved))
+        assert shifted.search_band(corner.vsearch_v, target) == (above if kept else chosen)

@@ -57,3 +57,8 @@ def test_sequence_without_a_window_raises():
         cold_start(synthetic(), package)
     with pytest.raises(MissingConstant, match="WINDOW_CYCLES"):
         relock(synthetic(), package)
+
+
+def test_search_resolution_is_one_count_of_the_package():
+    from model.blocks import SEARCH_RESOLUTION
+    assert SEARCH_RESOLUTION == 1 / constant(read_package(PACKAGE), "COUNT_TARGET")
