@@ -461,3 +461,38 @@ Degeneration eased further (fifth and sixth attempts at the bandwidth row)
    scales the loop gain as well: all three corners stay inside for a high time of 49.7 to 50.8% of the
    period, and K Kv stays within 0.73 to 1.37 times the plan's for 43 to 59% (scaled from the measured
    3.99 ns pulse, ignoring the mirrors' settling at the pulse's start).
+
+Corner crossings
+----------------
+
+Cycle slips at ff_rc_high (loop bench at the crossings)
+   At ff_rc_high the lock run slipped cycles from the handover to the end, about one VCO period every 11.5
+   reference cycles (largest error 119.0 ps over the last 20 cycles, model agreement 1286% and periodic
+   jitter 6.99 ps, from the same slips). The preset correction left the oscillator predicted at -0.12 MHz,
+   but it settled 11.7 MHz slow within 120 ns of the handover (``lock_nodes.csv``). The correction allows
+   for VCTRL's return to C1 (a 13.1 mV gap, about 7.9 MHz at Kv -606 MHz/V) and not for the varactor
+   gates. Their AC-coupled bias averaged 98 mV over the first reference cycle after the tank's start and
+   decayed through the 3.3 kohm resistors to VSS. With the resistors and capacitors both at their high
+   corner the time constant was about 19 ns against the 13 ns for which they were sized, and the gates
+   still lay about 17 mV above their final level at the handover. That is worth about 10 MHz more. An
+   offset that large carries the phase across the detector's linear range within a few reference cycles,
+   so the pump's charge averages out and the loop cannot pull in. At ss_cold, where the gates had settled
+   to 3.6 mV by the handover, the oscillator settled within 0.2 MHz of the prediction. No circuit was
+   changed. A fix would either take the gate bias into the preset correction (as for the C1 gap) or
+   shorten the gate time constant at the high passives.
+
+Lock row missed at ff_hot by 0.5 ps
+   At ff_hot the largest error over the last 20 cycles read 10.50 ps against the 10 ps row. Before the
+   step the loop held 7.38 ps within a 0.42 ps span. The pump's own zero lies at +5.66 ps there (+1.72 ps
+   at tt), and the rest is the net current that the pump cancels at VCTRL. The step's tail was still 2.6
+   ps above the settled error at the end of the run, as at tt in the sign-off run. No circuit was changed.
+   The pump's offset at the fast and hot corner must come down, or the run after the step must be longer,
+   before the row holds there.
+
+Model agreement at the crossings
+   The model's and the transistors' responses to the 10 ps step differed by 27.32% at ss_cold, 34.07% at
+   ff_hot and 35.89% at ss_rc_low. As in the sign-off run, the transistors overshoot by 3.0, 4.7 and 4.8
+   ps against the model's 1.0, 1.5 and 1.3 ps, and their tail is still 1.1, 2.6 and 2.4 ps out 60 cycles
+   after the step (model 0.5 ps or less). At ss_cold the transistors also start more slowly (-6.5 ps at
+   the sixth edge against the model's -3.8 ps). The model's C2 still leaves out the varactors' capacitance
+   at VCTRL, which is the likeliest cause at every corner.
