@@ -3,13 +3,22 @@ Corner crossings
 
 The sign-off corners move process, supply, temperature and the passives together (tt, ss_hot and
 ff_cold). The ranges of the specification also allow a slow process when cold, a fast process when hot
-at the low supply, and passives that move against the transistors. Each block's shortest bench is run
-once at these crossings, outside CI, by ``make crossings``.
+at the low supply, and passives that move against the transistors. Each block's shortest bench, and the
+loop bench for the blocks and rows that only it covers, is run once at these crossings, outside CI, by
+``make crossings``.
 
 The target writes ``build/crossings/lulsa_crossings.toml`` from ``signoff/lulsa.toml`` and its limits
 with the crossing corners in place of the locked ones, checks it with ``signoff validate``, and runs
 ``signoff sim`` on each bench at every crossing corner. The configuration stays in ``build/``, so CI
 never runs it. Its output goes to ``build/crossings/results.txt``, with the commit that was run.
+
+The rows are the sign-off configuration's, without the mismatch rows. A row that the sign-off holds to
+the typical corner (total power) is judged at every crossing, and ``lock_typical`` is left out because
+``lock_every_corner`` sets the same bar. The tank bench's spur has a row of its own, ``held_tank_spur``.
+
+The loop bench runs first, at all four corners together with one ngspice process each, because it takes
+about 30 CPU-minutes a corner. The tank and divider benches then run two corners at a time, and the vco
+bench one corner at a time with two simulations each, so at most four ngspice processes run at once.
 
 Corners
 -------
@@ -36,68 +45,128 @@ tank     ref_buffer, sspd, pulser, gm_pump, loop_filter, bias, vco_lc, coil_pi, 
          div2_scl_a, div2_scl_b, cml2cmos, div2_tspc and cml_buffer
 divider  div2_scl_a, div2_scl_b, cml2cmos, div2_tspc (driven like the tank measured in the same run)
 vco      vco_lc, coil_pi, bias, with div2_scl_a, div2_scl_b, cml_buffer and sspd as loads
+loop     every block in the whole transistor loop, pfd and cp_helper included
 =======  ==============================================================================================
-
-pfd and cp_helper have no bench shorter than the loop bench, whose pre-runs and lock run take about
-40 CPU-minutes a corner. The loop bench was not run at the crossings, so the helper loop's blocks and the
-lock rows are not covered here.
 
 Results
 -------
 
-The run below was made with ``make crossings`` on commit ef09768, which holds the sampler's dummy pump
-pair and the merged ``oscillator`` and ``blocks`` branches (up to commits c7b376d and 39b9392).
+The run below was made with ``make crossings`` on commit 0158e29, whose circuits are those of 094d6c8
+(the pump with its Gm re-set, the widened varactor and the re-centred bank). The figures are from
+``build/crossings/results.txt`` and the runs under ``build/crossings/``. The CPU times are those that
+each bench prints (its own process and its ngspice runs), on a machine that other simulations shared at
+the same time.
+
+Tank
+~~~~
 
 The tank bench's spur is read from the 125 MHz component of the tank's rising crossings with VCTRL held
 by a bench source, so it shows the load's share of the reference spur and not the loop's. The row of at
-most -42 dBc is the crossing configuration's own, on this figure.
+most -42 dBc (``held_tank_spur``) is the crossing configuration's own, on this figure.
 
 ==========  =========  =========  ==========  ==========  =====
 Corner      Spur       Pattern    VCTRL held  Kv          CPU
 ==========  =========  =========  ==========  ==========  =====
-ss_cold     -48.8 dBc  0.74 ps    0.986 V     -651 MHz/V  261 s
-ff_hot      -52.3 dBc  0.43 ps    0.895 V     -493 MHz/V  231 s
-ss_rc_low   -52.0 dBc  0.48 ps    1.044 V     -568 MHz/V  168 s
-ff_rc_high  -49.2 dBc  0.68 ps    0.901 V     -521 MHz/V  170 s
+ss_cold     -47.0 dBc  0.97 ps    0.985 V     -650 MHz/V  242 s
+ff_hot      -49.3 dBc  0.74 ps    0.894 V     -493 MHz/V  216 s
+ss_rc_low   -48.7 dBc  0.77 ps    1.043 V     -568 MHz/V  169 s
+ff_rc_high  -51.7 dBc  0.66 ps    0.900 V     -520 MHz/V  170 s
 ==========  =========  =========  ==========  ==========  =====
 
-The pattern is peak to peak over the reference phase. The bench tuned band 4 to 4.000 GHz at every
-corner and placed the sampling instant near the tank's rising crossing from a first run. The largest
-distance between them over the pattern window was 5 to 19 ps at three corners and 31.9 ps at
-ff_rc_high, so the kick at the clock edges is weighed a little differently from lock there.
+The pattern is peak to peak over the reference phase. The bench tuned band 4 to within 0.46 MHz of
+4.000 GHz at every corner and placed the sampling instant near the tank's rising crossing from a first
+run. The largest distance between them over the pattern window was 5.2 to 18.6 ps at three corners and
+31.9 ps at ff_rc_high, so the kick at the clock edges is weighed a little differently from lock there.
+On the re-set pump the spur is 1.8 to 3.3 dB higher than in the run on ef09768 at the first three
+corners and 2.5 dB lower at ff_rc_high, and it meets the row with at least 5 dB to spare.
+
+Divider
+~~~~~~~
 
 The divider bench drives div2_scl_a through 201 to 241 ohm a side (half the coil's parallel loss
 resistance) at the amplitude and common mode of the tank in band 4 at VCTRL = 0.85 V. The
 specification asks for a low edge of at most 3.0 GHz and a high edge of at least 4.5 GHz.
 
-==========  ===========  ==========  ========  =========  ===============  =======
+==========  ===========  ==========  ========  =========  ===============  =====
 Corner      Tank drive   Common      Low edge  High edge  Least amplitude  CPU
-==========  ===========  ==========  ========  =========  ===============  =======
-ss_cold     1289 mV      0.789 V     0.139     18.96      111 mV           335 s
-ff_hot      1268 mV      0.899 V     0.284     17.09      277 mV           271 s
-ss_rc_low   1336 mV      0.806 V     0.203     15.39      298 mV           213 s
-ff_rc_high  1238 mV      1.078 V     0.209     21.05      116 mV           261 s
-==========  ===========  ==========  ========  =========  ===============  =======
+==========  ===========  ==========  ========  =========  ===============  =====
+ss_cold     1289 mV      0.789 V     0.138     19.03      111 mV           183 s
+ff_hot      1268 mV      0.899 V     0.284     17.08      277 mV           141 s
+ss_rc_low   1336 mV      0.806 V     0.106     15.41      298 mV           188 s
+ff_rc_high  1238 mV      1.078 V     0.211     20.76      116 mV           212 s
+==========  ===========  ==========  ========  =========  ===============  =====
 
-Edges are in GHz and amplitudes are differential peaks. Every divider row is met at every crossing.
+Edges are in GHz and amplitudes are differential peaks. Every divider row is met at every crossing. The
+low edges moved by at most 0.1 GHz and the high edges by at most 0.3 GHz from the run on ef09768, and
+the least amplitudes by under 1 mV.
 
-The oscillator bench found every band and the search's choice at each crossing. The drift row is the
-project's own (the band chosen at one temperature extreme must still lock inside 0.45 to 1.25 V at the
-other).
+VCO_SECTION
 
-==========  =========  ==========  ========  ====  ===========  ==========  ==========
-Corner      Floor      Ceiling     Overlap   Band  Kv           Amplitude   Drift room
-==========  =========  ==========  ========  ====  ===========  ==========  ==========
-ss_cold     3.562 GHz  4.350 GHz   85.2 %    6     -689 MHz/V   1.134 V     153 mV
-ff_hot      3.723 GHz  4.460 GHz   89.1 %    2     -512 MHz/V   1.144 V     164 mV
-ss_rc_low   3.756 GHz  4.542 GHz   89.6 %    1     -568 MHz/V   1.213 V     132 mV
-ff_rc_high  3.555 GHz  4.304 GHz   84.4 %    6     -613 MHz/V   1.078 V     198 mV
-==========  =========  ==========  ========  ====  ===========  ==========  ==========
+Loop
+~~~~
 
-The amplitude is the smallest differential peak over every band and control voltage. Every oscillator
-row is met at every crossing. The bench prints no CPU time. It ran for about 4 minutes a corner with two
-simulations at a time.
+The loop bench measures the blocks at the corner, corrects the preset with whole-deck starts, and runs
+the whole transistor loop from a start about 55 ps late. The reference's phase steps by 10 ps after
+90 reference cycles, and the run goes on for 60 cycles. The lock rows are read over the last 20.
 
-No block stopped working and no row that was run was missed at any crossing.
+==========  ====  ===========  ===========  =========  ============  =================  =======
+Corner      Band  Kv           Sample skew  Pump zero  Charge slope  Linear range       Preset
+==========  ====  ===========  ===========  =========  ============  =================  =======
+ss_cold     6     -682 MHz/V   -16.40 ps    -0.80 ps   -0.091 fC/ps  -17.75 to 30.25 ps 1.150 V
+ff_hot      2     -511 MHz/V   -14.45 ps    +5.66 ps   -0.136 fC/ps  -7.19 to 27.76 ps  0.703 V
+ss_rc_low   1     -565 MHz/V   -19.31 ps    +0.40 ps   -0.149 fC/ps  -16.20 to 10.45 ps 0.795 V
+ff_rc_high  6     -606 MHz/V   -10.56 ps    +2.45 ps   -0.099 fC/ps  -18.75 to 19.90 ps 1.102 V
+==========  ====  ===========  ===========  =========  ============  =================  =======
+
+The preset took three whole-deck starts at every corner. It left the oscillator predicted at -0.130,
+-0.102, -0.043 and -0.116 MHz from 4.000 GHz once VCTRL had returned to C1, from a gap of 6.7, 2.8,
+2.6 and 13.1 mV at the handover. The step moves the error toward the low limit of the detector's
+linear range, and the first error after it stayed inside that limit by at least 4.8 ps (ff_hot).
+
+==========  ===========  ===============  ===============  ===============  ======
+Corner      Start error  Settled error    Largest error    Model agreement  CPU
+==========  ===========  ===============  ===============  ===============  ======
+ss_cold     53.45 ps     2.30 ps (1.23)   4.41 ps          **27.32 %**      1789 s
+ff_hot      54.53 ps     7.38 ps (0.42)   **10.50 ps**     **34.07 %**      1806 s
+ss_rc_low   54.66 ps     0.07 ps (1.41)   3.85 ps          **35.89 %**      1751 s
+ff_rc_high  54.27 ps     8.97 ps (236.2)  **118.97 ps**    **1285.87 %**    1832 s
+==========  ===========  ===============  ===============  ===============  ======
+
+The settled error is the mean over the 20 cycles before the step, with its span in parentheses. The
+largest error is that of the last 20 cycles (``lock_every_corner``, at most 10 ps), the start error
+that of the first active edge (at least 50 ps), and the model agreement the largest difference of the
+two responses to the step as a share of it (at most 20%). Figures in bold miss their row.
+
+==========  ========  =========  =======  ==========  ===============
+Corner      Power     Spur       Swing    Duty error  Periodic jitter
+==========  ========  =========  =======  ==========  ===============
+ss_cold     10.54 mW  -49.4 dBc  1064 mV  0.023 %     1.25 ps
+ff_hot      22.20 mW  -51.1 dBc  1733 mV  0.003 %     0.81 ps
+ss_rc_low   19.35 mW  -52.3 dBc  1487 mV  0.003 %     1.73 ps
+ff_rc_high  12.56 mW  -59.4 dBc  1063 mV  0.010 %     **6.99 ps**
+==========  ========  =========  =======  ==========  ===============
+
+The rows are at most 40 mW of power (the specification's row at tt, judged here at every crossing), at
+most -42 dBc of spur from the tank's crossings in lock, at least 400 mV of swing into 100 fF a side, at
+most 2% of duty error and at most 2 ps of periodic jitter. The last three are stretch rows.
+
+The loop locked at ss_cold, ff_hot and ss_rc_low. At ff_rc_high it slipped about one VCO period every
+11.5 reference cycles from the handover to the end, so the largest error, the model agreement and the
+periodic jitter there come from the slips, and its spur and output figures are not those of a locked
+loop. The oscillator settled 11.7 MHz slow after the handover, because the varactor gates' bias was
+still settling with a time constant of about 19 ns at the high passives, which the preset correction
+does not allow for. At ff_hot the row is missed by 0.5 ps, because the settled error holds the pump's own
+zero of +5.66 ps and the step's tail was still 2.6 ps out at the end of the run. The model agreement is
+missed at every crossing for the same reason as in the sign-off run: the transistors overshoot the step
+by 3.0 to 4.8 ps against the model's 1.0 to 1.5 ps. Each case is described in the design failures, under
+corner crossings, and listed as open.
+
+The loop bench's CPU time split into 386 to 393 s of block runs, 141 to 148 s of preset runs and 1188 to
+1280 s for the lock run of 155 reference cycles. The four corners ran together in about 34 minutes.
+
+Summary
+~~~~~~~
+
+SUMMARY
 
 Every figure is from a schematic simulation (transistors on the kit's models with estimated wire loads).
