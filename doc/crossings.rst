@@ -100,7 +100,25 @@ Edges are in GHz and amplitudes are differential peaks. Every divider row is met
 low edges moved by at most 0.1 GHz and the high edges by at most 0.3 GHz from the run on ef09768, and
 the least amplitudes by under 1 mV.
 
-VCO_SECTION
+Oscillator
+~~~~~~~~~~
+
+The oscillator bench found every band and the search's choice at each crossing. The drift row is the
+project's own (the band chosen at one temperature extreme must still lock inside 0.45 to 1.25 V at the
+other).
+
+==========  =========  ==========  ========  ====  ===========  ==========  ==========  =====
+Corner      Floor      Ceiling     Overlap   Band  Kv           Amplitude   Drift room  CPU
+==========  =========  ==========  ========  ====  ===========  ==========  ==========  =====
+ss_cold     3.562 GHz  4.350 GHz   85.2 %    6     -689 MHz/V   1.134 V     153 mV      424 s
+ff_hot      3.723 GHz  4.460 GHz   89.1 %    2     -512 MHz/V   1.144 V     164 mV      387 s
+ss_rc_low   3.756 GHz  4.542 GHz   89.6 %    1     -568 MHz/V   1.213 V     132 mV      406 s
+ff_rc_high  3.555 GHz  4.304 GHz   84.4 %    6     -613 MHz/V   1.078 V     198 mV      413 s
+==========  =========  ==========  ========  ====  ===========  ==========  ==========  =====
+
+The amplitude is the smallest differential peak over every band and control voltage. Every oscillator
+row is met at every crossing, with the same figures to the digits shown as in the run on ef09768. Only
+the varactors' drain perimeter has changed in the oscillator since then.
 
 Loop
 ~~~~
@@ -109,14 +127,14 @@ The loop bench measures the blocks at the corner, corrects the preset with whole
 the whole transistor loop from a start about 55 ps late. The reference's phase steps by 10 ps after
 90 reference cycles, and the run goes on for 60 cycles. The lock rows are read over the last 20.
 
-==========  ====  ===========  ===========  =========  ============  =================  =======
-Corner      Band  Kv           Sample skew  Pump zero  Charge slope  Linear range       Preset
-==========  ====  ===========  ===========  =========  ============  =================  =======
-ss_cold     6     -682 MHz/V   -16.40 ps    -0.80 ps   -0.091 fC/ps  -17.75 to 30.25 ps 1.150 V
-ff_hot      2     -511 MHz/V   -14.45 ps    +5.66 ps   -0.136 fC/ps  -7.19 to 27.76 ps  0.703 V
-ss_rc_low   1     -565 MHz/V   -19.31 ps    +0.40 ps   -0.149 fC/ps  -16.20 to 10.45 ps 0.795 V
-ff_rc_high  6     -606 MHz/V   -10.56 ps    +2.45 ps   -0.099 fC/ps  -18.75 to 19.90 ps 1.102 V
-==========  ====  ===========  ===========  =========  ============  =================  =======
+==========  ====  ===========  ===========  =========  ============  ==================  =======
+Corner      Band  Kv           Sample skew  Pump zero  Charge slope  Linear range        Preset
+==========  ====  ===========  ===========  =========  ============  ==================  =======
+ss_cold     6     -682 MHz/V   -16.40 ps    -0.80 ps   -0.091 fC/ps  -17.75 to 30.25 ps  1.150 V
+ff_hot      2     -511 MHz/V   -14.45 ps    +5.66 ps   -0.136 fC/ps  -7.19 to 27.76 ps   0.703 V
+ss_rc_low   1     -565 MHz/V   -19.31 ps    +0.40 ps   -0.149 fC/ps  -16.20 to 10.45 ps  0.795 V
+ff_rc_high  6     -606 MHz/V   -10.56 ps    +2.45 ps   -0.099 fC/ps  -18.75 to 19.90 ps  1.102 V
+==========  ====  ===========  ===========  =========  ============  ==================  =======
 
 The preset took three whole-deck starts at every corner. It left the oscillator predicted at -0.130,
 -0.102, -0.043 and -0.116 MHz from 4.000 GHz once VCTRL had returned to C1, from a gap of 6.7, 2.8,
@@ -153,11 +171,11 @@ most 2% of duty error and at most 2 ps of periodic jitter. The last three are st
 The loop locked at ss_cold, ff_hot and ss_rc_low. At ff_rc_high it slipped about one VCO period every
 11.5 reference cycles from the handover to the end, so the largest error, the model agreement and the
 periodic jitter there come from the slips, and its spur and output figures are not those of a locked
-loop. The oscillator settled 11.7 MHz slow after the handover, because the varactor gates' bias was
-still settling with a time constant of about 19 ns at the high passives, which the preset correction
-does not allow for. At ff_hot the row is missed by 0.5 ps, because the settled error holds the pump's own
-zero of +5.66 ps and the step's tail was still 2.6 ps out at the end of the run. The model agreement is
-missed at every crossing for the same reason as in the sign-off run: the transistors overshoot the step
+loop. The oscillator settled 11.7 MHz slow after the handover, because the varactor gates' bias was still
+settling with a time constant of about 19 ns at the high passives, which the preset correction does not
+allow for. At ff_hot the row is missed by 0.5 ps, because the settled error holds the pump's own zero of
++5.66 ps and the step's tail was still 2.6 ps out at the end of the run. The model agreement is missed at
+the other three crossings for the same reason as in the sign-off run: the transistors overshoot the step
 by 3.0 to 4.8 ps against the model's 1.0 to 1.5 ps. Each case is described in the design failures, under
 corner crossings, and listed as open.
 
@@ -167,6 +185,10 @@ The loop bench's CPU time split into 386 to 393 s of block runs, 141 to 148 s of
 Summary
 ~~~~~~~
 
-SUMMARY
+No block stopped working at any crossing, and every row of the tank, divider and oscillator benches was
+met. The loop bench missed four rows: the lock row at ff_hot (10.50 ps) and at ff_rc_high, where the loop
+slipped cycles, the periodic jitter at ff_rc_high from the same slips, and the model agreement at every
+crossing. The pfd and cp_helper blocks are in all four lock runs, with the helper loop disabled (FLL_EN
+low) as in lock. ``make crossings`` exits with 1 for these misses.
 
 Every figure is from a schematic simulation (transistors on the kit's models with estimated wire loads).
