@@ -1,5 +1,5 @@
-"""Corner crossings outside sign-off: each block's shortest bench at the corners that the ranges allow
-beyond the three of the specification.
+"""Corner crossings outside sign-off: each block's shortest bench, and the loop bench, at the corners
+that the ranges allow beyond the three of the specification.
 
 The configuration is written into build/crossings/ from signoff/lulsa.toml and its limits, with the
 crossing corners in place of the locked ones, and never into signoff/, where CI would run it.
