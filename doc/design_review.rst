@@ -51,7 +51,8 @@ First review
      - high
      - The pulse spans the hold half-cycle of the reference, so Tp is referred to the reference period.
      - The model bench prints ``pulse_width_ns`` at each corner (3.987, 3.994 and 3.984 ns at tt, ss_hot and
-       ff_cold), and the model uses it. The loop bench was not run at the crossings.
+       ff_cold), and the model uses it. The loop bench ran at the four crossings on 0158e29 and the pulse
+       held there (``doc/crossings.rst``).
    * - DR5
      - Lock is reported only after two 64-cycle windows (2.05 us), so the 2 us fallback always hands the
        loop back to the FLL, which pulls the VCO by up to 16 cycles and takes 3.5 to 4.2 us to relock.
@@ -64,9 +65,11 @@ First review
      - In lock CLK_REF2 and CLK_FB2 run at one frequency with a fixed phase, so CLK_REF2 sampled by CLK_FB2
        never changes and loss of reference is asserted 64 ns into every lock.
      - high
-     - ref_monitor watches a bit that toggles every second CLK_REF2 cycle through a two-flop synchroniser.
+     - ref_monitor watches a two-bit Gray count of CLK_REF2 cycles through a two-flop synchroniser. Each bit
+       holds for two cycles, so a sample on a change is wrong in one bit at most, and in lock no more than
+       two samples in a row agree. lor needs three quiet CLK_FB2 cycles.
      - The logic bench's ``phase_sweep`` (320 steps of 50 ps with metastable samples resolved at random, lor
-       never asserted) and its dropouts (SS_EN low within 88 ns of every stop).
+       never asserted) and its dropouts (SS_EN low within 80.0 ns of every stop).
    * - DR7
      - The sequencer, lock detector and count window all run on CLK_REF2, which stops with the reference.
        HOLD is never entered, and a 2.048 us dropout wraps the counter to exactly 128.
@@ -127,7 +130,8 @@ reviewers.
      - high
      - Loss of reference also drops FLL_EN directly. A dropout before the first lock restarts the band
        search, one during a later FLL run restarts the FLL, and only the locked state goes through HOLD.
-     - The logic bench's dropouts in the FLL and SETTLE states.
+     - The logic bench's dropouts in the FLL and SETTLE states (FLL_EN low within 84.6 ns of every stop,
+       with the helper pump slowing the testbench's oscillator during the stop).
    * - DR12
      - A 2.000 us dropout is exactly 250 reference cycles, so a noiseless model that holds VCTRL sees the
        reference return in phase and reads a relock time of about zero even with a broken relock path.
@@ -166,12 +170,11 @@ loop's lock waveforms and the others by recomputing them.
      - C1 charges through the 10 kohm zero resistor while PRESET holds VCTRL, so the first search window
        counts with VCTRL some 0.2 to 0.3 V below VSEARCH.
      - medium
-     - C1 is preset through its own transmission gate, and the VSEARCH source is stronger. The model bench
-       reads VCTRL within 1 uV of VSEARCH at the first window at every corner (it read 268, 334 and 194 mV
-       short with the first-cut filter).
-     - The model bench's ``preset_error_mv`` and the model's cold start, which includes the preset's
-       settling. At the slow and cold crossing C1 settles about 50 ns after the first window opens, which
-       stays listed as ``preset_settling``.
+     - C1 is preset through its own transmission gate, and the VSEARCH source is stronger. The search
+       waits 20 CLK_REF2 cycles after PRESET, so its first window is requested 368 ns after PRESET, against
+       at most 177.5 ns for C1 and 209.8 ns for VCTRL to settle within 5 mV and 1 mV at any crossing.
+     - The model bench's ``preset_error_mv`` at the first window and the model's cold start, which includes
+       the preset's settling, and the preset bench at the crossings (``doc/crossings.rst``).
    * - DR15
      - Drift plus the search's quantisation fill about 0.71 V of the 0.80 V from 0.45 to 1.25 V, so VSEARCH
        must sit within about 0.09 V of one point.
