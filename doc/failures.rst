@@ -373,9 +373,9 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
 
    The detector has no memory. In every run the pump's charge per cycle followed one line, -0.100 to
    -0.103 fC/ps through a zero at 1.3 to 1.9 ps (0.04 fC rms about it), before the step and after it,
-   and the held differential followed -29.6 mV/ps through a zero within 0.8 ps of -0.8 ps. What sets the
+   and the held differential followed -29.6 mV/ps through a zero between -1.2 and -0.4 ps. What sets the
    settled error is the rest of the current balance at VCTRL. At the end of the runs gm_pump sank 20 to
-   101 nA, C1 gave -3 to 14 nA through R and cp_helper 1.5 nA, so the remainder (varactors, C2, preset
+   101 nA, C1 gave -3 to 14 nA through R and cp_helper sank 1.5 nA, so the remainder (varactors, C2, preset
    switches and wire) brought 13 to 92 nA into VCTRL. At the loop's detector gain of 12.6 nA/ps this
    places the settled error 1 to 7 ps from the pump's zero. The same balance on the recorded run, with
    the pump's charge taken from the measured characteristic, gives about 78 nA before the step and
@@ -385,40 +385,38 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    series with the varactors, C2, R and the preset switches, took identical time points, parted by
    12 uV at VCTRL within the first nanosecond, and settled at 9.44 and 3.87 ps with remainders of 88
    and 13 nA. A 0 V source in series with an output load, away from VCTRL, left the run unchanged to
-   0.01 ps. A series source adds its branch current to ngspice's convergence test, and with the default
-   reltol of 1e-3 each solution of VCTRL (0.94 V) is otherwise accepted within about 0.9 mV. A residual
-   of a few nA in the charge balance at each time point then acts like a leak into VCTRL, and at 12.6
-   nA/ps the loop reads it as several ps of static error. Which residual a run settles with depends on
+   0.01 ps. A series source adds its branch current to ngspice's convergence test. Without it, the Newton
+   iterations at VCTRL (0.94 V) stop once successive values differ by less than about 0.94 mV at the
+   default reltol of 1e-3, while one picosecond of error changes the pump's charge by only 0.1 fC, or
+   56 uV on the 1.8 pF at VCTRL. A residual of a few nA in the charge balance at each time point acts like a leak into VCTRL,
+   and at 12.6 nA/ps the loop reads it as several ps of static error. Which residual a run settles with depends on
    its path, so a step, which cannot move a physical lock point, moved it: against the same run without
    a step (9.20 ps), a -10 ps step ended at 6.33 ps and a +10 ps step at 9.44 ps, and on the other
    numerical path a +5 ps and a +10 ps step ended at 3.55 and 3.87 ps. The shift does not scale with the
    step.
 
-   Causes ruled out, each by one change on the copy:
+   Runs on the copy, each with one change:
 
-   ======================================  ===========  ================================================
-   Change                                  CPU time     Result
-   ======================================  ===========  ================================================
-   none, +10 ps step                       633 s        9.44 ps at the end, 9.40 ps before the step
-   no step                                 616 s        9.20 ps at the end
-   -10 ps step                             647 s        6.33 ps at the end
-   cp_helper's output into a copy of       647 s        9.48 ps at the end, within 0.4 ps of the
-   VCTRL, +10 ps step                                   unchanged run throughout
-   NB held at 0.4499 V by a source,        679 s        6.51 ps at the end, the same shift as with NB
-   -10 ps step                                          free (6.33 ps)
-   0 V sources at the varactors and in     778 s        3.87 ps at the end
-   the filter, +10 ps step
-   same, +5 ps step                        797 s        3.55 ps at the end
-   0 V source in an output load,           652 s        identical to the unchanged run
-   +10 ps step
-   ======================================  ===========  ================================================
+   ===================================================  ========  ==========================================
+   Change on the copy                                   CPU time  Settled error at the end
+   ===================================================  ========  ==========================================
+   none, +10 ps step                                    632 s     9.44 ps (9.40 ps before the step)
+   none, no step                                        614 s     9.20 ps
+   none, -10 ps step                                    645 s     6.33 ps
+   cp_helper's output into a copy of VCTRL, +10 ps      647 s     9.48 ps, within 0.4 ps of the unchanged
+                                                                  run throughout
+   NB held at 0.4499 V by a source, -10 ps step         656 s     6.51 ps, the same shift as with NB free
+   0 V sources at the varactors and filter, +10 ps      724 s     3.87 ps
+   0 V sources at the varactors and filter, +5 ps       742 s     3.55 ps
+   0 V source in series with an output load, +10 ps     632 s     9.44 ps, identical to the unchanged run
+   ===================================================  ========  ==========================================
 
    FLL_EN is low through the lock run, so the PFD is held in reset: UP and DN never rose above 2 mV and
    cp_helper's switches do not move. Its output carried 1.5 nA. The pump's dummy followed VCTRL within
    1.2 to 1.3 mV in every run, and its characteristic did not change, so gm_pump's slow nodes were not
    given a separate run. The sampler's coupling was tested only through NB; the shorter bias time constant
-   was not run. The step itself is exact: the reference source delays every later edge by the step, and
-   with no step the source is the same as before.
+   was not run. The step is made as intended: the reference source delays every edge from the step on by
+   exactly the step, and nothing else in the deck changes.
 
 Measurement code
 ----------------
