@@ -382,20 +382,39 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    111 nA after it, which is the 3 ps shift.
 
    That remainder comes from the solver. Two runs of the same circuit, differing only in 0 V sources in
-   series with the varactors, C2, R and the preset switches, took identical time points, parted by
-   12 uV at VCTRL within the first nanosecond, and settled at 9.44 and 3.87 ps with remainders of 88
-   and 13 nA. A 0 V source in series with an output load, away from VCTRL, left the run unchanged to
-   0.01 ps. A series source adds its branch current to ngspice's convergence test. Without it, the Newton
+   series with the varactors, C2, R and the preset switches, took identical time points, parted by 12 uV at
+   VCTRL within the first nanosecond, and settled at 9.44 and 3.87 ps with remainders of 88 and 13 nA. A
+   0 V source in series with an output load, away from VCTRL, left the run unchanged to 0.01 ps. A series
+   source adds its branch current to ngspice's convergence test. Without it, the node test lets the Newton
    iterations at VCTRL (0.94 V) stop once successive values differ by less than about 0.94 mV at the
-   default reltol of 1e-3, while one picosecond of error changes the pump's charge by only 0.1 fC, or
-   56 uV on the 1.8 pF at VCTRL. A residual of a few nA in the charge balance at each time point acts like a leak into VCTRL,
-   and at 12.6 nA/ps the loop reads it as several ps of static error. Which residual a run settles with depends on
-   its path, so a step, which cannot move a physical lock point, moved it: against the same run without
-   a step (9.20 ps), a -10 ps step ended at 6.33 ps and a +10 ps step at 9.44 ps, and on the other
-   numerical path a +5 ps and a +10 ps step ended at 3.55 and 3.87 ps. The shift does not scale with the
-   step.
+   default reltol of 1e-3, while one picosecond of error changes the pump's charge by only 0.1 fC, or 56 uV
+   on the 1.8 pF at VCTRL. A residual of a few nA in the charge balance at each time point acts like a leak
+   into VCTRL, and at 12.6 nA/ps the loop reads it as several ps of static error. Which residual a run
+   settles with depends on its path, so a step, which cannot move a physical lock point, moved it: against
+   the same run without a step (9.20 ps), a -10 ps step ended at 6.33 ps and a +10 ps step at 9.44 ps, and
+   on the other numerical path a +5 ps and a +10 ps step ended at 3.55 and 3.87 ps. The shift does not
+   scale with the step.
 
-   Runs on the copy, each with one change:
+   The copy was then run with reltol tightened to 1e-4, once without a step and once with a -10 ps step,
+   each 30 cycles from the handover to the step's time and 40 after it (642 and 636 CPU-s for 601 ns,
+   about 1.3 times the CPU time per simulated nanosecond at the default tolerance). The remainder fell to
+   6 nA without the step and 8 nA after it, and the error without a step settled at 2.14 ps (0.22 ps span
+   over the last 8 cycles), at the pump's zero. The step left no lasting shift. Its run differed from the
+   one without a step by -2.6 ps at the deepest, 21 cycles after the step, and by -0.9 ps 36 cycles after
+   it, where the model's response from the recorded run reads -1.0 ps. Over those 39 edges the two
+   responses differed by at most 15.8% of the step, against 34.7% for the pair at the default tolerance.
+   The oscillator's free-running phase is just as sensitive: the first active error was -0.9 ps at 1e-4
+   against 6.5 ps at 1e-3.
+
+   The fix belongs in the loop bench, not in the circuit. The lock run needs reltol of 1e-4 or tighter,
+   and its settled error should be read only where a run at a tighter tolerance agrees within a few
+   tenths of a picosecond. What remains of the model's disagreement is the transistors' deeper overshoot
+   (2.6 ps against the model's 1.1 ps), which the previous entry puts down to the varactors' capacitance
+   at VCTRL. Note that the loop reads 12.6 nA at VCTRL as 1 ps of static error, so a real leak of that
+   size would move the lock point too. The recorded wander at ff_cold and the tails at the crossing
+   corners were not rerun.
+
+   Runs on the copy at the default tolerance, each with one change:
 
    ===================================================  ========  ==========================================
    Change on the copy                                   CPU time  Settled error at the end
