@@ -404,7 +404,9 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    it, where the model's response from the recorded run reads -1.0 ps. Over those 39 edges the two
    responses differed by at most 15.8% of the step, against 34.7% for the pair at the default tolerance.
    The oscillator's free-running phase is just as sensitive: the first active error was -0.9 ps at 1e-4
-   against 6.5 ps at 1e-3.
+   against 6.5 ps at 1e-3. At 1e-4 the 0 V sources at the varactors and in the filter no longer matter:
+   without a step that copy settled at 1.98 ps against 2.14 ps, with a remainder of 4 nA against 6 nA
+   (646 CPU-s), where at the default tolerance the same pair had parted by 3.9 ps before the step.
 
    The fix belongs in the loop bench, not in the circuit. The lock run needs reltol of 1e-4 or tighter,
    and its settled error should be read only where a run at a tighter tolerance agrees within a few
