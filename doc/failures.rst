@@ -406,7 +406,10 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    The oscillator's free-running phase is just as sensitive: the first active error was -0.9 ps at 1e-4
    against 6.5 ps at 1e-3. At 1e-4 the 0 V sources at the varactors and in the filter no longer matter:
    without a step that copy settled at 1.98 ps against 2.14 ps, with a remainder of 4 nA against 6 nA
-   (646 CPU-s), where at the default tolerance the same pair had parted by 3.9 ps before the step.
+   (646 CPU-s), where at the default tolerance the same pair had parted by 3.9 ps before the step. At
+   reltol 3e-5 the remainder was 4.5 nA (980 CPU-s). That run's free-running phase reached the handover
+   21 ps early, so its pull-in had not ended 40 cycles later (0.23 ps with C1 still charging at 29 nA),
+   and its settled error could not be read.
 
    The fix belongs in the loop bench, not in the circuit. The lock run needs reltol of 1e-4 or tighter,
    and its settled error should be read only where a run at a tighter tolerance agrees within a few
