@@ -379,7 +379,8 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    switches and wire) brought 13 to 92 nA into VCTRL. At the loop's detector gain of 12.6 nA/ps this
    places the settled error 1 to 7 ps from the pump's zero. The same balance on the recorded run, with
    the pump's charge taken from the measured characteristic, gives about 78 nA before the step and
-   111 nA after it, which is the 3 ps shift.
+   111 nA after it, 2.6 ps of the 3 ps shift. C1's slow tail, charging at 6 nA before the step and
+   discharging at 7 nA after it, gives the rest.
 
    That remainder comes from the solver. Two runs of the same circuit, differing only in 0 V sources in
    series with the varactors, C2, R and the preset switches, took identical time points, parted by 12 uV at
