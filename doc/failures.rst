@@ -363,6 +363,86 @@ What the third attempt's run shows (analysis, no new attempt)
    attempt records the hold nodes and the helper pump's output at each edge to find that shift, and
    measures the capacitance at VCTRL with the oscillator running.
 
+Settled error set by the solver's convergence at VCTRL (analysis, no new attempt)
+   The shift was traced on copies of the recorded tt lock deck (schematic, tt, ngspice outside sign-off),
+   each with 0 V sources in series with the outputs of gm_pump and cp_helper. To keep a run near 11
+   CPU-minutes, the reference was placed 48 ps later than in the recorded run, so the first active error
+   was 6.5 ps, and the step came 40 reference cycles after the handover with 50 cycles after it. Charges
+   were integrated over 32 oscillator periods from the first rising tank crossing after each sampling
+   instant, since a window of exactly one reference period ends at another point of VCTRL's 87 mV ripple.
+
+   The detector has no memory. In every run the pump's charge per cycle followed one line, -0.100 to
+   -0.103 fC/ps through a zero at 1.3 to 1.9 ps (0.04 fC rms about it), before the step and after it,
+   and the held differential followed -29.6 mV/ps through a zero between -1.2 and -0.4 ps. What sets the
+   settled error is the rest of the current balance at VCTRL. At the end of the runs gm_pump sank 20 to
+   101 nA, C1 gave -3 to 14 nA through R and cp_helper sank 1.5 nA, so the remainder (varactors, C2, preset
+   switches and wire) brought 13 to 92 nA into VCTRL. At the loop's detector gain of 12.6 nA/ps this
+   places the settled error 1 to 7 ps from the pump's zero. The same balance on the recorded run, with
+   the pump's charge taken from the measured characteristic, gives about 78 nA before the step and
+   111 nA after it, 2.6 ps of the 3 ps shift. C1's slow tail, charging at 6 nA before the step and
+   discharging at 7 nA after it, gives the rest.
+
+   That remainder comes from the solver. Two runs of the same circuit, differing only in 0 V sources in
+   series with the varactors, C2, R and the preset switches, took identical time points, parted by 12 uV at
+   VCTRL within the first nanosecond, and settled at 9.44 and 3.87 ps with remainders of 88 and 13 nA. A
+   0 V source in series with an output load, away from VCTRL, left the run unchanged to 0.01 ps. A series
+   source adds its branch current to ngspice's convergence test. Without it, the node test lets the Newton
+   iterations at VCTRL (0.94 V) stop once successive values differ by less than about 0.94 mV at the
+   default reltol of 1e-3, while one picosecond of error changes the pump's charge by only 0.1 fC, or 56 uV
+   on the 1.8 pF at VCTRL. A residual of a few nA in the charge balance at each time point acts like a leak
+   into VCTRL, and at 12.6 nA/ps the loop reads it as several ps of static error. Which residual a run
+   settles with depends on its path, so a step, which cannot move a physical lock point, moved it: against
+   the same run without a step (9.20 ps), a -10 ps step ended at 6.33 ps and a +10 ps step at 9.44 ps, and
+   on the other numerical path a +5 ps and a +10 ps step ended at 3.55 and 3.87 ps. The shift does not
+   scale with the step.
+
+   The copy was then run with reltol tightened to 1e-4, once without a step and once with a -10 ps step,
+   each 30 cycles from the handover to the step's time and 40 after it (642 and 636 CPU-s for 601 ns,
+   about 1.3 times the CPU time per simulated nanosecond at the default tolerance). The remainder fell to
+   6 nA without the step and 8 nA after it, and the error without a step settled at 2.14 ps (0.22 ps span
+   over the last 8 cycles), at the pump's zero. The step left no lasting shift. Its run differed from the
+   one without a step by -2.6 ps at the deepest, 21 cycles after the step, and by -0.9 ps 36 cycles after
+   it, where the model's response from the recorded run reads -1.0 ps. Over those 39 edges the two
+   responses differed by at most 15.8% of the step, against 34.7% for the pair at the default tolerance.
+   The oscillator's free-running phase is just as sensitive: the first active error was -0.9 ps at 1e-4
+   against 6.5 ps at 1e-3. At 1e-4 the 0 V sources at the varactors and in the filter no longer matter:
+   without a step that copy settled at 1.98 ps against 2.14 ps, with a remainder of 4 nA against 6 nA
+   (646 CPU-s), where at the default tolerance the same pair had parted by 3.9 ps before the step. At
+   reltol 3e-5 the remainder was 4.5 nA (980 CPU-s). That run's free-running phase reached the handover
+   21 ps early, so its pull-in had not ended 40 cycles later (0.23 ps with C1 still charging at 29 nA),
+   and its settled error could not be read.
+
+   The fix belongs in the loop bench, not in the circuit. The lock run needs reltol of 1e-4 or tighter,
+   and its settled error should be read only where a run at a tighter tolerance agrees within a few
+   tenths of a picosecond. What remains of the model's disagreement is the transistors' deeper overshoot
+   (2.6 ps against the model's 1.1 ps), which the previous entry puts down to the varactors' capacitance
+   at VCTRL. Note that the loop reads 12.6 nA at VCTRL as 1 ps of static error, so a real leak of that
+   size would move the lock point too. The recorded wander at ff_cold and the tails at the crossing
+   corners were not rerun.
+
+   Runs on the copy at the default tolerance, each with one change:
+
+   ===================================================  ========  ==========================================
+   Change on the copy                                   CPU time  Settled error at the end
+   ===================================================  ========  ==========================================
+   none, +10 ps step                                    632 s     9.44 ps (9.40 ps before the step)
+   none, no step                                        614 s     9.20 ps
+   none, -10 ps step                                    645 s     6.33 ps
+   cp_helper's output into a copy of VCTRL, +10 ps      647 s     9.48 ps, within 0.4 ps of the unchanged
+                                                                  run throughout
+   NB held at 0.4499 V by a source, -10 ps step         656 s     6.51 ps, the same shift as with NB free
+   0 V sources at the varactors and filter, +10 ps      724 s     3.87 ps
+   0 V sources at the varactors and filter, +5 ps       742 s     3.55 ps
+   0 V source in series with an output load, +10 ps     632 s     9.44 ps, identical to the unchanged run
+   ===================================================  ========  ==========================================
+
+   FLL_EN is low through the lock run, so the PFD is held in reset: UP and DN never rose above 2 mV and
+   cp_helper's switches do not move. Its output carried 1.5 nA. The pump's dummy followed VCTRL within
+   1.2 to 1.3 mV in every run, and its characteristic did not change, so gm_pump's slow nodes were not
+   given a separate run. The sampler's coupling was tested only through NB; the shorter bias time constant
+   was not run. The step is made as intended: the reference source delays every edge from the step on by
+   exactly the step, and nothing else in the deck changes.
+
 Measurement code
 ----------------
 
