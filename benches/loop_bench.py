@@ -47,6 +47,13 @@ SPUR_CYCLES = 20
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
 
+# At the default reltol the Newton iterations at VCTRL stop within about 1 mV, and the charge left over at
+# each time point acts as a leak of tens of nA, which the loop reads as several ps of static error that
+# moves with the solver's path. The lock run is therefore solved ten times tighter; the preset starts only
+# read the frequency, which the default tolerance gives well.
+START_OPTIONS = "method=trap"
+LOCK_OPTIONS = "method=trap reltol=1e-4"
+
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
 # slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
@@ -140,10 +147,10 @@ def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=F
     return "\n".join(lines)
 
 
-def run_top(name, stop, vectors=TOP_VECTORS, **settings):
+def run_top(name, stop, vectors=TOP_VECTORS, options=START_OPTIONS, **settings):
     circuit = top_circuit(stop=stop, **settings)
     analysis = f"tran {STEP} {stop:.6e} 0 {STEP}"
-    return spice.run(name, circuit, analysis, vectors, options="method=trap")
+    return spice.run(name, circuit, analysis, vectors, options=options)
 
 
 def oscillator_frequency(result, start):
@@ -375,8 +382,8 @@ def main():
     step_time = handover + SETTLE_CYCLES * REFERENCE_PERIOD
     stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
-    result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), band=band, reference_delay=delay,
-                     handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
+    result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), options=LOCK_OPTIONS, band=band,
+                     reference_delay=delay, handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
     stages.close("lock")
 
     figures, instants, errors, levels, response = lock_figures(result, skew, handover, step_time)
