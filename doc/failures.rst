@@ -361,7 +361,9 @@ What the third attempt's run shows (analysis, no new attempt)
    130 kohm in about 46 ns) and about 1 pF of varactor at VCTRL. Together they bring ff_cold from 17.5%
    to 9.0% of the step, but tt only from 28.0% to 25.4%, since they cannot make the 3 ps shift. The next
    attempt records the hold nodes and the helper pump's output at each edge to find that shift, and
-   measures the capacitance at VCTRL with the oscillator running.
+   measures the capacitance at VCTRL with the oscillator running. The trace that followed (settled error
+   set by the solver's convergence at VCTRL, below) found that the detector's zero does not move: the
+   shift came from the solver's tolerance at VCTRL, and the lock run is now solved at reltol 1e-4.
 
 Settled error set by the solver's convergence at VCTRL (analysis, no new attempt)
    The shift was traced on copies of the recorded tt lock deck (schematic, tt, ngspice outside sign-off),
