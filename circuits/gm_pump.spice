@@ -9,22 +9,22 @@ xmt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.
 xmt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3 pt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua tail, pmos follower pair
 
-* degenerated input pair, gm = 2/(11.9*(rdeg + 2/gm)) before the pulse's losses
+* degenerated input pair, gm = 2/(8.7*(rdeg + 2/gm)) before the pulse's losses
 xm1 d1 HP s1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its gate adds to the 50 ff hold caps
 xm2 d2 HN s2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd1 s1 sm VSS sky130_fd_pr__res_high_po w=0.35 l=73.8 $ 2 x 75 k sets gm, same type as the loop filter resistor so gm r holds
-xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=73.8
+xrd1 s1 sm VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ 2 x 175 k sets gm, same type as the loop filter resistor so gm r holds; heavy enough that ss_hot keeps up with the other corners
+xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=172
 
-* 11.9:1 output mirrors, the output copies narrower than a unit
+* 8.7:1 output mirrors, the output copies narrower than a unit
 xmn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2.9 ua, short l settles well inside the pulse
 xmn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.175 l=1 ad=0.341 as=0.341 pd=2.93 ps=2.93 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
-xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.175 l=1 ad=0.341 as=0.341 pd=2.93 ps=2.93
-xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.175 l=1 ad=0.341 as=0.341 pd=2.93 ps=2.93 $ source, copy of the hn side, scaled with xmn4 to keep its current density
-xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.175 l=1 ad=0.341 as=0.341 pd=2.93 ps=2.93
+xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
+xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8
+xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8 $ source, copy of the hn side, scaled with xmn4 to keep its current density
+xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8
 
 * steering, out during pulse, dum otherwise
-xsn1 OUT PULSE dns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1.7 ua only
+xsn1 OUT PULSE dns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2.3 ua only
 xsn2 dum PULSEB dns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp1 OUT PULSEB ups VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp2 dum PULSE ups VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -518,6 +518,29 @@ Degeneration eased further (fifth and sixth attempts at the bandwidth row)
    period, and K Kv stays within 0.73 to 1.37 times the plan's for 43 to 59% (scaled from the measured
    3.99 ns pulse, ignoring the mirrors' settling at the pulse's start).
 
+Earlier attempts tuned on the band below the lock band (seventh attempt at the bandwidth row)
+   The six attempts above were all made on the wrong band at tt and ff_cold. The model's search took the
+   highest band not above 4.000 GHz at VSEARCH, while the logic and the benches' own searches keep a band
+   up to one count above it, so the linear figures at tt and ff_cold came from band 3 and band 0 instead of
+   4 and 1, with a Kv about 9% and 12% too low. With the search fixed, the corners of the last CI run give
+   3.33/4.55/6.36 MHz (tt), 3.04/4.21/5.94 (ss_hot) and 3.39/4.53/6.19 (ff_cold) at 0.73, 1.0 and 1.37 times
+   the fitted gain, and the window passes for loop gain scales of 0.895 to 0.9475 (tt), 0.9875 to 1.0075
+   (ss_hot) and 0.870 to 0.970 (ff_cold). No common scale exists, because K Kv R at ss_hot is about 8% low
+   against the other two. The pump's Gm R product is nearly flat over the corners (within 1.3%), so the
+   shortfall comes from ss_hot's lower tank amplitude (1.18 V against 1.32 V at tt), partly offset by its
+   higher Kv.
+
+   Heavier degeneration lifts ss_hot against tt and lowers ff_cold against both. Stepped-phase runs of the
+   detector path alone (the corners' own tank amplitude, skew and VCTRL, nine phase points around the lock
+   point) put the best balance near 2 x 175 kohm, with ss_hot's K up 6.4% against tt and ff_cold's down
+   4.3%. The degeneration is now 2 x 175 kohm with 20 uA tails, and the output copies are 1.61 um to bring
+   the gain back. The dummy input pair in the sampler was not a copy of the pump's (2 x 32 kohm and 10 uA
+   tails); it now has the same degeneration and tails. The model bench (``signoff sim``, all three corners)
+   reads 3.11/4.23/5.88 MHz (tt), 3.01/4.17/5.87 (ss_hot) and 3.03/4.01/5.43 (ff_cold), with peaking of at
+   most 1.68 dB. The pass bands are 0.9625 to 1.0175 (tt), 0.9975 to 1.020 (ss_hot) and 0.990 to 1.1025
+   (ff_cold) of the present gain, so all three corners pass, but ss_hot has only 0.25% of margin at the low
+   end of its band. K Kv is 1.07, 0.88 and 1.20 times the plan's.
+
 Sign-off run time
 -----------------
 
