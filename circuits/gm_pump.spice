@@ -18,10 +18,10 @@ xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=172
 * 8.7:1 output mirrors, the output copies narrower than a unit
 xmn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2.9 ua, short l settles well inside the pulse
 xmn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
-xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8
-xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8 $ source, copy of the hn side, scaled with xmn4 to keep its current density
-xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.61 l=1 ad=0.467 as=0.467 pd=3.8 ps=3.8
+xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
+xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82
+xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ source, copy of the hn side, scaled with xmn4 to keep its current density
+xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82
 
 * steering, out during pulse, dum otherwise
 xsn1 OUT PULSE dns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2.3 ua only

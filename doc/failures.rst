@@ -526,20 +526,40 @@ Earlier attempts tuned on the band below the lock band (seventh attempt at the b
    3.33/4.55/6.36 MHz (tt), 3.04/4.21/5.94 (ss_hot) and 3.39/4.53/6.19 (ff_cold) at 0.73, 1.0 and 1.37 times
    the fitted gain, and the window passes for loop gain scales of 0.895 to 0.9475 (tt), 0.9875 to 1.0075
    (ss_hot) and 0.870 to 0.970 (ff_cold). No common scale exists, because K Kv R at ss_hot is about 8% low
-   against the other two. The pump's Gm R product is nearly flat over the corners (within 1.3%), so the
-   shortfall comes from ss_hot's lower tank amplitude (1.18 V against 1.32 V at tt), partly offset by its
-   higher Kv.
+   against the other two. The detector's charge slope per volt of tank amplitude, times the filter's R, is
+   nearly flat over the corners (within 1.3%), so the shortfall comes from ss_hot's lower tank amplitude
+   (1.18 V against 1.32 V at tt), partly offset by its higher Kv.
 
    Heavier degeneration lifts ss_hot against tt and lowers ff_cold against both. Stepped-phase runs of the
    detector path alone (the corners' own tank amplitude, skew and VCTRL, nine phase points around the lock
    point) put the best balance near 2 x 175 kohm, with ss_hot's K up 6.4% against tt and ff_cold's down
    4.3%. The degeneration is now 2 x 175 kohm with 20 uA tails, and the output copies are 1.61 um to bring
    the gain back. The dummy input pair in the sampler was not a copy of the pump's (2 x 32 kohm and 10 uA
-   tails); it now has the same degeneration and tails. The model bench (``signoff sim``, all three corners)
-   reads 3.11/4.23/5.88 MHz (tt), 3.01/4.17/5.87 (ss_hot) and 3.03/4.01/5.43 (ff_cold), with peaking of at
-   most 1.68 dB. The pass bands are 0.9625 to 1.0175 (tt), 0.9975 to 1.020 (ss_hot) and 0.990 to 1.1025
-   (ff_cold) of the present gain, so all three corners pass, but ss_hot has only 0.25% of margin at the low
-   end of its band. K Kv is 1.07, 0.88 and 1.20 times the plan's.
+   tails); it now has the same degeneration and tails. With 1.61 um copies the model bench (``signoff
+   sim``, all three corners) read 3.11/4.23/5.88 MHz (tt), 3.01/4.17/5.87 (ss_hot) and 3.03/4.01/5.43
+   (ff_cold), with peaking of at most 1.68 dB. The pass bands were 0.9615 to 1.0185 (tt), 0.997 to 1.020
+   (ss_hot) and 0.990 to 1.1045 (ff_cold) of that gain, so all three corners passed, but ss_hot had only
+   0.3% of margin at the low end of its band. K Kv was 1.07, 0.88 and 1.20 times the plan's.
+
+Gain centred on the common band (eighth attempt at the bandwidth row)
+   The output copies were widened from 1.61 to 1.62 um to move the gain to the middle of the common band.
+   The model bench (``signoff sim``, all three corners) reads 3.13/4.26/5.92 MHz (tt), 3.03/4.20/5.91
+   (ss_hot) and 3.05/4.03/5.46 (ff_cold), so the bandwidth row's worst figure is 3.03 MHz at ss_hot, and the
+   peaking is at most 1.29, 1.07 and 1.67 dB. The pass bands are 0.955 to 1.0115 (tt), 0.990 to 1.0135
+   (ss_hot) and 0.9825 to 1.0965 (ff_cold) of the present gain (model, steps of 0.0005). The common band
+   is 0.990 to 1.0115, and the present gain leaves 1.0% of loop gain at both of its ends. No pump can do
+   much better, because ss_hot's own band is only 2.4% wide: its bandwidth grows by 1.95 times over the
+   gain window, against the 2:1 of the limits. K Kv is 1.07, 0.88 and 1.21 times the plan's.
+
+   The heavier degeneration slows the pump's response to the common-mode step that the sampler's switches
+   leave on the hold nodes at the start of each pulse. The midpoint between the two 175 kohm resistors sees
+   87.5 kohm against the resistors' own end capacitance and recovers with a time constant of about 1 ns, so
+   the output current overshoots and settles within 10% of its final value only about 2 ns into the 4 ns
+   pulse at ss_hot (0.55 ns with 2 x 75 kohm, the model bench's stepped-phase runs 7 to 10 ps from the lock
+   point). In lock the transient stays within about 60 nA (30 nA before). The charge slope therefore follows the pulse width at only 0.83 to 0.85 of
+   proportion (slope of the current near the pulse's end against the charge slope, all three corners). The
+   bandwidth and peaking rows then hold for a reference high time of 49.4 to 50.7% of its period, and K Kv
+   stays within 0.73 to 1.37 times the plan's for about 42 to 60%, scaled from the measured 3.99 ns pulse.
 
 Sign-off run time
 -----------------
