@@ -5,23 +5,23 @@ xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=
 xmb1 pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 ua into the pmos diode
 xmb2 nt IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua tail, nmos follower pair
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua unit, lvt because long pfet_01v8 needs 1.1 v
-xmt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua split tails, for mirrors that settle early in the pulse at ss_hot
-xmt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 ua split tails, for mirrors that settle early in the pulse at ss_hot
+xmt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3 pt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua tail, pmos follower pair
 
-* degenerated input pair, gm = 2/(8.7*(rdeg + 2/gm)) before the pulse's losses
+* degenerated input pair, gm = 2/(17.7*(rdeg + 2/gm)) before the pulse's losses
 xm1 d1 HP s1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its gate adds to the 50 ff hold caps
 xm2 d2 HN s2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd1 s1 sm VSS sky130_fd_pr__res_high_po w=0.35 l=172 $ 2 x 175 k sets gm, same type as the loop filter resistor so gm r holds; heavy enough that ss_hot keeps up with the other corners
-xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=172
+xrd1 s1 sm VSS sky130_fd_pr__res_high_po w=0.35 l=70.2 $ 2 x 71 k sets gm, same type as the loop filter resistor so gm r holds; with the 40 ua tails it lifts ss_hot to the other corners
+xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=70.2
 
-* 8.7:1 output mirrors, the output copies narrower than a unit
-xmn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2.9 ua, short l settles well inside the pulse
+* 17.7:1 output mirrors, the output copies narrower than a unit
+xmn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 5.7 ua, short l settles well inside the pulse
 xmn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
-xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82
-xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ source, copy of the hn side, scaled with xmn4 to keep its current density
-xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.62 l=1 ad=0.47 as=0.47 pd=3.82 ps=3.82
+xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.785 l=1 ad=0.228 as=0.228 pd=2.15 ps=2.15 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
+xmn4 pu d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.785 l=1 ad=0.228 as=0.228 pd=2.15 ps=2.15
+xmp4 pu pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source, copy of the hn side; wider than xmn4 so pu settles early in the pulse at ss_hot
+xmp5 ups pu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering, out during pulse, dum otherwise
 xsn1 OUT PULSE dns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2.3 ua only

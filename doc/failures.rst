@@ -543,23 +543,52 @@ Earlier attempts tuned on the band below the lock band (seventh attempt at the b
 
 Gain centred on the common band (eighth attempt at the bandwidth row)
    The output copies were widened from 1.61 to 1.62 um to move the gain to the middle of the common band.
-   The model bench (``signoff sim``, all three corners) reads 3.13/4.26/5.92 MHz (tt), 3.03/4.20/5.91
-   (ss_hot) and 3.05/4.03/5.46 (ff_cold), so the bandwidth row's worst figure is 3.03 MHz at ss_hot, and the
-   peaking is at most 1.29, 1.07 and 1.67 dB. The pass bands are 0.955 to 1.0115 (tt), 0.990 to 1.0135
-   (ss_hot) and 0.9825 to 1.0965 (ff_cold) of the present gain (model, steps of 0.0005). The common band
-   is 0.990 to 1.0115, and the present gain leaves 1.0% of loop gain at both of its ends. No pump can do
-   much better, because ss_hot's own band is only 2.4% wide: its bandwidth grows by 1.95 times over the
-   gain window, against the 2:1 of the limits. K Kv is 1.07, 0.88 and 1.21 times the plan's.
+   The model bench (``signoff sim``, all three corners) read 3.13/4.26/5.92 MHz (tt), 3.03/4.20/5.91
+   (ss_hot) and 3.05/4.03/5.46 (ff_cold), with peaking of at most 1.67 dB. The pass bands were 0.955 to
+   1.0115 (tt), 0.990 to 1.0135 (ss_hot) and 0.9825 to 1.0965 (ff_cold) of that gain (model, steps of
+   0.0005), so the gain left 1.0% at both ends of the common band. No pump can do much better, because
+   ss_hot's own band is only about 2.4% wide: its bandwidth grows by 1.95 times over the gain window,
+   against the 2:1 of the limits.
 
-   The heavier degeneration slows the pump's response to the common-mode step that the sampler's switches
+Pump current settling late in the pulse with 2 x 175 kohm (ninth attempt at the bandwidth row)
+   The heavier degeneration slowed the pump's response to the common-mode step that the sampler's switches
    leave on the hold nodes at the start of each pulse. The midpoint between the two 175 kohm resistors sees
-   87.5 kohm against the resistors' own end capacitance and recovers with a time constant of about 1 ns, so
-   the output current overshoots and settles within 10% of its final value only about 2 ns into the 4 ns
-   pulse at ss_hot (0.55 ns with 2 x 75 kohm, the model bench's stepped-phase runs 7 to 10 ps from the lock
-   point). In lock the transient stays within about 60 nA (30 nA before). The charge slope therefore follows the pulse width at only 0.83 to 0.85 of
-   proportion (slope of the current near the pulse's end against the charge slope, all three corners). The
-   bandwidth and peaking rows then hold for a reference high time of 49.4 to 50.7% of its period, and K Kv
-   stays within 0.73 to 1.37 times the plan's for about 42 to 60%, scaled from the measured 3.99 ns pulse.
+   87.5 kohm against the resistors' own end capacitance and recovered with a time constant of about 1 ns,
+   and the 1.62 um source mirror (xmp4, xmp5) drifted for about as long. The output current settled within
+   10% of its final value 1.9 to 2.0 ns into the 4 ns pulse at ss_hot and 1.5 to 1.7 ns at tt, against 0.53
+   to 0.59 and 0.33 ns with 2 x 75 kohm (the model bench's stepped-phase runs, 7 to 10 ps from the lock
+   point). The charge slope then followed the pulse width at only 0.83 to 0.85 of proportion.
+
+   Stepped-phase runs of the detector path showed that more tail current and a faster source mirror lift
+   ss_hot against tt as heavier degeneration does, and that narrower output copies lower it. The tails were doubled to 40 uA,
+   which let the degeneration fall to 2 x 71 kohm, and the source mirror was widened to 2 um so that pu
+   settles early. The sampler's dummy input pair follows (2 x 71 kohm, 40 uA tails). With 0.79 um output
+   copies the model bench read 3.13/4.26/5.93 MHz (tt), 3.05/4.22/5.95 (ss_hot) and 3.08/4.08/5.53
+   (ff_cold), with pass bands of 0.9545 to 1.0115 (tt), 0.9845 to 1.0075 (ss_hot) and 0.971 to 1.0835
+   (ff_cold), so the gain sat 0.74% inside the common band's upper end.
+
+Output copies trimmed to 0.785 um (tenth attempt at the bandwidth row)
+   The output copies are now 0.785 um, the grid step nearest to the middle of the common band. The model
+   bench (``signoff sim``, all three corners) reads the following. Bandwidths are given at 0.73, 1.0 and
+   1.37 times the fitted gain (model, on the measured corner), and pass bands are the scales of the present
+   gain over which every row holds.
+
+   ======= ================== ============ ================ ==== ========== ========
+   Corner  Bandwidth (MHz)    Peaking (dB) Pass band        K Kv Cold start Relock
+   ======= ================== ============ ================ ==== ========== ========
+   tt      3.11 / 4.23 / 5.88 1.29         0.961 to 1.018   1.07 7.008 us   0.752 us
+   ss_hot  3.02 / 4.19 / 5.90 1.07         0.992 to 1.0155  0.88 6.928 us   0.728 us
+   ff_cold 3.06 / 4.06 / 5.50 1.67         0.9765 to 1.0895 1.21 7.064 us   0.760 us
+   ======= ================== ============ ================ ==== ========== ========
+
+   K Kv is given as a multiple of the plan's. The common band is 0.992 to 1.0155, so the present gain has
+   0.8% of margin at its lower end and 1.5% at its upper end (1.17% at both is the best a finer trim could
+   give). The output current now settles within 10% of its final value 0.22 to 0.24 ns into the pulse at
+   ss_hot, 0.66 to 0.77 ns at tt and 0.52 to 0.58 ns at ff_cold, and in lock the pulse's transient stays
+   within 35 nA. The charge slope follows the pulse width at 0.95 (tt), 1.01 (ss_hot) and 0.95 (ff_cold) of
+   proportion. The bandwidth and peaking rows then hold for a reference high time of 49.3 to 50.5% of its
+   period, and K Kv stays within 0.73 to 1.37 times the plan's for about 43 to 59%, scaled from the
+   measured 3.99 ns pulse.
 
 Sign-off run time
 -----------------
