@@ -568,27 +568,33 @@ Pump current settling late in the pulse with 2 x 175 kohm (ninth attempt at the 
    (ff_cold), so the gain sat 0.74% inside the common band's upper end.
 
 Output copies trimmed to 0.785 um (tenth attempt at the bandwidth row)
-   The output copies are now 0.785 um, the grid step nearest to the middle of the common band. The model
-   bench (``signoff sim``, all three corners) reads the following. Bandwidths are given at 0.73, 1.0 and
-   1.37 times the fitted gain (model, on the measured corner), and pass bands are the scales of the present
-   gain over which every row holds.
+   With 0.785 um output copies, the grid step nearest to the middle of the common band, the model bench
+   read 3.11/4.23/5.88 MHz (tt), 3.02/4.19/5.90 (ss_hot) and 3.06/4.06/5.50 (ff_cold). The pass bands were
+   0.961 to 1.018, 0.992 to 1.0155 and 0.9765 to 1.0895, which left the gain 0.8% inside the common band's
+   lower end, against 1.17% at both ends for an exact trim.
 
-   ======= ================== ============ ================ ==== ========== ========
-   Corner  Bandwidth (MHz)    Peaking (dB) Pass band        K Kv Cold start Relock
-   ======= ================== ============ ================ ==== ========== ========
-   tt      3.11 / 4.23 / 5.88 1.29         0.961 to 1.018   1.07 7.008 us   0.752 us
-   ss_hot  3.02 / 4.19 / 5.90 1.07         0.992 to 1.0155  0.88 6.928 us   0.728 us
-   ff_cold 3.06 / 4.06 / 5.50 1.67         0.9765 to 1.0895 1.21 7.064 us   0.760 us
-   ======= ================== ============ ================ ==== ========== ========
+Degeneration trimmed to 2 x 70.7 kohm (eleventh attempt at the bandwidth row)
+   The remaining 0.4% of gain was taken from the degeneration, which moves in finer steps than the copies'
+   width: both resistors (and the dummy pair's) went from 70.2 to 69.6 um. The model bench (``signoff
+   sim``, all three corners) reads the following. Bandwidths are given at 0.73, 1.0 and 1.37 times the
+   fitted gain (model, on the measured corner), K Kv as a multiple of the plan's, and the pass band as the
+   scales of the present gain over which every row holds (steps of 0.0005).
 
-   K Kv is given as a multiple of the plan's. The common band is 0.992 to 1.0155, so the present gain has
-   0.8% of margin at its lower end and 1.5% at its upper end (1.17% at both is the best a finer trim could
-   give). The output current now settles within 10% of its final value 0.22 to 0.24 ns into the pulse at
-   ss_hot, 0.66 to 0.77 ns at tt and 0.52 to 0.58 ns at ff_cold, and in lock the pulse's transient stays
-   within 35 nA. The charge slope follows the pulse width at 0.95 (tt), 1.01 (ss_hot) and 0.95 (ff_cold) of
-   proportion. The bandwidth and peaking rows then hold for a reference high time of 49.3 to 50.5% of its
-   period, and K Kv stays within 0.73 to 1.37 times the plan's for about 43 to 59%, scaled from the
-   measured 3.99 ns pulse.
+   ======= ================== ============ =============== ==== ========== ========
+   Corner  Bandwidth (MHz)    Peaking (dB) Pass band       K Kv Cold start Relock
+   ======= ================== ============ =============== ==== ========== ========
+   tt      3.13 / 4.25 / 5.91 1.29         0.957 to 1.014  1.07 7.016 us   0.744 us
+   ss_hot  3.03 / 4.20 / 5.92 1.06         0.989 to 1.012  0.88 6.920 us   0.720 us
+   ff_cold 3.08 / 4.08 / 5.53 1.66         0.9715 to 1.084 1.22 7.040 us   0.760 us
+   ======= ================== ============ =============== ==== ========== ========
+
+   The common band is 0.989 to 1.012, so the present gain has 1.1% of margin at both ends. The output
+   current settles within 10% of its final value 0.22 to 0.24 ns into the pulse at ss_hot, 0.65 to 0.77 ns
+   at tt and 0.52 to 0.58 ns at ff_cold (the model bench's stepped-phase runs, 7 to 10 ps from the lock
+   point), and in lock the pulse's transient stays within 35 nA. The charge slope follows the pulse width at
+   0.95 (tt), 1.01 (ss_hot) and 0.95 (ff_cold) of proportion. The bandwidth and peaking rows then hold for a
+   reference high time of 49.5 to 50.6% of its period, and K Kv stays within 0.73 to 1.37 times the plan's
+   for about 44 to 59%, scaled from the measured 3.99 ns pulse.
 
 Sign-off run time
 -----------------
