@@ -560,10 +560,10 @@ Pump current settling late in the pulse with 2 x 175 kohm (ninth attempt at the 
    point). The charge slope then followed the pulse width at only 0.83 to 0.85 of proportion.
 
    Stepped-phase runs of the detector path showed that more tail current and a faster source mirror lift
-   ss_hot against tt as heavier degeneration does, and that narrower output copies lower it. The tails were doubled to 40 uA,
-   which let the degeneration fall to 2 x 71 kohm, and the source mirror was widened to 2 um so that pu
-   settles early. The sampler's dummy input pair follows (2 x 71 kohm, 40 uA tails). With 0.79 um output
-   copies the model bench read 3.13/4.26/5.93 MHz (tt), 3.05/4.22/5.95 (ss_hot) and 3.08/4.08/5.53
+   ss_hot against tt as heavier degeneration does, and that narrower output copies lower it. The tails were
+   doubled to 40 uA, which let the degeneration fall to 2 x 71 kohm, and the source mirror was widened to 2
+   um so that pu settles early. The sampler's dummy input pair follows (2 x 71 kohm, 40 uA tails). With 0.79
+   um output copies the model bench read 3.13/4.26/5.93 MHz (tt), 3.05/4.22/5.95 (ss_hot) and 3.08/4.08/5.53
    (ff_cold), with pass bands of 0.9545 to 1.0115 (tt), 0.9845 to 1.0075 (ss_hot) and 0.971 to 1.0835
    (ff_cold), so the gain sat 0.74% inside the common band's upper end.
 
