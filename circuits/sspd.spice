@@ -38,8 +38,8 @@ xmtd1 s1d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd
 xmtd2 s2d pbd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1d d1d HPD s1d VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same device as the pump's input
 xm2d d2d HND s2d VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd1d s1d smd VSS sky130_fd_pr__res_high_po w=0.35 l=69.6 $ same degeneration, so the sources follow the gates alike
-xrd2d smd s2d VSS sky130_fd_pr__res_high_po w=0.35 l=69.6
+xrd1d s1d smd VSS sky130_fd_pr__res_high_po w=0.35 l=68.3 $ same degeneration, so the sources follow the gates alike
+xrd2d smd s2d VSS sky130_fd_pr__res_high_po w=0.35 l=68.3
 xmn1d d1d d1d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drain load as the pump's mirror
 xmn2d d2d d2d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -54,6 +54,7 @@ cw_hnd HND VSS 4f
 cw_pbd pbd VSS 2f
 cw_s1d s1d VSS 2f
 cw_s2d s2d VSS 2f
+cw_smd smd VSS 1f
 cw_d1d d1d VSS 2f
 cw_d2d d2d VSS 2f
 .ends sspd

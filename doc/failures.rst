@@ -575,26 +575,38 @@ Output copies trimmed to 0.785 um (tenth attempt at the bandwidth row)
 
 Degeneration trimmed to 2 x 70.7 kohm (eleventh attempt at the bandwidth row)
    The remaining 0.4% of gain was taken from the degeneration, which moves in finer steps than the copies'
-   width: both resistors (and the dummy pair's) went from 70.2 to 69.6 um. The model bench (``signoff
-   sim``, all three corners) reads the following. Bandwidths are given at 0.73, 1.0 and 1.37 times the
-   fitted gain (model, on the measured corner), K Kv as a multiple of the plan's, and the pass band as the
-   scales of the present gain over which every row holds (steps of 0.0005).
+   width: both resistors (and the dummy pair's) went from 70.2 to 69.6 um. The model bench read
+   3.13/4.25/5.91 MHz (tt), 3.03/4.20/5.92 (ss_hot) and 3.08/4.08/5.53 (ff_cold), with pass bands of 0.957
+   to 1.014, 0.989 to 1.012 and 0.9715 to 1.084, so the gain had 1.1% of margin at both ends of the common
+   band.
 
-   ======= ================== ============ =============== ==== ========== ========
-   Corner  Bandwidth (MHz)    Peaking (dB) Pass band       K Kv Cold start Relock
-   ======= ================== ============ =============== ==== ========== ========
-   tt      3.13 / 4.25 / 5.91 1.29         0.957 to 1.014  1.07 7.016 us   0.744 us
-   ss_hot  3.03 / 4.20 / 5.92 1.06         0.989 to 1.012  0.88 6.920 us   0.720 us
-   ff_cold 3.08 / 4.08 / 5.53 1.66         0.9715 to 1.084 1.22 7.040 us   0.760 us
-   ======= ================== ============ =============== ==== ========== ========
+Wire loads added to the pump's inner nets (twelfth attempt at the bandwidth row)
+   The pump's nets pb, sm and pu and the dummy pair's smd had no wire load. With 2, 1, 1 and 1 fF added, K
+   fell by 0.7% at tt and 0.9% at ss_hot, and the model bench read 3.11/4.22/5.87 MHz (tt), 3.01/4.16/5.86
+   (ss_hot) and 3.06/4.06/5.50 (ff_cold). The pass bands were 0.9635 to 1.021, 0.9975 to 1.021 and 0.977 to
+   1.090, which left the gain only 0.25% inside the common band's lower end.
 
-   The common band is 0.989 to 1.012, so the present gain has 1.1% of margin at both ends. The output
-   current settles within 10% of its final value 0.22 to 0.24 ns into the pulse at ss_hot, 0.65 to 0.77 ns
-   at tt and 0.52 to 0.58 ns at ff_cold (the model bench's stepped-phase runs, 7 to 10 ps from the lock
-   point), and in lock the pulse's transient stays within 35 nA. The charge slope follows the pulse width at
-   0.95 (tt), 1.01 (ss_hot) and 0.95 (ff_cold) of proportion. The bandwidth and peaking rows then hold for a
-   reference high time of 49.5 to 50.6% of its period, and K Kv stays within 0.73 to 1.37 times the plan's
-   for about 44 to 59%, scaled from the measured 3.99 ns pulse.
+Degeneration trimmed to 2 x 69.4 kohm (thirteenth attempt at the bandwidth row)
+   Both resistors (and the dummy pair's) went from 69.6 to 68.3 um. The model bench (``signoff sim``, all
+   three corners) reads the following. Bandwidths are given at 0.73, 1.0 and 1.37 times the fitted gain
+   (model, on the measured corner), K Kv as a multiple of the plan's, and the pass band as the scales of the
+   present gain over which every row holds (steps of 0.0005).
+
+   ======= ================== ============ ================ ==== ========== ========
+   Corner  Bandwidth (MHz)    Peaking (dB) Pass band        K Kv Cold start Relock
+   ======= ================== ============ ================ ==== ========== ========
+   tt      3.13 / 4.26 / 5.93 1.29         0.9545 to 1.0115 1.08 7.040 us   0.744 us
+   ss_hot  3.03 / 4.20 / 5.91 1.07         0.991 to 1.014   0.88 6.928 us   0.728 us
+   ff_cold 3.09 / 4.10 / 5.56 1.65         0.966 to 1.078   1.23 7.016 us   0.760 us
+   ======= ================== ============ ================ ==== ========== ========
+
+   The common band is 0.991 to 1.0115, so the present gain has 0.9% of margin at its lower end and 1.1% at
+   its upper end. The output current settles within 10% of its final value 0.22 to 0.24 ns into the pulse at
+   ss_hot, 0.53 to 0.66 ns at tt and 0.48 to 0.53 ns at ff_cold (the model bench's stepped-phase runs, 7 to
+   10 ps from the lock point), and in lock the pulse's transient stays within 35 nA. The charge slope
+   follows the pulse width at 0.97 (tt), 1.02 (ss_hot) and 0.96 (ff_cold) of proportion. The bandwidth and
+   peaking rows then hold for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within
+   0.73 to 1.37 times the plan's for about 44 to 59%, scaled from the measured 3.99 ns pulse.
 
 Sign-off run time
 -----------------
