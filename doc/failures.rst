@@ -533,9 +533,9 @@ Earlier attempts tuned on the band below the lock band (seventh attempt at the b
    Heavier degeneration lifts ss_hot against tt and lowers ff_cold against both. Stepped-phase runs of the
    detector path alone (the corners' own tank amplitude, skew and VCTRL, nine phase points around the lock
    point) put the best balance near 2 x 175 kohm, with ss_hot's K up 6.4% against tt and ff_cold's down
-   4.3%. The degeneration is now 2 x 175 kohm with 20 uA tails, and the output copies are 1.61 um to bring
-   the gain back. The dummy input pair in the sampler was not a copy of the pump's (2 x 32 kohm and 10 uA
-   tails); it now has the same degeneration and tails. With 1.61 um copies the model bench (``signoff
+   4.3%. The degeneration was set to 2 x 175 kohm with 20 uA tails, and the output copies to 1.61 um to
+   bring the gain back. The dummy input pair in the sampler was not a copy of the pump's (2 x 32 kohm and 10
+   uA tails); it was given the same degeneration and tails. With 1.61 um copies the model bench (``signoff
    sim``, all three corners) read 3.11/4.23/5.88 MHz (tt), 3.01/4.17/5.87 (ss_hot) and 3.03/4.01/5.43
    (ff_cold), with peaking of at most 1.68 dB. The pass bands were 0.9615 to 1.0185 (tt), 0.997 to 1.020
    (ss_hot) and 0.990 to 1.1045 (ff_cold) of that gain, so all three corners passed, but ss_hot had only
