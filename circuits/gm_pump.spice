@@ -9,13 +9,13 @@ xmt1 s1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.
 xmt2 s2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3 pt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 ua tail, pmos follower pair
 
-* degenerated input pair, gm = 2/(17.7*(rdeg + 2/gm)) before the pulse's losses
+* degenerated input pair, gm = 2/(17.8*(rdeg + 2/gm)) before the pulse's losses
 xm1 d1 HP s1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its gate adds to the 50 ff hold caps
 xm2 d2 HN s2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrd1 s1 sm VSS sky130_fd_pr__res_high_po w=0.35 l=68.3 $ 2 x 69 k sets gm, same type as the loop filter resistor so gm r holds; with the 40 ua tails it lifts ss_hot to the other corners
 xrd2 sm s2 VSS sky130_fd_pr__res_high_po w=0.35 l=68.3
 
-* 17.7:1 output mirrors, the output copies narrower than a unit
+* 17.8:1 output mirrors, the output copies narrower than a unit
 xmn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 5.7 ua, short l settles well inside the pulse
 xmn2 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn3 dns d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.785 l=1 ad=0.228 as=0.228 pd=2.15 ps=2.15 $ sink, copy of the hp side; its width trims the loop gain and leaves the diodes' settling alone
