@@ -600,6 +600,96 @@ Degeneration eased further (fifth and sixth attempts at the bandwidth row)
    period, and K Kv stays within 0.73 to 1.37 times the plan's for 43 to 59% (scaled from the measured
    3.99 ns pulse, ignoring the mirrors' settling at the pulse's start).
 
+Earlier attempts tuned on the band below the lock band (seventh attempt at the bandwidth row)
+   The six attempts above were all made on the wrong band at tt and ff_cold. The model's search took the
+   highest band not above 4.000 GHz at VSEARCH, while the logic and the benches' own searches keep a band
+   up to one count above it, so the linear figures at tt and ff_cold came from band 3 and band 0 instead of
+   4 and 1, with a Kv about 9% and 12% too low. With the search fixed, the corners of the last CI run give
+   3.33/4.55/6.36 MHz (tt), 3.04/4.21/5.94 (ss_hot) and 3.39/4.53/6.19 (ff_cold) at 0.73, 1.0 and 1.37 times
+   the fitted gain, and the window passes for loop gain scales of 0.895 to 0.9475 (tt), 0.9875 to 1.0075
+   (ss_hot) and 0.870 to 0.970 (ff_cold). No common scale exists, because K Kv R at ss_hot is about 8% low
+   against the other two. The detector's charge slope per volt of tank amplitude, times the filter's R, is
+   nearly flat over the corners (within 1.3%), so the shortfall comes from ss_hot's lower tank amplitude
+   (1.18 V against 1.32 V at tt), partly offset by its higher Kv.
+
+   Heavier degeneration lifts ss_hot against tt and lowers ff_cold against both. Stepped-phase runs of the
+   detector path alone (the corners' own tank amplitude, skew and VCTRL, nine phase points around the lock
+   point) put the best balance near 2 x 175 kohm, with ss_hot's K up 6.4% against tt and ff_cold's down
+   4.3%. The degeneration was set to 2 x 175 kohm with 20 uA tails, and the output copies to 1.61 um to
+   bring the gain back. The dummy input pair in the sampler was not a copy of the pump's (2 x 32 kohm and 10
+   uA tails); it was given the same degeneration and tails. With 1.61 um copies the model bench (``signoff
+   sim``, all three corners) read 3.11/4.23/5.88 MHz (tt), 3.01/4.17/5.87 (ss_hot) and 3.03/4.01/5.43
+   (ff_cold), with peaking of at most 1.68 dB. The pass bands were 0.9615 to 1.0185 (tt), 0.997 to 1.020
+   (ss_hot) and 0.990 to 1.1045 (ff_cold) of that gain, so all three corners passed, but ss_hot had only
+   0.3% of margin at the low end of its band. K Kv was 1.07, 0.88 and 1.20 times the plan's.
+
+Gain centred on the common band (eighth attempt at the bandwidth row)
+   The output copies were widened from 1.61 to 1.62 um to move the gain to the middle of the common band.
+   The model bench (``signoff sim``, all three corners) read 3.13/4.26/5.92 MHz (tt), 3.03/4.20/5.91
+   (ss_hot) and 3.05/4.03/5.46 (ff_cold), with peaking of at most 1.67 dB. The pass bands were 0.955 to
+   1.0115 (tt), 0.990 to 1.0135 (ss_hot) and 0.9825 to 1.0965 (ff_cold) of that gain (model, steps of
+   0.0005), so the gain left 1.0% at both ends of the common band. No pump can do much better, because
+   ss_hot's own band is only about 2.4% wide: its bandwidth grows by 1.95 times over the gain window,
+   against the 2:1 of the limits.
+
+Pump current settling late in the pulse with 2 x 175 kohm (ninth attempt at the bandwidth row)
+   The heavier degeneration slowed the pump's response to the common-mode step that the sampler's switches
+   leave on the hold nodes at the start of each pulse. The midpoint between the two 175 kohm resistors sees
+   87.5 kohm against the resistors' own end capacitance and recovered with a time constant of about 1 ns,
+   and the 1.62 um source mirror (xmp4, xmp5) drifted for about as long. The output current settled within
+   10% of its final value 1.9 to 2.0 ns into the 4 ns pulse at ss_hot and 1.5 to 1.7 ns at tt, against 0.53
+   to 0.59 and 0.33 ns with 2 x 75 kohm (the model bench's stepped-phase runs, 7 to 10 ps from the lock
+   point). The charge slope then followed the pulse width at only 0.83 to 0.85 of proportion.
+
+   Stepped-phase runs of the detector path showed that more tail current and a faster source mirror lift
+   ss_hot against tt as heavier degeneration does, and that narrower output copies lower it. The tails were
+   doubled to 40 uA, which let the degeneration fall to 2 x 71 kohm, and the source mirror was widened to 2
+   um so that pu settles early. The sampler's dummy input pair follows (2 x 71 kohm, 40 uA tails). With 0.79
+   um output copies the model bench read 3.13/4.26/5.93 MHz (tt), 3.05/4.22/5.95 (ss_hot) and 3.08/4.08/5.53
+   (ff_cold), with pass bands of 0.9545 to 1.0115 (tt), 0.9845 to 1.0075 (ss_hot) and 0.971 to 1.0835
+   (ff_cold), so the gain sat 0.74% inside the common band's upper end.
+
+Output copies trimmed to 0.785 um (tenth attempt at the bandwidth row)
+   With 0.785 um output copies, the grid step nearest to the middle of the common band, the model bench
+   read 3.11/4.23/5.88 MHz (tt), 3.02/4.19/5.90 (ss_hot) and 3.06/4.06/5.50 (ff_cold). The pass bands were
+   0.961 to 1.018, 0.992 to 1.0155 and 0.9765 to 1.0895, which left the gain 0.8% inside the common band's
+   lower end, against 1.17% at both ends for an exact trim.
+
+Degeneration trimmed to 2 x 70.7 kohm (eleventh attempt at the bandwidth row)
+   The remaining 0.4% of gain was taken from the degeneration, which moves in finer steps than the copies'
+   width: both resistors (and the dummy pair's) went from 70.2 to 69.6 um. The model bench read
+   3.13/4.25/5.91 MHz (tt), 3.03/4.20/5.92 (ss_hot) and 3.08/4.08/5.53 (ff_cold), with pass bands of 0.957
+   to 1.014, 0.989 to 1.012 and 0.9715 to 1.084, so the gain had 1.1% of margin at both ends of the common
+   band.
+
+Wire loads added to the pump's inner nets (twelfth attempt at the bandwidth row)
+   The pump's nets pb, sm and pu and the dummy pair's smd had no wire load. With 2, 1, 1 and 1 fF added, K
+   fell by 0.7% at tt and 0.9% at ss_hot, and the model bench read 3.11/4.22/5.87 MHz (tt), 3.01/4.16/5.86
+   (ss_hot) and 3.06/4.06/5.50 (ff_cold). The pass bands were 0.9635 to 1.021, 0.9975 to 1.021 and 0.977 to
+   1.090, which left the gain only 0.25% inside the common band's lower end.
+
+Degeneration trimmed to 2 x 69.4 kohm (thirteenth attempt at the bandwidth row)
+   Both resistors (and the dummy pair's) went from 69.6 to 68.3 um. The model bench (``signoff sim``, all
+   three corners) reads the following. Bandwidths are given at 0.73, 1.0 and 1.37 times the fitted gain
+   (model, on the measured corner), K Kv as a multiple of the plan's, and the pass band as the scales of the
+   present gain over which every row holds (steps of 0.0005).
+
+   ======= ================== ============ ================ ==== ========== ========
+   Corner  Bandwidth (MHz)    Peaking (dB) Pass band        K Kv Cold start Relock
+   ======= ================== ============ ================ ==== ========== ========
+   tt      3.13 / 4.26 / 5.93 1.29         0.9545 to 1.0115 1.08 7.040 us   0.744 us
+   ss_hot  3.03 / 4.20 / 5.91 1.07         0.991 to 1.014   0.88 6.928 us   0.728 us
+   ff_cold 3.09 / 4.10 / 5.56 1.65         0.966 to 1.078   1.23 7.016 us   0.760 us
+   ======= ================== ============ ================ ==== ========== ========
+
+   The common band is 0.991 to 1.0115, so the present gain has 0.9% of margin at its lower end and 1.1% at
+   its upper end. The output current settles within 10% of its final value 0.22 to 0.24 ns into the pulse at
+   ss_hot, 0.53 to 0.66 ns at tt and 0.48 to 0.53 ns at ff_cold (the model bench's stepped-phase runs, 7 to
+   10 ps from the lock point), and in lock the pulse's transient stays within 35 nA. The charge slope
+   follows the pulse width at 0.97 (tt), 1.02 (ss_hot) and 0.96 (ff_cold) of proportion. The bandwidth and
+   peaking rows then hold for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within
+   0.73 to 1.37 times the plan's for about 44 to 59%, scaled from the measured 3.99 ns pulse.
+
 Sign-off run time
 -----------------
 
