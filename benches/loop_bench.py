@@ -49,10 +49,10 @@ PHASE_STEP = 10e-12
 
 # At the default reltol the Newton iterations at VCTRL stop within about 1 mV, and the charge left over at
 # each time point acts as a leak of tens of nA, which the loop reads as several ps of static error that
-# moves with the solver's path. The lock run is therefore solved ten times tighter; the preset starts only
-# read the frequency, which the default tolerance gives well.
-START_OPTIONS = "method=trap"
-LOCK_OPTIONS = "method=trap reltol=1e-4"
+# moves with the solver's path. Every whole-deck run is therefore solved ten times tighter. The preset
+# starts must take the same path as the lock run up to the handover, or the tank's phase there, from which
+# the reference is placed, moves by 10 ps or more.
+DECK_OPTIONS = "method=trap reltol=1e-4"
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
@@ -147,10 +147,10 @@ def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=F
     return "\n".join(lines)
 
 
-def run_top(name, stop, vectors=TOP_VECTORS, options=START_OPTIONS, **settings):
+def run_top(name, stop, vectors=TOP_VECTORS, **settings):
     circuit = top_circuit(stop=stop, **settings)
     analysis = f"tran {STEP} {stop:.6e} 0 {STEP}"
-    return spice.run(name, circuit, analysis, vectors, options=options)
+    return spice.run(name, circuit, analysis, vectors, options=DECK_OPTIONS)
 
 
 def oscillator_frequency(result, start):
@@ -382,7 +382,7 @@ def main():
     step_time = handover + SETTLE_CYCLES * REFERENCE_PERIOD
     stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
-    result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), options=LOCK_OPTIONS, band=band,
+    result = run_top("lock", stop, vectors=TOP_VECTORS + list(PROBES.values()), band=band,
                      reference_delay=delay, handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
     stages.close("lock")
 

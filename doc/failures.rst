@@ -445,6 +445,14 @@ Settled error set by the solver's convergence at VCTRL (analysis, no new attempt
    was not run. The step is made as intended: the reference source delays every edge from the step on by
    exactly the step, and nothing else in the deck changes.
 
+Start error short after the lock run alone was solved tighter
+   With the lock run at reltol 1e-4 and the preset starts still at the default, the first active error
+   read 46.7 ps at tt and 41.0 ps at ff_cold against the row's 50 ps (CI run of 4ea1657, ss_hot 51.2 ps).
+   The reference is placed from the tank's phase in the last preset start, and the start-up of the
+   oscillator took a different numerical path at the other tolerance, which moved the tank's phase at
+   the handover by 8 to 14 ps. Every whole-deck run of the loop bench is now solved at reltol 1e-4, so the
+   starts and the lock run take the same path up to the handover.
+
 Measurement code
 ----------------
 

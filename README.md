@@ -30,20 +30,25 @@ The oscillator's eight bands each span 340 to 430 MHz over VCTRL 0.4 to 1.3 V, i
 so that a band chosen at one temperature extreme still reaches 4.000 GHz at the other. VSEARCH, the level
 at which the band is searched, falls with temperature at about the rate of a fixed band's lock voltage
 (-1.77 mV/K against -1.82 mV/K at tt) and sits near the middle of the control range. PRESET holds both
-VCTRL and C1's node at VSEARCH, so the filter has settled before the first count. The wider varactor raises
-Kv at the lock point to about -590 MHz/V.
+VCTRL and C1's node at VSEARCH, and the search requests its first window 368 ns after PRESET, against at
+most 210 ns for VCTRL to settle within 1 mV at any corner or crossing, so the filter has settled before the
+first count. The wider varactor raises Kv at the lock point to about -590 MHz/V.
 
 The sub-sampling gain is K = Gm A Tp / Tref, and the loop holds the product K Kv. The pump's Gm is set by
-two 75 kohm degeneration resistors of the loop filter's resistor type and 11.9:1 output mirrors (about
-1.1 uS), which puts K Kv at 1.06, 0.89 and 1.19 times the plan's at tt, ss_hot and ff_cold. The pulse is
-the reference's low half, so Tp follows the reference's duty cycle. The bandwidth and peaking rows hold at
-every corner for a reference high time of 49.7 to 50.8% of its period, and K Kv stays within 0.73 to 1.37
-times the plan's for 43 to 59% (scaled from the measured 3.99 ns pulse).
+two 69.4 kohm degeneration resistors of the loop filter's resistor type, 40 uA split tails and 17.8:1
+output mirrors (about 0.8 uS), which puts K Kv at 1.08, 0.88 and 1.23 times the plan's at tt, ss_hot and
+ff_cold, on the band that the search keeps (up to one count above 4.000 GHz at VSEARCH, as the logic
+does). One loop gain then keeps bandwidth and peaking inside their rows over 0.73 to 1.37 times the fitted
+gain at all three corners, with about 1% of loop gain to spare at each end of the common band. The pulse
+is the reference's low half, so Tp follows the reference's duty cycle. The bandwidth and peaking rows hold
+at every corner for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within 0.73 to
+1.37 times the plan's for about 44 to 59% (model bench runs of the pump, scaled from the measured 3.99 ns
+pulse).
 
 The dummy sampler on CLKB carries a copy of the pump's input pair on its hold nodes, biased as in the pump,
 so that the tank sees the same load in both halves of the reference cycle. With VCTRL held, the 125 MHz
 pattern of the tank's crossings fell from about -41.5 dBc to -53.7, -50.2 and -56.0 dBc at tt, ss_hot and
-ff_cold (`make tank-pattern`, schematic).
+ff_cold (`make tank-pattern`, schematic, on the pump before its last re-set).
 
 The loop model in `model/` (`doc/loop_model.rst`) is a discrete-time loop, one step a reference cycle,
 whose detector is the pump's measured charge per cycle over a whole VCO period at the corner. It takes
