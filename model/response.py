@@ -18,7 +18,7 @@ def scaled(corner, gain):
 def discrete_impulse(corner, gain=1.0, cycles=RESPONSE_CYCLES):
     """Impulse response of tank phase to reference phase, one sample a reference cycle, from a small step."""
     finite("gain", gain, positive=True)
-    errors = step_response(scaled(corner, gain), STEP_S, cycles)
+    errors = step_response(scaled(corner, gain), STEP_S, cycles, relative=True)
     followed = 1 + errors / STEP_S
     return np.diff(followed, prepend=0.0)
 

@@ -135,6 +135,14 @@ def test_discrete_loop_is_near_the_linear_one():
     assert discrete_figures(corner, 2.0)["bandwidth_hz"] > 1.6 * discrete["bandwidth_hz"]
 
 
+def test_discrete_loop_ignores_where_the_lock_point_lies():
+    from model import discrete_figures
+    corner = synthetic()
+    # the same characteristic moved 3 ps late, so the loop settles 3 ps from zero
+    moved = synthetic(detector_phase_s=np.asarray(corner.detector_phase_s) + 3e-12)
+    assert discrete_figures(moved)["bandwidth_hz"] == pytest.approx(discrete_figures(corner)["bandwidth_hz"], rel=0.02)
+
+
 def test_centred_gain_balances_the_margins():
     from model import centred_gain
     corner = synthetic()
