@@ -542,6 +542,16 @@ Bandwidth over the gain window on the first loop's gain
    at each measured corner, and the spread of A Kv that the window covers must shrink. No measured corner
    has been run yet, so this is not an attempt at the bandwidth row.
 
+Discrete loop's figures swamped by the lock point
+   ``python3 -m model`` failed on every measured corner, because the discrete loop's impulse response was
+   taken from the absolute error after a 0.1 ps step, and a lock point 2.4 ps from zero swamped it. The
+   response is now taken relative to the settled error. On the corners of the CI run of 4ea1657 the
+   discrete loop, which includes the sampling and the pulse's delay, gives 3.31, 3.13 and 3.20 MHz at 0.73
+   times the fitted gain and 6.51, 6.32 and 5.99 MHz at 1.37 times it (tt, ss_hot, ff_cold), about 6 to
+   8% above the linear loop from which the bandwidth row is taken (5.93, 5.91 and 5.56 MHz). The row is
+   met by the linear loop, as the plan defines it, and would be missed at the top of the gain window by
+   the discrete one.
+
 Search latencies left out of the model
    The model opened the first search window PRESET_CYCLES after PRESET and each later bit's window
    BIT_WAIT_CYCLES after the handshake, 3 and up to 2 cycles earlier than the RTL (logic bench, latencies
