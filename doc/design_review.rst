@@ -44,7 +44,10 @@ First review
      - C1 = 30 pF (zero at 0.53 MHz). The bandwidth and peaking rows then hold for a loop gain of 0.73 to
        1.37 times nominal at every corner, and A Kv is budgeted to -25% to +35% at the lock voltage.
      - The model bench's ``bandwidth_mhz`` and ``peaking_db`` at each corner, each the worst over the fitted
-       gain and 0.73 and 1.37 times it, with R, C1 and C2 fitted to an AC run of the filter at the corner.
+       gain and 0.73 and 1.37 times it, with R, C1 and C2 fitted to an AC run of the filter at the corner,
+       on the band that the search keeps (up to one count above 4.000 GHz at VSEARCH, as the logic does).
+       One loop gain passes at all three corners with about 1% of gain to spare at each end; the discrete
+       loop, with the sampling and the pulse's delay, reads 6 to 8% higher (``doc/failures.rst``).
    * - DR4
      - A pulse width made of gate delays scales by 0.77 at ff_cold and 1.3 at ss_hot, which alone takes
        peaking to 2.3 dB and bandwidth to 5.7 MHz.
