@@ -200,6 +200,8 @@ loop's lock waveforms and the others by recomputing them.
      - medium
      - The band, lock voltage, Kv and sampling instant come from the model bench's block runs, only the
        preset correction and the lock run use the whole deck, and the lock run's length is fixed in
-       reference cycles.
-     - The CPU time of each bench, recorded in the README from the CI run.
+       reference cycles. The loop bench tunes only the bands it can visit, the sampling instant is found by
+       false position, the divider's edges are bisected to 10%, and each vco band runs in one process.
+     - The CPU time of each bench, recorded in the README from the CI run: about 189 CPU-minutes in the run
+       of 1d8610d, 5% above the 180 held, with the lock runs at reltol 1e-4; listed as open.
 

@@ -60,7 +60,7 @@ divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/lulsa.toml` in `.ci/run` on a clean clone
-of commit 3855693 (the CI run of 2026-12-20). Figures marked schematic come from transistors on the kit's
+of commit 1d8610d (the CI run of 2026-12-21). Figures marked schematic come from transistors on the kit's
 models with estimated wire loads, and figures marked model from the loop model fitted in the same run to
 block simulations at that corner. No figure comes from an extracted layout yet.
 
@@ -70,31 +70,34 @@ block simulations at that corner. No figure comes from an extracted layout yet.
 | highest frequency of the highest band | at least 4.08 GHz | 4.419 | 4.267 | 4.573 | schematic | vco |
 | least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.6 | schematic | vco |
 | drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 152 | 153 | 211 | schematic | vco |
-| lowest input frequency divided exactly by div2_scl_a | at most 3.0 GHz | 0.202 | 0.196 | 0.223 | schematic | divider |
-| highest input frequency divided exactly | at least 4.5 GHz | 19.67 | 15.69 | 24.38 | schematic | divider |
-| the same, five mismatch samples at tt | at least 4.5 GHz | 19.67 to 20.03 | | | schematic | divider |
-| cold start from reset to a phase error held within 10 ps | at most 12 us | 6.66 | 6.73 | 6.82 | model | model |
-| relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.76 | 0.82 | 0.91 | model | model |
-| closed-loop bandwidth, worst of 0.73, 1.0 and 1.37 times the fitted gain | 3 to 6 MHz | 3.08 | 3.04 | 3.01 | model | model |
-| closed-loop peaking, largest of the same three | at most 2 dB | 1.30 | 1.06 | 1.69 | model | model |
-| area, coil included (stretch) | none | 0.149 mm2 | 0.149 mm2 | 0.149 mm2 | model | model |
-| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 9.37 | | | schematic | loop |
-| the same, at every corner | at most 10 ps | 9.37 | 1.17 | 5.09 | schematic | loop |
-| phase error at the first active reference edge | at least 50 ps | 54.1 | 54.4 | 55.0 | schematic | loop |
-| model against transistors after a 10 ps phase step | at most 20 % | **27.97** | **148.2** | 17.47 | both | loop |
-| total power in lock, at tt | at most 40 mW | 17.1 | 15.2 | 18.7 | schematic | loop |
-| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -53.1 | -54.9 | -56.0 | schematic | loop |
-| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1447 | 1396 | 1378 | schematic | loop |
-| output duty-cycle error (stretch) | at most 2 % | 0.005 | 0.017 | 0.000 | schematic | loop |
-| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.50 | **2.48** | 0.70 | schematic | loop |
+| lowest input frequency divided exactly by div2_scl_a | at most 3.0 GHz | 0.205 | 0.205 | 0.228 | schematic | divider |
+| highest input frequency divided exactly | at least 4.5 GHz | 19.3 | 14.9 | 23.7 | schematic | divider |
+| the same, five mismatch samples at tt | at least 4.5 GHz | 19.3 in each | | | schematic | divider |
+| cold start from reset to a phase error held within 10 ps | at most 12 us | 7.04 | 6.93 | 7.02 | model | model |
+| relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.744 | 0.728 | 0.760 | model | model |
+| closed-loop bandwidth, the one nearest a limit of 0.73, 1.0 and 1.37 times the fitted gain | 3 to 6 MHz | 5.93 | 3.03 | 3.09 | model | model |
+| closed-loop peaking, largest of the same three | at most 2 dB | 1.29 | 1.07 | 1.65 | model | model |
+| area, coil included (stretch) | none | 0.150 mm2 | 0.150 mm2 | 0.150 mm2 | model | model |
+| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 4.22 | | | schematic | loop |
+| the same, at every corner | at most 10 ps | 4.22 | 2.27 | 5.45 | schematic | loop |
+| phase error at the first active reference edge | at least 50 ps | 54.1 | 54.4 | 55.1 | schematic | loop |
+| model against transistors after a 10 ps phase step | at most 20 % | **21.57** | **156.9** | **24.55** | both | loop |
+| total power in lock, at tt | at most 40 mW | 17.3 | 15.3 | 18.9 | schematic | loop |
+| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.8 | -62.3 | -56.2 | schematic | loop |
+| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1446 | 1394 | 1378 | schematic | loop |
+| output duty-cycle error (stretch) | at most 2 % | 0.003 | 0.017 | 0.003 | schematic | loop |
+| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.39 | 1.07 | 0.51 | schematic | loop |
 | failed checks of the logic bench | 0 | 0 | | | RTL | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
-| cases run by the logic bench | at least 8 | 15 | | | RTL | logic |
+| cases run by the logic bench | at least 8 | 16 | | | RTL | logic |
 
-Figures in bold miss their limit. The bandwidth row holds by only 0.5 to 3% (3.01 MHz at ff_cold),
-because the gain window of 0.73 to 1.37 spans nearly the 2:1 of the limits, so each corner passes only
-within a few percent of its centring gain (`doc/failures.rst`, loop gain and model bench). The model's agreement with the transistors is listed in
-`signoff/pending`, and the periodic-jitter row is a stretch row. Not built yet, and listed there too: the
+Figures in bold miss their limit. The bandwidth row is taken on the band that the search keeps, up to one
+count above 4.000 GHz at VSEARCH as the logic does (the model used the band below at tt and ff_cold until
+this run). One loop gain then passes at every corner with about 1% of loop gain to spare at each end of the
+common band, because the gain window of 0.73 to 1.37 spans nearly the 2:1 of the limits. The discrete
+loop, which adds the sampling and the pulse's delay, reads 6 to 8% higher than the linear loop from which
+the row is taken (6.51 MHz at tt at 1.37 times the gain; `doc/failures.rst`). The model's agreement with
+the transistors is listed in `signoff/pending`. Not built yet in this run, and listed there too: the
 detector-and-pump bench (reference spur, static phase error), the jitter estimate and the flow.
 
 ### Oscillator and divider
@@ -109,75 +112,88 @@ at ff_cold.
 
 The divider bench drives div2_scl_a like the tank, at the amplitude and common mode of a vco_lc run on its
 coil in the same bench, through half the coil's loss resistance (201 to 241 ohm a side). It scans away from
-4 GHz until the divider fails on each side. The least drive that divides at 4 GHz is 150, 182 and 147 mV of
-differential peak, against a tank amplitude of 1.33, 1.11 and 1.44 V (146 to 152 mV in the five mismatch
-samples at tt).
+4 GHz until the divider fails on each side, and bisects each edge to 10%. The least drive that divides at
+4 GHz, found to 20 mV, is 155, 190 and 147 mV of differential peak, against a tank amplitude of 1.33, 1.11
+and 1.44 V (147 to 157 mV in the five mismatch samples at tt).
 
 ### Loop
 
-The loop bench takes the band, the lock voltage, Kv, the sampling instant and the detector characteristic
-from the model bench's block runs, corrects the preset with one to three whole-deck runs until the
-oscillator is within 0.5 MHz of 4.000 GHz at the handover (41 ns), and starts the sub-sampling path with
-the first active sample about 55 ps late. After 90 reference cycles the reference's phase steps by 10 ps,
-inside the detector's linear limits (-17.7 to +28.8 ps about the lock point at tt), and the run goes on for
-60 cycles. The lock rows are read over the last 20 of them. The phase error is taken from the detector's
-effective sampling instant, found at the tank's own amplitude and common mode, which lies 14.3, 21.6 and
-9.3 ps before the sampler gate's VDD/2 crossing.
+The loop bench measures the blocks it needs at the corner (the band that the search keeps, its lock
+voltage, Kv, the sampling instant and the detector characteristic), corrects the preset with one to three
+whole-deck runs until the oscillator is within 0.5 MHz of 4.000 GHz at the handover (41 ns), and starts the
+sub-sampling path with the first active sample about 55 ps late. After 90 reference cycles the reference's
+phase steps by 10 ps, inside the detector's linear limits (-17.3 to +36.1 ps about the lock point at tt),
+and the run goes on for 60 cycles. The lock rows are read over the last 20 of them. The phase error is
+taken from the detector's effective sampling instant, found at the tank's own amplitude and common mode,
+which lies 14.3, 21.7 and 9.2 ps before the sampler gate's VDD/2 crossing.
 
-The error settles before the step at 6.24 ps (tt) and 3.82 ps (ff_cold). The pump's own zero lies at
-+1.72 and +1.67 ps, and the instant found at the tank's amplitude moved by under 0.1 ps from the one found
-at a 1.0 V bench amplitude, so the rest of the settled error (about 4.5 and 2.1 ps) is a net current that
-the pump must cancel at VCTRL, from C1's leakage and the disabled helper pump. At ss_hot the pull-in from
-54 ps overshot to about -53 ps and was still under way at the step (error -14.6 ps, spread 16.7 ps over the
-20 cycles before it), so the comparison with the model there compares two different starts. The transistor loop
-overshoots the step by 3.9 ps at tt and 2.8 ps at ff_cold, against the model's 1.2 and 1.5 ps, and its
-tail decays more slowly (still 3.0 ps above the settled error 60 cycles after the step at tt). The model's
-C2 is the filter's alone (0.81 pF), while the varactors add about 1 pF at VCTRL, as the 20 ns time constant
-of VCTRL's return to C1 after the tank's start shows. That extra pole is the likeliest cause, and it has
-not yet been added to the model. The bench's `first_correction_mv` (+6.3, +6.2 and +4.9 mV) reads VCTRL at the first two sampling
-instants, where it rides on the varactors' ripple and on its return to C1, so it does not show the
-correction's sign. The sign is shown by the model bench's characteristic, whose slope at the lock point
-is negative at every corner (-0.118, -0.088 and -0.149 fC/ps), and by the pull-in itself. The lock transient at tt is in `doc/lock_transient.png`, plotted from the CI run's loop bench by
-`benches/plot_lock.py`, and the tuning curves at the three corners are in `doc/tuning_curves.png`, plotted
-by `benches/plot_tuning.py` from `signoff sim` runs of the vco bench on the same oscillator.
+Every whole-deck run is solved at reltol 1e-4. At ngspice's default of 1e-3 the Newton iterations at VCTRL
+stopped within about 1 mV, and the charge left at each time point acted as a leak of tens of nA, which the
+loop read as several ps of static error that moved with the solver's path (a 10 ps step moved the settled
+error by 3 ps at tt). At 1e-4 the error before the step settles at 2.76 ps at tt and 4.91 ps at ff_cold,
+against a pump zero of 2.42 and 2.43 ps, and the lock rows read 4.22, 2.27 and 5.45 ps against 9.37, 1.17
+and 5.09 ps in the previous CI run (`doc/failures.rst`, loop bench). At ss_hot the pull-in from 54 ps
+overshoots and is still under way at the step (error -17.2 ps, spread 10.4 ps over the 20 cycles before
+it), so the comparison with the model there compares two different starts. At tt and ff_cold the model
+and the transistors now differ by 21.6% and 24.6% of the step. The transistors overshoot more and settle
+more slowly than the model. The model's C2 is the filter's alone (0.81 pF), while the varactors add about
+1 pF at VCTRL, and the sampler's AC coupling holds part of each change for some 50 to 130 ns; neither is in
+the model yet. The bench's `first_correction_mv` reads VCTRL at the first two sampling instants, where it
+rides on the varactors' ripple and on its return to C1, so it does not show the correction's sign. The sign
+is shown by the model bench's characteristic, whose slope at the lock point is negative at every corner
+(-0.110, -0.088 and -0.136 fC/ps), and by the pull-in itself. The lock transient at tt is in
+`doc/lock_transient.png`, plotted by `benches/plot_lock.py` from an earlier CI run's loop bench (the run of
+3855693, at the default tolerance and on the pump before its last re-set), and the tuning curves at the
+three corners are in `doc/tuning_curves.png`, plotted by `benches/plot_tuning.py` from `signoff sim` runs
+of the vco bench on the same oscillator.
+
+The loop bench was also run at four corners that cross process, supply, temperature and the passives
+(`make crossings`, `doc/crossings.rst`, on the pump before its last re-set and at the default tolerance).
+It locked at ss_cold, ff_hot and ss_rc_low, missed the lock row at ff_hot by 0.5 ps, and slipped cycles at
+ff_rc_high, where the varactor gates' bias was still settling at the handover. Each case is listed in
+`signoff/pending`.
 
 ### Logic
 
 The logic bench (`make logic`) runs Verilator's lint with -Wall and a Yosys synthesis of `lulsa_ctrl`
 (read_slang), which must give no complaint and infer no latch, then the closed-loop testbench in Icarus and
-the reset test. Lint and synthesis report no complaint, and synthesis gives 1092 generic cells with about
-190 flip-flops. The testbench closes the sequencer's loops around a real-number model of the oscillator (each
-corner's band table in `tests/cases/`, generated from the vco bench by `tb/make_band_tables.py`), the
-dividers, both pumps and the filter. It passes all 15 cases: a nominal cold start (locked at 8.61 us), the
-three corners' tables, two oscillators that no band can tune to 4 GHz and a stopped CLK_FB2 (each ending in
-cal_fail), reset in each of the 11 states, dropouts of 2.000 and 2.048 us in every state and at 16 points of
-the long window, returns 20, 60 and 125 MHz off, 1 to 5 missing reference edges in lock, the phase of
-CLK_REF2 swept against CLK_FB2 at equal frequency, and the count's resolution at 4.001, 4.000 and
-4.045 GHz. The testbench's cold start is a sequence check with an assumed preset time constant, not a
-figure of the design: the model gives the cold-start row.
+the reset test. Lint and synthesis report no complaint, and synthesis gives 1086 generic cells. The
+testbench closes the sequencer's loops around a real-number model of the oscillator (each corner's band
+table and VSEARCH in `tests/cases/`, generated by `tb/make_band_tables.py` from the seven-point tuning
+tables of the CI run of 3855693), the dividers, both pumps and the filter. It passes all 16 cases: a
+nominal cold start, the three corners' tables, two oscillators that no band can tune to 4 GHz and a
+stopped CLK_FB2 (each ending in cal_fail), reset in each of the 11 states, dropouts of 2.000 and 2.048 us
+in every state and at 16 points of the long window, returns 20, 60 and 125 MHz off, 64 returns from lock
+at shifted phases, 1 to 5 missing reference edges in lock, the phase of CLK_REF2 swept against CLK_FB2 at
+equal frequency, and the count's resolution at 4.001, 4.000 and 4.045 GHz. In the dropouts SS_EN fell at
+most 80.0 ns and FLL_EN at most 84.6 ns after the first missing reference edge, against 100 ns. The bench
+also times the logic's latencies that the loop model uses (the count handshake, HOLD after a return, the
+first search window and the gap between search bits) and fails when the model's differ. The testbench's
+cold start is a sequence check with an assumed preset time constant, not a figure of the design: the model
+gives the cold-start row.
 
 ### CPU time
 
-Each bench's CPU time in the CI run, from the figures that the benches print (ngspice and the scripts). The
-vco bench printed no CPU time in that run. Its tt figure comes from a `signoff sim` run on the same
-oscillator just after it, and the other two from earlier `signoff sim` runs of the same bench.
+Each bench's CPU time in the CI run of 1d8610d, from the figures that the benches print (ngspice and the
+scripts; the model bench's figure is its block runs alone). Other work shared the machine during the run,
+so these may read somewhat high.
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 496 s | about 430 to 480 s | about 455 to 475 s | 3, and 3 more for the swapped-bits fault | about 48 min |
-| divider | 173 s (166 to 200 s a mismatch sample) | 146 s | 195 s | 3 and 5 mismatch samples | 23 min |
-| model | 398 s | 400 s | 414 s | 3, and 3 more for the pump-mirror fault | 40 min |
-| loop | 1727 s | 1680 s | 1725 s | 3 | 86 min |
-| logic | 37 s | | | 1, and 1 more for the reversed-search fault | 1 min |
+| vco | 452 s | 439 s | 461 s | 3, and 3 more for the swapped-bits fault (423 to 462 s) | 45 min |
+| divider | 167 s (145 to 165 s a mismatch sample) | 140 s | 181 s | 3 and 5 mismatch samples | 21 min |
+| model | 328 s | 320 s | 314 s | 3, and 3 more for the pump-mirror fault (330 to 390 s) | 34 min |
+| loop | 1714 s | 1556 s | 2009 s | 3 | 88 min |
+| logic | under 1 min | | | 1, and 1 more for the reversed-search fault | 1 min |
 
-The loop bench's 1727 s at tt split into 404 s of block runs, 82 s of preset runs and 1226 s for the lock
-run of 155 reference cycles. The whole sign-off took 2835 s (47 minutes) on 8 cores, the faults 644 s
-of it, and the unit tests 10 s. The simulation adds up to about 200 CPU-minutes, about 10% above the
-180 to which the sign-off is held so that CI fits its 120 minutes on a machine of 2 cores. The loop bench is the largest share, and its lock
-run cannot be shortened without losing the settled window after the step. A second CI run, on commit
-3198f85, reproduced every figure of the table exactly, but its CPU times were 15 to 20% higher (loop
-2002, 2003 and 2108 s, vco 540, 540 and 548 s), because a busy machine stretches CPU time, and its
-sign-off took 3288 s against 2835 s.
+The loop bench's 1714 s at tt split into 233 s of block runs, 90 s of preset runs and 1377 s for the lock
+run of 155 reference cycles, which is now solved at reltol 1e-4 and costs about 1.15 to 1.3 times as much
+as at the default. The whole sign-off took 2984 s (50 minutes) on 8 cores, the faults 499 s of it, and the
+unit tests 13 s. The simulation adds up to about 189 CPU-minutes, about 5% above the 180 to which the
+sign-off is held so that CI fits its 120 minutes on a machine of 2 cores, and is listed as open. The
+trims (the loop bench's tuning of only the bands it can visit, false position for the sampling instant,
+the divider's edges to 10%, one ngspice process a vco band) and the tighter tolerance together leave it
+there, against about 174 and 200 CPU-minutes in the two CI runs of the previous design.
 
 ## Running it
 
