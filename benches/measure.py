@@ -111,8 +111,8 @@ def largest_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
-def bisect_zero(function, low, high, tolerance, max_steps=200):
-    """x in [low, high] where the scalar function changes sign, to within tolerance."""
+def _bracket(function, low, high, tolerance):
+    """Checked bracket: (value function, low, high, tolerance, value at low, value at high)."""
     low = _number(low, "low")
     high = _number(high, "high")
     tolerance = _number(tolerance, "tolerance")
@@ -129,12 +129,18 @@ def bisect_zero(function, low, high, tolerance, max_steps=200):
 
     value_low = value(low)
     value_high = value(high)
+    if value_low != 0 and value_high != 0 and (value_low > 0) == (value_high > 0):
+        raise ValueError(f"no sign change between {low} ({value_low}) and {high} ({value_high})")
+    return value, low, high, tolerance, value_low, value_high
+
+
+def bisect_zero(function, low, high, tolerance, max_steps=200):
+    """x in [low, high] where the scalar function changes sign, to within tolerance."""
+    value, low, high, tolerance, value_low, value_high = _bracket(function, low, high, tolerance)
     if value_low == 0:
         return low
     if value_high == 0:
         return high
-    if (value_low > 0) == (value_high > 0):
-        raise ValueError(f"no sign change between {low} ({value_low}) and {high} ({value_high})")
 
     for _ in range(max_steps):
         if high - low < tolerance:
@@ -157,28 +163,11 @@ def false_position_zero(function, low, high, tolerance, max_steps=200):
     the other end is halved (the Illinois rule), so both ends close in and the bracket falls below tolerance
     in far fewer steps than bisection takes on a smooth function.
     """
-    low = _number(low, "low")
-    high = _number(high, "high")
-    tolerance = _number(tolerance, "tolerance")
-    if not low < high:
-        raise ValueError(f"low {low} is not below high {high}")
-    if tolerance <= 0:
-        raise ValueError("tolerance must be positive")
-
-    def value(x):
-        result = float(function(x))
-        if not math.isfinite(result):
-            raise ValueError(f"function returned {result} at {x}")
-        return result
-
-    value_low = value(low)
-    value_high = value(high)
+    value, low, high, tolerance, value_low, value_high = _bracket(function, low, high, tolerance)
     if value_low == 0:
         return low
     if value_high == 0:
         return high
-    if (value_low > 0) == (value_high > 0):
-        raise ValueError(f"no sign change between {low} ({value_low}) and {high} ({value_high})")
 
     moved = None
     for _ in range(max_steps):

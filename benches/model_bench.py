@@ -123,15 +123,8 @@ def tuning_runs(band, voltages, loads, includes):
     folder = spice.work_folder()
     name = f"tuning_b{band}_{len(voltages)}"
     files = [folder / f"{name}_{index}.dat" for index in range(len(voltages) - 1)]
-    steps = []
-    for index, vctrl in enumerate(voltages):
-        if index:
-            steps.append(f"alter vctrl dc = {vctrl:.6g}")
-        steps.append(analysis)
-        if index < len(voltages) - 1:
-            files[index].unlink(missing_ok=True)
-            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
-    last = spice.run(name, vco_bench.bench_circuit(band, voltages[0], loads), "\n".join(steps), vectors,
+    steps = vco_bench.vctrl_steps(voltages, analysis, files, vectors)
+    last = spice.run(name, vco_bench.bench_circuit(band, voltages[0], loads), steps, vectors,
                      options="method=trap", includes=includes)
     results = [spice.read_columns(path, vectors) for path in files] + [last]
     runs = []

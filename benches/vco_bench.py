@@ -139,20 +139,26 @@ def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0):
     return run_figures(band, vctrl, temp, supply_offset, data)
 
 
-def simulate_band(band, voltages, loads, includes):
-    """The band at each VCTRL in turn, in one ngspice process, so that the kit's models are read once."""
-    folder = spice.work_folder()
-    files = [folder / f"vco_b{band}_v{vctrl * 1000:.0f}.dat" for vctrl in voltages[:-1]]
+def vctrl_steps(voltages, analysis, files, vectors):
+    """Control lines that run analysis at each VCTRL in turn and write every run but the last to its file."""
     steps = []
     for index, vctrl in enumerate(voltages):
         if index:
             steps.append(f"alter vctrl dc = {vctrl:.6g}")
-        steps.append(ANALYSIS)
+        steps.append(analysis)
         if index < len(voltages) - 1:
             files[index].unlink(missing_ok=True)
-            steps.append(f"wrdata {files[index].name} " + " ".join(VECTORS))
+            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
+    return "\n".join(steps)
+
+
+def simulate_band(band, voltages, loads, includes):
+    """The band at each VCTRL in turn, in one ngspice process, so that the kit's models are read once."""
+    folder = spice.work_folder()
+    files = [folder / f"vco_b{band}_v{vctrl * 1000:.0f}.dat" for vctrl in voltages[:-1]]
+    steps = vctrl_steps(voltages, ANALYSIS, files, VECTORS)
     with SIMULATOR_SLOTS:
-        last = spice.run(f"vco_b{band}", bench_circuit(band, voltages[0], loads), "\n".join(steps), VECTORS,
+        last = spice.run(f"vco_b{band}", bench_circuit(band, voltages[0], loads), steps, VECTORS,
                          options="method=trap", includes=includes)
     results = [spice.read_columns(path, VECTORS) for path in files] + [last]
     return [run_figures(band, vctrl, None, 0.0, data) for vctrl, data in zip(voltages, results)]
