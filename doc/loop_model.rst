@@ -20,7 +20,8 @@ characteristic gives charge per reference cycle, so
    L(s) = \frac{K\, Z(s)\, 2\pi |K_v|}{N s}
 
 with f0 = 4.000 GHz and Kv taken from the tuning table at the lock voltage of the band that the search
-chooses. The crossover solves \|L\| = 1, the phase margin is 180 degrees plus the phase of L there, and the
+chooses: the highest band whose frequency at VSEARCH exceeds the target by no more than one count of the
+window (1/128), as in the logic. The crossover solves \|L\| = 1, the phase margin is 180 degrees plus the phase of L there, and the
 bandwidth and peaking come from H = L / (1 + L). Damping and natural frequency use the second-order
 relations of 'A Monolithic 0.18 um 4GHz CMOS Frequency Synthesizer', section 3, with the filter's large
 capacitor named C1:
@@ -66,8 +67,9 @@ corner's preset time constant. While both pumps are off, VCTRL holds on C1, less
 The tuning table is linear between its points and flat beyond them. The two-edge count of CLK_FB2 in a
 window is the number of FB125 rising edges in it, which reads 128 at 4.000 GHz over 64 CLK_REF2 cycles.
 
-The discrete loop's own bandwidth and peaking, from its response to a 0.1 ps step, are printed beside the
-linear figures. They include the sampling and the pulse's delay, which the continuous form leaves out.
+The discrete loop's own bandwidth and peaking, from its response to a 0.1 ps step taken relative to the
+settled error, are printed beside the linear figures. They include the sampling and the pulse's delay,
+which the continuous form leaves out, and read 6 to 8% above the linear bandwidth on the measured corners.
 
 ``step_response`` starts from lock and delays every reference edge from the step on by the step, so its
 first phase error lies one step below the lock point. ``pull_in`` starts the sub-sampling path from the
