@@ -209,3 +209,132 @@ loop's lock waveforms and the others by recomputing them.
        of f6aa352 on a machine shared with other runs, and about 170 where single-bench runs on a quieter
        machine stand in, against the 180 held; listed as open until a CI run on a machine of its own.
 
+
+Review of the landed loop
+-------------------------
+
+The landed netlists, benches, model and logic were read by three reviewers, one kind of fault each: the
+analog circuits, the way figures are obtained, and the logic. Each finding was checked against the code and
+the recorded runs. Rows whose covering test is not built yet say so, and the part is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - An off bank switch has its nodes biased at VDD and its gate at 0 V while its MIM couples the tank's
+       swing onto them. At ff_cold, band 1, VCTRL 1.0 V, the off node peaks at 2.60 V. The varactor gates
+       swing to about -0.5 V against an n-well at VDD. Both exceed the 1.95 V to which the kit's 1.8 V
+       devices are modelled.
+     - high
+     - Bias the off switch nodes near the tank's common mode, tie the varactors' n-well to a quiet bias near
+       1.3 V with the gates kept at VSS, and keep the sampler's nodes inside the rails.
+     - Not built yet: ``device_voltage`` in ``signoff/pending``.
+   * - DR19
+     - The model's C2 is the filter's alone (0.81 pF), while the varactors put about 1 pF on VCTRL, and the
+       sampler's AC coupling carries 0.74 to 0.96 of each held value into the next cycle. The transistors
+       overshoot a 10 ps step by 2.6 ps against the model's 1.1 ps.
+     - high
+     - Fit C2 from VCTRL's admittance with the oscillator running, put the detector's memory into the model,
+       take the rows from the discrete loop, and re-set the filter on that model.
+     - ``model_agreement`` (missed, pending). The rest is not built yet: ``model_transistor_loop`` in
+       ``signoff/pending``.
+   * - DR20
+     - The bandwidth rows are the worst over a fixed 0.73 to 1.37 times each corner's fitted gain, while the
+       spreads that the loop meets (Kv over the lock voltages that drift and quantisation allow, the
+       reference's duty cycle) are not measured.
+     - high
+     - The gain window becomes the measured spread within the corner, with the reference at 45 and 55% duty.
+     - Not built yet: ``measured_gain_window`` in ``signoff/pending``.
+   * - DR21
+     - The pump's output copies leave its zero 3.2 to 13.5 ps from the sampling instant in nine of ten
+       mismatch samples at tt and near 21 ps in the tenth, so some parts miss the 10 ps lock row.
+     - high
+     - Remove the offset by chopping, a start-up trim, or mirrors that match and still settle.
+     - The detector bench's static error in ten samples (stretch row, missed). The project's own 6 ps row is
+       not built yet: ``static_error_mismatch`` in ``signoff/pending``.
+   * - DR22
+     - lor sets the flag and both synchroniser flops asynchronously, so after a dropout of 5 to 8 reference
+       cycles lor_seen can change anywhere in a CLK_REF2 cycle and corrupt the state.
+     - high
+     - The asynchronous set acts on the flag only, which then passes an ordinary two-flop synchroniser.
+     - Not built yet: ``lor_crossing`` in ``signoff/pending``.
+   * - DR23
+     - An oscillator pinned about two counts off cycles through FLL, SETTLE and TRACK for ever, without
+       cal_fail or a neighbour band.
+     - high
+     - Count every exit to the FLL against the band, clear the count after a good long window, and do not
+       count a return through HOLD.
+     - Not built yet: ``fll_rounds`` in ``signoff/pending``.
+   * - DR24
+     - locked acts on long windows only and stays high through HOLD and RELOCK, for 18.6 to 36 us while the
+       oscillator is 20 to 60 MHz off.
+     - medium
+     - Keep a short window in LOCKED, drop locked in HOLD, and assert it again only after a good long window.
+     - Not built yet: ``locked_flag`` in ``signoff/pending``.
+   * - DR25
+     - With CLK_FB2 stopped during a dropout HOLD waits for ever, and after a dropout in FAIL STATUS keeps the
+       lor bit.
+     - medium
+     - Leave HOLD for FAIL after about 32 CLK_REF2 cycles with lor_seen still set, and clear the flag in FAIL
+       and IDLE.
+     - Not built yet: ``hold_exit`` in ``signoff/pending``.
+   * - DR26
+     - The vco bench feeds the tail and the dividers from ideal sources, so the model's tuning, Kv and
+       amplitude come from a bias that the chip does not have.
+     - medium
+     - Every bench biases its blocks from ``bias``, as ``lulsa_top`` does.
+     - Not built yet: ``benches_on_bias`` in ``signoff/pending``.
+   * - DR27
+     - No transistor run shows the helper acquiring and the handover's switching, since the loop bench ties
+       FLL_EN low and starts from a tuned preset.
+     - medium
+     - A make target runs the transistor loop with the helper on from the model's handover state to lock at
+       tt, and the model's helper is fitted to the PFD and pump benches.
+     - Not built yet: ``helper_acquisition`` in ``signoff/pending``.
+   * - DR28
+     - The sign-off came to about 256 CPU-minutes in the CI run of f6aa352 and about 170 on a quieter
+       machine, 85 to 128 minutes on 2 cores before the build and tests.
+     - medium
+     - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
+       CPU-minutes once the loop bench has its two-run form).
+     - The CPU time of each bench, recorded in the README from the CI run.
+   * - DR29
+     - A DC bias on the varactor gates that keeps their oxide within 1.95 V moves every varactor share up by
+       0.35 to 0.42 V, out of the 0.45 to 1.25 V control range.
+     - high
+     - Keep the gates at VSS and tie the n-well to a quiet bias near the top of VCTRL's range.
+     - Not built yet: ``device_voltage`` in ``signoff/pending``.
+   * - DR30
+     - A pulse timed from the divide chain has an arbitrary phase after a relock through HOLD and can fall in
+       the track phase, and a 4 ns pulse does not fit a 3.6 ns hold phase at 55% duty.
+     - high
+     - A duty-cycle corrector on the reference feeds both the sampler and the pulser, so the pulse is the
+       sampler's own hold phase.
+     - Not built yet: ``reference_duty`` in ``signoff/pending``.
+   * - DR31
+     - Output mirrors sixteen times larger settled in 2 to 3 ns of the 4 ns pulse and lost about 40% of the
+       charge.
+     - high
+     - Chopping, a start-up trim, or a larger Gm so that larger mirrors settle.
+     - Not built yet: ``static_error_mismatch`` in ``signoff/pending``.
+   * - DR32
+     - Kv spans about 2.2 to 1 between the calibration lock point and the lock voltages that quantisation and
+       drift allow, about 2.3 to 1 in bandwidth against the 2 to 1 of 3 to 6 MHz.
+     - high
+     - Hold Kv within 1.4 to 1 over each band's lock window, by flattening it or by a slow re-centring path.
+     - Not built yet: ``kv_window`` in ``signoff/pending``.
+   * - DR33
+     - The quiet-machine figure of about 170 CPU-minutes already holds every trim, the revision adds runs,
+       and the loop bench takes 37 to 45 CPU-minutes a corner on the faster machines and 78 on a slower one,
+       where a clean-clone CI run timed out in the loop bench at every corner.
+     - medium
+     - The loop bench takes the specification's two-run form in CI, faults run on the smallest bench that
+       shows them, mismatch characteristics are taken once at tt, and no bench run exceeds 20 CPU-minutes.
+     - The CPU time of each bench, recorded in the README from the CI run.
