@@ -2,6 +2,7 @@
 static phase error, linear range and the sign of the correction."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -356,6 +357,11 @@ class Stages:
         self.last = now
 
 
+def is_sample():
+    """True in a mismatch sample, for which signoff sets SIGNOFF_SEED; the nominal run leaves it empty."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def main():
     stages = Stages()
     oscillator = lock_oscillator()
@@ -377,17 +383,6 @@ def main():
     instant, zero, held_slope = steady_crossings(points, null)
     stages.close("steady")
 
-    # spur at the zero
-    ripple, spur_charge, spur_phase = spur_run(tank, vctrl, zero, misplaced)
-    stages.close("spur")
-
-    # linear range and the sign of the correction
-    slope = local_slope(phase, charge, sweep_zero)
-    low, high = linear_limits(phase, charge, sweep_zero, slope)
-    early_charge = float(np.interp(sweep_zero - EARLY_LATE_PS * 1e-12, phase, charge))
-    late_charge = float(np.interp(sweep_zero + EARLY_LATE_PS * 1e-12, phase, charge))
-    early, late = correcting_charges(oscillator["kv"], early_charge, late_charge)
-
     figures = {
         "band": oscillator["band"],
         "vsearch_v": oscillator["vsearch"],
@@ -405,19 +400,35 @@ def main():
         "late_settling_ratio": ratios[1],
         "sweep_skew_ps": sweep_instant * 1e12,
         "sweep_zero_ps": (sweep_zero - sweep_instant) * 1e12,
-        "slope_fc_per_ps": slope * 1e15 / 1e12,
-        "linear_low_ps": low * 1e12,
-        "linear_high_ps": high * 1e12,
-        "linear_range_ps": (high - low) * 1e12,
-        "charge_early_fc": early * 1e15,
-        "charge_late_fc": late * 1e15,
-        "spur_phase_ps": (spur_phase - instant) * 1e12,
-        "spur_charge_fc": spur_charge * 1e15,
-        "vctrl_125mhz_uv": ripple * 1e6,
-        "spur_dbc": fm_sideband_dbc(oscillator["kv"], ripple),
-        **{f"{name}_cpu_s": seconds for name, seconds in stages.seconds.items()},
-        "cpu_s": spice.children_cpu_s(),
     }
+
+    # the mismatch row judges static_error_ps alone, so a sample stops here, before the spur run and the
+    # linear range
+    if not is_sample():
+        ripple, spur_charge, spur_phase = spur_run(tank, vctrl, zero, misplaced)
+        stages.close("spur")
+
+        # linear range and the sign of the correction
+        slope = local_slope(phase, charge, sweep_zero)
+        low, high = linear_limits(phase, charge, sweep_zero, slope)
+        early_charge = float(np.interp(sweep_zero - EARLY_LATE_PS * 1e-12, phase, charge))
+        late_charge = float(np.interp(sweep_zero + EARLY_LATE_PS * 1e-12, phase, charge))
+        early, late = correcting_charges(oscillator["kv"], early_charge, late_charge)
+        figures.update({
+            "slope_fc_per_ps": slope * 1e15 / 1e12,
+            "linear_low_ps": low * 1e12,
+            "linear_high_ps": high * 1e12,
+            "linear_range_ps": (high - low) * 1e12,
+            "charge_early_fc": early * 1e15,
+            "charge_late_fc": late * 1e15,
+            "spur_phase_ps": (spur_phase - instant) * 1e12,
+            "spur_charge_fc": spur_charge * 1e15,
+            "vctrl_125mhz_uv": ripple * 1e6,
+            "spur_dbc": fm_sideband_dbc(oscillator["kv"], ripple),
+        })
+
+    figures.update({f"{name}_cpu_s": seconds for name, seconds in stages.seconds.items()})
+    figures["cpu_s"] = spice.children_cpu_s()
     for name, value in figures.items():
         print(f"{name} = {model_bench.finite(name, value):.6g}", flush=True)
 

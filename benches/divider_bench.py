@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,7 +30,9 @@ TANK_BAND = 4
 TANK_VCTRL = 0.85
 COIL_HENRY = 1.6e-9
 BIAS_AMPS = 25e-6
-SETTLE_SECONDS = 10e-9
+# the kicks end at 0.6 ns, and at 4 GHz the first output edge already lies in the divided pattern. a floor of
+# 2 ns in place of 10 ns cuts the runs near the high edge to about half their steps.
+SETTLE_SECONDS = 2e-9
 SETTLE_CYCLES = 8
 COUNTED_CYCLES = 64
 STEPS_PER_CYCLE = 50
@@ -104,8 +107,8 @@ vdd_b vdd vdd_b 0
 vdd_c vdd vdd_c 0
 vdd_t vdd vdd_t 0
 
-vclkp srcp 0 sin({common:.6g} {amplitude / 2:.6g} {frequency:.6g} 0 0 0)
-vclkn srcn 0 sin({common:.6g} {-amplitude / 2:.6g} {frequency:.6g} 0 0 0)
+vclkp srcp 0 {clock_source(frequency, amplitude / 2, common)}
+vclkn srcn 0 {clock_source(frequency, -amplitude / 2, common)}
 rsrcp srcp ckp {ohms:.6g}
 rsrcn srcn ckn {ohms:.6g}
 
@@ -124,17 +127,112 @@ ikick_b q2p 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 """
 
 
-def simulate(frequency, drive):
+def clock_source(frequency, peak, common):
+    return f"sin({common:.6g} {peak:.6g} {frequency:.6g} 0 0 0)"
+
+
+def clock_alter(source, frequency, peak, common):
+    return f"alter @{source}[sin] = [ {common:.6g} {peak:.6g} {frequency:.6g} 0 0 0 ]"
+
+
+VECTORS = ["v(ckp)", "v(ckn)", "v(qp)", "v(qn)", "i(vdd_a)", "i(vdd_b)", "i(vdd_c)", "i(vdd_t)"]
+
+
+def run_span(frequency):
+    """Time step, start of the counted window and stop time of a run at frequency."""
     period = 1.0 / frequency
-    step = period / STEPS_PER_CYCLE
     settle = max(SETTLE_SECONDS, SETTLE_CYCLES * period)
-    stop = settle + COUNTED_CYCLES * period
-    name = f"divider_{frequency / 1e6:.1f}mhz_{drive[0] * 1e3:.1f}mv"
-    analysis = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
-    vectors = ["v(ckp)", "v(ckn)", "v(qp)", "v(qn)", "i(vdd_a)", "i(vdd_b)", "i(vdd_c)", "i(vdd_t)"]
-    data = spice.run(name, bench_circuit(frequency, *drive), analysis, vectors, options="method=trap",
-                     includes=INCLUDES)
-    return data, settle, stop
+    return period / STEPS_PER_CYCLE, settle, settle + COUNTED_CYCLES * period
+
+
+def is_error(line):
+    lowered = line.lower()
+    return lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered
+
+
+class Session:
+    """The divider deck held in one ngspice process; each point alters the clock sources and runs again.
+
+    Reading sky130's models takes about 0.8 s of CPU, and the deck is the same at every point. The mismatch of
+    a sample is drawn once, when the deck is read, exactly as in a process of its own.
+    """
+
+    def __init__(self, common, ohms, folder=None, includes=()):
+        self.common = common
+        self.folder = Path(folder or spice.work_folder())
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = spice.corner_files()
+        lines = ["divider session", f".include {header}", f".include {netlist}"]
+        lines += [f".include {spice.ROOT / path}" for path in includes]
+        lines += [bench_circuit(START_GHZ * 1e9, 0.0, common, ohms).strip(), ".options method=trap", ".control",
+                  "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", ".endc",
+                  ".end", ""]
+        deck = self.folder / "divider_session.sp"
+        deck.write_text("\n".join(lines))
+        self.log = open(self.folder / "divider_session.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command()
+
+    def command(self, *lines):
+        """Send lines and read ngspice's answer up to an echoed marker; an error line raises."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {marker}")))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimulationError(f"ngspice stopped; see {self.log.name}") from None
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise spice.SimulationError(f"ngspice stopped before {marker}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        errors = [line.strip() for line in answer if is_error(line)]
+        if errors:
+            self.log.flush()
+            raise spice.SimulationError(f"ngspice failed ({errors[0]}); see {self.log.name}")
+        return answer
+
+    def run(self, frequency, amplitude):
+        """Vectors of one run at this clock frequency and differential peak amplitude."""
+        step, _, stop = run_span(frequency)
+        name = f"divider_{frequency / 1e6:.1f}mhz_{amplitude * 1e3:.1f}mv"
+        data = self.folder / f"{name}.dat"
+        data.unlink(missing_ok=True)
+        self.command(clock_alter("vclkp", frequency, amplitude / 2, self.common),
+                     clock_alter("vclkn", frequency, -amplitude / 2, self.common),
+                     f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                     f"wrdata {data.name} " + " ".join(VECTORS),
+                     "destroy all")
+        if not data.is_file():
+            raise spice.SimulationError(f"ngspice wrote no {data.name}; see {self.log.name}")
+        return spice.read_columns(data, VECTORS)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        if details[0] is not None and self.process.poll() is None:
+            self.process.kill()
+        self.close()
 
 
 def clean_edges(time, signal, hysteresis=HYSTERESIS):
@@ -179,10 +277,11 @@ def divides_exactly(input_edges, output_edges, start, stop, ratio=2, tolerance=T
     return between == ratio * (outputs.size - 1)
 
 
-def point(frequency, drive):
-    """Whether div2_scl_a divides exactly at this input frequency and drive (differential peak amplitude,
-    common mode, source resistance a side), and the supply currents in amperes."""
-    data, start, stop = simulate(frequency, drive)
+def point(session, frequency, amplitude):
+    """Whether div2_scl_a divides exactly at this input frequency and differential peak amplitude, and the
+    supply currents in amperes."""
+    data = session.run(frequency, amplitude)
+    _, start, stop = run_span(frequency)
     time = data["scale"]
     stop = min(stop, time[-1])
     clock = data["v(ckp)"] - data["v(ckn)"]
@@ -193,6 +292,11 @@ def point(frequency, drive):
         # mean current, taken as the power drawn at 1 V
         currents[block] = measure.average_power(time, data[f"i(vdd_{block})"], 1.0, start, stop)
     return ok, currents
+
+
+def is_sample():
+    """True in a mismatch sample, for which signoff sets SIGNOFF_SEED; the nominal run leaves it empty."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 def range_edge(passes, start, trials, resolution_share):
@@ -249,29 +353,39 @@ def main(arguments):
 
     amplitude, common, tank_hz = tank_drive()
     ohms = source_ohms()
-    drive = (amplitude, common, ohms)
     print(f"tank_ghz = {tank_hz / 1e9:.4f}")
     print(f"tank_amplitude_mv = {amplitude * 1e3:.1f}")
     print(f"tank_common_mode_v = {common:.4f}")
     print(f"source_ohms = {ohms:.1f}")
 
-    ok, currents = point(START_GHZ * 1e9, drive)
-    if not ok:
-        print(f"div2_scl_a does not divide by two at {START_GHZ} GHz, so it has no range", file=sys.stderr)
-        return 1
+    with Session(common, ohms, includes=INCLUDES) as session:
+        results = {}
 
-    def passes(ghz):
-        return point(ghz * 1e9, drive)[0]
+        def run(ghz, volts):
+            key = (round(ghz, 9), round(volts, 9))
+            if key not in results:
+                results[key] = point(session, ghz * 1e9, volts)
+            return results[key]
 
-    def passes_amplitude(volts):
-        return point(START_GHZ * 1e9, (volts, common, ohms))[0]
+        ok, currents = run(START_GHZ, amplitude)
+        if not ok:
+            print(f"div2_scl_a does not divide by two at {START_GHZ} GHz, so it has no range", file=sys.stderr)
+            return 1
 
-    low = range_edge(passes, START_GHZ, low_trials(), RESOLUTION_SHARE)
-    high = range_edge(passes, START_GHZ, high_trials(), RESOLUTION_SHARE)
-    least = least_amplitude(passes_amplitude, amplitude, AMPLITUDE_RESOLUTION)
-    print(f"low_ghz = {low:.4f}")
+        def passes(ghz):
+            return run(ghz, amplitude)[0]
+
+        # the mismatch row judges high_ghz alone, so a sample leaves out the low edge and the least drive
+        high = range_edge(passes, START_GHZ, high_trials(), RESOLUTION_SHARE)
+        if not is_sample():
+            low = range_edge(passes, START_GHZ, low_trials(), RESOLUTION_SHARE)
+            least = least_amplitude(lambda volts: run(START_GHZ, volts)[0], amplitude, AMPLITUDE_RESOLUTION)
+
+    if not is_sample():
+        print(f"low_ghz = {low:.4f}")
     print(f"high_ghz = {high:.4f}")
-    print(f"min_amplitude_mv = {least * 1e3:.1f}")
+    if not is_sample():
+        print(f"min_amplitude_mv = {least * 1e3:.1f}")
     print(f"divider_current_ma = {currents['a'] * 1e3:.4f}")
     print(f"div2_scl_b_current_ma = {currents['b'] * 1e3:.4f}")
     print(f"cml2cmos_current_ma = {currents['c'] * 1e3:.4f}")

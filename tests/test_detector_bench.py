@@ -258,3 +258,12 @@ def test_spur_of_a_known_vctrl_ripple():
     amplitude = bench.tone_amplitude(time, ripple(time, 100e-6), 125e6, 16 * NS, 2)
     assert bench.fm_sideband_dbc(-590e6, amplitude) == pytest.approx(20 * math.log10(590e6 * 100e-6 / 250e6), abs=0.2)
     assert bench.fm_sideband_dbc(-590e6, amplitude) == pytest.approx(-72.54, abs=0.2)
+
+
+def test_sample_only_with_a_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert not bench.is_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not bench.is_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert bench.is_sample()

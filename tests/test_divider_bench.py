@@ -182,3 +182,102 @@ def test_schematic_includes_refuses_a_file_without_the_block(tmp_path):
     (tmp_path / "div2_scl_b.spice").write_text(".subckt div2_scl_bb A B\n.ends\n")
     with pytest.raises(bench.DriveError, match="does not define"):
         bench.schematic_includes(["div2_scl_b"], "", folder=tmp_path)
+
+
+def test_run_span_settles_on_the_longer_of_the_floor_and_eight_cycles():
+    step, start, stop = bench.run_span(4e9)
+    assert step == pytest.approx(5e-12)
+    assert start == pytest.approx(2e-9)
+    assert stop == pytest.approx(2e-9 + 16e-9)
+    step, start, stop = bench.run_span(0.1e9)
+    assert (step, start, stop) == pytest.approx((200e-12, 80e-9, 720e-9))
+    _, start, stop = bench.run_span(14e9)
+    assert start == pytest.approx(2e-9)
+    assert stop - start == pytest.approx(64 / 14e9)
+
+
+def test_clock_alter_carries_the_source_values():
+    source = bench.clock_source(5.2e9, -0.657802, 0.929277)
+    alter = bench.clock_alter("vclkn", 5.2e9, -0.657802, 0.929277)
+    assert source == "sin(0.929277 -0.657802 5.2e+09 0 0 0)"
+    assert alter == "alter @vclkn[sin] = [ 0.929277 -0.657802 5.2e+09 0 0 0 ]"
+
+
+def test_sample_only_with_a_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert not bench.is_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not bench.is_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert bench.is_sample()
+
+
+def test_error_lines_are_found():
+    assert bench.is_error("Error: no such vector v(qx)")
+    assert bench.is_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not bench.is_error("Using SPARSE 1.3 as Direct Linear Solver")
+
+
+STUBS = """
+.subckt div2_scl_a ckp ckn qp qn ibias vdd vss
+rp ckp vss 1meg
+rn ckn vss 1meg
+rqp qp vss 10k
+rqn qn vss 10k
+.ends
+.subckt div2_scl_b ckp ckn qp qn ibias vdd vss
+rp ckp vss 1meg
+rn ckn vss 1meg
+rqp qp vss 10k
+rqn qn vss 10k
+.ends
+.subckt cml2cmos inp inn out vdd vss
+rp inp vss 1meg
+rn inn vss 1meg
+ro out vss 10k
+.ends
+.subckt div2_tspc clk q vdd vss
+rc clk vss 1meg
+rq q vss 10k
+.ends
+"""
+
+
+@pytest.fixture
+def stub_corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STUBS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path
+
+
+def clock_figures(data):
+    time = data["scale"]
+    clock = data["v(ckp)"] - data["v(ckn)"]
+    edges = bench.measure.crossings(time, clock, 0.0, "rise")
+    return 1 / np.median(np.diff(edges)), np.max(clock), np.mean(0.5 * (data["v(ckp)"] + data["v(ckn)"]))
+
+
+def test_session_runs_each_point_at_its_own_drive(stub_corner):
+    with bench.Session(0.9, 200.0, folder=stub_corner / "runs") as session:
+        first = clock_figures(session.run(2e9, 0.4))
+        second = clock_figures(session.run(5e9, 1.0))
+    assert first == pytest.approx((2e9, 0.4, 0.9), rel=2e-3)
+    assert second == pytest.approx((5e9, 1.0, 0.9), rel=2e-3)
+    assert (stub_corner / "runs" / "divider_2000.0mhz_400.0mv.dat").is_file()
+
+
+def test_session_with_a_missing_block_fails(stub_corner):
+    (stub_corner / "cells.spice").write_text(STUBS.split(".subckt div2_tspc")[0])
+    with pytest.raises(bench.spice.SimulationError):
+        with bench.Session(0.9, 200.0, folder=stub_corner / "runs") as session:
+            session.run(2e9, 0.4)
+
+
+def test_session_without_a_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.Session(0.9, 200.0, folder=tmp_path)
