@@ -30,9 +30,12 @@ TANK_BAND = 4
 TANK_VCTRL = 0.85
 COIL_HENRY = 1.6e-9
 BIAS_AMPS = 25e-6
-# the kicks end at 0.6 ns, and at 4 GHz the first output edge already lies in the divided pattern. a floor of
-# 2 ns in place of 10 ns cuts the runs near the high edge to about half their steps.
+# the kicks end at 0.6 ns, and at full drive the first output edges already lie in the divided pattern, so
+# a floor of 2 ns is enough for the frequency scans and halves the runs near the high edge. near the least
+# drive the divider takes longer to fall into step (137 mV at ss_hot divides after 10 ns, not after 2 ns),
+# so the drive search keeps 10 ns.
 SETTLE_SECONDS = 2e-9
+DRIVE_SETTLE_SECONDS = 10e-9
 SETTLE_CYCLES = 8
 COUNTED_CYCLES = 64
 STEPS_PER_CYCLE = 50
@@ -138,10 +141,11 @@ def clock_alter(source, frequency, peak, common):
 VECTORS = ["v(ckp)", "v(ckn)", "v(qp)", "v(qn)", "i(vdd_a)", "i(vdd_b)", "i(vdd_c)", "i(vdd_t)"]
 
 
-def run_span(frequency):
-    """Time step, start of the counted window and stop time of a run at frequency."""
+def run_span(frequency, floor=SETTLE_SECONDS):
+    """Time step, start of the counted window and stop time of a run at frequency, settling for at least
+    floor seconds."""
     period = 1.0 / frequency
-    settle = max(SETTLE_SECONDS, SETTLE_CYCLES * period)
+    settle = max(floor, SETTLE_CYCLES * period)
     return period / STEPS_PER_CYCLE, settle, settle + COUNTED_CYCLES * period
 
 
@@ -200,9 +204,9 @@ class Session:
             raise spice.SimulationError(f"ngspice failed ({errors[0]}); see {self.log.name}")
         return answer
 
-    def run(self, frequency, amplitude):
+    def run(self, frequency, amplitude, floor=SETTLE_SECONDS):
         """Vectors of one run at this clock frequency and differential peak amplitude."""
-        step, _, stop = run_span(frequency)
+        step, _, stop = run_span(frequency, floor)
         name = f"divider_{frequency / 1e6:.1f}mhz_{amplitude * 1e3:.1f}mv"
         data = self.folder / f"{name}.dat"
         data.unlink(missing_ok=True)
@@ -277,11 +281,11 @@ def divides_exactly(input_edges, output_edges, start, stop, ratio=2, tolerance=T
     return between == ratio * (outputs.size - 1)
 
 
-def point(session, frequency, amplitude):
+def point(session, frequency, amplitude, floor=SETTLE_SECONDS):
     """Whether div2_scl_a divides exactly at this input frequency and differential peak amplitude, and the
     supply currents in amperes."""
-    data = session.run(frequency, amplitude)
-    _, start, stop = run_span(frequency)
+    data = session.run(frequency, amplitude, floor)
+    _, start, stop = run_span(frequency, floor)
     time = data["scale"]
     stop = min(stop, time[-1])
     clock = data["v(ckp)"] - data["v(ckn)"]
@@ -361,10 +365,10 @@ def main(arguments):
     with Session(common, ohms, includes=INCLUDES) as session:
         results = {}
 
-        def run(ghz, volts):
-            key = (round(ghz, 9), round(volts, 9))
+        def run(ghz, volts, floor=SETTLE_SECONDS):
+            key = (round(ghz, 9), round(volts, 9), floor)
             if key not in results:
-                results[key] = point(session, ghz * 1e9, volts)
+                results[key] = point(session, ghz * 1e9, volts, floor)
             return results[key]
 
         ok, currents = run(START_GHZ, amplitude)
@@ -379,7 +383,8 @@ def main(arguments):
         high = range_edge(passes, START_GHZ, high_trials(), RESOLUTION_SHARE)
         if not is_sample():
             low = range_edge(passes, START_GHZ, low_trials(), RESOLUTION_SHARE)
-            least = least_amplitude(lambda volts: run(START_GHZ, volts)[0], amplitude, AMPLITUDE_RESOLUTION)
+            least = least_amplitude(lambda volts: run(START_GHZ, volts, DRIVE_SETTLE_SECONDS)[0], amplitude,
+                                    AMPLITUDE_RESOLUTION)
 
     if not is_sample():
         print(f"low_ghz = {low:.4f}")
