@@ -33,7 +33,7 @@ BIAS_AMPS = 25e-6
 # the kicks end at 0.6 ns, and at full drive the first output edges already lie in the divided pattern, so
 # a floor of 2 ns is enough for the frequency scans and halves the runs near the high edge. near the least
 # drive the divider takes longer to fall into step (137 mV at ss_hot divides after 10 ns, not after 2 ns),
-# so the drive search keeps 10 ns.
+# and the supply currents are still 1% off at 2 ns, so the run at 4 GHz and the drive search keep 10 ns.
 SETTLE_SECONDS = 2e-9
 DRIVE_SETTLE_SECONDS = 10e-9
 SETTLE_CYCLES = 8
@@ -371,7 +371,7 @@ def main(arguments):
                 results[key] = point(session, ghz * 1e9, volts, floor)
             return results[key]
 
-        ok, currents = run(START_GHZ, amplitude)
+        ok, currents = run(START_GHZ, amplitude, DRIVE_SETTLE_SECONDS)
         if not ok:
             print(f"div2_scl_a does not divide by two at {START_GHZ} GHz, so it has no range", file=sys.stderr)
             return 1
