@@ -37,7 +37,11 @@ BIAS_AMPS = 25e-6
 SETTLE_SECONDS = 2e-9
 DRIVE_SETTLE_SECONDS = 10e-9
 SETTLE_CYCLES = 8
+# a failure at the low edge can be one missing edge after about 60 input cycles (143.9 MHz at tt), so the
+# low scan counts 64. above 4 GHz and at low drive the divider fails from the start, and 32 cycles gave the
+# same verdict as 64 at every point of the runs at tt, ss_hot, ff_cold and the five samples.
 COUNTED_CYCLES = 64
+SHORT_COUNTED_CYCLES = 32
 STEPS_PER_CYCLE = 50
 
 TOLERANCE = 0.05
@@ -141,12 +145,12 @@ def clock_alter(source, frequency, peak, common):
 VECTORS = ["v(ckp)", "v(ckn)", "v(qp)", "v(qn)", "i(vdd_a)", "i(vdd_b)", "i(vdd_c)", "i(vdd_t)"]
 
 
-def run_span(frequency, floor=SETTLE_SECONDS):
+def run_span(frequency, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
     """Time step, start of the counted window and stop time of a run at frequency, settling for at least
-    floor seconds."""
+    floor seconds and then counting cycles input cycles."""
     period = 1.0 / frequency
     settle = max(floor, SETTLE_CYCLES * period)
-    return period / STEPS_PER_CYCLE, settle, settle + COUNTED_CYCLES * period
+    return period / STEPS_PER_CYCLE, settle, settle + cycles * period
 
 
 def is_error(line):
@@ -204,9 +208,9 @@ class Session:
             raise spice.SimulationError(f"ngspice failed ({errors[0]}); see {self.log.name}")
         return answer
 
-    def run(self, frequency, amplitude, floor=SETTLE_SECONDS):
+    def run(self, frequency, amplitude, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
         """Vectors of one run at this clock frequency and differential peak amplitude."""
-        step, _, stop = run_span(frequency, floor)
+        step, _, stop = run_span(frequency, floor, cycles)
         name = f"divider_{frequency / 1e6:.1f}mhz_{amplitude * 1e3:.1f}mv"
         data = self.folder / f"{name}.dat"
         data.unlink(missing_ok=True)
@@ -281,11 +285,11 @@ def divides_exactly(input_edges, output_edges, start, stop, ratio=2, tolerance=T
     return between == ratio * (outputs.size - 1)
 
 
-def point(session, frequency, amplitude, floor=SETTLE_SECONDS):
+def point(session, frequency, amplitude, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
     """Whether div2_scl_a divides exactly at this input frequency and differential peak amplitude, and the
     supply currents in amperes."""
-    data = session.run(frequency, amplitude, floor)
-    _, start, stop = run_span(frequency, floor)
+    data = session.run(frequency, amplitude, floor, cycles)
+    _, start, stop = run_span(frequency, floor, cycles)
     time = data["scale"]
     stop = min(stop, time[-1])
     clock = data["v(ckp)"] - data["v(ckn)"]
@@ -365,10 +369,10 @@ def main(arguments):
     with Session(common, ohms, includes=INCLUDES) as session:
         results = {}
 
-        def run(ghz, volts, floor=SETTLE_SECONDS):
-            key = (round(ghz, 9), round(volts, 9), floor)
+        def run(ghz, volts, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
+            key = (round(ghz, 9), round(volts, 9), floor, cycles)
             if key not in results:
-                results[key] = point(session, ghz * 1e9, volts, floor)
+                results[key] = point(session, ghz * 1e9, volts, floor, cycles)
             return results[key]
 
         ok, currents = run(START_GHZ, amplitude, DRIVE_SETTLE_SECONDS)
@@ -376,15 +380,14 @@ def main(arguments):
             print(f"div2_scl_a does not divide by two at {START_GHZ} GHz, so it has no range", file=sys.stderr)
             return 1
 
-        def passes(ghz):
-            return run(ghz, amplitude)[0]
-
         # the mismatch row judges high_ghz alone, so a sample leaves out the low edge and the least drive
-        high = range_edge(passes, START_GHZ, high_trials(), RESOLUTION_SHARE)
+        high = range_edge(lambda ghz: run(ghz, amplitude, SETTLE_SECONDS, SHORT_COUNTED_CYCLES)[0], START_GHZ,
+                          high_trials(), RESOLUTION_SHARE)
         if not is_sample():
-            low = range_edge(passes, START_GHZ, low_trials(), RESOLUTION_SHARE)
-            least = least_amplitude(lambda volts: run(START_GHZ, volts, DRIVE_SETTLE_SECONDS)[0], amplitude,
-                                    AMPLITUDE_RESOLUTION)
+            low = range_edge(lambda ghz: run(ghz, amplitude)[0], START_GHZ, low_trials(), RESOLUTION_SHARE)
+            least = least_amplitude(
+                lambda volts: run(START_GHZ, volts, DRIVE_SETTLE_SECONDS, SHORT_COUNTED_CYCLES)[0], amplitude,
+                AMPLITUDE_RESOLUTION)
 
     if not is_sample():
         print(f"low_ghz = {low:.4f}")

@@ -196,6 +196,8 @@ def test_run_span_settles_on_the_longer_of_the_floor_and_eight_cycles():
     assert stop - start == pytest.approx(64 / 14e9)
     _, start, stop = bench.run_span(4e9, bench.DRIVE_SETTLE_SECONDS)
     assert (start, stop) == pytest.approx((10e-9, 26e-9))
+    _, start, stop = bench.run_span(4e9, bench.DRIVE_SETTLE_SECONDS, 32)
+    assert (start, stop) == pytest.approx((10e-9, 18e-9))
 
 
 def test_clock_alter_carries_the_source_values():
