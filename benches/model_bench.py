@@ -54,7 +54,9 @@ FILTER_STOP_HZ = 1e9
 
 # helper pump, divide chain, preset
 HELPER_SWEEP = (0.4, 1.3, 0.05)
-DIVIDER_STOP = 34e-9
+# FB125's fourth rising edge, the one measured, comes about 27 ns after the start
+DIVIDER_STOP = 29e-9
+DIVIDER_EDGES = 4
 DIVIDER_STEP = 5e-12
 PRESET_RISE = 20e-9
 PRESET_STEP = 2e-9
@@ -391,6 +393,9 @@ def measure_divider_delay(tank):
                "v(div16)", "v(fb125)"]
     result = spice.run("divider_delay", divider_circuit(tank), f"tran {DIVIDER_STEP} {DIVIDER_STOP} 0 {DIVIDER_STEP}",
                        vectors, options="method=trap")
+    rises = measure.crossings(result["scale"], result["v(fb125)"], spice.vdd() / 2, "rise")
+    if rises.size < DIVIDER_EDGES:
+        raise MeasurementError(f"FB125 rose {rises.size} times in the divider run, {DIVIDER_EDGES} needed")
     traces = {
         "vd": result["v(vp)"] - result["v(vn)"],
         "div2d": result["v(div2p)"] - result["v(div2n)"],
@@ -485,18 +490,34 @@ def measure_skew(tank):
 
     Each step is one run with the tank placed from the calibration run's lag; the pin crossing is read from
     the run itself, and the instant is interpolated between the last two steps that straddle zero.
+
+    The calibration run is the step at its own pin delay, so when that delay lies inside the bracket it
+    replaces the end on its side of the zero (HP-HN falls as the tank comes later) and is not run again.
     """
     state = detector.calibration(tank)
     steps = []
 
+    def held_of(result, fall):
+        return detector.window_mean(result["scale"], result["v(hp)"] - result["v(hn)"], fall + 0.5e-9, fall + 3.5e-9)
+
+    calibrated = state["result"]
+    calibration_delay = detector.tank_delay(calibrated["scale"], calibrated["v(vp)"], calibrated["v(vn)"], state["fall"])
+    calibration_ps = calibration_delay * 1e12
+    calibration_held = held_of(calibrated, state["fall"])
+
     def held(delay_ps):
+        if delay_ps == calibration_ps:
+            steps.append((calibration_delay, calibration_held))
+            return calibration_held
         crossing = state["fall"] + delay_ps * 1e-12 - state["lag"]
         result, fall, delay = detector.simulate(f"skew_{delay_ps:+.3f}ps", crossing, tank)
-        value = detector.window_mean(result["scale"], result["v(hp)"] - result["v(hn)"], fall + 0.5e-9, fall + 3.5e-9)
+        value = held_of(result, fall)
         steps.append((delay, value))
         return value
 
     low, high = SKEW_BRACKET_PS
+    if low < calibration_ps < high:
+        low, high = (calibration_ps, high) if calibration_held > 0 else (low, calibration_ps)
     measure.false_position_zero(held, low, high, SKEW_TOLERANCE_PS)
     return straddled_zero(steps)
 
@@ -584,9 +605,11 @@ def measure_corner(lock_only=False):
         band = search_band(vsearch_hz)
         kept = kept_bands(vsearch_hz) if lock_only else list(BANDS)
         if lock_only:
-            # the same decks as the whole table's, so the kept curves match the model bench's
-            curve_jobs = {b: pool.submit(tuning_runs, b, voltages, loads, includes) for b in kept}
-            runs = {b: job.result() for b, job in curve_jobs.items()}
+            # a point's run does not depend on the runs before it in the same ngspice process, so the kept
+            # curves match the model bench's with the VSEARCH point taken from the search's runs
+            rest = [vctrl for vctrl in voltages if vctrl not in searched]
+            curve_jobs = {b: pool.submit(tuning_runs, b, rest, loads, includes) for b in kept}
+            runs = {b: sorted(runs[b] + job.result(), key=lambda run: run["vctrl"]) for b, job in curve_jobs.items()}
         estimate = lock_point(runs[band])
         kv_voltages = kv_points(estimate["vctrl"], voltages)
         runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()

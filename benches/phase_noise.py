@@ -17,7 +17,7 @@ from model.jitter import device_group
 TARGET_HZ = 4.0e9
 
 # charge kicks, a triangle of current from VN to VP each
-KICK_COUNT = 20
+KICK_COUNT = 16
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 4e-12
 KICK_SPACING_CYCLES = 7
@@ -37,7 +37,7 @@ PUSHING_STEP_AT = 12e-9
 PUSHING_EDGE = 100e-12
 PUSHING_FIT_DELAY = 0.5e-9
 PUSHING_STOP = 30e-9
-PUSHING_STEPS_PER_CYCLE = 100
+PUSHING_STEPS_PER_CYCLE = 70
 
 # the loop's blocks, five points a decade
 LOOP_SWEEP = "dec 5 1e3 1e12"

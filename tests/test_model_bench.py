@@ -148,6 +148,50 @@ def test_straddled_zero_without_a_sign_change_raises():
         bench.straddled_zero([(0.0, 0.2), (1.0, 0.1)])
 
 
+FALL = 21 * NS
+
+
+def sampler_run(delay, skew):
+    """Traces of a sampler run whose tank crosses delay after the clock's fall and holds a sine of the
+    delay from the instant skew."""
+    time = grid(26 * NS, 1 * PS)
+    tank = np.sin(2 * np.pi * 4e9 * (time - FALL - delay))
+    held = -1.3 * np.sin(2 * np.pi * 4e9 * (delay - skew)) * np.ones_like(time)
+    return {"scale": time, "v(vp)": tank / 2, "v(vn)": -tank / 2, "v(hp)": held / 2, "v(hn)": -held / 2}
+
+
+def fake_sampler(monkeypatch, calibration_delay, skew, lag=30 * PS, offset=0.9 * PS):
+    """The detector's calibration and runs on sampler_run; a run lands offset later than asked, as the
+    sampler's kick makes it. Returns the crossings that were run."""
+    state = {"result": sampler_run(calibration_delay, skew), "fall": FALL, "lag": lag}
+    crossings = []
+
+    def simulate(name, crossing, tank):
+        crossings.append(crossing)
+        delay = crossing - FALL + lag + offset
+        return sampler_run(delay, skew), FALL, delay
+
+    monkeypatch.setattr(bench.detector, "calibration", lambda tank: state)
+    monkeypatch.setattr(bench.detector, "simulate", simulate)
+    return crossings
+
+
+@pytest.mark.parametrize("calibration_ps", [-44.0, 8.0, -80.0])
+def test_skew_search_finds_the_instant_without_repeating_the_calibration(monkeypatch, calibration_ps):
+    skew = -14.25 * PS
+    crossings = fake_sampler(monkeypatch, calibration_ps * PS, skew)
+    assert bench.measure_skew((1.3, 0.93)) == pytest.approx(skew, abs=0.02 * PS)
+    repeated = FALL + calibration_ps * PS - 30 * PS
+    assert not any(abs(crossing - repeated) < 1e-3 * PS for crossing in crossings)
+    assert len(crossings) <= (6 if calibration_ps == -80.0 else 5)
+
+
+def test_skew_search_of_a_held_difference_that_never_changes_sign_raises(monkeypatch):
+    fake_sampler(monkeypatch, -44 * PS, skew=-200 * PS)
+    with pytest.raises(ValueError):
+        bench.measure_skew((1.3, 0.93))
+
+
 # loop filter
 
 def impedance(frequency, r, c1, c2):
