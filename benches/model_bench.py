@@ -46,6 +46,8 @@ DENSE_PS = tuple(range(-10, 11))
 COARSE_PS = (15, 30, 45, 60, 75, 90, 105)
 SKEW_BRACKET_PS = (-50.0, 30.0)
 SKEW_TOLERANCE_PS = 0.5
+# a skew run ends this long after the clock's nominal fall, once the held window has closed
+SKEW_RUN_AFTER_FALL = 4.5e-9
 
 # loop filter fit
 FILTER_BIAS_OHMS = 1e9
@@ -485,6 +487,25 @@ def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
     return np.array(first) * 1e-12 + skew, np.array(second) * 1e-12 + skew
 
 
+def sampler_run(name, crossing, tank):
+    """detector.simulate's run and figures, ended after the held window instead of a reference cycle later."""
+    supply = spice.vdd()
+    fall = detector.REFERENCE_DELAY + (detector.SETTLE_CYCLES + 0.5) * detector.REFERENCE_PERIOD
+    stop = fall + SKEW_RUN_AFTER_FALL
+    circuit = detector.bench(crossing, supply, *tank)
+    for max_step in detector.MAX_STEPS:
+        try:
+            result = spice.run(name, circuit, f"tran {detector.STEP} {stop:.6e} 0 {max_step}", detector.VECTORS,
+                               options=detector.OPTIONS)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == detector.MAX_STEPS[-1]:
+                raise
+    time = result["scale"]
+    fall = detector.measured_fall(time, result["v(clk)"], supply)
+    return result, fall, detector.tank_delay(time, result["v(vp)"], result["v(vn)"], fall)
+
+
 def measure_skew(tank):
     """The clock fall to the effective sampling instant, where the held HP-HN is zero, by false position.
 
@@ -510,7 +531,7 @@ def measure_skew(tank):
             steps.append((calibration_delay, calibration_held))
             return calibration_held
         crossing = state["fall"] + delay_ps * 1e-12 - state["lag"]
-        result, fall, delay = detector.simulate(f"skew_{delay_ps:+.3f}ps", crossing, tank)
+        result, fall, delay = sampler_run(f"skew_{delay_ps:+.3f}ps", crossing, tank)
         value = held_of(result, fall)
         steps.append((delay, value))
         return value
@@ -585,7 +606,8 @@ def measure_corner(lock_only=False):
 
     With lock_only, as the loop bench needs, only the band that the search ends on gets its whole tuning
     curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds that band as band 0,
-    so it serves the step response and the linear limits but not the search or cold start.
+    so it serves the step response and the linear limits but not the search or cold start. The divide chain's
+    delay is not measured then.
     """
     supply = spice.vdd()
     loads = vco_bench.tank_loads("blocks")
@@ -620,14 +642,15 @@ def measure_corner(lock_only=False):
         tank = (round(lock["amplitude"], 4), round(lock["common"], 4))
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
-        divider_job = pool.submit(measure_divider_delay, tank)
+        # the divide chain serves only the search and the helper loop, which a lock-only corner leaves out
+        divider_job = None if lock_only else pool.submit(measure_divider_delay, tank)
         leakage_job = pool.submit(measure_leakage, lock["vctrl"])
         skew = pool.submit(measure_skew, tank).result()
         phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
-        divider_delay = divider_job.result()
+        divider_delay = None if lock_only else divider_job.result()
         leakage = leakage_job.result()
 
     curves = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]]) for b in kept}

@@ -35,13 +35,15 @@ def check_corner(corner):
     if not isinstance(corner, Corner):
         raise TypeError(f"expected a Corner, got {type(corner).__name__}")
     for item in fields(corner):
-        if getattr(corner, item.name, None) is None:
+        if getattr(corner, item.name, None) is None and item.name != "divider_delay_s":
             raise ValueError(f"corner {corner.name}: {item.name} is missing")
     for name in ("r_ohm", "c1_f", "c2_f", "amplitude_v", "helper_current_a", "preset_tau_s",
                  "reference_hz", "pulse_width_s"):
         finite(f"corner {corner.name}: {name}", getattr(corner, name), positive=True)
-    for name in ("divider_delay_s", "vsearch_v", "vctrl_start_v", "hold_leakage_a"):
+    for name in ("vsearch_v", "vctrl_start_v", "hold_leakage_a"):
         finite(f"corner {corner.name}: {name}", getattr(corner, name))
+    if corner.divider_delay_s is not None:
+        finite(f"corner {corner.name}: divider_delay_s", corner.divider_delay_s)
     if not isinstance(corner.ratio, int) or corner.ratio <= 0:
         raise ValueError(f"corner {corner.name}: ratio is {corner.ratio!r}")
     if corner.pulse_width_s >= 1 / corner.reference_hz:

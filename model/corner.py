@@ -29,9 +29,10 @@ class Corner:
     detector_phase_s: np.ndarray
     detector_charge_c: np.ndarray
 
-    # helper loop: pump current (magnitude, amperes) and the delay of the divide-by-32 chain, seconds
+    # helper loop: pump current (magnitude, amperes) and the delay of the divide-by-32 chain, seconds; the delay
+    # is None in a corner measured for the lock alone, which serves neither the search nor the helper loop
     helper_current_a: float
-    divider_delay_s: float
+    divider_delay_s: float | None
 
     # search level and the preset's settling time constant at the first window, seconds
     vsearch_v: float

@@ -100,6 +100,8 @@ class Loop:
         """Times of FB125's rising edges not yet taken that fall before stop, from the tank's present frequency."""
         frequency = self.frequency(state)
         delay = self.corner.divider_delay_s
+        if delay is None:
+            raise ValueError(f"corner {self.corner.name} has no divider delay, so it serves the lock alone")
         edges = []
         index = state.feedback_edge + 1
         while True:
@@ -137,9 +139,10 @@ class Loop:
         return intervals
 
     def skip_feedback(self, state, duration):
-        edges = self.feedback_edges(state, state.time_s + duration)
-        if edges:
-            state.feedback_edge = edges[-1][1]
+        if self.corner.divider_delay_s is not None:
+            edges = self.feedback_edges(state, state.time_s + duration)
+            if edges:
+                state.feedback_edge = edges[-1][1]
         state.pfd_up = state.pfd_down = False
 
     # one reference cycle

@@ -60,6 +60,12 @@ class Sequence:
         return error <= self.lock_tolerance, error >= self.relock_error
 
 
+def check_whole(corner):
+    """Refuse a corner measured for the lock alone, which has no divider delay."""
+    if corner.divider_delay_s is None:
+        raise ValueError(f"corner {corner.name} has no divider delay: it serves the lock, not the search or relock")
+
+
 def check_bands(loop, sequence):
     bands = len(loop.tuning.bands)
     if bands != 1 << sequence.band_bits:
@@ -217,6 +223,7 @@ def cold_start(corner, package):
     Returns (seconds, trace); seconds is inf when calibration fails or the error is never held.
     """
     check_corner(corner)
+    check_whole(corner)
     sequence = Sequence(package)
     loop = Loop(corner)
     check_bands(loop, sequence)
@@ -289,6 +296,7 @@ def relock(corner, package, dropout_s=2e-6):
     """Longest time from the first returning reference edge to a phase error held within 10 ps, over the
     returning reference's phase; returns (seconds, one row for each phase)."""
     check_corner(corner)
+    check_whole(corner)
     finite("dropout_s", dropout_s, positive=True)
     sequence = Sequence(package)
     loop = Loop(corner)

@@ -86,8 +86,9 @@ def test_the_kept_band_renumbered_leaves_the_step_response_as_it_was():
         corner = dataclasses.replace(full, tuning=tuning)
         at_vsearch = {band: float(np.interp(corner.vsearch_v, *points)) for band, points in tuning.items()}
         kept = bench.kept_bands(at_vsearch)
-        lock = dataclasses.replace(corner, tuning=bench.renumbered(tuning, kept))
+        lock = dataclasses.replace(corner, tuning=bench.renumbered(tuning, kept), divider_delay_s=None)
         assert model.step_response(lock, 10 * PS, 40) == pytest.approx(model.step_response(corner, 10 * PS, 40), abs=1e-18)
+        assert model.linear_limits_s(lock) == model.linear_limits_s(corner)
     assert kept == [5]
 
 
@@ -172,7 +173,7 @@ def fake_sampler(monkeypatch, calibration_delay, skew, lag=30 * PS, offset=0.9 *
         return sampler_run(delay, skew), FALL, delay
 
     monkeypatch.setattr(bench.detector, "calibration", lambda tank: state)
-    monkeypatch.setattr(bench.detector, "simulate", simulate)
+    monkeypatch.setattr(bench, "sampler_run", simulate)
     return crossings
 
 

@@ -97,6 +97,16 @@ def test_nan_field_is_refused(field):
         relock(synthetic(**{field: float("nan")}), package())
 
 
+def test_a_corner_for_the_lock_alone_is_refused_by_the_search_and_relock():
+    corner = synthetic(divider_delay_s=None)
+    with pytest.raises(ValueError, match="divider delay"):
+        cold_start(corner, package())
+    with pytest.raises(ValueError, match="divider delay"):
+        relock(corner, package())
+    with pytest.raises(ValueError, match="divider delay"):
+        Loop(corner).feedback_edges(locked_state(Loop(corner)), 1e-6)
+
+
 def test_missing_field_is_refused():
     with pytest.raises(ValueError, match="helper_current_a"):
         load_corner(CASES / "model_missing_field.json")
