@@ -46,6 +46,8 @@ DENSE_PS = tuple(range(-10, 11))
 COARSE_PS = (15, 30, 45, 60, 75, 90, 105)
 SKEW_BRACKET_PS = (-50.0, 30.0)
 SKEW_TOLERANCE_PS = 0.5
+# a skew run ends this long after the clock's nominal fall, once the held window has closed
+SKEW_RUN_AFTER_FALL = 4.5e-9
 
 # loop filter fit
 FILTER_BIAS_OHMS = 1e9
@@ -480,23 +482,58 @@ def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
     return np.array(first) * 1e-12 + skew, np.array(second) * 1e-12 + skew
 
 
+def sampler_run(name, crossing, tank):
+    """detector.simulate's run and figures, ended after the held window instead of a reference cycle later."""
+    supply = spice.vdd()
+    fall = detector.REFERENCE_DELAY + (detector.SETTLE_CYCLES + 0.5) * detector.REFERENCE_PERIOD
+    stop = fall + SKEW_RUN_AFTER_FALL
+    circuit = detector.bench(crossing, supply, *tank)
+    for max_step in detector.MAX_STEPS:
+        try:
+            result = spice.run(name, circuit, f"tran {detector.STEP} {stop:.6e} 0 {max_step}", detector.VECTORS,
+                               options=detector.OPTIONS)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == detector.MAX_STEPS[-1]:
+                raise
+    time = result["scale"]
+    fall = detector.measured_fall(time, result["v(clk)"], supply)
+    return result, fall, detector.tank_delay(time, result["v(vp)"], result["v(vn)"], fall)
+
+
 def measure_skew(tank):
     """The clock fall to the effective sampling instant, where the held HP-HN is zero, by false position.
 
     Each step is one run with the tank placed from the calibration run's lag; the pin crossing is read from
     the run itself, and the instant is interpolated between the last two steps that straddle zero.
+
+    The calibration run is the step at its own pin delay, so when that delay lies inside the bracket it
+    replaces the end on its side of the zero (HP-HN falls as the tank comes later) and is not run again.
     """
     state = detector.calibration(tank)
     steps = []
 
+    def held_of(result, fall):
+        return detector.window_mean(result["scale"], result["v(hp)"] - result["v(hn)"], fall + 0.5e-9, fall + 3.5e-9)
+
+    calibrated = state["result"]
+    calibration_delay = detector.tank_delay(calibrated["scale"], calibrated["v(vp)"], calibrated["v(vn)"], state["fall"])
+    calibration_ps = calibration_delay * 1e12
+    calibration_held = held_of(calibrated, state["fall"])
+
     def held(delay_ps):
+        if delay_ps == calibration_ps:
+            steps.append((calibration_delay, calibration_held))
+            return calibration_held
         crossing = state["fall"] + delay_ps * 1e-12 - state["lag"]
-        result, fall, delay = detector.simulate(f"skew_{delay_ps:+.3f}ps", crossing, tank)
-        value = detector.window_mean(result["scale"], result["v(hp)"] - result["v(hn)"], fall + 0.5e-9, fall + 3.5e-9)
+        result, fall, delay = sampler_run(f"skew_{delay_ps:+.3f}ps", crossing, tank)
+        value = held_of(result, fall)
         steps.append((delay, value))
         return value
 
     low, high = SKEW_BRACKET_PS
+    if low < calibration_ps < high:
+        low, high = (calibration_ps, high) if calibration_held > 0 else (low, calibration_ps)
     measure.false_position_zero(held, low, high, SKEW_TOLERANCE_PS)
     return straddled_zero(steps)
 
@@ -564,7 +601,8 @@ def measure_corner(lock_only=False):
 
     With lock_only, as the loop bench needs, only the band that the search ends on gets its whole tuning
     curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds that band as band 0,
-    so it serves the step response and the linear limits but not the search or cold start.
+    so it serves the step response and the linear limits but not the search or cold start. The divide chain's
+    delay is not measured then.
     """
     supply = spice.vdd()
     loads = vco_bench.tank_loads("blocks")
@@ -584,9 +622,11 @@ def measure_corner(lock_only=False):
         band = search_band(vsearch_hz)
         kept = kept_bands(vsearch_hz) if lock_only else list(BANDS)
         if lock_only:
-            # the same decks as the whole table's, so the kept curves match the model bench's
-            curve_jobs = {b: pool.submit(tuning_runs, b, voltages, loads, includes) for b in kept}
-            runs = {b: job.result() for b, job in curve_jobs.items()}
+            # a point's run does not depend on the runs before it in the same ngspice process, so the kept
+            # curves match the model bench's with the VSEARCH point taken from the search's runs
+            rest = [vctrl for vctrl in voltages if vctrl not in searched]
+            curve_jobs = {b: pool.submit(tuning_runs, b, rest, loads, includes) for b in kept}
+            runs = {b: sorted(runs[b] + job.result(), key=lambda run: run["vctrl"]) for b, job in curve_jobs.items()}
         estimate = lock_point(runs[band])
         kv_voltages = kv_points(estimate["vctrl"], voltages)
         runs[band] += pool.submit(tuning_runs, band, kv_voltages, loads, includes).result()
@@ -597,14 +637,15 @@ def measure_corner(lock_only=False):
         tank = (round(lock["amplitude"], 4), round(lock["common"], 4))
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
-        divider_job = pool.submit(measure_divider_delay, tank)
+        # the divide chain serves only the search and the helper loop, which a lock-only corner leaves out
+        divider_job = None if lock_only else pool.submit(measure_divider_delay, tank)
         leakage_job = pool.submit(measure_leakage, lock["vctrl"])
         skew = pool.submit(measure_skew, tank).result()
         phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
-        divider_delay = divider_job.result()
+        divider_delay = None if lock_only else divider_job.result()
         leakage = leakage_job.result()
 
     curves = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]]) for b in kept}
