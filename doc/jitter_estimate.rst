@@ -21,7 +21,7 @@ dq pushed into the tank at phase theta of the cycle moves its phase by Gamma(the
 measures h = Gamma / q_max directly, in rad/C, so q_max is never needed. One transient of vco_lc on
 coil_pi, its tail fed by the bias block and the tank loaded by div2_scl_a, div2_scl_b, cml_buffer and the
 tracking sampler, runs at the lock band and lock voltage with 200 steps a cycle. After 12 ns of start-up
-it receives 20 kicks of 20 fC, each a 4 ps triangle of current from VN to VP, 7 cycles and a twentieth of
+it receives 16 kicks of 20 fC, each a 4 ps triangle of current from VN to VP, 7 cycles and a sixteenth of
 a cycle apart, so that the kicks fall at spread phases. A last kick of 40 fC follows at the phase of the
 first. 20 fC moves the phase by at most about 0.02 rad and the amplitude by under 2%.
 
@@ -29,7 +29,7 @@ The rising and falling crossings of VP-VN between two kicks are fitted to a line
 slowly, plus a term that decays by a fixed factor a cycle while the amplitude recovers. The factor is one
 for the whole run, chosen for the least residual (about 0.6 a cycle). The asymptotic lines after and
 before a kick differ at the kick by its time shift, and the phase of the kick is counted from the rising
-crossing before it. A fifth-order Fourier series through the 20 kicks gives h over the cycle. The 40 fC
+crossing before it. A fifth-order Fourier series through the 16 kicks gives h over the cycle. The 40 fC
 kick's sensitivity, less the series at its phase, is printed as a share of the largest |h|
 (``isf_departure_pct``), and shows whether the kicks stay linear.
 
@@ -49,7 +49,7 @@ pair and takes the sign of VP-VN.
 The kicks see the first seven cycles after each charge. A slow change of the tail current also moves the
 varactor gate bias, which the 3.3 kohm feeds pull back to its mean over several nanoseconds, and this
 moves the frequency well after the kicks' window. The bench therefore measures the pushing by the bias
-current directly. Two transients of 30 ns at 100 steps a cycle share their start with an extra -8 uA into
+current directly. Two transients of 30 ns at 70 steps a cycle share their start with an extra -8 uA into
 the oscillator's bias input (4% of its 200 uA), and in one of them the extra current steps to +8 uA at
 12 ns. Their phase
 difference after the step is fitted to a frequency change P_immediate + P_slow (1 - exp(-t / tau)) a unit

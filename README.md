@@ -150,7 +150,7 @@ positive when it corrects (DR1).
 ### Jitter estimate
 
 The model bench estimates the jitter at every corner (`doc/jitter_estimate.rst`). The oscillator's
-impulse sensitivity function comes from 20 kicks of 20 fC at spread phases in one transient at the lock
+impulse sensitivity function comes from 16 kicks of 20 fC at spread phases in one transient at the lock
 band and voltage, and every source's spectrum from `.noise` at its bias, flicker included. The
 sampler, pump, filter resistor and reference buffer each go through their own transfer function from the
 model. The tail mirror's upconverted flicker dominates (657, 475 and 794 fs alone), then the pump (263,
