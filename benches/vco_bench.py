@@ -30,10 +30,15 @@ COLD = -40.0
 HOT = 110.0
 LOCK_REFINEMENTS = 2
 
-SETTLE_SECONDS = 20e-9
-MEASURE_SECONDS = 8e-9
+# oscillator runs: at 12 ns the frequency reads within 2 MHz (tt) to 7 MHz (ss_hot at -40 C) of its value at
+# 20 to 28 ns, and the window holds 22 cycles at 3.48 GHz, the lowest band's floor at ss_hot
+SETTLE_SECONDS = 12e-9
+MEASURE_SECONDS = 6.4e-9
 MIN_CYCLES = 20
-STEP_SECONDS = 4e-12
+STEP_SECONDS = 5e-12
+# the supply offsets start the tank away from its common mode, and at +50 mV its frequency still falls by about
+# 0.4 MHz a ns after 12 ns, so the pushing runs settle for longer
+PUSH_SETTLE_SECONDS = 20e-9
 TANK_COMMON_SHARE = 0.52
 BIAS_AMPS = 25e-6
 TAIL_BIAS_AMPS = 200e-6
@@ -58,7 +63,10 @@ LOAD_SET = "blocks"
 # every simulation, from any thread, takes one of these
 SIMULATOR_SLOTS = threading.Semaphore(WORKERS)
 
-ANALYSIS = f"tran {STEP_SECONDS:.6g} {SETTLE_SECONDS + MEASURE_SECONDS:.6g} 0 {STEP_SECONDS:.6g}"
+# runs made so far, by the deck's own values, so that no run is made twice
+FINISHED = {}
+FINISHED_LOCK = threading.Lock()
+
 VECTORS = ["v(vp)", "v(vn)", "i(vdd_vco)"]
 
 
@@ -197,16 +205,41 @@ def frequency(time, vdiff, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0):
+def run_name(band, vctrl, temp=None, supply_offset=0.0):
     name = f"vco_b{band}_v{vctrl * 1000:.0f}"
     if temp is not None:
         name += f"_t{temp:g}"
     if supply_offset:
         name += f"_s{supply_offset * 1000:+.0f}"
-    with SIMULATOR_SLOTS:
-        data = spice.run(name, bench_circuit(band, vctrl, loads, temp, supply_offset), ANALYSIS, VECTORS,
-                         options="method=trap", includes=includes)
-    return run_figures(band, vctrl, temp, supply_offset, data)
+    return name
+
+
+def analysis(settle):
+    return f"tran {STEP_SECONDS:.6g} {settle + MEASURE_SECONDS:.6g} 0 {STEP_SECONDS:.6g}"
+
+
+def run_key(band, vctrl, temp, supply_offset, settle):
+    """What sets a run's deck; a run without .temp is at the corner's temperature."""
+    if temp is None:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    return band, f"{vctrl:.6g}", f"{temp:g}", f"{supply_offset:g}", f"{settle:g}"
+
+
+def finished_run(band, vctrl, temp, supply_offset, settle):
+    with FINISHED_LOCK:
+        run = FINISHED.get(run_key(band, vctrl, temp, supply_offset, settle))
+    return None if run is None else dict(run, vctrl=vctrl, temp=temp)
+
+
+def record_run(run):
+    key = run_key(run["band"], run["vctrl"], run["temp"], run["supply_offset"], run["settle"])
+    with FINISHED_LOCK:
+        FINISHED[key] = run
+
+
+def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0, settle=SETTLE_SECONDS):
+    return simulate_runs(run_name(band, vctrl, temp, supply_offset), [(band, vctrl)], loads, includes, temp,
+                         supply_offset, settle)[0]
 
 
 def vctrl_steps(voltages, analysis, files, vectors):
@@ -222,30 +255,58 @@ def vctrl_steps(voltages, analysis, files, vectors):
     return "\n".join(steps)
 
 
-def simulate_band(band, voltages, loads, includes):
-    """The band at each VCTRL in turn, in one ngspice process, so that the kit's models are read once."""
-    folder = spice.work_folder()
-    files = [folder / f"vco_b{band}_v{vctrl * 1000:.0f}.dat" for vctrl in voltages[:-1]]
-    steps = vctrl_steps(voltages, ANALYSIS, files, VECTORS)
-    with SIMULATOR_SLOTS:
-        last = spice.run(f"vco_b{band}", bench_circuit(band, voltages[0], loads), steps, VECTORS,
-                         options="method=trap", includes=includes)
-    results = [spice.read_columns(path, VECTORS) for path in files] + [last]
-    return [run_figures(band, vctrl, None, 0.0, data) for vctrl, data in zip(voltages, results)]
+def run_steps(jobs, analysis, files, vectors):
+    """Control lines that run analysis for each (band, vctrl) in turn, altering the sources that differ from
+    the run before, and write every run but the last to its file."""
+    steps = []
+    for index, (band, vctrl) in enumerate(jobs):
+        if index:
+            before, previous = jobs[index - 1]
+            for bit in range(3):
+                if (band ^ before) >> bit & 1:
+                    steps.append(f"alter vb{bit} dc = {spice.vdd() if band >> bit & 1 else 0:.6g}")
+            if f"{vctrl:.6g}" != f"{previous:.6g}":
+                steps.append(f"alter vctrl dc = {vctrl:.6g}")
+        steps.append(analysis)
+        if index < len(jobs) - 1:
+            files[index].unlink(missing_ok=True)
+            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
+    return "\n".join(steps)
 
 
-def run_figures(band, vctrl, temp, supply_offset, data):
-    stop = SETTLE_SECONDS + MEASURE_SECONDS
+def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, settle=SETTLE_SECONDS):
+    """Runs of (band, vctrl) at one temperature and supply, in one ngspice process so that the kit's models are
+    read once, as run_figures() results in the order of jobs. A run already made is not made again."""
+    runs = {job: finished_run(*job, temp, supply_offset, settle) for job in jobs}
+    missing = [job for job in dict.fromkeys(jobs) if runs[job] is None]
+    if missing:
+        folder = spice.work_folder()
+        files = [folder / f"{run_name(*job, temp, supply_offset)}.dat" for job in missing[:-1]]
+        steps = run_steps(missing, analysis(settle), files, VECTORS)
+        with SIMULATOR_SLOTS:
+            last = spice.run(name, bench_circuit(*missing[0], loads, temp, supply_offset), steps, VECTORS,
+                             options="method=trap", includes=includes)
+        results = [spice.read_columns(path, VECTORS) for path in files] + [last]
+        for job, data in zip(missing, results):
+            runs[job] = run_figures(*job, temp, supply_offset, data, settle)
+            record_run(runs[job])
+    return [runs[job] for job in jobs]
+
+
+def run_figures(band, vctrl, temp, supply_offset, data, settle=SETTLE_SECONDS):
+    stop = settle + MEASURE_SECONDS
     time = data["scale"]
     vdiff = data["v(vp)"] - data["v(vn)"]
     supply = spice.vdd() + supply_offset
-    power = measure.average_power(time, data["i(vdd_vco)"], supply, SETTLE_SECONDS, stop)
+    power = measure.average_power(time, data["i(vdd_vco)"], supply, settle, stop)
     return {
         "band": band,
         "vctrl": vctrl,
         "temp": temp,
-        "frequency": frequency(time, vdiff, SETTLE_SECONDS, stop),
-        "amplitude": measure.swing_pp(time, vdiff, SETTLE_SECONDS, stop) / 2,
+        "supply_offset": supply_offset,
+        "settle": settle,
+        "frequency": frequency(time, vdiff, settle, stop),
+        "amplitude": measure.swing_pp(time, vdiff, settle, stop) / 2,
         "current": power / supply,
     }
 
@@ -460,12 +521,6 @@ def load_includes(kind):
     return [f"circuits/{cell}.spice" for cell in cells if f".subckt {cell} " not in netlist]
 
 
-def run_all(jobs, loads, includes):
-    """Runs of (band, vctrl) or (band, vctrl, temp, supply_offset), in order."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: simulate(job[0], job[1], loads, includes, *job[2:]), jobs))
-
-
 def drift_case(calibration, operation, levels, loads, includes):
     """Band chosen by the search at one temperature extreme, and its lock voltage at the other."""
     vsearch = levels[calibration]
@@ -482,9 +537,13 @@ def main():
     levels = search_levels(includes)
     vsearch = level_at(levels, corner_temp)
 
+    # one process for each worker, holding its share of the bands
+    shares = [BANDS[index::WORKERS] for index in range(WORKERS)]
+    jobs = [[(band, vctrl) for band in share for vctrl in VCTRL_POINTS] for share in shares]
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = [run for band_runs in pool.map(lambda band: simulate_band(band, VCTRL_POINTS, loads, includes), BANDS)
-                for run in band_runs]
+        runs = [run for share_runs in pool.map(
+            lambda index: simulate_runs(f"vco_table{index}", jobs[index], loads, includes), range(WORKERS))
+            for run in share_runs]
     table = tuning_table(runs)
     write_csv(spice.work_folder() / "tuning.csv", runs)
 
@@ -503,24 +562,28 @@ def main():
     band = search_band(table, vsearch)
     lock = min(max(lock_estimate(table[band]), VCTRL_LOW), VCTRL_HIGH)
     low, high = kv_points(lock)
-    low_run, high_run, weak_run, strong_run = run_all(
-        [(band, low), (band, high), (band, lock, None, -PUSH_SPAN), (band, lock, None, PUSH_SPAN)],
-        loads, includes)
-    weak_run["supply"], strong_run["supply"] = -PUSH_SPAN, PUSH_SPAN
+
+    # kv, pushing, the drift cases (calibrated at one extreme, run at the other) and the start from EN at the
+    # searched band and VSEARCH
+    with ThreadPoolExecutor(6) as pool:
+        kv = pool.submit(simulate_runs, f"vco_b{band}_kv", [(band, low), (band, high)], loads, includes)
+        pushed = [pool.submit(simulate, band, lock, loads, includes, None, offset, PUSH_SETTLE_SECONDS)
+                  for offset in (-PUSH_SPAN, PUSH_SPAN)]
+        cases = [pool.submit(drift_case, *pair, levels, loads, includes) for pair in ((COLD, HOT), (HOT, COLD))]
+        start = pool.submit(simulate_start, band, vsearch, loads, includes)
+        low_run, high_run = kv.result()
+        weak_run, strong_run = (future.result() for future in pushed)
+        (cold_band, cold_band_hot_lock), (hot_band, hot_band_cold_lock) = (case.result() for case in cases)
+        start_ns = start.result() * 1e9
+
     figures["lock_band"] = band
     figures["lock_vctrl_v"] = lock
     figures["kv_mhz_per_v"] = slope_mhz_per_v(low_run, high_run)
-    figures["pushing_mhz_per_v"] = slope_mhz_per_v(weak_run, strong_run, "supply")
+    figures["pushing_mhz_per_v"] = slope_mhz_per_v(weak_run, strong_run, "supply_offset")
     figures["lock_amplitude_v"] = 0.5 * (low_run["amplitude"] + high_run["amplitude"])
     figures["amplitude_v"] = min(run["amplitude"] for run in runs)
     figures["vco_current_ma"] = max(run["current"] for run in runs) * 1e3
-
-    # calibrated at one extreme, run at the other; and the start from EN at the searched band and VSEARCH
-    with ThreadPoolExecutor(3) as pool:
-        start = pool.submit(simulate_start, band, vsearch, loads, includes)
-        cases = list(pool.map(lambda pair: drift_case(*pair, levels, loads, includes), ((COLD, HOT), (HOT, COLD))))
-        figures["tank_start_ns"] = start.result() * 1e9
-    (cold_band, cold_band_hot_lock), (hot_band, hot_band_cold_lock) = cases
+    figures["tank_start_ns"] = start_ns
     figures["cold_band"] = cold_band
     figures["cold_band_hot_lock_v"] = cold_band_hot_lock
     figures["hot_band"] = hot_band

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -390,3 +391,108 @@ def test_start_circuit_enables_bias_and_oscillator_from_one_en():
     assert "xbias en ibias_vco" in deck and "xvco vp vn vctrl b0 b1 b2 en ibias_vco" in deck
     # no ideal source feeds the tail diode
     assert not any(line.startswith("ibias_vco ") for line in deck.splitlines())
+
+
+# runs in one process, and no run made twice
+
+def test_run_steps_alter_only_what_changes(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    files = [tmp_path / "first.dat", tmp_path / "second.dat"]
+    steps = vco_bench.run_steps([(5, 0.4), (5, 0.45), (2, 0.45)], "tran 5e-12 1e-08", files, ["v(vp)"])
+    assert steps.splitlines() == [
+        "tran 5e-12 1e-08", "wrdata first.dat v(vp)",
+        "alter vctrl dc = 0.45", "tran 5e-12 1e-08", "wrdata second.dat v(vp)",
+        "alter vb0 dc = 0", "alter vb1 dc = 1.8", "alter vb2 dc = 0", "tran 5e-12 1e-08"]
+
+
+def tuned(vctrl):
+    return 4.2e9 - 0.3e9 * vctrl
+
+
+# the fake tank moves up by this after 19 ns, so that a run's window shows in its frequency
+LATE_SHIFT = 10e6
+
+
+def fake_ngspice(calls, folder):
+    """Stands in for spice.run: each run's tank rings at tuned(VCTRL), read from the deck and its alter lines,
+    until 19 ns and LATE_SHIFT higher after."""
+
+    def table(vctrl, stop, step):
+        time = np.linspace(0.0, stop, round(stop / step) + 1)
+        phase = 2 * np.pi * (tuned(vctrl) * time + LATE_SHIFT * np.clip(time - 19e-9, 0.0, None))
+        swing = 0.3 * np.sin(phase + 0.3)
+        return np.column_stack([time, 0.9 + swing, 0.9 - swing, np.full_like(time, 3e-3)])
+
+    def run(name, circuit, analysis, vectors, options="", includes=()):
+        calls.append(name)
+        vctrl = float(re.search(r"^vctrl vctrl 0 (\S+)", circuit, re.M).group(1))
+        for line in analysis.splitlines():
+            if line.startswith("tran"):
+                step, stop = map(float, line.split()[1:3])
+            elif line.startswith("alter vctrl"):
+                vctrl = float(line.split("=")[1])
+            elif line.startswith("wrdata"):
+                np.savetxt(folder / line.split()[1], table(vctrl, stop, step), header="time " + " ".join(vectors),
+                           comments="")
+        columns = table(vctrl, stop, step)
+        return {"scale": columns[:, 0], **{vector: columns[:, index + 1] for index, vector in enumerate(vectors)}}
+
+    return run
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "110")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(vco_bench, "FINISHED", {})
+    calls = []
+    monkeypatch.setattr(vco_bench.spice, "run", fake_ngspice(calls, tmp_path))
+    return calls
+
+
+def test_runs_come_back_in_order(fake_runs):
+    for order in ([0.45, 0.85, 1.25], [1.25, 0.85, 0.45]):
+        vco_bench.FINISHED.clear()
+        runs = vco_bench.simulate_runs("share", [(3, vctrl) for vctrl in order], "", ())
+        assert [run["vctrl"] for run in runs] == order
+        assert [run["frequency"] for run in runs] == pytest.approx([tuned(vctrl) for vctrl in order], rel=1e-4)
+    assert len(fake_runs) == 2
+
+
+def test_a_run_at_the_corner_temperature_is_not_made_again(fake_runs):
+    vco_bench.simulate_runs("share", [(3, 0.45), (3, 0.85)], "", ())
+    again = vco_bench.simulate(3, 0.85, "", (), temp=110.0)
+    assert fake_runs == ["share"]
+    assert again["frequency"] == pytest.approx(tuned(0.85), rel=1e-4) and again["temp"] == 110.0
+    vco_bench.simulate(3, 0.85, "", (), temp=-40.0)
+    vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05)
+    vco_bench.simulate(4, 0.85, "", ())
+    assert len(fake_runs) == 4
+
+
+def test_a_group_runs_only_what_is_missing(fake_runs):
+    vco_bench.simulate(2, 0.45, "", ())
+    runs = vco_bench.simulate_runs("share", [(2, 0.45), (2, 1.25)], "", ())
+    assert fake_runs == ["vco_b2_v450", "share"]
+    assert [run["frequency"] for run in runs] == pytest.approx([tuned(0.45), tuned(1.25)], rel=1e-4)
+    vco_bench.simulate_runs("again", [(2, 0.45), (2, 1.25)], "", ())
+    assert len(fake_runs) == 2
+
+
+def test_a_failed_run_is_not_recorded(fake_runs, monkeypatch):
+    def broken(*args, **kwargs):
+        raise vco_bench.spice.SimulationError("ngspice run failed")
+
+    monkeypatch.setattr(vco_bench.spice, "run", broken)
+    with pytest.raises(vco_bench.spice.SimulationError):
+        vco_bench.simulate(1, 0.85, "", ())
+    assert vco_bench.FINISHED == {}
+
+
+def test_pushing_runs_settle_longer_and_apart(fake_runs):
+    short = vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05)
+    late = vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05, settle=vco_bench.PUSH_SETTLE_SECONDS)
+    assert short["frequency"] == pytest.approx(tuned(0.85), rel=1e-5)
+    assert late["frequency"] == pytest.approx(tuned(0.85) + LATE_SHIFT, rel=1e-5)
+    assert late["supply_offset"] == 0.05 and len(fake_runs) == 2
