@@ -32,13 +32,17 @@ LOCK_REFINEMENTS = 2
 
 # oscillator runs: at 12 ns the frequency reads within 2 MHz (tt) to 7 MHz (ss_hot at -40 C) of its value at
 # 20 to 28 ns, and the window holds 22 cycles at 3.48 GHz, the lowest band's floor at ss_hot
-SETTLE_SECONDS = 12e-9
-MEASURE_SECONDS = 6.4e-9
+RUN_SETTLE_SECONDS = 12e-9
+RUN_MEASURE_SECONDS = 6.4e-9
 MIN_CYCLES = 20
-STEP_SECONDS = 5e-12
+RUN_STEP_SECONDS = 5e-12
 # the supply offsets start the tank away from its common mode, and at +50 mV its frequency still falls by about
 # 0.4 MHz a ns after 12 ns, so the pushing runs settle for longer
 PUSH_SETTLE_SECONDS = 20e-9
+# the divider bench drives its divider from a tank run of this length
+SETTLE_SECONDS = 20e-9
+MEASURE_SECONDS = 8e-9
+STEP_SECONDS = 4e-12
 TANK_COMMON_SHARE = 0.52
 BIAS_AMPS = 25e-6
 TAIL_BIAS_AMPS = 200e-6
@@ -217,7 +221,7 @@ def run_name(band, vctrl, temp=None, supply_offset=0.0):
 
 
 def analysis(settle):
-    return f"tran {STEP_SECONDS:.6g} {settle + MEASURE_SECONDS:.6g} 0 {STEP_SECONDS:.6g}"
+    return f"tran {RUN_STEP_SECONDS:.6g} {settle + RUN_MEASURE_SECONDS:.6g} 0 {RUN_STEP_SECONDS:.6g}"
 
 
 def run_key(band, vctrl, temp, supply_offset, settle):
@@ -239,7 +243,7 @@ def record_run(run):
         FINISHED[key] = run
 
 
-def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0, settle=SETTLE_SECONDS):
+def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0, settle=RUN_SETTLE_SECONDS):
     return simulate_runs(run_name(band, vctrl, temp, supply_offset), [(band, vctrl)], loads, includes, temp,
                          supply_offset, settle)[0]
 
@@ -276,7 +280,7 @@ def run_steps(jobs, analysis, files, vectors):
     return "\n".join(steps)
 
 
-def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, settle=SETTLE_SECONDS):
+def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, settle=RUN_SETTLE_SECONDS):
     """Runs of (band, vctrl) at one temperature and supply, in one ngspice process so that the kit's models are
     read once, as run_figures() results in the order of jobs. A run already made is not made again."""
     runs = {job: finished_run(*job, temp, supply_offset, settle) for job in jobs}
@@ -296,8 +300,8 @@ def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, set
     return [runs[job] for job in jobs]
 
 
-def run_figures(band, vctrl, temp, supply_offset, data, settle=SETTLE_SECONDS):
-    stop = settle + MEASURE_SECONDS
+def run_figures(band, vctrl, temp, supply_offset, data, settle=RUN_SETTLE_SECONDS):
+    stop = settle + RUN_MEASURE_SECONDS
     time = data["scale"]
     vdiff = data["v(vp)"] - data["v(vn)"]
     supply = spice.vdd() + supply_offset
