@@ -806,6 +806,51 @@ Sign-off above its CPU budget
    trimmed runs, and counts each fault's vco or model bench as long as the clean one. The three lock runs
    take about 60 minutes of it and the faults' vco and model benches about 40.
 
+
+Loop bench past its time-out on a slower machine
+   A clean-clone CI run of a85647e on a machine of the same kind but slower ended SIGNOFF FAIL: the loop
+   bench gave no value at any corner within its 60-minute time-out, and the vco bench took 1,297 s of CPU at
+   tt against 428 s on a quiet machine. Run again there with the time-out raised, the loop bench at tt gave
+   the same figures but took 4,663 s of CPU, 3,716 s of them in the lock run of 155 reference cycles. The
+   loop bench now takes the two-run form of the specification (a behavioural settling run and a short
+   transistor run started in lock), and the whole lock run is ``make loop-whole``.
+
+Frequency read before the oscillator has settled
+   The vco bench's tuning runs now settle for 12 ns and measure over 6.4 ns at a 5 ps step, against 20 and
+   8 ns at 4 ps before. The frequency is not settled at 12 ns, nor at 28 ns: against the old 20 to 28 ns
+   window the new one reads up to 2.0 MHz apart at tt and about 7 MHz at ss_hot and ff_cold, and the -40 C
+   runs at ss_hot still rise by about 0.5 MHz/ns at 26 ns (the varactor gate bias recovering through its
+   feed resistors). The 5 ps step lowers every frequency by 400 to 570 ppm against 4 ps, as the trapezoidal
+   rule's (omega h)^2 / 12 predicts. Floor, ceiling and overlap keep margins of 70 MHz and more, and the
+   drift room moved from 171, 171 and 234 mV to 172, 184 and 227 mV (``signoff sim`` runs of the vco bench,
+   schematic). At ss_hot the drift room reads 13 mV more than before because its -40 C lock runs are read
+   earlier in their drift, so it is optimistic by at least that much. The pushing runs keep 20 ns of
+   settling, since at 12 ns the +50 mV run was still drifting and the pushing read 154.8 against
+   133.8 MHz/V.
+
+Divider runs shortened too far
+   Settling the divider bench's frequency scans for 2 ns instead of 10 ns kept every edge, but at ss_hot a
+   drive of 137.2 mV at 4 GHz divided after 10 ns and not after 2 ns, and the supply currents read about 1%
+   off. The least-drive search and the 4 GHz run keep 10 ns. Counting 32 instead of 64 input cycles passed
+   points of the low scan near 144 and 170 MHz where a single edge went missing late in the window, so the
+   low scan keeps 64 cycles. Every divider figure is the same as before at the three corners and in the five
+   samples (``signoff sim`` runs, extracted div2_scl_a).
+
+Divide chain run cut before its fourth edge
+   A first trim stopped the model bench's divider-delay run at 29 ns, on the belief that FB125's fourth rising
+   edge comes near 27 ns. At ss_hot the divider starts in another state and the edges come at 6.04, 14.05,
+   22.04 and 30.05 ns, so the run would have failed or timed another edge. It runs to 34 ns again.
+
+Model bench above its CPU aim
+   Of the model bench's runs only the skew search (the calibration run kept as a bracket end, runs ended
+   once the hold window closes), the lock band's repeated point and the divider run of the loop bench's
+   lock-only corner could be cut without moving a figure, together about 6%. The jitter runs take 16 kicks
+   instead of 20 and 70 steps a cycle instead of 100 for the pushing, which moved the jitter by 0.1 to 0.5%.
+   The bench took about 300 to 318 s of CPU a corner on a shared machine, above the 270 s aimed at. The
+   detector characteristic (about 108 s) sets the bandwidth rows' margin through its time step and was left
+   as it is. The seven bands that the search does not keep take about 80 s, and a shorter settle there would
+   move the cold start and relock.
+
 Corner crossings
 ----------------
 
