@@ -1,9 +1,11 @@
-"""The whole transistor loop at one corner, run by signoff as the loop bench.
+"""The closed loop at one corner, run by signoff as the loop bench.
 
-The blocks are measured first at the corner by the model bench (band, lock voltage, Kv, sampling instant,
-detector characteristic), then the whole lulsa_top deck is started from those preset codes and voltages
-with a phase error, left to lock, and given a reference phase step once it has settled. The loop model,
-fitted to the same measurements, gives the step response that the transistors are compared with.
+The blocks are measured first at the corner by the model bench (band, tuning, tank, sampling instant,
+detector characteristic). The loop then runs twice: a settling run of the transistor detector path with a
+behavioural oscillator and dividers fitted to those measurements, started 55 ps late and left to lock, and
+a run of the whole lulsa_top deck started in lock, which gives the count, the correction's sign, the lock
+figures and the response to a reference phase step that the loop model is compared with. With --whole the
+whole deck instead runs the full pull-in from 55 ps, as make loop-whole does outside CI.
 """
 
 import csv
@@ -18,10 +20,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import detector  # noqa: E402
+import loop_settling  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
+from loop_settling import errors_at_edges, placed_delay, reference_source  # noqa: E402,F401
 
 TARGET_HZ = 4.0e9
 TANK_COMMON_SHARE = 0.52
@@ -36,13 +40,19 @@ HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 
-# lock run, in reference cycles from the handover. the re-set pump pulls in from 55 ps in 30 to 90 cycles
-# and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for both
-# before the last 20 cycles are read.
+# whole lock run (--whole), in reference cycles from the handover. the pump pulls in from 55 ps in 30 to 90
+# cycles and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for
+# both before the last 20 cycles are read.
 SETTLE_CYCLES = 90
 RESPONSE_CYCLES = 60
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
+
+# transistor run started in lock: cycles held in lock before the step, and cycles of the step's response
+IN_LOCK_CYCLES = 10
+STEP_RESPONSE_CYCLES = 20
+CORRECTION_CYCLES = 3
+RATIO = 32
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
@@ -86,22 +96,6 @@ class Stages:
         now = self.now()
         self.seconds[name] = self.seconds.get(name, 0.0) + now - self.last
         self.last = now
-
-
-def reference_source(supply, delay, stop, step_time=None, step_s=0.0):
-    """The reference as a PWL source: 125 MHz with 125 ps edges, every cycle from step_time on delayed by step_s."""
-    points = [(0.0, 0.0)]
-    start = delay
-    while start < stop:
-        if step_time is not None and start >= step_time - 1e-15:
-            start += step_s
-            step_time = None
-        points += [(start, 0.0), (start + REFERENCE_EDGE, supply), (start + REFERENCE_PERIOD / 2, supply),
-                   (start + REFERENCE_PERIOD / 2 + REFERENCE_EDGE, 0.0)]
-        start += REFERENCE_PERIOD
-    pairs = [f"{time:.9e} {level:.4f}" for time, level in points]
-    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return "vsource source 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
 def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
@@ -171,19 +165,6 @@ def tank_level(result, start):
     differential = result["v(xtop.vp)"][keep] - result["v(xtop.vn)"][keep]
     common = 0.5 * (result["v(xtop.vp)"][keep] + result["v(xtop.vn)"][keep])
     return 0.5 * float(differential.max() - differential.min()), float(np.mean(common))
-
-
-def sampling_instants(result, skew):
-    gate = result["v(xtop.clk)"]
-    return measure.crossings(result["scale"], gate, spice.vdd() / 2, edge="fall") + skew
-
-
-def errors_at_edges(result, skew):
-    instants = sampling_instants(result, skew)
-    time_axis = result["scale"]
-    instants = instants[(instants > time_axis[0] + 1e-9) & (instants < time_axis[-1] - 1e-9)]
-    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
-    return instants, measure.phase_errors(instants, time_axis, differential)
 
 
 def preset_correction(band, vctrl, kv):
@@ -269,7 +250,7 @@ def lock_figures(result, skew, handover, step_time):
     The phase error row is read over the last cycles of the run, after the step's response. Power, output,
     jitter and spur are read over the settled cycles just before the step.
     """
-    instants, errors = errors_at_edges(result, skew)
+    instants, errors = errors_at_edges(result, skew, "xtop.")
     active = instants > handover
     instants, errors = instants[active], errors[active]
     held = measure.settled_window(errors, HELD_CYCLES)
@@ -310,6 +291,117 @@ def lock_figures(result, skew, handover, step_time):
     return figures, instants, errors, levels, response
 
 
+def count_errors(instants, tank_rises, divider_rises, stop, ratio=RATIO):
+    """Reference cycles in which the tank does not rise exactly ratio times or the divide chain's output does not
+    rise exactly once; stop is the end of the record.
+
+    The cycles run from one sampling instant to the next. The tank's windows are moved half a tank period
+    later, away from its rising crossings in lock, and the divider's to half a reference period from its
+    mean edge, so that an edge near a window's end cannot be counted twice.
+    """
+    instants = np.asarray(instants, dtype=float)
+    tank_rises = np.asarray(tank_rises, dtype=float)
+    divider_rises = np.asarray(divider_rises, dtype=float)
+    for name, values in (("instants", instants), ("tank crossings", tank_rises), ("divider edges", divider_rises)):
+        if values.ndim != 1 or values.size < 2:
+            raise ValueError(f"{name} must hold at least two times")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} hold NaN or inf")
+        if np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} are not rising in time")
+    period = float(np.median(np.diff(instants)))
+    if not 0.5 * REFERENCE_PERIOD < period < 1.5 * REFERENCE_PERIOD:
+        raise ValueError(f"the instants are {period * 1e9:.2f} ns apart, not a reference period")
+
+    inside = (divider_rises > instants[0]) & (divider_rises < instants[-1])
+    if not np.any(inside):
+        raise ValueError("the divider does not rise between the first and last instant")
+    angles = 2 * np.pi * (divider_rises[inside] - instants[0]) / period
+    phase = float(np.angle(np.mean(np.exp(1j * angles)))) / (2 * np.pi) * period
+    divider_shift = float(np.mod(phase + period, period) - period / 2)
+    tank_shift = period / ratio / 2
+    if instants[-1] + max(divider_shift, tank_shift) > stop:
+        raise ValueError("the last cycle reaches past the end of the record")
+
+    tank_counts = np.diff(np.searchsorted(tank_rises, instants + tank_shift))
+    divider_counts = np.diff(np.searchsorted(divider_rises, instants + divider_shift))
+    return int(np.count_nonzero((tank_counts != ratio) | (divider_counts != 1)))
+
+
+def correction_sign(response, control, kv, cycles=CORRECTION_CYCLES):
+    """+1 when the loop corrects a phase step the right way over the first cycles after it, -1 otherwise.
+
+    response is the phase error at each edge from the step on, less the settled error (positive when the
+    tank is late). control holds C1's mean over the reference cycle before the step, then over each cycle
+    after it. A late tank needs a higher frequency, so the control must move by the sign of the error times
+    the sign of Kv, and the error's magnitude must have fallen after cycles edges.
+    """
+    response = np.asarray(response, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if response.ndim != 1 or control.ndim != 1 or response.size <= cycles or control.size <= cycles:
+        raise ValueError(f"the response and the control need more than {cycles} cycles each")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(control))):
+        raise ValueError("the response or the control holds NaN or inf")
+    if not math.isfinite(kv) or kv == 0:
+        raise ValueError(f"Kv {kv} is not a finite, nonzero gain")
+    if response[0] == 0:
+        raise ValueError("the step left no error to correct")
+    wanted = math.copysign(1.0, response[0]) * math.copysign(1.0, kv)
+    moved = control[cycles] - control[0]
+    falls = abs(response[cycles]) < abs(response[0])
+    return 1 if moved * wanted > 0 and falls else -1
+
+
+def in_lock_figures(result, skew, handover, step_time, kv):
+    """Figures of the transistor run started in lock: the cycles before the step, the count over every active
+    cycle, the step's response and the correction's sign."""
+    instants, errors = errors_at_edges(result, skew, "xtop.")
+    active = instants > handover
+    instants, errors = instants[active], errors[active]
+    before = instants < step_time
+    if np.count_nonzero(before) != IN_LOCK_CYCLES:
+        raise ValueError(f"{np.count_nonzero(before)} active instants before the step, not {IN_LOCK_CYCLES}")
+    held = errors[before]
+    time_axis = result["scale"]
+    window = (step_time - IN_LOCK_CYCLES * REFERENCE_PERIOD, step_time)
+    output = result["v(outp)"] - result["v(outn)"]
+    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
+    rising = measure.crossings(time_axis, differential)
+    spur_window = rising[(rising >= window[0]) & (rising < window[1])]
+
+    # every active cycle whose windows end inside the record
+    fb_rises = measure.crossings(time_axis, result["v(xtop.fb125)"], spice.vdd() / 2)
+    counted = instants[instants + REFERENCE_PERIOD / 2 < time_axis[-1]]
+    miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
+
+    response = errors[~before] - float(np.mean(held))
+    c1 = result[PROBES["vc_v"]]
+    first = int(np.argmax(~before))
+    control = [detector.window_mean(time_axis, c1, instants[index - 1], instants[index])
+               for index in range(first, first + CORRECTION_CYCLES + 1)]
+    sign = correction_sign(response, control, kv)
+
+    levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
+                       for instant in instants])
+    figures = {
+        "transistor_start_error_ps": errors[0] * 1e12,
+        "transistor_error_ps": measure.largest_magnitude(held) * 1e12,
+        "transistor_mean_error_ps": float(np.mean(held)) * 1e12,
+        "transistor_span_ps": float(np.ptp(held)) * 1e12,
+        "transistor_counted_cycles": counted.size - 1,
+        "count_errors": miscounts,
+        "correction_sign": sign,
+        "correction_c1_mv": (control[-1] - control[0]) * 1e3,
+        "transistor_vctrl_v": float(np.mean(levels[before])),
+        "spur_dbc": spur_dbc(spur_window),
+        "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
+        "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
+        "duty_error_pct": measure.duty_error_pct(time_axis, output, *window),
+        "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
+    }
+    return figures, instants, errors, levels, response
+
+
 def cycle_means(result, starts):
     """Mean of each probe over each reference cycle that begins at one of starts."""
     time_axis = result["scale"]
@@ -338,10 +430,8 @@ def write_table(path, header, rows):
         writer.writerows(rows)
 
 
-def main():
-    folder = spice.work_folder()
-    stages = Stages()
-
+def measure_blocks():
+    """The corner's blocks, as the model bench measures them, with the figures the loop runs start from."""
     # blocks at the corner, one ngspice process at a time, since signoff runs two corners side by side
     model_bench.WORKERS = 1
     corner = model_bench.measure_corner(lock_only=True)
@@ -361,6 +451,79 @@ def main():
     print(f"step_ps = {PHASE_STEP * 1e12:.2f}")
     print(f"bench_amplitude_v = {corner.amplitude_v:.4f}")
     print(f"bench_common_v = {extra['common_mode_v']:.4f}")
+    return corner
+
+
+def main():
+    folder = spice.work_folder()
+    stages = Stages()
+    corner = measure_blocks()
+    extra = corner.extra
+    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
+    stages.close("corner")
+
+    # settling run, behavioural oscillator and dividers, started 55 ps late
+    settled, _, settling_instants, settling_errors, settling_handover = loop_settling.settling(corner, skew)
+    print(f"start_error_ps = {settled.pop('start_error_ps'):.4f}")
+    print(f"phase_error_ps = {settled.pop('phase_error_ps'):.4f}")
+    for name, value in settled.items():
+        print(f"settling_{name} = {value:.4f}")
+    stages.close("settling")
+
+    # preset, from whole-deck starts
+    preset, offset, gap, start, runs = preset_correction(band, vctrl, kv)
+    amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
+    print(f"vctrl_preset_v = {preset:.4f}")
+    print(f"handover_offset_mhz = {offset / 1e6:.3f}")
+    print(f"handover_gap_mv = {gap * 1e3:.2f}")
+    print(f"preset_runs = {runs}")
+    print(f"tank_amplitude_v = {amplitude:.4f}")
+    print(f"tank_common_v = {common:.4f}")
+    stages.close("preset")
+
+    # whole deck started in lock, at the settling run's settled error
+    aim = settled["settled_error_ps"] * 1e-12
+    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, aim)
+    handover = HANDOVER + delay - REFERENCE_DELAY
+    step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
+    stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD
+    result = run_top("transistor", stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]], band=band,
+                     reference_delay=delay, handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
+    stages.close("transistor")
+
+    figures, instants, errors, levels, response = in_lock_figures(result, skew, handover, step_time, kv)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # model against transistors, edge by edge after the step
+    predicted = model.step_response(corner, PHASE_STEP, response.size, relative=True)
+    print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
+    stages.close("model")
+
+    write_table(folder / "settling_errors.csv", ["time_s", "phase_error_s"],
+                [[f"{t:.6e}", f"{e:.6e}"] for t, e in zip(settling_instants, settling_errors) if t > settling_handover])
+    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
+                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
+    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
+                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
+                 enumerate(zip(instants[instants >= step_time], response, predicted))])
+    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
+    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
+                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
+    stages.close("figures")
+
+    for name, seconds in stages.seconds.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(stages.seconds.values()):.1f}")
+
+
+def main_whole():
+    folder = spice.work_folder()
+    stages = Stages()
+
+    corner = measure_blocks()
+    extra = corner.extra
+    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
     stages.close("corner")
 
     # preset, from whole-deck starts
@@ -375,10 +538,8 @@ def main():
     stages.close("preset")
 
     # reference placed for a first active error about 55 ps late
-    instants, errors = errors_at_edges(start, skew)
-    first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
-    shift = float(np.mod(first - START_ERROR_AIM, 1 / TARGET_HZ))
-    delay, handover = REFERENCE_DELAY + shift, HANDOVER + shift
+    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, START_ERROR_AIM)
+    handover = HANDOVER + delay - REFERENCE_DELAY
     step_time = handover + SETTLE_CYCLES * REFERENCE_PERIOD
     stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
@@ -415,7 +576,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main_whole() if "--whole" in sys.argv[1:] else main()
     except (spice.SimulationError, model_bench.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -115,3 +115,94 @@ def test_reference_without_step_is_periodic():
     rises = times[1:][(levels[1:] > 0.8) & (levels[:-1] < 0.8)]
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, loop_bench.REFERENCE_PERIOD), abs=1e-16)
     assert levels.max() == pytest.approx(1.71)
+
+
+# count of the divide chain and the tank
+
+PERIOD = loop_bench.REFERENCE_PERIOD
+
+
+def locked_edges(cycles=12, error=3 * PS, divider_phase=2.1e-9):
+    """Sampling instants, tank crossings and FB125 edges of a loop in lock, the tank error s after each instant."""
+    instants = 50e-9 + np.arange(cycles + 1) * PERIOD
+    tank = 50e-9 - 2 * PERIOD + error + np.arange((cycles + 4) * 32) / CARRIER
+    divider = 50e-9 - PERIOD + divider_phase + np.arange(cycles + 3) * PERIOD
+    return instants, tank, divider, instants[-1] + PERIOD
+
+
+def test_count_of_a_clean_lock_is_zero():
+    assert loop_bench.count_errors(*locked_edges()) == 0
+    assert loop_bench.count_errors(*locked_edges(error=-124 * PS, divider_phase=-1 * PS)) == 0
+
+
+def test_count_holds_when_the_error_changes_sign_at_the_instant():
+    instants, tank, divider, stop = locked_edges(error=0.5 * PS)
+    tank[np.arange(tank.size) % 64 < 32] -= 1 * PS
+    assert loop_bench.count_errors(instants, tank, divider, stop) == 0
+
+
+def test_count_finds_a_slipped_tank_cycle():
+    instants, tank, divider, stop = locked_edges()
+    # one tank period lost in the middle of the run: one cycle holds 31 crossings
+    late = np.delete(tank, 200)
+    assert loop_bench.count_errors(instants, late, divider, stop) == 1
+    extra = np.sort(np.append(tank, tank[200] + 0.5 / CARRIER))
+    assert loop_bench.count_errors(instants, extra, divider, stop) == 1
+
+
+def test_count_finds_a_missing_and_a_doubled_divider_edge():
+    instants, tank, divider, stop = locked_edges()
+    assert loop_bench.count_errors(instants, tank, np.delete(divider, 5), stop) == 1
+    doubled = np.sort(np.append(divider, divider[5] + 3e-9))
+    assert loop_bench.count_errors(instants, tank, doubled, stop) == 1
+    assert loop_bench.count_errors(instants, np.delete(tank, 200), np.delete(divider, 9), stop) == 2
+
+
+@pytest.mark.parametrize("change", ["nan", "reversed", "short", "period", "stop"])
+def test_count_refuses_garbled_edges(change):
+    instants, tank, divider, stop = locked_edges()
+    if change == "nan":
+        tank[10] = np.nan
+    elif change == "reversed":
+        divider = divider[::-1]
+    elif change == "short":
+        instants = instants[:1]
+    elif change == "period":
+        instants = instants[::3]
+    else:
+        stop = instants[-1]
+    with pytest.raises(ValueError):
+        loop_bench.count_errors(instants, tank, divider, stop)
+
+
+# correction after the step
+
+def step_response(step=-10 * PS, cycles=10):
+    return step * np.exp(-np.arange(cycles) / 4.0)
+
+
+def test_correction_of_a_late_reference_raises_c1_for_a_negative_kv():
+    # a reference 10 ps later leaves the tank 10 ps early, which a higher VCTRL slows for Kv < 0
+    control = 0.95 + np.array([0, 0.2, 0.5, 0.7, 0.8]) * 1e-3
+    assert loop_bench.correction_sign(step_response(), control, -580e6) == 1
+    assert loop_bench.correction_sign(step_response(), control[::-1].copy(), -580e6) == -1
+    assert loop_bench.correction_sign(step_response(), control, 580e6) == -1
+    assert loop_bench.correction_sign(-step_response(), control, 580e6) == 1
+
+
+def test_correction_that_does_not_reduce_the_error_fails():
+    control = 0.95 + np.array([0, 0.2, 0.5, 0.7, 0.8]) * 1e-3
+    growing = -10 * PS * np.exp(np.arange(10) / 4.0)
+    assert loop_bench.correction_sign(growing, control, -580e6) == -1
+
+
+@pytest.mark.parametrize("response, control, kv", [
+    (step_response()[:3], np.ones(5), -580e6),
+    (step_response(), np.ones(2), -580e6),
+    (np.zeros(10), np.ones(5), -580e6),
+    (step_response(), np.ones(5), 0.0),
+    (step_response(), [1, 2, np.nan, 4, 5], -580e6),
+])
+def test_correction_refuses_garbled_input(response, control, kv):
+    with pytest.raises(ValueError):
+        loop_bench.correction_sign(response, control, kv)
