@@ -48,9 +48,11 @@ RESPONSE_CYCLES = 60
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
 
-# transistor run started in lock: cycles held in lock before the step, and cycles of the step's response
+# transistor run started in lock: cycles held in lock before the step, and cycles of the step's response.
+# the model's response to the step crosses zero near edge 13 and reaches the top of its overshoot near edge
+# 25 at tt, so 24 edges hold the fall, the crossing and nearly all of the overshoot, where the two differ most.
 IN_LOCK_CYCLES = 10
-STEP_RESPONSE_CYCLES = 20
+STEP_RESPONSE_CYCLES = 24
 CORRECTION_CYCLES = 3
 RATIO = 32
 
@@ -481,9 +483,9 @@ def main():
     print(f"tank_common_v = {common:.4f}")
     stages.close("preset")
 
-    # whole deck started in lock, at the settling run's settled error
-    aim = settled["settled_error_ps"] * 1e-12
-    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, aim)
+    # whole deck started in lock, at the pump's zero. the settling run's last cycles still creep towards
+    # their final error by a few hundredths of a ps a cycle, so its mean there is not used.
+    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, extra["detector_zero_s"])
     handover = HANDOVER + delay - REFERENCE_DELAY
     step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
     stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD

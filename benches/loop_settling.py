@@ -27,8 +27,9 @@ OSDI = spice.ROOT / "build/behavioural/vco_behavioural.osdi"
 SETTLE_CYCLES = 90
 HELD_CYCLES = 20
 
-# the oscillator's own nodes are ideal, so the solver needs no finer step than the sampler and pump do
-SETTLING_STEP = 5e-12
+# the oscillator is ideal, so its 50 points a cycle are not needed: at tt a 10 ps limit took a quarter fewer
+# time points than 5 ps and moved no phase error by more than 0.03 ps
+SETTLING_STEP = 10e-12
 DECK_OPTIONS = "method=trap reltol=1e-4"
 
 # loads of the divider and output buffer, measured with the tank's drive
@@ -322,6 +323,7 @@ def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
         "fit_kv_mhz_per_v": kv_fit / 1e6,
         "fit_residual_mhz": fit["residual_hz"] / 1e6,
         "load_ff": load_f * 1e15,
-        "vctrl_final_v": detector.window_mean(result["scale"], result["v(vctrl)"], stop - REFERENCE_PERIOD, stop),
+        "vctrl_final_v": detector.window_mean(result["scale"], result["v(vctrl)"], result["scale"][-1] - REFERENCE_PERIOD,
+                                              result["scale"][-1]),
     })
     return figures, result, instants, errors, handover
