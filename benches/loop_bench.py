@@ -1,12 +1,5 @@
-"""The closed loop at one corner, run by signoff as the loop bench.
-
-The blocks are measured first at the corner by the model bench (band, tuning, tank, sampling instant,
-detector characteristic). The loop then runs twice: a settling run of the transistor detector path with a
-behavioural oscillator and dividers fitted to those measurements, started 55 ps late and left to lock, and
-a run of the whole lulsa_top deck started in lock, which gives the count, the correction's sign, the lock
-figures and the response to a reference phase step that the loop model is compared with. With --whole the
-whole deck instead runs the full pull-in from 55 ps, as make loop-whole does outside CI.
-"""
+"""The closed loop at one corner, run by signoff as the loop bench, and with --whole as make loop-whole's
+transistor lock run."""
 
 import csv
 import math
@@ -25,7 +18,7 @@ import measure  # noqa: E402
 import model  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
-from loop_settling import errors_at_edges, placed_delay, reference_source  # noqa: E402,F401
+from loop_settling import count_errors, errors_at_edges, placed_delay, reference_source  # noqa: E402,F401
 
 TARGET_HZ = 4.0e9
 TANK_COMMON_SHARE = 0.52
@@ -54,7 +47,6 @@ SPUR_CYCLES = 20
 IN_LOCK_CYCLES = 10
 STEP_RESPONSE_CYCLES = 24
 CORRECTION_CYCLES = 3
-RATIO = 32
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
@@ -291,43 +283,6 @@ def lock_figures(result, skew, handover, step_time):
     after = instants >= step_time
     response = errors[after] - float(np.mean(settled))
     return figures, instants, errors, levels, response
-
-
-def count_errors(instants, tank_rises, divider_rises, stop, ratio=RATIO):
-    """Reference cycles in which the tank does not rise exactly ratio times or the divide chain's output does not
-    rise exactly once; stop is the end of the record.
-
-    The cycles run from one sampling instant to the next. The tank's windows are moved half a tank period
-    later, away from its rising crossings in lock, and the divider's to half a reference period from its
-    mean edge, so that an edge near a window's end cannot be counted twice.
-    """
-    instants = np.asarray(instants, dtype=float)
-    tank_rises = np.asarray(tank_rises, dtype=float)
-    divider_rises = np.asarray(divider_rises, dtype=float)
-    for name, values in (("instants", instants), ("tank crossings", tank_rises), ("divider edges", divider_rises)):
-        if values.ndim != 1 or values.size < 2:
-            raise ValueError(f"{name} must hold at least two times")
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"{name} hold NaN or inf")
-        if np.any(np.diff(values) <= 0):
-            raise ValueError(f"{name} are not rising in time")
-    period = float(np.median(np.diff(instants)))
-    if not 0.5 * REFERENCE_PERIOD < period < 1.5 * REFERENCE_PERIOD:
-        raise ValueError(f"the instants are {period * 1e9:.2f} ns apart, not a reference period")
-
-    inside = (divider_rises > instants[0]) & (divider_rises < instants[-1])
-    if not np.any(inside):
-        raise ValueError("the divider does not rise between the first and last instant")
-    angles = 2 * np.pi * (divider_rises[inside] - instants[0]) / period
-    phase = float(np.angle(np.mean(np.exp(1j * angles)))) / (2 * np.pi) * period
-    divider_shift = float(np.mod(phase + period, period) - period / 2)
-    tank_shift = period / ratio / 2
-    if instants[-1] + max(divider_shift, tank_shift) > stop:
-        raise ValueError("the last cycle reaches past the end of the record")
-
-    tank_counts = np.diff(np.searchsorted(tank_rises, instants + tank_shift))
-    divider_counts = np.diff(np.searchsorted(divider_rises, instants + divider_shift))
-    return int(np.count_nonzero((tank_counts != ratio) | (divider_counts != 1)))
 
 
 def correction_sign(response, control, kv, cycles=CORRECTION_CYCLES):

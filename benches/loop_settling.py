@@ -20,6 +20,7 @@ REFERENCE_DELAY = 1e-9
 HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 START_ERROR_AIM = 55e-12
+RATIO = 32
 FIT_ORDER = 4
 OSDI = spice.ROOT / "build/behavioural/vco_behavioural.osdi"
 
@@ -75,6 +76,43 @@ def placed_delay(instants, errors, handover, aim, delay=REFERENCE_DELAY, carrier
         raise ValueError("no sampling instant to place the reference from")
     first = errors[np.argmin(np.abs(instants - (handover + REFERENCE_PERIOD / 2)))]
     return delay + float(np.mod(first - aim, 1 / carrier))
+
+
+def count_errors(instants, tank_rises, divider_rises, stop, ratio=RATIO):
+    """Reference cycles in which the tank does not rise exactly ratio times or the divide chain's output does not
+    rise exactly once; stop is the end of the record.
+
+    The cycles run from one sampling instant to the next. The tank's windows are moved half a tank period
+    later, away from its rising crossings in lock, and the divider's to half a reference period from its
+    mean edge, so that an edge near a window's end cannot be counted twice.
+    """
+    instants = np.asarray(instants, dtype=float)
+    tank_rises = np.asarray(tank_rises, dtype=float)
+    divider_rises = np.asarray(divider_rises, dtype=float)
+    for name, values in (("instants", instants), ("tank crossings", tank_rises), ("divider edges", divider_rises)):
+        if values.ndim != 1 or values.size < 2:
+            raise ValueError(f"{name} must hold at least two times")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} hold NaN or inf")
+        if np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} are not rising in time")
+    period = float(np.median(np.diff(instants)))
+    if not 0.5 * REFERENCE_PERIOD < period < 1.5 * REFERENCE_PERIOD:
+        raise ValueError(f"the instants are {period * 1e9:.2f} ns apart, not a reference period")
+
+    inside = (divider_rises > instants[0]) & (divider_rises < instants[-1])
+    if not np.any(inside):
+        raise ValueError("the divider does not rise between the first and last instant")
+    angles = 2 * np.pi * (divider_rises[inside] - instants[0]) / period
+    phase = float(np.angle(np.mean(np.exp(1j * angles)))) / (2 * np.pi) * period
+    divider_shift = float(np.mod(phase + period, period) - period / 2)
+    tank_shift = period / ratio / 2
+    if instants[-1] + max(divider_shift, tank_shift) > stop:
+        raise ValueError("the last cycle reaches past the end of the record")
+
+    tank_counts = np.diff(np.searchsorted(tank_rises, instants + tank_shift))
+    divider_counts = np.diff(np.searchsorted(divider_rises, instants + divider_shift))
+    return int(np.count_nonzero((tank_counts != ratio) | (divider_counts != 1)))
 
 
 # tuning fit
@@ -316,6 +354,11 @@ def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
     result = run_settling(f"settling{label}", fit, tank, load_f, delay, handover, stop, step)
     instants, errors = errors_at_edges(result, skew)
     figures = settling_figures(instants, errors, handover)
+    time_axis = result["scale"]
+    counted = instants[(instants > handover) & (instants + REFERENCE_PERIOD / 2 < time_axis[-1])]
+    figures["count_errors"] = count_errors(counted, measure.crossings(time_axis, result["v(vp)"] - result["v(vn)"]),
+                                           measure.crossings(time_axis, result["v(fb125)"], spice.vdd() / 2),
+                                           time_axis[-1])
 
     kv_fit = fit["coefficients"][0]
     figures.update({
