@@ -52,8 +52,8 @@ logic:
 plots: layout-plot
 	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold
 	$(PYTHON) benches/plot_tuning.py
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt/lock_errors.csv doc/lock_transient.png
+	$(MAKE) loop-whole CORNER=tt
+	$(PYTHON) benches/plot_lock.py build/signoff/lulsa_whole.sim.whole/spec/whole/tt/lock_errors.csv doc/lock_transient.png
 	signoff sim $(CONFIG) model --corner tt
 	$(MAKE) phase-noise-plot
 
