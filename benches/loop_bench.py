@@ -32,6 +32,9 @@ HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
+GAP_TOLERANCE = 0.5e-3
+GAP_START = 12e-9
+GAP_WINDOWS = 6
 
 # whole lock run (--whole), in reference cycles from the handover. the pump pulls in from 55 ps in 30 to 90
 # cycles and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for
@@ -93,7 +96,7 @@ class Stages:
 
 
 def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
-                step_time=None, step_s=0.0):
+                step_time=None, step_s=0.0, c1=None):
     """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them."""
     supply = spice.vdd()
     bits = [(band >> index) & 1 for index in range(3)]
@@ -131,6 +134,8 @@ def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=F
                "v(xtop.div2p)=1.45", "v(xtop.div2n)=1.25", "v(xtop.div4p)=1.7", "v(xtop.div4n)=1.5"]
     if vctrl is not None and not force_vctrl and not preset:
         initial.append(f"v(xtop.vctrl)={vctrl}")
+    if c1 is not None:
+        initial.append(f"v(xtop.xfilter.vc)={c1:.6f}")
     lines.append(".ic " + " ".join(initial))
     return "\n".join(lines)
 
@@ -191,6 +196,60 @@ def preset_correction(band, vctrl, kv):
                 slope = (o1 - o0) / (p1 - p0)
         preset += -offset / slope
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled")
+
+
+def gap_fit(time_axis, vctrl, c1, start, stop, windows=GAP_WINDOWS):
+    """C1 less VCTRL extrapolated to time zero, and its time constant, from an exponential through the gap's
+    means over windows between start and stop."""
+    edges = np.linspace(start, stop, windows + 1)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    gaps = np.array([detector.window_mean(time_axis, c1, a, b) - detector.window_mean(time_axis, vctrl, a, b)
+                     for a, b in zip(edges[:-1], edges[1:])])
+    if not (np.all(gaps > 0) or np.all(gaps < 0)):
+        raise ValueError("the gap between C1 and VCTRL changes sign while it settles")
+    slope, intercept = np.polyfit(centres, np.log(np.abs(gaps)), 1)
+    if not slope < 0:
+        raise ValueError("the gap between C1 and VCTRL does not decay")
+    return float(np.sign(gaps[0]) * math.exp(intercept)), float(-1 / slope)
+
+
+def locked_preset(band, vctrl, kv):
+    """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
+    tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
+
+    Without the lift VCTRL lies 8 mV under C1 at the handover at tt, and its return, with a time constant
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The first run's gap is
+    extrapolated to time zero from an exponential fit, and later runs add their gap at the handover, scaled
+    back to time zero by the same time constant.
+    """
+    tries = []
+    preset, lift, tau = vctrl, 0.0, None
+    window = HANDOVER - REFERENCE_PERIOD / 4
+    for attempt in range(PRESET_STEPS):
+        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4,
+                        vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band, reference_delay=REFERENCE_DELAY,
+                        handover=None, vctrl=preset + lift, c1=preset)
+        time_axis = start["scale"]
+        gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
+               - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
+        offset = oscillator_frequency(start, window) - TARGET_HZ + kv * gap
+        tries.append((preset, offset))
+        if abs(offset) < PRESET_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
+            return {"preset": preset, "lift": lift, "tau": tau, "offset": offset, "gap": gap, "start": start,
+                    "runs": len(tries)}
+        if tau is None:
+            origin, tau = gap_fit(time_axis, start["v(xtop.vctrl)"], start[PROBES["vc_v"]], GAP_START, HANDOVER)
+            lift += origin
+        else:
+            lift += gap * math.exp(0.5 * (window + time_axis[-1]) / tau)
+        slope = kv
+        if len(tries) > 1:
+            (p0, o0), (p1, o1) = tries[-2:]
+            if p1 != p0 and (o1 - o0) / (p1 - p0) * kv > 0:
+                slope = (o1 - o0) / (p1 - p0)
+        preset += -offset / slope
+    raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled and "
+                                f"VCTRL {gap * 1e3:.2f} mV from C1 at the handover")
 
 
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
@@ -428,12 +487,15 @@ def main():
     stages.close("settling")
 
     # preset, from whole-deck starts
-    preset, offset, gap, start, runs = preset_correction(band, vctrl, kv)
+    locked = locked_preset(band, vctrl, kv)
+    preset, lift, start = locked["preset"], locked["lift"], locked["start"]
     amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
     print(f"vctrl_preset_v = {preset:.4f}")
-    print(f"handover_offset_mhz = {offset / 1e6:.3f}")
-    print(f"handover_gap_mv = {gap * 1e3:.2f}")
-    print(f"preset_runs = {runs}")
+    print(f"vctrl_lift_mv = {lift * 1e3:.2f}")
+    print(f"gap_tau_ns = {locked['tau'] * 1e9:.2f}")
+    print(f"handover_offset_mhz = {locked['offset'] / 1e6:.3f}")
+    print(f"handover_gap_mv = {locked['gap'] * 1e3:.2f}")
+    print(f"preset_runs = {locked['runs']}")
     print(f"tank_amplitude_v = {amplitude:.4f}")
     print(f"tank_common_v = {common:.4f}")
     stages.close("preset")
@@ -445,7 +507,8 @@ def main():
     step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
     stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD
     result = run_top("transistor", stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]], band=band,
-                     reference_delay=delay, handover=handover, vctrl=preset, step_time=step_time, step_s=PHASE_STEP)
+                     reference_delay=delay, handover=handover, vctrl=preset + lift, c1=preset, step_time=step_time,
+                     step_s=PHASE_STEP)
     stages.close("transistor")
 
     figures, instants, errors, levels, response = in_lock_figures(result, skew, handover, step_time, kv)

@@ -206,3 +206,35 @@ def test_correction_that_does_not_reduce_the_error_fails():
 def test_correction_refuses_garbled_input(response, control, kv):
     with pytest.raises(ValueError):
         loop_bench.correction_sign(response, control, kv)
+
+
+# gap between C1 and VCTRL after the tank's start
+
+def gap_record(origin=50e-3, tau=22e-9, stop=48e-9):
+    time = np.arange(0, stop, 5 * PS)
+    c1 = np.full_like(time, 0.917)
+    ripple = 2e-3 * np.sin(2 * np.pi * 8e9 * time)
+    return time, c1 - origin * np.exp(-time / tau) + ripple, c1
+
+
+def test_gap_fit_of_a_known_exponential():
+    origin, tau = loop_bench.gap_fit(*gap_record(), 12e-9, 41e-9)
+    assert origin == pytest.approx(50e-3, rel=0.01)
+    assert tau == pytest.approx(22e-9, rel=0.01)
+
+
+def test_gap_fit_of_vctrl_above_c1_is_negative():
+    time, vctrl, c1 = gap_record(origin=-20e-3, tau=40e-9)
+    origin, tau = loop_bench.gap_fit(time, vctrl, c1, 12e-9, 41e-9)
+    assert origin == pytest.approx(-20e-3, rel=0.01)
+    assert tau == pytest.approx(40e-9, rel=0.01)
+
+
+def test_gap_fit_refuses_a_gap_that_changes_sign_or_grows():
+    time, vctrl, c1 = gap_record(origin=1e-4)
+    with pytest.raises(ValueError):
+        loop_bench.gap_fit(time, vctrl + 2e-4 * np.sign(time - 25e-9), c1, 12e-9, 41e-9)
+    with pytest.raises(ValueError):
+        loop_bench.gap_fit(*gap_record(origin=1e-3, tau=-30e-9), 12e-9, 41e-9)
+    with pytest.raises(ValueError):
+        loop_bench.gap_fit(time, vctrl, c1, 12e-9, 60e-9)
