@@ -32,6 +32,10 @@ HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
+# a run started in lock needs the oscillator ten times nearer: 0.18 MHz left the phase drifting by 0.1 ps a
+# cycle through the cycles before the step at tt
+LOCKED_TOLERANCE_HZ = 0.05e6
+LOCKED_STEPS = 6
 GAP_TOLERANCE = 0.5e-3
 GAP_START = 12e-9
 GAP_WINDOWS = 6
@@ -225,7 +229,7 @@ def locked_preset(band, vctrl, kv):
     tries = []
     preset, lift, tau = vctrl, 0.0, None
     window = HANDOVER - REFERENCE_PERIOD / 4
-    for attempt in range(PRESET_STEPS):
+    for attempt in range(LOCKED_STEPS):
         start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4,
                         vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band, reference_delay=REFERENCE_DELAY,
                         handover=None, vctrl=preset + lift, c1=preset)
@@ -234,7 +238,7 @@ def locked_preset(band, vctrl, kv):
                - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
         offset = oscillator_frequency(start, window) - TARGET_HZ + kv * gap
         tries.append((preset, offset))
-        if abs(offset) < PRESET_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
+        if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
             return {"preset": preset, "lift": lift, "tau": tau, "offset": offset, "gap": gap, "start": start,
                     "runs": len(tries)}
         if tau is None:
