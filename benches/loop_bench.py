@@ -37,6 +37,7 @@ PRESET_TOLERANCE_HZ = 0.5e6
 LOCKED_TOLERANCE_HZ = 0.05e6
 LOCKED_STEPS = 6
 GAP_TOLERANCE = 0.5e-3
+LIFT_SHARE = 0.05
 GAP_START = 12e-9
 GAP_WINDOWS = 6
 
@@ -221,15 +222,17 @@ def locked_preset(band, vctrl, kv):
     """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
     tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
 
-    Without the lift VCTRL lies 8 mV under C1 at the handover at tt, and its return, with a time constant
-    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The first run's gap is
-    extrapolated to time zero from an exponential fit, and later runs add their gap at the handover, scaled
-    back to time zero by the same time constant.
+    Without the lift VCTRL lies 7 to 8 mV under C1 at the handover, and its return, with a time constant
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The preset and the lift are
+    found together by Broyden's method on the settled offset and the gap at the handover. The first
+    Jacobian takes Kv for the preset, a share of Kv for the lift (its charge reaches C1 through R) and, for
+    the gap, the decay of the first run's gap, fitted as an exponential, back to time zero.
     """
-    tries = []
-    preset, lift, tau = vctrl, 0.0, None
+    guess = np.array([vctrl, 0.0])
+    jacobian = None
     window = HANDOVER - REFERENCE_PERIOD / 4
     for attempt in range(LOCKED_STEPS):
+        preset, lift = guess
         start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4,
                         vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band, reference_delay=REFERENCE_DELAY,
                         handover=None, vctrl=preset + lift, c1=preset)
@@ -237,21 +240,18 @@ def locked_preset(band, vctrl, kv):
         gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
                - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
         offset = oscillator_frequency(start, window) - TARGET_HZ + kv * gap
-        tries.append((preset, offset))
         if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
-            return {"preset": preset, "lift": lift, "tau": tau, "offset": offset, "gap": gap, "start": start,
-                    "runs": len(tries)}
-        if tau is None:
-            origin, tau = gap_fit(time_axis, start["v(xtop.vctrl)"], start[PROBES["vc_v"]], GAP_START, HANDOVER)
-            lift += origin
+            return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "start": start, "runs": attempt + 1}
+        residual = np.array([offset, gap])
+        if jacobian is None:
+            _, tau = gap_fit(time_axis, start["v(xtop.vctrl)"], start[PROBES["vc_v"]], GAP_START, HANDOVER)
+            decay = math.exp(-0.5 * (window + time_axis[-1]) / tau)
+            jacobian = np.array([[kv, LIFT_SHARE * kv], [0.0, -decay]])
         else:
-            lift += gap * math.exp(0.5 * (window + time_axis[-1]) / tau)
-        slope = kv
-        if len(tries) > 1:
-            (p0, o0), (p1, o1) = tries[-2:]
-            if p1 != p0 and (o1 - o0) / (p1 - p0) * kv > 0:
-                slope = (o1 - o0) / (p1 - p0)
-        preset += -offset / slope
+            moved, change = guess - previous[0], residual - previous[1]
+            jacobian += np.outer(change - jacobian @ moved, moved) / (moved @ moved)
+        previous = (guess.copy(), residual)
+        guess = guess - np.linalg.solve(jacobian, residual)
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled and "
                                 f"VCTRL {gap * 1e3:.2f} mV from C1 at the handover")
 
@@ -496,7 +496,6 @@ def main():
     amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
     print(f"vctrl_preset_v = {preset:.4f}")
     print(f"vctrl_lift_mv = {lift * 1e3:.2f}")
-    print(f"gap_tau_ns = {locked['tau'] * 1e9:.2f}")
     print(f"handover_offset_mhz = {locked['offset'] / 1e6:.3f}")
     print(f"handover_gap_mv = {locked['gap'] * 1e3:.2f}")
     print(f"preset_runs = {locked['runs']}")
