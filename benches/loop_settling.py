@@ -24,12 +24,12 @@ RATIO = 32
 FIT_ORDER = 4
 OSDI = spice.ROOT / "build/behavioural/vco_behavioural.osdi"
 
-# pull-in from 55 ps takes 30 to 90 cycles on transistors; the held cycles follow
+# pull-in from 55 ps takes 30 to 90 cycles on transistors, and the lock rows read the 20 cycles after it
 SETTLE_CYCLES = 90
 HELD_CYCLES = 20
 
-# the oscillator is ideal, so its 50 points a cycle are not needed: at tt a 10 ps limit took a quarter fewer
-# time points than 5 ps and moved no phase error by more than 0.03 ps
+# the oscillator is ideal and needs no 50 points a cycle. at tt a 10 ps limit took a quarter fewer time points
+# than 5 ps and moved no phase error by more than 0.03 ps
 SETTLING_STEP = 10e-12
 DECK_OPTIONS = "method=trap reltol=1e-4"
 
