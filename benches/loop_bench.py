@@ -487,7 +487,7 @@ def main():
     print(f"start_error_ps = {settled.pop('start_error_ps'):.4f}")
     print(f"phase_error_ps = {settled.pop('phase_error_ps'):.4f}")
     for name, value in settled.items():
-        print(f"settling_{name} = {value:.4f}")
+        print(f"settling_{name} = {value:.4f}" if isinstance(value, float) else f"settling_{name} = {value}")
     stages.close("settling")
 
     # preset, from whole-deck starts
