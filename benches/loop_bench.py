@@ -218,12 +218,45 @@ def gap_fit(time_axis, vctrl, c1, start, stop, windows=GAP_WINDOWS):
     return float(np.sign(gaps[0]) * math.exp(intercept)), float(-1 / slope)
 
 
+def settled_offset(offsets, largest_ratio=0.8):
+    """Where a sequence that approaches its limit geometrically ends, from its last three values (Aitken).
+
+    The ratio of the last two steps is held between 0 and largest_ratio, so a sequence that does not settle
+    is not sent far off.
+    """
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise ValueError("the settled offset needs three finite values")
+    first, last = values[-2] - values[-3], values[-1] - values[-2]
+    ratio = float(np.clip(last / first, 0.0, largest_ratio)) if first != 0 else 0.0
+    return float(values[-1] + last * ratio / (1 - ratio))
+
+
+def cycle_offsets(result, kv, cycles=3):
+    """Offset of the oscillator from 4.000 GHz over each of the last cycles reference cycles of a run, with Kv
+    times the gap from VCTRL to C1 added."""
+    time_axis = result["scale"]
+    rising = measure.crossings(time_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
+    offsets = []
+    for index in range(cycles, 0, -1):
+        start, stop = time_axis[-1] - index * REFERENCE_PERIOD, time_axis[-1] - (index - 1) * REFERENCE_PERIOD
+        inside = rising[(rising >= start) & (rising < stop)]
+        if inside.size < 20:
+            raise spice.SimulationError(f"the oscillator made {inside.size} cycles in a reference cycle")
+        gap = (detector.window_mean(time_axis, result[PROBES["vc_v"]], start, stop)
+               - detector.window_mean(time_axis, result["v(xtop.vctrl)"], start, stop))
+        offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - TARGET_HZ + kv * gap)
+    return offsets
+
+
 def locked_preset(band, vctrl, kv):
     """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
     tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
 
     Without the lift VCTRL lies 7 to 8 mV under C1 at the handover, and its return, with a time constant
-    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The preset and the lift are
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The oscillator is still
+    speeding up at the handover at ss_hot by about 1.2 MHz even without the gap, so the offset is the
+    limit of the last three reference cycles' offsets rather than the last one's. The preset and the lift are
     found together by Broyden's method on the settled offset and the gap at the handover. The first
     Jacobian takes Kv for the preset, a share of Kv for the lift (its charge reaches C1 through R) and, for
     the gap, the decay of the first run's gap, fitted as an exponential, back to time zero.
@@ -231,15 +264,15 @@ def locked_preset(band, vctrl, kv):
     guess = np.array([vctrl, 0.0])
     jacobian = None
     window = HANDOVER - REFERENCE_PERIOD / 4
+    stop = HANDOVER + REFERENCE_PERIOD * 3 / 4
     for attempt in range(LOCKED_STEPS):
         preset, lift = guess
-        start = run_top(f"start_{attempt}", HANDOVER + REFERENCE_PERIOD * 3 / 4,
-                        vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band, reference_delay=REFERENCE_DELAY,
-                        handover=None, vctrl=preset + lift, c1=preset)
+        start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band,
+                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift, c1=preset)
         time_axis = start["scale"]
         gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
                - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
-        offset = oscillator_frequency(start, window) - TARGET_HZ + kv * gap
+        offset = settled_offset(cycle_offsets(start, kv))
         if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
             return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "start": start, "runs": attempt + 1}
         residual = np.array([offset, gap])

@@ -238,3 +238,25 @@ def test_gap_fit_refuses_a_gap_that_changes_sign_or_grows():
         loop_bench.gap_fit(*gap_record(origin=1e-3, tau=-30e-9), 12e-9, 41e-9)
     with pytest.raises(ValueError):
         loop_bench.gap_fit(time, vctrl, c1, 12e-9, 60e-9)
+
+
+# settled offset of the preset runs
+
+def test_settled_offset_of_a_geometric_approach():
+    limit, first, ratio = 1.5e6, -4e6, 0.6
+    values = [limit + first * ratio ** k for k in range(3)]
+    assert loop_bench.settled_offset(values) == pytest.approx(limit, rel=1e-9)
+    falling = [-limit - first * ratio ** k for k in range(3)]
+    assert loop_bench.settled_offset(falling) == pytest.approx(-limit, rel=1e-9)
+
+
+def test_settled_offset_holds_a_sequence_that_does_not_settle():
+    assert loop_bench.settled_offset([0.0, 1e6, 3e6]) == pytest.approx(3e6 + 2e6 * 4)
+    assert loop_bench.settled_offset([0.0, 1e6, 0.5e6]) == pytest.approx(0.5e6)
+    assert loop_bench.settled_offset([2e6, 2e6, 2e6]) == pytest.approx(2e6)
+
+
+@pytest.mark.parametrize("values", [[1e6, 2e6], [1e6, np.nan, 2e6], [[1e6, 2e6, 3e6]]])
+def test_settled_offset_refuses_garbled_input(values):
+    with pytest.raises(ValueError):
+        loop_bench.settled_offset(values)
