@@ -1,10 +1,5 @@
-"""The whole transistor loop at one corner, run by signoff as the loop bench.
-
-The blocks are measured first at the corner by the model bench (band, lock voltage, Kv, sampling instant,
-detector characteristic), then the whole lulsa_top deck is started from those preset codes and voltages
-with a phase error, left to lock, and given a reference phase step once it has settled. The loop model,
-fitted to the same measurements, gives the step response that the transistors are compared with.
-"""
+"""The closed loop at one corner, run by signoff as the loop bench, and with --whole as make loop-whole's
+transistor lock run."""
 
 import csv
 import math
@@ -18,10 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import detector  # noqa: E402
+import loop_settling  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
+from loop_settling import count_errors, errors_at_edges, placed_delay, reference_source  # noqa: E402,F401
 
 TARGET_HZ = 4.0e9
 TANK_COMMON_SHARE = 0.52
@@ -35,14 +32,29 @@ HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
+# a run started in lock needs the oscillator ten times nearer: 0.18 MHz left the phase drifting by 0.1 ps a
+# cycle through the cycles before the step at tt
+LOCKED_TOLERANCE_HZ = 0.05e6
+LOCKED_STEPS = 6
+GAP_TOLERANCE = 0.5e-3
+LIFT_SHARE = 0.05
+GAP_START = 12e-9
+GAP_WINDOWS = 6
 
-# lock run, in reference cycles from the handover. the re-set pump pulls in from 55 ps in 30 to 90 cycles
-# and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for both
-# before the last 20 cycles are read.
+# whole lock run (--whole), in reference cycles from the handover. the pump pulls in from 55 ps in 30 to 90
+# cycles and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for
+# both before the last 20 cycles are read.
 SETTLE_CYCLES = 90
 RESPONSE_CYCLES = 60
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
+
+# transistor run started in lock: cycles held in lock before the step, and cycles of the step's response.
+# the model's response to the step crosses zero near edge 13 and reaches the top of its overshoot near edge
+# 25 at tt, so 24 edges hold the fall, the crossing and nearly all of the overshoot, where the two differ most.
+IN_LOCK_CYCLES = 10
+STEP_RESPONSE_CYCLES = 24
+CORRECTION_CYCLES = 3
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
@@ -88,24 +100,8 @@ class Stages:
         self.last = now
 
 
-def reference_source(supply, delay, stop, step_time=None, step_s=0.0):
-    """The reference as a PWL source: 125 MHz with 125 ps edges, every cycle from step_time on delayed by step_s."""
-    points = [(0.0, 0.0)]
-    start = delay
-    while start < stop:
-        if step_time is not None and start >= step_time - 1e-15:
-            start += step_s
-            step_time = None
-        points += [(start, 0.0), (start + REFERENCE_EDGE, supply), (start + REFERENCE_PERIOD / 2, supply),
-                   (start + REFERENCE_PERIOD / 2 + REFERENCE_EDGE, 0.0)]
-        start += REFERENCE_PERIOD
-    pairs = [f"{time:.9e} {level:.4f}" for time, level in points]
-    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return "vsource source 0 pwl(" + "\n+ ".join(lines) + ")"
-
-
 def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
-                step_time=None, step_s=0.0):
+                step_time=None, step_s=0.0, c1=None):
     """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them."""
     supply = spice.vdd()
     bits = [(band >> index) & 1 for index in range(3)]
@@ -143,6 +139,8 @@ def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=F
                "v(xtop.div2p)=1.45", "v(xtop.div2n)=1.25", "v(xtop.div4p)=1.7", "v(xtop.div4n)=1.5"]
     if vctrl is not None and not force_vctrl and not preset:
         initial.append(f"v(xtop.vctrl)={vctrl}")
+    if c1 is not None:
+        initial.append(f"v(xtop.xfilter.vc)={c1:.6f}")
     lines.append(".ic " + " ".join(initial))
     return "\n".join(lines)
 
@@ -171,19 +169,6 @@ def tank_level(result, start):
     differential = result["v(xtop.vp)"][keep] - result["v(xtop.vn)"][keep]
     common = 0.5 * (result["v(xtop.vp)"][keep] + result["v(xtop.vn)"][keep])
     return 0.5 * float(differential.max() - differential.min()), float(np.mean(common))
-
-
-def sampling_instants(result, skew):
-    gate = result["v(xtop.clk)"]
-    return measure.crossings(result["scale"], gate, spice.vdd() / 2, edge="fall") + skew
-
-
-def errors_at_edges(result, skew):
-    instants = sampling_instants(result, skew)
-    time_axis = result["scale"]
-    instants = instants[(instants > time_axis[0] + 1e-9) & (instants < time_axis[-1] - 1e-9)]
-    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
-    return instants, measure.phase_errors(instants, time_axis, differential)
 
 
 def preset_correction(band, vctrl, kv):
@@ -216,6 +201,92 @@ def preset_correction(band, vctrl, kv):
                 slope = (o1 - o0) / (p1 - p0)
         preset += -offset / slope
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled")
+
+
+def gap_fit(time_axis, vctrl, c1, start, stop, windows=GAP_WINDOWS):
+    """C1 less VCTRL extrapolated to time zero, and its time constant, from an exponential through the gap's
+    means over windows between start and stop."""
+    edges = np.linspace(start, stop, windows + 1)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    gaps = np.array([detector.window_mean(time_axis, c1, a, b) - detector.window_mean(time_axis, vctrl, a, b)
+                     for a, b in zip(edges[:-1], edges[1:])])
+    if not (np.all(gaps > 0) or np.all(gaps < 0)):
+        raise ValueError("the gap between C1 and VCTRL changes sign while it settles")
+    slope, intercept = np.polyfit(centres, np.log(np.abs(gaps)), 1)
+    if not slope < 0:
+        raise ValueError("the gap between C1 and VCTRL does not decay")
+    return float(np.sign(gaps[0]) * math.exp(intercept)), float(-1 / slope)
+
+
+def settled_offset(offsets, largest_ratio=0.8):
+    """Where a sequence that approaches its limit geometrically ends, from its last three values (Aitken).
+
+    The ratio of the last two steps is held between 0 and largest_ratio, so a sequence that does not settle
+    is not sent far off.
+    """
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise ValueError("the settled offset needs three finite values")
+    first, last = values[-2] - values[-3], values[-1] - values[-2]
+    ratio = float(np.clip(last / first, 0.0, largest_ratio)) if first != 0 else 0.0
+    return float(values[-1] + last * ratio / (1 - ratio))
+
+
+def cycle_offsets(result, kv, cycles=3):
+    """Offset of the oscillator from 4.000 GHz over each of the last cycles reference cycles of a run, with Kv
+    times the gap from VCTRL to C1 added."""
+    time_axis = result["scale"]
+    rising = measure.crossings(time_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
+    offsets = []
+    for index in range(cycles, 0, -1):
+        start, stop = time_axis[-1] - index * REFERENCE_PERIOD, time_axis[-1] - (index - 1) * REFERENCE_PERIOD
+        inside = rising[(rising >= start) & (rising < stop)]
+        if inside.size < 20:
+            raise spice.SimulationError(f"the oscillator made {inside.size} cycles in a reference cycle")
+        gap = (detector.window_mean(time_axis, result[PROBES["vc_v"]], start, stop)
+               - detector.window_mean(time_axis, result["v(xtop.vctrl)"], start, stop))
+        offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - TARGET_HZ + kv * gap)
+    return offsets
+
+
+def locked_preset(band, vctrl, kv):
+    """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
+    tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
+
+    Without the lift VCTRL lies 7 to 8 mV under C1 at the handover, and its return, with a time constant
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The oscillator is still
+    speeding up at the handover at ss_hot by about 1.2 MHz even without the gap, so the offset is the
+    limit of the last three reference cycles' offsets rather than the last one's. The preset and the lift are
+    found together by Broyden's method on the settled offset and the gap at the handover. The first
+    Jacobian takes Kv for the preset, a share of Kv for the lift (its charge reaches C1 through R) and, for
+    the gap, the decay of the first run's gap, fitted as an exponential, back to time zero.
+    """
+    guess = np.array([vctrl, 0.0])
+    jacobian = None
+    window = HANDOVER - REFERENCE_PERIOD / 4
+    stop = HANDOVER + REFERENCE_PERIOD * 3 / 4
+    for attempt in range(LOCKED_STEPS):
+        preset, lift = guess
+        start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band,
+                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift, c1=preset)
+        time_axis = start["scale"]
+        gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
+               - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
+        offset = settled_offset(cycle_offsets(start, kv))
+        if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
+            return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "start": start, "runs": attempt + 1}
+        residual = np.array([offset, gap])
+        if jacobian is None:
+            _, tau = gap_fit(time_axis, start["v(xtop.vctrl)"], start[PROBES["vc_v"]], GAP_START, HANDOVER)
+            decay = math.exp(-0.5 * (window + time_axis[-1]) / tau)
+            jacobian = np.array([[kv, LIFT_SHARE * kv], [0.0, -decay]])
+        else:
+            moved, change = guess - previous[0], residual - previous[1]
+            jacobian += np.outer(change - jacobian @ moved, moved) / (moved @ moved)
+        previous = (guess.copy(), residual)
+        guess = guess - np.linalg.solve(jacobian, residual)
+    raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled and "
+                                f"VCTRL {gap * 1e3:.2f} mV from C1 at the handover")
 
 
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
@@ -269,7 +340,7 @@ def lock_figures(result, skew, handover, step_time):
     The phase error row is read over the last cycles of the run, after the step's response. Power, output,
     jitter and spur are read over the settled cycles just before the step.
     """
-    instants, errors = errors_at_edges(result, skew)
+    instants, errors = errors_at_edges(result, skew, "xtop.")
     active = instants > handover
     instants, errors = instants[active], errors[active]
     held = measure.settled_window(errors, HELD_CYCLES)
@@ -310,6 +381,80 @@ def lock_figures(result, skew, handover, step_time):
     return figures, instants, errors, levels, response
 
 
+def correction_sign(response, control, kv, cycles=CORRECTION_CYCLES):
+    """+1 when the loop corrects a phase step the right way over the first cycles after it, -1 otherwise.
+
+    response is the phase error at each edge from the step on, less the settled error (positive when the
+    tank is late). control holds C1's mean over the reference cycle before the step, then over each cycle
+    after it. A late tank needs a higher frequency, so the control must move by the sign of the error times
+    the sign of Kv, and the error's magnitude must have fallen after cycles edges.
+    """
+    response = np.asarray(response, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if response.ndim != 1 or control.ndim != 1 or response.size <= cycles or control.size <= cycles:
+        raise ValueError(f"the response and the control need more than {cycles} cycles each")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(control))):
+        raise ValueError("the response or the control holds NaN or inf")
+    if not math.isfinite(kv) or kv == 0:
+        raise ValueError(f"Kv {kv} is not a finite, nonzero gain")
+    if response[0] == 0:
+        raise ValueError("the step left no error to correct")
+    wanted = math.copysign(1.0, response[0]) * math.copysign(1.0, kv)
+    moved = control[cycles] - control[0]
+    falls = abs(response[cycles]) < abs(response[0])
+    return 1 if moved * wanted > 0 and falls else -1
+
+
+def in_lock_figures(result, skew, handover, step_time, kv):
+    """Figures of the transistor run started in lock: the cycles before the step, the count over every active
+    cycle, the step's response and the correction's sign."""
+    instants, errors = errors_at_edges(result, skew, "xtop.")
+    active = instants > handover
+    instants, errors = instants[active], errors[active]
+    before = instants < step_time
+    if np.count_nonzero(before) != IN_LOCK_CYCLES:
+        raise ValueError(f"{np.count_nonzero(before)} active instants before the step, not {IN_LOCK_CYCLES}")
+    held = errors[before]
+    time_axis = result["scale"]
+    window = (step_time - IN_LOCK_CYCLES * REFERENCE_PERIOD, step_time)
+    output = result["v(outp)"] - result["v(outn)"]
+    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
+    rising = measure.crossings(time_axis, differential)
+    spur_window = rising[(rising >= window[0]) & (rising < window[1])]
+
+    # every active cycle whose windows end inside the record
+    fb_rises = measure.crossings(time_axis, result["v(xtop.fb125)"], spice.vdd() / 2)
+    counted = instants[instants + REFERENCE_PERIOD / 2 < time_axis[-1]]
+    miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
+
+    response = errors[~before] - float(np.mean(held))
+    c1 = result[PROBES["vc_v"]]
+    first = int(np.argmax(~before))
+    control = [detector.window_mean(time_axis, c1, instants[index - 1], instants[index])
+               for index in range(first, first + CORRECTION_CYCLES + 1)]
+    sign = correction_sign(response, control, kv)
+
+    levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
+                       for instant in instants])
+    figures = {
+        "transistor_start_error_ps": errors[0] * 1e12,
+        "transistor_error_ps": measure.largest_magnitude(held) * 1e12,
+        "transistor_mean_error_ps": float(np.mean(held)) * 1e12,
+        "transistor_span_ps": float(np.ptp(held)) * 1e12,
+        "transistor_counted_cycles": counted.size - 1,
+        "count_errors": miscounts,
+        "correction_sign": sign,
+        "correction_c1_mv": (control[-1] - control[0]) * 1e3,
+        "transistor_vctrl_v": float(np.mean(levels[before])),
+        "spur_dbc": spur_dbc(spur_window),
+        "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
+        "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
+        "duty_error_pct": measure.duty_error_pct(time_axis, output, *window),
+        "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
+    }
+    return figures, instants, errors, levels, response
+
+
 def cycle_means(result, starts):
     """Mean of each probe over each reference cycle that begins at one of starts."""
     time_axis = result["scale"]
@@ -338,10 +483,8 @@ def write_table(path, header, rows):
         writer.writerows(rows)
 
 
-def main():
-    folder = spice.work_folder()
-    stages = Stages()
-
+def measure_blocks():
+    """The corner's blocks, as the model bench measures them, with the figures the loop runs start from."""
     # blocks at the corner, one ngspice process at a time, since signoff runs two corners side by side
     model_bench.WORKERS = 1
     corner = model_bench.measure_corner(lock_only=True)
@@ -361,6 +504,82 @@ def main():
     print(f"step_ps = {PHASE_STEP * 1e12:.2f}")
     print(f"bench_amplitude_v = {corner.amplitude_v:.4f}")
     print(f"bench_common_v = {extra['common_mode_v']:.4f}")
+    return corner
+
+
+def main():
+    folder = spice.work_folder()
+    stages = Stages()
+    corner = measure_blocks()
+    extra = corner.extra
+    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
+    stages.close("corner")
+
+    # settling run, behavioural oscillator and dividers, started 55 ps late
+    settled, _, settling_instants, settling_errors, settling_handover = loop_settling.settling(corner, skew)
+    print(f"start_error_ps = {settled.pop('start_error_ps'):.4f}")
+    print(f"phase_error_ps = {settled.pop('phase_error_ps'):.4f}")
+    for name, value in settled.items():
+        print(f"settling_{name} = {value:.4f}" if isinstance(value, float) else f"settling_{name} = {value}")
+    stages.close("settling")
+
+    # preset, from whole-deck starts
+    locked = locked_preset(band, vctrl, kv)
+    preset, lift, start = locked["preset"], locked["lift"], locked["start"]
+    amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
+    print(f"vctrl_preset_v = {preset:.4f}")
+    print(f"vctrl_lift_mv = {lift * 1e3:.2f}")
+    print(f"handover_offset_mhz = {locked['offset'] / 1e6:.3f}")
+    print(f"handover_gap_mv = {locked['gap'] * 1e3:.2f}")
+    print(f"preset_runs = {locked['runs']}")
+    print(f"tank_amplitude_v = {amplitude:.4f}")
+    print(f"tank_common_v = {common:.4f}")
+    stages.close("preset")
+
+    # whole deck started in lock, at the pump's zero. the settling run's last cycles still creep towards
+    # their final error by a few hundredths of a ps a cycle, so its mean there is not used.
+    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, extra["detector_zero_s"])
+    handover = HANDOVER + delay - REFERENCE_DELAY
+    step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
+    stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD
+    result = run_top("transistor", stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]], band=band,
+                     reference_delay=delay, handover=handover, vctrl=preset + lift, c1=preset, step_time=step_time,
+                     step_s=PHASE_STEP)
+    stages.close("transistor")
+
+    figures, instants, errors, levels, response = in_lock_figures(result, skew, handover, step_time, kv)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # model against transistors, edge by edge after the step
+    predicted = model.step_response(corner, PHASE_STEP, response.size, relative=True)
+    print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
+    stages.close("model")
+
+    write_table(folder / "settling_errors.csv", ["time_s", "phase_error_s"],
+                [[f"{t:.6e}", f"{e:.6e}"] for t, e in zip(settling_instants, settling_errors) if t > settling_handover])
+    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
+                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
+    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
+                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
+                 enumerate(zip(instants[instants >= step_time], response, predicted))])
+    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
+    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
+                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
+    stages.close("figures")
+
+    for name, seconds in stages.seconds.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(stages.seconds.values()):.1f}")
+
+
+def main_whole():
+    folder = spice.work_folder()
+    stages = Stages()
+
+    corner = measure_blocks()
+    extra = corner.extra
+    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
     stages.close("corner")
 
     # preset, from whole-deck starts
@@ -375,10 +594,8 @@ def main():
     stages.close("preset")
 
     # reference placed for a first active error about 55 ps late
-    instants, errors = errors_at_edges(start, skew)
-    first = errors[np.argmin(np.abs(instants - (HANDOVER + REFERENCE_PERIOD / 2)))]
-    shift = float(np.mod(first - START_ERROR_AIM, 1 / TARGET_HZ))
-    delay, handover = REFERENCE_DELAY + shift, HANDOVER + shift
+    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, START_ERROR_AIM)
+    handover = HANDOVER + delay - REFERENCE_DELAY
     step_time = handover + SETTLE_CYCLES * REFERENCE_PERIOD
     stop = step_time + RESPONSE_CYCLES * REFERENCE_PERIOD
 
@@ -415,7 +632,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main_whole() if "--whole" in sys.argv[1:] else main()
     except (spice.SimulationError, model_bench.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
