@@ -55,6 +55,7 @@ SPUR_CYCLES = 20
 IN_LOCK_CYCLES = 10
 STEP_RESPONSE_CYCLES = 24
 CORRECTION_CYCLES = 3
+TREND_CYCLES = 4
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
@@ -381,28 +382,34 @@ def lock_figures(result, skew, handover, step_time):
     return figures, instants, errors, levels, response
 
 
-def correction_sign(response, control, kv, cycles=CORRECTION_CYCLES):
-    """+1 when the loop corrects a phase step the right way over the first cycles after it, -1 otherwise.
+def correction_sign(response, before, after, kv, cycles=CORRECTION_CYCLES):
+    """+1 when the step turns the control voltage the way that corrects it, -1 otherwise.
 
     response is the phase error at each edge from the step on, less the settled error (positive when the
-    tank is late). control holds C1's mean over the reference cycle before the step, then over each cycle
-    after it. A late tank needs a higher frequency, so the control must move by the sign of the error times
-    the sign of Kv, and the error's magnitude must have fallen after cycles edges.
+    tank is late). before holds VCTRL's mean over each of the last reference cycles before the step, after its
+    mean over the cycle that ends at the first edge after the step and over each cycle after that. A late
+    tank needs a higher frequency, so VCTRL must move by the sign of the error times the sign of Kv. The loop
+    can still be correcting a slow drift of the oscillator when the step comes, so the move is taken against
+    the line through before, carried on over the cycles after the step.
     """
     response = np.asarray(response, dtype=float)
-    control = np.asarray(control, dtype=float)
-    if response.ndim != 1 or control.ndim != 1 or response.size <= cycles or control.size <= cycles:
-        raise ValueError(f"the response and the control need more than {cycles} cycles each")
-    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(control))):
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if response.ndim != 1 or response.size <= cycles:
+        raise ValueError(f"the response needs more than {cycles} edges")
+    if before.ndim != 1 or before.size < 3 or after.ndim != 1 or after.size <= cycles:
+        raise ValueError(f"the control needs 3 cycles before the step and more than {cycles} after it")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
         raise ValueError("the response or the control holds NaN or inf")
     if not math.isfinite(kv) or kv == 0:
         raise ValueError(f"Kv {kv} is not a finite, nonzero gain")
     if response[0] == 0:
         raise ValueError("the step left no error to correct")
+    slope, level = np.polyfit(np.arange(-before.size, 0), before, 1)
+    trend = level + slope * np.arange(cycles + 1)
+    moved = (after[cycles] - trend[cycles]) - (after[0] - trend[0])
     wanted = math.copysign(1.0, response[0]) * math.copysign(1.0, kv)
-    moved = control[cycles] - control[0]
-    falls = abs(response[cycles]) < abs(response[0])
-    return 1 if moved * wanted > 0 and falls else -1
+    return 1 if moved * wanted > 0 else -1
 
 
 def in_lock_figures(result, skew, handover, step_time, kv):
@@ -428,14 +435,12 @@ def in_lock_figures(result, skew, handover, step_time, kv):
     miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
 
     response = errors[~before] - float(np.mean(held))
-    c1 = result[PROBES["vc_v"]]
-    first = int(np.argmax(~before))
-    control = [detector.window_mean(time_axis, c1, instants[index - 1], instants[index])
-               for index in range(first, first + CORRECTION_CYCLES + 1)]
-    sign = correction_sign(response, control, kv)
-
     levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
                        for instant in instants])
+    first = int(np.argmax(~before))
+    trend = levels[first - TREND_CYCLES:first]
+    control = levels[first:first + CORRECTION_CYCLES + 1]
+    sign = correction_sign(response, trend, control, kv)
     figures = {
         "transistor_start_error_ps": errors[0] * 1e12,
         "transistor_error_ps": measure.largest_magnitude(held) * 1e12,
@@ -444,7 +449,8 @@ def in_lock_figures(result, skew, handover, step_time, kv):
         "transistor_counted_cycles": counted.size - 1,
         "count_errors": miscounts,
         "correction_sign": sign,
-        "correction_c1_mv": (control[-1] - control[0]) * 1e3,
+        "correction_vctrl_mv": (control[-1] - control[0]) * 1e3,
+        "correction_error_falls": int(abs(response[CORRECTION_CYCLES]) < abs(response[0])),
         "transistor_vctrl_v": float(np.mean(levels[before])),
         "spur_dbc": spur_dbc(spur_window),
         "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,

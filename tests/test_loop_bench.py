@@ -181,31 +181,40 @@ def step_response(step=-10 * PS, cycles=10):
     return step * np.exp(-np.arange(cycles) / 4.0)
 
 
-def test_correction_of_a_late_reference_raises_c1_for_a_negative_kv():
+DRIFT = 0.796 + np.arange(1, 5)[::-1] * 0.1e-3
+
+
+def test_correction_of_a_late_reference_raises_vctrl_for_a_negative_kv():
     # a reference 10 ps later leaves the tank 10 ps early, which a higher VCTRL slows for Kv < 0
-    control = 0.95 + np.array([0, 0.2, 0.5, 0.7, 0.8]) * 1e-3
-    assert loop_bench.correction_sign(step_response(), control, -580e6) == 1
-    assert loop_bench.correction_sign(step_response(), control[::-1].copy(), -580e6) == -1
-    assert loop_bench.correction_sign(step_response(), control, 580e6) == -1
-    assert loop_bench.correction_sign(-step_response(), control, 580e6) == 1
+    after = 0.796 + np.array([0, 0.2, 0.5, 0.7, 0.8]) * 1e-3
+    flat = np.full(4, 0.796)
+    assert loop_bench.correction_sign(step_response(), flat, after, -580e6) == 1
+    assert loop_bench.correction_sign(step_response(), flat, after[::-1].copy(), -580e6) == -1
+    assert loop_bench.correction_sign(step_response(), flat, after, 580e6) == -1
+    assert loop_bench.correction_sign(-step_response(), flat, after, 580e6) == 1
 
 
-def test_correction_that_does_not_reduce_the_error_fails():
-    control = 0.95 + np.array([0, 0.2, 0.5, 0.7, 0.8]) * 1e-3
-    growing = -10 * PS * np.exp(np.arange(10) / 4.0)
-    assert loop_bench.correction_sign(growing, control, -580e6) == -1
+def test_correction_is_taken_against_the_drift_before_the_step():
+    # VCTRL falling 0.1 mV a cycle before the step: falling faster after it is the wrong way, and slowing
+    # the fall to 0.05 mV a cycle is a rise against the line
+    along = 0.796 - np.arange(4) * 0.12e-3
+    assert loop_bench.correction_sign(step_response(), DRIFT, along, -580e6) == -1
+    slower = 0.796 - np.arange(4) * 0.05e-3
+    assert loop_bench.correction_sign(step_response(), DRIFT, slower, -580e6) == 1
+    assert loop_bench.correction_sign(-step_response(), DRIFT, slower, -580e6) == -1
 
 
-@pytest.mark.parametrize("response, control, kv", [
-    (step_response()[:3], np.ones(5), -580e6),
-    (step_response(), np.ones(2), -580e6),
-    (np.zeros(10), np.ones(5), -580e6),
-    (step_response(), np.ones(5), 0.0),
-    (step_response(), [1, 2, np.nan, 4, 5], -580e6),
+@pytest.mark.parametrize("response, before, after, kv", [
+    (step_response()[:3], DRIFT, np.ones(5), -580e6),
+    (step_response(), DRIFT, np.ones(2), -580e6),
+    (step_response(), DRIFT[:2], np.ones(5), -580e6),
+    (np.zeros(10), DRIFT, np.ones(5), -580e6),
+    (step_response(), DRIFT, np.ones(5), 0.0),
+    (step_response(), DRIFT, [1, 2, np.nan, 4, 5], -580e6),
 ])
-def test_correction_refuses_garbled_input(response, control, kv):
+def test_correction_refuses_garbled_input(response, before, after, kv):
     with pytest.raises(ValueError):
-        loop_bench.correction_sign(response, control, kv)
+        loop_bench.correction_sign(response, before, after, kv)
 
 
 # gap between C1 and VCTRL after the tank's start
