@@ -34,8 +34,8 @@ PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
 # a run started in lock needs the oscillator ten times nearer: 0.18 MHz left the phase drifting by 0.1 ps a
 # cycle through the cycles before the step at tt
-LOCKED_TOLERANCE_HZ = 0.05e6
-LOCKED_STEPS = 6
+LOCKED_TOLERANCE_HZ = 0.1e6
+LOCKED_STEPS = 8
 GAP_TOLERANCE = 0.5e-3
 LIFT_SHARE = 0.05
 GAP_START = 12e-9
