@@ -357,11 +357,6 @@ class Stages:
         self.last = now
 
 
-def is_sample():
-    """True in a mismatch sample, for which signoff sets SIGNOFF_SEED; the nominal run leaves it empty."""
-    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
-
-
 def main():
     stages = Stages()
     oscillator = lock_oscillator()
@@ -404,7 +399,7 @@ def main():
 
     # the mismatch row judges static_error_ps alone, so a sample stops here, before the spur run and the
     # linear range
-    if not is_sample():
+    if not spice.is_sample():
         ripple, spur_charge, spur_phase = spur_run(tank, vctrl, zero, misplaced)
         stages.close("spur")
 

@@ -302,11 +302,6 @@ def point(session, frequency, amplitude, floor=SETTLE_SECONDS, cycles=COUNTED_CY
     return ok, currents
 
 
-def is_sample():
-    """True in a mismatch sample, for which signoff sets SIGNOFF_SEED; the nominal run leaves it empty."""
-    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
-
-
 def range_edge(passes, start, trials, resolution_share):
     """Last frequency from start along trials (moving away from it) for which passes() holds, refined by
     bisection to resolution_share of the frequency.
@@ -383,16 +378,16 @@ def main(arguments):
         # the mismatch row judges high_ghz alone, so a sample leaves out the low edge and the least drive
         high = range_edge(lambda ghz: run(ghz, amplitude, SETTLE_SECONDS, SHORT_COUNTED_CYCLES)[0], START_GHZ,
                           high_trials(), RESOLUTION_SHARE)
-        if not is_sample():
+        if not spice.is_sample():
             low = range_edge(lambda ghz: run(ghz, amplitude)[0], START_GHZ, low_trials(), RESOLUTION_SHARE)
             least = least_amplitude(
                 lambda volts: run(START_GHZ, volts, DRIVE_SETTLE_SECONDS, SHORT_COUNTED_CYCLES)[0], amplitude,
                 AMPLITUDE_RESOLUTION)
 
-    if not is_sample():
+    if not spice.is_sample():
         print(f"low_ghz = {low:.4f}")
     print(f"high_ghz = {high:.4f}")
-    if not is_sample():
+    if not spice.is_sample():
         print(f"min_amplitude_mv = {least * 1e3:.1f}")
     print(f"divider_current_ma = {currents['a'] * 1e3:.4f}")
     print(f"div2_scl_b_current_ma = {currents['b'] * 1e3:.4f}")

@@ -100,6 +100,11 @@ class Stages:
         self.seconds[name] = self.seconds.get(name, 0.0) + now - self.last
         self.last = now
 
+    def report(self):
+        for name, seconds in self.seconds.items():
+            print(f"cpu_{name}_s = {seconds:.1f}")
+        print(f"cpu_total_s = {sum(self.seconds.values()):.1f}")
+
 
 def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
                 step_time=None, step_s=0.0, c1=None):
@@ -489,6 +494,18 @@ def write_table(path, header, rows):
         writer.writerows(rows)
 
 
+def write_records(folder, corner, instants, errors, levels, step_time, response, predicted):
+    """The lock run's errors, the step response beside the model's, the corner and its detector characteristic."""
+    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
+                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
+    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
+                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
+                 enumerate(zip(instants[instants >= step_time], response, predicted))])
+    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
+    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
+                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
+
+
 def measure_blocks():
     """The corner's blocks, as the model bench measures them, with the figures the loop runs start from."""
     # blocks at the corner, one ngspice process at a time, since signoff runs two corners side by side
@@ -564,19 +581,9 @@ def main():
 
     write_table(folder / "settling_errors.csv", ["time_s", "phase_error_s"],
                 [[f"{t:.6e}", f"{e:.6e}"] for t, e in zip(settling_instants, settling_errors) if t > settling_handover])
-    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
-                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
-    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
-                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
-                 enumerate(zip(instants[instants >= step_time], response, predicted))])
-    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
-    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
-                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
+    write_records(folder, corner, instants, errors, levels, step_time, response, predicted)
     stages.close("figures")
-
-    for name, seconds in stages.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(stages.seconds.values()):.1f}")
+    stages.report()
 
 
 def main_whole():
@@ -618,22 +625,12 @@ def main_whole():
     print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
     stages.close("model")
 
-    write_table(folder / "lock_errors.csv", ["time_s", "phase_error_s", "vctrl_v"],
-                [[f"{t:.6e}", f"{e:.6e}", f"{v:.6f}"] for t, e, v in zip(instants, errors, levels)])
-    write_table(folder / "step_response.csv", ["edge", "time_s", "response_s", "model_s"],
-                [[index, f"{t:.6e}", f"{r:.6e}", f"{m:.6e}"] for index, (t, r, m) in
-                 enumerate(zip(instants[instants >= step_time], response, predicted))])
+    write_records(folder, corner, instants, errors, levels, step_time, response, predicted)
     starts = REFERENCE_DELAY + np.arange(int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) - 1) * REFERENCE_PERIOD
     write_table(folder / "lock_nodes.csv", ["start_s", "frequency_hz", "vctrl_v"] + list(PROBES),
                 [[f"{value:.6e}" for value in row] for row in cycle_means(result, starts)])
-    (folder / "corner.json").write_text(model.corner_json(corner, note="measured by the loop bench"))
-    write_table(folder / "detector.csv", ["phase_error_s", "charge_c"],
-                [[f"{p:.6e}", f"{q:.6e}"] for p, q in zip(corner.detector_phase_s, corner.detector_charge_c)])
     stages.close("figures")
-
-    for name, seconds in stages.seconds.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_total_s = {sum(stages.seconds.values()):.1f}")
+    stages.report()
 
 
 if __name__ == "__main__":

@@ -42,6 +42,11 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def is_sample():
+    """True in a mismatch sample, for which signoff sets SIGNOFF_SEED; the nominal run leaves it empty."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):
     header, netlist = corner_files()
     lines = [title, f".include {header}", f".include {netlist}"]

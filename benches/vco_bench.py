@@ -250,15 +250,7 @@ def simulate(band, vctrl, loads, includes=(), temp=None, supply_offset=0.0, sett
 
 def vctrl_steps(voltages, analysis, files, vectors):
     """Control lines that run analysis at each VCTRL in turn and write every run but the last to its file."""
-    steps = []
-    for index, vctrl in enumerate(voltages):
-        if index:
-            steps.append(f"alter vctrl dc = {vctrl:.6g}")
-        steps.append(analysis)
-        if index < len(voltages) - 1:
-            files[index].unlink(missing_ok=True)
-            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
-    return "\n".join(steps)
+    return run_steps([(0, vctrl) for vctrl in voltages], analysis, files, vectors)
 
 
 def run_steps(jobs, analysis, files, vectors):

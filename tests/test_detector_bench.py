@@ -262,8 +262,8 @@ def test_spur_of_a_known_vctrl_ripple():
 
 def test_sample_only_with_a_seed(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    assert not bench.is_sample()
+    assert not bench.spice.is_sample()
     monkeypatch.setenv("SIGNOFF_SEED", "")
-    assert not bench.is_sample()
+    assert not bench.spice.is_sample()
     monkeypatch.setenv("SIGNOFF_SEED", "7")
-    assert bench.is_sample()
+    assert bench.spice.is_sample()

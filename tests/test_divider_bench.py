@@ -207,14 +207,6 @@ def test_clock_alter_carries_the_source_values():
     assert alter == "alter @vclkn[sin] = [ 0.929277 -0.657802 5.2e+09 0 0 0 ]"
 
 
-def test_sample_only_with_a_seed(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    assert not bench.is_sample()
-    monkeypatch.setenv("SIGNOFF_SEED", "")
-    assert not bench.is_sample()
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
-    assert bench.is_sample()
-
 
 def test_error_lines_are_found():
     assert bench.is_error("Error: no such vector v(qx)")
