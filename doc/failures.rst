@@ -478,6 +478,59 @@ Start error short after the lock run alone was solved tighter
    the handover by 8 to 14 ps. Every whole-deck run of the loop bench is now solved at reltol 1e-4, so the
    starts and the lock run take the same path up to the handover.
 
+
+Loop bench in two runs
+----------------------
+
+Settling run stopped on its last read
+   The window of the settling run's last read ran past the record's end, which ngspice rounds. It now ends
+   at the record's own last time point.
+
+Transistor run started in lock drifted off
+   The first transistor run at tt, started at the pump's zero with VCTRL and C1 preset alike, drifted to
+   -10.7 ps over its ten cycles in lock (model agreement 184%). The tank's start draws 50 to 86 mV from
+   VCTRL through the varactors, VCTRL was still 8 mV under C1 at the handover, and its return with a time
+   constant of about 21 ns sped the oscillator up. VCTRL now starts above C1 by a lift (69.8, 37.7 and
+   113.5 mV at tt, ss_hot and ff_cold), so that it meets C1 at the handover.
+
+Lift overshot at ss_hot
+   The lift's first estimate, from the decay of the first run's gap, overshot by about two times at ss_hot,
+   where the tank's draw spreads over about 20 ns, and the preset gave up after four runs with the
+   oscillator 0.65 MHz off and VCTRL 5.1 mV from C1. The preset and the lift are now found together by
+   Broyden's method on the settled offset and the gap at the handover.
+
+Residual drift from the preset's tolerance
+   At the 0.5 MHz tolerance of the whole lock run, a 0.18 MHz offset left a drift of about 0.1 ps a
+   reference cycle at tt, which the ten cycles in lock show. The tolerance was set to 0.05 MHz, which took
+   six of the six runs allowed at ff_cold (343 s of CPU), and is now 0.1 MHz, about 0.05 ps a cycle, with up
+   to eight runs (five at ff_cold, ``signoff sim``).
+
+Oscillator still speeding up at ss_hot
+   At ss_hot the oscillator keeps speeding up after the handover with VCTRL held, by about 1 to 2 MHz over
+   the first 100 ns, while the varactor gates (about 21 kohm to VSS) and the off bank switches' nodes
+   recover from the tank's start. VCTRL, the tank's amplitude and common mode and the supply current are
+   steady by then. Taking the preset's offset as the limit of the last three reference cycles' offsets
+   brought the largest error in lock from 21.6 to 8.1 ps, but the drift is slower than that limit assumes.
+   After the step the error runs on to -20 ps rather than returning, and the periodic jitter over the ten
+   cycles in lock reads 7.4 ps. The five cycles before the handover are too few to settle these nodes, and
+   more would lengthen every preset run as well. No fix was made, and the case is listed in the pending
+   list.
+
+Correction's sign hidden by the drift
+   The correction's sign was first read from C1 over the three cycles after the step, which at ss_hot moved
+   the wrong way because the loop was still correcting the drift (-1). It is now read from VCTRL's mean over
+   each reference cycle, against the line through the four cycles before the step, and the bench prints
+   beside it whether the error's magnitude has fallen after three cycles (not at ss_hot).
+
+Model agreement after the step in lock (model_agreement)
+   In the transistor run started in lock the model and the transistors differ by 28.2, 270.3 and 63.7% of
+   the 10 ps step at tt, ss_hot and ff_cold (``signoff sim`` runs), against 21.0, 159.3 and 22.2% after the
+   whole run's pull-in. Started near lock, the transistors recover more slowly than the model (at tt the
+   error 8 edges after the step is -5.2 ps against the model's -2.3 ps), which the pull-in's slow tail had
+   partly hidden. At ff_cold the error in lock still rises from 3.0 to 5.7 ps before the step, and at ss_hot
+   the drift above dominates. This fits the varactor capacitance at VCTRL and the sampler's memory, which
+   the model leaves out. The row stays open.
+
 Detector bench
 --------------
 
