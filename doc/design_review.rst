@@ -26,8 +26,9 @@ First review
        VCTRL, and the loop locks on the rising crossing of VP-VN.
      - The model bench's detector characteristic at each corner: the pump's charge per reference cycle
        falls through zero with a negative slope at the lock point (-0.118, -0.088 and -0.149 fC/ps at tt,
-       ss_hot and ff_cold), so a late tank lowers VCTRL and speeds the oscillator up. The transistor lock
-       run pulls in from 54 ps to the rising crossing at every corner. The detector bench prints the pump's
+       ss_hot and ff_cold), so a late tank lowers VCTRL and speeds the oscillator up. The loop bench's
+       settling run pulls in from about 55 ps to the rising crossing at every corner, and its transistor
+       run's ``correction_sign`` shows VCTRL turning the right way after a 10 ps step. The detector bench prints the pump's
        charge for a tank 10 ps early and 10 ps late, each signed so that a correcting charge is positive:
        +0.95 and +1.14 fC at tt, +0.72 and +0.88 fC at ss_hot and +1.13 and +1.27 fC at ff_cold (CI run
        of f6aa352).
@@ -205,10 +206,10 @@ loop's lock waveforms and the others by recomputing them.
        preset correction and the lock run use the whole deck, and the lock run's length is fixed in
        reference cycles. The loop bench tunes only the bands it can visit, the sampling instant is found by
        false position, the divider's edges are bisected to 10%, and each vco band runs in one process.
-     - The CPU time of each bench, recorded in the README from the CI run: about 256 CPU-minutes in the run
-       of f6aa352 on a machine shared with other runs, and about 170 where single-bench runs on a quieter
-       machine stand in, against the 180 held; listed as open until a CI run on a machine of its own.
-
+     - The CPU time of each bench, recorded in the README from the CI run of e0f6d3c, on a machine of its
+       own: about 106 CPU-minutes (256 in the run of f6aa352), the largest bench run 16 CPU-minutes (the loop
+       bench at ff_cold), and 26 minutes for the whole CI run on 8 threads. The loop bench has since taken
+       the specification's two-run form (DR33).
 
 Review of the landed loop
 -------------------------
@@ -304,7 +305,9 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
        CPU-minutes once the loop bench has its two-run form).
-     - The CPU time of each bench, recorded in the README from the CI run.
+     - The CPU time of each bench, recorded in the README from the CI run of e0f6d3c on a machine of its
+       own: about 106 CPU-minutes against the 100 held, 92 where single runs on the quiet machine stand in.
+       The excess stays open as ``signoff_cpu_time`` in ``signoff/pending``.
    * - DR29
      - A DC bias on the varactor gates that keeps their oxide within 1.95 V moves every varactor share up by
        0.35 to 0.42 V, out of the 0.45 to 1.25 V control range.
@@ -337,4 +340,10 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - The loop bench takes the specification's two-run form in CI, faults run on the smallest bench that
        shows them, mismatch characteristics are taken once at tt, and no bench run exceeds 20 CPU-minutes.
-     - The CPU time of each bench, recorded in the README from the CI run.
+     - The CI run of e0f6d3c: the loop bench's settling run (behavioural oscillator and dividers, detector
+       path on transistors) and its transistor run started in lock took 808, 827 and 956 s of CPU at tt,
+       ss_hot and ff_cold, every bench run stayed under 16 CPU-minutes, and the mismatch samples of the
+       divider and detector benches run only what their rows judge, at tt. The two analog faults are still
+       judged on the whole vco and model benches at tt (255 and 321 s). A bench of the vco's tuning table
+       alone would show the swapped bits in about half of that, and is not built. The sign-off came to
+       about 106 CPU-minutes, above the 100 held (``signoff_cpu_time``).

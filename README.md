@@ -59,19 +59,22 @@ divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit f6aa352 (the CI run of
-2026-12-21), unless the text names another run. Figures marked schematic come from transistors on the
-kit's models with estimated wire loads, and from div2_scl_a's extracted layout (capacitance only, fingers
-merged) wherever that block is in the deck. Figures marked extracted come from the drawn div2_scl_a alone,
-loaded by div2_scl_b, and figures marked model from the loop model fitted in the same run to block
-simulations at that corner. The jitter is an estimate.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e0f6d3c (the CI run of
+2026-12-21, with nothing else on the machine), unless the text names another run. Figures marked schematic
+come from transistors on the kit's models with estimated wire loads, and from div2_scl_a's extracted layout
+(capacitance only, fingers merged) wherever that block is in the deck. Figures marked extracted come from
+the drawn div2_scl_a alone, loaded by div2_scl_b, and figures marked model from the loop model fitted in the
+same run to block simulations at that corner. The loop bench's settling run holds the detector path on
+transistors with a behavioural oscillator and dividers fitted at the corner (marked settling run), and its
+transistor run the whole deck on transistors, started in lock (marked transistor run). The jitter is an
+estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest frequency of the lowest band | at most 3.92 GHz | 3.636 | 3.483 | 3.807 | schematic | vco |
-| highest frequency of the highest band | at least 4.08 GHz | 4.402 | 4.253 | 4.555 | schematic | vco |
-| least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.6 | schematic | vco |
-| drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 171 | 171 | 234 | schematic | vco |
+| lowest frequency of the lowest band | at most 3.92 GHz | 3.635 | 3.480 | 3.810 | schematic | vco |
+| highest frequency of the highest band | at least 4.08 GHz | 4.399 | 4.248 | 4.553 | schematic | vco |
+| least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.5 | schematic | vco |
+| drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 172 | 184 | 227 | schematic | vco |
 | tank at 95% of its amplitude after EN (the project's own row) | at most 500 ns | 314 | 448 | 120 | schematic | vco |
 | lowest input frequency divided exactly by div2_scl_a | at most 3.0 GHz | 0.151 | 0.144 | 0.159 | extracted | divider |
 | highest input frequency divided exactly | at least 4.5 GHz | 14.0 | 10.8 | 17.1 | extracted | divider |
@@ -79,52 +82,56 @@ simulations at that corner. The jitter is an estimate.
 | the divider rows in the drawn block's own configuration | as above | 0.151, 14.0 | 0.144, 10.8 | 0.159, 17.1 | extracted | divider (div2_scl_a) |
 | cold start from reset to a phase error held within 10 ps | at most 12 us | 6.89 | 7.06 | 7.13 | model | model |
 | relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.832 | 0.736 | 0.760 | model | model |
-| closed-loop bandwidth, the one nearest a limit of 0.73, 1.0 and 1.37 times the fitted gain | 3 to 6 MHz | 5.91 | 3.01 | 3.07 | model | model |
+| closed-loop bandwidth, the one nearest a limit of 0.73, 1.0 and 1.37 times the fitted gain | 3 to 6 MHz | 5.91 | 3.006 | 3.07 | model | model |
 | closed-loop peaking, largest of the same three | at most 2 dB | 1.29 | 1.07 | 1.66 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.739 | 0.629 | 0.844 | model | model |
-| the same (stretch) | at most 1.0 ps | 0.739 | 0.629 | 0.844 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.738 | 0.625 | 0.843 | model | model |
+| the same (stretch) | at most 1.0 ps | 0.738 | 0.625 | 0.843 | model | model |
 | area, coil included (stretch) | none | 0.162 mm2 | 0.162 mm2 | 0.162 mm2 | model | model |
 | 125 MHz reference spur from VCTRL in lock and Kv | at most -42 dBc | -74.7 | -75.7 | -74.1 | schematic | detector |
-| static phase error before trim, ten mismatch samples at tt (stretch) | at most 4 ps | **3.2 to 13.5 in nine; one not measured** | | | schematic | detector |
-| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 4.85 | | | schematic | loop |
-| the same, at every corner | at most 10 ps | 4.85 | 2.14 | 5.99 | schematic | loop |
-| phase error at the first active reference edge | at least 50 ps | 54.3 | 54.4 | 55.4 | schematic | loop |
-| model against transistors after a 10 ps phase step | at most 20 % | **21.02** | **159.3** | **22.20** | both | loop |
-| total power in lock, at tt | at most 40 mW | 17.9 | 15.9 | 19.6 | schematic | loop |
-| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.6 | -62.7 | -56.1 | schematic | loop |
-| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1444 | 1393 | 1376 | schematic | loop |
-| output duty-cycle error (stretch) | at most 2 % | 0.003 | 0.017 | 0.002 | schematic | loop |
-| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.39 | 1.06 | 0.41 | schematic | loop |
+| static phase error before trim, ten mismatch samples at tt (stretch) | at most 4 ps | **3.2 to 18.5, eight beyond 4** | | | schematic | detector |
+| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 1.37 | | | settling run | loop |
+| the same, at every corner | at most 10 ps | 1.37 | 1.52 | 2.08 | settling run | loop |
+| phase error at the first active reference edge | at least 50 ps | 56.9 | 54.0 | 54.7 | settling run | loop |
+| model against transistors after a 10 ps phase step | at most 20 % | **28.2** | **270.3** | **63.7** | transistor run and model | loop |
+| total power in lock, at tt | at most 40 mW | 17.9 | 15.9 | 19.6 | transistor run | loop |
+| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.5 | -54.2 | -55.5 | transistor run | loop |
+| reference cycles without exactly 32 tank crossings and one FB125 edge (the project's own row) | 0 | 0 | 0 | 0 | transistor run | loop |
+| VCTRL turns the way that corrects a 10 ps step (the project's own row) | +1 | +1 | +1 | +1 | transistor run | loop |
+| largest phase error over the 10 cycles in lock before the step (the project's own row) | at most 10 ps | 2.91 | 8.15 | 5.66 | transistor run | loop |
+| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1444 | 1388 | 1376 | transistor run | loop |
+| output duty-cycle error (stretch) | at most 2 % | 0.003 | 0.016 | 0.001 | transistor run | loop |
+| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.55 | **7.39** | 1.97 | transistor run | loop |
 | failed checks of the logic bench | 0 | 0 | | | RTL | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
 | cases run by the logic bench | at least 8 | 16 | | | RTL | logic |
 
 Figures in bold miss their limit. The configuration of the drawn block, `signoff/div2_scl_a.toml`, ended
-SIGNOFF PASS (DRC, LVS, capacitance extraction and its three divider rows), and `signoff/lulsa.toml` ended
-SIGNOFF OPEN with every failure listed in `signoff/pending`. The bandwidth row is taken on the band that the
-search keeps, up to one count above 4.000 GHz at VSEARCH as the logic does. One loop gain then passes at
-every corner with about 1% of loop gain to spare at each end of the common band, because the gain window
-of 0.73 to 1.37 spans nearly the 2:1 of the limits. The discrete loop, which adds the sampling and the
-pulse's delay, reads 6 to 8% higher than the linear loop from which the row is taken (6.51 MHz at tt at
-1.37 times the gain; `doc/failures.rst`). The model's agreement with the transistors and the static phase
-error under mismatch are listed in `signoff/pending`. Not built yet in this run, and listed there too: the
-flow.
+SIGNOFF PASS (DRC, LVS, capacitance extraction, its three divider rows and the missing-via fault), and
+`signoff/lulsa.toml` ended SIGNOFF OPEN with 27 of 31 items met, every failure listed in `signoff/pending`,
+and its three planted faults caught. The bandwidth row is taken on the band that the search keeps, up to one
+count above 4.000 GHz at VSEARCH as the logic does. One loop gain then passes at every corner with about 1%
+of loop gain to spare at each end of the common band (3.006 MHz at ss_hot), because the gain window of 0.73
+to 1.37 spans nearly the 2:1 of the limits. The discrete loop, which adds the sampling and the pulse's
+delay, reads 6 to 8% higher than the linear loop from which the row is taken (6.51 MHz at tt at 1.37 times
+the gain; `doc/failures.rst`). The model's agreement with the transistors, the static phase error under
+mismatch, the transistor run's drift at ss_hot and the periodic jitter there are listed in
+`signoff/pending`. Not built yet in this run, and listed there too: the flow.
 
 ### Figures that moved
 
-Against the CI run of 1d8610d, three changes landed: the drawn div2_scl_a in every deck that holds it, the
-oscillator's tail mirror diode split into eight copies (for the jitter), and the bias core at 100 uA with
-its start-up kick. The divider moved most. The extracted wiring adds 18 to 19 fF to each latch output
-against the 2 to 4 fF that the schematic's estimates assumed, so the highest input frequency fell from 19.3,
-14.9 and 23.7 GHz to 14.0, 10.8 and 17.1 GHz (27 to 28%), and the lowest from 0.205, 0.205 and 0.228 GHz to
-0.151, 0.144 and 0.159 GHz. The band edges fell by 8 to 18 MHz (floor 3.646, 3.491 and 3.818 GHz before),
-about as much as the drawn block's load lowered them in the layout's own comparison
-(`doc/div2_scl_a_layout.rst`), and the drift room rose from 152, 153 and 211 mV. The loop's largest error
-over the last 20 cycles moved from 4.22, 2.27 and 5.45 ps to 4.85, 2.14 and 5.99 ps, the model's agreement
-from 21.57, 156.9 and 24.55% to 21.02, 159.3 and 22.20%, and total power at tt from 17.3 to 17.9 mW. Cold
-start moved by -0.15 to +0.13 us, relock at tt from 0.744 to 0.832 us, the area from 0.150 to 0.162 mm2, and
-bandwidth, peaking and the tank's spur by less than 0.03 MHz, 0.01 dB and 0.4 dB. Apart from the divider's
-own figures, these moves were not split by cause.
+Against the CI run of f6aa352 the circuits are unchanged. The benches were shortened, and the loop bench took
+its two-run form. The lock rows now come from the settling run, whose behavioural oscillator has no varactor
+capacitance at VCTRL and settles at 1.17, 1.29 and 1.97 ps against 3.14 ps and more on transistors, so the
+largest error fell from 4.85, 2.14 and 5.99 ps to 1.37, 1.52 and 2.08 ps. Power, swing and duty stayed
+within 0.1 mW, 6 mV and 0.015%. The tank's spur at ss_hot rose from -62.7 to -54.2 dBc and the periodic
+jitter from 0.39, 1.06 and 0.41 ps to 0.55, 7.39 and 1.97 ps, read now over the ten cycles in lock right
+after the start, where the oscillator is still settling (at ss_hot most of all). The model's agreement moved
+from 21.0, 159.3 and 22.2% to 28.2, 270.3 and 63.7%. The vco bench's runs are shorter and take a 5 ps step,
+which moved the band edges by up to 5 MHz, Kv at the lock point by up to 6 MHz/V, and the drift room from
+171, 171 and 234 mV to 172, 184 and 227 mV (`doc/failures.rst`). The jitter estimate's 16 kicks moved it by
+0.1 to 0.5%. Every divider and detector figure, and the model's cold start, relock, bandwidth and peaking,
+are the same as before, and the detector's fifth mismatch sample, which stopped the bench before, now gives
+18.5 ps.
 
 ### Detector and pump
 
@@ -138,14 +145,13 @@ since the tank's loading makes a spur that VCTRL does not show (DR13), and is ab
 The static phase error is the phase at which the pump's net charge per cycle is zero, from the effective
 sampling instant, both held for tens of cycles because the sampler's coupling capacitors carry part of each
 sample into the next. It is 2.37, 3.34 and 2.70 ps without mismatch. In the ten mismatch samples at tt it
-was 3.2 to 13.5 ps in nine, seven of them beyond the stretch row's 4 ps. The fifth sample's bench stopped
-because its characteristic was still linear at the early end of the fixed sweep. Its stepped sweep puts the
-pump's zero about 21 ps from the instant. The miss comes from the pump's small output mirrors, whose
-mismatch leaves an offset charge that only a held phase error cancels. Output mirrors about sixteen times
-larger in area that still settle within the pulse, or an offset trim, would remove it. The linear range
-about the lock point is 56.5, 53.7 and 47.8 ps, and a tank 10 ps early or late draws a correcting charge of
-+0.95 and +1.14 fC at tt (+0.72 and +0.88 fC at ss_hot, +1.13 and +1.27 fC at ff_cold), each printed
-positive when it corrects (DR1).
+is 3.2 to 18.5 ps, eight of them beyond the stretch row's 4 ps. A mismatch sample runs only the oscillator,
+the characteristic and the steady runs that the static error needs. The miss comes from the pump's small
+output mirrors, whose mismatch leaves an offset charge that only a held phase error cancels. Output mirrors
+about sixteen times larger in area that still settle within the pulse, chopping or an offset trim would
+remove it. The linear range about the lock point is 56.5, 53.7 and 47.8 ps, and a tank 10 ps early or late
+draws a correcting charge of +0.95 and +1.14 fC at tt (+0.72 and +0.88 fC at ss_hot, +1.13 and +1.27 fC at
+ff_cold), each printed positive when it corrects (DR1).
 
 ### Jitter estimate
 
@@ -153,63 +159,94 @@ The model bench estimates the jitter at every corner (`doc/jitter_estimate.rst`)
 impulse sensitivity function comes from 16 kicks of 20 fC at spread phases in one transient at the lock
 band and voltage, and every source's spectrum from `.noise` at its bias, flicker included. The
 sampler, pump, filter resistor and reference buffer each go through their own transfer function from the
-model. The tail mirror's upconverted flicker dominates (657, 475 and 794 fs alone), then the pump (263,
+model. The tail mirror's upconverted flicker dominates (656, 470 and 793 fs alone), then the pump (263,
 311 and 233 fs) and the filter resistor (208, 266 and 161 fs). `doc/phase_noise.png` shows the phase
 noise by source at tt. ngspice's devices are silent in transient, so no noiseless transient's jitter is
 given as random jitter. The loop bench's periodic jitter is deterministic.
 
 ### Oscillator and divider
 
-Kv at the lock point is -585, -600 and -549 MHz/V at tt, ss_hot and ff_cold. The search chooses band 4, 6
-and 1, and the lock voltage is 0.948, 0.813 and 1.013 V against a VSEARCH of 0.945, 0.837 and 1.035 V. The tank's differential amplitude
-at the lock point is 1.30, 1.17 and 1.36 V. The varactors' wells sit on VDD, so the supply pushes the
-frequency by +134, +126 and +106 MHz/V at the lock band. The room below and above VSEARCH, which the search
-needs, is 150 and 125 MHz at tt, 176 and 100 MHz at ss_hot and 113 and 151 MHz at ff_cold (vco bench).
-From EN the tank reaches 95% of its amplitude in 314, 448 and 120 ns, inside the sequencer's start-up wait
-of 512 ns, because the bias core's start-up circuit kicks it on at once.
+Kv at the lock point is -581, -595 and -544 MHz/V at tt, ss_hot and ff_cold. The search chooses band 4, 6
+and 1, and the lock voltage is 0.946, 0.803 and 1.021 V against a VSEARCH of 0.945, 0.837 and 1.035 V. The
+tank's differential amplitude at the lock point is 1.31, 1.17 and 1.36 V. The varactors' wells sit on VDD,
+so the supply pushes the frequency by +135, +123 and +108 MHz/V at the lock band. The room below and above
+VSEARCH, which the search needs, is 150 and 124 MHz at tt, 174 and 101 MHz at ss_hot and 113 and 146 MHz at
+ff_cold (vco bench). From EN the tank reaches 95% of its amplitude in 314, 448 and 120 ns, inside the
+sequencer's start-up wait of 512 ns, because the bias core's start-up circuit kicks it on at once. The vco
+bench reads each tuning point over 6.4 ns after 12 ns of settling at a 5 ps step, two ngspice processes for
+the 56 points of the table. The frequency is then within about 2 MHz of a 28 ns reading at tt and 7 MHz at
+ss_hot and ff_cold, where the varactor gates' bias still recovers (`doc/failures.rst`).
 
 The divider bench drives div2_scl_a like the tank, at the amplitude and common mode of a vco_lc run on its
 coil in the same bench, through half the coil's loss resistance (201 to 241 ohm a side). It scans away from
-4 GHz until the divider fails on each side, and bisects each edge to 10%. The least drive that divides at
-4 GHz, found to 20 mV, is 134, 137 and 146 mV of differential peak on the drawn block, against a tank
-amplitude of 1.32, 1.10 and 1.43 V (135 to 146 mV in the five mismatch samples at tt).
+4 GHz until the divider fails on each side, and bisects each edge to 10%, every point in one ngspice
+process. The scans settle for 2 ns and count 32 input cycles above 4 GHz and 64 below it. The least drive
+that divides at 4 GHz, found to 20 mV after 10 ns of settling, is 134, 137 and 146 mV of differential peak
+on the drawn block, against a tank amplitude of 1.32, 1.10 and 1.43 V. A mismatch sample runs only the tank,
+the 4 GHz point and the high scan, whose edge the mismatch row judges.
 
 ### Loop
 
-The loop bench measures the blocks it needs at the corner (the band that the search keeps, its lock
-voltage, Kv, the sampling instant and the detector characteristic), corrects the preset with one to three
-whole-deck runs until the oscillator is within 0.5 MHz of 4.000 GHz at the handover (41 ns), and starts the
-sub-sampling path with the first active sample about 55 ps late. After 90 reference cycles the reference's
-phase steps by 10 ps, inside the detector's linear limits (-16.1 to +34.8 ps about the lock point at tt),
-and the run goes on for 60 cycles. The lock rows are read over the last 20 of them. The phase error is
-taken from the detector's effective sampling instant, found at the tank's own amplitude and common mode,
-which lies 14.3, 21.7 and 9.1 ps before the sampler gate's VDD/2 crossing.
+The whole transistor loop from a 55 ps start to lock took 26 CPU-minutes at tt on the quiet design
+machine, 37 to 45 a corner in earlier CI runs and 78 on a slower machine of the same kind, past the 30 a
+corner that the specification allows, so the loop bench takes the specification's two-run form. Both runs start from the block measurements that the bench makes at its own corner (the band
+that the search keeps, its tuning curve, the tank's amplitude and common mode, the sampling instant and the
+detector characteristic), and the phase error is always taken from the detector's effective sampling
+instant, which lies 14.3, 21.7 and 9.1 ps before the sampler gate's VDD/2 crossing.
+
+The settling run holds the detector path of `lulsa_top` on transistors (ref_buffer, sspd, pulser, gm_pump
+and loop_filter, fed from `bias`, with the reference through 50 ohm and the pad). The oscillator is the
+Verilog-A `vco_behavioural`, whose frequency is a fourth-order polynomial in VCTRL fitted through the kept
+band's nine measured points (largest miss 0.31, 1.35 and 0.18 MHz), at the measured amplitude and common mode, driving
+the tank nodes through the 100 ohm source of the detector characteristic, with the divider and output
+buffer inputs as a measured capacitance (71.4, 73.7 and 69.6 fF a side). XSPICE dividers make FB125, CLK_REF2 and CLK_FB2.
+VCTRL and C1 start at the fitted curve's 4.000 GHz point, the first active sample comes about 55 ps late,
+and the run goes on for 90 reference cycles of pull-in and 20 held cycles at a 10 ps step limit. The lock
+rows and the start error come from this run. The behavioural oscillator puts no varactor capacitance on
+VCTRL, and the model has none either (`model_transistor_loop` in `signoff/pending`).
+
+The transistor run is the whole `lulsa_top` deck at reltol 1e-4, started in lock. Whole-deck starts with the
+sub-sampling path off find the preset (C1) and a lift of VCTRL above it by Broyden's method, until the
+oscillator settles within 0.1 MHz of 4.000 GHz and VCTRL meets C1 within 0.5 mV at the handover. The lift
+replaces the charge that the tank's start draws from VCTRL through the varactors (69.8, 37.7 and 113.5 mV). The reference
+is then placed so that the first active error equals the pump's zero, and the run holds 5 cycles before the
+handover, 10 cycles in lock, a 10 ps reference phase step and 24 cycles of response. Power, output swing and
+duty, the periodic jitter and the tank's spur are read over the 10 cycles in lock. The tank makes exactly 32
+rising crossings and FB125 rises exactly once in every active cycle (`count_errors`), and after the step
+VCTRL turns, against its trend over the four cycles before, the way that corrects the error for Kv < 0
+(`correction_sign`).
+
+At ss_hot the oscillator is still speeding up when the transistor run hands over: about 1 to 2 MHz over the
+first 100 ns, with VCTRL held, while the varactor gates' and the bank switches' bias recover through their
+feed resistors from the tank's start. The error rises from 2.2 to 8.1 ps in the cycles before the step and,
+after it, runs on to -20 ps instead of returning, although VCTRL turns the right way at once
+(`correction_error_falls` is 0 there). The periodic jitter over the same cycles, 7.4 ps, is that drift, not a
+pattern at the reference. Both are listed in `signoff/pending`. The model's step response differs from the
+transistors' by 28.2, 270.3 and 63.7% of the step. Started near lock, the transistors recover from the step more
+slowly than the model (at tt the error 8 edges after the step is -5.2 ps against the model's -2.3 ps), which
+the missing varactor capacitance and sampler memory of the model explain (DR19).
+
+The whole transistor lock run of before stays as `make loop-whole CORNER=...` (the preset, a start about
+55 ps late, 90 cycles of pull-in, the 10 ps step and 60 cycles of response). Its run at tt on commit a85647e
+(`signoff sim` of the loop bench of that commit, which is the same chain, on a quiet design machine) gave a
+largest error of 4.85 ps over the last 20 cycles, a start of 54.3 ps, 17.9 mW, a tank spur of -54.6 dBc,
+1444 mV of swing, 0.003% of duty error, 0.39 ps of periodic jitter and a model agreement of 21.02%, the
+figures of the CI run of f6aa352, in 1570 s of CPU (1276 s in the lock run). It was not run at ss_hot or
+ff_cold in this version.
 
 Every whole-deck run is solved at reltol 1e-4. At ngspice's default of 1e-3 the Newton iterations at VCTRL
 stopped within about 1 mV, and the charge left at each time point acted as a leak of tens of nA, which the
-loop read as several ps of static error that moved with the solver's path (a 10 ps step moved the settled
-error by 3 ps at tt). At 1e-4 the error before the step settled at 2.76 ps at tt and 4.91 ps at ff_cold
-in the CI run of 1d8610d, against a pump zero of 2.42 and 2.43 ps, and at 3.14 and 5.18 ps against 2.61
-and 2.64 ps in this run (`doc/failures.rst`, loop bench). At ss_hot the pull-in from 54 ps
-overshoots and is still under way at the step (error -17.3 ps, spread 10.5 ps over the 20 cycles before
-it), so the comparison with the model there compares two different starts. At tt and ff_cold the model
-and the transistors differ by 21.0% and 22.2% of the step. The transistors overshoot more and settle
-more slowly than the model. The model's C2 is the filter's alone (0.81 pF), while the varactors add about
-1 pF at VCTRL, and the sampler's AC coupling holds part of each change for some 50 to 130 ns; neither is in
-the model yet. The bench's `first_correction_mv` reads VCTRL at the first two sampling instants, where it
-rides on the varactors' ripple and on its return to C1, so it does not show the correction's sign. The sign
-is shown by the model bench's characteristic, whose slope at the lock point is negative at every corner
-(-0.110, -0.089 and -0.134 fC/ps), and by the pull-in itself. The lock transient at tt is in
-`doc/lock_transient.png`, plotted by `benches/plot_lock.py` from an earlier CI run's loop bench (the run of
-3855693, at the default tolerance and on the pump before its last re-set), and the tuning curves at the
-three corners are in `doc/tuning_curves.png`, plotted by `benches/plot_tuning.py` from `signoff sim` runs
-of the vco bench on the same oscillator.
+loop read as several ps of static error that moved with the solver's path (`doc/failures.rst`, loop bench).
+The lock transient at tt in `doc/lock_transient.png` is plotted by `benches/plot_lock.py` from an earlier CI
+run's whole lock run (the run of 3855693, at the default tolerance and on the pump before its last re-set),
+and the tuning curves at the three corners in `doc/tuning_curves.png` by `benches/plot_tuning.py` from
+`signoff sim` runs of the vco bench on the same oscillator.
 
 The loop bench was also run at four corners that cross process, supply, temperature and the passives
-(`make crossings`, `doc/crossings.rst`, on the pump before its last re-set and at the default tolerance).
-It locked at ss_cold, ff_hot and ss_rc_low, missed the lock row at ff_hot by 0.5 ps, and slipped cycles at
-ff_rc_high, where the varactor gates' bias was still settling at the handover. Each case is listed in
-`signoff/pending`.
+(`make crossings`, `doc/crossings.rst`, on the pump before its last re-set, at the default tolerance and in
+its whole form). It locked at ss_cold, ff_hot and ss_rc_low, missed the lock row at ff_hot by 0.5 ps, and
+slipped cycles at ff_rc_high, where the varactor gates' bias was still settling at the handover. Each case is
+listed in `signoff/pending`.
 
 ### Logic
 
@@ -232,30 +269,31 @@ gives the cold-start row.
 
 ### CPU time
 
-Each bench's CPU time in the CI run of f6aa352, from the figures that the benches print (ngspice and the
-scripts). Other runs shared the machine at the lowest priority (a load of 12 to 20 on 8 threads), and the
-benches' CPU times rose by 1.3 to 2 times against `signoff sim` runs of the same commit on a quieter
-machine, which are given in brackets.
+Each bench's CPU time in the CI run of e0f6d3c, from the figures that the benches print (ngspice and, for
+the loop bench, the script as well). Nothing else ran on the machine, but signoff ran up to eight bench runs
+at once on its 8 threads, and single `signoff sim` runs on the quiet machine took 10 to 20% less (the loop
+bench at tt 701 s against 808 s, the vco bench about 210 s against 252 s).
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 696 s (428 s) | 685 s | 725 s | 3, and 1 more at tt for the swapped-bits fault (694 s) | 47 min |
-| divider | 200 s (96 to 114 s), 157 to 199 s a mismatch sample | 170 s | 239 s | 3 and 5 mismatch samples | 25 min |
-| divider, drawn block's configuration | 200 s | 171 s | 236 s | 3 | 10 min |
-| detector | 73 s (45 s), 70 to 79 s a mismatch sample | 75 s | 79 s | 3 and 10 mismatch samples | 15 min |
-| model, with the jitter estimate | 565 s (360 s) | 595 s | 597 s | 3, and 1 more at tt for the pump-mirror fault (568 s) | 39 min |
-| loop | 2208 s | 2266 s | 2692 s | 3 | 119 min |
-| logic | under 1 min | | | 1, and 1 more for the reversed-search fault | 1 min |
+| vco | 252 s | 238 s | 261 s | 3, and 1 more at tt for the swapped-bits fault (255 s) | 16.8 min |
+| divider | 76 s, 21 to 24 s a mismatch sample | 73 s | 94 s | 3 and 5 mismatch samples | 5.9 min |
+| divider, drawn block's configuration | 83 s | 75 s | 108 s | 3 | 4.4 min |
+| detector | 55 s, 40 to 48 s a mismatch sample | 52 s | 53 s | 3 and 10 mismatch samples | 9.8 min |
+| model, with the jitter estimate | 376 s | 382 s | 381 s | 3, and 1 more at tt for the pump-mirror fault (321 s) | 24.4 min |
+| loop | 808 s | 827 s | 956 s | 3 | 43.2 min |
+| logic | 44 s | | | 1, and 1 more for the reversed-search fault | 1.5 min |
 
-The loop bench's 2208 s at tt split into 351 s of block runs, 126 s of preset runs and 1708 s for the lock
-run of 155 reference cycles at reltol 1e-4 (1377 s in the CI run of 1d8610d). The simulation adds up to
-about 256 CPU-minutes in this run. Where the quieter runs stand in for each bench, and the CI run of
-1d8610d for the loop bench, it comes to about 170, inside the 180 to which the sign-off is held so that CI
-fits its 120 minutes on a machine of 2 cores. The faults are judged at tt alone, on project rows that
-repeat a row of the specification there. The whole run took 82 minutes on 8 threads, and the unit tests
-23 s. A first CI run of the same commit, with the other runs at normal priority, failed: the loop bench at
-tt reached its time-out of 60 minutes of wall time before its lock run ended. The sign-off's CPU time
-stays open in `signoff/pending` until a CI run on a machine of its own shows it.
+The loop bench's 808 s at tt split into 205 s of block runs, 109 s for the settling run of 115 reference
+cycles, 131 s for three preset runs and 363 s for the transistor run of 39 cycles. Its slowest corner,
+ff_cold, took 956 s with five preset runs (298 s), so no bench run comes near 20 CPU-minutes, and each
+bench's time-out (`minutes` in `signoff/lulsa.toml`) is about three times its slowest run or more. The
+logic bench prints no CPU time, and its figure is from `make logic` on the same commit. The simulation adds
+up to about 106 CPU-minutes, against 256 in the CI run of f6aa352, and single runs on the quiet machine sum
+to about 92. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
+The faults are judged at tt alone, on project rows that repeat a row of the specification there. The whole
+CI run took 26 minutes on 8 threads (the drawn block's configuration 113 s, the loop's 1426 s), and the
+unit tests 16 s.
 
 ## Running it
 
@@ -264,9 +302,9 @@ Verilog, Verilator, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a run whose
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-On a fresh machine, the lock run at the typical corner (the main job) is
+On a fresh machine, the loop bench at the typical corner (the main job) is
 
-    python3 -m pip install -r requirements.txt && make loop
+    python3 -m pip install -r requirements.txt && make build loop
 
 and the unit tests pass with
 
@@ -274,7 +312,8 @@ and the unit tests pass with
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run` for every configuration in `signoff/`.
 `make vco`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one corner
-(`CORNER=ss_hot`, for example), and `make logic` runs the logic bench. `make layout` draws div2_scl_a in
+(`CORNER=ss_hot`, for example), and `make logic` runs the logic bench. `make loop-whole` runs the whole
+transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt). `make layout` draws div2_scl_a in
 Magic and extracts it into `build/` (`doc/div2_scl_a_layout.rst`), and `make build` does the same. `make tank-pattern` runs the sampler's load bench,
 `make crossings` runs the blocks' shortest benches at the corner crossings (`doc/crossings.rst`), and
 `make plots` remakes the PNG files in `doc/` from fresh runs (`make layout-plot` and `make
