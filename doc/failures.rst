@@ -513,8 +513,14 @@ Oscillator still speeding up at ss_hot
    brought the largest error in lock from 21.6 to 8.1 ps, but the drift is slower than that limit assumes.
    After the step the error runs on to -20 ps rather than returning, and the periodic jitter over the ten
    cycles in lock reads 7.4 ps. The five cycles before the handover are too few to settle these nodes, and
-   more would lengthen every preset run as well. No fix was made, and the case is listed in the pending
-   list.
+   more would lengthen every preset run as well. A scratch run of the transistor run's deck at ss_hot with
+   SS_EN held low for 400 ns (ngspice, outside sign-off) showed the frequency rising from 1.1 MHz below
+   4.000 GHz at 48 ns to 1.6 MHz above it at 288 ns, with VCTRL held within 0.5 mV. The varactor gates
+   recover from -51 mV within about 100 ns, but the sampler's bias node NB falls from 407 to 391 mV during
+   the tank's start and recovers to 417 mV only after some 250 ns, and the frequency follows it. Starting
+   NB and the coupling nodes at their late levels with ``.ic`` (a second scratch run) did not remove the
+   drift, because the tank's start pulls them down again. A stiffer NB, or a start long enough for NB to
+   recover, is the likely fix. None was made, and the case is listed in the pending list.
 
 Correction's sign hidden by the drift
    The correction's sign was first read from C1 over the three cycles after the step, which at ss_hot moved
