@@ -134,9 +134,13 @@ def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
     ])
 
 
-def simulate(name, crossing, tank=(TANK_AMPLITUDE, TANK_COMMON), max_steps=MAX_STEPS):
+def simulate(name, crossing, tank=(TANK_AMPLITUDE, TANK_COMMON), max_steps=MAX_STEPS, after_fall=None):
+    """The sampler's run, a reference cycle past the clock's last fall, or after_fall past it when given."""
     supply = spice.vdd()
-    stop = REFERENCE_DELAY + (SETTLE_CYCLES + 1.5) * REFERENCE_PERIOD
+    if after_fall is None:
+        stop = f"{REFERENCE_DELAY + (SETTLE_CYCLES + 1.5) * REFERENCE_PERIOD}"
+    else:
+        stop = f"{REFERENCE_DELAY + (SETTLE_CYCLES + 0.5) * REFERENCE_PERIOD + after_fall:.6e}"
     for max_step in max_steps:
         try:
             result = spice.run(name, bench(crossing, supply, *tank), f"tran {STEP} {stop} 0 {max_step}", VECTORS,

@@ -482,25 +482,6 @@ def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
     return np.array(first) * 1e-12 + skew, np.array(second) * 1e-12 + skew
 
 
-def sampler_run(name, crossing, tank):
-    """detector.simulate's run and figures, ended after the held window instead of a reference cycle later."""
-    supply = spice.vdd()
-    fall = detector.REFERENCE_DELAY + (detector.SETTLE_CYCLES + 0.5) * detector.REFERENCE_PERIOD
-    stop = fall + SKEW_RUN_AFTER_FALL
-    circuit = detector.bench(crossing, supply, *tank)
-    for max_step in detector.MAX_STEPS:
-        try:
-            result = spice.run(name, circuit, f"tran {detector.STEP} {stop:.6e} 0 {max_step}", detector.VECTORS,
-                               options=detector.OPTIONS)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == detector.MAX_STEPS[-1]:
-                raise
-    time = result["scale"]
-    fall = detector.measured_fall(time, result["v(clk)"], supply)
-    return result, fall, detector.tank_delay(time, result["v(vp)"], result["v(vn)"], fall)
-
-
 def measure_skew(tank):
     """The clock fall to the effective sampling instant, where the held HP-HN is zero, by false position.
 
@@ -526,7 +507,8 @@ def measure_skew(tank):
             steps.append((calibration_delay, calibration_held))
             return calibration_held
         crossing = state["fall"] + delay_ps * 1e-12 - state["lag"]
-        result, fall, delay = sampler_run(f"skew_{delay_ps:+.3f}ps", crossing, tank)
+        result, fall, delay = detector.simulate(f"skew_{delay_ps:+.3f}ps", crossing, tank,
+                                                after_fall=SKEW_RUN_AFTER_FALL)
         value = held_of(result, fall)
         steps.append((delay, value))
         return value

@@ -167,13 +167,13 @@ def fake_sampler(monkeypatch, calibration_delay, skew, lag=30 * PS, offset=0.9 *
     state = {"result": sampler_run(calibration_delay, skew), "fall": FALL, "lag": lag}
     crossings = []
 
-    def simulate(name, crossing, tank):
+    def simulate(name, crossing, tank, after_fall=None):
         crossings.append(crossing)
         delay = crossing - FALL + lag + offset
         return sampler_run(delay, skew), FALL, delay
 
     monkeypatch.setattr(bench.detector, "calibration", lambda tank: state)
-    monkeypatch.setattr(bench, "sampler_run", simulate)
+    monkeypatch.setattr(bench.detector, "simulate", simulate)
     return crossings
 
 
