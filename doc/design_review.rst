@@ -306,7 +306,7 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
        CPU-minutes once the loop bench has its two-run form).
      - The CPU time of each bench, recorded in the README from the CI run of e0f6d3c on a machine of its
-       own: about 106 CPU-minutes against the 100 held, 92 where single runs on the quiet machine stand in.
+       own: about 106 CPU-minutes against the 100 held, 90 where single runs on the quiet machine stand in.
        The excess stays open as ``signoff_cpu_time`` in ``signoff/pending``.
    * - DR29
      - A DC bias on the varactor gates that keeps their oxide within 1.95 V moves every varactor share up by

@@ -916,7 +916,7 @@ Sign-off above its 100 CPU-minute budget
    of e0f6d3c, alone on the machine, came to about 106 CPU-minutes of simulation against the 100 held:
    loop 43, model 24 with its fault, vco 17 with its fault, detector 10, divider 6 and its drawn block's
    configuration 4. signoff ran up to eight bench runs at once on 8 threads there, and single runs on the
-   quiet machine took 10 to 20% less (about 92 in all). The largest remaining shares are the loop bench's
+   quiet machine took 10 to 30% less (about 90 in all). The largest remaining shares are the loop bench's
    preset runs (131 to 298 s a corner), its block runs (about 200 s a corner, most of them the detector
    characteristic that the model's step response needs), the two faults' whole vco and model benches (576
    s), and the detector's ten mismatch samples (431 s). Still open.

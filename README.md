@@ -271,8 +271,9 @@ gives the cold-start row.
 
 Each bench's CPU time in the CI run of e0f6d3c, from the figures that the benches print (ngspice and, for
 the loop bench, the script as well). Nothing else ran on the machine, but signoff ran up to eight bench runs
-at once on its 8 threads, and single `signoff sim` runs on the quiet machine took 10 to 20% less (the loop
-bench at tt 701 s against 808 s, the vco bench about 210 s against 252 s).
+at once on its 8 threads, and single `signoff sim` runs on the quiet machine took 10 to 30% less (the loop
+bench at tt 701 s against 808 s, the vco bench about 210 s against 252 s, the model bench 259 s against
+376 s).
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
@@ -290,7 +291,7 @@ ff_cold, took 956 s with five preset runs (298 s), so no bench run comes near 20
 bench's time-out (`minutes` in `signoff/lulsa.toml`) is about three times its slowest run or more. The
 logic bench prints no CPU time, and its figure is from `make logic` on the same commit. The simulation adds
 up to about 106 CPU-minutes, against 256 in the CI run of f6aa352, and single runs on the quiet machine sum
-to about 92. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
+to about 90. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
 The faults are judged at tt alone, on project rows that repeat a row of the specification there. The whole
 CI run took 26 minutes on 8 threads (the drawn block's configuration 113 s, the loop's 1426 s), and the
 unit tests 16 s.
