@@ -507,8 +507,7 @@ Residual drift from the preset's tolerance
 
 Oscillator still speeding up at ss_hot
    At ss_hot the oscillator keeps speeding up after the handover with VCTRL held, by about 1 to 2 MHz over
-   the first 100 ns, while the varactor gates (about 21 kohm to VSS) and the off bank switches' nodes
-   recover from the tank's start. VCTRL, the tank's amplitude and common mode and the supply current are
+   the first 100 ns. VCTRL, the tank's amplitude and common mode and the supply current are
    steady by then. Taking the preset's offset as the limit of the last three reference cycles' offsets
    brought the largest error in lock from 21.6 to 8.1 ps, but the drift is slower than that limit assumes.
    After the step the error runs on to -20 ps rather than returning, and the periodic jitter over the ten

@@ -216,15 +216,15 @@ rising crossings and FB125 rises exactly once in every active cycle (`count_erro
 VCTRL turns, against its trend over the four cycles before, the way that corrects the error for Kv < 0
 (`correction_sign`).
 
-At ss_hot the oscillator is still speeding up when the transistor run hands over: about 1 to 2 MHz over the
-first 100 ns, with VCTRL held, while the varactor gates' and the bank switches' bias recover through their
-feed resistors from the tank's start. The error rises from 2.2 to 8.1 ps in the cycles before the step and,
+At ss_hot the oscillator is still speeding up when the transistor run hands over, by about 2.8 MHz over
+the first 300 ns with VCTRL held. Scratch runs tie most of it to the sampler's bias node NB, which the
+tank's start pulls down by about 16 mV and which recovers over some 250 ns (`doc/failures.rst`). The error rises from 2.2 to 8.1 ps in the cycles before the step and,
 after it, runs on to -20 ps instead of returning, although VCTRL turns the right way at once
 (`correction_error_falls` is 0 there). The periodic jitter over the same cycles, 7.4 ps, is that drift, not a
 pattern at the reference. Both are listed in `signoff/pending`. The model's step response differs from the
 transistors' by 28.2, 270.3 and 63.7% of the step. Started near lock, the transistors recover from the step more
 slowly than the model (at tt the error 8 edges after the step is -5.2 ps against the model's -2.3 ps), which
-the missing varactor capacitance and sampler memory of the model explain (DR19).
+fits the varactor capacitance at VCTRL and the sampler's memory that the model leaves out (DR19).
 
 The whole transistor lock run of before stays as `make loop-whole CORNER=...` (the preset, a start about
 55 ps late, 90 cycles of pull-in, the 10 ps step and 60 cycles of response). Its run at tt on commit a85647e
