@@ -294,7 +294,8 @@ up to about 106 CPU-minutes, against 256 in the CI run of f6aa352, and single ru
 to about 90. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
 The faults are judged at tt alone, on project rows that repeat a row of the specification there. The whole
 CI run took 26 minutes on 8 threads (the drawn block's configuration 113 s, the loop's 1426 s), and the
-unit tests 16 s.
+unit tests 16 s. A second CI run, of 9784ca3 after a refactor of the skew runs, gave every figure
+of the table identically, in about 108 CPU-minutes and 28 minutes of wall time.
 
 ## Running it
 
