@@ -342,7 +342,8 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        shows them, mismatch characteristics are taken once at tt, and no bench run exceeds 20 CPU-minutes.
      - The CI run of e0f6d3c: the loop bench's settling run (behavioural oscillator and dividers, detector
        path on transistors) and its transistor run started in lock took 808, 827 and 956 s of CPU at tt,
-       ss_hot and ff_cold, every bench run stayed under 16 CPU-minutes, and the mismatch samples of the
+       ss_hot and ff_cold (891, 932 and 1136 s in a second CI run, of 9784ca3), every bench run stayed under 16
+       CPU-minutes in the first run and under 19 in the second, and the mismatch samples of the
        divider and detector benches run only what their rows judge, at tt. The two analog faults are still
        judged on the whole vco and model benches at tt (255 and 321 s). A bench of the vco's tuning table
        alone would show the swapped bits in about half of that, and is not built. The sign-off came to

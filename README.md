@@ -287,8 +287,9 @@ bench at tt 701 s against 808 s, the vco bench about 210 s against 252 s, the mo
 
 The loop bench's 808 s at tt split into 205 s of block runs, 109 s for the settling run of 115 reference
 cycles, 131 s for three preset runs and 363 s for the transistor run of 39 cycles. Its slowest corner,
-ff_cold, took 956 s with five preset runs (298 s), so no bench run comes near 20 CPU-minutes, and each
-bench's time-out (`minutes` in `signoff/lulsa.toml`) is about three times its slowest run or more. The
+ff_cold, took 956 s with five preset runs (298 s), the largest bench run of the sign-off. The same run took
+1136 s in the second CI run below, so the loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60
+minutes, three times that, and every other bench's is about three times its slowest run or more. The
 logic bench prints no CPU time, and its figure is from `make logic` on the same commit. The simulation adds
 up to about 106 CPU-minutes, against 256 in the CI run of f6aa352, and single runs on the quiet machine sum
 to about 90. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
