@@ -918,7 +918,9 @@ Sign-off above its 100 CPU-minute budget
    quiet machine took 10 to 30% less (about 90 in all). The largest remaining shares are the loop bench's
    preset runs (131 to 298 s a corner), its block runs (about 200 s a corner, most of them the detector
    characteristic that the model's step response needs), the two faults' whole vco and model benches (576
-   s), and the detector's ten mismatch samples (431 s). Still open.
+   s), and the detector's ten mismatch samples (431 s). A second CI run, of 9784ca3, gave the same figures in
+   about 108 CPU-minutes, with the loop bench at ff_cold at 1136 s, near the 20 CPU-minutes held for one
+   bench run. Still open.
 
 Corner crossings
 ----------------
