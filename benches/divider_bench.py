@@ -153,11 +153,6 @@ def run_span(frequency, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
     return period / STEPS_PER_CYCLE, settle, settle + cycles * period
 
 
-def is_error(line):
-    lowered = line.lower()
-    return lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered
-
-
 class Session:
     """The divider deck held in one ngspice process; each point alters the clock sources and runs again.
 
@@ -202,7 +197,7 @@ class Session:
             if line.strip() == marker:
                 break
             answer.append(line)
-        errors = [line.strip() for line in answer if is_error(line)]
+        errors = [line.strip() for line in answer if spice.is_error(line)]
         if errors:
             self.log.flush()
             raise spice.SimulationError(f"ngspice failed ({errors[0]}); see {self.log.name}")

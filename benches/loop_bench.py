@@ -32,8 +32,8 @@ HANDOVER_CYCLES = 5
 HANDOVER = REFERENCE_DELAY + HANDOVER_CYCLES * REFERENCE_PERIOD
 PRESET_STEPS = 4
 PRESET_TOLERANCE_HZ = 0.5e6
-# a run started in lock needs the oscillator ten times nearer: 0.18 MHz left the phase drifting by 0.1 ps a
-# cycle through the cycles before the step at tt
+# a run started in lock needs the oscillator five times nearer: 0.18 MHz left the phase drifting by 0.1 ps
+# a cycle through the cycles before the step at tt
 LOCKED_TOLERANCE_HZ = 0.1e6
 LOCKED_STEPS = 8
 GAP_TOLERANCE = 0.5e-3

@@ -47,6 +47,12 @@ def is_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+def is_error(line):
+    """True for a line of ngspice's output that voids a run."""
+    lowered = line.lower()
+    return lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered
+
+
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):
     header, netlist = corner_files()
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -73,8 +79,7 @@ def run(name, circuit, analysis, vectors, folder=None, options="", includes=()):
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower() or "timestep too small" in line.lower()]
+    errors = [line for line in text.splitlines() if is_error(line)]
     if process.returncode != 0 or errors or not data.is_file():
         detail = errors[0] if errors else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({detail}); see {log}")

@@ -209,9 +209,9 @@ def test_clock_alter_carries_the_source_values():
 
 
 def test_error_lines_are_found():
-    assert bench.is_error("Error: no such vector v(qx)")
-    assert bench.is_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
-    assert not bench.is_error("Using SPARSE 1.3 as Direct Linear Solver")
+    assert bench.spice.is_error("Error: no such vector v(qx)")
+    assert bench.spice.is_error("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not bench.spice.is_error("Using SPARSE 1.3 as Direct Linear Solver")
 
 
 STUBS = """
