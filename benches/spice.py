@@ -53,11 +53,21 @@ def is_error(line):
     return lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered
 
 
+# KLU in place of ngspice's default sparse solver: the same waveforms to within a few uV on the whole-loop deck,
+# in 6 to 15% less CPU time on the loop, sampler and oscillator decks (doc/failures.rst, "Sign-off run time")
+SOLVER = "klu"
+
+
+def options_line(options=""):
+    """The deck's .options line: the solver, then the run's own options."""
+    return " ".join([".options", SOLVER, options]).strip()
+
+
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):
     header, netlist = corner_files()
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
-    lines += [circuit.strip(), f".options {options}" if options else "", ".control",
+    lines += [circuit.strip(), options_line(options), ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               analysis, f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end", ""]
     return "\n".join(lines)

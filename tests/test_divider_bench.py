@@ -220,12 +220,18 @@ rp ckp vss 1meg
 rn ckn vss 1meg
 rqp qp vss 10k
 rqn qn vss 10k
+* the bias input sinks its current, as the block's mirror does; a node fed by a current source alone would
+* leave the matrix singular, which KLU solves into nonsense on every node
+rb ibias vss 10k
 .ends
 .subckt div2_scl_b ckp ckn qp qn ibias vdd vss
 rp ckp vss 1meg
 rn ckn vss 1meg
 rqp qp vss 10k
 rqn qn vss 10k
+* the bias input sinks its current, as the block's mirror does; a node fed by a current source alone would
+* leave the matrix singular, which KLU solves into nonsense on every node
+rb ibias vss 10k
 .ends
 .subckt cml2cmos inp inn out vdd vss
 rp inp vss 1meg
