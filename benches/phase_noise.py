@@ -87,7 +87,8 @@ def run_raw(name, circuit, steps, options="", includes=()):
     header, netlist = spice.corner_files()
     lines = [name, f".include {header}", f".include {netlist}"]
     lines += [f".include {spice.ROOT / path}" for path in includes]
-    lines += [circuit.strip(), spice.options_line(options), ".control", "set num_threads=1",
+    # ngspice runs .noise with its own sparse solver only
+    lines += [circuit.strip(), spice.options_line(options, solver=""), ".control", "set num_threads=1",
               "set filetype=ascii", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *steps, "quit",
               ".endc", ".end", ""]
     deck.write_text("\n".join(lines))

@@ -58,9 +58,10 @@ def is_error(line):
 SOLVER = "klu"
 
 
-def options_line(options=""):
-    """The deck's .options line: the solver, then the run's own options."""
-    return " ".join([".options", SOLVER, options]).strip()
+def options_line(options="", solver=SOLVER):
+    """The deck's .options line: the solver, then the run's own options. An empty solver keeps ngspice's own."""
+    settings = " ".join(part for part in (solver, options) if part)
+    return f".options {settings}" if settings else ""
 
 
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):

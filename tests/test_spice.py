@@ -11,6 +11,8 @@ import spice  # noqa: E402
 def test_options_line_puts_the_solver_before_the_runs_own_options():
     assert spice.options_line("method=trap reltol=1e-4") == ".options klu method=trap reltol=1e-4"
     assert spice.options_line() == ".options klu"
+    assert spice.options_line("method=trap", solver="") == ".options method=trap"
+    assert spice.options_line(solver="") == ""
 
 
 @pytest.fixture
