@@ -170,10 +170,7 @@ def calibration(tank=(TANK_AMPLITUDE, TANK_COMMON), max_steps=MAX_STEPS):
     key = corner_key(tank) if max_steps == MAX_STEPS else (corner_key(tank), max_steps)
     if key not in _cache:
         guess = REFERENCE_DELAY + (SETTLE_CYCLES + 0.5) * REFERENCE_PERIOD + 0.2e-9
-        name = "detector_calibration" + tank_label(tank)
-        if max_steps != MAX_STEPS:
-            name += f"_{max_steps[0] * 1e12:g}ps"
-        result, fall, delay = simulate(name, guess, tank, max_steps)
+        result, fall, delay = simulate("detector_calibration" + tank_label(tank), guess, tank, max_steps)
         _cache[key] = {"result": result, "fall": fall, "lag": delay - (guess - fall)}
     return _cache[key]
 
@@ -301,14 +298,14 @@ def sweep_bench(points, supply, tank, vctrl):
     ])
 
 
-def sweep(name, delays, tank, vctrl, skew, max_steps=MAX_STEPS):
+def sweep(name, delays, tank, vctrl, skew):
     """Pump charge per reference cycle for tank crossings delays (seconds) after the clock's falling crossing.
 
     The first delay is held for SETTLE_CYCLES cycles before the measured ones. Returns the phase errors
     (pin crossing against the effective sampling instant, clock fall plus skew), the charges, the held
     differences and the pulse width of the first measured cycle.
     """
-    result, clock_offset, cycles = sweep_run(name, delays, tank, vctrl, max_steps)
+    result, clock_offset, cycles = sweep_run(name, delays, tank, vctrl)
     return cycle_figures(result, spice.vdd(), clock_offset, cycles, skew)
 
 

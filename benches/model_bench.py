@@ -48,10 +48,6 @@ SKEW_BRACKET_PS = (-50.0, 30.0)
 SKEW_TOLERANCE_PS = 0.5
 # a skew run ends this long after the clock's nominal fall, once the held window has closed
 SKEW_RUN_AFTER_FALL = 4.5e-9
-# the characteristic's step limit: at tt its slope at the lock point reads -0.10988, -0.10997 and -0.11025 fC/ps
-# at 1, 2 and 4 ps and its zero 2.608, 2.610 and 2.637 ps, and the 4 ps runs take under half the 2 ps runs' CPU
-# time (doc/failures.rst, "Sign-off run time"); 2 ps is the fallback for a collapsed step
-CHARACTERISTIC_MAX_STEPS = (4e-12, 2e-12)
 
 # loop filter fit
 FILTER_BIAS_OHMS = 1e9
@@ -539,10 +535,8 @@ def straddled_zero(steps):
 
 def characteristic(pool, tank, vctrl, skew):
     halves = sweep_delays(skew)
-    # the calibration at the characteristic's step limit, before the two runs that share it
-    detector.calibration(tank, CHARACTERISTIC_MAX_STEPS)
-    jobs = [pool.submit(detector.sweep, f"characteristic_{index}", delays, tank, vctrl, skew,
-                        CHARACTERISTIC_MAX_STEPS) for index, delays in enumerate(halves)]
+    jobs = [pool.submit(detector.sweep, f"characteristic_{index}", delays, tank, vctrl, skew)
+            for index, delays in enumerate(halves)]
     parts = [job.result() for job in jobs]
     phase = np.concatenate([part[0] for part in parts])
     charge = np.concatenate([part[1] for part in parts])
