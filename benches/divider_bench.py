@@ -211,6 +211,7 @@ class Session:
         data.unlink(missing_ok=True)
         self.command(clock_alter("vclkp", frequency, amplitude / 2, self.common),
                      clock_alter("vclkn", frequency, -amplitude / 2, self.common),
+                     spice.save_line(VECTORS),
                      f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                      f"wrdata {data.name} " + " ".join(VECTORS),
                      "destroy all")

@@ -1,6 +1,7 @@
 """ngspice runs for the bench scripts, at the corner that signoff sets."""
 
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -64,12 +65,22 @@ def options_line(options="", solver=SOLVER):
     return f".options {settings}" if settings else ""
 
 
+def save_line(vectors):
+    """A save of the written vectors when each is a node voltage or a branch current, else nothing.
+
+    Without it ngspice keeps every node at every step, about a tenth of a whole-loop run's CPU time.
+    """
+    if vectors and all(re.fullmatch(r"[vi]\([^(),\s]+\)", vector) for vector in vectors):
+        return "save " + " ".join(vectors)
+    return ""
+
+
 def deck_text(title, circuit, analysis, vectors, data_file, options="", includes=()):
     header, netlist = corner_files()
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
     lines += [circuit.strip(), options_line(options), ".control",
-              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", save_line(vectors),
               analysis, f"wrdata {data_file} " + " ".join(vectors), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -194,8 +194,7 @@ def start_time(time, vdiff):
 
 def simulate_start(band, vctrl, loads, includes):
     vectors = ["v(vp)", "v(vn)"]
-    analysis = (f"save {' '.join(vectors)}\n"
-                f"tran {START_STEP_SECONDS:.6g} {START_STOP_SECONDS:.6g} 0 {START_STEP_SECONDS:.6g}")
+    analysis = f"tran {START_STEP_SECONDS:.6g} {START_STOP_SECONDS:.6g} 0 {START_STEP_SECONDS:.6g}"
     with SIMULATOR_SLOTS:
         data = spice.run(f"start_b{band}", start_circuit(band, vctrl, loads), analysis, vectors,
                          options="method=trap", includes=includes)
@@ -280,8 +279,7 @@ def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, set
     if missing:
         folder = spice.work_folder()
         files = [folder / f"{run_name(*job, temp, supply_offset)}.dat" for job in missing[:-1]]
-        # keep only the written vectors: ngspice would store every node at every step, 6% of the run's time
-        steps = f"save {' '.join(VECTORS)}\n" + run_steps(missing, analysis(settle), files, VECTORS)
+        steps = run_steps(missing, analysis(settle), files, VECTORS)
         with SIMULATOR_SLOTS:
             last = spice.run(name, bench_circuit(*missing[0], loads, temp, supply_offset), steps, VECTORS,
                              options="method=trap", includes=includes)

@@ -34,3 +34,10 @@ def test_a_run_with_the_solver_gives_a_known_divider_and_rc_charge(stub_corner):
     index = abs(result["scale"] - 2e-9).argmin()
     assert result["v(mid)"][index] == pytest.approx(1.2 * (1 - 0.3679), rel=0.01)
     assert ".options klu" in (stub_corner / "runs" / "divider.sp").read_text()
+
+
+def test_only_plain_voltages_and_currents_are_saved():
+    assert spice.save_line(["v(xtop.vp)", "i(vsupply)"]) == "save v(xtop.vp) i(vsupply)"
+    assert spice.save_line(["v(vp)", "real(v(vctrl))"]) == ""
+    assert spice.save_line(["v(vp,vn)"]) == ""
+    assert spice.save_line([]) == ""

@@ -425,7 +425,6 @@ def fake_ngspice(calls, folder):
 
     def run(name, circuit, analysis, vectors, options="", includes=()):
         calls.append(name)
-        assert analysis.splitlines()[0] == "save " + " ".join(vectors)
         vctrl = float(re.search(r"^vctrl vctrl 0 (\S+)", circuit, re.M).group(1))
         for line in analysis.splitlines():
             if line.startswith("tran"):
