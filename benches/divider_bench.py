@@ -176,7 +176,7 @@ class Session:
         self.count = 0
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.command()
+        self.command(spice.save_line(VECTORS))
 
     def command(self, *lines):
         """Send lines and read ngspice's answer up to an echoed marker; an error line raises."""
@@ -211,7 +211,6 @@ class Session:
         data.unlink(missing_ok=True)
         self.command(clock_alter("vclkp", frequency, amplitude / 2, self.common),
                      clock_alter("vclkn", frequency, -amplitude / 2, self.common),
-                     spice.save_line(VECTORS),
                      f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
                      f"wrdata {data.name} " + " ".join(VECTORS),
                      "destroy all")
