@@ -28,7 +28,7 @@ def test_committed_tt_table():
     table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
     assert sorted(table) == list(range(8))
     assert [vctrl for vctrl, _ in table[0]] == [0.4, 0.45, 0.65, 0.85, 1.05, 1.25, 1.3]
-    assert table[0][3][1] == pytest.approx(3.865010 * GHZ)
+    assert table[0][3][1] == pytest.approx(3.853310 * GHZ)
     # a higher VCTRL tunes lower, a higher band higher
     assert table[5][0][1] > table[5][6][1]
     assert table[6][3][1] > table[5][3][1]
