@@ -34,9 +34,12 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 BANDS = tuple(range(8))
 COLUMNS = ("band", "vctrl_v", "frequency_ghz")
 
-# oscillators that no band tunes to 4 GHz: far above it, and just above the reach of band 0
+# oscillators that no band tunes to 4 GHz: far above it, and band 0's floor 1.3, 1.6, 1.9 and 2.7 counts of
+# the short window above it
 NO_BAND_SHIFT_HZ = 700e6
 EDGE_BAND_LOWEST_HZ = 4.04e9
+EDGE_TABLES = {"no_band_edge": EDGE_BAND_LOWEST_HZ, "no_band_edge_4050": 4.050e9, "no_band_edge_4060": 4.060e9,
+               "no_band_edge_4085": 4.085e9}
 
 # flat bands 44 MHz apart with band 3 at 4.001 GHz and band 4 at 4.045 GHz, and band 2 at exactly 4.000 GHz
 RESOLUTION_BAND3_HZ = 4.001e9
@@ -51,13 +54,21 @@ CASES = (
     ("corner_ff_cold", "ff_cold"),
     ("no_band", "no_band"),
     ("no_band_edge", "no_band_edge"),
+    ("no_band_edge_4050", "no_band_edge_4050"),
+    ("no_band_edge_4060", "no_band_edge_4060"),
+    ("no_band_edge_4085", "no_band_edge_4085"),
     ("stopped_feedback", "tt"),
     ("reset_every_state", "tt"),
     ("dropouts", "tt"),
     ("return_20mhz", "tt"),
     ("return_60mhz", "tt"),
     ("return_125mhz", "tt"),
+    ("two_returns_125mhz", "tt"),
+    ("two_returns_20mhz", "tt"),
+    ("error_in_lock", "tt"),
     ("missing_edges", "tt"),
+    ("short_dropouts", "tt"),
+    ("feedback_stops_in_hold", "tt"),
     ("return_phases", "tt"),
     ("phase_sweep", "tt"),
     ("count_resolution", "resolution"),
@@ -259,7 +270,8 @@ def tables(work):
     levels = {corner: read_vsearch(path) for corner, path in sources.items()}
     built = dict(corners)
     built["no_band"] = shifted(corners["tt"], NO_BAND_SHIFT_HZ)
-    built["no_band_edge"] = edge_table(corners["tt"])
+    for name, lowest_hz in EDGE_TABLES.items():
+        built[name] = edge_table(corners["tt"], lowest_hz)
     built["resolution"] = resolution_table()
     paths = {}
     for name, table in built.items():

@@ -45,20 +45,20 @@ module lulsa_ctrl
   logic enable, restart, band_override;
   logic [BAND_BITS-1:0] band_value;
   state_t state;
-  logic lor_seen, lor_clear;
+  logic lor_flag, lor_seen, lor_clear, locked_state;
   logic [COUNT_BITS-1:0] count;
 
   regs u_regs (
     .clk(clk_ref2), .rst_n(rst_ref_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable, .restart, .band_override, .band_value,
-    .band, .locked, .lol, .lor(lor_seen), .cal_fail, .state, .count
+    .band, .locked(locked_state), .lol, .lor(lor_seen), .cal_fail, .state, .count
   );
 
   // loss of reference
   ref_monitor u_ref_monitor (
     .clk_ref2, .rst_ref_n, .clk_fb2, .rst_fb_n,
-    .clear(lor_clear), .lor, .lor_seen
+    .clear(lor_clear), .lor, .flag(lor_flag), .lor_seen
   );
 
   // feedback count
@@ -83,6 +83,26 @@ module lulsa_ctrl
     .valid, .close, .slow, .good, .bad
   );
 
+  // short windows in LOCKED, beside the long ones, so that an error of RELOCK_ERROR acts within two of them
+  logic check_start, check_busy, check_ready, check_dead, check_void, check_slow, check_bad;
+  logic [COUNT_BITS-1:0] check_count;
+  logic unused_check_long, unused_check_valid, unused_check_close, unused_check_good;
+
+  fb_counter u_check_counter (
+    .clk_ref2, .rst_ref_n,
+    .start(check_start), .long_window(1'b0), .abort,
+    .busy(check_busy), .ready(check_ready), .dead(check_dead), .count(check_count),
+    .void_window(check_void), .result_long(unused_check_long),
+    .clk_fb2, .rst_fb_n, .lor
+  );
+
+  lock_detect u_check_detect (
+    .clk(clk_ref2), .rst_n(rst_ref_n), .clear(detect_clear),
+    .ready(check_ready), .void_window(check_void), .long_window(1'b0), .count(check_count),
+    .valid(unused_check_valid), .close(unused_check_close), .slow(check_slow), .good(unused_check_good),
+    .bad(check_bad)
+  );
+
   // band search
   logic search_start, search_done, search_outside, search_ready;
   logic [BAND_BITS-1:0] search_band;
@@ -105,12 +125,15 @@ module lulsa_ctrl
     .search_band, .search_done, .search_outside, .search_start,
     .busy, .dead, .valid, .close, .slow, .good, .bad,
     .window_start, .window_long, .abort, .detect_clear,
+    .check_busy, .check_dead, .check_slow, .check_bad, .check_start,
     .state, .en, .preset, .fll_en(fll_on), .ss_en(ss_on), .band,
-    .locked, .lol, .cal_fail
+    .locked(locked_state), .lol, .cal_fail
   );
 
-  // lor drops both pumps at once, without waiting for the stopped CLK_REF2
-  assign fll_en = fll_on && !lor;
-  assign ss_en = ss_on && !lor;
+  // lor drops both pumps and locked at once through the flag, without waiting for the stopped CLK_REF2, and
+  // the flag holds them low until HOLD
+  assign fll_en = fll_on && !lor_flag;
+  assign ss_en = ss_on && !lor_flag;
+  assign locked = locked_state && !lor_flag;
 
 endmodule

@@ -5,9 +5,10 @@ module ref_monitor
   input  logic rst_ref_n,
   input  logic clk_fb2,
   input  logic rst_fb_n,
-  input  logic clear,      // CLK_REF2 domain, held by the sequencer in HOLD
+  input  logic clear,      // CLK_REF2 domain, high in HOLD, FAIL and IDLE
   output logic lor,        // CLK_FB2 domain
-  output logic lor_seen    // CLK_REF2 domain, set at once by lor, released two cycles after clear
+  output logic flag,       // set at once by lor, cleared by clear on CLK_REF2; gates the pumps and locked
+  output logic lor_seen    // flag through two flops on CLK_REF2
 );
 
   localparam int QUIET_BITS = $clog2(LOR_FB2_CYCLES + 1);
@@ -60,10 +61,11 @@ module ref_monitor
       end
     end
 
-  // flag into the CLK_REF2 domain, set through a copy of lor kept for asynchronous use alone; it acts while
-  // CLK_REF2 is stopped, and every D input is already high when it falls, so the release can't upset a flop
-  logic started, flag;
-  logic [1:0] flag_sync;
+  // loss-of-reference flag on CLK_REF2
+  // lor_set is its one asynchronous input, so it is cleared synchronously (CLK_REF2 runs two cycles with
+  // rst_ref_n low before the sequencer leaves reset). Its release is a hazard only while clear is high, since
+  // elsewhere D is already high, and there the pumps and locked are low already.
+  logic started;
 
   always_ff @(posedge clk_ref2 or negedge rst_ref_n)
     if (!rst_ref_n)
@@ -71,18 +73,17 @@ module ref_monitor
     else
       started <= 1'b1;
 
-  // cleared synchronously, since the set is these flops' one asynchronous input; CLK_REF2 runs for two cycles
-  // with rst_ref_n low before the sequencer leaves reset, which clears them in time
   always_ff @(posedge clk_ref2 or posedge lor_set)
     if (lor_set)
       flag <= 1'b1;
     else if (!started || clear)
       flag <= 1'b0;
 
-  always_ff @(posedge clk_ref2 or posedge lor_set)
-    if (lor_set)
-      flag_sync <= 2'b11;
-    else if (!started)
+  // ordinary synchroniser, since lor can rise in any phase of a running CLK_REF2
+  logic [1:0] flag_sync;
+
+  always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+    if (!rst_ref_n)
       flag_sync <= '0;
     else
       flag_sync <= {flag_sync[0], flag};

@@ -33,6 +33,13 @@ module sequencer
   output logic                 abort,
   output logic                 detect_clear,
 
+  // short windows beside the long ones in LOCKED
+  input  logic                 check_busy,
+  input  logic                 check_dead,
+  input  logic                 check_slow,
+  input  logic                 check_bad,
+  output logic                 check_start,
+
   // outputs, all registered
   output state_t               state,
   output logic                 en,
@@ -56,7 +63,8 @@ module sequencer
   logic [1:0] trial, trial_next;
   logic upward, upward_next;
   logic locked_next, lol_next, cal_fail_next;
-  logic relapses, relapses_next, give_up;
+  logic relapses, relapses_next, give_up, error_slow;
+  logic excused, excused_next;
   logic search_start_next;
 
   // after a failed FLL run the neighbour in the direction of the error is tried first, then the other one
@@ -92,7 +100,9 @@ module sequencer
     cal_fail_next = cal_fail;
     search_start_next = 1'b0;
     relapses_next = relapses;
+    excused_next = excused;
     give_up = 1'b0;
+    error_slow = slow;
 
     if (!enable) begin
       next = S_IDLE;
@@ -106,6 +116,8 @@ module sequencer
     end else if (lor_seen && state != S_IDLE && state != S_FAIL && state != S_HOLD) begin
       next = S_HOLD;
       resume_next = resume_of(state);
+      timer_next = '0;
+      locked_next = 1'b0;
     end else begin
       case (state)
         S_IDLE: begin
@@ -188,36 +200,45 @@ module sequencer
           end else if (dead) begin
             next = S_FAIL;
           end else if (good) begin
-            locked_next = 1'b1;
-            lol_next = 1'b0;
+            // locked waits for a good long window in LOCKED, since short windows within one count pass an
+            // oscillator held 30 to 60 MHz off at a rail
             next = S_LOCKED;
           end else if (bad || (valid && windows == WINDOWS_BITS'(FLL_WINDOWS_MAX - 1))) begin
-            // the FLL again only on counts that are off, never while they are within one
-            lol_next = lol || locked;
-            locked_next = 1'b0;
+            // the FLL again only on counts that are off, never while they are within one. RELOCK is
+            // entered only from lock, so its way back to the FLL is a loss of lock.
+            lol_next = lol || state == S_RELOCK;
             windows_next = '0;
             next = S_FLL;
+            if (excused)
+              excused_next = 1'b0;
+            else if (relapses)
+              give_up = 1'b1;
+            else
+              relapses_next = 1'b1;
           end else if (valid) begin
             windows_next = windows + 1'b1;
           end
 
         S_LOCKED:
-          if (dead) begin
+          if (dead || check_dead) begin
             next = S_FAIL;
-          end else if (bad) begin
+          end else if (bad || check_bad) begin
             lol_next = 1'b1;
             locked_next = 1'b0;
             windows_next = '0;
-            // a band that loses lock twice without holding a long window in between counts as a failed
-            // FLL run, since a short window can't tell an oscillator held 30 MHz off at a rail
-            if (relapses == 1'b1) begin
+            error_slow = check_bad ? check_slow : slow;
+            next = S_FLL;
+            if (excused)
+              excused_next = 1'b0;
+            else if (relapses)
               give_up = 1'b1;
-            end else begin
+            else
               relapses_next = 1'b1;
-              next = S_FLL;
-            end
           end else if (valid && close) begin
             relapses_next = 1'b0;
+            excused_next = 1'b0;
+            locked_next = 1'b1;
+            lol_next = 1'b0;
           end
 
         S_HOLD:
@@ -226,6 +247,13 @@ module sequencer
             timer_next = '0;
             windows_next = '0;
             search_start_next = resume == S_SEARCH;
+            // the first return to the FLL after a dropout from lock is not counted, until a good long window
+            excused_next = resume == S_RELOCK;
+          end else if (timer == TIMER_BITS'(HOLD_TIMEOUT_CYCLES - 1)) begin
+            // CLK_REF2 runs and lor stays, so CLK_FB2 has stopped
+            next = S_FAIL;
+          end else begin
+            timer_next = timer + 1'b1;
           end
 
         S_FAIL:
@@ -236,22 +264,23 @@ module sequencer
       endcase
     end
 
-    // next band after a failed FLL run
+    // next band after a failed FLL run, or after a second return to the FLL without a good long window
     if (give_up) begin
       windows_next = '0;
       timer_next = '0;
       relapses_next = 1'b0;
+      excused_next = 1'b0;
       next = S_PRESET;
       if (band_override || trial == 2'd2) begin
         next = S_FAIL;
       end else if (trial == 2'd0) begin
-        upward_next = slow;
-        if (slow ? base != BAND_TOP : base != '0) begin
+        upward_next = error_slow;
+        if (error_slow ? base != BAND_TOP : base != '0) begin
           trial_next = 2'd1;
-          band_next = slow ? base + 1'b1 : base - 1'b1;
-        end else if (slow ? base != '0 : base != BAND_TOP) begin
+          band_next = error_slow ? base + 1'b1 : base - 1'b1;
+        end else if (error_slow ? base != '0 : base != BAND_TOP) begin
           trial_next = 2'd2;
-          band_next = slow ? base - 1'b1 : base + 1'b1;
+          band_next = error_slow ? base - 1'b1 : base + 1'b1;
         end else begin
           next = S_FAIL;
         end
@@ -285,6 +314,7 @@ module sequencer
       trial <= '0;
       upward <= 1'b0;
       relapses <= 1'b0;
+      excused <= 1'b0;
       band <= '0;
       locked <= 1'b0;
       lol <= 1'b0;
@@ -304,6 +334,7 @@ module sequencer
       trial <= trial_next;
       upward <= upward_next;
       relapses <= relapses_next;
+      excused <= excused_next;
       band <= band_next;
       locked <= locked_next;
       lol <= lol_next;
@@ -325,8 +356,9 @@ module sequencer
     window_long = state == S_LOCKED;
     window_start = !busy && !abort && (state == S_FLL || state == S_TRACK || state == S_LOCKED
                    || (state == S_RELOCK && timer == TIMER_BITS'(RELOCK_WAIT_CYCLES)));
+    check_start = !check_busy && !abort && state == S_LOCKED;
     detect_clear = abort;
-    lor_clear = state == S_HOLD;
+    lor_clear = state == S_HOLD || state == S_FAIL || state == S_IDLE;
   end
 
 endmodule

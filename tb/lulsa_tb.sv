@@ -85,16 +85,20 @@ module lulsa_tb;
   state_t state;
   assign state = dut.u_sequencer.state;
 
-  int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, ss_rises = 0;
+  int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, locked_rises = 0, ss_rises = 0;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
+  real locked_fall_time = -1.0, locked_rise_time = -1.0, lor_rise_time = -1.0, hold_time = -1.0;
   int handover_errors = 0;
-  real worst_ss_delay = 0.0, worst_fll_delay = 0.0;
+  real worst_ss_delay = 0.0, worst_fll_delay = 0.0, worst_locked_delay = 0.0;
   int fll_stops = 0;
   int ss_stops = 0;
+  int locked_stops = 0;
 
   always @(state)
-    if (state == S_HOLD)
+    if (state == S_HOLD) begin
       hold_entries++;
+      hold_time = $realtime;
+    end
   always @(posedge fll_en) begin
     fll_rises++;
     fll_rise_time = $realtime;
@@ -106,11 +110,69 @@ module lulsa_tb;
   end
   always @(negedge ss_en) ss_fall_time = $realtime;
   always @(posedge lol) lol_rises++;
-  always @(posedge lor) lor_rises++;
-  always @(negedge locked) if (rst_n) locked_falls++;
+  always @(posedge lor) begin
+    lor_rises++;
+    lor_rise_time = $realtime;
+  end
+  always @(negedge locked)
+    if (rst_n) begin
+      locked_falls++;
+      locked_fall_time = $realtime;
+    end
+  always @(posedge locked)
+    if (rst_n) begin
+      locked_rises++;
+      locked_rise_time = $realtime;
+    end
+
+  // locked is high in LOCKED alone, and never rises on the entry into LOCKED
+  int locked_outside = 0, quick_locks = 0;
+
+  always @(negedge clk_ref2)
+    if (dut.rst_ref_n === 1'b1 && locked === 1'b1 && state != S_LOCKED)
+      locked_outside++;
+
+  always @(posedge clk_ref2) begin : lock_kind
+    state_t from;
+    logic was;
+    from = state;
+    was = dut.locked_state;
+    #0.01;
+    if (dut.rst_ref_n === 1'b1 && was === 1'b0 && dut.locked_state === 1'b1 && from != S_LOCKED)
+      quick_locks++;
+  end
+
+  // every change of state must be one that the sequencer is designed to make
+  function automatic bit legal_change(input state_t from, input state_t to);
+    if (to == S_IDLE || to == S_STARTUP)
+      return 1'b1;
+    case (from)
+      S_STARTUP:         return to == S_SEARCH || to == S_PRESET || to == S_HOLD;
+      S_SEARCH:          return to == S_FLL || to == S_FAIL || to == S_HOLD;
+      S_PRESET:          return to == S_FLL || to == S_HOLD;
+      S_FLL:             return to == S_SETTLE || to == S_PRESET || to == S_FAIL || to == S_HOLD;
+      S_SETTLE:          return to == S_TRACK || to == S_HOLD;
+      S_TRACK, S_RELOCK: return to == S_LOCKED || to == S_FLL || to == S_PRESET || to == S_FAIL || to == S_HOLD;
+      S_LOCKED:          return to == S_FLL || to == S_PRESET || to == S_FAIL || to == S_HOLD;
+      S_HOLD:            return to == S_SEARCH || to == S_PRESET || to == S_FLL || to == S_RELOCK || to == S_FAIL;
+      default:           return 1'b0;
+    endcase
+  endfunction
+
+  int illegal_changes = 0;
+  state_t last_state = S_IDLE;
+
+  always @(state) begin
+    if (dut.rst_ref_n === 1'b1 && !legal_change(last_state, state)) begin
+      illegal_changes++;
+      $display("note %s: state %0d to %0d at %0.1f ns", case_name, last_state, state, $realtime);
+    end
+    last_state = state;
+  end
 
   // at handover FLL_EN must fall on the edge at which SS_EN rises
   int handovers = 0;
+  int band_handovers [0:7];
 
   always @(posedge ss_en) begin : handover
     real rise;
@@ -118,6 +180,7 @@ module lulsa_tb;
     #0.01;
     if (state == S_TRACK) begin
       handovers++;
+      band_handovers[band]++;
       if (fll_fall_time != rise)
         handover_errors++;
     end
@@ -139,6 +202,12 @@ module lulsa_tb;
   // first window request, a window's close to its count's return, the return to the next request in the
   // same state (in the search and elsewhere), and the first returning reference edge to SS_EN's rise
   localparam real CLK_REF2_NS = 4.0 * REF_HALF;
+  // a window's close to the next request, at most
+  localparam int HANDSHAKE_LIMIT = 7;
+  // LOCKED to locked: the first long window and its handshake
+  localparam real LOCK_PROOF_NS = (LONG_WINDOW_CYCLES + 2 * HANDSHAKE_LIMIT) * CLK_REF2_NS;
+  // a cold start to locked, with room for one more FLL run
+  localparam real START_LOCK_NS = 14000.0 + LOCK_PROOF_NS;
   localparam int LATENCIES = 5;
   localparam int FIRST_WINDOW = 0, COUNT_RETURN = 1, ISSUE = 2, SEARCH_ISSUE = 3, HOLD = 4;
   string latency_names [0:LATENCIES-1];
@@ -160,8 +229,11 @@ module lulsa_tb;
   end
   int holds_timed = 0;
 
+  // a span that a reference stop falls in is left out, since the stop adds time but no CLK_REF2 cycle
   task automatic note_latency(input int kind, input real from_time, input real to_time);
     real cycles;
+    if (ref_stop_time > from_time && ref_stop_time < to_time)
+      return;
     cycles = (to_time - from_time) / CLK_REF2_NS;
     latency_count[kind]++;
     if (cycles < latency_min[kind])
@@ -192,6 +264,28 @@ module lulsa_tb;
     ready_time = $realtime;
     changes_at_ready = state_changes;
     count_returned = 1'b1;
+  end
+
+  real check_request_fall_time = -1.0, check_ready_time = -1.0;
+  bit check_returned = 1'b0;
+  int check_changes_at_ready = -1;
+
+  always @(negedge dut.u_check_counter.request) begin
+    check_request_fall_time = $realtime;
+    check_returned = 1'b0;
+  end
+
+  always @(posedge dut.u_check_counter.ready) begin
+    note_latency(COUNT_RETURN, check_request_fall_time, $realtime);
+    check_ready_time = $realtime;
+    check_changes_at_ready = state_changes;
+    check_returned = 1'b1;
+  end
+
+  always @(posedge dut.u_check_counter.request) begin
+    if (check_returned && check_changes_at_ready == state_changes && state == S_LOCKED)
+      note_latency(ISSUE, check_ready_time, $realtime);
+    check_returned = 1'b0;
   end
 
   always @(posedge dut.u_fb_counter.request) begin
@@ -240,7 +334,10 @@ module lulsa_tb;
       while (!(condition) && $realtime < wait_limit) #2.0; \
     end
 
+  real reset_time = 0.0;
+
   task automatic reset_pulse();
+    reset_time = $realtime;
     rst_n = 1'b0;
     #100.0;
     rst_n = 1'b1;
@@ -277,14 +374,21 @@ module lulsa_tb;
     return vco.table_f[b * vco.POINTS + n - 1];
   endfunction
 
-  // cold start to lock, with the checks every start must pass
+  // cold start to LOCKED within limit_us, and to locked after the first long window there, with the checks
+  // every start must pass
+  real locked_state_us = 0.0;
+
   task automatic cold_start(input real limit_us, output real lock_us);
     real start;
     start = $realtime;
     reset_pulse();
-    `WAIT_FOR(locked === 1'b1 || cal_fail === 1'b1, limit_us * 1000.0)
+    `WAIT_FOR(state == S_LOCKED || cal_fail === 1'b1, limit_us * 1000.0)
+    locked_state_us = ($realtime - start) / 1000.0;
+    check(state == S_LOCKED, $sformatf("no LOCKED within %0.1f us (state %0d, band %0d)", limit_us, state, band));
+    check(locked === 1'b0, "locked on the entry into LOCKED");
+    `WAIT_FOR(locked === 1'b1 || cal_fail === 1'b1, LOCK_PROOF_NS)
     lock_us = ($realtime - start) / 1000.0;
-    check(locked === 1'b1, $sformatf("no lock within %0.1f us (state %0d, band %0d)", limit_us, state, band));
+    check(locked === 1'b1, $sformatf("no locked within a long window of LOCKED (state %0d, band %0d)", state, band));
     check(cal_fail === 1'b0, "cal_fail on a tunable oscillator");
   endtask
 
@@ -302,24 +406,62 @@ module lulsa_tb;
     check(worst < limit_ps, $sformatf("phase error %0.2f ps in lock", worst));
   endtask
 
+  // time that locked stays low after a dropout from lock, from the first returning reference edge
+  int locked_returns = 0;
+  real locked_low_least = 1.0e9, locked_low_latest = 0.0;
+
+  task automatic note_locked_return();
+    real low;
+    low = (locked_rise_time - return_time) / 1000.0;
+    locked_returns++;
+    if (low < locked_low_least)
+      locked_low_least = low;
+    if (low > locked_low_latest)
+      locked_low_latest = low;
+  endtask
+
+  // locked back after a dropout from lock that returned in phase: through RELOCK, with no FLL run and no lol,
+  // and only after a good long window. Without relock_to_locked the check ends in LOCKED, before that window.
+  bit relock_to_locked = 1'b1;
+
+  task automatic check_relock(input state_t interrupted, input int flls, input int lols);
+    if (!relock_to_locked) begin
+      `WAIT_FOR(state == S_LOCKED, 4000.0)
+      check(state == S_LOCKED && locked === 1'b0, $sformatf("not back in LOCKED after a dropout in state %0d",
+            interrupted));
+      check(fll_rises == flls, "FLL_EN rose after a return in phase from lock");
+      check(lol_rises == lols, "lol after a return in phase");
+      return;
+    end
+    `WAIT_FOR(locked === 1'b1, 2.0 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+    check(locked === 1'b1 && state == S_LOCKED, $sformatf("locked not back after a dropout in state %0d", interrupted));
+    check(fll_rises == flls, "FLL_EN rose after a return in phase from lock");
+    check(lol_rises == lols, "lol after a return in phase");
+    if (locked === 1'b1) begin
+      check(locked_rise_time - ss_rise_time >= LONG_WINDOW_CYCLES * CLK_REF2_NS,
+            $sformatf("locked rose %0.2f us after SS_EN, less than a long window",
+                      (locked_rise_time - ss_rise_time) / 1000.0));
+      note_locked_return();
+    end
+  endtask
+
   // a dropout in the state the sequencer is in now; the reference returns in phase
   task automatic dropout_here(input int cycles, input real leak_volts);
     state_t interrupted, resumed;
-    int holds, flls, lols, falls;
-    bit ss_was, fll_was, was_locked;
+    int holds, flls, lols;
+    bit ss_was, fll_was, locked_was;
     real stop;
     interrupted = state;
     holds = hold_entries;
     flls = fll_rises;
     lols = lol_rises;
-    falls = locked_falls;
-    was_locked = locked;
     fork
       drop_reference(cycles);
       begin
         #(next_ref_edge() - $realtime - 0.5);
         ss_was = ss_en;
         fll_was = fll_en;
+        locked_was = locked;
         stop = next_ref_edge();
         #150.0;
         if (ss_was)
@@ -336,6 +478,13 @@ module lulsa_tb;
         if (fll_was)
           check(fll_en === 1'b0 && fll_fall_time - stop <= 100.0,
                 $sformatf("FLL_EN fell %0.1f ns after the stop in state %0d", fll_fall_time - stop, interrupted));
+        if (locked_was)
+          locked_stops++;
+        if (locked_was && locked_fall_time - stop > worst_locked_delay)
+          worst_locked_delay = locked_fall_time - stop;
+        if (locked_was)
+          check(locked === 1'b0 && locked_fall_time - stop <= 100.0,
+                $sformatf("locked fell %0.1f ns after the stop in state %0d", locked_fall_time - stop, interrupted));
         check(lor === 1'b1, "lor not raised during the dropout");
         if (leak_volts != 0.0) begin
           vco.advance();
@@ -350,6 +499,7 @@ module lulsa_tb;
       time_hold();
     if (interrupted != S_HOLD)
       check(hold_entries > holds, $sformatf("no HOLD after a dropout in state %0d", interrupted));
+    check(locked === 1'b0, $sformatf("locked high after HOLD from state %0d", interrupted));
     case (interrupted)
       S_STARTUP:                check(resumed == S_STARTUP, $sformatf("state %0d after HOLD from STARTUP", resumed));
       S_PRESET:                 check(resumed == S_PRESET, $sformatf("state %0d after HOLD from PRESET", resumed));
@@ -359,14 +509,8 @@ module lulsa_tb;
         check(resumed == S_RELOCK, $sformatf("state %0d after HOLD from %0d", resumed, interrupted));
       default: ;
     endcase
-    if (leak_volts == 0.0 && (interrupted == S_LOCKED || interrupted == S_RELOCK || interrupted == S_HOLD)) begin
-      `WAIT_FOR(state == S_LOCKED, 4000.0)
-      check(state == S_LOCKED, $sformatf("not back in LOCKED after a dropout in state %0d", interrupted));
-      check(fll_rises == flls, "FLL_EN rose after a return in phase from lock");
-      check(lol_rises == lols, "lol after a return in phase");
-      if (was_locked)
-        check(locked === 1'b1 && locked_falls == falls, "locked fell across a dropout from lock");
-    end
+    if (leak_volts == 0.0 && (interrupted == S_LOCKED || interrupted == S_RELOCK || interrupted == S_HOLD))
+      check_relock(interrupted, flls, lols);
   endtask
 
   // waits until the open window has run a share of its length in the given state
@@ -384,7 +528,8 @@ module lulsa_tb;
     logic [15:0] status, value;
     cold_start(12.0, lock_us);
     if (locked === 1'b1)
-      $display("note %s: locked after %0.2f us on band %0d", case_name, lock_us, band);
+      $display("note %s: LOCKED after %0.2f us and locked after %0.2f us on band %0d", case_name, locked_state_us,
+               lock_us, band);
     b = band;
     lock_v = vco.lock_voltage(b, TARGET_HZ);
     check(lock_v >= 0.4 && lock_v <= 1.3, $sformatf("band %0d does not reach 4 GHz in its table", b));
@@ -402,7 +547,7 @@ module lulsa_tb;
       reg_read(2'd1, value);
       check(value === {13'd0, band}, $sformatf("BAND reads %h on band %0d", value, band));
       reg_read(2'd3, value);
-      check(value > 16'd120 && value < 16'd136, $sformatf("COUNT reads %0d after the short windows", value));
+      check(value >= 16'd2047 && value <= 16'd2049, $sformatf("COUNT reads %0d after the first long window", value));
 
       // two long windows in lock: no error, no loss
       #(2.2 * LONG_WINDOW_CYCLES * 16.0);
@@ -415,19 +560,46 @@ module lulsa_tb;
     end
   endtask
 
-  // far: every band far above 4 GHz; edge: band 0 ends 40 MHz above it, within a count of the short window,
-  // so the search hands over and the long window has to find the error
-  task automatic case_no_band(input bit far);
-    reset_pulse();
-    `WAIT_FOR(cal_fail === 1'b1, 150000.0)
-    check(cal_fail === 1'b1, $sformatf("no cal_fail (state %0d, band %0d)", state, band));
-    if (far)
-      check(ss_rises == 0, "SS_EN on an oscillator far from every band");
+  // far: every band far above 4 GHz; edge: band 0 ends 1 to 3 counts of the short window above it, and the
+  // rounds through the FLL must end in cal_fail or on a neighbour band that locks, after two returns to the
+  // FLL on each band at most. Whether a window of the FLL reads within one count depends on its phase, so the
+  // edge runs four starts with the dividers moved between them; below two counts some start must hand over,
+  // and above two none can.
+  task automatic case_no_band(input bit far, input bit hands_over);
+    int searched, starts, rounds, handed;
+    starts = far ? 1 : 4;
+    handed = 0;
+    for (int start = 0; start < starts; start++) begin
+      vco.shift_divider(9.7 * start);
+      foreach (band_handovers[b])
+        band_handovers[b] = 0;
+      rounds = ss_rises;
+      reset_pulse();
+      `WAIT_FOR(state == S_FLL || cal_fail === 1'b1, 20000.0)
+      searched = band;
+      `WAIT_FOR(cal_fail === 1'b1 || locked === 1'b1, 150000.0)
+      rounds = ss_rises - rounds;
+      if (far || locked !== 1'b1) begin
+        check(cal_fail === 1'b1, $sformatf("no cal_fail (state %0d, band %0d)", state, band));
+        check(state == S_FAIL, "not in FAIL");
+        $display("note %s: start %0d, %0d handovers, cal_fail %0.2f us after the reset on band %0d", case_name, start,
+                 rounds, ($realtime - reset_time) / 1000.0, band);
+      end else begin
+        check(band == searched + 1 || band == searched - 1,
+              $sformatf("locked on band %0d, the search ended on %0d", band, searched));
+        check(vco.lock_voltage(band, TARGET_HZ) >= 0.4, $sformatf("locked on band %0d, which misses 4 GHz", band));
+        $display("note %s: start %0d, %0d handovers, locked %0.2f us after the reset on band %0d", case_name, start,
+                 rounds, ($realtime - reset_time) / 1000.0, band);
+      end
+      foreach (band_handovers[b])
+        check(band_handovers[b] <= 2, $sformatf("%0d handovers on band %0d, more than two", band_handovers[b], b));
+      if (rounds > 0)
+        handed++;
+    end
+    if (hands_over)
+      check(handed > 0, "no start handed over to the sub-sampling path");
     else
-      $display("note %s: %0d handovers, lol raised %0d times before cal_fail", case_name, ss_rises, lol_rises);
-    check(locked === 1'b0, "locked on an oscillator that no band tunes");
-    check(state == S_FAIL, "not in FAIL");
-    $display("note %s: cal_fail at %0.2f us on band %0d", case_name, $realtime / 1000.0, band);
+      check(handed == 0, "a start handed over to the sub-sampling path");
   endtask
 
   task automatic case_stopped_feedback();
@@ -478,7 +650,7 @@ module lulsa_tb;
     #200.0;
     check(outputs_low(), $sformatf("outputs not low during reset in state %0d", wanted));
     rst_n = 1'b1;
-    `WAIT_FOR(locked === 1'b1, 14000.0)
+    `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
     check(locked === 1'b1 && outputs_known(), $sformatf("no lock after reset in state %0d", wanted));
   endtask
 
@@ -511,7 +683,7 @@ module lulsa_tb;
         reset_pulse();
         wait_window_share(S_SEARCH, 0.05 + 0.3 * point, 10000.0);
         dropout_here(lengths[i], 0.0);
-        `WAIT_FOR(locked === 1'b1, 14000.0)
+        `WAIT_FOR(locked === 1'b1, 40000.0)
         check(locked === 1'b1, "no lock after a dropout in SEARCH");
       end
       for (int point = 0; point < 2; point++) begin
@@ -521,14 +693,14 @@ module lulsa_tb;
           dropout_here(lengths[i], 0.0);
         else
           check(0, "FLL state ended before the dropout point");
-        `WAIT_FOR(locked === 1'b1, 14000.0)
+        `WAIT_FOR(locked === 1'b1, 40000.0)
         check(locked === 1'b1, "no lock after a dropout in FLL");
       end
       reset_pulse();
       `WAIT_FOR(state == S_SETTLE, 12000.0)
       repeat (10) @(posedge clk_ref2);
       dropout_here(lengths[i], 0.0);
-      `WAIT_FOR(locked === 1'b1, 14000.0)
+      `WAIT_FOR(locked === 1'b1, 40000.0)
       check(locked === 1'b1, "no lock after a dropout in SETTLE");
       for (int point = 0; point < 2; point++) begin
         reset_pulse();
@@ -537,14 +709,15 @@ module lulsa_tb;
           dropout_here(lengths[i], 0.0);
         else
           check(0, "TRACK state ended before the dropout point");
-        `WAIT_FOR(locked === 1'b1, 14000.0)
+        `WAIT_FOR(locked === 1'b1, 40000.0)
         check(locked === 1'b1, "no lock after a dropout in TRACK");
       end
 
       // from lock: 16 points of the long window, then twice in RELOCK
-      `WAIT_FOR(state == S_LOCKED, 20000.0)
       for (int point = 0; point < 16; point++) begin
+        `WAIT_FOR(locked === 1'b1, 40000.0)
         wait_window_share(S_LOCKED, 0.01 + 0.0615 * point, 40000.0);
+        check(locked === 1'b1, $sformatf("not locked at dropout point %0d", point));
         dropout_here(lengths[i], 0.0);
       end
       for (int point = 0; point < 2; point++) begin
@@ -574,7 +747,7 @@ module lulsa_tb;
     check(state == S_PRESET, "PRESET not reached");
     dropout_here(lengths[0], 0.0);
     check(state == S_PRESET, "PRESET not resumed after HOLD");
-    `WAIT_FOR(locked === 1'b1, 14000.0)
+    `WAIT_FOR(locked === 1'b1, 40000.0)
     check(locked === 1'b1, "no lock after a dropout in PRESET");
     check(lol_rises == 0, $sformatf("lol rose %0d times in dropouts that returned in phase", lol_rises));
 
@@ -601,29 +774,43 @@ module lulsa_tb;
     join_none
     #(lengths[0] * 2.0 * REF_HALF + 500.0);
     check(state == S_FAIL && cal_fail === 1'b1 && ss_en === 1'b0 && fll_en === 1'b0, "FAIL left on a dropout");
+    check_status_lor_clear("after a dropout in FAIL");
     reg_write(2'd0, 16'h0003);
-    `WAIT_FOR(locked === 1'b1, 14000.0)
+    `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
     check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
     $display("note %s: %0d stops with SS_EN high, SS_EN fell at most %0.1f ns after the reference stopped", case_name,
              ss_stops, worst_ss_delay);
     $display("note %s: %0d stops with FLL_EN high, FLL_EN fell at most %0.1f ns after the reference stopped",
              case_name, fll_stops, worst_fll_delay);
+    note_locked_figures();
   endtask
 
-  // oscillator returning off frequency: the FLL must run again
+  task automatic note_locked_figures();
+    if (locked_stops > 0)
+      $display("note %s: %0d stops with locked high, locked fell at most %0.1f ns after the reference stopped",
+               case_name, locked_stops, worst_locked_delay);
+    if (locked_returns > 0)
+      $display("note %s: locked rose %0.2f to %0.2f us after the reference returned, over %0d returns from lock",
+               case_name, locked_low_least, locked_low_latest, locked_returns);
+  endtask
+
+  // STATUS shows lor only while the pin is high
+  task automatic check_status_lor_clear(input string where);
+    logic [15:0] status;
+    reg_read(2'd2, status);
+    check(lor === 1'b0 && status[2] === 1'b0, $sformatf("STATUS reads %h with lor %b %s", status, lor, where));
+  endtask
+
+  // oscillator returning off frequency: locked stays low, and the FLL must run again
   task automatic case_offset_return(input real offset_hz);
     real lock_us, volts;
-    int flls, lols;
+    int flls, lols, rises;
     cold_start(12.0, lock_us);
     #3000.0;
-    // the step on C1 that moves the oscillator by the offset, downward where the band allows
-    volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) - offset_hz);
-    if (volts < 0.0)
-      volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) + offset_hz);
-    check(volts >= 0.0, "the band cannot move by the offset");
-    volts = volts - vco.vctrl;
+    offset_volts(offset_hz, volts);
     flls = fll_rises;
     lols = lol_rises;
+    rises = locked_rises;
     `WAIT_FOR(state == S_LOCKED, 1000.0)
     dropout_here(250, volts);
     $display("note %s: VCO %0.1f MHz off after the dropout (%0.1f mV on C1)", case_name,
@@ -631,46 +818,255 @@ module lulsa_tb;
     `WAIT_FOR(fll_rises > flls, 60000.0)
     check(fll_rises > flls, "FLL_EN never rose after returning off frequency");
     check(lol_rises > lols, "lol not raised after returning off frequency");
-    $display("note %s: FLL again %0.2f us after the return", case_name, ($realtime - ref_stop_time) / 1000.0 - 2.0);
-    `WAIT_FOR(locked === 1'b1, 20000.0)
+    check(locked_rises == rises && locked === 1'b0, "locked rose while the oscillator was off frequency");
+    $display("note %s: FLL again %0.2f us after the return", case_name, ($realtime - return_time) / 1000.0);
+    `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
     check(locked === 1'b1, "no lock after the FLL run");
+    if (locked === 1'b1) begin
+      note_locked_return();
+      note_locked_figures();
+    end
     #2000.0;
     check_phase(10.0);
   endtask
 
-  // a few missing reference edges in lock; each stretches the open long window by one count unless lor voids it
+  // the step on C1 that moves the oscillator by the offset, downward where the band allows
+  task automatic offset_volts(input real offset_hz, output real volts);
+    volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) - offset_hz);
+    if (volts < 0.0)
+      volts = vco.lock_voltage(band, vco.frequency(vco.vctrl) + offset_hz);
+    check(volts >= 0.0, "the band cannot move by the offset");
+    volts = volts - vco.vctrl;
+  endtask
+
+  // two long dropouts in a row that each return off frequency on a good band, the second before a long window
+  // has cleared the first; neither counts against the band
+  task automatic case_two_far_returns(input real offset_hz);
+    real lock_us, volts;
+    int b, flls;
+    cold_start(12.0, lock_us);
+    #3000.0;
+    b = band;
+    flls = fll_rises;
+    for (int i = 0; i < 2; i++) begin
+      `WAIT_FOR(state == S_LOCKED, 20000.0)
+      check(state == S_LOCKED, $sformatf("not in LOCKED before dropout %0d", i));
+      offset_volts(offset_hz, volts);
+      dropout_here(250, volts);
+      `WAIT_FOR(fll_rises > flls + i, 3.0 * LOCK_PROOF_NS)
+      check(fll_rises == flls + i + 1, $sformatf("FLL_EN rose %0d times after dropout %0d", fll_rises - flls, i));
+      $display("note %s: dropout %0d, FLL again %0.2f us after the return, locked %b", case_name, i,
+               ($realtime - return_time) / 1000.0, locked);
+    end
+    `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+    check(locked === 1'b1 && cal_fail === 1'b0, "no lock after two far returns");
+    check(band == b, $sformatf("band moved from %0d to %0d after two far returns", b, band));
+    check(fll_rises == flls + 2, $sformatf("FLL_EN rose %0d times for two far returns", fll_rises - flls));
+    if (locked === 1'b1)
+      note_locked_return();
+    #2000.0;
+    check_phase(10.0);
+    note_locked_figures();
+  endtask
+
+  // a count error of 4 (125 MHz) without a dropout, at eight points of the short window in LOCKED and once in
+  // TRACK: the FLL and, in LOCKED, the fall of locked must follow within about two short windows
+  task automatic case_error_in_lock();
+    real lock_us, step_time, least, latest, limit, volts;
+    int b, flls, lols;
+    least = 1.0e9;
+    latest = 0.0;
+    limit = (3 * (WINDOW_CYCLES + HANDSHAKE_LIMIT) + 2) * CLK_REF2_NS;
+    cold_start(12.0, lock_us);
+    b = band;
+    for (int point = 0; point < 8; point++) begin
+      `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+      check(locked === 1'b1, $sformatf("not locked before step %0d", point));
+      @(posedge dut.u_check_counter.request);
+      repeat (point * WINDOW_CYCLES / 8) @(posedge clk_ref2);
+      flls = fll_rises;
+      lols = lol_rises;
+      offset_volts(125.0e6, volts);
+      vco.advance();
+      step_time = $realtime;
+      vco.vctrl = vco.vctrl + volts;
+      vco.vc1 = vco.vc1 + volts;
+      `WAIT_FOR(fll_rises > flls, 2.0 * limit)
+      check(fll_rises > flls && locked_fall_time > step_time && fll_rise_time - step_time <= limit,
+            $sformatf("FLL_EN rose %0.2f us after a step in LOCKED", (fll_rise_time - step_time) / 1000.0));
+      check(lol_rises > lols && locked_fall_time <= fll_rise_time, "locked and lol did not follow a step in LOCKED");
+      if ((locked_fall_time - step_time) / 1000.0 < least)
+        least = (locked_fall_time - step_time) / 1000.0;
+      if ((locked_fall_time - step_time) / 1000.0 > latest)
+        latest = (locked_fall_time - step_time) / 1000.0;
+    end
+    `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+    check(locked === 1'b1 && band == b && cal_fail === 1'b0,
+          $sformatf("band %0d, %0d before the steps, or no lock", band, b));
+    $display("note %s: locked fell %0.2f to %0.2f us after a 125 MHz step in LOCKED", case_name, least, latest);
+
+    reset_pulse();
+    `WAIT_FOR(state == S_TRACK, 14000.0)
+    flls = fll_rises;
+    offset_volts(125.0e6, volts);
+    vco.advance();
+    step_time = $realtime;
+    vco.vctrl = vco.vctrl + volts;
+    vco.vc1 = vco.vc1 + volts;
+    `WAIT_FOR(fll_rises > flls, 2.0 * limit)
+    check(fll_rises > flls && fll_rise_time - step_time <= limit,
+          $sformatf("FLL_EN rose %0.2f us after a step in TRACK", (fll_rise_time - step_time) / 1000.0));
+    $display("note %s: FLL again %0.2f us after a 125 MHz step in TRACK", case_name,
+             (fll_rise_time - step_time) / 1000.0);
+  endtask
+
+  // a few missing reference edges in lock: each stretches the open windows by one count, which leaves the lock
+  // alone, unless lor rises, which voids them and goes through HOLD and RELOCK
   task automatic case_missing_edges();
     real lock_us;
-    int flls, lols, falls, lors, worst;
+    int flls, lols, falls, lors, holds, worst;
     cold_start(12.0, lock_us);
-    `WAIT_FOR(state == S_LOCKED, 1000.0)
-    flls = fll_rises;
-    lols = lol_rises;
-    falls = locked_falls;
     for (int missing = 1; missing <= 5; missing++) begin
+      `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
       wait_window_share(S_LOCKED, 0.1 * missing, 40000.0);
+      check(locked === 1'b1, $sformatf("not locked before %0d missing edges", missing));
+      flls = fll_rises;
+      lols = lol_rises;
+      falls = locked_falls;
+      holds = hold_entries;
       lors = lor_rises;
       count_entries = 0;
       drop_reference(missing);
-      #(2.5 * LONG_WINDOW_CYCLES * 16.0);
+      #(2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS);
       worst = 0;
       for (int i = 0; i < count_entries; i++)
         if (count_log[i] > 1000 && (count_log[i] - LONG_COUNT_TARGET > worst || LONG_COUNT_TARGET - count_log[i] > worst))
           worst = count_log[i] > LONG_COUNT_TARGET ? count_log[i] - LONG_COUNT_TARGET : LONG_COUNT_TARGET - count_log[i];
-      if (lor_rises > lors)
+      if (lor_rises > lors) begin
         $display("note %s: %0d missing edges, lor raised, the window void", case_name, missing);
-      else
+        check(hold_entries == holds + 1 && locked_falls == falls + 1,
+              $sformatf("no HOLD or no fall of locked after %0d missing edges raised lor", missing));
+        check(locked === 1'b1 && locked_rise_time - ss_rise_time >= LONG_WINDOW_CYCLES * CLK_REF2_NS,
+              $sformatf("locked not back after a long window when %0d missing edges raised lor", missing));
+      end else begin
         $display("note %s: %0d missing edges, lor not raised, largest long-window error %0d", case_name, missing, worst);
-      if (missing >= 3 && lor_rises == lors)
-        check(worst >= LONG_ERROR, $sformatf("%0d missing edges left no error in the long window", missing));
-      check(locked === 1'b1 && locked_falls == falls, $sformatf("locked fell after %0d missing edges", missing));
+        if (missing >= 3)
+          check(worst >= LONG_ERROR, $sformatf("%0d missing edges left no error in the long window", missing));
+        check(locked === 1'b1 && locked_falls == falls && hold_entries == holds,
+              $sformatf("locked fell after %0d missing edges", missing));
+      end
       check(fll_rises == flls, $sformatf("FLL_EN rose after %0d missing edges", missing));
       check(lol_rises == lols, $sformatf("lol after %0d missing edges", missing));
     end
   endtask
 
+  // 5 to 8 missing reference edges in lock with CLK_FB2 at 8 phases against CLK_REF2. lor may rise after
+  // CLK_REF2 has resumed; each such dropout must pass HOLD and RELOCK back to lock, and one that leaves lor
+  // low must keep the lock.
+  task automatic case_short_dropouts();
+    real lock_us;
+    int flls, lols, falls, lors, holds, pumps, raised, kept, late;
+    int raised_by [5:8];
+    raised = 0;
+    kept = 0;
+    late = 0;
+    cold_start(12.0, lock_us);
+    for (int missing = 5; missing <= 8; missing++) begin
+      raised_by[missing] = 0;
+      for (int phase = 0; phase < 8; phase++) begin
+        `WAIT_FOR(locked === 1'b1, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+        vco.fb2_delay = 1.0 + 2.0 * phase + 0.5 * (missing - 5);
+        repeat (4 + 9 * phase) @(posedge clk_ref2);
+        check(locked === 1'b1 && state == S_LOCKED, $sformatf("not locked before %0d missing edges", missing));
+        flls = fll_rises;
+        lols = lol_rises;
+        falls = locked_falls;
+        holds = hold_entries;
+        lors = lor_rises;
+        pumps = ss_rises;
+        drop_reference(missing);
+        #300.0;
+        if (lor_rises > lors) begin
+          raised++;
+          raised_by[missing]++;
+          if (lor_rise_time > return_time)
+            late++;
+          `WAIT_FOR(locked === 1'b1, 2.0 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+          check(hold_entries == holds + 1 && locked_falls == falls + 1 && state == S_LOCKED && locked === 1'b1,
+                $sformatf("%0d missing edges at phase %0d: lor rose, yet no HOLD, fall of locked or relock",
+                          missing, phase));
+          check(ss_rises == pumps + 1 && ss_rise_time > hold_time
+                && locked_rise_time - ss_rise_time >= LONG_WINDOW_CYCLES * CLK_REF2_NS,
+                $sformatf("%0d missing edges at phase %0d: no RELOCK, or locked back before a long window",
+                          missing, phase));
+          if (locked === 1'b1)
+            note_locked_return();
+        end else begin
+          kept++;
+          #(2.2 * LONG_WINDOW_CYCLES * CLK_REF2_NS);
+          check(locked === 1'b1 && locked_falls == falls && hold_entries == holds && ss_rises == pumps,
+                $sformatf("%0d missing edges at phase %0d left lor low, yet the lock was lost", missing, phase));
+        end
+        check(fll_rises == flls && lol_rises == lols,
+              $sformatf("FLL_EN or lol after %0d missing edges at phase %0d", missing, phase));
+      end
+      $display("note %s: %0d missing edges raised lor at %0d of 8 phases", case_name, missing, raised_by[missing]);
+    end
+    $display("note %s: lor rose in %0d of 32 short dropouts (%0d after CLK_REF2 resumed), %0d kept the lock",
+             case_name, raised, late, kept);
+    check(raised > 0 && late > 0 && kept > 0, "the short dropouts did not cover both outcomes and a late lor");
+    note_locked_figures();
+  endtask
+
+  // CLK_FB2 stops during a dropout, so lor stays high: HOLD must end in FAIL once CLK_REF2 has run
+  // HOLD_TIMEOUT_CYCLES, and STATUS must drop lor once CLK_FB2 runs again
+  task automatic case_feedback_stops_in_hold();
+    real lock_us, fail_time;
+    int holds;
+    logic [15:0] status;
+    cold_start(12.0, lock_us);
+    `WAIT_FOR(state == S_LOCKED, 1000.0)
+    holds = hold_entries;
+    fork
+      drop_reference(250);
+      begin
+        wait (lor === 1'b1);
+        #100.0;
+        vco.fb_stopped = 1'b1;
+      end
+    join
+    `WAIT_FOR(state == S_FAIL, 4000.0)
+    fail_time = $realtime;
+    check(hold_entries == holds + 1 && state == S_FAIL, $sformatf("state %0d, not FAIL through HOLD", state));
+    check(fail_time - return_time <= (HOLD_TIMEOUT_CYCLES + 8) * CLK_REF2_NS,
+          $sformatf("FAIL %0.2f us after the return", (fail_time - return_time) / 1000.0));
+    check(cal_fail === 1'b1 && locked === 1'b0 && ss_en === 1'b0 && fll_en === 1'b0 && lor === 1'b1,
+          "outputs in FAIL with CLK_FB2 stopped");
+    reg_read(2'd2, status);
+    check(status[2] === 1'b1 && status[3] === 1'b1 && status[7:4] === 4'(S_FAIL) && status[0] === 1'b0,
+          $sformatf("STATUS reads %h in FAIL with lor high", status));
+    $display("note %s: FAIL %0.2f us after the return with CLK_FB2 stopped", case_name,
+             (fail_time - return_time) / 1000.0);
+
+    vco.fb_stopped = 1'b0;
+    #500.0;
+    check(state == S_FAIL, "FAIL left when CLK_FB2 ran again");
+    check_status_lor_clear("once CLK_FB2 runs again in FAIL");
+
+    // a dropout in FAIL leaves FAIL and clears lor from STATUS after the return
+    fork
+      drop_reference(250);
+    join
+    #500.0;
+    check(state == S_FAIL && cal_fail === 1'b1, "FAIL left on a dropout");
+    check_status_lor_clear("after a dropout in FAIL");
+    reg_write(2'd0, 16'h0003);
+    `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
+    check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
+  endtask
+
   // returns from lock with CLK_FB2 moved against CLK_REF2 over 16 ns in 0.5 ns steps, with dropouts of an even
-  // and an odd number of reference cycles, for the latest HOLD
+  // and an odd number of reference cycles, for the latest HOLD; every eighth return waits for locked
   task automatic case_return_phases();
     real lock_us;
     cold_start(12.0, lock_us);
@@ -679,9 +1075,12 @@ module lulsa_tb;
       check(state == S_LOCKED, $sformatf("not locked before return %0d", step));
       vco.fb2_delay = 1.0 + 0.5 * (step / 2);
       repeat (8) @(posedge clk_ref2);
+      relock_to_locked = step % 8 == 7;
       dropout_here(250 + step % 2, 0.0);
     end
+    relock_to_locked = 1'b1;
     check(holds_timed == 64, $sformatf("%0d of 64 returns timed", holds_timed));
+    note_locked_figures();
   endtask
 
   // equal frequencies, CLK_FB2 moved against CLK_REF2 over 16 ns in 50 ps steps with random resolution
@@ -776,9 +1175,11 @@ module lulsa_tb;
     else if (case_name == "corner_tt" || case_name == "corner_ss_hot" || case_name == "corner_ff_cold")
       case_cold_start(1'b0);
     else if (case_name == "no_band")
-      case_no_band(1'b1);
-    else if (case_name == "no_band_edge")
-      case_no_band(1'b0);
+      case_no_band(1'b1, 1'b0);
+    else if (case_name == "no_band_edge" || case_name == "no_band_edge_4050" || case_name == "no_band_edge_4060")
+      case_no_band(1'b0, 1'b1);
+    else if (case_name == "no_band_edge_4085")
+      case_no_band(1'b0, 1'b0);
     else if (case_name == "stopped_feedback")
       case_stopped_feedback();
     else if (case_name == "reset_every_state")
@@ -791,8 +1192,18 @@ module lulsa_tb;
       case_offset_return(60.0e6);
     else if (case_name == "return_125mhz")
       case_offset_return(125.0e6);
+    else if (case_name == "two_returns_125mhz")
+      case_two_far_returns(125.0e6);
+    else if (case_name == "two_returns_20mhz")
+      case_two_far_returns(20.0e6);
+    else if (case_name == "error_in_lock")
+      case_error_in_lock();
     else if (case_name == "missing_edges")
       case_missing_edges();
+    else if (case_name == "short_dropouts")
+      case_short_dropouts();
+    else if (case_name == "feedback_stops_in_hold")
+      case_feedback_stops_in_hold();
     else if (case_name == "return_phases")
       case_return_phases();
     else if (case_name == "phase_sweep")
@@ -804,6 +1215,9 @@ module lulsa_tb;
       $finish(1);
     end
 
+    check(illegal_changes == 0, $sformatf("%0d changes of state that the sequencer does not make", illegal_changes));
+    check(locked_outside == 0, $sformatf("locked high outside LOCKED in %0d cycles", locked_outside));
+    check(quick_locks == 0, $sformatf("locked rose %0d times on the entry into LOCKED", quick_locks));
     for (int kind = 0; kind < LATENCIES; kind++)
       $display("latency %s %s %0d %0.3f %0.3f", case_name, latency_names[kind], latency_count[kind],
                latency_min[kind], latency_max[kind]);

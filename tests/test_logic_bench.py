@@ -106,6 +106,16 @@ def test_edge_table_puts_band_zero_at_its_floor():
     assert offset == pytest.approx(4.04 * GHZ - table[0][-1][1])
 
 
+@pytest.mark.parametrize("name", sorted(logic_bench.EDGE_TABLES))
+def test_edge_tables_put_band_zero_one_to_three_counts_high(name):
+    table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
+    edge = logic_bench.edge_table(table, logic_bench.EDGE_TABLES[name])
+    floor = min(frequency for _, frequency in edge[0])
+    assert floor == pytest.approx(logic_bench.EDGE_TABLES[name])
+    assert 1.0 < (floor - 4.0 * GHZ) / (4.0 * GHZ / 128) < 3.0
+    assert (name, name) in logic_bench.CASES
+
+
 def test_resolution_table():
     table = logic_bench.resolution_table()
     assert all(frequency == pytest.approx(4.001 * GHZ) for _, frequency in table[3])
@@ -326,6 +336,44 @@ def test_corner_case_catches_the_reversed_search(tmp_path):
     subprocess.run(["patch", "-p1"], cwd=patched, input=patch, text=True, check=True, capture_output=True)
     (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "corner_tt", tt_table(tmp_path))
     assert name == "corner_tt" and not passed and failed > 0
+
+
+# the sequencer with its returns from TRACK and RELOCK to the FLL left uncounted, as before they were counted
+COUNTED_RETURN = """            next = S_FLL;
+            if (excused)
+              excused_next = 1'b0;
+            else if (relapses)
+              give_up = 1'b1;
+            else
+              relapses_next = 1'b1;
+          end else if (valid) begin
+"""
+
+
+def edge_table_file(tmp_path, lowest_hz):
+    path = tmp_path / "table_edge.txt"
+    table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
+    logic_bench.write_table(logic_bench.edge_table(table, lowest_hz), path)
+    return path
+
+
+def test_rounds_through_the_fll_end_on_the_design(tmp_path):
+    table = edge_table_file(tmp_path, 4.06e9)
+    (name, passed, _, failed), _ = compile_and_run(tmp_path, ROOT, "no_band_edge_4060", table)
+    assert (name, passed, failed) == ("no_band_edge_4060", True, 0)
+
+
+def test_uncounted_rounds_through_the_fll_are_caught(tmp_path):
+    patched = tmp_path / "patched"
+    shutil.copytree(ROOT / "rtl", patched / "rtl")
+    sequencer = patched / "rtl/sequencer.sv"
+    source = sequencer.read_text()
+    assert source.count(COUNTED_RETURN) == 1
+    uncounted = "            next = S_FLL;\n          end else if (valid) begin\n"
+    sequencer.write_text(source.replace(COUNTED_RETURN, uncounted))
+    table = edge_table_file(tmp_path, 4.06e9)
+    (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "no_band_edge_4060", table)
+    assert name == "no_band_edge_4060" and not passed and failed > 0
 
 
 def test_testbench_without_vsearch_fails(tmp_path):
