@@ -10,6 +10,7 @@ import csv
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -348,6 +349,8 @@ def main():
     print(f"failures = {failed_checks + len(lint_complaints) + len(synthesis_complaints)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

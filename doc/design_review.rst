@@ -195,9 +195,11 @@ loop's lock waveforms and the others by recomputing them.
        so a good lock is thrown back to the FLL.
      - medium
      - A count error acts only when two valid windows in a row show it.
-     - The logic bench's ``missing_edges`` (1 to 5 edges in lock: locked stays, FLL_EN stays low). In the
-       bench's phase five missing edges did raise lor, so that case went through HOLD and RELOCK with
-       locked held.
+     - The logic bench's ``missing_edges`` (1 to 5 edges in lock) and ``short_dropouts`` (5 to 8 edges at
+       eight phases of CLK_FB2). A dropout that leaves lor low keeps LOCKED, locked and FLL_EN low. One that
+       raises lor now follows DR24: locked falls, and the sequencer goes through HOLD and RELOCK to lock,
+       with FLL_EN low and no lol. Five missing edges raised lor at four phases of eight, and six to eight at
+       every phase.
    * - DR17
      - The loop bench is a serial chain of whole-deck runs, about 40 minutes a corner, which does not fit
        CI's 120 minutes on a 2-core machine.
@@ -265,27 +267,35 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        cycles lor_seen can change anywhere in a CLK_REF2 cycle and corrupt the state.
      - high
      - The asynchronous set acts on the flag only, which then passes an ordinary two-flop synchroniser.
-     - Not built yet: ``lor_crossing`` in ``signoff/pending``.
+     - The logic bench's ``short_dropouts``: 5 to 8 missing edges at eight phases of CLK_FB2, each raised lor
+       ending in HOLD and relock, each other one keeping the lock, with every change of state checked
+       against the sequencer's own changes.
    * - DR23
      - An oscillator pinned about two counts off cycles through FLL, SETTLE and TRACK for ever, without
        cal_fail or a neighbour band.
      - high
      - Count every exit to the FLL against the band, clear the count after a good long window, and do not
        count a return through HOLD.
-     - Not built yet: ``fll_rounds`` in ``signoff/pending``.
+     - The logic bench's ``no_band_edge`` cases (band 0's floor at 4.040, 4.050, 4.060 and 4.085 GHz, four
+       starts each, every one ending in cal_fail with at most two handovers a band) and
+       ``two_returns_20mhz`` and ``two_returns_125mhz`` (two dropouts in a row on a good band keep it).
    * - DR24
      - locked acts on long windows only and stays high through HOLD and RELOCK, for 18.6 to 36 us while the
        oscillator is 20 to 60 MHz off.
      - medium
      - Keep a short window in LOCKED, drop locked in HOLD, and assert it again only after a good long window.
-     - Not built yet: ``locked_flag`` in ``signoff/pending``.
+     - The logic bench checks locked in every case (high only in LOCKED, never on the entry into it):
+       ``error_in_lock`` (locked falls 2.13 to 3.12 us after a 125 MHz error), the dropouts (locked low at
+       most 78.0 ns after the reference stops, high again 19.48 to 19.53 us after a return in phase) and the
+       20, 60 and 125 MHz returns.
    * - DR25
      - With CLK_FB2 stopped during a dropout HOLD waits for ever, and after a dropout in FAIL STATUS keeps the
        lor bit.
      - medium
      - Leave HOLD for FAIL after about 32 CLK_REF2 cycles with lor_seen still set, and clear the flag in FAIL
        and IDLE.
-     - Not built yet: ``hold_exit`` in ``signoff/pending``.
+     - The logic bench's ``feedback_stops_in_hold`` (FAIL 0.55 us after the return with CLK_FB2 stopped)
+       and the dropouts in FAIL (STATUS reads lor low afterwards).
    * - DR26
      - The vco bench feeds the tail and the dividers from ideal sources, so the model's tuning, Kv and
        amplitude come from a bias that the chip does not have.

@@ -665,6 +665,33 @@ FLL_EN late after a stop in SETTLE
    SS_EN at most 80.0 ns after the stop, and the returning reference raises SS_EN one cycle sooner
    (HOLD_CYCLES 7 in the loop model, 6.5 cycles measured) (logic bench, failures 0).
 
+Rounds of FLL, SETTLE and TRACK without an end (DR23)
+   With band 0's floor at 4.060 GHz, about two counts off, the sequencer cycled through FLL, SETTLE and
+   TRACK for 150 us without cal_fail (logic bench on the band tables of ccb1a14). Every return from TRACK,
+   RELOCK or LOCKED to the FLL now counts against the band, and a second one without a good long window in
+   between gives the band up. A unit test puts the old uncounted form back on a copy of the sequencer and
+   checks that the 4.060 GHz case catches it.
+
+locked raised on an oscillator 40 MHz off
+   A first form of the DR24 fix kept the quick rise of locked on the entry into LOCKED for the first lock
+   after a start. With band 0's floor at 4.040 GHz locked then rose on band 0 while the oscillator was 40 MHz
+   off, since short windows within one count pass it. locked now rises only after a good long window, after
+   a cold start too (25.3 us after reset in the testbench's nominal start, LOCKED at 8.7 us).
+
+Good band moved after two returns 20 MHz off
+   Ending the excuse of the first return after a dropout on the entry into LOCKED moved a good band from 3 to
+   4 after two dropouts that each returned 20 MHz off. The excuse now lasts until a good long window.
+
+Latencies timed across a reference stop
+   The testbench's latency timing took spans that held a reference stop, and read a count return of up to
+   133 cycles and an issue latency of 5. Spans with a stop are now left out, and the latencies read as before
+   (count return 4 to 6 cycles, HOLD after a return 5.5 to 6.5).
+
+No handover at 4.060 GHz on the first start
+   With the regenerated band tables the 4.060 GHz case made no handover on its first start, so it did not
+   test the rounds. It now runs four starts with the dividers' phase moved and requires a handover below two
+   counts in one of them.
+
 Loop model
 ----------
 
@@ -921,6 +948,29 @@ Sign-off above its 100 CPU-minute budget
    s), and the detector's ten mismatch samples (431 s). A second CI run, of 9784ca3, gave the same figures in
    about 108 CPU-minutes, with the loop bench at ff_cold at 1136 s, near the 20 CPU-minutes held for one
    bench run. Still open.
+
+Sparse solver and stored nodes
+   Every bench deck ran on ngspice's default sparse solver and kept every node at every step, although the
+   benches write a few vectors. KLU gives the whole-loop deck's waveforms to within 5 uV of the sparse solver
+   in 12% less CPU time, and 6 to 15% less on the sampler, oscillator and tank-start decks. Saving only the
+   written vectors leaves a whole-loop start run's data unchanged to the last digit and takes about a tenth
+   less CPU time again. Every bench deck now asks for both. The vco, divider and detector benches at tt gave
+   every figure within 1e-4 of the CI run of 9784ca3 except the tank's start time, 322 against 314 ns,
+   which moves in whole 2 ns envelope windows (``signoff sim`` runs on b77950c, schematic). ngspice runs
+   .noise only with its sparse solver, and said so the first time, so the jitter estimate's noise runs keep
+   it. On a deck with a node fed by a current source alone KLU returned 0 V on the supply without a
+   warning, where the sparse solver kept the other nodes right. A stub block in the divider's unit test had
+   such a node, and now sinks its bias current through a resistor.
+
+Characteristic at a 4 ps step (withdrawn)
+   The detector characteristic at a 4 ps step limit takes under half the CPU time of the 2 ps runs. At tt
+   its slope over +-2 ps reads -0.11025 fC/ps against -0.10997 at 2 ps and -0.10988 at 1 ps, but the
+   model's own slope, a fit over +-1 ps that holds two or three points, reads -0.11026, -0.11100 and
+   -0.10984, and at ff_cold -0.13287 at 4 ps against -0.13437 at 2 ps (scratch runs of the characteristic
+   on the CI run's corners). In the model bench at ss_hot the 4 ps characteristic gave a bandwidth of
+   2.996 MHz against 3.006, below the row's 3 MHz (``signoff sim`` on 0a517da), so the characteristic
+   keeps its 2 ps step. The bandwidth row at ss_hot lies inside the spread of about 1% that the time step
+   alone gives the model's slope.
 
 Corner crossings
 ----------------
