@@ -208,10 +208,10 @@ loop's lock waveforms and the others by recomputing them.
        preset correction and the lock run use the whole deck, and the lock run's length is fixed in
        reference cycles. The loop bench tunes only the bands it can visit, the sampling instant is found by
        false position, the divider's edges are bisected to 10%, and each vco band runs in one process.
-     - The CPU time of each bench, recorded in the README from the CI run of e0f6d3c, on a machine of its
-       own: about 106 CPU-minutes (256 in the run of f6aa352), the largest bench run 16 CPU-minutes (the loop
-       bench at ff_cold), and 26 minutes for the whole CI run on 8 threads. The loop bench has since taken
-       the specification's two-run form (DR33).
+     - The CPU time of each bench, recorded in the README from the CI run of 309c8b7, on a machine of its
+       own: 93.5 CPU-minutes (256 in the run of f6aa352), the largest bench run 16.2 CPU-minutes (the loop
+       bench at ff_cold), and 24.9 minutes for the whole CI run on 8 threads, with the loop bench in the
+       specification's two-run form (DR33).
 
 Review of the landed loop
 -------------------------
@@ -315,9 +315,9 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
        CPU-minutes once the loop bench has its two-run form).
-     - The CPU time of each bench, recorded in the README from the CI run of e0f6d3c on a machine of its
-       own: about 106 CPU-minutes against the 100 held, 90 where single runs on the quiet machine stand in.
-       The excess stays open as ``signoff_cpu_time`` in ``signoff/pending``.
+     - The CPU time of each bench, recorded in the README from the CI run of 309c8b7 on a machine of its
+       own: 93.5 CPU-minutes against the 100 held (106 in the CI run of e0f6d3c, before every deck took the
+       KLU solver and kept only its written vectors).
    * - DR29
      - A DC bias on the varactor gates that keeps their oxide within 1.95 V moves every varactor share up by
        0.35 to 0.42 V, out of the 0.45 to 1.25 V control range.
@@ -350,11 +350,10 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - The loop bench takes the specification's two-run form in CI, faults run on the smallest bench that
        shows them, mismatch characteristics are taken once at tt, and no bench run exceeds 20 CPU-minutes.
-     - The CI run of e0f6d3c: the loop bench's settling run (behavioural oscillator and dividers, detector
-       path on transistors) and its transistor run started in lock took 808, 827 and 956 s of CPU at tt,
-       ss_hot and ff_cold (891, 932 and 1136 s in a second CI run, of 9784ca3), every bench run stayed under 16
-       CPU-minutes in the first run and under 19 in the second, and the mismatch samples of the
+     - The CI run of 309c8b7: the loop bench's settling run (behavioural oscillator and dividers, detector
+       path on transistors) and its transistor run started in lock took 821, 808 and 975 s of CPU at tt,
+       ss_hot and ff_cold, every bench run stayed under 16.3 CPU-minutes, and the mismatch samples of the
        divider and detector benches run only what their rows judge, at tt. The two analog faults are still
-       judged on the whole vco and model benches at tt (255 and 321 s). A bench of the vco's tuning table
-       alone would show the swapped bits in about half of that, and is not built. The sign-off came to
-       about 106 CPU-minutes, above the 100 held (``signoff_cpu_time``).
+       judged on the whole vco and model benches at tt (233 and 285 s). A bench of the vco's tuning table
+       alone would show the swapped bits in about half of that, and is not built. The sign-off came to 93.5
+       CPU-minutes against the 100 held.

@@ -947,7 +947,8 @@ Sign-off above its 100 CPU-minute budget
    characteristic that the model's step response needs), the two faults' whole vco and model benches (576
    s), and the detector's ten mismatch samples (431 s). A second CI run, of 9784ca3, gave the same figures in
    about 108 CPU-minutes, with the loop bench at ff_cold at 1136 s, near the 20 CPU-minutes held for one
-   bench run. Still open.
+   bench run. The solver and the saved vectors below brought the CI run of 309c8b7 to 93.5 CPU-minutes, with
+   the loop bench at ff_cold at 975 s.
 
 Sparse solver and stored nodes
    Every bench deck ran on ngspice's default sparse solver and kept every node at every step, although the

@@ -59,7 +59,7 @@ divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e0f6d3c (the CI run of
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 309c8b7 (the CI run of
 2026-12-21, with nothing else on the machine), unless the text names another run. Figures marked schematic
 come from transistors on the kit's models with estimated wire loads, and from div2_scl_a's extracted layout
 (capacitance only, fingers merged) wherever that block is in the deck. Figures marked extracted come from
@@ -75,7 +75,7 @@ estimate.
 | highest frequency of the highest band | at least 4.08 GHz | 4.399 | 4.248 | 4.553 | schematic | vco |
 | least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.5 | schematic | vco |
 | drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 172 | 184 | 227 | schematic | vco |
-| tank at 95% of its amplitude after EN (the project's own row) | at most 500 ns | 314 | 448 | 120 | schematic | vco |
+| tank at 95% of its amplitude after EN (the project's own row) | at most 500 ns | 322 | 442 | 112 | schematic | vco |
 | lowest input frequency divided exactly by div2_scl_a | at most 3.0 GHz | 0.151 | 0.144 | 0.159 | extracted | divider |
 | highest input frequency divided exactly | at least 4.5 GHz | 14.0 | 10.8 | 17.1 | extracted | divider |
 | the same, five mismatch samples at tt | at least 4.5 GHz | 14.0 in each | | | extracted | divider |
@@ -90,17 +90,17 @@ estimate.
 | 125 MHz reference spur from VCTRL in lock and Kv | at most -42 dBc | -74.7 | -75.7 | -74.1 | schematic | detector |
 | static phase error before trim, ten mismatch samples at tt (stretch) | at most 4 ps | **3.2 to 18.5, eight beyond 4** | | | schematic | detector |
 | largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 1.37 | | | settling run | loop |
-| the same, at every corner | at most 10 ps | 1.37 | 1.52 | 2.08 | settling run | loop |
+| the same, at every corner | at most 10 ps | 1.37 | 1.53 | 2.08 | settling run | loop |
 | phase error at the first active reference edge | at least 50 ps | 56.9 | 54.0 | 54.7 | settling run | loop |
-| model against transistors after a 10 ps phase step | at most 20 % | **28.2** | **270.3** | **63.7** | transistor run and model | loop |
+| model against transistors after a 10 ps phase step | at most 20 % | **28.2** | **274.5** | **63.6** | transistor run and model | loop |
 | total power in lock, at tt | at most 40 mW | 17.9 | 15.9 | 19.6 | transistor run | loop |
-| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.5 | -54.2 | -55.5 | transistor run | loop |
+| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.5 | -54.4 | -55.5 | transistor run | loop |
 | reference cycles without exactly 32 tank crossings and one FB125 edge (the project's own row) | 0 | 0 | 0 | 0 | transistor run | loop |
 | VCTRL turns the way that corrects a 10 ps step (the project's own row) | +1 | +1 | +1 | +1 | transistor run | loop |
-| largest phase error over the 10 cycles in lock before the step (the project's own row) | at most 10 ps | 2.91 | 8.15 | 5.66 | transistor run | loop |
+| largest phase error over the 10 cycles in lock before the step (the project's own row) | at most 10 ps | 2.91 | 7.56 | 5.66 | transistor run | loop |
 | differential output swing into 100 fF a side (stretch) | at least 400 mV | 1444 | 1388 | 1376 | transistor run | loop |
 | output duty-cycle error (stretch) | at most 2 % | 0.003 | 0.016 | 0.001 | transistor run | loop |
-| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.55 | **7.39** | 1.97 | transistor run | loop |
+| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.55 | **7.32** | 1.96 | transistor run | loop |
 | failed checks of the logic bench | 0 | 0 | | | RTL | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
 | cases run by the logic bench | at least 8 | 24 | | | RTL | logic |
@@ -119,19 +119,14 @@ mismatch, the transistor run's drift at ss_hot and the periodic jitter there are
 
 ### Figures that moved
 
-Against the CI run of f6aa352 the circuits are unchanged. The benches were shortened, and the loop bench took
-its two-run form. The lock rows now come from the settling run, whose behavioural oscillator has no varactor
-capacitance at VCTRL and settles at 1.17, 1.29 and 1.97 ps against 3.14 ps and more on transistors, so the
-largest error fell from 4.85, 2.14 and 5.99 ps to 1.37, 1.52 and 2.08 ps. Power, swing and duty stayed
-within 0.1 mW, 6 mV and 0.015%. The tank's spur at ss_hot rose from -62.7 to -54.2 dBc and the periodic
-jitter from 0.39, 1.06 and 0.41 ps to 0.55, 7.39 and 1.97 ps, read now over the ten cycles in lock right
-after the start, where the oscillator is still settling (at ss_hot most of all). The model's agreement moved
-from 21.0, 159.3 and 22.2% to 28.2, 270.3 and 63.7%. The vco bench's runs are shorter and take a 5 ps step,
-which moved the band edges by up to 5 MHz, Kv at the lock point by up to 6 MHz/V, and the drift room from
-171, 171 and 234 mV to 172, 184 and 227 mV (`doc/failures.rst`). The jitter estimate's 16 kicks moved it by
-0.1 to 0.5%. Every divider and detector figure, and the model's cold start, relock, bandwidth and peaking,
-are the same as before, and the detector's fifth mismatch sample, which stopped the bench before, now gives
-18.5 ps.
+Against the CI run of e0f6d3c the circuits are unchanged. Every bench deck now runs on ngspice's KLU solver
+and keeps only the vectors that it writes, and the logic gained the fixes of DR22 to DR25. The tank's start
+moved from 314, 448 and 120 ns to 322, 442 and 112 ns, since it is read in whole 2 ns windows of the
+envelope. The transistor run's preset at ss_hot landed 0.2 mV lower, so its error before the step fell from
+8.15 to 7.56 ps, its periodic jitter from 7.39 to 7.32 ps and its tank spur from -54.2 to -54.4 dBc, and the
+model's agreement there moved from 270.3 to 274.5%. The settling run's largest error moved by at most
+0.006 ps, the model's cold start at ss_hot from 7.064 to 7.056 us, and the mismatch samples' static error
+by under 0.001 ps. Every other row kept its figure to the printed digits (`doc/failures.rst`).
 
 ### Detector and pump
 
@@ -171,7 +166,7 @@ and 1, and the lock voltage is 0.946, 0.803 and 1.021 V against a VSEARCH of 0.9
 tank's differential amplitude at the lock point is 1.31, 1.17 and 1.36 V. The varactors' wells sit on VDD,
 so the supply pushes the frequency by +135, +123 and +108 MHz/V at the lock band. The room below and above
 VSEARCH, which the search needs, is 150 and 124 MHz at tt, 174 and 101 MHz at ss_hot and 113 and 146 MHz at
-ff_cold (vco bench). From EN the tank reaches 95% of its amplitude in 314, 448 and 120 ns, inside the
+ff_cold (vco bench). From EN the tank reaches 95% of its amplitude in 322, 442 and 112 ns, inside the
 sequencer's start-up wait of 512 ns, because the bias core's start-up circuit kicks it on at once. The vco
 bench reads each tuning point over 6.4 ns after 12 ns of settling at a 5 ps step, two ngspice processes for
 the 56 points of the table. The frequency is then within about 2 MHz of a 28 ns reading at tt and 7 MHz at
@@ -218,11 +213,11 @@ VCTRL turns, against its trend over the four cycles before, the way that correct
 
 At ss_hot the oscillator is still speeding up when the transistor run hands over, by about 2.8 MHz over
 the first 300 ns with VCTRL held. Scratch runs tie most of it to the sampler's bias node NB, which the
-tank's start pulls down by about 16 mV and which recovers over some 250 ns (`doc/failures.rst`). The error rises from 2.2 to 8.1 ps in the cycles before the step and,
-after it, runs on to -20 ps instead of returning, although VCTRL turns the right way at once
-(`correction_error_falls` is 0 there). The periodic jitter over the same cycles, 7.4 ps, is that drift, not a
+tank's start pulls down by about 16 mV and which recovers over some 250 ns (`doc/failures.rst`). The error rises from 2.2 to 7.6 ps in the cycles before the step and,
+after it, runs on to -21 ps instead of returning, although VCTRL turns the right way at once
+(`correction_error_falls` is 0 there). The periodic jitter over the same cycles, 7.3 ps, is that drift, not a
 pattern at the reference. Both are listed in `signoff/pending`. The model's step response differs from the
-transistors' by 28.2, 270.3 and 63.7% of the step. Started near lock, the transistors recover from the step more
+transistors' by 28.2, 274.5 and 63.6% of the step. Started near lock, the transistors recover from the step more
 slowly than the model (at tt the error 8 edges after the step is -5.2 ps against the model's -2.3 ps), which
 fits the varactor capacitance at VCTRL and the sampler's memory that the model leaves out (DR19).
 
@@ -289,34 +284,30 @@ design: the model gives the cold-start row.
 
 ### CPU time
 
-Each bench's CPU time in the CI run of e0f6d3c, from the figures that the benches print (ngspice and, for
-the loop bench, the script as well). Nothing else ran on the machine, but signoff ran up to eight bench runs
-at once on its 8 threads, and single `signoff sim` runs on the quiet machine took 10 to 30% less (the loop
-bench at tt 701 s against 808 s, the vco bench about 210 s against 252 s, the model bench 259 s against
-376 s).
+Each bench's CPU time in the CI run of 309c8b7, from the figures that the benches print (ngspice, Icarus and
+the other tools they start and, for the loop bench, the script as well). Nothing else ran on the machine,
+but signoff ran up to eight bench runs at once on its 8 threads, and the whole-deck runs of the loop bench
+are the ones that this slows most: its three preset runs at tt took 221 s there against 117 s in a
+`signoff sim` run beside four other bench runs, and its transistor run 359 s against 279 s.
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 252 s | 238 s | 261 s | 3, and 1 more at tt for the swapped-bits fault (255 s) | 16.8 min |
-| divider | 76 s, 21 to 24 s a mismatch sample | 73 s | 94 s | 3 and 5 mismatch samples | 5.9 min |
-| divider, drawn block's configuration | 83 s | 75 s | 108 s | 3 | 4.4 min |
-| detector | 55 s, 40 to 48 s a mismatch sample | 52 s | 53 s | 3 and 10 mismatch samples | 9.8 min |
-| model, with the jitter estimate | 376 s | 382 s | 381 s | 3, and 1 more at tt for the pump-mirror fault (321 s) | 24.4 min |
-| loop | 808 s | 827 s | 956 s | 3 | 43.2 min |
-| logic | 44 s | | | 1, and 1 more for the reversed-search fault | 1.5 min |
+| vco | 208 s | 192 s | 217 s | 3, and 1 more at tt for the swapped-bits fault (233 s) | 14.2 min |
+| divider | 62 s, 17 to 18 s a mismatch sample | 56 s | 76 s | 3 and 5 mismatch samples | 4.7 min |
+| divider, drawn block's configuration | 59 s | 53 s | 71 s | 3 | 3.1 min |
+| detector | 43 s, 34 to 40 s a mismatch sample | 40 s | 40 s | 3 and 10 mismatch samples | 8.2 min |
+| model, with the jitter estimate | 253 s | 258 s | 253 s | 3, and 1 more at tt for the pump-mirror fault (285 s) | 17.5 min |
+| loop | 821 s | 808 s | 975 s | 3 | 43.4 min |
+| logic | 62 s | | | 1, and 1 more for the reversed-search fault (92 s) | 2.6 min |
 
-The loop bench's 808 s at tt split into 205 s of block runs, 109 s for the settling run of 115 reference
-cycles, 131 s for three preset runs and 363 s for the transistor run of 39 cycles. Its slowest corner,
-ff_cold, took 956 s with five preset runs (298 s), the largest bench run of the sign-off. The same run took
-1136 s in the second CI run below, so the loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60
-minutes, three times that, and every other bench's is about three times its slowest run or more. The
-logic bench prints no CPU time, and its figure is from `make logic` on the same commit. The simulation adds
-up to about 106 CPU-minutes, against 256 in the CI run of f6aa352, and single runs on the quiet machine sum
-to about 90. The 106 lie above the 100 to which the sign-off is held, and stay open in `signoff/pending`.
-The faults are judged at tt alone, on project rows that repeat a row of the specification there. The whole
-CI run took 26 minutes on 8 threads (the drawn block's configuration 113 s, the loop's 1426 s), and the
-unit tests 16 s. A second CI run, of 9784ca3 after a refactor of the skew runs, gave every figure
-of the table identically, in about 108 CPU-minutes and 28 minutes of wall time.
+The simulation adds up to 93.5 CPU-minutes, inside the 100 to which the sign-off is held, against 106 in the
+CI run of e0f6d3c. The loop bench's 821 s at tt split into 139 s of block runs, 101 s for the settling run
+of 115 reference cycles, 221 s for three preset runs and 359 s for the transistor run of 39 cycles. Its
+slowest corner, ff_cold, took 975 s with five preset runs (295 s), the largest bench run of the sign-off at
+16.2 CPU-minutes. The loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60 minutes, about three
+times that, and every other bench's is three times its slowest run or more. The faults are judged at tt
+alone, on project rows that repeat a row of the specification there. The whole CI run took 24.9 minutes on
+8 threads (the drawn block's configuration 75 s, the loop's 1397 s), and the unit tests 16 s.
 
 ## Running it
 
