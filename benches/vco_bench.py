@@ -345,11 +345,11 @@ def tuning_table(runs):
     return table
 
 
-def check_table(table):
+def check_table(table, voltages=VCTRL_POINTS):
     if not isinstance(table, dict) or sorted(table) != list(BANDS):
         raise ValueError(f"tuning table must hold bands {BANDS[0]} to {BANDS[-1]}")
     for band, points in table.items():
-        for vctrl in VCTRL_POINTS:
+        for vctrl in voltages:
             if vctrl not in points:
                 raise ValueError(f"band {band} has no point at {vctrl} V")
         for vctrl, value in points.items():
@@ -357,23 +357,23 @@ def check_table(table):
                 raise ValueError(f"band {band} at {vctrl} V holds {value!r}, not a frequency")
 
 
-def floor_hz(table):
-    check_table(table)
+def floor_hz(table, voltages=VCTRL_POINTS):
+    check_table(table, voltages)
     return min(table[BANDS[0]].values())
 
 
-def ceiling_hz(table):
-    check_table(table)
+def ceiling_hz(table, voltages=VCTRL_POINTS):
+    check_table(table, voltages)
     return max(table[BANDS[-1]].values())
 
 
-def overlap_pct(table):
+def overlap_pct(table, voltages=VCTRL_POINTS):
     """Least overlap of adjacent bands as a share of the narrower band; negative for a gap.
 
     A band that does not reach above the one below it, at its top or at its bottom, breaks the bank's order
     that the search relies on. Its pair counts the shortfall as a negative share.
     """
-    check_table(table)
+    check_table(table, voltages)
     shares = []
     for lower, upper in zip(BANDS[:-1], BANDS[1:]):
         low_points = table[lower].values()

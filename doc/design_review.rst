@@ -354,6 +354,6 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        path on transistors) and its transistor run started in lock took 821, 808 and 975 s of CPU at tt,
        ss_hot and ff_cold, every bench run stayed under 16.3 CPU-minutes, and the mismatch samples of the
        divider and detector benches run only what their rows judge, at tt. The two analog faults are still
-       judged on the whole vco and model benches at tt (233 and 285 s). A bench of the vco's tuning table
-       alone would show the swapped bits in about half of that, and is not built. The sign-off came to 93.5
-       CPU-minutes against the 100 held.
+       judged at tt on the whole model bench (285 s), and the swapped bits on the bands bench, every band at
+       the two ends of the control range (44 s in a ``signoff sim`` run, against 233 s for the whole vco
+       bench in that CI run). The sign-off came to 93.5 CPU-minutes against the 100 held.

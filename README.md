@@ -170,7 +170,10 @@ ff_cold (vco bench). From EN the tank reaches 95% of its amplitude in 322, 442 a
 sequencer's start-up wait of 512 ns, because the bias core's start-up circuit kicks it on at once. The vco
 bench reads each tuning point over 6.4 ns after 12 ns of settling at a 5 ps step, two ngspice processes for
 the 56 points of the table. The frequency is then within about 2 MHz of a 28 ns reading at tt and 7 MHz at
-ss_hot and ff_cold, where the varactor gates' bias still recovers (`doc/failures.rst`).
+ss_hot and ff_cold, where the varactor gates' bias still recovers (`doc/failures.rst`). The bands bench (`make
+bands`) runs every band at 0.4 and 1.3 V alone, the smallest run that shows the bank's order, and the
+swapped-bits fault is judged on its overlap at tt, 87.7% as in the vco bench (`signoff sim` on the commit
+that added it).
 
 The divider bench drives div2_scl_a like the tank, at the amplitude and common mode of a vco_lc run on its
 coil in the same bench, through half the coil's loss resistance (201 to 241 ohm a side). It scans away from
@@ -325,7 +328,7 @@ and the unit tests pass with
     python3 -m pip install -r requirements.txt && make test
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run` for every configuration in `signoff/`.
-`make vco`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one corner
+`make vco`, `make bands`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one corner
 (`CORNER=ss_hot`, for example), and `make logic` runs the logic bench. `make loop-whole` runs the whole
 transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt). `make layout` draws div2_scl_a in
 Magic and extracts it into `build/` (`doc/div2_scl_a_layout.rst`), and `make build` does the same. `make tank-pattern` runs the sampler's load bench,
