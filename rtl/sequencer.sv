@@ -63,7 +63,7 @@ module sequencer
   logic [1:0] trial, trial_next;
   logic upward, upward_next;
   logic locked_next, lol_next, cal_fail_next;
-  logic relapses, relapses_next, give_up, error_slow;
+  logic relapses, relapses_next, give_up, returned, error_slow;
   logic excused, excused_next;
   logic search_start_next;
 
@@ -102,6 +102,7 @@ module sequencer
     relapses_next = relapses;
     excused_next = excused;
     give_up = 1'b0;
+    returned = 1'b0;
     error_slow = slow;
 
     if (!enable) begin
@@ -209,12 +210,7 @@ module sequencer
             lol_next = lol || state == S_RELOCK;
             windows_next = '0;
             next = S_FLL;
-            if (excused)
-              excused_next = 1'b0;
-            else if (relapses)
-              give_up = 1'b1;
-            else
-              relapses_next = 1'b1;
+            returned = 1'b1;
           end else if (valid) begin
             windows_next = windows + 1'b1;
           end
@@ -228,12 +224,7 @@ module sequencer
             windows_next = '0;
             error_slow = check_bad ? check_slow : slow;
             next = S_FLL;
-            if (excused)
-              excused_next = 1'b0;
-            else if (relapses)
-              give_up = 1'b1;
-            else
-              relapses_next = 1'b1;
+            returned = 1'b1;
           end else if (valid && close) begin
             relapses_next = 1'b0;
             excused_next = 1'b0;
@@ -262,6 +253,17 @@ module sequencer
         default:
           next = S_IDLE;
       endcase
+    end
+
+    // a return to the FLL counts against the band, the first one after a dropout from lock only once a good
+    // long window has passed
+    if (returned) begin
+      if (excused)
+        excused_next = 1'b0;
+      else if (relapses)
+        give_up = 1'b1;
+      else
+        relapses_next = 1'b1;
     end
 
     // next band after a failed FLL run, or after a second return to the FLL without a good long window

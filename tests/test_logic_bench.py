@@ -340,12 +340,7 @@ def test_corner_case_catches_the_reversed_search(tmp_path):
 
 # the sequencer with its returns from TRACK and RELOCK to the FLL left uncounted, as before they were counted
 COUNTED_RETURN = """            next = S_FLL;
-            if (excused)
-              excused_next = 1'b0;
-            else if (relapses)
-              give_up = 1'b1;
-            else
-              relapses_next = 1'b1;
+            returned = 1'b1;
           end else if (valid) begin
 """
 
