@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/lulsa.toml
 SIM := build/signoff/lulsa.sim
 
-.PHONY: all build test signoff loop vco bands divider model detector logic plots behavioural transistor-vco pending tank-pattern crossings \
+.PHONY: all build test signoff loop vco bands divider model detector logic flow plots behavioural transistor-vco pending tank-pattern crossings \
 	preset-settling layout layout-plot phase-noise-plot loop-whole
 
 all: build test
@@ -48,6 +48,10 @@ loop vco bands divider model detector:
 # lint, synthesis, the closed-loop testbench and the reset test, as the logic bench runs them
 logic:
 	$(PYTHON) benches/logic_bench.py
+
+# the logic through the stock OpenROAD flow on sky130hd, as the flow bench runs it; work in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 plots: layout-plot
 	signoff sim $(CONFIG) vco --corner tt,ss_hot,ff_cold

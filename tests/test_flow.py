@@ -1,0 +1,166 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import run_flow  # noqa: E402
+
+REPORT = (ROOT / "tests/cases/flow_report.txt").read_text()
+ROUTE_LOG = (ROOT / "tests/cases/flow_route.log").read_text()
+
+
+def slack_table(rows):
+    lines = ["Group                                   Slack", "-" * 45]
+    lines += [f"{group:<40}{slack:.3f}" for group, slack in rows.items()]
+    return "\n".join(lines) + "\n"
+
+
+def report(setup_slow, setup_fast, hold_slow, hold_fast):
+    text = ""
+    for name, corner, slack in (("setup", "slow", setup_slow), ("hold", "slow", hold_slow),
+                                ("setup", "fast", setup_fast), ("hold", "fast", hold_fast)):
+        rows = {"asynchronous": 5.0, "CLK_FB2": slack, "CLK_REF2": 4.0}
+        if name == "setup":
+            rows["path delay"] = 6.0
+        text += f"section {name} {corner}\n" + slack_table(rows) + "\n"
+    cells = REPORT[REPORT.index("section cells"):]
+    return text + cells
+
+
+def without_section(text, name):
+    start = text.index(f"section {name}")
+    end = text.index("section ", start + 1)
+    return text[:start] + text[end:]
+
+
+# the committed report of a routed run
+
+def test_known_report():
+    figures = run_flow.parse_report(REPORT)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.263)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.295)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(0.076)
+    assert figures["setup_slack_ns"] == pytest.approx(0.263)
+    assert figures["hold_slack_ns"] == pytest.approx(0.076)
+    # 7792 cells in all, less 5515 fill and 664 tap cells
+    assert figures["cells"] == 1613
+    assert figures["cell_area_um2"] == pytest.approx(48950.70 - 31833.03 - 830.80)
+    assert figures["die_area_um2"] == pytest.approx(224.6 * 224.6)
+
+
+def test_worst_group_of_a_corner():
+    text = REPORT.replace("CLK_REF2                                7.774", "CLK_REF2                               -1.250")
+    figures = run_flow.parse_report(text)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(-1.25)
+    assert figures["setup_slack_ns"] == pytest.approx(-1.25)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525)
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.5, 0.2), (0.2, -0.5)])
+def test_worst_corner_in_both_orders(slow, fast):
+    figures = run_flow.parse_report(report(slow, fast, fast + 1.0, slow + 1.0))
+    assert figures["setup_slack_slow_ns"] == pytest.approx(slow)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(fast)
+    assert figures["setup_slack_ns"] == pytest.approx(-0.5)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(fast + 1.0)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(slow + 1.0)
+    assert figures["hold_slack_ns"] == pytest.approx(0.5)
+
+
+# missing parts
+
+@pytest.mark.parametrize("name", ["setup slow", "hold fast", "cells", "die"])
+def test_missing_section_fails(name):
+    with pytest.raises(run_flow.FlowError, match="no section"):
+        run_flow.parse_report(without_section(REPORT, name))
+
+
+def test_cut_report_fails():
+    with pytest.raises(run_flow.FlowError, match="section end"):
+        run_flow.parse_report(REPORT[:REPORT.index("section end")])
+
+
+def test_no_paths_fails():
+    start = REPORT.index("section hold fast\n") + len("section hold fast\n")
+    end = REPORT.index("section cells")
+    with pytest.raises(run_flow.FlowError, match="hold fast"):
+        run_flow.parse_report(REPORT[:start] + "No paths found.\n\n" + REPORT[end:])
+
+
+def test_missing_clock_fails():
+    text = REPORT.replace("CLK_FB2                                 0.588\n", "")
+    with pytest.raises(run_flow.FlowError, match="hold slow: no slack for CLK_FB2"):
+        run_flow.parse_report(text)
+
+
+def test_missing_crossings_fail():
+    text = REPORT.replace("path delay                              7.514\n", "")
+    with pytest.raises(run_flow.FlowError, match="crossings"):
+        run_flow.parse_report(text)
+
+
+def test_missing_fill_row_fails():
+    text = "".join(line for line in REPORT.splitlines(keepends=True) if "Fill cell" not in line)
+    with pytest.raises(run_flow.FlowError, match="no Fill cell row"):
+        run_flow.parse_report(text)
+
+
+def test_repeated_section_fails():
+    with pytest.raises(run_flow.FlowError, match="twice"):
+        run_flow.parse_report(REPORT.replace("section hold fast", "section hold slow"))
+
+
+# garbled lines
+
+@pytest.mark.parametrize("old, new", [
+    ("CLK_FB2                                 0.263", "CLK_FB2                                 0.2.63"),
+    ("CLK_FB2                                 0.263", "CLK_FB2                                 nan"),
+    ("asynchronous                            0.076", "asynchronous                            "),
+    ("  Total                                  7792   48950.70", "  Total                                  7792"),
+    ("  Tap cell                                664     830.80", "  Tap cell                                six     830.80"),
+    ("die 224.600 224.600", "die 224.600"),
+    ("Group                                   Slack", "Group                                   Delay"),
+])
+def test_garbled_line_fails(old, new):
+    assert old in REPORT
+    with pytest.raises(run_flow.FlowError):
+        run_flow.parse_report(REPORT.replace(old, new, 1))
+
+
+def test_tool_message_is_not_a_row():
+    text = REPORT.replace("section hold fast\n", "section hold fast\n[WARNING STA-1234] something\n")
+    assert run_flow.parse_report(text)["hold_slack_fast_ns"] == pytest.approx(0.076)
+
+
+# route log
+
+def test_known_route_log():
+    assert run_flow.parse_route_log(ROUTE_LOG) == (0, 0)
+
+
+def test_last_count_is_taken():
+    # 505, 93 and 79 before the final 0: a figure from the wrong line reads non-zero
+    text = ROUTE_LOG.replace("Number of violations = 0.", "Number of violations = 7.")
+    assert run_flow.parse_route_log(text) == (7, 0)
+    text = ROUTE_LOG.replace("Found 0 net violations.", "Found 3 net violations.")
+    assert run_flow.parse_route_log(text) == (0, 3)
+
+
+@pytest.mark.parametrize("marker", ["DRT-0199", "ANT-0002"])
+def test_route_log_without_count_fails(marker):
+    text = "".join(line for line in ROUTE_LOG.splitlines(keepends=True) if marker not in line)
+    with pytest.raises(run_flow.FlowError, match="no .* count"):
+        run_flow.parse_route_log(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Number of violations = 0.", "Number of violations = none."),
+    ("Number of violations = 93.", "Number of violations = -93."),
+    ("Found 0 net violations.", "Found net violations."),
+])
+def test_garbled_route_line_fails(old, new):
+    with pytest.raises(run_flow.FlowError, match="unreadable"):
+        run_flow.parse_route_log(ROUTE_LOG.replace(old, new, 1))
