@@ -692,6 +692,29 @@ No handover at 4.060 GHz on the first start
    test the rounds. It now runs four starts with the dividers' phase moved and requires a handover below two
    counts in one of them.
 
+Flow
+----
+
+Crossing bounds dropped by asynchronous clock groups
+   With CLK_REF2 and CLK_FB2 in asynchronous clock groups, the bound from the handshake toggle to its first
+   synchroniser flop disappeared from the timing report on the synthesized netlist. Without the groups it
+   was timed, and failed under a deliberately tight 1 ns bound. OpenSTA drops every set_max_delay between
+   clocks in such groups. Each crossing now has a set_max_delay of half a period with
+   -ignore_clock_latency and a false path for hold, and every path between the two clocks in both
+   directions falls under one of them (flow bench, 554fb05).
+
+Half-cycle path in the feedback counter
+   The sum of the rising- and falling-edge counts of CLK_FB2 is registered on the rising edge, so the
+   falling-edge count has half a period through the ripple adder. On the synthesized netlist at the slow
+   corner it read -0.97 ns, and the flow's repair brought it to +0.263 ns after routing. It is met, with
+   little margin.
+
+Routing above its CPU budget
+   The first run took 578 s of CPU, because detailed routing worked out the pins' access points again
+   (about 150 s) after global routing had. Reusing them gave the same violations at every iteration
+   (722, 280, 260, 10, 2, 2, 0) in half the step's time, and a lower placement density with a site of
+   padding cut the router's iterations. The flow bench now takes 210 to 240 s of CPU.
+
 Loop model
 ----------
 

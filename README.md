@@ -104,6 +104,9 @@ estimate.
 | failed checks of the logic bench | 0 | 0 | | | RTL | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
 | cases run by the logic bench | at least 8 | 24 | | | RTL | logic |
+| violations after detailed routing | 0 | 0 | | | routed | flow |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.263 | | | routed | flow |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.076 | | | routed | flow |
 
 Figures in bold miss their limit. The configuration of the drawn block, `signoff/div2_scl_a.toml`, ended
 SIGNOFF PASS (DRC, LVS, capacitance extraction, its three divider rows and the missing-via fault), and
@@ -115,7 +118,7 @@ to 1.37 spans nearly the 2:1 of the limits. The discrete loop, which adds the sa
 delay, reads 6 to 8% higher than the linear loop from which the row is taken (6.51 MHz at tt at 1.37 times
 the gain; `doc/failures.rst`). The model's agreement with the transistors, the static phase error under
 mismatch, the transistor run's drift at ss_hot and the periodic jitter there are listed in
-`signoff/pending`. Not built yet in this run, and listed there too: the flow.
+`signoff/pending`.
 
 ### Figures that moved
 
@@ -285,6 +288,33 @@ after a return, the first search window and the gap between search bits) and fai
 The testbench's cold start is a sequence check with an assumed preset time constant, not a figure of the
 design: the model gives the cold-start row.
 
+### Flow
+
+The flow bench (`make flow`, `flow/run_flow.py`) takes `lulsa_ctrl` through the kit's stock OpenROAD flow
+on sky130hd from synthesis (Yosys with read_slang) to detailed routing, and times it at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% early and late derate. Both clocks
+are 62.5 MHz. They are not put in asynchronous clock groups, because OpenSTA drops every `set_max_delay`
+between such groups. Each crossing of the table in `rtl/README.md` is instead bounded to half a period with
+no hold check, and a crossing pattern that matches no register stops the flow. The figures below come from
+a `signoff sim` run of the flow bench on 554fb05, routed only (the flow's fill, GDS and final report are not
+run, nor DRC or LVS of the routed block).
+
+| Figure | slow | fast |
+|---|---|---|
+| setup slack | 0.263 ns | 5.525 ns |
+| hold slack | 0.295 ns | 0.076 ns |
+| violations after detailed routing | 0 | |
+| cells, without fill and tap cells | 1613 (280 flip-flops) | |
+| cell area, without fill and tap cells | 16,287 um2 | |
+| die | 224.6 um square, 35% used with tap cells | |
+
+The setup margin at the slow corner is a half-cycle path from the count of CLK_FB2's falling edges through
+the sum's ripple adder into the register clocked on its rising edge, at -0.97 ns before the flow's repair.
+The slow Liberty is at 100 C, since the kit gives none at 110 C, and both corners take the kit's one nominal
+wire extraction. The flow's detailed routing reuses the pin access of global routing
+(`DETAILED_ROUTE_ARGS = -no_pin_access`), which gave the same violations at every iteration in half the CPU
+time.
+
 ### CPU time
 
 Each bench's CPU time in the CI run of 309c8b7, from the figures that the benches print (ngspice, Icarus and
@@ -345,6 +375,7 @@ behavioural` runs the behavioural loop at the typical corner.
 | `circuits/` | one subcircuit a block, and `lulsa_top.spice`, which connects them |
 | `rtl/` | the control logic in SystemVerilog, one module a file, with its description |
 | `tb/` | the logic's closed-loop testbench, its real-number loop model and the reset test |
+| `flow/` | the logic's configuration, constraints and report script for the stock OpenROAD flow |
 | `benches/` | the bench scripts that signoff runs, their measurement code, the plot scripts, the behavioural loop deck and its Verilog-A oscillator |
 | `model/` | the Python loop model |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
@@ -352,5 +383,5 @@ behavioural` runs the behavioural loop at the typical corner.
 | `layout/` | the Magic script that draws div2_scl_a, the script that merges its extracted fingers, and the layout plot |
 | `doc/` | the loop model, the drawn divider, the jitter estimate, design review, design failures, corner crossings and plots |
 
-Not built yet, and listed in `signoff/pending`: the logic's flow, the behavioural loop with the RTL,
+Not built yet, and listed in `signoff/pending`: the behavioural loop with the RTL,
 holdover and relock around the extracted loop, the duty-cycle corrector and the datasheet.
