@@ -59,8 +59,8 @@ divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 309c8b7 (the CI run of
-2026-12-21, with nothing else on the machine), unless the text names another run. Figures marked schematic
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 13ece77 (the CI run of
+2026-12-22, with nothing else on the machine), unless the text names another run. Figures marked schematic
 come from transistors on the kit's models with estimated wire loads, and from div2_scl_a's extracted layout
 (capacitance only, fingers merged) wherever that block is in the deck. Figures marked extracted come from
 the drawn div2_scl_a alone, loaded by div2_scl_b, and figures marked model from the loop model fitted in the
@@ -105,12 +105,12 @@ estimate.
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
 | cases run by the logic bench | at least 8 | 24 | | | RTL | logic |
 | violations after detailed routing | 0 | 0 | | | routed | flow |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.263 | | | routed | flow |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.076 | | | routed | flow |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.387 | | | routed | flow |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.097 | | | routed | flow |
 
 Figures in bold miss their limit. The configuration of the drawn block, `signoff/div2_scl_a.toml`, ended
 SIGNOFF PASS (DRC, LVS, capacitance extraction, its three divider rows and the missing-via fault), and
-`signoff/lulsa.toml` ended SIGNOFF OPEN with 27 of 31 items met, every failure listed in `signoff/pending`,
+`signoff/lulsa.toml` ended SIGNOFF OPEN with 30 of 31 items met, every failure listed in `signoff/pending`,
 and its three planted faults caught. The bandwidth row is taken on the band that the search keeps, up to one
 count above 4.000 GHz at VSEARCH as the logic does. One loop gain then passes at every corner with about 1%
 of loop gain to spare at each end of the common band (3.006 MHz at ss_hot), because the gain window of 0.73
@@ -122,7 +122,8 @@ mismatch, the transistor run's drift at ss_hot and the periodic jitter there are
 
 ### Figures that moved
 
-Against the CI run of e0f6d3c the circuits are unchanged. Every bench deck now runs on ngspice's KLU solver
+The CI run of 13ece77 gave every figure of the CI run of 309c8b7, and added the flow's rows. Against the
+CI run of e0f6d3c the circuits are unchanged. Every bench deck now runs on ngspice's KLU solver
 and keeps only the vectors that it writes, and the logic gained the fixes of DR22 to DR25. The tank's start
 moved from 314, 448 and 120 ns to 322, 442 and 112 ns, since it is read in whole 2 ns windows of the
 envelope. The transistor run's preset at ss_hot landed 0.2 mV lower, so its error before the step fell from
@@ -296,20 +297,21 @@ on sky130hd from synthesis (Yosys with read_slang) to detailed routing, and time
 are 62.5 MHz. They are not put in asynchronous clock groups, because OpenSTA drops every `set_max_delay`
 between such groups. Each crossing of the table in `rtl/README.md` is instead bounded to half a period with
 no hold check, and a crossing pattern that matches no register stops the flow. The figures below come from
-a `signoff sim` run of the flow bench on 554fb05, routed only (the flow's fill, GDS and final report are not
-run, nor DRC or LVS of the routed block).
+the flow bench in the CI run of 13ece77, routed only (the flow's fill, GDS and final report are not run, nor
+DRC or LVS of the routed block).
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack | 0.263 ns | 5.525 ns |
-| hold slack | 0.295 ns | 0.076 ns |
+| setup slack | 0.387 ns | 5.544 ns |
+| hold slack | 0.342 ns | 0.097 ns |
 | violations after detailed routing | 0 | |
-| cells, without fill and tap cells | 1613 (280 flip-flops) | |
-| cell area, without fill and tap cells | 16,287 um2 | |
-| die | 224.6 um square, 35% used with tap cells | |
+| cells, without fill and tap cells | 1608 | |
+| cell area, without fill and tap cells | 16,443 um2 | |
+| die | 226.0 um square | |
 
 The setup margin at the slow corner is a half-cycle path from the count of CLK_FB2's falling edges through
-the sum's ripple adder into the register clocked on its rising edge, at -0.97 ns before the flow's repair.
+the sum's ripple adder into the register clocked on its rising edge, which read -0.97 ns before the flow's
+repair in a `signoff sim` run of the flow bench on 554fb05.
 The slow Liberty is at 100 C, since the kit gives none at 110 C, and both corners take the kit's one nominal
 wire extraction. The flow's detailed routing reuses the pin access of global routing
 (`DETAILED_ROUTE_ARGS = -no_pin_access`), which gave the same violations at every iteration in half the CPU
@@ -317,30 +319,37 @@ time.
 
 ### CPU time
 
-Each bench's CPU time in the CI run of 309c8b7, from the figures that the benches print (ngspice, Icarus and
-the other tools they start and, for the loop bench, the script as well). Nothing else ran on the machine,
-but signoff ran up to eight bench runs at once on its 8 threads, and the whole-deck runs of the loop bench
-are the ones that this slows most: its three preset runs at tt took 221 s there against 117 s in a
-`signoff sim` run beside four other bench runs, and its transistor run 359 s against 279 s.
+Each bench's CPU time in the CI run of 13ece77, from the figures that the benches print (ngspice, Icarus,
+OpenROAD and the other tools they start and, for the loop bench, the script as well). Nothing else ran on the
+machine, but signoff ran up to eight bench runs at once on its 8 threads, which slows the runs by an amount
+that changes from run to run. The CI run of 309c8b7, with the same vco, divider, detector, model, logic and
+loop benches, took 19 to 29% less in the first four, as much in the logic bench and 15% more in the loop
+bench.
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 208 s | 192 s | 217 s | 3, and 1 more at tt for the swapped-bits fault (233 s) | 14.2 min |
-| divider | 62 s, 17 to 18 s a mismatch sample | 56 s | 76 s | 3 and 5 mismatch samples | 4.7 min |
-| divider, drawn block's configuration | 59 s | 53 s | 71 s | 3 | 3.1 min |
-| detector | 43 s, 34 to 40 s a mismatch sample | 40 s | 40 s | 3 and 10 mismatch samples | 8.2 min |
-| model, with the jitter estimate | 253 s | 258 s | 253 s | 3, and 1 more at tt for the pump-mirror fault (285 s) | 17.5 min |
-| loop | 821 s | 808 s | 975 s | 3 | 43.4 min |
-| logic | 62 s | | | 1, and 1 more for the reversed-search fault (92 s) | 2.6 min |
+| vco | 296 s | 275 s | 298 s | 3 | 14.5 min |
+| bands | 35 s | | | 1, and 1 more at tt for the swapped-bits fault (32 s) | 1.1 min |
+| divider | 87 s, 18 to 25 s a mismatch sample | 76 s | 106 s | 3 and 5 mismatch samples | 6.3 min |
+| divider, drawn block's configuration | 54 s | 47 s | 66 s | 3 | 2.8 min |
+| detector | 67 s, 36 to 50 s a mismatch sample | 62 s | 61 s | 3 and 10 mismatch samples | 10.0 min |
+| model, with the jitter estimate | 304 s | 313 s | 313 s | 3, and 1 more at tt for the pump-mirror fault (397 s) | 22.1 min |
+| loop | 707 s | 718 s | 834 s | 3 | 37.6 min |
+| logic | 73 s | | | 1, and 1 more for the reversed-search fault (80 s) | 2.5 min |
+| flow | 281 s | | | 1 | 4.7 min |
 
-The simulation adds up to 93.5 CPU-minutes, inside the 100 to which the sign-off is held, against 106 in the
-CI run of e0f6d3c. The loop bench's 821 s at tt split into 139 s of block runs, 101 s for the settling run
-of 115 reference cycles, 221 s for three preset runs and 359 s for the transistor run of 39 cycles. Its
-slowest corner, ff_cold, took 975 s with five preset runs (295 s), the largest bench run of the sign-off at
-16.2 CPU-minutes. The loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60 minutes, about three
-times that, and every other bench's is three times its slowest run or more. The faults are judged at tt
-alone, on project rows that repeat a row of the specification there. The whole CI run took 24.9 minutes on
-8 threads (the drawn block's configuration 75 s, the loop's 1397 s), and the unit tests 16 s.
+The simulation adds up to 101.7 CPU-minutes, above the 100 to which the sign-off is held. The CI run of
+309c8b7 came to 93.5 with the swapped-bits fault on the whole vco bench (233 s) and without the flow bench,
+and the benches common to both runs read 6.7 CPU-minutes more in this one. The excess stays open as
+`signoff_cpu_time` in `signoff/pending`. The loop bench's 707 s at tt split into 163 s of block runs, 123 s for
+the settling run of 115 reference cycles, 105 s for three preset runs and 317 s for the transistor run of 39
+cycles. In the CI run of 309c8b7 the same three preset runs took 221 s and the transistor run 359 s, so the
+whole-deck runs are the ones that the sharing slows most. The largest bench run was the loop bench at ff_cold,
+834 s here and 975 s in the run of 309c8b7, 16.3 CPU-minutes. The loop bench's time-out (`minutes` in
+`signoff/lulsa.toml`) is 60 minutes, about three times that, and every other bench's is three times its
+slowest run or more. The faults are judged at tt alone, on project rows that repeat a row of the specification
+there. The whole CI run took 24.9 minutes on 8 threads (the drawn block's configuration 69 s, the loop's
+1405 s), and the unit tests 14 s.
 
 ## Running it
 
