@@ -971,7 +971,10 @@ Sign-off above its 100 CPU-minute budget
    s), and the detector's ten mismatch samples (431 s). A second CI run, of 9784ca3, gave the same figures in
    about 108 CPU-minutes, with the loop bench at ff_cold at 1136 s, near the 20 CPU-minutes held for one
    bench run. The solver and the saved vectors below brought the CI run of 309c8b7 to 93.5 CPU-minutes, with
-   the loop bench at ff_cold at 975 s.
+   the loop bench at ff_cold at 975 s. The next CI run, of 13ece77, came to 101.7: the flow bench added 4.7,
+   the bands bench took about 3 off the swapped-bits fault, and the benches that both runs hold read 6.7
+   more, the vco, divider, detector and model benches 19 to 29% more and the loop bench 13% less. Still
+   open.
 
 Sparse solver and stored nodes
    Every bench deck ran on ngspice's default sparse solver and kept every node at every step, although the
