@@ -19,16 +19,17 @@ def edge_table(step=60 * MHZ, kv=-300 * MHZ):
 def test_the_edges_give_the_whole_tables_overlap():
     table = edge_table()
     # 270 MHz a band over 0.4 to 1.3 V, 60 MHz apart: 210 MHz shared, as on the seven-point table
-    assert vco_bench.overlap_pct(table, bands_bench.EDGES) == pytest.approx(100 * 210 / 270)
-    assert vco_bench.floor_hz(table, bands_bench.EDGES) == pytest.approx(3.7e9 - 300 * MHZ * 0.45)
-    assert vco_bench.ceiling_hz(table, bands_bench.EDGES) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 300 * MHZ * 0.45)
+    assert vco_bench.overlap_pct(table, bands_bench.EDGES) == pytest.approx(100 * 210 / 270, rel=1e-6, abs=0)
+    assert vco_bench.floor_hz(table, bands_bench.EDGES) == pytest.approx(3.7e9 - 300 * MHZ * 0.45, rel=1e-6, abs=0)
+    assert vco_bench.ceiling_hz(table, bands_bench.EDGES) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 300 * MHZ * 0.45,
+                                                                           rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("lower, upper", [(1, 2), (3, 4)])
 def test_two_codes_exchanged_give_a_negative_overlap(lower, upper):
     table = edge_table()
     table[lower], table[upper] = table[upper], table[lower]
-    assert vco_bench.overlap_pct(table, bands_bench.EDGES) == pytest.approx(-100 * 60 / 270)
+    assert vco_bench.overlap_pct(table, bands_bench.EDGES) == pytest.approx(-100 * 60 / 270, rel=1e-6, abs=0)
 
 
 def test_a_missing_edge_or_band_fails():
@@ -57,4 +58,4 @@ def test_the_bench_runs_every_band_at_both_edges_and_prints_the_overlap(monkeypa
     bands_bench.main()
     assert sorted(asked) == sorted((band, vctrl) for band in vco_bench.BANDS for vctrl in bands_bench.EDGES)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["overlap_pct"]) == pytest.approx(100 * 210 / 270, rel=1e-5)
+    assert float(printed["overlap_pct"]) == pytest.approx(100 * 210 / 270, rel=1e-5, abs=0)

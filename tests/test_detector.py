@@ -56,15 +56,15 @@ def test_nearest_of_nothing_raises():
 def test_window_integral_of_a_known_pulse():
     time = grid(10 * NS, 10 * PS)
     current = np.where((time >= 2 * NS) & (time < 6 * NS), 1e-6, 0.0)
-    assert detector.window_integral(time, current, 1 * NS, 9 * NS) == pytest.approx(4e-15, rel=0.01)
-    assert detector.window_integral(time, -current, 1 * NS, 9 * NS) == pytest.approx(-4e-15, rel=0.01)
+    assert detector.window_integral(time, current, 1 * NS, 9 * NS) == pytest.approx(4e-15, rel=0.01, abs=0)
+    assert detector.window_integral(time, -current, 1 * NS, 9 * NS) == pytest.approx(-4e-15, rel=0.01, abs=0)
 
 
 def test_window_mean_interpolates_partial_windows():
     time = np.array([0.0, 1.0, 2.0])
     ramp = np.array([0.0, 1.0, 2.0])
-    assert detector.window_mean(time, ramp, 0.5, 1.5) == pytest.approx(1.0)
-    assert detector.window_mean(time, ramp, 0.0, 0.5) == pytest.approx(0.25)
+    assert detector.window_mean(time, ramp, 0.5, 1.5) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert detector.window_mean(time, ramp, 0.0, 0.5) == pytest.approx(0.25, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(2.0, 1.0), (-1.0, 1.0), (0.5, 3.0)])
@@ -163,9 +163,9 @@ def test_placement_outside_half_a_period_raises():
 # stepped-phase sweep
 
 def test_wrap_folds_into_half_periods():
-    assert detector.wrap(130 * PS) == pytest.approx(-120 * PS)
-    assert detector.wrap(-130 * PS) == pytest.approx(120 * PS)
-    assert detector.wrap(40 * PS) == pytest.approx(40 * PS)
+    assert detector.wrap(130 * PS) == pytest.approx(-120 * PS, rel=1e-6, abs=0)
+    assert detector.wrap(-130 * PS) == pytest.approx(120 * PS, rel=1e-6, abs=0)
+    assert detector.wrap(40 * PS) == pytest.approx(40 * PS, rel=1e-6, abs=0)
 
 
 def test_source_shifts_place_the_pin_crossing_and_unwrap():
@@ -195,6 +195,6 @@ def test_shift_points_start_on_a_crossing_and_move_while_tracking():
     # each cycle's shift holds from the end of its ramp to the start of the next one
     for cycle, shift in enumerate(shifts):
         held = rise + cycle * detector.REFERENCE_PERIOD + detector.SHIFT_START + detector.SHIFT_RAMP
-        assert np.interp(held + 1 * NS, times, [value for _, value in points]) == pytest.approx(shift)
+        assert np.interp(held + 1 * NS, times, [value for _, value in points]) == pytest.approx(shift, rel=1e-6, abs=0)
         # the hold phase starts half a period after the rise, after the ramp has ended
         assert held < rise + cycle * detector.REFERENCE_PERIOD + detector.REFERENCE_PERIOD / 2

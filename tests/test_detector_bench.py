@@ -81,7 +81,7 @@ def test_falling_zero_refuses_a_phase_out_of_order():
 def test_local_slope_of_a_quadratic():
     phase = np.array([-10.0, 0.0, 10.0]) * PS
     values = 2.0 * (phase / PS) + 0.1 * (phase / PS) ** 2
-    assert bench.local_slope(phase, values, 5 * PS) * PS == pytest.approx(3.0, rel=1e-9)
+    assert bench.local_slope(phase, values, 5 * PS) * PS == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
 # settling
@@ -95,7 +95,7 @@ def test_settled_value_of_a_geometric_sequence(final, step, ratio):
 
 
 def test_settled_value_of_a_flat_sequence_is_its_value():
-    assert bench.settled_value([0.2] * 5) == (pytest.approx(0.2), 0.0)
+    assert bench.settled_value([0.2] * 5) == (pytest.approx(0.2, rel=1e-6, abs=0), 0.0)
 
 
 def test_settled_value_refuses_a_sequence_that_does_not_settle():
@@ -115,11 +115,11 @@ def test_pump_null_of_a_known_pump():
     held = np.array([0.046, 0.043, -0.229, -0.252])
     charge = 3.4e-15 * (held + 0.0554)
     gain, null = bench.pump_null(held, charge)
-    assert gain == pytest.approx(3.4e-15, rel=1e-6)
-    assert null == pytest.approx(-0.0554, rel=1e-6)
+    assert gain == pytest.approx(3.4e-15, rel=1e-6, abs=0)
+    assert null == pytest.approx(-0.0554, rel=1e-6, abs=0)
     gain, null = bench.pump_null(held[::-1], -charge[::-1])
-    assert gain == pytest.approx(-3.4e-15, rel=1e-6)
-    assert null == pytest.approx(-0.0554, rel=1e-6)
+    assert gain == pytest.approx(-3.4e-15, rel=1e-6, abs=0)
+    assert null == pytest.approx(-0.0554, rel=1e-6, abs=0)
 
 
 def test_pump_null_refuses_a_held_difference_that_never_moves():
@@ -132,8 +132,8 @@ def test_steady_crossings_of_a_known_line():
     points = [(-19 * PS, 0.140), (-7 * PS, -0.280)]
     instant, zero, slope = bench.steady_crossings(points, -0.055)
     assert instant == pytest.approx(-15 * PS, abs=1e-4 * PS)
-    assert (zero - instant) / PS == pytest.approx(0.055 / 0.035, rel=1e-6)
-    assert slope * PS == pytest.approx(-0.035, rel=1e-6)
+    assert (zero - instant) / PS == pytest.approx(0.055 / 0.035, rel=1e-6, abs=0)
+    assert slope * PS == pytest.approx(-0.035, rel=1e-6, abs=0)
 
 
 def test_steady_crossings_refuse_swapped_or_rising_points():
@@ -216,7 +216,7 @@ def test_tone_amplitude_of_a_known_ripple():
     time = uneven_grid(40 * NS)
     for amplitude in (80e-6, 160e-6):
         found = bench.tone_amplitude(time, ripple(time, amplitude), 125e6, 20 * NS, 2)
-        assert found == pytest.approx(amplitude, rel=0.02)
+        assert found == pytest.approx(amplitude, rel=0.02, abs=0)
 
 
 def test_tone_amplitude_refuses_a_window_past_the_record():

@@ -123,7 +123,7 @@ def test_range_edge_first_step_failing():
 def test_scan_reaches_past_the_old_ends():
     low = bench.low_trials()
     high = bench.high_trials()
-    assert low[-1] == pytest.approx(0.1)
+    assert low[-1] == pytest.approx(0.1, rel=1e-6, abs=0)
     assert all(later < earlier for earlier, later in zip([4.0] + low, low))
     assert len(low) == bench.LOW_STEPS
     assert all(later > earlier for earlier, later in zip([4.0] + high, high))
@@ -186,18 +186,18 @@ def test_schematic_includes_refuses_a_file_without_the_block(tmp_path):
 
 def test_run_span_settles_on_the_longer_of_the_floor_and_eight_cycles():
     step, start, stop = bench.run_span(4e9)
-    assert step == pytest.approx(5e-12)
-    assert start == pytest.approx(2e-9)
-    assert stop == pytest.approx(2e-9 + 16e-9)
+    assert step == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert start == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert stop == pytest.approx(2e-9 + 16e-9, rel=1e-6, abs=0)
     step, start, stop = bench.run_span(0.1e9)
-    assert (step, start, stop) == pytest.approx((200e-12, 80e-9, 720e-9))
+    assert (step, start, stop) == pytest.approx((200e-12, 80e-9, 720e-9), rel=1e-6, abs=0)
     _, start, stop = bench.run_span(14e9)
-    assert start == pytest.approx(2e-9)
-    assert stop - start == pytest.approx(64 / 14e9)
+    assert start == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert stop - start == pytest.approx(64 / 14e9, rel=1e-6, abs=0)
     _, start, stop = bench.run_span(4e9, bench.DRIVE_SETTLE_SECONDS)
-    assert (start, stop) == pytest.approx((10e-9, 26e-9))
+    assert (start, stop) == pytest.approx((10e-9, 26e-9), rel=1e-6, abs=0)
     _, start, stop = bench.run_span(4e9, bench.DRIVE_SETTLE_SECONDS, 32)
-    assert (start, stop) == pytest.approx((10e-9, 18e-9))
+    assert (start, stop) == pytest.approx((10e-9, 18e-9), rel=1e-6, abs=0)
 
 
 def test_clock_alter_carries_the_source_values():
@@ -267,8 +267,8 @@ def test_session_runs_each_point_at_its_own_drive(stub_corner):
     with bench.Session(0.9, 200.0, folder=stub_corner / "runs") as session:
         first = clock_figures(session.run(2e9, 0.4))
         second = clock_figures(session.run(5e9, 1.0))
-    assert first == pytest.approx((2e9, 0.4, 0.9), rel=2e-3)
-    assert second == pytest.approx((5e9, 1.0, 0.9), rel=2e-3)
+    assert first == pytest.approx((2e9, 0.4, 0.9), rel=2e-3, abs=0)
+    assert second == pytest.approx((5e9, 1.0, 0.9), rel=2e-3, abs=0)
     assert (stub_corner / "runs" / "divider_2000.0mhz_400.0mv.dat").is_file()
 
 

@@ -39,35 +39,35 @@ def without_section(text, name):
 
 def test_known_report():
     figures = run_flow.parse_report(REPORT)
-    assert figures["setup_slack_slow_ns"] == pytest.approx(0.263)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(0.295)
-    assert figures["hold_slack_fast_ns"] == pytest.approx(0.076)
-    assert figures["setup_slack_ns"] == pytest.approx(0.263)
-    assert figures["hold_slack_ns"] == pytest.approx(0.076)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.263, rel=1e-6, abs=0)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525, rel=1e-6, abs=0)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.295, rel=1e-6, abs=0)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(0.076, rel=1e-6, abs=0)
+    assert figures["setup_slack_ns"] == pytest.approx(0.263, rel=1e-6, abs=0)
+    assert figures["hold_slack_ns"] == pytest.approx(0.076, rel=1e-6, abs=0)
     # 7792 cells in all, less 5515 fill and 664 tap cells
     assert figures["cells"] == 1613
-    assert figures["cell_area_um2"] == pytest.approx(48950.70 - 31833.03 - 830.80)
-    assert figures["die_area_um2"] == pytest.approx(224.6 * 224.6)
+    assert figures["cell_area_um2"] == pytest.approx(48950.70 - 31833.03 - 830.80, rel=1e-6, abs=0)
+    assert figures["die_area_um2"] == pytest.approx(224.6 * 224.6, rel=1e-6, abs=0)
 
 
 def test_worst_group_of_a_corner():
     text = REPORT.replace("CLK_REF2                                7.774", "CLK_REF2                               -1.250")
     figures = run_flow.parse_report(text)
-    assert figures["setup_slack_slow_ns"] == pytest.approx(-1.25)
-    assert figures["setup_slack_ns"] == pytest.approx(-1.25)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(-1.25, rel=1e-6, abs=0)
+    assert figures["setup_slack_ns"] == pytest.approx(-1.25, rel=1e-6, abs=0)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(5.525, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slow, fast", [(-0.5, 0.2), (0.2, -0.5)])
 def test_worst_corner_in_both_orders(slow, fast):
     figures = run_flow.parse_report(report(slow, fast, fast + 1.0, slow + 1.0))
-    assert figures["setup_slack_slow_ns"] == pytest.approx(slow)
-    assert figures["setup_slack_fast_ns"] == pytest.approx(fast)
-    assert figures["setup_slack_ns"] == pytest.approx(-0.5)
-    assert figures["hold_slack_slow_ns"] == pytest.approx(fast + 1.0)
-    assert figures["hold_slack_fast_ns"] == pytest.approx(slow + 1.0)
-    assert figures["hold_slack_ns"] == pytest.approx(0.5)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(slow, rel=1e-6, abs=0)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(fast, rel=1e-6, abs=0)
+    assert figures["setup_slack_ns"] == pytest.approx(-0.5, rel=1e-6, abs=0)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(fast + 1.0, rel=1e-6, abs=0)
+    assert figures["hold_slack_fast_ns"] == pytest.approx(slow + 1.0, rel=1e-6, abs=0)
+    assert figures["hold_slack_ns"] == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 # missing parts
@@ -132,7 +132,7 @@ def test_garbled_line_fails(old, new):
 
 def test_tool_message_is_not_a_row():
     text = REPORT.replace("section hold fast\n", "section hold fast\n[WARNING STA-1234] something\n")
-    assert run_flow.parse_report(text)["hold_slack_fast_ns"] == pytest.approx(0.076)
+    assert run_flow.parse_report(text)["hold_slack_fast_ns"] == pytest.approx(0.076, rel=1e-6, abs=0)
 
 
 # route log

@@ -14,24 +14,26 @@ CARRIER = 4e9
 def test_integral_of_a_flat_spectrum():
     frequency = jitter.band_grid()
     value = jitter.integrate(frequency, np.full(frequency.size, 2e-12))
-    assert value == pytest.approx(2e-12 * (62.5e6 - 1e4), rel=1e-9)
+    assert value == pytest.approx(2e-12 * (62.5e6 - 1e4), rel=1e-9, abs=0)
 
 
 def test_integral_of_a_one_over_f_squared_spectrum():
     frequency = jitter.band_grid(1e3, 1e9, 300)
     value = jitter.integrate(frequency, 1e-2 / frequency ** 2, 1e4, 62.5e6)
-    assert value == pytest.approx(1e-2 * (1 / 1e4 - 1 / 62.5e6), rel=1e-3)
+    assert value == pytest.approx(1e-2 * (1 / 1e4 - 1 / 62.5e6), rel=1e-3, abs=0)
 
 
 def test_rms_jitter_of_a_flat_phase_spectrum():
     frequency = jitter.band_grid()
     expected = math.sqrt(1e-13 * (62.5e6 - 1e4)) / (2 * math.pi * CARRIER)
-    assert jitter.rms_jitter_s(frequency, np.full(frequency.size, 1e-13), CARRIER) == pytest.approx(expected, rel=1e-9)
+    assert jitter.rms_jitter_s(frequency, np.full(frequency.size, 1e-13), CARRIER) == pytest.approx(expected,
+                                                                                                    rel=1e-9, abs=0)
 
 
 def test_one_over_f_is_interpolated_exactly_between_decades():
     grid = np.array([1e3, 1e4, 1e5, 1e6])
-    assert jitter.spectrum_at(np.array([3e3, 3e5]), grid, 1e-20 / grid) == pytest.approx([1e-20 / 3e3, 1e-20 / 3e5])
+    assert jitter.spectrum_at(np.array([3e3, 3e5]), grid, 1e-20 / grid) == pytest.approx([1e-20 / 3e3, 1e-20 / 3e5],
+                                                                                         rel=1e-6, abs=0)
 
 
 def test_a_band_outside_the_spectrum_fails():
@@ -62,7 +64,7 @@ def test_constant_sensitivity_and_white_noise():
     points = 16
     density = jitter.oscillator_density(frequency, np.full(points, 2e11), np.full(points, 1e-23),
                                         np.zeros((points, 2)), [1e4, 1e9], np.ones(points))
-    assert density == pytest.approx((2e11) ** 2 * 1e-23 / (2 * np.pi * frequency) ** 2, rel=1e-12)
+    assert density == pytest.approx((2e11) ** 2 * 1e-23 / (2 * np.pi * frequency) ** 2, rel=1e-12, abs=0)
 
 
 def test_flicker_through_a_tail_that_switches_with_the_tank():
@@ -74,7 +76,7 @@ def test_flicker_through_a_tail_that_switches_with_the_tank():
     switched = jitter.oscillator_density(frequency, sensitivity, np.zeros(points), flicker, [1e4, 1e9],
                                          np.where(np.cos(phase) >= 0, 1.0, -1.0))
     mean = np.mean(np.abs(np.cos(phase)))
-    assert switched[0] == pytest.approx((1e12 * mean) ** 2 * 1e-20 / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+    assert switched[0] == pytest.approx((1e12 * mean) ** 2 * 1e-20 / (2 * np.pi * 1e6) ** 2, rel=1e-9, abs=0)
     steady = jitter.oscillator_density(frequency, sensitivity, np.zeros(points), flicker, [1e4, 1e9],
                                        np.ones(points))
     assert steady[0] < 1e-6 * switched[0]
@@ -98,8 +100,8 @@ def test_too_few_kicks_fail():
 
 
 def test_ideal_tank_shift_at_the_rising_crossing():
-    assert jitter.ideal_tank_shift(10e-15, 0.0, 1e-12, 1.0) == pytest.approx(0.01)
-    assert jitter.ideal_tank_shift(10e-15, math.pi, 1e-12, 1.0) == pytest.approx(-0.01)
+    assert jitter.ideal_tank_shift(10e-15, 0.0, 1e-12, 1.0) == pytest.approx(0.01, rel=1e-6, abs=0)
+    assert jitter.ideal_tank_shift(10e-15, math.pi, 1e-12, 1.0) == pytest.approx(-0.01, rel=1e-6, abs=0)
     assert jitter.ideal_tank_shift(10e-15, math.pi / 2, 1e-12, 1.0) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -117,7 +119,7 @@ def test_a_linear_scaled_kick_departs_by_nothing():
 
 def test_a_scaled_kick_that_saturates_shows():
     _, departure = jitter.sensitivity_fit(isf_record(scaled_factor=1.6))
-    assert departure == pytest.approx(-0.2, rel=0.02)
+    assert departure == pytest.approx(-0.2, rel=0.02, abs=0)
 
 
 # sampled sources
@@ -130,7 +132,7 @@ def test_sampled_rc_noise_keeps_kt_over_c():
     frequency = np.linspace(1e3, rate / 2 * 0.999, 4001)
     folded = jitter.sampled_density(frequency, grid, density, rate)
     variance = np.trapezoid(folded, frequency)
-    assert variance == pytest.approx(BOLTZMANN * 300 / capacitance, rel=0.02)
+    assert variance == pytest.approx(BOLTZMANN * 300 / capacitance, rel=0.02, abs=0)
     assert np.std(folded) / np.mean(folded) < 0.01
 
 
@@ -138,7 +140,7 @@ def test_noise_below_half_the_rate_is_not_folded():
     grid = np.logspace(3, 7, 100)
     density = np.full(grid.size, 1e-18)
     folded = jitter.sampled_density(np.array([1e4, 1e6]), grid, density, 125e6)
-    assert folded == pytest.approx([1e-18, 1e-18])
+    assert folded == pytest.approx([1e-18, 1e-18], rel=1e-6, abs=0)
 
 
 def test_sampled_density_above_half_the_rate_fails():
@@ -170,7 +172,7 @@ def test_the_filter_noise_is_turned_into_phase_by_kvco_over_f():
     output = jitter.output_densities(frequency, {"filter": ("vctrl", np.array([1e-16]))}, LOOP)
     _, error = transfers(frequency)
     expected = 1e-16 * (590e6 / 1e9) ** 2 * abs(error[0]) ** 2
-    assert output["filter"][0] == pytest.approx(expected, rel=1e-9)
+    assert output["filter"][0] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_an_unknown_kind_of_source_fails():
@@ -182,8 +184,8 @@ def test_sources_add_in_power():
     frequency = jitter.band_grid()
     result = jitter.jitter_by_source(frequency, {"a": np.full(frequency.size, 3e-13),
                                                  "b": np.full(frequency.size, 1e-13)}, CARRIER)
-    assert result["total"] == pytest.approx(math.hypot(result["a"], result["b"]))
-    assert result["a"] == pytest.approx(math.sqrt(3) * result["b"])
+    assert result["total"] == pytest.approx(math.hypot(result["a"], result["b"]), rel=1e-6, abs=0)
+    assert result["a"] == pytest.approx(math.sqrt(3) * result["b"], rel=1e-6, abs=0)
 
 
 def pushing(immediate, slow=0.0, tau=10e-9):
@@ -222,7 +224,7 @@ def test_a_pump_twice_as_noisy_gives_root_two_the_jitter():
     noisy = inputs()
     noisy["loop"]["pump_white_a2"] = [2 * value for value in noisy["loop"]["pump_white_a2"]]
     noisy["loop"]["pump_flicker_a2"] = [2 * value for value in noisy["loop"]["pump_flicker_a2"]]
-    assert jitter.estimate(noisy, LOOP)["jitter_s"]["pump"] == pytest.approx(math.sqrt(2) * base, rel=1e-9)
+    assert jitter.estimate(noisy, LOOP)["jitter_s"]["pump"] == pytest.approx(math.sqrt(2) * base, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["isf", "oscillator", "loop", "duty"])
@@ -257,7 +259,7 @@ def tail_only(data):
 def test_pushing_as_the_kicks_predict_leaves_the_tail_alone():
     data = inputs()
     data["oscillator"]["pushing"] = pushing(predicted_pushing(data))
-    assert jitter.estimate(data, LOOP)["pushing_ratio"] == pytest.approx(1.0)
+    assert jitter.estimate(data, LOOP)["pushing_ratio"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_twice_the_pushing_gives_four_times_the_tail_flicker():
@@ -267,10 +269,10 @@ def test_twice_the_pushing_gives_four_times_the_tail_flicker():
     base = jitter.estimate(data, LOOP)
     data["oscillator"]["pushing"] = pushing(2 * predicted)
     doubled = jitter.estimate(data, LOOP)
-    assert doubled["pushing_ratio"] == pytest.approx(2.0)
-    assert doubled["free_running"] == pytest.approx(4 * base["free_running"], rel=1e-9)
+    assert doubled["pushing_ratio"] == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert doubled["free_running"] == pytest.approx(4 * base["free_running"], rel=1e-9, abs=0)
     data["oscillator"]["pushing"] = pushing(-2 * predicted)
-    assert jitter.estimate(data, LOOP)["pushing_ratio"] == pytest.approx(-2.0)
+    assert jitter.estimate(data, LOOP)["pushing_ratio"] == pytest.approx(-2.0, rel=1e-6, abs=0)
 
 
 def test_a_slow_pushing_counts_only_below_its_corner():
@@ -280,8 +282,8 @@ def test_a_slow_pushing_counts_only_below_its_corner():
     base = jitter.estimate(data, LOOP, frequency=[1e4, 6e7, 6.25e7])["free_running"]
     data["oscillator"]["pushing"] = pushing(predicted, predicted, 100e-9)
     slow = jitter.estimate(data, LOOP, frequency=[1e4, 6e7, 6.25e7])["free_running"]
-    assert slow[0] == pytest.approx(4 * base[0], rel=1e-3)
-    assert slow[1] == pytest.approx(base[1], rel=0.01)
+    assert slow[0] == pytest.approx(4 * base[0], rel=1e-3, abs=0)
+    assert slow[1] == pytest.approx(base[1], rel=0.01, abs=0)
 
 
 def test_pushing_that_the_kicks_cannot_see_fails():
@@ -296,4 +298,4 @@ def test_the_pushing_ratio_leaves_the_coil_alone():
     data["oscillator"]["pushing"] = pushing(predicted_pushing(data))
     base = jitter.estimate(data, LOOP)["jitter_s"]["coil"]
     data["oscillator"]["pushing"] = pushing(3 * predicted_pushing(data))
-    assert jitter.estimate(data, LOOP)["jitter_s"]["coil"] == pytest.approx(base, rel=1e-12)
+    assert jitter.estimate(data, LOOP)["jitter_s"]["coil"] == pytest.approx(base, rel=1e-12, abs=0)

@@ -62,8 +62,8 @@ def test_settling_error_and_vctrl():
     assert figures["start_error_ps"] == pytest.approx(60, abs=0.5)
     assert figures["final_error_max_ps"] == pytest.approx(2, abs=0.5)
     assert figures["lock_time_ns"] == pytest.approx((PERIOD / 2 + 3 * PERIOD) * 1e9, abs=0.01)
-    assert figures["vctrl_start_v"] == pytest.approx(0.90)
-    assert figures["vctrl_final_v"] == pytest.approx(0.8902)
+    assert figures["vctrl_start_v"] == pytest.approx(0.90, rel=1e-6, abs=0)
+    assert figures["vctrl_final_v"] == pytest.approx(0.8902, rel=1e-6, abs=0)
     assert figures["vctrl_settle_ns"] == pytest.approx((PERIOD / 2 + 4 * PERIOD) * 1e9, abs=0.01)
 
 
@@ -125,7 +125,7 @@ def test_error_in_log_fails(tmp_path):
     assert rows[0] == "time_s,phase_error_s,vctrl_v"
     assert len(rows) == 1 + 26
     first = [float(value) for value in rows[1].split(",")]
-    assert first[0] == pytest.approx(PERIOD / 2, rel=1e-6)
+    assert first[0] == pytest.approx(PERIOD / 2, rel=1e-6, abs=0)
     assert abs(first[1]) < 0.5e-12
     log.write_text(GOOD_LOG.replace("clk_fb2_period", "clk_fb2_lost"))
     with pytest.raises(ValueError):
@@ -133,7 +133,7 @@ def test_error_in_log_fails(tmp_path):
 
 
 def test_measured():
-    assert lock_figures.measured(GOOD_LOG, "fb125_period") == pytest.approx(8e-9)
-    assert lock_figures.measured(GOOD_LOG, "clk_fb2_period") == pytest.approx(1.6e-8)
+    assert lock_figures.measured(GOOD_LOG, "fb125_period") == pytest.approx(8e-9, rel=1e-6, abs=0)
+    assert lock_figures.measured(GOOD_LOG, "clk_fb2_period") == pytest.approx(1.6e-8, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         lock_figures.measured(GOOD_LOG, "missing_period")

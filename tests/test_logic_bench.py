@@ -28,11 +28,11 @@ def test_committed_tt_table():
     table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
     assert sorted(table) == list(range(8))
     assert [vctrl for vctrl, _ in table[0]] == [0.4, 0.45, 0.65, 0.85, 1.05, 1.25, 1.3]
-    assert table[0][3][1] == pytest.approx(3.853310 * GHZ)
+    assert table[0][3][1] == pytest.approx(3.853310 * GHZ, rel=1e-6, abs=0)
     # a higher VCTRL tunes lower, a higher band higher
     assert table[5][0][1] > table[5][6][1]
     assert table[6][3][1] > table[5][3][1]
-    assert logic_bench.read_vsearch(ROOT / "tests/cases/band_table_tt.csv") == pytest.approx(0.9448)
+    assert logic_bench.read_vsearch(ROOT / "tests/cases/band_table_tt.csv") == pytest.approx(0.9448, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("corner", logic_bench.CORNERS)
@@ -46,7 +46,7 @@ def test_points_sorted_by_vctrl(tmp_path):
     rows.reverse()
     table = logic_bench.read_band_table(write_csv(tmp_path / "table.csv", rows))
     assert [vctrl for vctrl, _ in table[3]] == [0.4, 1.1, 1.3]
-    assert table[3][0][1] == pytest.approx((3.6 + 0.21 + 0.14) * GHZ)
+    assert table[3][0][1] == pytest.approx((3.6 + 0.21 + 0.14) * GHZ, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["missing_band", "nan", "text", "no_header", "one_point", "repeated_vctrl",
@@ -78,7 +78,7 @@ def test_damaged_table_fails(tmp_path, damage):
 def test_vsearch_line(tmp_path, lines, expected):
     path = write_csv(tmp_path / "table.csv", full_rows())
     path.write_text("\n".join(lines) + "\n" + path.read_text())
-    assert logic_bench.read_vsearch(path) == pytest.approx(expected)
+    assert logic_bench.read_vsearch(path) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("lines", [[], ["# vsearch_v = 0.9", "# vsearch_v = 0.9"], ["# vsearch_v = low"],
@@ -100,10 +100,10 @@ def test_missing_table_fails(tmp_path):
 def test_edge_table_puts_band_zero_at_its_floor():
     table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
     edge = logic_bench.edge_table(table)
-    assert min(frequency for _, frequency in edge[0]) == pytest.approx(4.04 * GHZ)
+    assert min(frequency for _, frequency in edge[0]) == pytest.approx(4.04 * GHZ, rel=1e-6, abs=0)
     # every band moves by the same amount
     offset = edge[5][1][1] - table[5][1][1]
-    assert offset == pytest.approx(4.04 * GHZ - table[0][-1][1])
+    assert offset == pytest.approx(4.04 * GHZ - table[0][-1][1], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", sorted(logic_bench.EDGE_TABLES))
@@ -111,15 +111,15 @@ def test_edge_tables_put_band_zero_one_to_three_counts_high(name):
     table = logic_bench.read_band_table(ROOT / "tests/cases/band_table_tt.csv")
     edge = logic_bench.edge_table(table, logic_bench.EDGE_TABLES[name])
     floor = min(frequency for _, frequency in edge[0])
-    assert floor == pytest.approx(logic_bench.EDGE_TABLES[name])
+    assert floor == pytest.approx(logic_bench.EDGE_TABLES[name], rel=1e-6, abs=0)
     assert 1.0 < (floor - 4.0 * GHZ) / (4.0 * GHZ / 128) < 3.0
     assert (name, name) in logic_bench.CASES
 
 
 def test_resolution_table():
     table = logic_bench.resolution_table()
-    assert all(frequency == pytest.approx(4.001 * GHZ) for _, frequency in table[3])
-    assert all(frequency == pytest.approx(4.045 * GHZ) for _, frequency in table[4])
+    assert all(frequency == pytest.approx(4.001 * GHZ, rel=1e-6, abs=0) for _, frequency in table[3])
+    assert all(frequency == pytest.approx(4.045 * GHZ, rel=1e-6, abs=0) for _, frequency in table[4])
     assert all(frequency == 4.0 * GHZ for _, frequency in table[2])
     assert table[1][0][1] < table[2][0][1] < table[3][0][1]
 
@@ -130,7 +130,7 @@ def test_written_table(tmp_path):
     lines = path.read_text().splitlines()
     assert len(lines) == 24
     band, vctrl, frequency = lines[10].split()
-    assert (int(band), float(vctrl), float(frequency)) == (3, 1.1, pytest.approx(4.001e9))
+    assert (int(band), float(vctrl), float(frequency)) == (3, 1.1, pytest.approx(4.001e9, rel=1e-6, abs=0))
 
 
 # simulator output

@@ -72,8 +72,8 @@ def test_model_error_of_a_response_against_itself():
 
 def test_model_error_of_twice_the_response():
     response = decaying_response(2 * PS)
-    assert loop_bench.model_error_pct(response, 2 * response, 2 * PS) == pytest.approx(100)
-    assert loop_bench.model_error_pct(2 * response, response, -2 * PS) == pytest.approx(100)
+    assert loop_bench.model_error_pct(response, 2 * response, 2 * PS) == pytest.approx(100, rel=1e-6, abs=0)
+    assert loop_bench.model_error_pct(2 * response, response, -2 * PS) == pytest.approx(100, rel=1e-6, abs=0)
 
 
 def test_model_error_takes_the_largest_difference_in_either_order():
@@ -82,8 +82,8 @@ def test_model_error_takes_the_largest_difference_in_either_order():
     early[2] += 0.4 * PS
     late[2] += 0.1 * PS
     late[20] -= 0.3 * PS
-    assert loop_bench.model_error_pct(early, late, 2 * PS) == pytest.approx(15)
-    assert loop_bench.model_error_pct(late, early, 2 * PS) == pytest.approx(15)
+    assert loop_bench.model_error_pct(early, late, 2 * PS) == pytest.approx(15, rel=1e-6, abs=0)
+    assert loop_bench.model_error_pct(late, early, 2 * PS) == pytest.approx(15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("model, measured, step", [
@@ -114,7 +114,7 @@ def test_reference_without_step_is_periodic():
     times, levels = pwl_points(loop_bench.reference_source(1.71, 1.1e-9, 40e-9))
     rises = times[1:][(levels[1:] > 0.8) & (levels[:-1] < 0.8)]
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, loop_bench.REFERENCE_PERIOD), abs=1e-16)
-    assert levels.max() == pytest.approx(1.71)
+    assert levels.max() == pytest.approx(1.71, rel=1e-6, abs=0)
 
 
 # count of the divide chain and the tank
@@ -228,15 +228,15 @@ def gap_record(origin=50e-3, tau=22e-9, stop=48e-9):
 
 def test_gap_fit_of_a_known_exponential():
     origin, tau = loop_bench.gap_fit(*gap_record(), 12e-9, 41e-9)
-    assert origin == pytest.approx(50e-3, rel=0.01)
-    assert tau == pytest.approx(22e-9, rel=0.01)
+    assert origin == pytest.approx(50e-3, rel=0.01, abs=0)
+    assert tau == pytest.approx(22e-9, rel=0.01, abs=0)
 
 
 def test_gap_fit_of_vctrl_above_c1_is_negative():
     time, vctrl, c1 = gap_record(origin=-20e-3, tau=40e-9)
     origin, tau = loop_bench.gap_fit(time, vctrl, c1, 12e-9, 41e-9)
-    assert origin == pytest.approx(-20e-3, rel=0.01)
-    assert tau == pytest.approx(40e-9, rel=0.01)
+    assert origin == pytest.approx(-20e-3, rel=0.01, abs=0)
+    assert tau == pytest.approx(40e-9, rel=0.01, abs=0)
 
 
 def test_gap_fit_refuses_a_gap_that_changes_sign_or_grows():
@@ -254,15 +254,15 @@ def test_gap_fit_refuses_a_gap_that_changes_sign_or_grows():
 def test_settled_offset_of_a_geometric_approach():
     limit, first, ratio = 1.5e6, -4e6, 0.6
     values = [limit + first * ratio ** k for k in range(3)]
-    assert loop_bench.settled_offset(values) == pytest.approx(limit, rel=1e-9)
+    assert loop_bench.settled_offset(values) == pytest.approx(limit, rel=1e-9, abs=0)
     falling = [-limit - first * ratio ** k for k in range(3)]
-    assert loop_bench.settled_offset(falling) == pytest.approx(-limit, rel=1e-9)
+    assert loop_bench.settled_offset(falling) == pytest.approx(-limit, rel=1e-9, abs=0)
 
 
 def test_settled_offset_holds_a_sequence_that_does_not_settle():
-    assert loop_bench.settled_offset([0.0, 1e6, 3e6]) == pytest.approx(3e6 + 2e6 * 4)
-    assert loop_bench.settled_offset([0.0, 1e6, 0.5e6]) == pytest.approx(0.5e6)
-    assert loop_bench.settled_offset([2e6, 2e6, 2e6]) == pytest.approx(2e6)
+    assert loop_bench.settled_offset([0.0, 1e6, 3e6]) == pytest.approx(3e6 + 2e6 * 4, rel=1e-6, abs=0)
+    assert loop_bench.settled_offset([0.0, 1e6, 0.5e6]) == pytest.approx(0.5e6, rel=1e-6, abs=0)
+    assert loop_bench.settled_offset([2e6, 2e6, 2e6]) == pytest.approx(2e6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [[1e6, 2e6], [1e6, np.nan, 2e6], [[1e6, 2e6, 3e6]]])

@@ -24,7 +24,7 @@ def test_fit_recovers_a_cubic_about_its_4_ghz_voltage():
     fit = loop_settling.tuning_fit(VOLTAGES, cubic(VOLTAGES))
     assert fit["v0"] == pytest.approx(0.95, abs=1e-6)
     assert fit["f0"] == pytest.approx(4e9, abs=1)
-    assert fit["coefficients"][:3] == pytest.approx([-580e6, -200e6, 300e6], rel=1e-6)
+    assert fit["coefficients"][:3] == pytest.approx([-580e6, -200e6, 300e6], rel=1e-6, abs=0)
     assert fit["coefficients"][3] == pytest.approx(0, abs=1e3)
     assert fit["residual_hz"] < 1
     assert loop_settling.fit_frequency(fit, 0.96) == pytest.approx(cubic(0.96), abs=1)
@@ -33,7 +33,7 @@ def test_fit_recovers_a_cubic_about_its_4_ghz_voltage():
 def test_fit_of_a_rising_curve_keeps_its_sign():
     frequencies = cubic(VOLTAGES, kv=300e6, kv2=0, kv3=0)
     fit = loop_settling.tuning_fit(VOLTAGES, frequencies)
-    assert fit["coefficients"][0] == pytest.approx(300e6, rel=1e-6)
+    assert fit["coefficients"][0] == pytest.approx(300e6, rel=1e-6, abs=0)
     assert fit["v0"] == pytest.approx(0.95, abs=1e-6)
 
 
@@ -74,15 +74,15 @@ def test_admittance_of_a_capacitor_and_a_resistor():
     capacitance, conductance = 50e-15, 1e-4
     current = capacitance * np.gradient(voltage, time) + conductance * (voltage - 0.9)
     admittance = loop_settling.fundamental_admittance(time, voltage, current, CARRIER, 2 * NS, 12)
-    assert admittance.imag / (2 * np.pi * CARRIER) == pytest.approx(capacitance, rel=1e-3)
-    assert admittance.real == pytest.approx(conductance, rel=1e-3)
+    assert admittance.imag / (2 * np.pi * CARRIER) == pytest.approx(capacitance, rel=1e-3, abs=0)
+    assert admittance.real == pytest.approx(conductance, rel=1e-3, abs=0)
 
 
 def test_admittance_of_a_reversed_current_is_negative():
     time, voltage = sine_record()
     current = -50e-15 * np.gradient(voltage, time)
     admittance = loop_settling.fundamental_admittance(time, voltage, current, CARRIER, 2 * NS, 12)
-    assert admittance.imag / (2 * np.pi * CARRIER) == pytest.approx(-50e-15, rel=1e-3)
+    assert admittance.imag / (2 * np.pi * CARRIER) == pytest.approx(-50e-15, rel=1e-3, abs=0)
 
 
 def test_admittance_refuses_a_short_or_garbled_record():
@@ -126,10 +126,11 @@ def test_settling_figures_read_the_first_and_the_last_cycles():
     errors[-5] = -4 * PS
     errors[-12] = 3 * PS
     figures = loop_settling.settling_figures(instants, errors, handover)
-    assert figures["start_error_ps"] == pytest.approx(55 * math.exp(-0.05), rel=1e-9)
-    assert figures["phase_error_ps"] == pytest.approx(4.0)
+    assert figures["start_error_ps"] == pytest.approx(55 * math.exp(-0.05), rel=1e-9, abs=0)
+    assert figures["phase_error_ps"] == pytest.approx(4.0, rel=1e-6, abs=0)
     errors[-5], errors[-12] = 3 * PS, -4 * PS
-    assert loop_settling.settling_figures(instants, errors, handover)["phase_error_ps"] == pytest.approx(4.0)
+    assert loop_settling.settling_figures(instants, errors, handover)["phase_error_ps"] == pytest.approx(4.0,
+                                                                                                         rel=1e-6, abs=0)
 
 
 def test_settling_figures_refuse_a_short_run():

@@ -12,7 +12,7 @@ LOG = "floor_ghz = 3.64573\nvsearch_v = 0.944838\nvsearch_slope_mv_per_k = -1.76
 def test_vsearch_from_the_bench_log(tmp_path):
     path = tmp_path / "command.log"
     path.write_text(LOG)
-    assert make_band_tables.read_vsearch(path) == pytest.approx(0.944838)
+    assert make_band_tables.read_vsearch(path) == pytest.approx(0.944838, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["floor_ghz = 3.6\n", LOG + "vsearch_v = 0.95\n", "vsearch_v = 2.5\n",

@@ -133,7 +133,7 @@ def test_phase_errors_refuse_a_flat_signal():
     ([3 * PS, -7 * PS], 7 * PS),
 ])
 def test_largest_magnitude(values, expected):
-    assert measure.largest_magnitude(values) == pytest.approx(expected)
+    assert measure.largest_magnitude(values) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [[], [1.0, np.nan], [np.inf]])
@@ -239,22 +239,22 @@ def test_average_power_of_pulse_train():
     period = 4 * NS
     time, current = pulse_train(3e-3, 1 * NS, period, 6)
     power = measure.average_power(time, current, 1.8, 2 * period, 5 * period)
-    assert power == pytest.approx(1.8 * 3e-3 * (1 * NS + 10 * PS) / period, rel=1e-9)
+    assert power == pytest.approx(1.8 * 3e-3 * (1 * NS + 10 * PS) / period, rel=1e-9, abs=0)
 
 
 def test_average_power_interpolates_window_edges():
     time, current = pulse_train(3e-3, 1 * NS, 4 * NS, 2)
     inside = measure.average_power(time, current, 1.8, 0.7 * NS, 1.3 * NS)
-    assert inside == pytest.approx(1.8 * 3e-3, rel=1e-9)
+    assert inside == pytest.approx(1.8 * 3e-3, rel=1e-9, abs=0)
     shifted = measure.average_power(time, current, 1.8, 1.0 * NS, 5.0 * NS)
-    assert shifted == pytest.approx(1.8 * 3e-3 * 1.01 / 4, rel=1e-9)
+    assert shifted == pytest.approx(1.8 * 3e-3 * 1.01 / 4, rel=1e-9, abs=0)
 
 
 def test_average_power_with_supply_trace_and_sign():
     time, current = pulse_train(3e-3, 1 * NS, 4 * NS, 3)
     volts = np.full_like(time, 1.71)
     power = measure.average_power(time, current, volts, 0, 12 * NS)
-    assert power == pytest.approx(1.71 * 3e-3 * 3.03 / 12, rel=1e-9)
+    assert power == pytest.approx(1.71 * 3e-3 * 3.03 / 12, rel=1e-9, abs=0)
     reported = -current
     assert measure.average_power(time, -reported, 1.71, 0, 12 * NS) > 0
 
@@ -288,7 +288,7 @@ def test_swing_pp_of_tank_side():
 
 
 def test_swing_pp_interpolates_window_edges():
-    assert measure.swing_pp([0.0, 1 * NS], [0.0, 1.0], 0.25 * NS, 0.75 * NS) == pytest.approx(0.5)
+    assert measure.swing_pp([0.0, 1 * NS], [0.0, 1.0], 0.25 * NS, 0.75 * NS) == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def test_swing_pp_refuses_window_outside_record():
@@ -359,9 +359,9 @@ def test_settled_window_refuses_bad_count(count):
 
 def test_read_columns_of_wrdata_table():
     table = spice.read_columns(CASES / "measure_good.dat", ["v(a)", "v(b)"])
-    assert table["scale"][3] == pytest.approx(1.2e-12)
-    assert table["v(a)"][3] == pytest.approx(2.16e-3)
-    assert table["v(b)"][3] == pytest.approx(1.457222764343e-06)
+    assert table["scale"][3] == pytest.approx(1.2e-12, rel=1e-6, abs=0)
+    assert table["v(a)"][3] == pytest.approx(2.16e-3, rel=1e-6, abs=0)
+    assert table["v(b)"][3] == pytest.approx(1.457222764343e-06, rel=1e-6, abs=0)
     assert len(table["scale"]) == 7
 
 
@@ -388,11 +388,11 @@ def test_read_columns_of_interleaved_table():
         table = spice.read_columns(CASES / "measure_interleaved.dat", ["v(a)", "v(b)"])
     except spice.SimulationError:
         return
-    assert table["v(b)"][3] == pytest.approx(1.457222764343e-06)
+    assert table["v(b)"][3] == pytest.approx(1.457222764343e-06, rel=1e-6, abs=0)
 
 
 def test_read_columns_keeps_the_later_row_of_a_repeated_time():
     table = spice.read_columns(CASES / "measure_repeated_time.dat", ["v(a)", "v(b)"])
     assert np.all(np.diff(table["scale"]) > 0)
-    assert table["scale"][2] == pytest.approx(6e-13)
-    assert table["v(a)"][2] == pytest.approx(1.08e-3)
+    assert table["scale"][2] == pytest.approx(6e-13, rel=1e-6, abs=0)
+    assert table["v(a)"][2] == pytest.approx(1.08e-3, rel=1e-6, abs=0)

@@ -25,9 +25,10 @@ def test_fingers_joining_the_same_nets_in_either_order_become_one_device():
     first = next(line for line in merged_lines() if line.startswith("X0 "))
     values = merge_fingers.parameters(first.split("sky130_fd_pr__nfet_01v8_lvt", 1)[1])
     assert first.split()[1:5] == ["A", "G", "T", "VSS"]
-    assert values["nf"] == 2 and values["w"] == pytest.approx(4)
+    assert values["nf"] == 2 and values["w"] == pytest.approx(4, rel=1e-6, abs=0)
     # X1's drain is X0's source, so its source area joins X0's drain area
-    assert values["ad"] == pytest.approx(0.28 + 0.28) and values["as"] == pytest.approx(0.61 + 0.28)
+    assert values["ad"] == pytest.approx(0.28 + 0.28, rel=1e-6, abs=0) and values["as"] == pytest.approx(0.61 + 0.28,
+                                         rel=1e-6, abs=0)
 
 
 def test_another_net_or_length_stays_a_device_of_its_own():

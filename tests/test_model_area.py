@@ -8,12 +8,12 @@ from model_cases import CASES, ROOT
 def test_known_netlist():
     total, table = area_mm2([CASES / "model_area.spice"], 0.01)
     # two leaves of 8 + 5 um2 of transistor and 100 um2 of MIM, and 3.5 um2 of resistor in the top cell
-    assert table["mos"]["drawn_mm2"] == pytest.approx(26e-6)
-    assert table["mim"]["drawn_mm2"] == pytest.approx(200e-6)
-    assert table["resistor"]["drawn_mm2"] == pytest.approx(3.5e-6)
+    assert table["mos"]["drawn_mm2"] == pytest.approx(26e-6, rel=1e-6, abs=0)
+    assert table["mim"]["drawn_mm2"] == pytest.approx(200e-6, rel=1e-6, abs=0)
+    assert table["resistor"]["drawn_mm2"] == pytest.approx(3.5e-6, rel=1e-6, abs=0)
     expected = (26e-6 * LAYOUT_FACTORS["mos"] + 200e-6 * LAYOUT_FACTORS["mim"]
                 + 3.5e-6 * LAYOUT_FACTORS["resistor"] + 0.01)
-    assert total == pytest.approx(expected)
+    assert total == pytest.approx(expected, rel=1e-6, abs=0)
     assert table["roots"] == ["model_area_top"]
 
 

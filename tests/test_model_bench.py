@@ -39,8 +39,8 @@ def test_tank_figures_of_a_known_sine():
     time = grid(20 * NS, 2 * PS)
     wave = 0.6 * np.sin(2 * np.pi * 3.9e9 * time)
     figures = bench.tank_figures(time, 0.95 + wave / 2, 0.95 - wave / 2, 10 * NS, 20 * NS)
-    assert figures["frequency"] == pytest.approx(3.9e9, rel=1e-4)
-    assert figures["amplitude"] == pytest.approx(0.6, rel=0.01)
+    assert figures["frequency"] == pytest.approx(3.9e9, rel=1e-4, abs=0)
+    assert figures["amplitude"] == pytest.approx(0.6, rel=0.01, abs=0)
     assert figures["common"] == pytest.approx(0.95, abs=1e-3)
 
 
@@ -102,9 +102,9 @@ def test_lock_point_interpolates_in_either_order():
     points = [(0.9, 4.02e9, 1.2, 0.93), (1.0, 3.98e9, 1.1, 0.94)]
     for order in (points, points[::-1]):
         lock = bench.lock_point(runs_of(order))
-        assert lock["vctrl"] == pytest.approx(0.95)
-        assert lock["amplitude"] == pytest.approx(1.15)
-        assert lock["common"] == pytest.approx(0.935)
+        assert lock["vctrl"] == pytest.approx(0.95, rel=1e-6, abs=0)
+        assert lock["amplitude"] == pytest.approx(1.15, rel=1e-6, abs=0)
+        assert lock["common"] == pytest.approx(0.935, rel=1e-6, abs=0)
 
 
 def test_lock_point_out_of_reach_raises():
@@ -114,8 +114,8 @@ def test_lock_point_out_of_reach_raises():
 
 def test_table_slope_is_a_centred_difference():
     runs = runs_of([(0.4, 4.2e9, 1, 1), (0.7, 4.1e9, 1, 1), (1.0, 3.95e9, 1, 1), (1.3, 3.9e9, 1, 1)])
-    assert bench.table_slope(runs, 0.85) == pytest.approx(-0.15e9 / 0.3)
-    assert bench.table_slope(runs, 0.7) == pytest.approx(-(0.1e9 / 0.3 + 0.15e9 / 0.3) / 2)
+    assert bench.table_slope(runs, 0.85) == pytest.approx(-0.15e9 / 0.3, rel=1e-6, abs=0)
+    assert bench.table_slope(runs, 0.7) == pytest.approx(-(0.1e9 / 0.3 + 0.15e9 / 0.3) / 2, rel=1e-6, abs=0)
 
 
 def test_kv_window_spans_the_search_outcomes_in_either_order():
@@ -125,8 +125,8 @@ def test_kv_window_spans_the_search_outcomes_in_either_order():
         low, high, start, stop = bench.kv_window(runs_of(order), 1.0, 100e6)
         assert start == pytest.approx(0.7 + 0.01875 / 0.5, abs=1e-6)
         assert stop == pytest.approx(1.0 + 0.03125 / 0.2, abs=1e-6)
-        assert low == pytest.approx(0.2e9)
-        assert high == pytest.approx(0.5e9)
+        assert low == pytest.approx(0.2e9, rel=1e-6, abs=0)
+        assert high == pytest.approx(0.5e9, rel=1e-6, abs=0)
 
 
 def test_kv_window_refuses_a_band_that_rises():
@@ -139,9 +139,9 @@ def test_kv_window_refuses_a_band_that_rises():
 
 def test_straddled_zero_uses_the_last_pair_of_opposite_sign():
     steps = [(-50e-12, 0.5), (30e-12, -0.3), (-10e-12, -0.1), (-30e-12, 0.1)]
-    assert bench.straddled_zero(steps) == pytest.approx(-20e-12)
+    assert bench.straddled_zero(steps) == pytest.approx(-20e-12, rel=1e-6, abs=0)
     steps = [(-50e-12, -0.5), (30e-12, 0.3), (-10e-12, 0.1), (-30e-12, -0.1)]
-    assert bench.straddled_zero(steps) == pytest.approx(-20e-12)
+    assert bench.straddled_zero(steps) == pytest.approx(-20e-12, rel=1e-6, abs=0)
 
 
 def test_straddled_zero_without_a_sign_change_raises():
@@ -202,15 +202,15 @@ def impedance(frequency, r, c1, c2):
 def test_fit_filter_recovers_r_c1_c2():
     frequency = np.logspace(4, 9, 51)
     r, c1, c2 = bench.fit_filter(frequency, impedance(frequency, 10e3, 30e-12, 0.8e-12))
-    assert r == pytest.approx(10e3, rel=1e-3)
-    assert c1 == pytest.approx(30e-12, rel=1e-3)
-    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
+    assert r == pytest.approx(10e3, rel=1e-3, abs=0)
+    assert c1 == pytest.approx(30e-12, rel=1e-3, abs=0)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-3, abs=0)
 
 
 def test_fit_filter_tells_a_doubled_resistor():
     frequency = np.logspace(4, 9, 51)
     r, _, _ = bench.fit_filter(frequency, impedance(frequency, 20e3, 30e-12, 0.8e-12))
-    assert r == pytest.approx(20e3, rel=1e-3)
+    assert r == pytest.approx(20e3, rel=1e-3, abs=0)
 
 
 def test_fit_filter_refuses_garbled_input():
@@ -279,8 +279,8 @@ def test_settling_figures_of_a_known_exponential():
     tau = 600 * NS
     vctrl = np.where(time < rise, 0.0, 1.1 - 1.1 * np.exp(-(time - rise) / tau))
     error, fitted = bench.settling_figures(time, vctrl, np.full_like(time, 1.1), rise, 384 * NS, 1408 * NS)
-    assert error == pytest.approx(-1.1 * math.exp(-384 / 600), rel=1e-3)
-    assert fitted == pytest.approx(tau, rel=1e-3)
+    assert error == pytest.approx(-1.1 * math.exp(-384 / 600), rel=1e-3, abs=0)
+    assert fitted == pytest.approx(tau, rel=1e-3, abs=0)
 
 
 def test_settling_figures_of_a_fast_preset():
@@ -290,7 +290,7 @@ def test_settling_figures_of_a_fast_preset():
     vctrl = np.where(time < rise, 0.0, 1.1 - 1.1 * np.exp(-(time - rise) / tau))
     error, fitted = bench.settling_figures(time, vctrl, np.full_like(time, 1.1), rise, 384 * NS, 1408 * NS)
     assert abs(error) < 1e-6
-    assert fitted == pytest.approx(tau, rel=0.01)
+    assert fitted == pytest.approx(tau, rel=0.01, abs=0)
 
 
 def test_settling_figures_moving_away_raises():
@@ -323,7 +323,7 @@ def test_sweep_delays_cover_one_period_densely_near_the_instant():
         assert np.all(np.diff(run) > 0)
     errors = np.sort(bench.detector.wrap(np.concatenate([first, second]) - skew))
     assert np.all(np.diff(errors) > 0)
-    assert errors[0] == pytest.approx(-125 * PS)
+    assert errors[0] == pytest.approx(-125 * PS, rel=1e-6, abs=0)
     assert errors[-1] < 125 * PS
     dense = first[np.abs(first - skew) <= 10.5 * PS] - skew
     assert dense.size == 21
@@ -341,10 +341,10 @@ def characteristic(slope_fc_per_ps, zero_ps, limit_fc=6.0):
 def test_slope_and_range_of_a_known_characteristic(slope, zero):
     phase, charge = characteristic(slope, zero)
     fitted, lock, span = bench.slope_and_range(phase, charge)
-    assert fitted == pytest.approx(-slope * 1e-15 / PS, rel=0.02)
+    assert fitted == pytest.approx(-slope * 1e-15 / PS, rel=0.02, abs=0)
     assert lock == pytest.approx(zero * PS, abs=0.05 * PS)
     # tanh(x)/x falls to 0.8 at x = 0.8 or so, so the range is about 1.6 limit/slope
-    assert span == pytest.approx(2 * 0.82 * 6.0 / slope * PS, rel=0.1)
+    assert span == pytest.approx(2 * 0.82 * 6.0 / slope * PS, rel=0.1, abs=0)
 
 
 def test_slope_and_range_refuses_a_rising_characteristic():
@@ -359,10 +359,10 @@ def test_kv_points_straddle_the_lock_point():
 
 def test_kv_points_step_off_a_table_point():
     low, high = bench.kv_points(0.975, [0.4, 0.85, 0.945, 1.0, 1.3])
-    assert high == pytest.approx(1.004)
-    assert low == pytest.approx(0.95)
+    assert high == pytest.approx(1.004, rel=1e-6, abs=0)
+    assert low == pytest.approx(0.95, rel=1e-6, abs=0)
     low, high = bench.kv_points(0.97, [0.4, 0.945, 1.3])
-    assert low == pytest.approx(0.941)
+    assert low == pytest.approx(0.941, rel=1e-6, abs=0)
 
 
 def test_first_window_opens_with_the_search_start():
@@ -370,8 +370,8 @@ def test_first_window_opens_with_the_search_start():
     preset = bench.package_constant("PRESET_CYCLES")
     window = bench.package_constant("WINDOW_CYCLES")
     opening, closing = bench.first_window()
-    assert opening == pytest.approx((preset + 3) * 16 * NS)
-    assert closing - opening == pytest.approx(window * 16 * NS)
+    assert opening == pytest.approx((preset + 3) * 16 * NS, rel=1e-6, abs=0)
+    assert closing - opening == pytest.approx(window * 16 * NS, rel=1e-6, abs=0)
 
 
 # jitter figures
@@ -387,11 +387,11 @@ def jitter_result():
 
 def test_jitter_figures_are_in_their_units():
     figures = bench.jitter_figures(jitter_result())
-    assert figures["jitter_ps"] == pytest.approx(1.2)
-    assert figures["jitter_fs_oscillator_tail"] == pytest.approx(1.0)
-    assert figures["jitter_fs_reference_buffer"] == pytest.approx(8.0)
+    assert figures["jitter_ps"] == pytest.approx(1.2, rel=1e-6, abs=0)
+    assert figures["jitter_fs_oscillator_tail"] == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert figures["jitter_fs_reference_buffer"] == pytest.approx(8.0, rel=1e-6, abs=0)
     assert figures["free_running_dbc_1mhz"] == pytest.approx(10 * math.log10(1e-8), abs=0.01)
-    assert figures["isf_departure_pct"] == pytest.approx(0.4)
+    assert figures["isf_departure_pct"] == pytest.approx(0.4, rel=1e-6, abs=0)
 
 
 def test_jitter_figures_without_a_source_fail():

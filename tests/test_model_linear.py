@@ -17,13 +17,13 @@ PI = math.pi
 def test_published_charge_pump_example():
     figures = charge_pump_linear(160e6, 1e-3, 1036, 4.2e3, 1450e-12, 87e-12)
     assert figures["damping"] == pytest.approx(0.97, abs=0.01)
-    assert figures["natural_hz"] == pytest.approx(50e3, rel=0.02)
+    assert figures["natural_hz"] == pytest.approx(50e3, rel=0.02, abs=0)
 
 
 def test_second_order_matches_the_charge_pump_form():
     zeta, omega_n = second_order(1e-3 / (2 * PI), 2 * PI * 160e6, 4.2e3, 1450e-12, 87e-12, n=1036)
     assert zeta == pytest.approx(0.965, abs=0.003)
-    assert omega_n / (2 * PI) == pytest.approx(50.45e3, rel=0.005)
+    assert omega_n / (2 * PI) == pytest.approx(50.45e3, rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("change", [dict(pump_a=2e-3), dict(n=518), dict(r=8.4e3)])
@@ -40,9 +40,9 @@ def test_gain_from_the_characteristic_slope():
     figures = linear(synthetic())
     # 0.21 fC/ps a cycle over 8 ns, per radian of a 4 GHz tank
     expected = 0.21e-15 / 1e-12 / 8e-9 / (2 * PI * 4e9)
-    assert figures["k_a_per_rad"] == pytest.approx(expected, rel=0.01)
+    assert figures["k_a_per_rad"] == pytest.approx(expected, rel=0.01, abs=0)
     assert figures["band"] == 4
-    assert figures["kv_hz_per_v"] == pytest.approx(-342e6, rel=0.01)
+    assert figures["kv_hz_per_v"] == pytest.approx(-342e6, rel=0.01, abs=0)
 
 
 def test_crossover_has_no_division():
@@ -50,8 +50,8 @@ def test_crossover_has_no_division():
     corner = synthetic(c1_f=30e-9, c2_f=1e-16)
     figures = linear(corner)
     expected = figures["k_a_per_rad"] * abs(figures["kv_hz_per_v"]) * corner.r_ohm
-    assert figures["crossover_hz"] == pytest.approx(expected, rel=0.01)
-    assert linear(corner, gain=2.0)["crossover_hz"] == pytest.approx(2 * expected, rel=0.01)
+    assert figures["crossover_hz"] == pytest.approx(expected, rel=0.01, abs=0)
+    assert linear(corner, gain=2.0)["crossover_hz"] == pytest.approx(2 * expected, rel=0.01, abs=0)
 
 
 def test_figures_solve_their_own_definitions():
@@ -60,13 +60,13 @@ def test_figures_solve_their_own_definitions():
     k = figures["k_a_per_rad"]
     kvco = 2 * PI * abs(figures["kv_hz_per_v"])
     arguments = (k, kvco, corner.r_ohm, corner.c1_f, corner.c2_f)
-    assert abs(open_loop(figures["crossover_hz"], *arguments)) == pytest.approx(1, rel=1e-6)
+    assert abs(open_loop(figures["crossover_hz"], *arguments)) == pytest.approx(1, rel=1e-6, abs=0)
     tau_zero = corner.r_ohm * corner.c1_f
     tau_pole = corner.r_ohm * corner.c1_f * corner.c2_f / (corner.c1_f + corner.c2_f)
     omega = 2 * PI * figures["crossover_hz"]
     margin = math.degrees(math.atan(omega * tau_zero) - math.atan(omega * tau_pole))
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
-    assert abs(closed_loop(figures["bandwidth_hz"], *arguments)) ** 2 == pytest.approx(0.5, rel=1e-6)
+    assert abs(closed_loop(figures["bandwidth_hz"], *arguments)) ** 2 == pytest.approx(0.5, rel=1e-6, abs=0)
     grid = np.logspace(4, 9, 20001)
     peak = 20 * np.log10(np.max(np.abs(closed_loop(grid, *arguments))))
     assert figures["peaking_db"] == pytest.approx(peak, abs=1e-3)
@@ -130,7 +130,7 @@ def test_discrete_loop_is_near_the_linear_one():
     corner = synthetic()
     continuous = linear(corner)
     discrete = discrete_figures(corner)
-    assert discrete["bandwidth_hz"] == pytest.approx(continuous["bandwidth_hz"], rel=0.15)
+    assert discrete["bandwidth_hz"] == pytest.approx(continuous["bandwidth_hz"], rel=0.15, abs=0)
     assert discrete["peaking_db"] == pytest.approx(continuous["peaking_db"], abs=0.3)
     assert discrete_figures(corner, 2.0)["bandwidth_hz"] > 1.6 * discrete["bandwidth_hz"]
 
@@ -140,7 +140,8 @@ def test_discrete_loop_ignores_where_the_lock_point_lies():
     corner = synthetic()
     # the same characteristic moved 3 ps late, so the loop settles 3 ps from zero
     moved = synthetic(detector_phase_s=np.asarray(corner.detector_phase_s) + 3e-12)
-    assert discrete_figures(moved)["bandwidth_hz"] == pytest.approx(discrete_figures(corner)["bandwidth_hz"], rel=0.02)
+    assert discrete_figures(moved)["bandwidth_hz"] == pytest.approx(discrete_figures(corner)["bandwidth_hz"],
+                                                                    rel=0.02, abs=0)
 
 
 def test_centred_gain_balances_the_margins():

@@ -21,7 +21,7 @@ def test_charge_ends_on_both_capacitors():
     state = state_at(loop, 4, 0.8)
     loop.drive(state, 1e-6, 4e-9)
     loop.drive(state, 0.0, 2e-6)
-    assert state.vctrl_v == pytest.approx(0.8 + 4e-15 / 30.8e-12, rel=1e-9)
+    assert state.vctrl_v == pytest.approx(0.8 + 4e-15 / 30.8e-12, rel=1e-9, abs=0)
     assert state.c1_v == pytest.approx(state.vctrl_v, abs=1e-12)
 
 
@@ -49,7 +49,7 @@ def test_fast_tank_runs_early():
     trace = simulate(loop, state, 11)
     drift = np.diff(trace["phase_error_s"])
     # 1 MHz fast: the crossing moves 1e6 / 4e9 x 8 ns = 2 ps earlier every cycle
-    assert drift == pytest.approx(np.full(10, -2e-12), rel=1e-6)
+    assert drift == pytest.approx(np.full(10, -2e-12), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("frequency, counts", [(4.000e9, {128}), (4.045e9, {129, 130})])
@@ -75,7 +75,7 @@ def test_late_tank_lowers_vctrl_and_speeds_up():
     start = loop.frequency(state)
     vctrl = state.vctrl_v
     error, charge = loop.step(state, sub_sampling=True)
-    assert error == pytest.approx(10e-12)
+    assert error == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert charge < 0
     assert state.vctrl_v < vctrl
     assert loop.frequency(state) > start
@@ -189,7 +189,7 @@ def test_uneven_characteristic_over_a_period_is_taken():
     corner = synthetic(detector_phase_s=phase[order], detector_charge_c=charge[order])
     point, slope = Loop(corner).detector.lock_point()
     assert abs(point) < 1e-15
-    assert slope == pytest.approx(-0.21e-3, rel=0.02)
+    assert slope == pytest.approx(-0.21e-3, rel=0.02, abs=0)
 
 
 def test_pull_in_from_a_late_start():
@@ -208,7 +208,7 @@ def test_relative_step_response_takes_off_the_settled_error():
     absolute = step_response(offset, 2e-12, 50)
     relative = step_response(offset, 2e-12, 50, relative=True)
     settled = absolute[0] + 2e-12
-    assert settled == pytest.approx(0.5e-15 / 0.21e-3, rel=0.05)
+    assert settled == pytest.approx(0.5e-15 / 0.21e-3, rel=0.05, abs=0)
     assert relative == pytest.approx(absolute - settled, abs=1e-18)
     assert relative[0] == pytest.approx(-2e-12, abs=1e-16)
 

@@ -42,7 +42,7 @@ def test_cold_start_search_and_hold(synthetic_cold_start):
 
 def test_handover_phases_reach_half_a_period():
     phases = handover_phases(TANK_PERIOD)
-    assert max(abs(phase) for phase in phases) == pytest.approx(TANK_PERIOD / 2 - 0.25e-12)
+    assert max(abs(phase) for phase in phases) == pytest.approx(TANK_PERIOD / 2 - 0.25e-12, rel=1e-6, abs=0)
     assert TANK_PERIOD / 2 not in [abs(phase) for phase in phases]
 
 
@@ -73,7 +73,7 @@ def test_relock_sweep(synthetic_relock):
 
 def test_return_delays_reach_half_a_period():
     delays = return_delays(TANK_PERIOD)
-    assert min(abs(delay - TANK_PERIOD / 2) for delay in delays) == pytest.approx(0.25e-12)
+    assert min(abs(delay - TANK_PERIOD / 2) for delay in delays) == pytest.approx(0.25e-12, rel=1e-6, abs=0)
     assert all(0 <= delay < TANK_PERIOD for delay in delays)
 
 

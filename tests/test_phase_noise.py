@@ -15,8 +15,8 @@ PERIOD = 1 / 4e9
 
 def test_a_raw_file_is_read_by_vector():
     vectors = bench.read_raw(CASES / "noise_good.txt")
-    assert vectors["frequency"] == pytest.approx([4e3, 4e9])
-    assert vectors["onoise_r.xcoil.rloss"] == pytest.approx([2e-12, 6e-12])
+    assert vectors["frequency"] == pytest.approx([4e3, 4e9], rel=1e-6, abs=0)
+    assert vectors["onoise_r.xcoil.rloss"] == pytest.approx([2e-12, 6e-12], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["noise_no_values.txt", "noise_truncated.txt", "noise_nan.txt", "absent.txt"])
@@ -28,9 +28,9 @@ def test_a_broken_raw_file_fails(name):
 def test_device_spectra_split_total_and_flicker():
     devices = bench.device_spectra(bench.read_raw(CASES / "noise_good.txt"))
     assert set(devices) == {"xvco.xntail", "xcoil.rloss"}
-    assert devices["xvco.xntail"]["total"] == pytest.approx([25e-22, 1.69e-22])
-    assert devices["xvco.xntail"]["flicker"] == pytest.approx([16e-22, 0.25e-22])
-    assert devices["xcoil.rloss"]["flicker"] == pytest.approx([0.0, 0.0])
+    assert devices["xvco.xntail"]["total"] == pytest.approx([25e-22, 1.69e-22], rel=1e-6, abs=0)
+    assert devices["xvco.xntail"]["flicker"] == pytest.approx([16e-22, 0.25e-22], rel=1e-6, abs=0)
+    assert devices["xcoil.rloss"]["flicker"] == pytest.approx([0.0, 0.0], rel=1e-6, abs=0)
 
 
 def test_a_plot_without_devices_fails():
@@ -41,16 +41,16 @@ def test_a_plot_without_devices_fails():
 def test_noise_current_signs_follow_the_tank_through_the_tail_only():
     devices = {"xvco.xntail": None, "xbias.xn1": None, "xvco.xncore_p": None, "xcoil.rloss": None}
     signs = bench.tail_signs([1.2, 0.6, 0.9], [0.6, 1.2, 0.9], devices)
-    assert signs["xvco.xntail"] == pytest.approx([1, -1, 1])
-    assert signs["xbias.xn1"] == pytest.approx([1, -1, 1])
-    assert signs["xvco.xncore_p"] == pytest.approx([1, 1, 1])
-    assert signs["xcoil.rloss"] == pytest.approx([1, 1, 1])
+    assert signs["xvco.xntail"] == pytest.approx([1, -1, 1], rel=1e-6, abs=0)
+    assert signs["xbias.xn1"] == pytest.approx([1, -1, 1], rel=1e-6, abs=0)
+    assert signs["xvco.xncore_p"] == pytest.approx([1, 1, 1], rel=1e-6, abs=0)
+    assert signs["xcoil.rloss"] == pytest.approx([1, 1, 1], rel=1e-6, abs=0)
 
 
 def test_hold_gain_is_read_from_the_print(tmp_path):
     path = tmp_path / "gain.txt"
     path.write_text("vm(hp,hn) = 7.7432247885e-01\n")
-    assert bench.hold_gain(path) == pytest.approx(0.77432247885)
+    assert bench.hold_gain(path) == pytest.approx(0.77432247885, rel=1e-6, abs=0)
     path.write_text("vm(hp,hn) = garbled\n")
     with pytest.raises(bench.MeasurementError):
         bench.hold_gain(path)
@@ -96,13 +96,13 @@ def test_kicks_on_an_ideal_tank_give_dq_over_qmax_at_the_rising_crossing():
     charges = np.array([20e-15] * bench.KICK_COUNT + [40e-15])
     time, trace, exact, phases = ideal_tank(times, charges)
     shifts, measured_phases, period, _ = bench.kick_shifts(time, trace, times)
-    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert period == pytest.approx(PERIOD, rel=1e-6, abs=0)
     assert shifts == pytest.approx(exact, abs=0.002 * 0.02)
     wrapped = (measured_phases - phases + math.pi) % (2 * math.pi) - math.pi
     assert np.max(np.abs(wrapped)) < 0.01
     near_rise = np.argmin(np.minimum(phases, 2 * math.pi - phases))
     expected = jitter.ideal_tank_shift(charges[near_rise], phases[near_rise], CAPACITANCE, AMPLITUDE)
-    assert shifts[near_rise] == pytest.approx(expected, rel=0.05)
+    assert shifts[near_rise] == pytest.approx(expected, rel=0.05, abs=0)
     assert shifts[near_rise] > 0
 
 
@@ -145,9 +145,9 @@ def stepped_runs(immediate, slow, tau, current=2e-6, step_at=12e-9):
 def test_pushing_fit_returns_its_parts():
     held, stepped = stepped_runs(-2.2e12, -3.1e12, 8e-9)
     result = bench.fit_pushing(held, stepped, 12e-9, 2e-6)
-    assert result["immediate_hz_per_a"] == pytest.approx(-2.2e12, rel=0.03)
-    assert result["slow_hz_per_a"] == pytest.approx(-3.1e12, rel=0.03)
-    assert result["time_constant_s"] == pytest.approx(8e-9, rel=0.1)
+    assert result["immediate_hz_per_a"] == pytest.approx(-2.2e12, rel=0.03, abs=0)
+    assert result["slow_hz_per_a"] == pytest.approx(-3.1e12, rel=0.03, abs=0)
+    assert result["time_constant_s"] == pytest.approx(8e-9, rel=0.1, abs=0)
 
 
 def test_pushing_runs_that_part_before_the_step_fail():

@@ -20,19 +20,19 @@ def exponential(tau, start_v, stop=600e-9, step=0.2e-9):
 def test_known_settling_from_below():
     time, voltage = exponential(30e-9, 0.0)
     expected = 30e-9 * np.log(TARGET / 5e-3)
-    assert bench.settling_time(time, voltage, TARGET, 5e-3, START) == pytest.approx(expected, rel=0.01)
+    assert bench.settling_time(time, voltage, TARGET, 5e-3, START) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_known_settling_from_above():
     time, voltage = exponential(30e-9, 1.71)
     expected = 30e-9 * np.log((1.71 - TARGET) / 1e-3)
-    assert bench.settling_time(time, voltage, TARGET, 1e-3, START) == pytest.approx(expected, rel=0.01)
+    assert bench.settling_time(time, voltage, TARGET, 1e-3, START) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_twice_the_time_constant_is_seen():
     slow = bench.settling_time(*exponential(60e-9, 0.0), TARGET, 5e-3, START)
     fast = bench.settling_time(*exponential(30e-9, 0.0), TARGET, 5e-3, START)
-    assert slow / fast == pytest.approx(2.0, rel=0.02)
+    assert slow / fast == pytest.approx(2.0, rel=0.02, abs=0)
 
 
 def test_the_last_exit_counts_not_the_first_entry():

@@ -32,7 +32,7 @@ def test_a_run_with_the_solver_gives_a_known_divider_and_rc_charge(stub_corner):
     # 1.2 V through 2 kohm into 1 pF: 2 ns time constant, ten of them by the end
     assert result["v(mid)"][-1] == pytest.approx(1.2, abs=1e-4)
     index = abs(result["scale"] - 2e-9).argmin()
-    assert result["v(mid)"][index] == pytest.approx(1.2 * (1 - 0.3679), rel=0.01)
+    assert result["v(mid)"][index] == pytest.approx(1.2 * (1 - 0.3679), rel=0.01, abs=0)
     assert ".options klu" in (stub_corner / "runs" / "divider.sp").read_text()
 
 

@@ -23,25 +23,25 @@ def modulated_edges(peak, carrier=CARRIER, cycles=8, drift=0.0, harmonic=0.0, ph
 
 def test_known_fundamental():
     amplitude, carrier = bench.reference_pattern(modulated_edges(0.6e-12))
-    assert amplitude == pytest.approx(0.6e-12, rel=0.02)
-    assert carrier == pytest.approx(CARRIER, rel=1e-5)
+    assert amplitude == pytest.approx(0.6e-12, rel=0.02, abs=0)
+    assert carrier == pytest.approx(CARRIER, rel=1e-5, abs=0)
 
 
 def test_factor_of_two_is_seen():
     small, _ = bench.reference_pattern(modulated_edges(0.3e-12))
     large, _ = bench.reference_pattern(modulated_edges(0.6e-12))
-    assert large / small == pytest.approx(2.0, rel=0.02)
+    assert large / small == pytest.approx(2.0, rel=0.02, abs=0)
 
 
 def test_slow_drift_and_second_harmonic_are_not_counted():
     amplitude, _ = bench.reference_pattern(modulated_edges(0.5e-12, drift=3e-12, harmonic=0.4e-12))
-    assert amplitude == pytest.approx(0.5e-12, rel=0.03)
+    assert amplitude == pytest.approx(0.5e-12, rel=0.03, abs=0)
 
 
 def test_offset_carrier():
     amplitude, carrier = bench.reference_pattern(modulated_edges(0.5e-12, carrier=CARRIER + 2e6))
-    assert amplitude == pytest.approx(0.5e-12, rel=0.03)
-    assert carrier == pytest.approx(CARRIER + 2e6, rel=1e-5)
+    assert amplitude == pytest.approx(0.5e-12, rel=0.03, abs=0)
+    assert carrier == pytest.approx(CARRIER + 2e6, rel=1e-5, abs=0)
 
 
 def test_no_pattern_reads_near_zero():
@@ -50,7 +50,7 @@ def test_no_pattern_reads_near_zero():
 
 
 def test_folded_peak_to_peak():
-    assert bench.folded_pp(modulated_edges(0.6e-12)) == pytest.approx(1.2e-12, rel=0.05)
+    assert bench.folded_pp(modulated_edges(0.6e-12)) == pytest.approx(1.2e-12, rel=0.05, abs=0)
 
 
 def test_spur_of_a_known_phase_modulation():
@@ -81,13 +81,15 @@ def test_garbled_inputs_raise():
 def test_aligned_delay_moves_the_reference_onto_the_crossing():
     instants = np.array([50e-9, 58e-9, 66e-9])
     # tank crossing 30 ps after the middle instant, tank on frequency
-    assert bench.aligned_delay(instants, np.array([0.0, 30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 30e-12)
+    assert bench.aligned_delay(instants, np.array([0.0, 30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 30e-12,
+                                                                                             rel=1e-6, abs=0)
     # 30 ps before it: the reference moves 220 ps later, not 30 ps earlier
-    assert bench.aligned_delay(instants, np.array([0.0, -30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 220e-12)
+    assert bench.aligned_delay(instants, np.array([0.0, -30e-12, 0.0]), 0.0) == pytest.approx(1e-9 + 220e-12,
+                                                                                              rel=1e-6, abs=0)
 
 
 def test_aligned_delay_counts_the_frequency_correction():
     instants = np.array([50e-9, 58e-9, 66e-9])
     # 1 MHz fast: slowing the tank by 1 MHz makes the crossing at 58 ns later by 58 ns / 4000 = 14.5 ps
-    assert bench.aligned_delay(instants, np.zeros(3), 1e6) == pytest.approx(1e-9 + 14.5e-12)
-    assert bench.aligned_delay(instants, np.zeros(3), -1e6) == pytest.approx(1e-9 + 250e-12 - 14.5e-12)
+    assert bench.aligned_delay(instants, np.zeros(3), 1e6) == pytest.approx(1e-9 + 14.5e-12, rel=1e-6, abs=0)
+    assert bench.aligned_delay(instants, np.zeros(3), -1e6) == pytest.approx(1e-9 + 250e-12 - 14.5e-12, rel=1e-6, abs=0)

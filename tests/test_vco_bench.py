@@ -21,24 +21,24 @@ def linear_table(base=3.7e9, step=60 * MHZ, kv=-300 * MHZ, search=0.85):
 
 def test_known_table():
     table = linear_table()
-    assert vco_bench.floor_hz(table) == pytest.approx(3.7e9 - 300 * MHZ * 0.45)
-    assert vco_bench.ceiling_hz(table) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 300 * MHZ * 0.45)
+    assert vco_bench.floor_hz(table) == pytest.approx(3.7e9 - 300 * MHZ * 0.45, rel=1e-6, abs=0)
+    assert vco_bench.ceiling_hz(table) == pytest.approx(3.7e9 + 7 * 60 * MHZ + 300 * MHZ * 0.45, rel=1e-6, abs=0)
     # each band spans 270 MHz over 0.4 to 1.3 V, the next starts 60 MHz higher: 210 MHz shared
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270, rel=1e-6, abs=0)
     # 0.4 V from 0.85 down to 1.25 V, and 0.4 V up to 0.45 V less a 60 MHz step
-    assert vco_bench.room_below_hz(table, 0.85) == pytest.approx(120 * MHZ)
-    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ)
+    assert vco_bench.room_below_hz(table, 0.85) == pytest.approx(120 * MHZ, rel=1e-6, abs=0)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ, rel=1e-6, abs=0)
 
 
 def test_room_follows_vsearch():
     table = linear_table()
-    assert vco_bench.room_below_hz(table, 0.95) == pytest.approx(90 * MHZ)
-    assert vco_bench.room_above_hz(table, 0.95) == pytest.approx(90 * MHZ)
+    assert vco_bench.room_below_hz(table, 0.95) == pytest.approx(90 * MHZ, rel=1e-6, abs=0)
+    assert vco_bench.room_above_hz(table, 0.95) == pytest.approx(90 * MHZ, rel=1e-6, abs=0)
 
 
 def test_gap_gives_negative_overlap():
     table = linear_table(step=330 * MHZ)
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * (270 - 330) / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * (270 - 330) / 270, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("band", [1, 6])
@@ -47,20 +47,20 @@ def test_overlap_takes_the_worst_pair(band):
     for vctrl in table[band]:
         table[band][vctrl] += 50 * MHZ
     # band shifted up: the pair below it shares 160 MHz, the pair above 260 MHz
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 160 / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 160 / 270, rel=1e-6, abs=0)
 
 
 def test_overlap_uses_the_narrower_band():
     table = linear_table()
     table[3][0.4] += 50 * MHZ
-    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(100 * 210 / 270, rel=1e-6, abs=0)
 
 
 def test_band_below_its_neighbour_is_a_negative_overlap():
     # codes 3 and 4 exchanged: code 4 now tunes 60 MHz below code 3
     table = linear_table()
     table[3], table[4] = table[4], table[3]
-    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 60 / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 60 / 270, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("band, shift", [(5, 70), (6, -70)])
@@ -69,7 +69,7 @@ def test_band_out_of_order_from_either_side(band, shift):
     table = linear_table()
     for vctrl in table[band]:
         table[band][vctrl] += shift * MHZ
-    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 10 / 270)
+    assert vco_bench.overlap_pct(table) == pytest.approx(-100 * 10 / 270, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("band", [0, 7])
@@ -77,7 +77,7 @@ def test_room_below_takes_the_worst_band(band):
     table = linear_table()
     table[band][1.25] = table[band][1.05] - 10 * MHZ
     table[band][1.3] = table[band][1.25] - 1 * MHZ
-    assert vco_bench.room_below_hz(table, 1.05) == pytest.approx(10 * MHZ)
+    assert vco_bench.room_below_hz(table, 1.05) == pytest.approx(10 * MHZ, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("band", [0, 6])
@@ -85,14 +85,14 @@ def test_room_above_takes_the_worst_band(band):
     table = linear_table()
     table[band][0.45] -= 40 * MHZ
     table[band][0.4] -= 40 * MHZ
-    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(20 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(20 * MHZ, rel=1e-6, abs=0)
 
 
 def test_room_above_ignores_the_top_band():
     table = linear_table()
     table[7][0.45] = table[7][0.65] + 1 * MHZ
     table[7][0.4] = table[7][0.45] + 1 * MHZ
-    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(60 * MHZ, rel=1e-6, abs=0)
 
 
 def test_room_above_counts_a_wider_step():
@@ -100,13 +100,13 @@ def test_room_above_counts_a_wider_step():
     for vctrl in table[4]:
         table[4][vctrl] += 30 * MHZ
     # the step from band 3 to 4 is now 90 MHz
-    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(30 * MHZ)
+    assert vco_bench.room_above_hz(table, 0.85) == pytest.approx(30 * MHZ, rel=1e-6, abs=0)
 
 
 def test_frequency_at_interpolates_and_refuses_outside():
     points = {0.4: 4.2e9, 0.8: 4.0e9, 1.3: 3.9e9}
-    assert vco_bench.frequency_at(points, 0.6) == pytest.approx(4.1e9)
-    assert vco_bench.frequency_at(points, 1.05) == pytest.approx(3.95e9)
+    assert vco_bench.frequency_at(points, 0.6) == pytest.approx(4.1e9, rel=1e-6, abs=0)
+    assert vco_bench.frequency_at(points, 1.05) == pytest.approx(3.95e9, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         vco_bench.frequency_at(points, 1.35)
 
@@ -153,8 +153,8 @@ def test_keeps_band_at_the_count_boundary():
 
 def test_vctrl_at_interpolates_on_a_falling_curve():
     points = {0.4: 4.2e9, 0.7: 4.1e9, 1.1: 3.9e9, 1.3: 3.85e9}
-    assert vco_bench.vctrl_at(points, 4.0e9) == pytest.approx(0.9)
-    assert vco_bench.vctrl_at(points, 4.15e9) == pytest.approx(0.55)
+    assert vco_bench.vctrl_at(points, 4.0e9) == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert vco_bench.vctrl_at(points, 4.15e9) == pytest.approx(0.55, rel=1e-6, abs=0)
 
 
 def test_vctrl_at_outside_the_band_raises():
@@ -165,10 +165,10 @@ def test_vctrl_at_outside_the_band_raises():
 def test_lock_estimate_extrapolates_both_ways():
     # -400 MHz/V through 4.0 GHz at 0.85 V
     points = {0.45: 4.16e9, 0.85: 4.0e9, 1.25: 3.84e9}
-    assert vco_bench.lock_estimate(points) == pytest.approx(0.85)
+    assert vco_bench.lock_estimate(points) == pytest.approx(0.85, rel=1e-6, abs=0)
     # a band too fast everywhere locks beyond 1.25 V, one too slow below 0.45 V
-    assert vco_bench.lock_estimate(points, 3.8e9) == pytest.approx(1.35)
-    assert vco_bench.lock_estimate(points, 4.2e9) == pytest.approx(0.35)
+    assert vco_bench.lock_estimate(points, 3.8e9) == pytest.approx(1.35, rel=1e-6, abs=0)
+    assert vco_bench.lock_estimate(points, 4.2e9) == pytest.approx(0.35, rel=1e-6, abs=0)
 
 
 def test_lock_estimate_refuses_a_rising_end():
@@ -183,11 +183,11 @@ def test_lock_estimate_refuses_garbled_points(garble):
 
 
 def test_lock_room_sign():
-    assert vco_bench.lock_room_v(0.85) == pytest.approx(0.4)
-    assert vco_bench.lock_room_v(0.5) == pytest.approx(0.05)
-    assert vco_bench.lock_room_v(1.2) == pytest.approx(0.05)
-    assert vco_bench.lock_room_v(1.3) == pytest.approx(-0.05)
-    assert vco_bench.lock_room_v(0.4) == pytest.approx(-0.05)
+    assert vco_bench.lock_room_v(0.85) == pytest.approx(0.4, rel=1e-6, abs=0)
+    assert vco_bench.lock_room_v(0.5) == pytest.approx(0.05, rel=1e-6, abs=0)
+    assert vco_bench.lock_room_v(1.2) == pytest.approx(0.05, rel=1e-6, abs=0)
+    assert vco_bench.lock_room_v(1.3) == pytest.approx(-0.05, rel=1e-6, abs=0)
+    assert vco_bench.lock_room_v(0.4) == pytest.approx(-0.05, rel=1e-6, abs=0)
 
 
 def test_find_lock_on_a_curved_band():
@@ -206,9 +206,9 @@ def test_find_lock_out_of_reach_is_negative_room():
 
     lock, points = vco_bench.find_lock(run_at)
     # 4.0 GHz needs 0.783 V; 3.85 GHz would need 1.283 V
-    assert lock == pytest.approx(0.45 + 0.1 / 0.3)
+    assert lock == pytest.approx(0.45 + 0.1 / 0.3, rel=1e-6, abs=0)
     lock, points = vco_bench.find_lock(run_at, 3.85e9)
-    assert vco_bench.lock_room_v(lock) == pytest.approx(1.25 - (0.45 + 0.25 / 0.3))
+    assert vco_bench.lock_room_v(lock) == pytest.approx(1.25 - (0.45 + 0.25 / 0.3), rel=1e-6, abs=0)
     assert len(points) == 3
 
 
@@ -217,11 +217,11 @@ def test_find_lock_out_of_reach_is_negative_room():
 def test_search_levels_and_slope():
     levels = {temp: 0.93 - 1.9e-3 * (temp - 27) for temp in np.arange(-40.0, 111.0)}
     vco_bench.check_levels(levels)
-    assert vco_bench.slope_mv_per_k(levels) == pytest.approx(-1.9)
-    assert vco_bench.level_at(levels, 27.0) == pytest.approx(0.93)
-    assert vco_bench.level_at(levels, 26.5) == pytest.approx(0.93 + 0.95e-3)
+    assert vco_bench.slope_mv_per_k(levels) == pytest.approx(-1.9, rel=1e-6, abs=0)
+    assert vco_bench.level_at(levels, 27.0) == pytest.approx(0.93, rel=1e-6, abs=0)
+    assert vco_bench.level_at(levels, 26.5) == pytest.approx(0.93 + 0.95e-3, rel=1e-6, abs=0)
     rising = {temp: 0.8 + 1e-3 * temp for temp in levels}
-    assert vco_bench.slope_mv_per_k(rising) == pytest.approx(1.0)
+    assert vco_bench.slope_mv_per_k(rising) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("garble", ["short", "nan", "dead", "rail"])
@@ -250,7 +250,7 @@ def test_level_outside_the_sweep_raises():
 def test_slope_sign_and_size():
     low = {"vctrl": 0.85, "frequency": 4.01e9}
     high = {"vctrl": 0.95, "frequency": 3.99e9}
-    assert vco_bench.slope_mhz_per_v(low, high) == pytest.approx(-200.0)
+    assert vco_bench.slope_mhz_per_v(low, high) == pytest.approx(-200.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         vco_bench.slope_mhz_per_v(high, low)
 
@@ -258,7 +258,7 @@ def test_slope_sign_and_size():
 def test_pushing_from_the_supply_offsets():
     weak = {"supply": -0.05, "frequency": 4.004e9}
     strong = {"supply": 0.05, "frequency": 3.994e9}
-    assert vco_bench.slope_mhz_per_v(weak, strong, "supply") == pytest.approx(-100.0)
+    assert vco_bench.slope_mhz_per_v(weak, strong, "supply") == pytest.approx(-100.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         vco_bench.slope_mhz_per_v(strong, weak, "supply")
 
@@ -311,7 +311,7 @@ def sine(frequency, stop=30e-9, step=4e-12, phase=0.3):
 @pytest.mark.parametrize("frequency", [3.6e9, 4.3e9])
 def test_frequency_of_a_sine(frequency):
     time, signal = sine(frequency)
-    assert vco_bench.frequency(time, signal, 20e-9, 28e-9) == pytest.approx(frequency, rel=1e-4)
+    assert vco_bench.frequency(time, signal, 20e-9, 28e-9) == pytest.approx(frequency, rel=1e-4, abs=0)
 
 
 def test_frequency_needs_enough_cycles():
@@ -456,7 +456,7 @@ def test_runs_come_back_in_order(fake_runs):
         vco_bench.FINISHED.clear()
         runs = vco_bench.simulate_runs("share", [(3, vctrl) for vctrl in order], "", ())
         assert [run["vctrl"] for run in runs] == order
-        assert [run["frequency"] for run in runs] == pytest.approx([tuned(vctrl) for vctrl in order], rel=1e-4)
+        assert [run["frequency"] for run in runs] == pytest.approx([tuned(vctrl) for vctrl in order], rel=1e-4, abs=0)
     assert len(fake_runs) == 2
 
 
@@ -464,7 +464,7 @@ def test_a_run_at_the_corner_temperature_is_not_made_again(fake_runs):
     vco_bench.simulate_runs("share", [(3, 0.45), (3, 0.85)], "", ())
     again = vco_bench.simulate(3, 0.85, "", (), temp=110.0)
     assert fake_runs == ["share"]
-    assert again["frequency"] == pytest.approx(tuned(0.85), rel=1e-4) and again["temp"] == 110.0
+    assert again["frequency"] == pytest.approx(tuned(0.85), rel=1e-4, abs=0) and again["temp"] == 110.0
     vco_bench.simulate(3, 0.85, "", (), temp=-40.0)
     vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05)
     vco_bench.simulate(4, 0.85, "", ())
@@ -475,7 +475,7 @@ def test_a_group_runs_only_what_is_missing(fake_runs):
     vco_bench.simulate(2, 0.45, "", ())
     runs = vco_bench.simulate_runs("share", [(2, 0.45), (2, 1.25)], "", ())
     assert fake_runs == ["vco_b2_v450", "share"]
-    assert [run["frequency"] for run in runs] == pytest.approx([tuned(0.45), tuned(1.25)], rel=1e-4)
+    assert [run["frequency"] for run in runs] == pytest.approx([tuned(0.45), tuned(1.25)], rel=1e-4, abs=0)
     vco_bench.simulate_runs("again", [(2, 0.45), (2, 1.25)], "", ())
     assert len(fake_runs) == 2
 
@@ -493,6 +493,6 @@ def test_a_failed_run_is_not_recorded(fake_runs, monkeypatch):
 def test_pushing_runs_settle_longer_and_apart(fake_runs):
     short = vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05)
     late = vco_bench.simulate(3, 0.85, "", (), supply_offset=0.05, settle=vco_bench.PUSH_SETTLE_SECONDS)
-    assert short["frequency"] == pytest.approx(tuned(0.85), rel=1e-5)
-    assert late["frequency"] == pytest.approx(tuned(0.85) + LATE_SHIFT, rel=1e-5)
+    assert short["frequency"] == pytest.approx(tuned(0.85), rel=1e-5, abs=0)
+    assert late["frequency"] == pytest.approx(tuned(0.85) + LATE_SHIFT, rel=1e-5, abs=0)
     assert late["supply_offset"] == 0.05 and len(fake_runs) == 2
