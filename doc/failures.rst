@@ -894,6 +894,43 @@ Degeneration trimmed to 2 x 69.4 kohm (thirteenth attempt at the bandwidth row)
    peaking rows then hold for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within
    0.73 to 1.37 times the plan's for about 44 to 59%, scaled from the measured 3.99 ns pulse.
 
+Model with the capacitance at VCTRL and the sampler's memory (built, not landed)
+   The model bench was given a ramp into VCTRL with the oscillator running at its lock band and voltage,
+   which reads 1.42, 1.31 and 1.37 pF at tt, ss_hot and ff_cold (1.33, 1.22 and 1.28 pF of it the
+   oscillator's), a fit of the sampler's memory to the characteristic sweep (each cycle keeps 0.91 of the
+   last cycle's offset, with a share of 0.10 to 0.13), and bandwidth and peaking rows from the discrete loop
+   over the gain window and the lock window's ends (``signoff sim`` runs of the model bench at the three
+   corners). Against the transistor run at tt the model's step response then differs by 12.3% of the step,
+   against 28.2% (loop bench at tt). On that model the present filter misses two rows that it meets on the
+   model in CI: the bandwidth at tt reads 6.008 MHz and the peaking at ff_cold 2.391 dB. The model alone
+   holds every row at the three corners with R, C1 and C2 at 0.985, 1.6 and 1.4 times their present values
+   (9.85 kohm, 48 pF, 1.13 pF), with 0.14 and 0.17 MHz to spare at the bandwidth's two ends and 0.38 dB of
+   peaking. The change adds about 47 s of CPU a corner to the model bench and 18 s to the loop bench, and is
+   not in, since the sign-off is above its CPU budget (``model_transistor_loop`` in ``signoff/pending``).
+   On the way, the capacitance read from charge against voltage scattered by 3% until the charge was taken
+   once a cycle at the tank's rising crossing (VCTRL carries about 2.9 mA rms of tank ripple), and the
+   memory could be fitted only once the dense points of the sweep rose to 0 ps and fell from 10 ps, with the
+   first cycle after each jump left out (at ff_cold its pin crossing reads 1.2 to 1.6 ps early). Moving the
+   sampler's coupling corner ten times below the loop band keeps a share near 0.1, set by the ratio of hold
+   and coupling capacitors, so it turns the memory into a gain loss of 10 to 13% and takes the low end of
+   the bandwidth to 2.94 MHz with the re-set filter. It is not the better fix.
+
+Benches on the bias block (built, not landed)
+   With every bench's blocks fed from ``bias`` in place of ideal 200 and 25 uA sources, the tail gets 202,
+   201 and 209 uA at tt, ss_hot and ff_cold, and 162 and 250 uA at -40 and 110 C at tt. Every row stayed met
+   (``signoff sim`` runs of the vco, divider, detector and model benches at the three corners), but the drift
+   room fell from 172, 184 and 227 mV to 40, 108 and 78 mV, since the tail current now follows the
+   temperature, and at ff_cold the vco bench's search keeps band 2 where the model and detector benches keep
+   band 1 (4.0316 GHz at VSEARCH against a limit of 4.0313 GHz). The bias block adds about 34 devices to each
+   tank and divider deck, and the vco, divider and model benches took 20 to 40% more CPU time, so the change
+   waits for room in the sign-off's budget (``benches_on_bias``).
+
+Unit tests blind to femto quantities
+   pytest.approx keeps an absolute tolerance of 1e-12 unless it is given one, so a comparison of a charge of
+   4 fC or a capacitance of 0.8 pF passed at any value within 1e-12 of it, a factor of 2 included. Every
+   comparison in the unit tests now sets its absolute tolerance, to zero unless an exact zero is compared, and
+   all of them still pass.
+
 Sign-off run time
 -----------------
 
