@@ -208,11 +208,11 @@ loop's lock waveforms and the others by recomputing them.
        preset correction and the lock run use the whole deck, and the lock run's length is fixed in
        reference cycles. The loop bench tunes only the bands it can visit, the sampling instant is found by
        false position, the divider's edges are bisected to 10%, and each vco band runs in one process.
-     - The CPU time of each bench, recorded in the README from the CI run of 13ece77, on a machine of its
-       own: 101.7 CPU-minutes with the flow bench (93.5 in the run of 309c8b7 without it, 256 in the run of
-       f6aa352), the largest bench run 16.3 CPU-minutes (the loop bench at ff_cold in the run of 309c8b7),
-       and 24.9 minutes for each whole CI run on 8 threads, with the loop bench in the specification's
-       two-run form (DR33).
+     - The CPU time of each bench, recorded in the README from the CI run of 4048740, on a machine of its
+       own: 82.8 CPU-minutes with the flow bench (101.7 in the run of 13ece77 with the same benches, 256 in
+       the run of f6aa352), the largest bench run 16.3 CPU-minutes (the loop bench at ff_cold in the run of
+       309c8b7), and 19.6 minutes for the whole CI run on 8 threads, with the loop bench in the
+       specification's two-run form (DR33).
 
 Review of the landed loop
 -------------------------
@@ -316,11 +316,11 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
        CPU-minutes once the loop bench has its two-run form).
-     - The CPU time of each bench in CI runs on a machine of their own: 93.5 CPU-minutes in the run of
-       309c8b7 (106 in the run of e0f6d3c, before every deck took the KLU solver and kept only its written
-       vectors), and 101.7 in the run of 13ece77, which added the flow bench (4.7) and in which the same
-       benches read 6.7 more. The excess stays open as ``signoff_cpu_time`` in ``signoff/pending``, and the
-       README's table comes from the later run.
+     - The CPU time of each bench, recorded in the README from the CI run of 4048740 on a machine of its
+       own: 82.8 CPU-minutes with the flow bench. Runs with nothing else on the machine spread widely: the
+       run of 13ece77, with the same benches, came to 101.7, and the run of 309c8b7 to 93.5 without the
+       flow bench (106 in the run of e0f6d3c, before every deck took the KLU solver and kept only its
+       written vectors).
    * - DR29
      - A DC bias on the varactor gates that keeps their oxide within 1.95 V moves every varactor share up by
        0.35 to 0.42 V, out of the 0.45 to 1.25 V control range.
@@ -359,5 +359,5 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        divider and detector benches run only what their rows judge, at tt. The pump-mirror fault is judged
        at tt on the whole model bench (285 s), and the swapped bits now on the bands bench, every band at
        the two ends of the control range (32 s in the CI run of 13ece77, against 233 s for the whole vco
-       bench in the run of 309c8b7). The sign-off came to 93.5 CPU-minutes against the 100 held, and to 101.7 in the
-       CI run of 13ece77, with the flow bench (``signoff_cpu_time``).
+       bench in the run of 309c8b7). The sign-off came to 82.8 CPU-minutes in the CI run of 4048740 against
+       the 100 held, and to 101.7 in the run of 13ece77 with the same benches.

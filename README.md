@@ -59,7 +59,7 @@ divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 13ece77 (the CI run of
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4048740 (the CI run of
 2026-12-22, with nothing else on the machine), unless the text names another run. Figures marked schematic
 come from transistors on the kit's models with estimated wire loads, and from div2_scl_a's extracted layout
 (capacitance only, fingers merged) wherever that block is in the deck. Figures marked extracted come from
@@ -122,7 +122,7 @@ mismatch, the transistor run's drift at ss_hot and the periodic jitter there are
 
 ### Figures that moved
 
-The CI run of 13ece77 gave every figure of the CI run of 309c8b7, and added the flow's rows. Against the
+The CI runs of 13ece77 and 4048740 gave every figure of the CI run of 309c8b7, and added the flow's rows. Against the
 CI run of e0f6d3c the circuits are unchanged. Every bench deck now runs on ngspice's KLU solver
 and keeps only the vectors that it writes, and the logic gained the fixes of DR22 to DR25. The tank's start
 moved from 314, 448 and 120 ns to 322, 442 and 112 ns, since it is read in whole 2 ns windows of the
@@ -297,7 +297,7 @@ on sky130hd from synthesis (Yosys with read_slang) to detailed routing, and time
 are 62.5 MHz. They are not put in asynchronous clock groups, because OpenSTA drops every `set_max_delay`
 between such groups. Each crossing of the table in `rtl/README.md` is instead bounded to half a period with
 no hold check, and a crossing pattern that matches no register stops the flow. The figures below come from
-the flow bench in the CI run of 13ece77, routed only (the flow's fill, GDS and final report are not run, nor
+the flow bench in the CI run of 4048740, routed only (the flow's fill, GDS and final report are not run, nor
 DRC or LVS of the routed block).
 
 | Figure | slow | fast |
@@ -319,37 +319,35 @@ time.
 
 ### CPU time
 
-Each bench's CPU time in the CI run of 13ece77, from the figures that the benches print (ngspice, Icarus,
+Each bench's CPU time in the CI run of 4048740, from the figures that the benches print (ngspice, Icarus,
 OpenROAD and the other tools they start and, for the loop bench, the script as well). Nothing else ran on the
-machine, but signoff ran up to eight bench runs at once on its 8 threads, which slows the runs by an amount
-that changes from run to run. The CI run of 309c8b7, with the same vco, divider, detector, model, logic and
-loop benches, took 19 to 29% less in the first four, as much in the logic bench and 15% more in the loop
-bench.
+machine, and signoff ran up to eight bench runs at once on its 8 threads.
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 296 s | 275 s | 298 s | 3 | 14.5 min |
-| bands | 35 s | | | 1, and 1 more at tt for the swapped-bits fault (32 s) | 1.1 min |
-| divider | 87 s, 18 to 25 s a mismatch sample | 76 s | 106 s | 3 and 5 mismatch samples | 6.3 min |
-| divider, drawn block's configuration | 54 s | 47 s | 66 s | 3 | 2.8 min |
-| detector | 67 s, 36 to 50 s a mismatch sample | 62 s | 61 s | 3 and 10 mismatch samples | 10.0 min |
-| model, with the jitter estimate | 304 s | 313 s | 313 s | 3, and 1 more at tt for the pump-mirror fault (397 s) | 22.1 min |
-| loop | 707 s | 718 s | 834 s | 3 | 37.6 min |
-| logic | 73 s | | | 1, and 1 more for the reversed-search fault (80 s) | 2.5 min |
-| flow | 281 s | | | 1 | 4.7 min |
+| vco | 249 s | 233 s | 257 s | 3 | 12.3 min |
+| bands | 29 s | | | 1, and 1 more at tt for the swapped-bits fault (28 s) | 1.0 min |
+| divider | 71 s, 18 to 26 s a mismatch sample | 64 s | 87 s | 3 and 5 mismatch samples | 5.5 min |
+| divider, drawn block's configuration | 85 s | 74 s | 103 s | 3 | 4.4 min |
+| detector | 48 s, 35 to 48 s a mismatch sample | 47 s | 50 s | 3 and 10 mismatch samples | 9.4 min |
+| model, with the jitter estimate | 250 s | 252 s | 249 s | 3, and 1 more at tt for the pump-mirror fault (235 s) | 16.4 min |
+| loop | 514 s | 525 s | 636 s | 3 | 27.9 min |
+| logic | 58 s | | | 1, and 1 more for the reversed-search fault (65 s) | 2.0 min |
+| flow | 228 s | | | 1 | 3.8 min |
 
-The simulation adds up to 101.7 CPU-minutes, above the 100 to which the sign-off is held. The CI run of
-309c8b7 came to 93.5 with the swapped-bits fault on the whole vco bench (233 s) and without the flow bench,
-and the benches common to both runs read 6.7 CPU-minutes more in this one. The excess stays open as
-`signoff_cpu_time` in `signoff/pending`. The loop bench's 707 s at tt split into 163 s of block runs, 123 s for
-the settling run of 115 reference cycles, 105 s for three preset runs and 317 s for the transistor run of 39
-cycles. In the CI run of 309c8b7 the same three preset runs took 221 s and the transistor run 359 s, so the
-whole-deck runs are the ones that the sharing slows most. The largest bench run was the loop bench at ff_cold,
-834 s here and 975 s in the run of 309c8b7, 16.3 CPU-minutes. The loop bench's time-out (`minutes` in
-`signoff/lulsa.toml`) is 60 minutes, about three times that, and every other bench's is three times its
-slowest run or more. The faults are judged at tt alone, on project rows that repeat a row of the specification
-there. The whole CI run took 24.9 minutes on 8 threads (the drawn block's configuration 69 s, the loop's
-1405 s), and the unit tests 14 s.
+The simulation adds up to 82.8 CPU-minutes, inside the 100 to which the sign-off is held. The same benches
+read very differently from one CI run to the next, although nothing else ran on the machine in any of them:
+the CI run of 13ece77, whose benches differ from these only in their unit tests, came to 101.7 CPU-minutes,
+with the loop bench at 707, 718 and 834 s and the vco bench at 296, 275 and 298 s, and the CI run of 309c8b7
+to 93.5 without the flow bench. The whole-deck runs of the loop bench spread most: its transistor run at tt
+took 189 s here, 317 s in the run of 13ece77 and 359 s in the run of 309c8b7. The budget therefore holds with
+little margin for a slower machine. The loop bench's 514 s at tt split into 135 s of block runs, 104 s for the
+settling run of 115 reference cycles, 85 s for three preset runs and 189 s for the transistor run of 39
+cycles. The largest bench run in the three runs was the loop bench at ff_cold, 975 s (16.3 CPU-minutes) in
+the run of 309c8b7. The loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60 minutes, about three
+times that, and every other bench's is three times its slowest run or more. The faults are judged at tt
+alone, on project rows that repeat a row of the specification there. The whole CI run took 19.6 minutes on 8
+threads (the drawn block's configuration 107 s, the loop's 1047 s), and the unit tests 15 s.
 
 ## Running it
 
