@@ -365,10 +365,11 @@ and the unit tests pass with
     python3 -m pip install -r requirements.txt && make test
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run` for every configuration in `signoff/`.
-`make vco`, `make bands`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one corner
-(`CORNER=ss_hot`, for example), and `make logic` runs the logic bench. `make loop-whole` runs the whole
-transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt). `make layout` draws div2_scl_a in
-Magic and extracts it into `build/` (`doc/div2_scl_a_layout.rst`), and `make build` does the same. `make tank-pattern` runs the sampler's load bench,
+`make vco`, `make bands`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one
+corner (`CORNER=ss_hot`, for example), `make logic` runs the logic bench and `make flow` the flow bench.
+`make loop-whole` runs the whole transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt
+on a85647e). `make layout` draws div2_scl_a in Magic and extracts it into `build/`
+(`doc/div2_scl_a_layout.rst`), and `make build` does the same. `make tank-pattern` runs the sampler's load bench,
 `make crossings` runs the blocks' shortest benches at the corner crossings (`doc/crossings.rst`), and
 `make plots` remakes the PNG files in `doc/` from fresh runs (`make layout-plot` and `make
 phase-noise-plot` remake one each). `python3 -m model CORNER.json` prints the
