@@ -167,8 +167,8 @@ class Session:
         header, netlist = spice.corner_files()
         lines = ["divider session", f".include {header}", f".include {netlist}"]
         lines += [f".include {spice.ROOT / path}" for path in includes]
-        lines += [bench_circuit(START_GHZ * 1e9, 0.0, common, ohms).strip(), spice.options_line("method=trap"), ".control",
-                  "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", ".endc",
+        lines += [bench_circuit(START_GHZ * 1e9, 0.0, common, ohms).strip(), spice.options_line("method=trap"),
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", ".endc",
                   ".end", ""]
         deck = self.folder / "divider_session.sp"
         deck.write_text("\n".join(lines))

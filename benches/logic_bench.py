@@ -10,7 +10,6 @@ import csv
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -19,7 +18,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import spice  # noqa: E402
 from model.package import MissingConstant, constant, read_package  # noqa: E402
 from model.sequence import HANDSHAKE_CYCLES, HOLD_CYCLES, SEARCH_ISSUE_CYCLES, SEARCH_START_CYCLES  # noqa: E402
 
@@ -349,8 +350,7 @@ def main():
     print(f"failures = {failed_checks + len(lint_complaints) + len(synthesis_complaints)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(results)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

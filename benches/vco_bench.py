@@ -290,6 +290,16 @@ def simulate_runs(name, jobs, loads, includes, temp=None, supply_offset=0.0, set
     return [runs[job] for job in jobs]
 
 
+def table_runs(stem, voltages, loads, includes):
+    """Every band at each of voltages, one ngspice process for each worker holding its share of the bands."""
+    shares = [BANDS[index::WORKERS] for index in range(WORKERS)]
+    jobs = [[(band, vctrl) for band in share for vctrl in voltages] for share in shares]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return [run for share_runs in pool.map(
+            lambda index: simulate_runs(f"{stem}{index}", jobs[index], loads, includes), range(WORKERS))
+            for run in share_runs]
+
+
 def run_figures(band, vctrl, temp, supply_offset, data, settle=RUN_SETTLE_SECONDS):
     stop = settle + RUN_MEASURE_SECONDS
     time = data["scale"]
@@ -534,13 +544,7 @@ def main():
     levels = search_levels(includes)
     vsearch = level_at(levels, corner_temp)
 
-    # one process for each worker, holding its share of the bands
-    shares = [BANDS[index::WORKERS] for index in range(WORKERS)]
-    jobs = [[(band, vctrl) for band in share for vctrl in VCTRL_POINTS] for share in shares]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = [run for share_runs in pool.map(
-            lambda index: simulate_runs(f"vco_table{index}", jobs[index], loads, includes), range(WORKERS))
-            for run in share_runs]
+    runs = table_runs("vco_table", VCTRL_POINTS, loads, includes)
     table = tuning_table(runs)
     write_csv(spice.work_folder() / "tuning.csv", runs)
 
