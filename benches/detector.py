@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bias_block  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -118,7 +119,7 @@ def reference_lines(supply):
 def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
     """The sampler's bench; amplitude is the differential peak of VP-VN, common its mean."""
     peak = amplitude / 2
-    return "\n".join([
+    circuit = "\n".join([
         *reference_lines(supply),
         f"vtp tp 0 sin({common:.6g} {peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
         f"vtn tn 0 sin({common:.6g} {-peak:.6g} {TANK_HZ} {tank_start(crossing):.6e} 0 0)",
@@ -126,12 +127,12 @@ def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
         f"rtn tn vn {TANK_SOURCE_OHMS}",
         "xsampler vp vn clk clkb hp hn vdd 0 sspd",
         "xpulser clk vdd pulse pulseb vdd 0 pulser",
-        "ibias vdd ibias 25u",
-        "xpump hp hn pulse pulseb ibias out vdd 0 gm_pump",
+        "xpump hp hn pulse pulseb ibias_gm out vdd 0 gm_pump",
         "* the series resistor keeps the ideal source off the pump's capacitive output",
         "rout out hold 1k",
         f"vout hold 0 {PUMP_OUT_VOLTS}",
     ])
+    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
 
 
 def simulate(name, crossing, tank=(TANK_AMPLITUDE, TANK_COMMON), max_steps=MAX_STEPS, after_fall=None):
@@ -269,12 +270,14 @@ def shift_points(shifts, clock_rise):
     return points
 
 
-def sweep_bench(points, supply, tank, vctrl):
+def sweep_bench(points, supply, tank, vctrl, extra=()):
+    """The sweep's deck, with extra lines after the bench's own; the bias block feeds the pump and whatever
+    block the extra lines hang on its outputs."""
     amplitude, common = tank
     peak = amplitude / 2
     pwl = " ".join(f"{time:.6e} {shift * 1e12:.6f}" for time, shift in points)
     phase = f"2*pi*{TANK_HZ}*(time-1e-12*v(shift))"
-    return "\n".join([
+    circuit = "\n".join([
         *reference_lines(supply),
         "* tank source delay in ps",
         f"vshift shift 0 pwl({pwl})",
@@ -286,16 +289,15 @@ def sweep_bench(points, supply, tank, vctrl):
         "cw_vn vn 0 15f",
         "xsampler vp vn clk clkb hp hn vdd 0 sspd",
         "xpulser clk vdd pulse pulseb vdd 0 pulser",
-        "xbias vdd 0 0 0 ibias_gm 0 0 vsearch vdd 0 bias",
         "xpump hp hn pulse pulseb ibias_gm out vdd 0 gm_pump",
         "* ammeter between the pump and the filter",
         "vmeter out vctrl 0",
         "xfilter vctrl 0 vsearch vdd 0 loop_filter",
         "cw_vctrl vctrl 0 20f",
-        "cw_ibias_gm ibias_gm 0 5f",
-        "cw_vsearch vsearch 0 5f",
         f".ic v(vctrl)={vctrl:.4f} v(xfilter.vc)={vctrl:.4f}",
+        *extra,
     ])
+    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
 
 
 def sweep(name, delays, tank, vctrl, skew):
@@ -319,7 +321,7 @@ def sweep_run(name, delays, tank, vctrl, max_steps=MAX_STEPS, extra=(), vectors=
     shifts = source_shifts(delays, state["fall"], state["lag"])
     points = shift_points(shifts, REFERENCE_DELAY + clock_offset)
     stop = REFERENCE_DELAY + (len(delays) + 0.35) * REFERENCE_PERIOD
-    circuit = "\n".join([sweep_bench(points, supply, tank, vctrl), *extra])
+    circuit = sweep_bench(points, supply, tank, vctrl, extra)
     for max_step in max_steps:
         try:
             result = spice.run(name, circuit, f"tran {STEP} {stop:.6e} 0 {max_step}", vectors, options=OPTIONS)

@@ -271,11 +271,8 @@ def load_lines():
     vco_lc driven by the tank source took 1.1 to 3.6 s of CPU a reference cycle on top of the rest.
     """
     return [
-        "* helper pump, disabled as in lock, on a bias block of its own",
-        "xbias_helper vdd 0 0 0 0 ibias_cp 0 vsearch_helper vdd 0 bias",
+        "* helper pump, disabled as in lock",
         "xhelper 0 vdd 0 vdd 0 ibias_cp vctrl vdd 0 cp_helper",
-        "cw_ibias_cp ibias_cp 0 5f",
-        "cw_vsearch_helper vsearch_helper 0 5f",
     ]
 
 

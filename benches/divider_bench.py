@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_block  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vco_bench  # noqa: E402
@@ -29,7 +30,6 @@ AMPLITUDE_RESOLUTION = 0.02
 TANK_BAND = 4
 TANK_VCTRL = 0.85
 COIL_HENRY = 1.6e-9
-BIAS_AMPS = 25e-6
 # the kicks end at 0.6 ns, and at full drive the first output edges already lie in the divided pattern, so
 # a floor of 2 ns is enough for the frequency scans and halves the runs near the high edge. near the least
 # drive the divider takes longer to fall into step (137 mV at ss_hot divides after 10 ns, not after 2 ns),
@@ -106,8 +106,9 @@ def tank_drive():
 
 
 def bench_circuit(frequency, amplitude, common, ohms):
-    """div2_scl_a -> div2_scl_b -> cml2cmos -> two div2_tspc, each block on its own supply source."""
-    return f"""
+    """div2_scl_a -> div2_scl_b -> cml2cmos -> two div2_tspc, each block on its own supply source, the scl stages
+    fed from the bias block."""
+    circuit = f"""
 vsupply vdd 0 {{vdd}}
 vdd_a vdd vdd_a 0
 vdd_b vdd vdd_b 0
@@ -119,11 +120,8 @@ vclkn srcn 0 {clock_source(frequency, -amplitude / 2, common)}
 rsrcp srcp ckp {ohms:.6g}
 rsrcn srcn ckn {ohms:.6g}
 
-ibias_a vdd ibias_a {BIAS_AMPS}
-ibias_b vdd ibias_b {BIAS_AMPS}
-
-xdiv_a ckp ckn qp qn ibias_a vdd_a 0 div2_scl_a
-xdiv_b qp qn q2p q2n ibias_b vdd_b 0 div2_scl_b
+xdiv_a ckp ckn qp qn ibias_diva vdd_a 0 div2_scl_a
+xdiv_b qp qn q2p q2n ibias_divb vdd_b 0 div2_scl_b
 xcml q2p q2n cmos vdd_c 0 cml2cmos
 xtspc1 cmos t1 vdd_t 0 div2_tspc
 xtspc2 t1 t2 vdd_t 0 div2_tspc
@@ -132,6 +130,7 @@ xtspc2 t1 t2 vdd_t 0 div2_tspc
 ikick_a qp 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 ikick_b q2p 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 """
+    return circuit + "* bias, held enabled as in operation\n" + bias_block.lines(circuit, "vdd") + "\n"
 
 
 def clock_source(frequency, peak, common):
@@ -348,6 +347,8 @@ def main(arguments):
     if options.schematic:
         netlist = spice.corner_files()[1]
         INCLUDES[:] = schematic_includes(options.schematic, netlist.read_text())
+    # the configurations do not list bias for this bench
+    INCLUDES.extend(bias_block.includes())
 
     amplitude, common, tank_hz = tank_drive()
     ohms = source_ohms()

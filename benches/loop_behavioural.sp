@@ -7,6 +7,7 @@ lulsa sub-sampling loop with a behavioural vco and xspice dividers, tt
 .include ../circuits/pulser.spice
 .include ../circuits/gm_pump.spice
 .include ../circuits/loop_filter.spice
+.include ../circuits/bias.spice
 
 .param vdd=1.8 coil_q=11
 .temp 27
@@ -20,15 +21,21 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vss_en ss_en 0 {vdd}
 vpreset preset 0 0
-vsearch vsearch 0 1.1
+ven en 0 {vdd}
 
 * reference, 100 ps 10-90 edges through 50 ohm
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 125p 125p 3.875n 8n)
 rref ref_source ref 50
 cw_ref ref vss 10f
 
-* ideal 25 ua source from vdd stands for the bias cell's pmos mirror
-ibias_gm vdd ibias_gm dc 25u
+* bias as lulsa_top connects it. the blocks that this loop leaves out get a copy of their input diode
+* on their output (benches/bias_block.py)
+xbias en ibias_vco ibias_diva ibias_divb ibias_gm ibias_cp ibias_buf vsearch vdd vss bias
+xcopy_vco ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy_diva ibias_diva ibias_diva vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_divb ibias_divb ibias_divb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_cp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcopy_buf ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector path
 xref ref clk clkb vdd vss ref_buffer
@@ -55,7 +62,13 @@ cw_hn hn vss 2f
 cw_pulse pulse vss 3f
 cw_pulseb pulseb vss 3f
 cw_vctrl vctrl vss 20f
+cw_ibias_vco ibias_vco vss 5f
+cw_ibias_diva ibias_diva vss 5f
+cw_ibias_divb ibias_divb vss 5f
 cw_ibias_gm ibias_gm vss 5f
+cw_ibias_cp ibias_cp vss 5f
+cw_ibias_buf ibias_buf vss 5f
+cw_vsearch vsearch vss 5f
 
 * dividers, unused in sub-sampling mode
 * xspice delays default to 1 ns, so every one is set here

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bias_block  # noqa: E402
 import detector  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -209,11 +210,10 @@ def fundamental_admittance(time, voltage, current, frequency, start, cycles):
 
 def tank_load_circuit(amplitude, common):
     supply = spice.vdd()
-    return "\n".join([
+    circuit = "\n".join([
         f"vdd vdd 0 {supply}",
         f"vtp vp 0 sin({common:.6g} {amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
         f"vtn vn 0 sin({common:.6g} {-amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
-        "xbias vdd 0 ibias_diva ibias_divb 0 0 ibias_buf vsearch vdd 0 bias",
         "xdiva vp vn div2p div2n ibias_diva vdd 0 div2_scl_a",
         "xdivb div2p div2n div4p div4n ibias_divb vdd 0 div2_scl_b",
         "xlevel div4p div4n div4 vdd 0 cml2cmos",
@@ -223,11 +223,10 @@ def tank_load_circuit(amplitude, common):
         "cloadn outn 0 100f",
         "cw_div2p div2p 0 4f", "cw_div2n div2n 0 4f", "cw_div4p div4p 0 3f", "cw_div4n div4n 0 3f",
         "cw_div4 div4 0 3f", "cw_div8 div8 0 2f",
-        "cw_vsearch vsearch 0 5f", "cw_ibias_diva ibias_diva 0 5f", "cw_ibias_divb ibias_divb 0 5f",
-        "cw_ibias_buf ibias_buf 0 5f",
         "* the scl stages start from an imbalance, since a noiseless simulation would leave them balanced",
         ".ic v(div2p)=1.45 v(div2n)=1.25 v(div4p)=1.7 v(div4n)=1.5",
     ])
+    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
 
 
 def tank_load_capacitance(amplitude, common):
@@ -260,7 +259,7 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
         enable = "vss_en ss_en 0 0"
     else:
         enable = f"vss_en ss_en 0 pwl(0 0 {handover:.6e} 0 {handover + 50e-12:.6e} {supply})"
-    return "\n".join([
+    circuit = "\n".join([
         f"vsupply vdd 0 {supply}",
         "",
         "* reference from a 50 ohm source with 125 ps edges, and the pad",
@@ -268,8 +267,7 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
         "rsource source ref 50",
         "cpad ref 0 10f",
         "",
-        "* bias, detector path and filter",
-        "xbias vdd 0 0 0 ibias_gm 0 0 vsearch vdd 0 bias",
+        "* detector path and filter",
         "xref ref clk clkb vdd 0 ref_buffer",
         "xsspd vp vn clk clkb hp hn vdd 0 sspd",
         "xpulser clk ss_en pulse pulseb vdd 0 pulser",
@@ -291,7 +289,6 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
         "* wire loads of lulsa_top",
         "cw_vp vp 0 15f", "cw_vn vn 0 15f", "cw_clk clk 0 8f", "cw_clkb clkb 0 4f", "cw_hp hp 0 2f",
         "cw_hn hn 0 2f", "cw_pulse pulse 0 3f", "cw_pulseb pulseb 0 3f", "cw_vctrl vctrl 0 20f",
-        "cw_vsearch vsearch 0 5f", "cw_ibias_gm ibias_gm 0 5f",
         "",
         "* divide by 32 and the two clocks of the logic; xspice delays default to 1 ns, so each is set",
         "aadc_vco [%vd(vp vn)] [vco_digital] adc_zero",
@@ -311,6 +308,7 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
         "* both filter capacitors start at the fitted curve's 4.000 GHz voltage",
         f".ic v(vctrl)={fit['v0']:.6f} v(xfilter.vc)={fit['v0']:.6f}",
     ])
+    return "\n".join([circuit, "", "* bias, held enabled", bias_block.lines(circuit, "vdd")])
 
 
 def run_settling(name, fit, tank, load_f, delay, handover, stop, step=SETTLING_STEP):

@@ -10,6 +10,7 @@ lulsa sub-sampling loop with the transistor oscillator and xspice dividers, tt
 .include ../circuits/vco_lc.spice
 .include ../circuits/coil_pi.spice
 .include ../circuits/cml_buffer.spice
+.include ../circuits/bias.spice
 
 .param vdd=1.8 coil_q=11
 .temp 27
@@ -23,15 +24,19 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vss_en ss_en 0 {vdd}
 vpreset preset 0 0
-vsearch vsearch 0 1.1
+ven en 0 {vdd}
 
 * reference, 100 ps 10-90 edges through 50 ohm
 vref ref_source 0 pulse(0 {vdd} {ref_delay} 125p 125p 3.875n 8n)
 rref ref_source ref 50
 cw_ref ref vss 10f
 
-* ideal 25 ua source from vdd stands for the bias cell's pmos mirror
-ibias_gm vdd ibias_gm dc 25u
+* bias as lulsa_top connects it. the dividers and helper, which this loop leaves out, get a copy of their
+* input diode on their output (benches/bias_block.py)
+xbias en ibias_vco ibias_diva ibias_divb ibias_gm ibias_cp ibias_buf vsearch vdd vss bias
+xcopy_diva ibias_diva ibias_diva vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_divb ibias_divb ibias_divb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_cp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * detector path
 xref ref clk clkb vdd vss ref_buffer
@@ -41,10 +46,6 @@ xgm hp hn pulse pulseb ibias_gm vctrl vdd vss gm_pump
 xfilter vctrl preset vsearch vdd vss loop_filter
 
 * oscillator and output buffer on transistors, band 5
-* ideal 25 ua sources from vdd stand for the bias cell's mirrors
-ibias_vco vdd ibias_vco dc 25u
-ibias_buf vdd ibias_buf dc 25u
-ven en 0 {vdd}
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 vb2 b2 0 {vdd}
@@ -68,7 +69,13 @@ cw_hn hn vss 2f
 cw_pulse pulse vss 3f
 cw_pulseb pulseb vss 3f
 cw_vctrl vctrl vss 20f
+cw_ibias_vco ibias_vco vss 5f
+cw_ibias_diva ibias_diva vss 5f
+cw_ibias_divb ibias_divb vss 5f
 cw_ibias_gm ibias_gm vss 5f
+cw_ibias_cp ibias_cp vss 5f
+cw_ibias_buf ibias_buf vss 5f
+cw_vsearch vsearch vss 5f
 
 * dividers, unused in sub-sampling mode
 * xspice delays default to 1 ns, so every one is set here

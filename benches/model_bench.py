@@ -16,6 +16,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import bias_block  # noqa: E402
 import detector  # noqa: E402
 import measure  # noqa: E402
 import phase_noise  # noqa: E402
@@ -81,16 +82,17 @@ def finite(name, value):
     return value
 
 
-def bias_line(en="vdd", gm="0", cp="0", diva="0", divb="0", vsearch="vsearch"):
-    """The bias block with the outputs that a deck does not use returned to ground."""
-    return f"xbias {en} 0 {diva} {divb} {gm} {cp} 0 {vsearch} vdd 0 bias"
+def with_bias(lines):
+    """A deck of lines and the bias block, held enabled, that feeds them."""
+    circuit = "\n".join(lines)
+    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
 
 
 # search level
 
 def measure_vsearch():
     supply = spice.vdd()
-    circuit = "\n".join([f"vdd vdd 0 {supply}", bias_line(), "cw_vsearch vsearch 0 5f"])
+    circuit = with_bias([f"vdd vdd 0 {supply}"])
     result = spice.run("vsearch", circuit, f"dc vdd {supply} {supply} 0.1", ["v(vsearch)"])
     return finite("vsearch", result["v(vsearch)"][-1])
 
@@ -243,10 +245,8 @@ def fit_filter(frequency, impedance):
 
 def measure_filter(vctrl):
     supply = spice.vdd()
-    circuit = "\n".join([
+    circuit = with_bias([
         f"vdd vdd 0 {supply}",
-        bias_line(),
-        "cw_vsearch vsearch 0 5f",
         "xfilter vctrl 0 vsearch vdd 0 loop_filter",
         "* a 1 gohm bias path, removed from the admittance before the fit",
         f"rbias vctrl bias {FILTER_BIAS_OHMS:g}",
@@ -266,11 +266,8 @@ def measure_filter(vctrl):
 def helper_deck(up):
     supply = spice.vdd()
     high, low = (supply, 0) if up else (0, supply)
-    return "\n".join([
+    return with_bias([
         f"vdd vdd 0 {supply}",
-        bias_line(cp="ibias_cp"),
-        "cw_vsearch vsearch 0 5f",
-        "cw_ibias_cp ibias_cp 0 5f",
         f"vup up 0 {high}",
         f"vupb upb 0 {low}",
         f"vdn dn 0 {low}",
@@ -292,10 +289,8 @@ def helper_sweep(up):
 
 def leakage_deck(vctrl, hold):
     supply = spice.vdd()
-    return "\n".join([
+    return with_bias([
         f"vdd vdd 0 {supply}",
-        bias_line(gm="ibias_gm", cp="ibias_cp"),
-        "cw_vsearch vsearch 0 5f",
         "* both pumps off: no pulse, helper disabled; the hold nodes at the sampler's bias",
         f"vhp hp 0 {hold:.4f}",
         f"vhn hn 0 {hold:.4f}",
@@ -325,13 +320,12 @@ def measure_leakage(vctrl):
 def divider_circuit(tank):
     amplitude, common = tank
     supply = spice.vdd()
-    return "\n".join([
+    return with_bias([
         f"vdd vdd 0 {supply}",
         f"vtp tp 0 sin({common:.6g} {amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
         f"vtn tn 0 sin({common:.6g} {-amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
         f"rtp tp vp {detector.TANK_SOURCE_OHMS}",
         f"rtn tn vn {detector.TANK_SOURCE_OHMS}",
-        bias_line(diva="ibias_diva", divb="ibias_divb"),
         "xdiva vp vn div2p div2n ibias_diva vdd 0 div2_scl_a",
         "xdivb div2p div2n div4p div4n ibias_divb vdd 0 div2_scl_b",
         "xlevel div4p div4n div4 vdd 0 cml2cmos",
@@ -344,7 +338,6 @@ def divider_circuit(tank):
         "cw_vp vp 0 15f", "cw_vn vn 0 15f",
         "cw_div2p div2p 0 4f", "cw_div2n div2n 0 4f", "cw_div4p div4p 0 3f", "cw_div4n div4n 0 3f",
         "cw_div4 div4 0 3f", "cw_div8 div8 0 2f", "cw_div16 div16 0 2f", "cw_fb125 fb125 0 4f",
-        "cw_vsearch vsearch 0 5f", "cw_ibias_diva ibias_diva 0 5f", "cw_ibias_divb ibias_divb 0 5f",
         "* the scl stages start from an imbalance, since a noiseless simulation would leave them balanced",
         ".ic v(div2p)=1.45 v(div2n)=1.25 v(div4p)=1.7 v(div4n)=1.5",
     ])
@@ -448,13 +441,11 @@ def settling_figures(time, vctrl, vsearch, rise, opening, closing):
 def measure_preset():
     supply = spice.vdd()
     opening, closing = first_window()
-    circuit = "\n".join([
+    circuit = with_bias([
         f"vdd vdd 0 {supply}",
-        bias_line(),
         "xfilter vctrl preset vsearch vdd 0 loop_filter",
         f"vpreset preset 0 pwl(0 0 {PRESET_RISE:.6e} 0 {PRESET_RISE + 100e-12:.6e} {supply})",
         "cw_vctrl vctrl 0 20f",
-        "cw_vsearch vsearch 0 5f",
         "* the filter starts discharged",
         ".ic v(vctrl)=0 v(xfilter.vc)=0",
     ])

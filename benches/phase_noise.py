@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+import bias_block
 import measure
 import spice
 import vco_bench
@@ -146,24 +147,22 @@ def device_name(vector):
 # the oscillator
 
 def oscillator_circuit(band, vctrl, loads, kicks=""):
-    """vco_lc on coil_pi with its tank loads, its tail fed by the bias block."""
+    """vco_lc on coil_pi with its tank loads, all fed by the bias block."""
     supply = spice.vdd()
     common = vco_bench.TANK_COMMON_SHARE * supply
     bits = "\n".join(f"vb{bit} b{bit} 0 {supply if band >> bit & 1 else 0}" for bit in range(3))
-    return f"""
+    circuit = f"""
 vsupply vdd 0 {supply}
 ven en 0 {supply}
 vctrl vctrl 0 {vctrl:.6g}
 {bits}
-xbias en ibias_vco 0 0 0 0 0 vsearch vdd 0 bias
-cw_ibias_vco ibias_vco 0 5f
-cw_vsearch vsearch 0 5f
 xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd 0 vco_lc
 xcoil vp vn 0 coil_pi
 {loads}
 {kicks}
 .ic v(vp)={common + 0.01:.4f} v(vn)={common - 0.01:.4f}
 """
+    return circuit + bias_block.lines(circuit, "en") + "\n"
 
 
 def kick_times(start, period=1 / TARGET_HZ, count=KICK_COUNT, spacing=KICK_SPACING_CYCLES):
@@ -305,10 +304,7 @@ vsupply vdd 0 {supply}
 ven en 0 {supply}
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 {bits}
-xbias en ibias_vco 0 0 0 0 0 vsearch vdd 0 bias
 iextra vdd ibias_vco dc 0
-cw_ibias_vco ibias_vco 0 5f
-cw_vsearch vsearch 0 5f
 xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd 0 vco_lc
 xcoil vp vn 0 coil_pi
 vclk clk 0 {supply}
@@ -320,6 +316,7 @@ vsn vn 0 dc {vn_points[0]:.6g}
 hsense_p sense_p 0 vsp 0.5
 hsense_n tank_current sense_p vsn -0.5
 """
+    circuit += bias_block.lines(circuit, "en") + "\n"
     points = [(f"alter vsp dc = {p:.6g}", f"alter vsn dc = {n:.6g}") for p, n in zip(vp_points, vn_points)]
     includes = [path for path in vco_bench.load_includes("blocks") if "sspd" in path or "bias" in path]
     steps = []
@@ -453,13 +450,12 @@ def reference_buffer_lines():
 
 def loop_noise_circuit(supply, vctrl, common):
     hold = supply / 4
-    return "\n".join([
+    circuit = "\n".join([
         f"vdd vdd 0 {supply}",
-        "xbias vdd 0 0 0 ibias_gm ibias_cp 0 vsearch vdd 0 bias",
-        "cw_ibias_gm ibias_gm 0 5f", "cw_ibias_cp ibias_cp 0 5f", "cw_vsearch vsearch 0 5f",
         f"vpon pon 0 {supply}",
         "vpoff poff 0 0",
-        "* sampler tracking a tank held at its common mode, its hold nodes on the pump's gates",
+        "* sampler tracking a tank held at its common mode, its hold nodes on the pump's gates. This pump stands",
+        "* on the helper's output of the bias block, since the loop's pump takes the gm output below.",
         f"vtp tp 0 dc {common:.6g} ac 1",
         f"vtn tn 0 dc {common:.6g}",
         "xsampler tp tn pon poff hp hn vdd 0 sspd",
@@ -478,6 +474,7 @@ def loop_noise_circuit(supply, vctrl, common):
         "* reference buffer at its trip point",
         *reference_buffer_lines(),
     ])
+    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
 
 
 def loop_noise(vctrl, common):

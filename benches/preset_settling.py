@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bias_block  # noqa: E402
 import spice  # noqa: E402
 
 PRESET_RISE = 20e-9
@@ -63,13 +64,12 @@ def preset_run(name, start_v):
     supply = spice.vdd()
     circuit = "\n".join([
         f"vdd vdd 0 {supply}",
-        "xbias vdd 0 0 0 0 0 0 vsearch vdd 0 bias",
         "xfilter vctrl preset vsearch vdd 0 loop_filter",
         f"vpreset preset 0 pwl(0 0 {PRESET_RISE:.6e} 0 {PRESET_RISE + 100e-12:.6e} {supply})",
         f"cl_vctrl vctrl 0 {VCTRL_LOAD}",
-        "cw_vsearch vsearch 0 5f",
         f".ic v(vctrl)={start_v} v(xfilter.vc)={start_v}",
     ])
+    circuit = "\n".join([circuit, bias_block.lines(circuit, "vdd")])
     stop = PRESET_RISE + RUN_AFTER_RISE
     return spice.run(name, circuit, f"tran {STEP / 10:.6g} {stop:.6e} 0 {STEP:.6g}",
                      ["v(vctrl)", "v(xfilter.vc)", "v(vsearch)"], options="method=trap")

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_block  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -46,7 +47,7 @@ def bench_circuit(band, vctrl, delay=REFERENCE_DELAY):
     supply = spice.vdd()
     bits = "\n".join(f"vb{bit} b{bit} 0 {supply if band >> bit & 1 else 0}" for bit in range(3))
     common = TANK_COMMON_SHARE * supply
-    return f"""
+    circuit = f"""
 vsupply vdd 0 {supply}
 ven en 0 {supply}
 vpreset preset 0 0
@@ -58,8 +59,7 @@ vsource source 0 pulse(0 {supply} {delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} 
 rsource source ref 50
 cpad ref 0 10f
 
-* bias, reference and sub-sampling path as lulsa_top connects them
-xbias en ibias_vco ibias_diva ibias_divb ibias_gm ibias_cp ibias_buf vsearch vdd 0 bias
+* reference and sub-sampling path as lulsa_top connects them
 xref ref clk clkb vdd 0 ref_buffer
 xref2 clk clk_ref2 vdd 0 div2_tspc
 xsspd vp vn clk clkb hp hn vdd 0 sspd
@@ -97,17 +97,12 @@ cw_div4p div4p 0 3f
 cw_div4n div4n 0 3f
 cw_div4 div4 0 3f
 cw_div8 div8 0 2f
-cw_vsearch vsearch 0 5f
-cw_ibias_vco ibias_vco 0 5f
-cw_ibias_diva ibias_diva 0 5f
-cw_ibias_divb ibias_divb 0 5f
-cw_ibias_gm ibias_gm 0 5f
-cw_ibias_cp ibias_cp 0 5f
-cw_ibias_buf ibias_buf 0 5f
 
 * a 20 mV imbalance starts the tank, and the scl dividers start unbalanced because the run is noiseless
 .ic v(vp)={common + 0.01:.4f} v(vn)={common - 0.01:.4f} v(div2p)=1.45 v(div2n)=1.25 v(div4p)=1.7 v(div4n)=1.5
 """
+    bias = bias_block.lines(circuit, "en")
+    return f"{circuit}\n* bias, the helper pump's output on a copy of its input\n{bias}\n"
 
 
 def simulate(name, band, vctrl, stop, delay=REFERENCE_DELAY):

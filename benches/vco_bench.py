@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_block  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -44,9 +45,6 @@ SETTLE_SECONDS = 20e-9
 MEASURE_SECONDS = 8e-9
 STEP_SECONDS = 4e-12
 TANK_COMMON_SHARE = 0.52
-BIAS_AMPS = 25e-6
-TAIL_BIAS_AMPS = 200e-6
-BIAS_LOAD_VOLTS = 0.7
 WORKERS = 2
 
 # start from EN: the bias block and the oscillator enabled together, as lulsa_top does
@@ -87,9 +85,6 @@ cload_n vn 0 40f
 """
     if kind == "blocks":
         return f"""
-ibias_diva vdd ibias_diva {BIAS_AMPS}
-ibias_divb vdd ibias_divb {BIAS_AMPS}
-ibias_buf vdd ibias_buf {BIAS_AMPS}
 xdiv_a vp vn qa_p qa_n ibias_diva vdd 0 div2_scl_a
 xdiv_b qa_p qa_n qb_p qb_n ibias_divb vdd 0 div2_scl_b
 cqb_p qb_p 0 10f
@@ -110,20 +105,27 @@ def temperature_card(temp):
     return "" if temp is None else f".temp {temp:g}"
 
 
-def bench_circuit(band, vctrl, loads, temp=None, supply_offset=0.0):
-    supply = spice.vdd() + supply_offset
-    common = TANK_COMMON_SHARE * supply
+def oscillator_lines(band, vctrl, loads):
+    """vco_lc on coil_pi with its loads, fed from the bias block, all enabled from node en."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
-    return f"""
-vsupply vdd 0 {{vdd+{supply_offset:g}}}
-vdd_vco vdd vdd_vco 0
-ibias_vco vdd ibias_vco {TAIL_BIAS_AMPS}
-ven en 0 {{vdd}}
+    circuit = f"""
 vctrl vctrl 0 {vctrl:.6g}
 {bits}
 xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd_vco 0 vco_lc
 xcoil vp vn 0 coil_pi
 {loads}
+"""
+    return circuit + bias_block.lines(circuit, "en") + "\n"
+
+
+def bench_circuit(band, vctrl, loads, temp=None, supply_offset=0.0):
+    supply = spice.vdd() + supply_offset
+    common = TANK_COMMON_SHARE * supply
+    return f"""
+vsupply vdd 0 {{vdd+{supply_offset:g}}}
+vdd_vco vdd vdd_vco 0
+ven en 0 {{vdd}}
+{oscillator_lines(band, vctrl, loads)}
 * a 20 mV tank imbalance at the operating point starts the oscillation; more would push a large
 * dc current through the coil
 .ic v(vp)={common + 0.01:.4f} v(vn)={common - 0.01:.4f}
@@ -132,35 +134,21 @@ xcoil vp vn 0 coil_pi
 
 
 def bias_circuit():
-    outputs = ("vco", "diva", "divb", "gm", "cp", "buf")
-    loads = "\n".join(f"vload_{name} ibias_{name} 0 {BIAS_LOAD_VOLTS}" for name in outputs)
-    ports = " ".join(f"ibias_{name}" for name in outputs)
     return f"""
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-xbias en {ports} vsearch vdd 0 bias
-{loads}
+{bias_block.lines("", "en")}
 """
 
 
 def start_circuit(band, vctrl, loads):
-    """bias and vco_lc enabled together from EN, the other bias outputs into fixed loads."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
-    others = ("diva", "divb", "gm", "cp", "buf")
-    sinks = "\n".join(f"vsink_{name} sink_{name} 0 {BIAS_LOAD_VOLTS}" for name in others)
-    ports = " ".join(f"sink_{name}" for name in others)
+    """bias and vco_lc enabled together from EN."""
     rise = START_EN_SECONDS + 1e-9
     return f"""
 vsupply vdd 0 {{vdd}}
 vdd_vco vdd vdd_vco 0
 ven en 0 pwl(0 0 {START_EN_SECONDS:.6g} 0 {rise:.6g} {{vdd}})
-vctrl vctrl 0 {vctrl:.6g}
-{bits}
-xbias en ibias_vco {ports} vsearch vdd 0 bias
-{sinks}
-xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd_vco 0 vco_lc
-xcoil vp vn 0 coil_pi
-{loads}
+{oscillator_lines(band, vctrl, loads)}
 """
 
 

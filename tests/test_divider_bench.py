@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -242,6 +243,19 @@ ro out vss 10k
 rc clk vss 1meg
 rq q vss 10k
 .ends
+.subckt bias en ibias_vco ibias_diva ibias_divb ibias_gm ibias_cp ibias_buf vsearch vdd vss
+iscl_a vdd ibias_diva 25u
+iscl_b vdd ibias_divb 25u
+iothers vdd ibias_vco 1u
+igm vdd ibias_gm 1u
+icp vdd ibias_cp 1u
+ibuf vdd ibias_buf 1u
+rsearch vsearch vss 10k
+.ends
+* the diode copies on the outputs that the deck leaves without their block
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
+rd d s 10k
+.ends
 """
 
 
@@ -270,6 +284,15 @@ def test_session_runs_each_point_at_its_own_drive(stub_corner):
     assert first == pytest.approx((2e9, 0.4, 0.9), rel=2e-3, abs=0)
     assert second == pytest.approx((5e9, 1.0, 0.9), rel=2e-3, abs=0)
     assert (stub_corner / "runs" / "divider_2000.0mhz_400.0mv.dat").is_file()
+
+
+def test_session_feeds_the_scl_stages_from_the_bias_block(stub_corner):
+    with bench.Session(0.9, 200.0, folder=stub_corner / "runs") as session:
+        session.run(2e9, 0.4)
+    deck = (stub_corner / "runs" / "divider_session.sp").read_text()
+    assert re.search(r"^xbias vdd ibias_vco ibias_diva ibias_divb ibias_gm ibias_cp ibias_buf vsearch vdd 0 bias$",
+                     deck, re.M)
+    assert not re.search(r"^i\S* \S+ ibias", deck, re.M)
 
 
 def test_session_with_a_missing_block_fails(stub_corner):
