@@ -527,6 +527,9 @@ def measure_blocks():
     print(f"step_ps = {PHASE_STEP * 1e12:.2f}")
     print(f"bench_amplitude_v = {corner.amplitude_v:.4f}")
     print(f"bench_common_v = {extra['common_mode_v']:.4f}")
+    print(f"vctrl_capacitance_pf = {corner.vctrl_capacitance_f * 1e12:.4f}")
+    print(f"memory_decay = {corner.memory_decay:.4f}")
+    print(f"memory_share = {corner.memory_share:.4f}")
     return corner
 
 

@@ -42,13 +42,28 @@ TUNING_MEASURE = 4e-9
 TUNING_STEP = 5e-12
 TUNING_CYCLES = 12
 
-# detector characteristic, phase error against the effective sampling instant
+# detector characteristic, phase error against the effective sampling instant, and the cycles held at one
+# phase after a jump, for the sampler's memory
 DENSE_PS = tuple(range(-10, 11))
 COARSE_PS = (15, 30, 45, 60, 75, 90, 105)
+HOLD_PS = 0
+HOLD_CYCLES = 2
+# the first cycle after a jump of more than this reads a pin crossing and charge that the tank source's 100 ohm
+# and the sampler's kick move (by up to 1.6 ps at ff_cold), so it leaves the memory fit and the dense points
+JUMP_PS = 2
 SKEW_BRACKET_PS = (-50.0, 30.0)
 SKEW_TOLERANCE_PS = 0.5
 # a skew run ends this long after the clock's nominal fall, once the held window has closed
 SKEW_RUN_AFTER_FALL = 4.5e-9
+
+# capacitance on VCTRL: the oscillator's from a ramp of VCTRL with the tank running, about 2.5 uA a pF, and
+# the pumps' from their admittance around 5 MHz
+RAMP_SETTLE = 20e-9
+RAMP_RATE = 2.5e6
+RAMP_LEAD = 0.06
+RAMP_FIT_SPAN = 0.02
+RAMP_AGREEMENT = 0.15
+PUMP_AC_HZ = (4e6, 6e6)
 
 # loop filter fit
 FILTER_BIAS_OHMS = 1e9
@@ -190,6 +205,16 @@ def table_slope(runs, vctrl, span=KV_SPAN):
     return (np.interp(high, voltages, frequencies) - np.interp(low, voltages, frequencies)) / (high - low)
 
 
+def amplitude_at(runs, voltages):
+    """The tank's amplitude at each of voltages, linear between the runs."""
+    runs = sorted(runs, key=lambda run: run["vctrl"])
+    table = ([run["vctrl"] for run in runs], [run["amplitude"] for run in runs])
+    for vctrl in voltages:
+        if not table[0][0] <= vctrl <= table[0][-1]:
+            raise MeasurementError(f"no tank amplitude at {vctrl:.3f} V, outside the runs")
+    return {vctrl: float(np.interp(vctrl, *table)) for vctrl in voltages}
+
+
 def kv_window(runs, vsearch, step_hz, count_hz=TARGET_HZ / 128):
     """Least and greatest Kv magnitude (Hz/V) over the lock voltages that the search can leave at this corner.
 
@@ -207,6 +232,117 @@ def kv_window(runs, vsearch, step_hz, count_hz=TARGET_HZ / 128):
     inside = [v for v in voltages if ends[0] < v < ends[1]]
     slopes = np.abs([table_slope(runs, v) for v in [ends[0], *inside, ends[1]]])
     return float(np.min(slopes)), float(np.max(slopes)), ends[0], ends[1]
+
+
+# capacitance on VCTRL besides the filter
+
+def ramp_ends(voltages):
+    return min(voltages) - RAMP_LEAD, max(voltages) + RAMP_LEAD
+
+
+def ramp_circuit(band, voltages, loads):
+    """The oscillator's deck with VCTRL held below the points while the tank starts, then ramped up past them and
+    back; returns the deck and its stop time."""
+    low, high = ramp_ends(voltages)
+    ramp = (high - low) / RAMP_RATE
+    source = (f"vctrl vctrl 0 pwl(0 {low:.4f} {RAMP_SETTLE:.6e} {low:.4f} {RAMP_SETTLE + ramp:.6e} {high:.4f} "
+              f"{RAMP_SETTLE + 2 * ramp:.6e} {low:.4f})")
+    circuit, count = re.subn(r"^vctrl vctrl 0 .*$", source, vco_bench.bench_circuit(band, low, loads), flags=re.M)
+    if count != 1:
+        raise MeasurementError(f"the oscillator's deck holds {count} VCTRL sources, not one")
+    return circuit, RAMP_SETTLE + 2 * ramp
+
+
+def ramp_capacitance(time, vctrl, current, tank, voltages, settle=RAMP_SETTLE, span=RAMP_FIT_SPAN):
+    """Capacitance at each of voltages from a ramp up and back down: the slope of the charge that has entered
+    VCTRL against VCTRL within +-span, on each ramp, and the mean of the two, which cancels a steady leak and
+    the lag of the varactor gates' bias. The charge and VCTRL are read at the tank's rising crossings, once a
+    cycle at the same phase, so the tank's ripple on the charge drops out."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    current = np.asarray(current, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    if time.ndim != 1 or any(trace.shape != time.shape for trace in (vctrl, current, tank)) or time.size < 100:
+        raise MeasurementError("the ramp's record is too short or its vectors differ in length")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(current)) and np.all(np.isfinite(tank))):
+        raise MeasurementError("the ramp's record holds NaN or inf")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    crossings = measure.crossings(time, tank, 0.0, "rise")
+    crossings = crossings[crossings > settle]
+    if crossings.size < 100:
+        raise MeasurementError(f"the tank crosses zero {crossings.size} times during the ramp: it is not running")
+    charge = np.interp(crossings, time, charge)
+    level = np.interp(crossings, time, vctrl)
+    turn = time[int(np.argmax(vctrl))]
+    ramps = {"up": crossings <= turn, "down": crossings >= turn}
+    capacitance = {}
+    for point in voltages:
+        slopes = []
+        for name, on_ramp in ramps.items():
+            near = on_ramp & (np.abs(level - point) <= span)
+            if np.count_nonzero(near) < 20 or np.ptp(level[near]) < 1.8 * span:
+                raise MeasurementError(f"the {name} ramp does not cover {point:.3f} V +-{span * 1e3:.0f} mV")
+            slopes.append(float(np.polyfit(level[near], charge[near], 1)[0]))
+        if min(slopes) <= 0:
+            raise MeasurementError(f"VCTRL's charge does not rise with its voltage at {point:.3f} V")
+        if abs(slopes[0] - slopes[1]) > RAMP_AGREEMENT * np.mean(slopes):
+            raise MeasurementError(f"the ramps up and down read {slopes[0] * 1e12:.3f} and {slopes[1] * 1e12:.3f} pF "
+                                   f"at {point:.3f} V")
+        capacitance[point] = float(np.mean(slopes))
+    return capacitance
+
+
+def measure_oscillator_capacitance(band, voltages, loads, includes):
+    """The oscillator's capacitance at VCTRL, with the tank running on its loads, at each of voltages."""
+    circuit, stop = ramp_circuit(band, voltages, loads)
+    vectors = ["v(vctrl)", "i(vctrl)", "v(vp)", "v(vn)"]
+    result = spice.run("vctrl_ramp", circuit, f"tran {TUNING_STEP:.6g} {stop:.6e} 0 {TUNING_STEP:.6g}", vectors,
+                       options="method=trap", includes=includes)
+    # i(vctrl) flows from the source's positive pin through it, so the current into VCTRL is its negative
+    return ramp_capacitance(result["scale"], result["v(vctrl)"], -result["i(vctrl)"],
+                            result["v(vp)"] - result["v(vn)"], voltages)
+
+
+def pump_load_deck(vctrl):
+    """Both pumps off on VCTRL, as the leakage deck holds them, with the wire of lulsa_top and without the filter,
+    from a source with an AC part."""
+    lines = leakage_deck(vctrl, spice.vdd() / 4).splitlines()
+    kept = [line for line in lines if not line.startswith(("xfilter ", "vhold "))]
+    if len(lines) - len(kept) != 2:
+        raise MeasurementError("the leakage deck no longer holds one filter and one VCTRL source")
+    return "\n".join(kept + ["cw_vctrl vctrl 0 20f", f"vhold vctrl 0 dc {vctrl:.4f} ac 1"])
+
+
+def measure_pump_capacitance(voltages):
+    """The pumps' and wire's capacitance at VCTRL at each of voltages, from their admittance near the loop band."""
+    vectors = ["real(i(vhold))", "imag(i(vhold))"]
+    analysis = f"ac lin 3 {PUMP_AC_HZ[0]:g} {PUMP_AC_HZ[1]:g}"
+    folder = spice.work_folder()
+    files = [folder / f"pump_load_{index}.dat" for index in range(len(voltages) - 1)]
+    steps = []
+    for index, vctrl in enumerate(voltages):
+        if index:
+            steps.append(f"alter vhold dc = {vctrl:.4f}")
+        steps.append(analysis)
+        if index < len(voltages) - 1:
+            files[index].unlink(missing_ok=True)
+            steps.append(f"wrdata {files[index].name} " + " ".join(vectors))
+    last = spice.run("pump_load", pump_load_deck(voltages[0]), "\n".join(steps), vectors)
+    results = [spice.read_columns(path, vectors) for path in files] + [last]
+    return {vctrl: pump_capacitance(result["scale"], -result["real(i(vhold))"] - 1j * result["imag(i(vhold))"])
+            for vctrl, result in zip(voltages, results)}
+
+
+def pump_capacitance(frequency, admittance):
+    """Mean of Im(Y) / omega; refuses a load that is not mostly capacitive."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size == 0 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise MeasurementError("the pumps' admittance is not usable")
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if np.any(capacitance <= 0) or np.any(np.abs(admittance.real) > np.abs(admittance.imag)):
+        raise MeasurementError("the pumps' load on VCTRL is not capacitive")
+    return float(np.mean(capacitance))
 
 
 # loop filter
@@ -460,17 +596,103 @@ def measure_preset():
 def sweep_delays(skew, dense=DENSE_PS, coarse=COARSE_PS):
     """Tank delays after the clock's fall for the two sweep runs, together one VCO period of phase error.
 
-    The first run holds the dense points around the lock point and the coarse ones above them, the second
-    the rest, rising through half a period; memory of the previous cycles then stays alike across the
-    dense points.
+    The first run holds the dense points around the lock point, rising to zero and then falling from the top,
+    the coarse ones above them, and HOLD_CYCLES cycles at HOLD_PS after a jump back; the second the rest,
+    rising through half a period. The jumps let the sampler's memory be told from the characteristic's shape.
     """
     period_ps = 1e12 / TARGET_HZ
     top = max(coarse)
     middle = [value for value in coarse if value <= top / 2 + 1e-9]
-    first = sorted(set(dense) | set(middle))
+    rising = sorted(value for value in dense if value <= 0)
+    falling = sorted((value for value in dense if value > 0), reverse=True)
+    first = rising + falling + middle + [HOLD_PS] * HOLD_CYCLES
     rest = [value for value in coarse if value not in middle]
     second = rest + [period_ps / 2] + [period_ps - value for value in sorted(coarse, reverse=True)]
     return np.array(first) * 1e-12 + skew, np.array(second) * 1e-12 + skew
+
+
+# sampler's memory. The hold capacitor shares charge with the 300 fF coupling capacitor at the start of each
+# track, and the coupling recovers through 130 kohm over several cycles, so each cycle's charge is the
+# characteristic's plus a carried part m: m[k] = decay m[k-1] + share (Q[k-1] - Q[k]), with Q the
+# characteristic's charge. Over the dense points and the held ones the characteristic is taken as a polynomial
+# of fifth order in the tank source's phase (a cubic left a bias of 0.015 in decay), and the cycles between them
+# carry the memory on.
+
+MEMORY_DECAY_GRID = np.linspace(0.30, 0.98, 69)
+MEMORY_SHARE_GRID = np.linspace(0.0, 0.6, 61)
+MEMORY_DECAY_MAX = 0.985
+MEMORY_SHARE_MAX = 0.8
+MEMORY_ORDER = 5
+
+
+def carried_charge(charge, decay, share):
+    """The carried part of each cycle's charge, from none at the first cycle, and the rate at which the first
+    cycle's own carried part fades, both from the measured charges alone:
+    m[k] (1 - share) = (decay - share) m[k-1] + share (q[k-1] - q[k])."""
+    charge = np.asarray(charge, dtype=float)
+    fade = (decay - share) / (1 - share)
+    weight = share / (1 - share)
+    carried = np.zeros(charge.size)
+    for k in range(1, charge.size):
+        carried[k] = fade * carried[k - 1] + weight * (charge[k - 1] - charge[k])
+    return carried, fade
+
+
+def memory_residual(errors_ps, charges_fc, near, decay, share):
+    """Residual (fC) of the polynomial characteristic at the near cycles with the memory taken off, the
+    polynomial's coefficients and the first cycle's carried charge (fC)."""
+    carried, fade = carried_charge(charges_fc, decay, share)
+    basis = np.column_stack([errors_ps ** power for power in range(MEMORY_ORDER + 1)]
+                            + [fade ** np.arange(errors_ps.size)])
+    coefficients, *_ = np.linalg.lstsq(basis[near], (charges_fc - carried)[near], rcond=None)
+    return (charges_fc - carried - basis @ coefficients)[near], coefficients[:-1], coefficients[-1]
+
+
+def fit_memory(errors, charges, near):
+    """decay, share, the first cycle's carried charge (C), the characteristic's charge at zero phase error (C)
+    and the fit's rms residual (C), from a run's cycles in the order that they ran; near marks the cycles on
+    which the characteristic is a polynomial."""
+    errors_ps = np.asarray(errors, dtype=float) * 1e12
+    charges_fc = np.asarray(charges, dtype=float) * 1e15
+    near = np.asarray(near, dtype=bool)
+    if errors_ps.ndim != 1 or errors_ps.shape != charges_fc.shape or errors_ps.shape != near.shape:
+        raise MeasurementError("the memory fit's phases, charges and marks differ in length")
+    if np.count_nonzero(near) < 12:
+        raise MeasurementError("the memory fit needs at least twelve cycles near the instant")
+    if not (np.all(np.isfinite(errors_ps)) and np.all(np.isfinite(charges_fc))):
+        raise MeasurementError("the memory fit's cycles hold NaN or inf")
+    if np.ptp(charges_fc[near]) <= 0:
+        raise MeasurementError("the charge does not change over the cycles near the instant")
+
+    def cost(point):
+        return float(np.sum(memory_residual(errors_ps, charges_fc, near, *point)[0] ** 2))
+
+    start = min(((decay, share) for decay in MEMORY_DECAY_GRID for share in MEMORY_SHARE_GRID), key=cost)
+    fit = least_squares(lambda point: memory_residual(errors_ps, charges_fc, near, *point)[0], start,
+                        bounds=([0.0, 0.0], [MEMORY_DECAY_MAX, MEMORY_SHARE_MAX]))
+    decay, share = (float(value) for value in fit.x)
+    if decay >= MEMORY_DECAY_MAX - 1e-3 or share >= MEMORY_SHARE_MAX - 1e-3:
+        raise MeasurementError(f"the memory fit ran to its bound (decay {decay:.3f}, share {share:.3f})")
+    residual, polynomial, first = memory_residual(errors_ps, charges_fc, near, decay, share)
+    return {"decay": decay, "share": share, "start_c": float(first) * 1e-15, "zero_c": float(polynomial[0]) * 1e-15,
+            "residual_c": float(np.sqrt(np.mean(residual ** 2))) * 1e-15}
+
+
+def static_charges(charges, decay, share, start_c):
+    """The characteristic's charge of each cycle, the carried part taken off, with start_c carried at the first."""
+    carried, fade = carried_charge(charges, decay, share)
+    return np.asarray(charges, dtype=float) - carried - start_c * fade ** np.arange(len(carried))
+
+
+def settled_start(first_charge, decay, share, zero_c, settle_cycles=detector.SETTLE_CYCLES):
+    """The carried charge at a run's first measured cycle, after settle_cycles cycles at its phase.
+
+    The run starts with the hold capacitor and coupling at rest, as a sample at zero phase error leaves them,
+    so the first cycle carries share (zero_c - Q), which fades at decay a cycle.
+    """
+    carry = share * decay ** settle_cycles
+    static = (first_charge - carry * zero_c) / (1 - carry)
+    return first_charge - static
 
 
 def measure_skew(tank):
@@ -525,17 +747,38 @@ def straddled_zero(steps):
 
 
 def characteristic(pool, tank, vctrl, skew):
+    """The detector's characteristic with the sampler's memory taken off, its pulse width and the memory."""
     halves = sweep_delays(skew)
     jobs = [pool.submit(detector.sweep, f"characteristic_{index}", delays, tank, vctrl, skew)
             for index, delays in enumerate(halves)]
     parts = [job.result() for job in jobs]
-    phase = np.concatenate([part[0] for part in parts])
-    charge = np.concatenate([part[1] for part in parts])
+    return memoryless(parts, halves[0] - skew) + (parts[0][3],)
+
+
+def memoryless(parts, requested, held=HOLD_CYCLES):
+    """Phase and static charge, in order of phase, and the memory, from the two sweep runs' (errors, charges)
+    in the order that they ran and the first run's phases as the tank source set them. The memory is fitted
+    on the first run's cycles near the instant; the held cycles at its end and a jump into the dense points
+    leave the characteristic."""
+    (first_errors, first_charges), (second_errors, second_charges) = (part[:2] for part in parts)
+    requested = np.asarray(requested, dtype=float)
+    if requested.shape != first_errors.shape or first_errors.size <= held:
+        raise MeasurementError("the first run's cycles do not match the phases that it was given")
+    jump = np.abs(np.diff(requested, prepend=requested[0])) > JUMP_PS * 1e-12
+    dense = np.abs(requested) <= max(DENSE_PS) * 1e-12 * (1 + 1e-6)
+    memory = fit_memory(requested, first_charges, dense & ~jump)
+    decay, share = memory["decay"], memory["share"]
+    start = settled_start(second_charges[0], decay, share, memory["zero_c"])
+    kept = ~(dense & jump)
+    kept[first_errors.size - held:] = False
+    phase = np.concatenate([first_errors[kept], second_errors])
+    charge = np.concatenate([static_charges(first_charges, decay, share, memory["start_c"])[kept],
+                             static_charges(second_charges, decay, share, start)])
     order = np.argsort(phase)
     phase, charge = phase[order], charge[order]
     if np.any(np.diff(phase) <= 0):
         raise MeasurementError("two points of the characteristic landed on the same phase")
-    return phase, charge, parts[0][3]
+    return phase, charge, memory
 
 
 def slope_and_range(phase, charge, span=2e-12):
@@ -608,25 +851,36 @@ def measure_corner(lock_only=False):
         near = [run for run in runs[band] if run["vctrl"] in kv_voltages]
         kv = (near[1]["frequency"] - near[0]["frequency"]) / (near[1]["vctrl"] - near[0]["vctrl"])
         tank = (round(lock["amplitude"], 4), round(lock["common"], 4))
+        upper = band + 1 if band < BANDS[-1] else band
+        step = vsearch_hz[upper] - vsearch_hz[upper - 1]
+        window_low, window_high, window_start, window_stop = kv_window(runs[band], vsearch, step)
+        # the lock window's ends serve the rows' spread, which a lock-only corner leaves out
+        at_vctrl = [lock["vctrl"]] if lock_only else [lock["vctrl"], window_start, window_stop]
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
         # the divide chain serves only the search and the helper loop, which a lock-only corner leaves out
         divider_job = None if lock_only else pool.submit(measure_divider_delay, tank)
         leakage_job = pool.submit(measure_leakage, lock["vctrl"])
+        oscillator_job = pool.submit(measure_oscillator_capacitance, band, at_vctrl, loads, includes)
+        pump_job = pool.submit(measure_pump_capacitance, at_vctrl)
         skew = pool.submit(measure_skew, tank).result()
-        phase, charge, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
+        phase, charge, memory, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
         divider_delay = None if lock_only else divider_job.result()
         leakage = leakage_job.result()
+        oscillator_capacitance = oscillator_job.result()
+        pump_capacitance = pump_job.result()
 
     curves = {b: ([float(run["vctrl"]) for run in runs[b]], [float(run["frequency"]) for run in runs[b]]) for b in kept}
     tuning = renumbered(curves, kept)
     slope, zero, linear_range = slope_and_range(phase, charge)
-    upper = band + 1 if band < BANDS[-1] else band
-    step = vsearch_hz[upper] - vsearch_hz[upper - 1]
-    window_low, window_high, window_start, window_stop = kv_window(runs[band], vsearch, step)
+    capacitance = {vctrl: oscillator_capacitance[vctrl] + pump_capacitance[vctrl] for vctrl in at_vctrl}
+    amplitude = amplitude_at(runs[band], at_vctrl)
+    window = [] if lock_only else [
+        {"name": name, "vctrl_v": vctrl, "amplitude_v": amplitude[vctrl], "vctrl_capacitance_f": capacitance[vctrl]}
+        for name, vctrl in (("window_low", window_start), ("window_high", window_stop))]
     values = {
         "name": os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "r_ohm": r, "c1_f": c1, "c2_f": c2,
@@ -641,6 +895,10 @@ def measure_corner(lock_only=False):
         "pulse_width_s": pulse_width,
         "vctrl_start_v": 0.0,
         "hold_leakage_a": leakage,
+        "vctrl_capacitance_f": capacitance[lock["vctrl"]],
+        "memory_decay": memory["decay"],
+        "memory_share": memory["share"],
+        "lock_window": window,
         "extra": {
             "band": band,
             "lock_vctrl_v": lock["vctrl"],
@@ -660,6 +918,9 @@ def measure_corner(lock_only=False):
             "vsearch_hz": vsearch_hz,
             "tuning_bands": kept,
             "supply_v": supply,
+            "oscillator_capacitance_f": oscillator_capacitance[lock["vctrl"]],
+            "pump_capacitance_f": pump_capacitance[lock["vctrl"]],
+            "memory_residual_c": memory["residual_c"],
         },
     }
     return build_corner(values)
@@ -667,7 +928,7 @@ def measure_corner(lock_only=False):
 
 def measured_figures(corner):
     extra = corner.extra
-    return {
+    figures = {
         "band": extra["band"],
         "vsearch_v": corner.vsearch_v,
         "vctrl_lock_v": extra["lock_vctrl_v"],
@@ -693,18 +954,27 @@ def measured_figures(corner):
         "preset_error_mv": extra["preset_error_v"] * 1e3,
         "preset_tau_ns": corner.preset_tau_s * 1e9,
         "hold_leakage_na": corner.hold_leakage_a * 1e9,
+        "vctrl_capacitance_pf": corner.vctrl_capacitance_f * 1e12,
+        "oscillator_capacitance_pf": extra["oscillator_capacitance_f"] * 1e12,
+        "pump_capacitance_pf": extra["pump_capacitance_f"] * 1e12,
+        "memory_decay": corner.memory_decay,
+        "memory_share": corner.memory_share,
+        "memory_residual_fc": extra["memory_residual_c"] * 1e15,
     }
+    for point in corner.lock_window:
+        figures[f"{point['name']}_amplitude_v"] = point["amplitude_v"]
+        figures[f"{point['name']}_capacitance_pf"] = point["vctrl_capacitance_f"] * 1e12
+    return figures
 
 
 def loop_figures(corner):
-    """The model's rows and the loop gain against the plan's, at the fitted gain."""
+    """The model's rows, each case's figures and the linear loop's beside them, and the loop gain against the
+    plan's, at the fitted gain."""
     package = model.read_package(PACKAGE)
     figures = model.model_figures(corner, package, [spice.corner_files()[1]], COIL_MM2)
     fitted = model.linear(corner)
     low, high = model.linear_limits_s(corner)
     figures.update({
-        "fitted_bandwidth_mhz": fitted["bandwidth_hz"] / 1e6,
-        "fitted_peaking_db": fitted["peaking_db"],
         "phase_margin_deg": fitted["phase_margin_deg"],
         "k_ua_per_rad": fitted["k_a_per_rad"] * 1e6,
         "k_kv_of_plan": fitted["k_a_per_rad"] * abs(fitted["kv_hz_per_v"]) / PLAN_K_KV,
@@ -734,7 +1004,7 @@ def loop_parameters(corner):
     return {
         "k_a_per_rad": fitted["k_a_per_rad"],
         "kvco_rad_per_s_per_v": 2 * math.pi * abs(fitted["kv_hz_per_v"]),
-        "r_ohm": corner.r_ohm, "c1_f": corner.c1_f, "c2_f": corner.c2_f,
+        "r_ohm": corner.r_ohm, "c1_f": corner.c1_f, "c2_f": corner.c2_f + corner.vctrl_capacitance_f,
     }
 
 

@@ -44,12 +44,49 @@ def check_corner(corner):
         finite(f"corner {corner.name}: {name}", getattr(corner, name))
     if corner.divider_delay_s is not None:
         finite(f"corner {corner.name}: divider_delay_s", corner.divider_delay_s)
+    check_vctrl_capacitance(f"corner {corner.name}", corner.vctrl_capacitance_f)
+    check_memory(corner)
+    check_lock_window(corner)
     if not isinstance(corner.ratio, int) or corner.ratio <= 0:
         raise ValueError(f"corner {corner.name}: ratio is {corner.ratio!r}")
     if corner.pulse_width_s >= 1 / corner.reference_hz:
         raise ValueError(f"corner {corner.name}: the pulse is not shorter than a reference period")
     Tuning(corner)
     Detector(corner)
+
+
+def check_vctrl_capacitance(label, value):
+    if finite(f"{label}: vctrl_capacitance_f", value) < 0:
+        raise ValueError(f"{label}: vctrl_capacitance_f is {value}, negative")
+
+
+def check_memory(corner):
+    decay = finite(f"corner {corner.name}: memory_decay", corner.memory_decay)
+    share = finite(f"corner {corner.name}: memory_share", corner.memory_share)
+    if not 0 <= decay < 1:
+        raise ValueError(f"corner {corner.name}: memory_decay is {decay}, outside [0, 1)")
+    if not 0 <= share < 1:
+        raise ValueError(f"corner {corner.name}: memory_share is {share}, outside [0, 1)")
+
+
+WINDOW_KEYS = ("name", "vctrl_v", "amplitude_v", "vctrl_capacitance_f")
+
+
+def check_lock_window(corner):
+    if not isinstance(corner.lock_window, list):
+        raise ValueError(f"corner {corner.name}: lock_window is not a list")
+    names = set()
+    for point in corner.lock_window:
+        if not isinstance(point, dict) or sorted(point) != sorted(WINDOW_KEYS):
+            raise ValueError(f"corner {corner.name}: a lock window point does not hold exactly {WINDOW_KEYS}")
+        name = point["name"]
+        if not isinstance(name, str) or not name.isidentifier() or name in names:
+            raise ValueError(f"corner {corner.name}: lock window point name {name!r} is not a new identifier")
+        names.add(name)
+        label = f"corner {corner.name}, lock window point {name}"
+        finite(f"{label}: vctrl_v", point["vctrl_v"], positive=True)
+        finite(f"{label}: amplitude_v", point["amplitude_v"], positive=True)
+        check_vctrl_capacitance(label, point["vctrl_capacitance_f"])
 
 
 class Tuning:

@@ -38,6 +38,19 @@ class Corner:
     vsearch_v: float
     preset_tau_s: float
 
+    # capacitance on VCTRL besides the filter's (the varactors with the tank running, the pumps' outputs and
+    # wire), farads, in parallel with C2
+    vctrl_capacitance_f: float
+
+    # the sampler's memory, in charge: each reference cycle keeps memory_decay of the carried charge and adds
+    # memory_share of the change in the characteristic's charge since the cycle before, with the opposite sign
+    memory_decay: float
+    memory_share: float
+
+    # the lock point moved to each end of the calibration's lock window, as
+    # {"name", "vctrl_v", "amplitude_v", "vctrl_capacitance_f"}; empty in a corner measured for the lock alone
+    lock_window: list
+
     reference_hz: float = 125e6
     ratio: int = 32
     extra: dict = field(default_factory=dict)

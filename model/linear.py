@@ -123,8 +123,17 @@ def sub_sampling_gain(corner, detector=None):
     return -slope * corner.reference_hz / (2 * math.pi * tank_hz), point, slope
 
 
+def vctrl_c2(corner):
+    """C2 as the loop has it: the filter's own and the rest of the capacitance on VCTRL."""
+    return corner.c2_f + corner.vctrl_capacitance_f
+
+
 def linear(corner, gain=1.0, band=None):
-    """The sub-sampling loop's linear figures at the lock point; gain scales the loop gain."""
+    """The sub-sampling loop's linear figures at the lock point; gain scales the loop gain.
+
+    This is the continuous-time loop with the capacitance on VCTRL; the sampling, the pulse's delay and the
+    sampler's memory are in the discrete loop alone.
+    """
     check_corner(corner)
     finite("gain", gain, positive=True)
     tuning = Tuning(corner)
@@ -138,7 +147,7 @@ def linear(corner, gain=1.0, band=None):
     k, point, slope = sub_sampling_gain(corner)
 
     # no divider in the sub-sampling path: N = 1
-    figures = loop_figures(gain * k, 2 * math.pi * abs(kv), corner.r_ohm, corner.c1_f, corner.c2_f, 1)
+    figures = loop_figures(gain * k, 2 * math.pi * abs(kv), corner.r_ohm, corner.c1_f, vctrl_c2(corner), 1)
     figures.update({
         "gain": float(gain),
         "k_a_per_rad": float(k),
@@ -156,15 +165,6 @@ def least_margin(bandwidths_hz, limits_hz=BANDWIDTH_LIMITS_HZ):
     low, high = limits_hz
     margins = [min(value - low, high - value) for value in bandwidths_hz]
     return int(np.argmin(margins))
-
-
-def bandwidth_and_peaking(corner):
-    """Bandwidth and peaking at the fitted gain and at the ends of the gain window.
-
-    The bandwidth returned is the one with the least margin inside the limits, the peaking the largest.
-    """
-    table = [linear(corner, gain) for gain in GAIN_WINDOW]
-    return (*worst_of(table), table)
 
 
 def worst_of(table):

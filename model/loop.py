@@ -20,6 +20,10 @@ class LoopState:
     pfd_up: bool = False
     pfd_down: bool = False
     feedback_edge: int = -1
+    # the sampler's memory: the charge that it adds to the characteristic's, and the characteristic's charge
+    # at the last sample (None before the first)
+    memory_c: float = 0.0
+    static_c: float | None = None
 
     def copy(self):
         return copy.copy(self)
@@ -35,7 +39,7 @@ class Loop:
         self.detector = Detector(corner)
         self.r = corner.r_ohm
         self.c1 = corner.c1_f
-        self.c2 = corner.c2_f
+        self.c2 = corner.c2_f + corner.vctrl_capacitance_f
         self.c_total = self.c1 + self.c2
         self.tau_pole = self.r * self.c1 * self.c2 / self.c_total
         self.reference_period = 1.0 / corner.reference_hz
@@ -43,6 +47,8 @@ class Loop:
         self.tank_hz = corner.ratio * corner.reference_hz
         self.tank_period = 1.0 / self.tank_hz
         self.ratio = corner.ratio
+        self.memory_decay = corner.memory_decay
+        self.memory_share = corner.memory_share
 
     # filter and tank
 
@@ -145,12 +151,24 @@ class Loop:
                 state.feedback_edge = edges[-1][1]
         state.pfd_up = state.pfd_down = False
 
+    # sampler
+
+    def sample(self, state, error):
+        """The pump's charge for this sample, memory included. The sampler runs on every reference edge,
+        whether the pump is on or not, so every step takes a sample."""
+        static = self.detector(error)
+        if state.static_c is not None:
+            state.memory_c = self.memory_decay * state.memory_c + self.memory_share * (state.static_c - static)
+        state.static_c = static
+        return static + state.memory_c
+
     # one reference cycle
 
     def step(self, state, sub_sampling=False, helper=False, preset=False, duration=None):
         """From one sampling instant to the next; returns (phase error, charge) at the first of them."""
         duration = self.reference_period if duration is None else duration
         error = self.phase_error(state)
+        held = self.sample(state, error)
         if preset:
             self.skip_feedback(state, duration)
             self.preset(state, duration)
@@ -159,7 +177,7 @@ class Loop:
         pieces = []
         charge = 0.0
         if sub_sampling:
-            charge = self.detector(error)
+            charge = held
             pieces.append((0.0, min(self.pulse, duration), charge / self.pulse))
         if helper:
             pieces += self.pfd_intervals(state, duration, duration - self.reference_period / 2)
@@ -174,7 +192,8 @@ class Loop:
         return error, charge
 
     def free_run(self, state, duration):
-        """No reference edge: both pumps idle, VCTRL held on C1."""
+        """No reference edge: both pumps idle, VCTRL held on C1, the sampler's coupling recovering."""
+        state.memory_c *= self.memory_decay ** (duration / self.reference_period)
         self.skip_feedback(state, duration)
         self.drive(state, -self.corner.hold_leakage_a, duration)
 

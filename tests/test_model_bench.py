@@ -319,16 +319,226 @@ def test_package_constants_and_a_missing_one():
 def test_sweep_delays_cover_one_period_densely_near_the_instant():
     skew = -14 * PS
     first, second = bench.sweep_delays(skew)
-    for run in (first, second):
-        assert np.all(np.diff(run) > 0)
-    errors = np.sort(bench.detector.wrap(np.concatenate([first, second]) - skew))
+    assert np.all(np.diff(second) > 0)
+    errors = np.sort(bench.detector.wrap(np.concatenate([first[:-2], second]) - skew))
     assert np.all(np.diff(errors) > 0)
     assert errors[0] == pytest.approx(-125 * PS, rel=1e-6, abs=0)
     assert errors[-1] < 125 * PS
-    dense = first[np.abs(first - skew) <= 10.5 * PS] - skew
-    assert dense.size == 21
-    assert np.allclose(np.diff(dense), 1 * PS)
+    # the dense points come first, rising to zero, then falling from the top; the coarse ones follow, and two
+    # cycles at zero after the jump back
+    dense = first[:21] - skew
+    assert dense / PS == pytest.approx(list(range(-10, 1)) + list(range(10, 0, -1)))
+    assert (first[21:] - skew) / PS == pytest.approx([15, 30, 45, 0, 0])
     assert np.all(np.abs(bench.detector.wrap(second - skew)) > 10.5 * PS)
+
+
+# sampler's memory
+
+def static_characteristic(error, slope_fc_per_ps=0.11, limit_fc=3.0, offset_fc=0.25):
+    """A sampled sine through a saturating pump, falling through zero phase error, in coulombs."""
+    sampled = np.sin(2 * np.pi * 4e9 * np.asarray(error)) / (2 * np.pi * 4e9) / PS
+    return (offset_fc - limit_fc * np.tanh(slope_fc_per_ps * sampled / limit_fc)) * 1e-15
+
+
+def remembered_run(errors, decay, share, settle=2):
+    """Each measured cycle's charge of a run that starts at rest (as zero phase error leaves the sampler) and
+    holds its first phase for settle cycles."""
+    sequence = np.concatenate([[errors[0]] * settle, errors])
+    static = static_characteristic(sequence)
+    previous, carried, charges = static_characteristic(0.0), 0.0, []
+    for value in static:
+        carried = decay * carried + share * (previous - value)
+        previous = value
+        charges.append(value + carried)
+    return np.array(charges[settle:])
+
+
+def sweep_parts(decay, share):
+    first, second = (bench.detector.wrap(run) for run in bench.sweep_delays(0.0))
+    return [(run, remembered_run(run, decay, share), None, 4 * NS) for run in (first, second)]
+
+
+def requested():
+    return bench.sweep_delays(0.0)[0]
+
+
+def first_run(decay, share):
+    errors, charges = sweep_parts(decay, share)[0][:2]
+    # the dense and held points, less the first cycle after each jump
+    near = np.abs(errors) < 10.5 * PS
+    near[[11, 24]] = False
+    return errors, charges, near
+
+
+@pytest.mark.parametrize("decay, share", [(0.87, 0.12), (0.6, 0.25), (0.92, 0.08)])
+def test_memory_fit_recovers_decay_and_share(decay, share):
+    memory = bench.fit_memory(*first_run(decay, share))
+    assert memory["decay"] == pytest.approx(decay, abs=0.01)
+    assert memory["share"] == pytest.approx(share, abs=0.005)
+    assert memory["zero_c"] == pytest.approx(static_characteristic(0.0), abs=0.01e-15)
+
+
+def test_memory_fit_of_a_memoryless_sampler():
+    memory = bench.fit_memory(*first_run(0.8, 0.0))
+    assert memory["share"] < 0.003
+    assert memory["residual_c"] < 0.005e-15
+
+
+def test_memoryless_characteristic_is_the_static_one():
+    parts = sweep_parts(0.87, 0.12)
+    phase, charge, memory = bench.memoryless(parts, requested())
+    assert memory["decay"] == pytest.approx(0.87, abs=0.01)
+    assert memory["share"] == pytest.approx(0.12, abs=0.005)
+    # every point but the jump to 10 ps and the two held at zero, in order of phase
+    assert phase.size == parts[0][0].size - 3 + parts[1][0].size
+    assert np.all(np.diff(phase) > 0)
+    assert 10 * PS not in phase
+    assert charge == pytest.approx(static_characteristic(phase), abs=0.02e-15)
+    # the charges as measured are well off it, by the memory of 15 ps steps
+    raw = parts[1][1]
+    assert np.max(np.abs(raw - static_characteristic(parts[1][0]))) > 0.2e-15
+
+
+def test_memory_fit_takes_the_source_phases_not_the_pin_crossings():
+    # the pin crossing of the first cycle after each jump read 1.5 ps early, as at ff_cold
+    parts = sweep_parts(0.87, 0.12)
+    errors = parts[0][0].copy()
+    errors[[11, 24]] -= 1.5 * PS
+    moved = [(errors,) + parts[0][1:], parts[1]]
+    _, _, memory = bench.memoryless(moved, requested())
+    assert memory["decay"] == pytest.approx(0.87, abs=0.01)
+    assert memory["share"] == pytest.approx(0.12, abs=0.005)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "flat", "marks"])
+def test_memory_fit_refuses_garbled_cycles(change):
+    errors, charges, near = first_run(0.87, 0.12)
+    charges = charges.copy()
+    if change == "short":
+        near[8:] = False
+    elif change == "nan":
+        charges[5] = np.nan
+    elif change == "flat":
+        charges[:] = 1e-15
+    else:
+        near = near[:-1]
+    with pytest.raises(bench.MeasurementError):
+        bench.fit_memory(errors, charges, near)
+
+
+def test_memoryless_refuses_phases_that_do_not_match_the_run():
+    parts = sweep_parts(0.87, 0.12)
+    with pytest.raises(bench.MeasurementError):
+        bench.memoryless(parts[::-1], requested())
+
+
+# capacitance on VCTRL
+
+def ramp_record(capacitance, points, leak=20e-9, ripple=2e-3):
+    """A ramp as ramp_circuit sets it, 3 and 5 ps steps in turn, with a tank whose frequency falls by 0.5 GHz a
+    volt, drawing C(V) dV/dt, a leak and a large ripple at twice the tank's frequency."""
+    low, high = bench.ramp_ends(points)
+    ramp = (high - low) / bench.RAMP_RATE
+    stop = bench.RAMP_SETTLE + 2 * ramp
+    steps = np.resize([3 * PS, 5 * PS], int(stop / (4 * PS)) + 2)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    rising = np.clip((time - bench.RAMP_SETTLE) / ramp, 0, 1)
+    falling = np.clip((time - bench.RAMP_SETTLE - ramp) / ramp, 0, 1)
+    vctrl = low + (high - low) * (rising - falling)
+    slope = np.where((time > bench.RAMP_SETTLE) & (time < bench.RAMP_SETTLE + ramp), bench.RAMP_RATE, 0.0)
+    slope = np.where(time > bench.RAMP_SETTLE + ramp, -bench.RAMP_RATE, slope)
+    frequency = 4e9 - 0.5e9 * (vctrl - 0.9)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    current = capacitance(vctrl) * slope + leak + ripple * np.sin(2 * phase + 0.3)
+    return time, vctrl, current, np.sin(phase)
+
+
+def varactor(vctrl):
+    return 1e-12 + 0.5e-12 * (vctrl - 0.9)
+
+
+def test_ramp_capacitance_of_a_known_varactor():
+    points = [0.9, 0.8, 1.0]
+    found = bench.ramp_capacitance(*ramp_record(varactor, points), points)
+    for point in points:
+        assert found[point] == pytest.approx(varactor(point), rel=0.005)
+
+
+def test_ramp_capacitance_refuses_a_reversed_current():
+    time, vctrl, current, tank = ramp_record(varactor, [0.9])
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_capacitance(time, vctrl, -current, tank, [0.9])
+
+
+def test_ramp_capacitance_refuses_a_point_off_the_ramp():
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_capacitance(*ramp_record(varactor, [0.9]), [0.9, 0.95])
+
+
+def test_ramp_capacitance_refuses_ramps_that_disagree():
+    time, vctrl, current, tank = ramp_record(varactor, [0.9])
+    current = np.where(time > time[np.argmax(vctrl)], 2 * current, current)
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_capacitance(time, vctrl, current, tank, [0.9])
+
+
+def test_ramp_capacitance_refuses_a_tank_that_is_not_running():
+    time, vctrl, current, tank = ramp_record(varactor, [0.9])
+    with pytest.raises(bench.MeasurementError, match="not running"):
+        bench.ramp_capacitance(time, vctrl, current, np.where(time < 30 * NS, tank, 1e-3), [0.9])
+
+
+def test_ramp_capacitance_refuses_garbled_records():
+    time, vctrl, current, tank = ramp_record(varactor, [0.9])
+    current[100] = np.nan
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_capacitance(time, vctrl, current, tank, [0.9])
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_capacitance(time[:50], vctrl[:50], current[:50], tank[:50], [0.9])
+
+
+def test_ramp_circuit_replaces_the_one_vctrl_source(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    circuit, stop = bench.ramp_circuit(4, [0.95, 0.78, 1.0], bench.vco_bench.tank_loads("blocks"))
+    lines = [line for line in circuit.splitlines() if line.startswith("vctrl ")]
+    # 60 mV beyond the points, at 2.5 mV/ns
+    assert lines == [f"vctrl vctrl 0 pwl(0 0.7200 {20 * NS:.6e} 0.7200 {156 * NS:.6e} 1.0600 {292 * NS:.6e} 0.7200)"]
+    assert stop == pytest.approx(292 * NS)
+    monkeypatch.setattr(bench.vco_bench, "bench_circuit", lambda *arguments: "vdd vdd 0 1.8")
+    with pytest.raises(bench.MeasurementError):
+        bench.ramp_circuit(4, [0.95], "")
+
+
+def test_pump_capacitance_of_a_known_load():
+    frequency = np.array([4e6, 5e6, 6e6])
+    admittance = 1e-7 + 2j * np.pi * frequency * 0.25e-12
+    assert bench.pump_capacitance(frequency, admittance) == pytest.approx(0.25e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("admittance", [1e-3 + 1e-6j, -1e-6j, complex("nan")])
+def test_pump_capacitance_refuses_a_load_that_is_not_a_capacitor(admittance):
+    with pytest.raises(bench.MeasurementError):
+        bench.pump_capacitance(np.array([5e6]), np.array([admittance]))
+
+
+def test_pump_load_deck_drops_the_filter_and_drives_vctrl(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    lines = bench.pump_load_deck(0.95).splitlines()
+    assert not [line for line in lines if line.startswith("xfilter ")]
+    assert [line for line in lines if line.startswith("vhold ")] == ["vhold vctrl 0 dc 0.9500 ac 1"]
+    assert "cw_vctrl vctrl 0 20f" in lines
+    assert [line for line in lines if line.startswith(("xgm ", "xcp "))]
+    monkeypatch.setattr(bench, "leakage_deck", lambda vctrl, hold: "vhold vctrl 0 0.95")
+    with pytest.raises(bench.MeasurementError):
+        bench.pump_load_deck(0.95)
+
+
+def test_amplitude_at_interpolates_and_refuses_points_off_the_runs():
+    runs = runs_of([(1.0, 3.9e9, 1.1, 0.9), (0.4, 4.2e9, 1.3, 0.9), (0.7, 4.1e9, 1.2, 0.9)])
+    assert bench.amplitude_at(runs, [0.55, 0.85]) == pytest.approx({0.55: 1.25, 0.85: 1.15})
+    with pytest.raises(bench.MeasurementError):
+        bench.amplitude_at(runs, [1.05])
 
 
 def characteristic(slope_fc_per_ps, zero_ps, limit_fc=6.0):

@@ -72,15 +72,72 @@ def test_figures_solve_their_own_definitions():
     assert figures["peaking_db"] == pytest.approx(peak, abs=1e-3)
 
 
-def test_gain_window_table():
+def test_capacitance_on_vctrl_is_in_the_linear_loop():
+    # C2 of 0.8 pF and 1 pF on VCTRL are one 1.8 pF capacitor to the loop
+    both = linear(synthetic(vctrl_capacitance_f=1e-12))
+    assert both["bandwidth_hz"] == pytest.approx(linear(synthetic(c2_f=1.8e-12))["bandwidth_hz"], rel=1e-9)
+    assert both["pole_hz"] == pytest.approx(linear(synthetic())["pole_hz"] * 0.8 / 1.8 * 31.8 / 30.8, rel=1e-6)
+
+
+def test_cases_table():
     corner = synthetic()
     bandwidth, peaking, table = bandwidth_and_peaking(corner)
-    assert [row["gain"] for row in table] == list(GAIN_WINDOW)
-    bandwidths = [row["bandwidth_hz"] for row in table]
+    assert [row["case"] for row in table] == ["low_gain", "fitted", "high_gain", "window_low", "window_high"]
+    assert [row["gain"] for row in table] == list(GAIN_WINDOW) + [1.0, 1.0]
+    bandwidths = [row["bandwidth_hz"] for row in table[:3]]
     assert bandwidths == sorted(bandwidths)
     # the first loop's gain is high, so the top of the window is nearest a limit
     assert bandwidth == bandwidths[2]
     assert peaking == max(row["peaking_db"] for row in table)
+    assert [row["lock_voltage_v"] for row in table[3:]] == pytest.approx([0.58, 0.94], abs=1e-9)
+
+
+def test_rows_come_from_the_discrete_loop():
+    from model import discrete_figures
+    corner = synthetic()
+    _, _, table = bandwidth_and_peaking(corner)
+    for row, gain in zip(table, GAIN_WINDOW):
+        assert row["bandwidth_hz"] == discrete_figures(corner, gain)["bandwidth_hz"]
+        assert row["linear_bandwidth_hz"] == linear(corner, gain)["bandwidth_hz"]
+
+
+def test_window_case_has_the_gain_and_capacitance_of_its_end():
+    from model.blocks import Tuning
+    from model.response import window_corner
+    corner = synthetic()
+    point = {"name": "window_low", "vctrl_v": 0.58, "amplitude_v": 1.17 / 2, "vctrl_capacitance_f": 1e-12}
+    moved = window_corner(corner, point)
+    figures = linear(moved)
+    assert figures["lock_voltage_v"] == pytest.approx(0.58, abs=1e-9)
+    assert figures["kv_hz_per_v"] == pytest.approx(Tuning(corner).kv(4, 0.58), rel=1e-9)
+    # half the amplitude halves the detector's charge
+    assert figures["k_a_per_rad"] == pytest.approx(linear(corner)["k_a_per_rad"] / 2, rel=1e-3)
+    assert figures["pole_hz"] == pytest.approx(linear(synthetic(vctrl_capacitance_f=1e-12))["pole_hz"], rel=1e-9)
+
+
+def test_a_corner_without_its_lock_window_gives_no_rows():
+    with pytest.raises(ValueError, match="lock window"):
+        bandwidth_and_peaking(synthetic(lock_window=[]))
+
+
+@pytest.mark.parametrize("change", [
+    dict(vctrl_capacitance_f=-1e-12), dict(vctrl_capacitance_f=float("nan")), dict(memory_decay=1.0),
+    dict(memory_decay=-0.1), dict(memory_share=-0.1), dict(memory_share=float("nan")),
+    dict(lock_window=[{"name": "window_low", "vctrl_v": 0.58, "amplitude_v": 1.0}]),
+    dict(lock_window=[{"name": "a", "vctrl_v": 0.58, "amplitude_v": 1.0, "vctrl_capacitance_f": 0.0}] * 2),
+    dict(lock_window=[{"name": "a", "vctrl_v": 0.58, "amplitude_v": float("nan"), "vctrl_capacitance_f": 0.0}]),
+])
+def test_garbled_vctrl_memory_or_window_is_refused(change):
+    with pytest.raises(ValueError):
+        linear(synthetic(**change))
+
+
+def test_memory_near_one_lowers_the_gain_by_its_share():
+    # a memory that fades far below the loop's band leaves (1 - share) of the gain inside it
+    from model import discrete_figures
+    remembered = discrete_figures(synthetic(memory_decay=0.99, memory_share=0.2))
+    assert remembered["bandwidth_hz"] == pytest.approx(discrete_figures(synthetic(), 0.8)["bandwidth_hz"], rel=0.03)
+    assert remembered["bandwidth_hz"] < 0.9 * discrete_figures(synthetic())["bandwidth_hz"]
 
 
 @pytest.mark.parametrize("values, worst", [

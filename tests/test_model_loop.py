@@ -40,6 +40,61 @@ def test_filter_against_small_steps():
     assert state.c1_v == pytest.approx(c1, abs=2e-6)
 
 
+def test_capacitance_on_vctrl_joins_c2():
+    # 1 pF on VCTRL besides the filter's 0.8 pF: the pulse's charge lands on 1.8 pF before R shares it with C1
+    corner = synthetic(vctrl_capacitance_f=1e-12)
+    loop = Loop(corner)
+    state = state_at(loop, 4, 0.8)
+    loop.drive(state, 1e-6, 0.1e-9)
+    assert state.vctrl_v - 0.8 == pytest.approx(1e-16 / 1.8e-12, rel=0.01)
+    alone = Loop(synthetic(c2_f=1.8e-12))
+    other = state_at(alone, 4, 0.8)
+    alone.drive(other, 1e-6, 4e-9)
+    loop.drive(state, 1e-6, 3.9e-9)
+    assert state.vctrl_v == pytest.approx(other.vctrl_v, abs=1e-12)
+    assert state.c1_v == pytest.approx(other.c1_v, abs=1e-12)
+
+
+# sampler's memory
+
+def test_memory_carries_a_share_of_each_change_and_fades():
+    loop = Loop(synthetic(memory_decay=0.8, memory_share=0.1))
+    state = state_at(loop, 4, 0.8)
+    static = [loop.detector(error) for error in (0.0, -10e-12)]
+    charges = [loop.sample(state, error) for error in (0.0, -10e-12, -10e-12, -10e-12)]
+    step = static[0] - static[1]
+    assert step < 0
+    expected = [static[0], static[1] + 0.1 * step, static[1] + 0.08 * step, static[1] + 0.064 * step]
+    assert charges == pytest.approx(expected, rel=1e-9)
+
+
+def test_memory_fades_over_a_dropout():
+    loop = Loop(synthetic(memory_decay=0.8, memory_share=0.1))
+    state = state_at(loop, 4, 0.8)
+    state.memory_c = 1e-15
+    loop.free_run(state, 3 * REFERENCE_PERIOD)
+    assert state.memory_c == pytest.approx(0.512e-15, rel=1e-9)
+
+
+def test_memory_is_sampled_with_the_pump_off():
+    loop = Loop(synthetic(memory_decay=0.8, memory_share=0.1))
+    state = state_at(loop, 4, loop.tuning.lock_voltage(4, TANK_HZ))
+    loop.set_phase_error(state, 20e-12)
+    loop.step(state, helper=False)
+    assert state.static_c == pytest.approx(loop.detector(20e-12), rel=1e-6)
+    loop.set_phase_error(state, 0.0)
+    loop.step(state, preset=True)
+    assert state.memory_c == pytest.approx(0.1 * (loop.detector(20e-12) - loop.detector(0.0)), rel=1e-6)
+
+
+def test_memory_lowers_the_first_correction_of_a_step():
+    plain = step_response(synthetic(), 2e-12, 3, relative=True)
+    remembered = step_response(synthetic(memory_decay=0.85, memory_share=0.13), 2e-12, 3, relative=True)
+    assert remembered[0] == pytest.approx(plain[0], abs=1e-16)
+    # the first pulse carries 87% of the step's charge, so the next error has moved 87% as far
+    assert (remembered[1] - remembered[0]) == pytest.approx(0.87 * (plain[1] - plain[0]), rel=0.01)
+
+
 # tank, phase error and count
 
 def test_fast_tank_runs_early():

@@ -155,9 +155,13 @@ def test_table_short_of_a_band_is_refused():
 def test_model_figures():
     from model import model_figures
     figures = model_figures(synthetic(), package(), [CASES / "model_area.spice"], 0.04)
-    assert set(figures) == {"cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "area_mm2"}
+    cases = ("low_gain", "fitted", "high_gain", "window_low", "window_high")
+    assert set(figures) == ({"cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "linear_bandwidth_mhz",
+                             "linear_peaking_db", "area_mm2", "window_low_kv_mhz_per_v", "window_high_kv_mhz_per_v"}
+                            | {f"{case}_bandwidth_mhz" for case in cases} | {f"{case}_peaking_db" for case in cases})
     assert 5.76 < figures["cold_start_us"] < 12
-    assert figures["bandwidth_mhz"] == pytest.approx(6.61, abs=0.01)
+    assert figures["bandwidth_mhz"] == figures["high_gain_bandwidth_mhz"]
+    assert figures["linear_bandwidth_mhz"] == pytest.approx(6.61, abs=0.01)
 
 
 @pytest.mark.parametrize("result, long_window, verdict", [

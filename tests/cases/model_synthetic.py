@@ -41,11 +41,19 @@ def characteristic(saturation, points=500):
     return phase, -saturation * np.tanh(SLOPE * sampled / saturation)
 
 
+def lock_window():
+    """Band 4 meets 4.000 GHz from 0.58 V (one band step and a count above its frequency at VSEARCH) to 0.94 V
+    (a count below it), with a smaller tank at the low end."""
+    return [{"name": "window_low", "vctrl_v": 0.58, "amplitude_v": 1.05, "vctrl_capacitance_f": 0.0},
+            {"name": "window_high", "vctrl_v": 0.94, "amplitude_v": 1.2, "vctrl_capacitance_f": 0.0}]
+
+
 def corner(name, saturation):
     phase, charge = characteristic(saturation)
     return Corner(name=name, r_ohm=10e3, c1_f=30e-12, c2_f=0.8e-12, tuning=tuning(), amplitude_v=1.17,
                   detector_phase_s=phase, detector_charge_c=charge, helper_current_a=150e-6,
-                  divider_delay_s=0.5e-9, vsearch_v=VSEARCH, preset_tau_s=50e-9)
+                  divider_delay_s=0.5e-9, vsearch_v=VSEARCH, preset_tau_s=50e-9, vctrl_capacitance_f=0.0,
+                  memory_decay=0.0, memory_share=0.0, lock_window=lock_window())
 
 
 CASES = {
