@@ -462,7 +462,25 @@ def test_ramp_capacitance_of_a_known_varactor():
     points = [0.9, 0.8, 1.0]
     found = bench.ramp_capacitance(*ramp_record(varactor, points), points)
     for point in points:
-        assert found[point] == pytest.approx(varactor(point), rel=0.005)
+        assert found[point] == pytest.approx(varactor(point), rel=0.005, abs=0)
+
+
+def test_ramp_capacitance_of_a_varactor_behind_a_resistor():
+    # 5 kohm in series with the varactor lags it by about 5 ns, 12 mV of the ramp, about as much as the varactor
+    # gates' bias does: the ramp up reads 1.2% low and the ramp down as much high, and their mean is the
+    # varactor's own capacitance, within 1.5% at the top point, where the ramp down has not quite settled
+    points = [0.9, 0.8, 1.0]
+    time, vctrl, _, tank = ramp_record(varactor, points)
+    inner = np.empty_like(vctrl)
+    inner[0] = vctrl[0]
+    for k in range(1, time.size):
+        step = time[k] - time[k - 1]
+        inner[k] = inner[k - 1] + (vctrl[k] - inner[k - 1]) * step / (5e3 * varactor(inner[k - 1]) + step)
+    current = varactor(inner) * np.gradient(inner, time)
+    found = bench.ramp_capacitance(time, vctrl, current, tank, points)
+    for point in points:
+        assert found[point] == pytest.approx(varactor(point), rel=0.02, abs=0)
+    assert found[0.9] == pytest.approx(varactor(0.9), rel=0.002, abs=0)
 
 
 def test_ramp_capacitance_refuses_a_reversed_current():
@@ -513,7 +531,7 @@ def test_ramp_circuit_replaces_the_one_vctrl_source(monkeypatch):
 def test_pump_capacitance_of_a_known_load():
     frequency = np.array([4e6, 5e6, 6e6])
     admittance = 1e-7 + 2j * np.pi * frequency * 0.25e-12
-    assert bench.pump_capacitance(frequency, admittance) == pytest.approx(0.25e-12, rel=1e-9)
+    assert bench.pump_capacitance(frequency, admittance) == pytest.approx(0.25e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("admittance", [1e-3 + 1e-6j, -1e-6j, complex("nan")])

@@ -65,7 +65,7 @@ def test_memory_carries_a_share_of_each_change_and_fades():
     step = static[0] - static[1]
     assert step < 0
     expected = [static[0], static[1] + 0.1 * step, static[1] + 0.08 * step, static[1] + 0.064 * step]
-    assert charges == pytest.approx(expected, rel=1e-9)
+    assert charges == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_memory_fades_over_a_dropout():
@@ -73,7 +73,7 @@ def test_memory_fades_over_a_dropout():
     state = state_at(loop, 4, 0.8)
     state.memory_c = 1e-15
     loop.free_run(state, 3 * REFERENCE_PERIOD)
-    assert state.memory_c == pytest.approx(0.512e-15, rel=1e-9)
+    assert state.memory_c == pytest.approx(0.512e-15, rel=1e-9, abs=0)
 
 
 def test_memory_is_sampled_with_the_pump_off():
@@ -81,10 +81,10 @@ def test_memory_is_sampled_with_the_pump_off():
     state = state_at(loop, 4, loop.tuning.lock_voltage(4, TANK_HZ))
     loop.set_phase_error(state, 20e-12)
     loop.step(state, helper=False)
-    assert state.static_c == pytest.approx(loop.detector(20e-12), rel=1e-6)
+    assert state.static_c == pytest.approx(loop.detector(20e-12), rel=1e-6, abs=0)
     loop.set_phase_error(state, 0.0)
     loop.step(state, preset=True)
-    assert state.memory_c == pytest.approx(0.1 * (loop.detector(20e-12) - loop.detector(0.0)), rel=1e-6)
+    assert state.memory_c == pytest.approx(0.1 * (loop.detector(20e-12) - loop.detector(0.0)), rel=1e-6, abs=0)
 
 
 def test_memory_lowers_the_first_correction_of_a_step():
@@ -92,7 +92,7 @@ def test_memory_lowers_the_first_correction_of_a_step():
     remembered = step_response(synthetic(memory_decay=0.85, memory_share=0.13), 2e-12, 3, relative=True)
     assert remembered[0] == pytest.approx(plain[0], abs=1e-16)
     # the first pulse carries 87% of the step's charge, so the next error has moved 87% as far
-    assert (remembered[1] - remembered[0]) == pytest.approx(0.87 * (plain[1] - plain[0]), rel=0.01)
+    assert (remembered[1] - remembered[0]) == pytest.approx(0.87 * (plain[1] - plain[0]), rel=0.01, abs=0)
 
 
 # tank, phase error and count
