@@ -327,8 +327,8 @@ def test_sweep_delays_cover_one_period_densely_near_the_instant():
     # the dense points come first, rising to zero, then falling from the top; the coarse ones follow, and two
     # cycles at zero after the jump back
     dense = first[:21] - skew
-    assert dense / PS == pytest.approx(list(range(-10, 1)) + list(range(10, 0, -1)))
-    assert (first[21:] - skew) / PS == pytest.approx([15, 30, 45, 0, 0])
+    assert dense / PS == pytest.approx(list(range(-10, 1)) + list(range(10, 0, -1)), rel=1e-9, abs=0)
+    assert (first[21:] - skew) / PS == pytest.approx([15, 30, 45, 0, 0], rel=1e-9, abs=0)
     assert np.all(np.abs(bench.detector.wrap(second - skew)) > 10.5 * PS)
 
 
@@ -522,7 +522,7 @@ def test_ramp_circuit_replaces_the_one_vctrl_source(monkeypatch):
     lines = [line for line in circuit.splitlines() if line.startswith("vctrl ")]
     # 60 mV beyond the points, at 2.5 mV/ns
     assert lines == [f"vctrl vctrl 0 pwl(0 0.7200 {20 * NS:.6e} 0.7200 {156 * NS:.6e} 1.0600 {292 * NS:.6e} 0.7200)"]
-    assert stop == pytest.approx(292 * NS)
+    assert stop == pytest.approx(292 * NS, rel=1e-9, abs=0)
     monkeypatch.setattr(bench.vco_bench, "bench_circuit", lambda *arguments: "vdd vdd 0 1.8")
     with pytest.raises(bench.MeasurementError):
         bench.ramp_circuit(4, [0.95], "")
@@ -554,7 +554,7 @@ def test_pump_load_deck_drops_the_filter_and_drives_vctrl(monkeypatch):
 
 def test_amplitude_at_interpolates_and_refuses_points_off_the_runs():
     runs = runs_of([(1.0, 3.9e9, 1.1, 0.9), (0.4, 4.2e9, 1.3, 0.9), (0.7, 4.1e9, 1.2, 0.9)])
-    assert bench.amplitude_at(runs, [0.55, 0.85]) == pytest.approx({0.55: 1.25, 0.85: 1.15})
+    assert bench.amplitude_at(runs, [0.55, 0.85]) == pytest.approx({0.55: 1.25, 0.85: 1.15}, rel=1e-9, abs=0)
     with pytest.raises(bench.MeasurementError):
         bench.amplitude_at(runs, [1.05])
 

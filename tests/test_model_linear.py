@@ -75,8 +75,8 @@ def test_figures_solve_their_own_definitions():
 def test_capacitance_on_vctrl_is_in_the_linear_loop():
     # C2 of 0.8 pF and 1 pF on VCTRL are one 1.8 pF capacitor to the loop
     both = linear(synthetic(vctrl_capacitance_f=1e-12))
-    assert both["bandwidth_hz"] == pytest.approx(linear(synthetic(c2_f=1.8e-12))["bandwidth_hz"], rel=1e-9)
-    assert both["pole_hz"] == pytest.approx(linear(synthetic())["pole_hz"] * 0.8 / 1.8 * 31.8 / 30.8, rel=1e-6)
+    assert both["bandwidth_hz"] == pytest.approx(linear(synthetic(c2_f=1.8e-12))["bandwidth_hz"], rel=1e-9, abs=0)
+    assert both["pole_hz"] == pytest.approx(linear(synthetic())["pole_hz"] * 0.8 / 1.8 * 31.8 / 30.8, rel=1e-6, abs=0)
 
 
 def test_cases_table():
