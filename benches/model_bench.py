@@ -62,6 +62,8 @@ RAMP_SETTLE = 20e-9
 RAMP_RATE = 2.5e6
 RAMP_LEAD = 0.06
 RAMP_FIT_SPAN = 0.02
+# the ramp down ends this far below the lowest point's fit span, since its lead there serves nothing
+RAMP_TAIL = 0.005
 RAMP_AGREEMENT = 0.15
 PUMP_AC_HZ = (4e6, 6e6)
 
@@ -240,6 +242,12 @@ def ramp_ends(voltages):
     return min(voltages) - RAMP_LEAD, max(voltages) + RAMP_LEAD
 
 
+def ramp_stop(voltages):
+    """End of the ramp's run: on the way down, once VCTRL is RAMP_TAIL below the lowest point's fit span."""
+    low, high = ramp_ends(voltages)
+    return RAMP_SETTLE + (2 * high - low - (min(voltages) - RAMP_FIT_SPAN - RAMP_TAIL)) / RAMP_RATE
+
+
 def ramp_circuit(band, voltages, loads):
     """The oscillator's deck with VCTRL held below the points while the tank starts, then ramped up past them and
     back; returns the deck and its stop time."""
@@ -250,7 +258,7 @@ def ramp_circuit(band, voltages, loads):
     circuit, count = re.subn(r"^vctrl vctrl 0 .*$", source, vco_bench.bench_circuit(band, low, loads), flags=re.M)
     if count != 1:
         raise MeasurementError(f"the oscillator's deck holds {count} VCTRL sources, not one")
-    return circuit, RAMP_SETTLE + 2 * ramp
+    return circuit, ramp_stop(voltages)
 
 
 def ramp_capacitance(time, vctrl, current, tank, voltages, settle=RAMP_SETTLE, span=RAMP_FIT_SPAN):

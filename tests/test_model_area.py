@@ -33,8 +33,8 @@ def test_no_netlist_raises():
 
 
 def test_project_filter_capacitor():
-    # six 49.85 um plates of C1 alone give 14,910 um2 of MIM
+    # twelve 44.57 um plates of C1 alone give 23,838 um2 of MIM
     total, table = area_mm2(sorted((ROOT / "circuits").glob("*.spice")), 0.0)
     assert table["roots"] == ["lulsa_top"]
-    assert table["mim"]["drawn_mm2"] > 6 * 49.85**2 * 1e-6
+    assert table["mim"]["drawn_mm2"] > 12 * 44.57**2 * 1e-6
     assert 0.02 < total < 1.0

@@ -199,12 +199,12 @@ def impedance(frequency, r, c1, c2):
     return 1 / bench.filter_admittance(frequency, r, c1, c2)
 
 
-def test_fit_filter_recovers_r_c1_c2():
+@pytest.mark.parametrize("values", [(10e3, 30e-12, 0.8e-12), (9.77e3, 48e-12, 1.2e-12)])
+def test_fit_filter_recovers_r_c1_c2(values):
     frequency = np.logspace(4, 9, 51)
-    r, c1, c2 = bench.fit_filter(frequency, impedance(frequency, 10e3, 30e-12, 0.8e-12))
-    assert r == pytest.approx(10e3, rel=1e-3, abs=0)
-    assert c1 == pytest.approx(30e-12, rel=1e-3, abs=0)
-    assert c2 == pytest.approx(0.8e-12, rel=1e-3, abs=0)
+    found = bench.fit_filter(frequency, impedance(frequency, *values))
+    for value, expected in zip(found, values):
+        assert value == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_fit_filter_tells_a_doubled_resistor():
@@ -435,11 +435,12 @@ def test_memoryless_refuses_phases_that_do_not_match_the_run():
 # capacitance on VCTRL
 
 def ramp_record(capacitance, points, leak=20e-9, ripple=2e-3):
-    """A ramp as ramp_circuit sets it, 3 and 5 ps steps in turn, with a tank whose frequency falls by 0.5 GHz a
-    volt, drawing C(V) dV/dt, a leak and a large ripple at twice the tank's frequency."""
+    """A ramp as ramp_circuit sets it and as long as its run, 3 and 5 ps steps in turn, with a tank whose
+    frequency falls by 0.5 GHz a volt, drawing C(V) dV/dt, a leak and a large ripple at twice the tank's
+    frequency."""
     low, high = bench.ramp_ends(points)
     ramp = (high - low) / bench.RAMP_RATE
-    stop = bench.RAMP_SETTLE + 2 * ramp
+    stop = bench.ramp_stop(points)
     steps = np.resize([3 * PS, 5 * PS], int(stop / (4 * PS)) + 2)
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = time[time <= stop]
@@ -522,7 +523,8 @@ def test_ramp_circuit_replaces_the_one_vctrl_source(monkeypatch):
     lines = [line for line in circuit.splitlines() if line.startswith("vctrl ")]
     # 60 mV beyond the points, at 2.5 mV/ns
     assert lines == [f"vctrl vctrl 0 pwl(0 0.7200 {20 * NS:.6e} 0.7200 {156 * NS:.6e} 1.0600 {292 * NS:.6e} 0.7200)"]
-    assert stop == pytest.approx(292 * NS, rel=1e-9, abs=0)
+    # the run ends on the way down 25 mV below the lowest point, 122 ns after the turn at 1.06 V
+    assert stop == pytest.approx(278 * NS, rel=1e-9, abs=0)
     monkeypatch.setattr(bench.vco_bench, "bench_circuit", lambda *arguments: "vdd vdd 0 1.8")
     with pytest.raises(bench.MeasurementError):
         bench.ramp_circuit(4, [0.95], "")
