@@ -26,8 +26,8 @@ xpt VCTRL presetb VSEARCH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 
 * preset of the integrating capacitor
 * c1 is charged directly, not through r, so the filter has settled when the search counts;
-* from 0 v vsearch's 500 ua source limits the charge, 263 ns to within 5 mv at ss, 1.71 v and -40 c
-xnc vc PRESET VSEARCH VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ widened with c1 from w=10, so the settling after the slew stays short
+* from 0 v vsearch's source (500 ua at tt) limits the charge, 263 ns to within 5 mv at ss, 1.71 v and -40 c
+xnc vc PRESET VSEARCH VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ widened with c1 from w=10 (311 ns to 5 mv at ss, 1.71 v and -40 c)
 xpc vc presetb VSEARCH VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 cw_vc vc VSS 5f
