@@ -126,24 +126,25 @@ the varactors' drain perimeter has changed in the oscillator since then.
 
 The preset bench starts VCTRL and C1 at 0 V and at the supply, raises PRESET, and reads the time after
 which each stays within 5 mV and within 1 mV of VSEARCH's settled level. The runs below are from the
-preset bench on commit e9af9c7, four crossings with ``python3 benches/crossings.py --bench preset`` and the
+preset bench on commit df5f7be (the filter re-set to 48 pF), four crossings with ``python3 benches/crossings.py --bench preset`` and the
 sign-off corners with ``make preset-settling CORNER=tt,ss_hot,ff_cold``.
 
 ==========  ========  =============  =============  =============  =============  =============
 Corner      VSEARCH   C1, 5 mV       C1, 1 mV       VCTRL, 5 mV    VCTRL, 1 mV    C1 from VDD,
                       from 0 V       from 0 V       from 0 V       from 0 V       5 mV
 ==========  ========  =============  =============  =============  =============  =============
-ss_cold     1.096 V   177.5 ns       199.6 ns       160.5 ns       179.1 ns       72.3 ns
-ff_hot      0.762 V   73.4 ns        82.5 ns        69.1 ns        76.8 ns        60.5 ns
-ss_rc_low   0.837 V   47.9 ns        85.5 ns        64.0 ns        80.8 ns        62.5 ns
-ff_rc_high  1.026 V   176.7 ns       188.3 ns       172.3 ns       209.8 ns       85.3 ns
-tt          0.945 V   114.5 ns       128.3 ns       109.2 ns       121.0 ns       47.0 ns
-ss_hot      0.837 V   112.4 ns       146.5 ns       112.4 ns       136.9 ns       82.3 ns
-ff_cold     1.035 V   101.2 ns       130.1 ns       98.0 ns        128.4 ns       58.0 ns
+ss_cold     1.096 V   263.2 ns       291.6 ns       251.6 ns       278.4 ns       80.8 ns
+ff_hot      0.762 V   94.1 ns        105.0 ns       90.6 ns        100.4 ns       71.5 ns
+ss_rc_low   0.837 V   79.4 ns        110.7 ns       84.8 ns        106.0 ns       66.1 ns
+ff_rc_high  1.026 V   250.6 ns       273.3 ns       247.4 ns       269.2 ns       100.7 ns
+tt          0.945 V   153.8 ns       175.1 ns       150.4 ns       169.8 ns       52.2 ns
+ss_hot      0.837 V   129.7 ns       188.3 ns       118.3 ns       182.9 ns       92.1 ns
+ff_cold     1.035 V   140.7 ns       150.4 ns       138.3 ns       147.4 ns       67.9 ns
 ==========  ========  =============  =============  =============  =============  =============
 
-From 0 V the cold corners, where VSEARCH is highest, are the slowest. Every run took about 2 s of CPU.
-The first search window is requested 368 ns after PRESET.
+From 0 V the cold corners, where VSEARCH is highest, are the slowest, since VSEARCH's source then charges
+the 48 pF of C1 through a larger step. Every run took about 1 s of CPU. The first search window is requested
+528 ns after PRESET.
 
 Loop
 ~~~~

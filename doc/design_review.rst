@@ -178,8 +178,8 @@ loop's lock waveforms and the others by recomputing them.
        counts with VCTRL some 0.2 to 0.3 V below VSEARCH.
      - medium
      - C1 is preset through its own transmission gate, and the VSEARCH source is stronger. The search
-       waits 20 CLK_REF2 cycles after PRESET, so its first window is requested 368 ns after PRESET, against
-       at most 177.5 ns for C1 and 209.8 ns for VCTRL to settle within 5 mV and 1 mV at any crossing.
+       waits 30 CLK_REF2 cycles after PRESET, so its first window is requested 528 ns after PRESET, against
+       at most 263.2 ns for C1 and 278.4 ns for VCTRL to settle within 5 mV and 1 mV at any crossing.
      - The model bench's ``preset_error_mv`` at the first window and the model's cold start, which includes
        the preset's settling, and the preset bench at the crossings (``doc/crossings.rst``).
    * - DR15

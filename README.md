@@ -30,8 +30,8 @@ The oscillator's eight bands each span 340 to 430 MHz over VCTRL 0.4 to 1.3 V, i
 so that a band chosen at one temperature extreme still reaches 4.000 GHz at the other. VSEARCH, the level
 at which the band is searched, falls with temperature at about the rate of a fixed band's lock voltage
 (-1.77 mV/K against -1.82 mV/K at tt) and sits near the middle of the control range. PRESET holds both
-VCTRL and C1's node at VSEARCH, and the search requests its first window 368 ns after PRESET, against at
-most 210 ns for VCTRL to settle within 1 mV at any corner or crossing, so the filter has settled before the
+VCTRL and C1's node at VSEARCH, and the search requests its first window 528 ns after PRESET, against at
+most 279 ns for VCTRL to settle within 1 mV at any corner or crossing, so the filter has settled before the
 first count. The wider varactor raises Kv at the lock point to about -590 MHz/V.
 
 The sub-sampling gain is K = Gm A Tp / Tref, and the loop holds the product K Kv. The pump's Gm is set by
@@ -276,7 +276,7 @@ swept against CLK_FB2 at equal frequency, and the count's resolution at 4.001, 4
 | locked high again after a return in phase | 19.48 to 19.53 us |
 | locked low in all after a 2 us dropout | about 21.5 us |
 | locked low after a 125 MHz error in LOCKED | 2.13 to 3.12 us |
-| locked high after reset, nominal cold start | 25.29 us (LOCKED at 8.68 us) |
+| locked high after reset, nominal cold start | 25.45 us (LOCKED at 8.84 us) |
 | FAIL after a return with CLK_FB2 stopped | 0.55 us |
 
 locked rises only after a good long window in LOCKED, after a cold start as after a dropout, since short
