@@ -250,9 +250,12 @@ def tank_load_capacitance(amplitude, common):
 
 # settling deck
 
-def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detector.TANK_SOURCE_OHMS):
+def settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f, source_ohms=detector.TANK_SOURCE_OHMS):
     """The detector path as lulsa_top connects it, fed from the bias block, with the behavioural oscillator on
-    the tank nodes and XSPICE dividers. SS_EN rises at handover; handover None keeps it low."""
+    the tank nodes and XSPICE dividers. SS_EN rises at handover; handover None keeps it low. varactor_f is the
+    oscillator's capacitance at VCTRL with the tank running, as the model bench measures it."""
+    if not 0 < varactor_f < 10e-12:
+        raise ValueError(f"the oscillator's capacitance at VCTRL of {varactor_f * 1e12:.3g} pF is not plausible")
     supply = spice.vdd()
     amplitude, common = tank
     if handover is None:
@@ -276,10 +279,11 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
         "vpreset preset 0 0",
         enable,
         "",
-        "* oscillator fitted to the band's tuning. It puts no varactor capacitance on VCTRL, and the model has",
-        "* none either, so this run and the model see the filter alone there.",
+        "* oscillator fitted to the band's tuning, with the varactors' capacitance at VCTRL that the tank",
+        "* shows at the lock point, as in the model",
         "nvco vp vn vctrl vco",
         vco_model(fit, amplitude, common, source_ohms),
+        f"cvaractor vctrl 0 {varactor_f:.4e}",
         "",
         "* divider and buffer inputs on the tank, and the helper's pfd and div2_tspc on the clock",
         f"cin_vp vp 0 {load_f:.4e}",
@@ -311,12 +315,12 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, source_ohms=detec
     return "\n".join([circuit, "", "* bias, held enabled", bias_block.lines(circuit, "vdd")])
 
 
-def run_settling(name, fit, tank, load_f, delay, handover, stop, step=SETTLING_STEP):
+def run_settling(name, fit, tank, load_f, delay, handover, stop, varactor_f, step=SETTLING_STEP):
     if not OSDI.is_file():
         raise spice.SimulationError(f"{OSDI} is missing; run make build")
     analysis = f"pre_osdi {OSDI}\ntran {step:.6g} {stop:.6e} 0 {step:.6g}"
-    return spice.run(name, settling_circuit(fit, tank, load_f, delay, handover, stop), analysis, VECTORS,
-                     options=DECK_OPTIONS)
+    return spice.run(name, settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f), analysis,
+                     VECTORS, options=DECK_OPTIONS)
 
 
 def settling_figures(instants, errors, handover, held=HELD_CYCLES):
@@ -343,13 +347,14 @@ def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
     fit = tuning_fit(voltages, frequencies)
     tank = (extra["amplitude_v"], extra["common_mode_v"])
     load_f = tank_load_capacitance(*tank)
+    varactor_f = extra["oscillator_capacitance_f"]
 
     place = run_settling(f"settling_place{label}", fit, tank, load_f, REFERENCE_DELAY, None,
-                         HANDOVER + REFERENCE_PERIOD * 3 / 4, step)
+                         HANDOVER + REFERENCE_PERIOD * 3 / 4, varactor_f, step)
     delay = placed_delay(*errors_at_edges(place, skew), HANDOVER, START_ERROR_AIM)
     handover = HANDOVER + delay - REFERENCE_DELAY
     stop = handover + (cycles + HELD_CYCLES) * REFERENCE_PERIOD
-    result = run_settling(f"settling{label}", fit, tank, load_f, delay, handover, stop, step)
+    result = run_settling(f"settling{label}", fit, tank, load_f, delay, handover, stop, varactor_f, step)
     instants, errors = errors_at_edges(result, skew)
     figures = settling_figures(instants, errors, handover)
     time_axis = result["scale"]
@@ -364,6 +369,7 @@ def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
         "fit_kv_mhz_per_v": kv_fit / 1e6,
         "fit_residual_mhz": fit["residual_hz"] / 1e6,
         "load_ff": load_f * 1e15,
+        "varactor_pf": varactor_f * 1e12,
         "vctrl_final_v": detector.window_mean(result["scale"], result["v(vctrl)"], result["scale"][-1] - REFERENCE_PERIOD,
                                               result["scale"][-1]),
     })

@@ -894,7 +894,7 @@ Degeneration trimmed to 2 x 69.4 kohm (thirteenth attempt at the bandwidth row)
    peaking rows then hold for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within
    0.73 to 1.37 times the plan's for about 44 to 59%, scaled from the measured 3.99 ns pulse.
 
-Model with the capacitance at VCTRL and the sampler's memory (built, not landed)
+Model with the capacitance at VCTRL and the sampler's memory
    The model bench was given a ramp into VCTRL with the oscillator running at its lock band and voltage,
    which reads 1.42, 1.31 and 1.37 pF at tt, ss_hot and ff_cold (1.33, 1.22 and 1.28 pF of it the
    oscillator's), a fit of the sampler's memory to the characteristic sweep (each cycle keeps 0.91 of the
@@ -905,8 +905,8 @@ Model with the capacitance at VCTRL and the sampler's memory (built, not landed)
    model in CI: the bandwidth at tt reads 6.008 MHz and the peaking at ff_cold 2.391 dB. The model alone
    holds every row at the three corners with R, C1 and C2 at 0.985, 1.6 and 1.4 times their present values
    (9.85 kohm, 48 pF, 1.13 pF), with 0.14 and 0.17 MHz to spare at the bandwidth's two ends and 0.38 dB of
-   peaking. The change adds about 47 s of CPU a corner to the model bench and 18 s to the loop bench, and is
-   not in, since the sign-off is above its CPU budget (``model_transistor_loop`` in ``signoff/pending``).
+   peaking. The change adds about 47 s of CPU a corner to the model bench and 18 s to the loop bench. It was
+   held back while the sign-off was above its CPU budget, and is in since the filter below was re-set on it.
    On the way, the capacitance read from charge against voltage scattered by 3% until the charge was taken
    once a cycle at the tank's rising crossing (VCTRL carries about 2.9 mA rms of tank ripple), and the
    memory could be fitted only once the dense points of the sweep rose to 0 ps and fell from 10 ps, with the
@@ -915,15 +915,45 @@ Model with the capacitance at VCTRL and the sampler's memory (built, not landed)
    and coupling capacitors, so it turns the memory into a gain loss of 10 to 13% and takes the low end of
    the bandwidth to 2.94 MHz with the re-set filter. It is not the better fix.
 
-Benches on the bias block (built, not landed)
+Benches on the bias block
    With every bench's blocks fed from ``bias`` in place of ideal 200 and 25 uA sources, the tail gets 202,
    201 and 209 uA at tt, ss_hot and ff_cold, and 162 and 250 uA at -40 and 110 C at tt. Every row stayed met
    (``signoff sim`` runs of the vco, divider, detector and model benches at the three corners), but the drift
    room fell from 172, 184 and 227 mV to 40, 108 and 78 mV, since the tail current now follows the
    temperature, and at ff_cold the vco bench's search keeps band 2 where the model and detector benches keep
    band 1 (4.0316 GHz at VSEARCH against a limit of 4.0313 GHz). The bias block adds about 34 devices to each
-   tank and divider deck, and the vco, divider and model benches took 20 to 40% more CPU time, so the change
-   waits for room in the sign-off's budget (``benches_on_bias``).
+   tank and divider deck, and the vco, divider and model benches took 20 to 40% more CPU time. That time was
+   then traced deck by deck with ngspice's own counts. A band's tuning deck took 1.72 s on the ideal sources
+   and 2.35 s on the block, with the same 3688 time points, no rejected step and the same Newton iterations,
+   and a divider deck 2.44 and 3.59 s, for 544 and 528 circuit equations against 702 and 698. The block
+   forces no extra step, settle or start-up in these decks, since each holds EN high and solves its
+   operating point first, so the time is the block's 26 transistors evaluated at every iteration. Leaving
+   out the diode copies saves about 1%, and ngspice's bypass option brings the time back but moves the
+   tank's frequency by 44 MHz. The blocks therefore stay on ``bias``, and the sign-off carries the cost.
+   The band that the vco bench keeps at ff_cold on the bias block differs from the model bench's because
+   the tank is still slowing by about 0.4 MHz a ns at the end of the 12 ns settle, and the vco bench reads
+   band 2 at VSEARCH over 12 to 18.4 ns (4.0306 GHz) where the model bench reads 12 to 16 ns (4.0316 GHz),
+   against a limit of 4.0313 GHz. The decision lies within the benches' own numerical error there.
+
+Loop filter re-set on the model with the varactors (attempt at the bandwidth and peaking rows)
+   On the model with the capacitance at VCTRL and the sampler's memory, fed from the bias block, the filter
+   of 10 kohm, 30 pF and 0.8 pF missed the bandwidth at tt (6.023 MHz) and the peaking at ff_cold (2.367 dB)
+   (model bench, ``signoff sim`` at the three corners on the commit that put the benches on the bias
+   block). C2 at 1.2 pF narrows the bandwidth's spread, and above about 1.2 pF the peaking climbs fast
+   (1.80 dB at 1.3 pF, 1.92 dB at 1.4 pF). A larger C1 lowers the peaking but lengthens the cold start at
+   ss_hot (7.38, 7.82, 8.53 and 9.86 us at 44, 45, 48 and 50 pF), since the sub-sampling loop then pulls in
+   from the helper's handover more slowly. The filter was re-set to 9.77 kohm, 48 pF and 1.2 pF, with R
+   placing the bandwidth as far from 3 MHz as from 6 MHz. An even max-min over every row, the jitter stretch
+   included (9.73 kohm, 40.3 pF, 1.13 pF), leaves only 0.07 dB of peaking and was not taken. On the model
+   bench at the three corners the worst bandwidths are 3.112 MHz (ss_hot, low gain) and 5.783 MHz (tt, high
+   gain), the worst peaking 1.648 dB (ss_hot), the jitter at most 0.973 ps (ff_cold, 0.027 ps inside the
+   stretch row), the cold start at most 8.648 us (ss_hot) and the relock at most 0.960 us (ff_cold). The
+   larger C1 slows its preset from VSEARCH's 500 uA source: the slowest settling within 5 mV grew from 177.6
+   to 311 ns at ss, 1.71 V and -40 C, and to 263 ns once C1's preset switches were widened from 10 and 20 um
+   to 16 and 32 um. The sequencer's wait after PRESET went from 20 to 30 CLK_REF2 cycles to keep twice that
+   time, which moves the cold start by 160 ns. Faster or shorter VCTRL ramps would have saved up to 18 s a
+   corner, but each moved the measured capacitance by 1 to 4%, more than a change of the time step does, so
+   only the ramp's tail after its lowest point was cut.
 
 Unit tests blind to femto quantities
    pytest.approx keeps an absolute tolerance of 1e-12 unless it is given one, so a comparison of a charge of

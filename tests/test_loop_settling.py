@@ -137,3 +137,19 @@ def test_settling_figures_refuse_a_short_run():
     instants = 41 * NS + (np.arange(10) + 0.5) * 8 * NS
     with pytest.raises(ValueError):
         loop_settling.settling_figures(instants, np.zeros(10), 41 * NS)
+
+
+def test_settling_deck_carries_the_varactors_on_vctrl(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    fit = loop_settling.tuning_fit(np.array([0.4, 0.7, 1.0, 1.3]), 4.3e9 - 4e8 * np.array([0.4, 0.7, 1.0, 1.3]))
+    deck = loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, 1.31e-12)
+    lines = [line.split() for line in deck.splitlines() if line.startswith("cvaractor")]
+    assert lines == [["cvaractor", "vctrl", "0", "1.3100e-12"]]
+
+
+@pytest.mark.parametrize("varactor_f", [0.0, -1e-12, 1.3e-9, float("nan")])
+def test_settling_deck_refuses_an_implausible_varactor(monkeypatch, varactor_f):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    fit = loop_settling.tuning_fit(np.array([0.4, 0.7, 1.0, 1.3]), 4.3e9 - 4e8 * np.array([0.4, 0.7, 1.0, 1.3]))
+    with pytest.raises(ValueError):
+        loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, varactor_f)
