@@ -37,9 +37,6 @@ PRESET_TOLERANCE_HZ = 0.5e6
 LOCKED_TOLERANCE_HZ = 0.1e6
 LOCKED_STEPS = 8
 GAP_TOLERANCE = 0.5e-3
-LIFT_SHARE = 0.05
-GAP_START = 12e-9
-GAP_WINDOWS = 6
 
 # whole lock run (--whole), in reference cycles from the handover. the pump pulls in from 55 ps in 30 to 90
 # cycles and the step's tail decays with the filter zero (about 37 cycles), so the run is long enough for
@@ -57,6 +54,13 @@ STEP_RESPONSE_CYCLES = 24
 CORRECTION_CYCLES = 3
 TREND_CYCLES = 4
 
+# settled baseline: the error over the last cycles before the step must hold within a share of the step. The
+# model, started at the preset's tolerances (0.1 MHz, 0.5 mV), moves by up to 2.2 ps over the first five
+# cycles after the handover and by under 0.4 ps over the next five, while a slow node still recovering from
+# the tank's start carries the error on through the step's response, several times its spread here.
+BASELINE_CYCLES = 5
+BASELINE_SHARE = 0.1
+
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
 
@@ -70,6 +74,12 @@ DECK_OPTIONS = "method=trap reltol=1e-4"
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
 # slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
+# the varactor gates are AC-coupled from the tank and held at VSS through 3.3 kohm, and the tank's start leaves
+# them some mV off it with a time constant of 13 to 19 ns. Their bias moves the oscillator by 0.81 of what
+# VCTRL does, the rest being VCTRL's body bias on the varactors (vco_lc at tt, 5 mV on either).
+GATE_VECTORS = ["v(xtop.xvco.vg_p)", "v(xtop.xvco.vg_n)"]
+GATE_SHARE = 0.8
+
 PROBES = {
     "vc_v": "v(xtop.xfilter.vc)",
     "varactor_gate_v": "v(xtop.xvco.vg_p)",
@@ -107,8 +117,11 @@ class Stages:
 
 
 def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=False, preset=False,
-                step_time=None, step_s=0.0, c1=None):
-    """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them."""
+                step_time=None, step_s=0.0, c1=None, common=None):
+    """lulsa_top with its bench: 50 ohm reference, 100 fF output loads, control pins as the logic drives them.
+
+    The tank starts at common, or at TANK_COMMON_SHARE of the supply when it is not given.
+    """
     supply = spice.vdd()
     bits = [(band >> index) & 1 for index in range(3)]
     lines = [
@@ -140,7 +153,8 @@ def top_circuit(band, reference_delay, handover, stop, vctrl=None, force_vctrl=F
     # a 20 mV tank imbalance starts the oscillator; a larger one drives the coil's dc current far past
     # the tail's and the first cycles swing beyond the rails. the scl dividers start from a small
     # imbalance too, since a noiseless simulation would leave them balanced.
-    common = TANK_COMMON_SHARE * supply
+    if common is None:
+        common = TANK_COMMON_SHARE * supply
     initial = [f"v(xtop.vp)={common + 0.01:.4f}", f"v(xtop.vn)={common - 0.01:.4f}",
                "v(xtop.div2p)=1.45", "v(xtop.div2n)=1.25", "v(xtop.div4p)=1.7", "v(xtop.div4n)=1.5"]
     if vctrl is not None and not force_vctrl and not preset:
@@ -209,21 +223,6 @@ def preset_correction(band, vctrl, kv):
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled")
 
 
-def gap_fit(time_axis, vctrl, c1, start, stop, windows=GAP_WINDOWS):
-    """C1 less VCTRL extrapolated to time zero, and its time constant, from an exponential through the gap's
-    means over windows between start and stop."""
-    edges = np.linspace(start, stop, windows + 1)
-    centres = 0.5 * (edges[:-1] + edges[1:])
-    gaps = np.array([detector.window_mean(time_axis, c1, a, b) - detector.window_mean(time_axis, vctrl, a, b)
-                     for a, b in zip(edges[:-1], edges[1:])])
-    if not (np.all(gaps > 0) or np.all(gaps < 0)):
-        raise ValueError("the gap between C1 and VCTRL changes sign while it settles")
-    slope, intercept = np.polyfit(centres, np.log(np.abs(gaps)), 1)
-    if not slope < 0:
-        raise ValueError("the gap between C1 and VCTRL does not decay")
-    return float(np.sign(gaps[0]) * math.exp(intercept)), float(-1 / slope)
-
-
 def settled_offset(offsets, largest_ratio=0.8):
     """Where a sequence that approaches its limit geometrically ends, from its last three values (Aitken).
 
@@ -238,9 +237,9 @@ def settled_offset(offsets, largest_ratio=0.8):
     return float(values[-1] + last * ratio / (1 - ratio))
 
 
-def cycle_offsets(result, kv, cycles=3):
-    """Offset of the oscillator from 4.000 GHz over each of the last cycles reference cycles of a run, with Kv
-    times the gap from VCTRL to C1 added."""
+def cycle_offsets(result, kv, cycles=3, gate_share=GATE_SHARE):
+    """Offset of the oscillator from 4.000 GHz over each of the last cycles reference cycles of a run, with what
+    the gap from VCTRL to C1 and the varactor gates' bias will still move it by once they have settled."""
     time_axis = result["scale"]
     rising = measure.crossings(time_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
     offsets = []
@@ -251,42 +250,64 @@ def cycle_offsets(result, kv, cycles=3):
             raise spice.SimulationError(f"the oscillator made {inside.size} cycles in a reference cycle")
         gap = (detector.window_mean(time_axis, result[PROBES["vc_v"]], start, stop)
                - detector.window_mean(time_axis, result["v(xtop.vctrl)"], start, stop))
-        offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - TARGET_HZ + kv * gap)
+        gate = 0.5 * sum(detector.window_mean(time_axis, result[vector], start, stop) for vector in GATE_VECTORS)
+        offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - TARGET_HZ + kv * (gap + gate_share * gate))
     return offsets
 
 
-def locked_preset(band, vctrl, kv):
+def preset_jacobian(corner, kv, start, stop):
+    """Slopes of the settled offset and of the gap at the handover against the preset and the lift.
+
+    The lift is charge on VCTRL's own capacitance (C2 with the varactors, pumps and wire), which shares it with
+    C1 through R. The gap that it leaves decays with R and the two capacitances in series, and is read as a
+    mean from start to stop. C1 keeps the share of the lift that has crossed by then, and the offset is the
+    oscillator's at C1's level.
+    """
+    vctrl_c = corner.c2_f + corner.vctrl_capacitance_f
+    for name, value in (("R", corner.r_ohm), ("C1", corner.c1_f), ("VCTRL's capacitance", vctrl_c)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is {value}, not a positive value")
+    if not (math.isfinite(kv) and kv != 0):
+        raise ValueError(f"Kv {kv} is not a finite, nonzero gain")
+    if not 0 <= start < stop:
+        raise ValueError(f"the gap's window from {start} to {stop} s is empty")
+    share = vctrl_c / (corner.c1_f + vctrl_c)
+    tau = corner.r_ohm * corner.c1_f * share
+    decay = tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+    return np.array([[kv, kv * share * (1 - decay)], [0.0, -decay]])
+
+
+def locked_preset(corner):
     """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
     tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
 
     Without the lift VCTRL lies 7 to 8 mV under C1 at the handover, and its return, with a time constant
-    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The oscillator is still
-    speeding up at the handover at ss_hot by about 1.2 MHz even without the gap, so the offset is the
-    limit of the last three reference cycles' offsets rather than the last one's. The preset and the lift are
-    found together by Broyden's method on the settled offset and the gap at the handover. The first
-    Jacobian takes Kv for the preset, a share of Kv for the lift (its charge reaches C1 through R) and, for
-    the gap, the decay of the first run's gap, fitted as an exponential, back to time zero.
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The oscillator can still be
+    speeding up at the handover, so the offset is the limit of the last three reference cycles' offsets
+    rather than the last one's. The preset and the lift are found together by Broyden's method on the
+    settled offset and the gap at the handover, from the filter's and VCTRL's measured values.
     """
-    guess = np.array([vctrl, 0.0])
-    jacobian = None
+    extra = corner.extra
+    kv = extra["kv_hz_per_v"]
+    guess = np.array([extra["lock_vctrl_v"], 0.0])
     window = HANDOVER - REFERENCE_PERIOD / 4
     stop = HANDOVER + REFERENCE_PERIOD * 3 / 4
+    jacobian = preset_jacobian(corner, kv, window, stop)
     for attempt in range(LOCKED_STEPS):
         preset, lift = guess
-        start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]], band=band,
-                        reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift, c1=preset)
+        start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]] + GATE_VECTORS,
+                        band=extra["band"], reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift,
+                        c1=preset, common=extra["common_mode_v"])
         time_axis = start["scale"]
         gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
                - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
         offset = settled_offset(cycle_offsets(start, kv))
+        print(f"preset run {attempt}: preset {preset:.5f} V, lift {lift * 1e3:.2f} mV, offset {offset / 1e6:.3f} MHz, "
+              f"gap {gap * 1e3:.3f} mV")
         if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
             return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "start": start, "runs": attempt + 1}
         residual = np.array([offset, gap])
-        if jacobian is None:
-            _, tau = gap_fit(time_axis, start["v(xtop.vctrl)"], start[PROBES["vc_v"]], GAP_START, HANDOVER)
-            decay = math.exp(-0.5 * (window + time_axis[-1]) / tau)
-            jacobian = np.array([[kv, LIFT_SHARE * kv], [0.0, -decay]])
-        else:
+        if attempt:
             moved, change = guess - previous[0], residual - previous[1]
             jacobian += np.outer(change - jacobian @ moved, moved) / (moved @ moved)
         previous = (guess.copy(), residual)
@@ -440,6 +461,7 @@ def in_lock_figures(result, skew, handover, step_time, kv):
     miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
 
     response = errors[~before] - float(np.mean(held))
+    spread = baseline_spread(held)
     levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
                        for instant in instants])
     first = int(np.argmax(~before))
@@ -451,6 +473,9 @@ def in_lock_figures(result, skew, handover, step_time, kv):
         "transistor_error_ps": measure.largest_magnitude(held) * 1e12,
         "transistor_mean_error_ps": float(np.mean(held)) * 1e12,
         "transistor_span_ps": float(np.ptp(held)) * 1e12,
+        "baseline_cycles": BASELINE_CYCLES,
+        "baseline_span_ps": spread * 1e12,
+        "baseline_bound_ps": BASELINE_SHARE * abs(PHASE_STEP) * 1e12,
         "transistor_counted_cycles": counted.size - 1,
         "count_errors": miscounts,
         "correction_sign": sign,
@@ -464,6 +489,33 @@ def in_lock_figures(result, skew, handover, step_time, kv):
         "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
     }
     return figures, instants, errors, levels, response
+
+
+class BaselineError(RuntimeError):
+    pass
+
+
+def baseline_spread(errors, cycles=BASELINE_CYCLES):
+    """Largest less least of the last cycles errors before the step."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles or cycles < 2:
+        raise ValueError(f"the baseline needs {cycles} errors before the step, and at least two")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the errors before the step hold NaN or inf")
+    return float(np.ptp(errors[-cycles:]))
+
+
+def check_baseline(spread, step_s, share=BASELINE_SHARE):
+    """The bound on the baseline's spread; BaselineError when the spread is past it."""
+    if not (math.isfinite(spread) and spread >= 0):
+        raise ValueError(f"the baseline's spread {spread} is not a finite, non-negative time")
+    if not (math.isfinite(step_s) and step_s != 0):
+        raise ValueError(f"step {step_s} is not a finite, nonzero number")
+    bound = share * abs(step_s)
+    if spread > bound:
+        raise BaselineError(f"the error moves by {spread * 1e12:.2f} ps over the {BASELINE_CYCLES} cycles before "
+                            f"the step, more than {bound * 1e12:.2f} ps: the baseline has not settled")
+    return bound
 
 
 def cycle_means(result, starts):
@@ -550,7 +602,7 @@ def main():
     stages.close("settling")
 
     # preset, from whole-deck starts
-    locked = locked_preset(band, vctrl, kv)
+    locked = locked_preset(corner)
     preset, lift, start = locked["preset"], locked["lift"], locked["start"]
     amplitude, common = tank_level(start, HANDOVER - 2 * REFERENCE_PERIOD)
     print(f"vctrl_preset_v = {preset:.4f}")
@@ -570,7 +622,7 @@ def main():
     stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD
     result = run_top("transistor", stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]], band=band,
                      reference_delay=delay, handover=handover, vctrl=preset + lift, c1=preset, step_time=step_time,
-                     step_s=PHASE_STEP)
+                     step_s=PHASE_STEP, common=extra["common_mode_v"])
     stages.close("transistor")
 
     figures, instants, errors, levels, response = in_lock_figures(result, skew, handover, step_time, kv)
@@ -587,6 +639,7 @@ def main():
     write_records(folder, corner, instants, errors, levels, step_time, response, predicted)
     stages.close("figures")
     stages.report()
+    check_baseline(figures["baseline_span_ps"] * 1e-12, PHASE_STEP)
 
 
 def main_whole():
@@ -639,6 +692,6 @@ def main_whole():
 if __name__ == "__main__":
     try:
         main_whole() if "--whole" in sys.argv[1:] else main()
-    except (spice.SimulationError, model_bench.MeasurementError, ValueError) as error:
+    except (spice.SimulationError, model_bench.MeasurementError, BaselineError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -217,36 +218,109 @@ def test_correction_refuses_garbled_input(response, before, after, kv):
         loop_bench.correction_sign(response, before, after, kv)
 
 
-# gap between C1 and VCTRL after the tank's start
+# first Jacobian of the preset search
 
-def gap_record(origin=50e-3, tau=22e-9, stop=48e-9):
-    time = np.arange(0, stop, 5 * PS)
-    c1 = np.full_like(time, 0.917)
-    ripple = 2e-3 * np.sin(2 * np.pi * 8e9 * time)
-    return time, c1 - origin * np.exp(-time / tau) + ripple, c1
+def filter_corner(r=10e3, c1=30e-12, c2=0.8e-12, vctrl_c=1.4e-12):
+    return types.SimpleNamespace(r_ohm=r, c1_f=c1, c2_f=c2, vctrl_capacitance_f=vctrl_c)
 
 
-def test_gap_fit_of_a_known_exponential():
-    origin, tau = loop_bench.gap_fit(*gap_record(), 12e-9, 41e-9)
-    assert origin == pytest.approx(50e-3, rel=0.01, abs=0)
-    assert tau == pytest.approx(22e-9, rel=0.01, abs=0)
+def shared_lift(corner, lift, start, stop, step=1 * PS):
+    """C1 and VCTRL's own capacitance through R, VCTRL started lift above C1: the mean gap (C1 less VCTRL)
+    from start to stop, and C1's rise by the window's middle."""
+    vctrl_c = corner.c2_f + corner.vctrl_capacitance_f
+    c1, vctrl, gaps, rise = 0.0, lift, [], None
+    for time in np.arange(0, stop, step):
+        current = (vctrl - c1) / corner.r_ohm
+        c1 += current * step / corner.c1_f
+        vctrl -= current * step / vctrl_c
+        if time >= start:
+            gaps.append(c1 - vctrl)
+        if rise is None and time >= 0.5 * (start + stop):
+            rise = c1
+    return float(np.mean(gaps)), rise
 
 
-def test_gap_fit_of_vctrl_above_c1_is_negative():
-    time, vctrl, c1 = gap_record(origin=-20e-3, tau=40e-9)
-    origin, tau = loop_bench.gap_fit(time, vctrl, c1, 12e-9, 41e-9)
-    assert origin == pytest.approx(-20e-3, rel=0.01, abs=0)
-    assert tau == pytest.approx(40e-9, rel=0.01, abs=0)
+def test_jacobian_of_a_known_filter():
+    corner = filter_corner()
+    jacobian = loop_bench.preset_jacobian(corner, -580e6, 39e-9, 47e-9)
+    gap, _ = shared_lift(corner, 10e-3, 39e-9, 47e-9)
+    assert jacobian[1, 1] * 10e-3 == pytest.approx(gap, rel=2e-3, abs=0)
+    assert jacobian[1, 1] == pytest.approx(-0.1235, rel=1e-3, abs=0)
+    assert jacobian[0, 0] == -580e6
+    assert jacobian[1, 0] == 0
 
 
-def test_gap_fit_refuses_a_gap_that_changes_sign_or_grows():
-    time, vctrl, c1 = gap_record(origin=1e-4)
+def test_jacobian_lift_share_is_what_c1_keeps():
+    corner = filter_corner()
+    jacobian = loop_bench.preset_jacobian(corner, -580e6, 39e-9, 47e-9)
+    _, rise = shared_lift(corner, 10e-3, 39e-9, 47e-9)
+    # C1 keeps a fifteenth of the lift, less the part still in the gap
+    assert jacobian[0, 1] / -580e6 * 10e-3 == pytest.approx(rise, rel=0.02, abs=0)
+    assert 0.05 < jacobian[0, 1] / -580e6 < 0.07
+
+
+def test_jacobian_follows_r_and_the_capacitance_at_vctrl():
+    base = loop_bench.preset_jacobian(filter_corner(), -580e6, 39e-9, 47e-9)
+    slower = loop_bench.preset_jacobian(filter_corner(r=20e3), -580e6, 39e-9, 47e-9)
+    swapped = loop_bench.preset_jacobian(filter_corner(c1=1.4e-12, vctrl_c=30e-12), -580e6, 39e-9, 47e-9)
+    gap, _ = shared_lift(filter_corner(r=20e3), 10e-3, 39e-9, 47e-9)
+    assert slower[1, 1] * 10e-3 == pytest.approx(gap, rel=2e-3, abs=0)
+    assert slower[1, 1] < 2 * base[1, 1]
+    assert swapped[0, 1] / -580e6 > 0.5
+
+
+@pytest.mark.parametrize("corner, kv, start, stop", [
+    (filter_corner(r=-10e3), -580e6, 39e-9, 47e-9),
+    (filter_corner(c1=0.0), -580e6, 39e-9, 47e-9),
+    (filter_corner(vctrl_c=math.nan), -580e6, 39e-9, 47e-9),
+    (filter_corner(), 0.0, 39e-9, 47e-9),
+    (filter_corner(), math.nan, 39e-9, 47e-9),
+    (filter_corner(), -580e6, 47e-9, 39e-9),
+])
+def test_jacobian_refuses_garbled_input(corner, kv, start, stop):
     with pytest.raises(ValueError):
-        loop_bench.gap_fit(time, vctrl + 2e-4 * np.sign(time - 25e-9), c1, 12e-9, 41e-9)
+        loop_bench.preset_jacobian(corner, kv, start, stop)
+
+
+# settled baseline before the step
+
+def test_baseline_spread_reads_the_last_cycles_alone():
+    errors = np.array([9.0, 6.0, 4.0, 3.0, 2.2, 2.0, 2.1, 2.4, 2.3, 2.5]) * PS
+    assert loop_bench.baseline_spread(errors) == pytest.approx(0.5 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_spread(errors[::-1][:5]) == pytest.approx(0.5 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_spread(errors, cycles=6) == pytest.approx(0.5 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_spread(errors, cycles=8) == pytest.approx(2.0 * PS, rel=1e-9, abs=0)
+
+
+def test_baseline_within_a_tenth_of_the_step_passes():
+    assert loop_bench.check_baseline(0.9 * PS, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+    assert loop_bench.check_baseline(0.9 * PS, -10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+    assert loop_bench.check_baseline(0.0, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+
+
+def test_baseline_still_moving_fails():
+    with pytest.raises(loop_bench.BaselineError, match="has not settled"):
+        loop_bench.check_baseline(1.1 * PS, 10 * PS)
+    with pytest.raises(loop_bench.BaselineError):
+        loop_bench.check_baseline(0.6 * PS, 5 * PS)
+
+
+@pytest.mark.parametrize("errors, cycles", [
+    (np.array([1.0, 2.0, np.nan, 1.0, 2.0]) * PS, 5),
+    (np.array([1.0, 2.0, 1.0, 2.0]) * PS, 5),
+    (np.array([1.0, 2.0, 1.0, 2.0, 1.0]) * PS, 1),
+    (np.ones((5, 2)) * PS, 5),
+])
+def test_baseline_spread_refuses_garbled_input(errors, cycles):
     with pytest.raises(ValueError):
-        loop_bench.gap_fit(*gap_record(origin=1e-3, tau=-30e-9), 12e-9, 41e-9)
+        loop_bench.baseline_spread(errors, cycles)
+
+
+@pytest.mark.parametrize("spread, step", [(math.nan, 10 * PS), (-0.1 * PS, 10 * PS), (0.5 * PS, 0.0),
+                                          (0.5 * PS, math.inf)])
+def test_baseline_check_refuses_garbled_input(spread, step):
     with pytest.raises(ValueError):
-        loop_bench.gap_fit(time, vctrl, c1, 12e-9, 60e-9)
+        loop_bench.check_baseline(spread, step)
 
 
 # settled offset of the preset runs
@@ -269,3 +343,40 @@ def test_settled_offset_holds_a_sequence_that_does_not_settle():
 def test_settled_offset_refuses_garbled_input(values):
     with pytest.raises(ValueError):
         loop_bench.settled_offset(values)
+
+
+# offsets of the preset runs
+
+def start_record(frequency=4.0005e9, gap=2e-3, gates=(1e-3, 3e-3), stop=47e-9, step=5 * PS):
+    time = np.arange(0, stop + step / 2, step)
+    tank = 0.6 * np.sin(2 * np.pi * frequency * time)
+    c1 = np.full_like(time, 0.9)
+    return {"scale": time, "v(xtop.vp)": 0.9 + tank, "v(xtop.vn)": 0.9 - tank, "v(xtop.vctrl)": c1 - gap,
+            loop_bench.PROBES["vc_v"]: c1, "v(xtop.xvco.vg_p)": np.full_like(time, gates[0]),
+            "v(xtop.xvco.vg_n)": np.full_like(time, gates[1])}
+
+
+def test_offsets_add_the_gap_and_a_share_of_the_gates():
+    offsets = loop_bench.cycle_offsets(start_record(), -580e6)
+    # 0.5 MHz fast, VCTRL 2 mV under C1 and the gates 2 mV above VSS on average
+    expected = 0.5e6 - 580e6 * (2e-3 + 0.8 * 2e-3)
+    assert offsets == pytest.approx([expected] * 3, rel=0, abs=2e3)
+
+
+def test_offsets_follow_the_signs_of_the_gap_and_the_gates():
+    offsets = loop_bench.cycle_offsets(start_record(frequency=3.9995e9, gap=-1e-3, gates=(-2e-3, 0.0)), -580e6)
+    expected = -0.5e6 + 580e6 * (1e-3 + 0.8 * 1e-3)
+    assert offsets == pytest.approx([expected] * 3, rel=0, abs=2e3)
+    assert loop_bench.cycle_offsets(start_record(gates=(0.0, 0.0)), -580e6, gate_share=0.8) == pytest.approx(
+        [0.5e6 - 580e6 * 2e-3] * 3, rel=0, abs=2e3)
+
+
+def test_offsets_refuse_a_stopped_tank_or_a_missing_gate():
+    record = start_record()
+    record["v(xtop.vp)"] = record["v(xtop.vn)"].copy()
+    with pytest.raises(loop_bench.spice.SimulationError):
+        loop_bench.cycle_offsets(record, -580e6)
+    record = start_record()
+    del record["v(xtop.xvco.vg_n)"]
+    with pytest.raises(KeyError):
+        loop_bench.cycle_offsets(record, -580e6)
