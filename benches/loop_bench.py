@@ -248,9 +248,7 @@ def cycle_offsets(result, kv, cycles=3, gate_share=GATE_SHARE):
         inside = rising[(rising >= start) & (rising < stop)]
         if inside.size < 20:
             raise spice.SimulationError(f"the oscillator made {inside.size} cycles in a reference cycle")
-        gap = (detector.window_mean(time_axis, result[PROBES["vc_v"]], start, stop)
-               - detector.window_mean(time_axis, result["v(xtop.vctrl)"], start, stop))
-        gate = 0.5 * sum(detector.window_mean(time_axis, result[vector], start, stop) for vector in GATE_VECTORS)
+        gap, gate = handover_levels(result, start, stop)
         offsets.append((inside.size - 1) / (inside[-1] - inside[0]) - TARGET_HZ + kv * (gap + gate_share * gate))
     return offsets
 
@@ -277,15 +275,28 @@ def preset_jacobian(corner, kv, start, stop):
     return np.array([[kv, kv * share * (1 - decay)], [0.0, -decay]])
 
 
+def handover_levels(result, start, stop):
+    """C1 less VCTRL, and the varactor gates' mean bias, each as a mean from start to stop."""
+    time_axis = result["scale"]
+    gap = (detector.window_mean(time_axis, result[PROBES["vc_v"]], start, stop)
+           - detector.window_mean(time_axis, result["v(xtop.vctrl)"], start, stop))
+    gate = 0.5 * sum(detector.window_mean(time_axis, result[vector], start, stop) for vector in GATE_VECTORS)
+    return gap, gate
+
+
 def locked_preset(corner):
     """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
-    tank's start takes from it, so that VCTRL meets C1 at the handover and the loop starts in lock.
+    tank's start takes from it, so that the loop starts in lock and the oscillator holds its frequency
+    after the handover.
 
     Without the lift VCTRL lies 7 to 8 mV under C1 at the handover, and its return, with a time constant
-    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The oscillator can still be
-    speeding up at the handover, so the offset is the limit of the last three reference cycles' offsets
-    rather than the last one's. The preset and the lift are found together by Broyden's method on the
-    settled offset and the gap at the handover, from the filter's and VCTRL's measured values.
+    near 20 ns, speeds the oscillator enough to move the phase by about 10 ps. The varactor gates are still
+    returning to VSS at the handover, with a similar time constant, and alone would slow the oscillator by
+    up to 1 MHz while it gains some ps. VCTRL is therefore left above C1 by the gates' share of their bias,
+    so that the two returns cancel, and that effective gap is what the lift is found for. The oscillator can
+    still be settling at the handover, so the offset is the limit of the last three reference cycles'
+    offsets rather than the last one's. The preset and the lift are found together by Broyden's method on
+    the settled offset and the effective gap at the handover, from the filter's and VCTRL's measured values.
     """
     extra = corner.extra
     kv = extra["kv_hz_per_v"]
@@ -298,22 +309,26 @@ def locked_preset(corner):
         start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]] + GATE_VECTORS,
                         band=extra["band"], reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift,
                         c1=preset, common=extra["common_mode_v"])
-        time_axis = start["scale"]
-        gap = (detector.window_mean(time_axis, start[PROBES["vc_v"]], window, time_axis[-1])
-               - detector.window_mean(time_axis, start["v(xtop.vctrl)"], window, time_axis[-1]))
+        gap, gate = handover_levels(start, window, start["scale"][-1])
+        effective = gap + GATE_SHARE * gate
         offset = settled_offset(cycle_offsets(start, kv))
         print(f"preset run {attempt}: preset {preset:.5f} V, lift {lift * 1e3:.2f} mV, offset {offset / 1e6:.3f} MHz, "
-              f"gap {gap * 1e3:.3f} mV")
-        if abs(offset) < LOCKED_TOLERANCE_HZ and abs(gap) < GAP_TOLERANCE:
-            return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "start": start, "runs": attempt + 1}
-        residual = np.array([offset, gap])
+              f"gap {gap * 1e3:.3f} mV, gates {gate * 1e3:.3f} mV")
+        if abs(offset) < LOCKED_TOLERANCE_HZ and abs(effective) < GAP_TOLERANCE:
+            return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "gate": gate, "start": start,
+                    "runs": attempt + 1}
+        residual = np.array([offset, effective])
         if attempt:
             moved, change = guess - previous[0], residual - previous[1]
             jacobian += np.outer(change - jacobian @ moved, moved) / (moved @ moved)
         previous = (guess.copy(), residual)
         guess = guess - np.linalg.solve(jacobian, residual)
+        if not (0 < guess[0] < spice.vdd() and abs(guess[1]) < spice.vdd() / 4):
+            raise spice.SimulationError(f"the preset search left the control range (preset {guess[0]:.3f} V, lift "
+                                        f"{guess[1]:.3f} V) with the oscillator {offset / 1e6:.2f} MHz off")
     raise spice.SimulationError(f"the preset leaves the oscillator {offset / 1e6:.2f} MHz off once settled and "
-                                f"VCTRL {gap * 1e3:.2f} mV from C1 at the handover")
+                                f"VCTRL {effective * 1e3:.2f} mV from where its return cancels the gates' at the "
+                                f"handover")
 
 
 def spur_dbc(crossings, spur_hz=REFERENCE_HZ):
@@ -609,6 +624,7 @@ def main():
     print(f"vctrl_lift_mv = {lift * 1e3:.2f}")
     print(f"handover_offset_mhz = {locked['offset'] / 1e6:.3f}")
     print(f"handover_gap_mv = {locked['gap'] * 1e3:.2f}")
+    print(f"handover_gate_mv = {locked['gate'] * 1e3:.2f}")
     print(f"preset_runs = {locked['runs']}")
     print(f"tank_amplitude_v = {amplitude:.4f}")
     print(f"tank_common_v = {common:.4f}")

@@ -380,3 +380,48 @@ def test_offsets_refuse_a_stopped_tank_or_a_missing_gate():
     del record["v(xtop.xvco.vg_n)"]
     with pytest.raises(KeyError):
         loop_bench.cycle_offsets(record, -580e6)
+
+
+# preset search on a stand-in for the whole deck
+
+def linear_deck(kv_true=-600e6, lift_share=0.075, decay=0.17, draw=0.05, gate=2e-3, lock=0.80):
+    """A deck whose settled offset and gap at the handover are linear in preset and lift."""
+    calls = []
+
+    def run_top(name, stop, vectors, band, reference_delay, handover, vctrl, c1, common):
+        preset, lift = c1, vctrl - c1
+        offset = kv_true * (preset - lock) + kv_true * lift_share * (lift - draw)
+        gap = decay * (draw - lift)
+        calls.append((preset, lift))
+        record = start_record(frequency=4e9 + offset - (-580e6) * (gap + 0.8 * gate), gap=gap, gates=(gate, gate),
+                              stop=stop)
+        return record
+
+    return run_top, calls
+
+
+def preset_corner():
+    corner = filter_corner(r=11.8e3, c1=33.6e-12, c2=0.91e-12, vctrl_c=1.25e-12)
+    corner.extra = {"kv_hz_per_v": -580e6, "lock_vctrl_v": 0.81, "band": 6, "common_mode_v": 0.81}
+    return corner
+
+
+def test_preset_search_lands_the_effective_gap(monkeypatch):
+    run_top, calls = linear_deck()
+    monkeypatch.setattr(loop_bench, "run_top", run_top)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    locked = loop_bench.locked_preset(preset_corner())
+    assert locked["runs"] <= 3
+    assert abs(locked["offset"]) < loop_bench.LOCKED_TOLERANCE_HZ
+    # VCTRL is left above C1 by the gates' share, 1.6 mV, so that its return cancels theirs
+    assert locked["gap"] + 0.8 * locked["gate"] == pytest.approx(0, abs=loop_bench.GAP_TOLERANCE)
+    assert locked["gap"] == pytest.approx(-1.6e-3, abs=0.5e-3)
+    assert calls[0] == (0.81, 0.0)
+
+
+def test_preset_search_gives_up_on_a_deck_it_cannot_move(monkeypatch):
+    run_top, _ = linear_deck(kv_true=0.0, lift_share=0.0, decay=1e-9)
+    monkeypatch.setattr(loop_bench, "run_top", run_top)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    with pytest.raises(loop_bench.spice.SimulationError, match="left the control range"):
+        loop_bench.locked_preset(preset_corner())
