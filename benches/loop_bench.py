@@ -73,13 +73,13 @@ DECK_OPTIONS = "method=trap reltol=1e-4"
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
-# slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
 # the varactor gates are AC-coupled from the tank and held at VSS through 3.3 kohm, and the tank's start leaves
 # them some mV off it with a time constant of 13 to 19 ns. Their bias moves the oscillator by 0.81 of what
 # VCTRL does, the rest being VCTRL's body bias on the varactors (vco_lc at tt, 5 mV on either).
 GATE_VECTORS = ["v(xtop.xvco.vg_p)", "v(xtop.xvco.vg_n)"]
 GATE_SHARE = 0.8
 
+# slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
 PROBES = {
     "vc_v": "v(xtop.xfilter.vc)",
     "varactor_gate_v": "v(xtop.xvco.vg_p)",
@@ -284,6 +284,13 @@ def handover_levels(result, start, stop):
     return gap, gate
 
 
+def lock_delay(start, skew, aim, delay):
+    """Reference delay, within one tank period after REFERENCE_DELAY, that puts the first error after the
+    handover at aim, from a start run whose reference began at delay."""
+    placed = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, aim, delay)
+    return REFERENCE_DELAY + float(np.mod(placed - REFERENCE_DELAY, 1 / TARGET_HZ))
+
+
 def locked_preset(corner):
     """Whole-deck starts as in preset_correction, with VCTRL also started above C1 by the charge that the
     tank's start takes from it, so that the loop starts in lock and the oscillator holds its frequency
@@ -297,18 +304,25 @@ def locked_preset(corner):
     still be settling at the handover, so the offset is the limit of the last three reference cycles'
     offsets rather than the last one's. The preset and the lift are found together by Broyden's method on
     the settled offset and the effective gap at the handover, from the filter's and VCTRL's measured values.
+
+    The tank starts at the common mode that the model bench measured. From 0.52 of the supply it moved by up
+    to 75 mV as it settled, and the varactor gates and the sampler's coupling nodes carried that step for
+    100 ns and more. From the second run on the reference is placed as for the lock, from the run before:
+    the sampler's phase against the tank moves the oscillator by about 0.1 MHz and its settling as well.
     """
     extra = corner.extra
     kv = extra["kv_hz_per_v"]
     guess = np.array([extra["lock_vctrl_v"], 0.0])
+    delay = REFERENCE_DELAY
     window = HANDOVER - REFERENCE_PERIOD / 4
     stop = HANDOVER + REFERENCE_PERIOD * 3 / 4
     jacobian = preset_jacobian(corner, kv, window, stop)
     for attempt in range(LOCKED_STEPS):
         preset, lift = guess
         start = run_top(f"start_{attempt}", stop, vectors=TOP_VECTORS + [PROBES["vc_v"]] + GATE_VECTORS,
-                        band=extra["band"], reference_delay=REFERENCE_DELAY, handover=None, vctrl=preset + lift,
+                        band=extra["band"], reference_delay=delay, handover=None, vctrl=preset + lift,
                         c1=preset, common=extra["common_mode_v"])
+        placed = lock_delay(start, extra["sample_skew_s"], extra["detector_zero_s"], delay)
         gap, gate = handover_levels(start, window, start["scale"][-1])
         effective = gap + GATE_SHARE * gate
         offset = settled_offset(cycle_offsets(start, kv))
@@ -316,7 +330,8 @@ def locked_preset(corner):
               f"gap {gap * 1e3:.3f} mV, gates {gate * 1e3:.3f} mV")
         if abs(offset) < LOCKED_TOLERANCE_HZ and abs(effective) < GAP_TOLERANCE:
             return {"preset": preset, "lift": lift, "offset": offset, "gap": gap, "gate": gate, "start": start,
-                    "runs": attempt + 1}
+                    "runs": attempt + 1, "delay": placed}
+        delay = placed
         residual = np.array([offset, effective])
         if attempt:
             moved, change = guess - previous[0], residual - previous[1]
@@ -632,7 +647,7 @@ def main():
 
     # whole deck started in lock, at the pump's zero. the settling run's last cycles still creep towards
     # their final error by a few hundredths of a ps a cycle, so its mean there is not used.
-    delay = placed_delay(*errors_at_edges(start, skew, "xtop."), HANDOVER, extra["detector_zero_s"])
+    delay = locked["delay"]
     handover = HANDOVER + delay - REFERENCE_DELAY
     step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
     stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD

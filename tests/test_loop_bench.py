@@ -347,13 +347,14 @@ def test_settled_offset_refuses_garbled_input(values):
 
 # offsets of the preset runs
 
-def start_record(frequency=4.0005e9, gap=2e-3, gates=(1e-3, 3e-3), stop=47e-9, step=5 * PS):
+def start_record(frequency=4.0005e9, gap=2e-3, gates=(1e-3, 3e-3), stop=47e-9, step=5 * PS, delay=1e-9):
     time = np.arange(0, stop + step / 2, step)
     tank = 0.6 * np.sin(2 * np.pi * frequency * time)
     c1 = np.full_like(time, 0.9)
+    clock = 0.9 + 0.9 * np.tanh(20 * np.sin(2 * np.pi * 125e6 * (time - delay)))
     return {"scale": time, "v(xtop.vp)": 0.9 + tank, "v(xtop.vn)": 0.9 - tank, "v(xtop.vctrl)": c1 - gap,
             loop_bench.PROBES["vc_v"]: c1, "v(xtop.xvco.vg_p)": np.full_like(time, gates[0]),
-            "v(xtop.xvco.vg_n)": np.full_like(time, gates[1])}
+            "v(xtop.xvco.vg_n)": np.full_like(time, gates[1]), "v(xtop.clk)": clock}
 
 
 def test_offsets_add_the_gap_and_a_share_of_the_gates():
@@ -394,7 +395,7 @@ def linear_deck(kv_true=-600e6, lift_share=0.075, decay=0.17, draw=0.05, gate=2e
         gap = decay * (draw - lift)
         calls.append((preset, lift))
         record = start_record(frequency=4e9 + offset - (-580e6) * (gap + 0.8 * gate), gap=gap, gates=(gate, gate),
-                              stop=stop)
+                              stop=stop, delay=reference_delay)
         return record
 
     return run_top, calls
@@ -402,7 +403,8 @@ def linear_deck(kv_true=-600e6, lift_share=0.075, decay=0.17, draw=0.05, gate=2e
 
 def preset_corner():
     corner = filter_corner(r=11.8e3, c1=33.6e-12, c2=0.91e-12, vctrl_c=1.25e-12)
-    corner.extra = {"kv_hz_per_v": -580e6, "lock_vctrl_v": 0.81, "band": 6, "common_mode_v": 0.81}
+    corner.extra = {"kv_hz_per_v": -580e6, "lock_vctrl_v": 0.81, "band": 6, "common_mode_v": 0.81,
+                    "sample_skew_s": -20 * PS, "detector_zero_s": 2.5 * PS}
     return corner
 
 
@@ -417,6 +419,7 @@ def test_preset_search_lands_the_effective_gap(monkeypatch):
     assert locked["gap"] + 0.8 * locked["gate"] == pytest.approx(0, abs=loop_bench.GAP_TOLERANCE)
     assert locked["gap"] == pytest.approx(-1.6e-3, abs=0.5e-3)
     assert calls[0] == (0.81, 0.0)
+    assert 1e-9 <= locked["delay"] < 1e-9 + 250 * PS
 
 
 def test_preset_search_gives_up_on_a_deck_it_cannot_move(monkeypatch):
@@ -425,3 +428,16 @@ def test_preset_search_gives_up_on_a_deck_it_cannot_move(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     with pytest.raises(loop_bench.spice.SimulationError, match="left the control range"):
         loop_bench.locked_preset(preset_corner())
+
+
+@pytest.mark.parametrize("start_delay", [1e-9, 1.17e-9])
+def test_lock_delay_puts_the_first_error_on_the_aim(monkeypatch, start_delay):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    skew, aim = -14 * PS, 2.5 * PS
+    record = start_record(frequency=4e9, stop=60e-9, delay=start_delay)
+    placed = loop_bench.lock_delay(record, skew, aim, start_delay)
+    assert 1e-9 <= placed < 1e-9 + 250 * PS
+    instants, errors = loop_bench.errors_at_edges(start_record(frequency=4e9, stop=60e-9, delay=placed), skew,
+                                                  "xtop.")
+    handover = loop_bench.HANDOVER + placed - loop_bench.REFERENCE_DELAY
+    assert errors[instants > handover][0] == pytest.approx(aim, rel=0, abs=0.05 * PS)
