@@ -73,11 +73,14 @@ DECK_OPTIONS = "method=trap reltol=1e-4"
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
-# the varactor gates are AC-coupled from the tank and held at VSS through 3.3 kohm, and the tank's start leaves
-# them some mV off it with a time constant of 13 to 19 ns. Their bias moves the oscillator by 0.81 of what
-# VCTRL does, the rest being VCTRL's body bias on the varactors (vco_lc at tt, 5 mV on either).
+# the varactor gates are AC-coupled from the tank through 2.4 pF and held at VSS through 3.3 kohm (vco_lc), and
+# the tank's start leaves them some mV off it with a time constant of 13 to 19 ns. Their bias moves the
+# oscillator by 0.81 of what VCTRL does, the rest being VCTRL's body bias on the varactors (vco_lc at tt, 5 mV
+# on either).
 GATE_VECTORS = ["v(xtop.xvco.vg_p)", "v(xtop.xvco.vg_n)"]
 GATE_SHARE = 0.8
+GATE_OHMS = 3.3e3
+GATE_COUPLING_F = 2.4e-12
 
 # slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
 PROBES = {
@@ -254,12 +257,13 @@ def cycle_offsets(result, kv, cycles=3, gate_share=GATE_SHARE):
 
 
 def preset_jacobian(corner, kv, start, stop):
-    """Slopes of the settled offset and of the gap at the handover against the preset and the lift.
+    """Slopes of the settled offset and of the effective gap at the handover against the preset and the lift.
 
     The lift is charge on VCTRL's own capacitance (C2 with the varactors, pumps and wire), which shares it with
     C1 through R. The gap that it leaves decays with R and the two capacitances in series, and is read as a
     mean from start to stop. C1 keeps the share of the lift that has crossed by then, and the offset is the
-    oscillator's at C1's level.
+    oscillator's at C1's level. As VCTRL falls, each varactor pulls its gate down through its own capacitance
+    against the gate's feed resistor and coupling capacitor, which adds the gates' share to the effective gap.
     """
     vctrl_c = corner.c2_f + corner.vctrl_capacitance_f
     for name, value in (("R", corner.r_ohm), ("C1", corner.c1_f), ("VCTRL's capacitance", vctrl_c)):
@@ -271,8 +275,18 @@ def preset_jacobian(corner, kv, start, stop):
         raise ValueError(f"the gap's window from {start} to {stop} s is empty")
     share = vctrl_c / (corner.c1_f + vctrl_c)
     tau = corner.r_ohm * corner.c1_f * share
-    decay = tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
-    return np.array([[kv, kv * share * (1 - decay)], [0.0, -decay]])
+
+    def mean_decay(constant):
+        return constant / (stop - start) * (math.exp(-start / constant) - math.exp(-stop / constant))
+
+    decay = mean_decay(tau)
+    varactor_c = 0.5 * corner.vctrl_capacitance_f
+    gate_tau = GATE_OHMS * (GATE_COUPLING_F + varactor_c)
+    # VCTRL falls by the lift less C1's share of it
+    gate = 0.0
+    if gate_tau != tau:
+        gate = -(1 - share) * GATE_OHMS * varactor_c / (tau - gate_tau) * (decay - mean_decay(gate_tau))
+    return np.array([[kv, kv * share * (1 - decay)], [0.0, -decay + GATE_SHARE * gate]])
 
 
 def handover_levels(result, start, stop):

@@ -1,10 +1,12 @@
 .subckt sspd VP VN CLK CLKB HP HN VDD VSS
 
 * sampler bias, vdd/4 from four matched segments
-xrb1 VDD nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=64 $ 65 k segments, 7 ua divider
-xrb2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=64
-xrb3 nb2 NB VSS sky130_fd_pr__res_high_po w=0.35 l=64
-xrb4 NB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64
+* 5 k segments, 90 ua. the four coupling resistors share nb's source resistance, which sets how fast their
+* nodes recover from the tank's start; with 65 k segments it took about 120 ns instead of 50
+xrb1 VDD nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xrb2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xrb3 nb2 NB VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xrb4 NB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4
 xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff keeps the bias quiet against kickback
 
 * ac coupling onto the bias

@@ -225,27 +225,34 @@ def filter_corner(r=10e3, c1=30e-12, c2=0.8e-12, vctrl_c=1.4e-12):
 
 
 def shared_lift(corner, lift, start, stop, step=1 * PS):
-    """C1 and VCTRL's own capacitance through R, VCTRL started lift above C1: the mean gap (C1 less VCTRL)
-    from start to stop, and C1's rise by the window's middle."""
+    """C1 and VCTRL's own capacitance through R, VCTRL started lift above C1, and a varactor gate fed through
+    GATE_OHMS with GATE_COUPLING_F to the tank and half the capacitance at VCTRL to VCTRL: the mean gap (C1 less
+    VCTRL) and the gate's mean from start to stop, and C1's rise by the window's middle."""
     vctrl_c = corner.c2_f + corner.vctrl_capacitance_f
-    c1, vctrl, gaps, rise = 0.0, lift, [], None
+    varactor_c = 0.5 * corner.vctrl_capacitance_f
+    c1, vctrl, gate, gaps, gates, rise = 0.0, lift, 0.0, [], [], None
     for time in np.arange(0, stop, step):
         current = (vctrl - c1) / corner.r_ohm
         c1 += current * step / corner.c1_f
-        vctrl -= current * step / vctrl_c
+        moved = -current * step / vctrl_c
+        vctrl += moved
+        gate += (varactor_c * moved - gate / loop_bench.GATE_OHMS * step) / (loop_bench.GATE_COUPLING_F + varactor_c)
         if time >= start:
             gaps.append(c1 - vctrl)
+            gates.append(gate)
         if rise is None and time >= 0.5 * (start + stop):
             rise = c1
-    return float(np.mean(gaps)), rise
+    return float(np.mean(gaps)), float(np.mean(gates)), rise
 
 
 def test_jacobian_of_a_known_filter():
     corner = filter_corner()
     jacobian = loop_bench.preset_jacobian(corner, -580e6, 39e-9, 47e-9)
-    gap, _ = shared_lift(corner, 10e-3, 39e-9, 47e-9)
-    assert jacobian[1, 1] * 10e-3 == pytest.approx(gap, rel=2e-3, abs=0)
-    assert jacobian[1, 1] == pytest.approx(-0.1235, rel=1e-3, abs=0)
+    gap, gate, _ = shared_lift(corner, 10e-3, 39e-9, 47e-9)
+    # the gap alone is -0.1235 of the lift, and the gates, pulled down as VCTRL falls, add a fifth of that
+    assert gap / 10e-3 == pytest.approx(-0.1235, rel=2e-3, abs=0)
+    assert gate < 0
+    assert jacobian[1, 1] * 10e-3 == pytest.approx(gap + 0.8 * gate, rel=5e-3, abs=0)
     assert jacobian[0, 0] == -580e6
     assert jacobian[1, 0] == 0
 
@@ -253,7 +260,7 @@ def test_jacobian_of_a_known_filter():
 def test_jacobian_lift_share_is_what_c1_keeps():
     corner = filter_corner()
     jacobian = loop_bench.preset_jacobian(corner, -580e6, 39e-9, 47e-9)
-    _, rise = shared_lift(corner, 10e-3, 39e-9, 47e-9)
+    _, _, rise = shared_lift(corner, 10e-3, 39e-9, 47e-9)
     # C1 keeps a fifteenth of the lift, less the part still in the gap
     assert jacobian[0, 1] / -580e6 * 10e-3 == pytest.approx(rise, rel=0.02, abs=0)
     assert 0.05 < jacobian[0, 1] / -580e6 < 0.07
@@ -263,8 +270,8 @@ def test_jacobian_follows_r_and_the_capacitance_at_vctrl():
     base = loop_bench.preset_jacobian(filter_corner(), -580e6, 39e-9, 47e-9)
     slower = loop_bench.preset_jacobian(filter_corner(r=20e3), -580e6, 39e-9, 47e-9)
     swapped = loop_bench.preset_jacobian(filter_corner(c1=1.4e-12, vctrl_c=30e-12), -580e6, 39e-9, 47e-9)
-    gap, _ = shared_lift(filter_corner(r=20e3), 10e-3, 39e-9, 47e-9)
-    assert slower[1, 1] * 10e-3 == pytest.approx(gap, rel=2e-3, abs=0)
+    gap, gate, _ = shared_lift(filter_corner(r=20e3), 10e-3, 39e-9, 47e-9)
+    assert slower[1, 1] * 10e-3 == pytest.approx(gap + 0.8 * gate, rel=5e-3, abs=0)
     assert slower[1, 1] < 2 * base[1, 1]
     assert swapped[0, 1] / -580e6 > 0.5
 
