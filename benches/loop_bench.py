@@ -54,10 +54,11 @@ STEP_RESPONSE_CYCLES = 24
 CORRECTION_CYCLES = 3
 TREND_CYCLES = 4
 
-# settled baseline: the error over the last cycles before the step must hold within a share of the step. The
-# model, started at the preset's tolerances (0.1 MHz, 0.5 mV), moves by up to 2.2 ps over the first five
-# cycles after the handover and by under 0.4 ps over the next five, while a slow node still recovering from
-# the tank's start carries the error on through the step's response, several times its spread here.
+# settled baseline: the error over the last cycles before the step must hold within a share of the step, and
+# the step's response is taken from its mean. The model, started at the preset's tolerances (0.1 MHz, 0.5 mV),
+# moves by up to 2.4 ps over the first five cycles after the handover and by under 0.7 ps over the next five,
+# while a slow node still recovering from the tank's start carries the error on through the step's response,
+# several times its spread here.
 BASELINE_CYCLES = 5
 BASELINE_SHARE = 0.1
 
@@ -504,8 +505,8 @@ def in_lock_figures(result, skew, handover, step_time, kv):
     counted = instants[instants + REFERENCE_PERIOD / 2 < time_axis[-1]]
     miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
 
-    response = errors[~before] - float(np.mean(held))
-    spread = baseline_spread(held)
+    spread, level = baseline_spread(held), baseline_level(held)
+    response = errors[~before] - level
     levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
                        for instant in instants])
     first = int(np.argmax(~before))
@@ -519,6 +520,7 @@ def in_lock_figures(result, skew, handover, step_time, kv):
         "transistor_span_ps": float(np.ptp(held)) * 1e12,
         "baseline_cycles": BASELINE_CYCLES,
         "baseline_span_ps": spread * 1e12,
+        "baseline_level_ps": level * 1e12,
         "baseline_bound_ps": BASELINE_SHARE * abs(PHASE_STEP) * 1e12,
         "transistor_counted_cycles": counted.size - 1,
         "count_errors": miscounts,
@@ -547,6 +549,12 @@ def baseline_spread(errors, cycles=BASELINE_CYCLES):
     if not np.all(np.isfinite(errors)):
         raise ValueError("the errors before the step hold NaN or inf")
     return float(np.ptp(errors[-cycles:]))
+
+
+def baseline_level(errors, cycles=BASELINE_CYCLES):
+    """Mean of the last cycles errors before the step."""
+    baseline_spread(errors, cycles)
+    return float(np.mean(np.asarray(errors, dtype=float)[-cycles:]))
 
 
 def check_baseline(spread, step_s, share=BASELINE_SHARE):

@@ -448,3 +448,14 @@ def test_lock_delay_puts_the_first_error_on_the_aim(monkeypatch, start_delay):
                                                   "xtop.")
     handover = loop_bench.HANDOVER + placed - loop_bench.REFERENCE_DELAY
     assert errors[instants > handover][0] == pytest.approx(aim, rel=0, abs=0.05 * PS)
+
+
+def test_baseline_level_is_the_mean_of_the_last_cycles():
+    errors = np.array([9.0, 6.0, 4.0, 3.0, 2.2, 2.0, 2.1, 2.4, 2.3, 2.5]) * PS
+    assert loop_bench.baseline_level(errors) == pytest.approx(2.26 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_level(errors[::-1][:5]) == pytest.approx(2.26 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_level(errors, cycles=10) == pytest.approx(3.55 * PS, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        loop_bench.baseline_level(errors[:4])
+    with pytest.raises(ValueError):
+        loop_bench.baseline_level(np.append(errors, np.nan))
