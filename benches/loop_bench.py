@@ -642,7 +642,7 @@ def main():
     stages = Stages()
     corner = measure_blocks()
     extra = corner.extra
-    band, vctrl, kv, skew = extra["band"], extra["lock_vctrl_v"], extra["kv_hz_per_v"], extra["sample_skew_s"]
+    band, kv, skew = extra["band"], extra["kv_hz_per_v"], extra["sample_skew_s"]
     stages.close("corner")
 
     # settling run, behavioural oscillator and dividers, started 55 ps late
