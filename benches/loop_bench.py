@@ -729,12 +729,19 @@ def main_whole():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
-    # model against transistors, edge by edge after the step
+    # model against transistors, edge by edge after the step, and over the pull-in from the start error
     predicted = model.step_response(corner, PHASE_STEP, response.size, relative=True)
     print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
+    pulled = errors[instants < step_time]
+    pull_model = model.pull_in(corner, float(pulled[0]), pulled.size)
+    print(f"pull_in_error_ps = {float(np.max(np.abs(pull_model - pulled))) * 1e12:.4f}")
+    print(f"pull_in_model_error_pct = {model_error_pct(pull_model, pulled, float(pulled[0])):.2f}")
     stages.close("model")
 
     write_records(folder, corner, instants, errors, levels, step_time, response, predicted)
+    write_table(folder / "pull_in.csv", ["edge", "time_s", "phase_error_s", "model_s"],
+                [[index, f"{t:.6e}", f"{e:.6e}", f"{m:.6e}"] for index, (t, e, m) in
+                 enumerate(zip(instants, pulled, pull_model))])
     starts = REFERENCE_DELAY + np.arange(int((stop - REFERENCE_DELAY) / REFERENCE_PERIOD) - 1) * REFERENCE_PERIOD
     write_table(folder / "lock_nodes.csv", ["start_s", "frequency_hz", "vctrl_v"] + list(PROBES),
                 [[f"{value:.6e}" for value in row] for row in cycle_means(result, starts)])

@@ -35,9 +35,13 @@ capacitor named C1:
 that section (160 MHz/V, 1 mA, N = 1036, 87 pF, 4.2 kohm and 1450 pF) gives a damping of 0.965 and a
 natural frequency of 50.4 kHz, which ``tests/test_model_linear.py`` checks.
 
-The bandwidth row is taken at the fitted gain and at 0.73 and 1.37 times it. The bandwidth reported is the
-one of the three with the least margin inside 3 to 6 MHz, and the peaking is the largest of the three.
-``centred_gain`` gives the scale of the fitted gain that leaves equal margins at both ends.
+C2 in these equations is the filter's own capacitor plus the rest of the capacitance on VCTRL
+(``vctrl_capacitance_f``): the varactors with the tank running, read by the model bench from a slow ramp of
+VCTRL at the lock band and voltage, and the pumps' outputs and wire, read from their admittance near the
+loop band. The varactors add 1.29 to 1.33 pF to the filter's 1.2 pF at the lock point, so they are not a
+small correction. The linear figures are printed beside the rows (``linear_bandwidth_mhz`` and
+``linear_peaking_db``), and ``centred_gain`` gives the scale of the fitted gain that leaves equal margins at
+both ends of the gain window.
 
 Discrete-time loop
 ------------------
@@ -59,7 +63,7 @@ sum m and the difference d = VCTRL - V(C1) obey
    d(t) = d_\infty + (d_0 - d_\infty)\, e^{-t/\tau_p}, \qquad
    d_\infty = \frac{I R C_1}{C_1 + C_2}, \qquad \tau_p = \frac{R C_1 C_2}{C_1 + C_2}
 
-with VCTRL = m + d C1 / (C1 + C2). The tank's cycles over the interval are its length times the tuning
+with VCTRL = m + d C1 / (C1 + C2), C2 again including the capacitance on VCTRL. The tank's cycles over the interval are its length times the tuning
 table's frequency at the interval's mean VCTRL, which is exact to first order in the change of Kv. The phase
 error is the time from the sampling instant to the nearest rising crossing of the tank, positive when the
 tank is late, and it wraps over one VCO period. PRESET pulls VCTRL and C1's node to VSEARCH with the
@@ -68,9 +72,21 @@ corner's preset time constant. While both pumps are off, VCTRL holds on C1, less
 The tuning table is linear between its points and flat beyond them. The two-edge count of CLK_FB2 in a
 window is the number of FB125 rising edges in it, which reads 128 at 4.000 GHz over 64 CLK_REF2 cycles.
 
-The discrete loop's own bandwidth and peaking, from its response to a 0.1 ps step taken relative to the
-settled error, are printed beside the linear figures. They include the sampling and the pulse's delay,
-which the continuous form leaves out, and read 6 to 8% above the linear bandwidth on the measured corners.
+The sampler's coupling capacitors carry part of each held value into the next cycle. The model keeps that
+memory as a charge added to the characteristic's: each reference cycle keeps ``memory_decay`` of it and
+adds ``memory_share`` of the change of the characteristic's charge since the cycle before, with the
+opposite sign. Without a reference edge the memory decays by the same factor for each reference period.
+The model bench fits both to the characteristic sweep, whose dense points run up to the lock point and
+down from 10 ps (a decay of about 0.91 a cycle and a share of 0.10 to 0.13 at the three corners), and
+takes the memory off every point of the characteristic that the model uses.
+
+The bandwidth and peaking rows come from the discrete loop's response to a 0.1 ps step taken relative to
+the settled error, which includes the sampling, the pulse's delay and the memory. Each row is the worst
+over five cases: the fitted gain and 0.73 and 1.37 times it, and the loop locked at each end of the
+calibration's lock window (the band that the search keeps, moved to meet 4.000 GHz there, with the Kv, the
+tank's amplitude and the capacitance on VCTRL that the model bench measures at that voltage). The
+bandwidth is the one with the least margin inside 3 to 6 MHz and the peaking the largest, and the model
+bench prints every case's figures.
 
 ``step_response`` starts from lock and delays every reference edge from the step on by the step, so its
 first phase error lies one step below the lock point. ``pull_in`` starts the sub-sampling path from the
@@ -156,8 +172,8 @@ drawn area by a layout factor. The coil is added as given.
      - 3.0
 
 The command line takes 0.04 mm2 for a 1.6 nH differential coil of about 200 um across until one is drawn.
-On the netlists in ``circuits/`` the estimate is 0.126 mm2: 0.059 mm2 of transistors, 0.026 mm2 of MIM
-(15,000 um2 of it drawn in the loop filter), 0.002 mm2 of resistors and the coil.
+On the netlists in ``circuits/`` the estimate is 0.174 mm2: 0.094 mm2 of transistors, 0.038 mm2 of MIM
+(24,000 um2 of it drawn in the loop filter), 0.002 mm2 of resistors and the coil.
 
 Running it
 ----------
@@ -193,6 +209,9 @@ Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
    * - peaking at the same gains, discrete (dB)
      - 1.22, 0.98, 0.78
      - 1.23, 0.98, 0.78
+   * - bandwidth locked at 0.58 and 0.94 V, the lock window's ends, discrete (MHz)
+     - 4.24, 5.43
+     - 4.22, 5.41
    * - phase margin at the fitted gain (degrees)
      - 71.7
      - 71.7
@@ -200,17 +219,17 @@ Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
      - 0.898
      - 0.908
    * - VCTRL at the first search window (V)
-     - 0.8449
-     - 0.8449
+     - 0.8500
+     - 0.8500
    * - handover (us)
-     - 6.080
-     - 6.080
+     - 6.416
+     - 6.416
    * - cold start (us)
-     - 6.880
-     - 7.624
+     - 6.960
+     - 7.672
    * - relock after 2 us (us)
-     - 0.688
-     - 1.392
+     - 0.672
+     - 1.376
    * - linear range (ps)
      - -32.1 to 32.1
      - -4.55 to 4.55
