@@ -144,7 +144,7 @@ ff_cold     1.035 V   140.7 ns       150.4 ns       138.3 ns       147.4 ns     
 
 From 0 V the cold corners, where VSEARCH is highest, are the slowest, since VSEARCH's source then charges
 the 48 pF of C1 through a larger step. Every run took about 1 s of CPU. The first search window is requested
-528 ns after PRESET.
+368 ns after PRESET, 1.4 times the slowest settling within 5 mV.
 
 Loop
 ~~~~

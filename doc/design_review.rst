@@ -178,7 +178,7 @@ loop's lock waveforms and the others by recomputing them.
        counts with VCTRL some 0.2 to 0.3 V below VSEARCH.
      - medium
      - C1 is preset through its own transmission gate, and the VSEARCH source is stronger. The search
-       waits 30 CLK_REF2 cycles after PRESET, so its first window is requested 528 ns after PRESET, against
+       waits 20 CLK_REF2 cycles after PRESET, so its first window is requested 368 ns after PRESET, against
        at most 263.2 ns for C1 and 278.4 ns for VCTRL to settle within 5 mV and 1 mV at any crossing.
      - The model bench's ``preset_error_mv`` at the first window and the model's cold start, which includes
        the preset's settling, and the preset bench at the crossings (``doc/crossings.rst``).
@@ -247,15 +247,20 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - high
      - Fit C2 from VCTRL's admittance with the oscillator running, put the detector's memory into the model,
        take the rows from the discrete loop, and re-set the filter on that model.
-     - ``model_agreement`` (missed, pending). The rest is not built yet: ``model_transistor_loop`` in
-       ``signoff/pending``.
+     - The model bench's ``vctrl_capacitance_pf``, ``memory_decay`` and ``memory_share`` at each corner,
+       the rows ``bandwidth`` and ``peaking`` from the discrete loop with the linear figures beside them,
+       the filter re-set to 9.77 kohm, 48 pF and 1.2 pF, and ``model_agreement`` (met at tt and ff_cold,
+       missed at ss_hot and pending), all in the CI run of the commit that landed them (README).
    * - DR20
      - The bandwidth rows are the worst over a fixed 0.73 to 1.37 times each corner's fitted gain, while the
        spreads that the loop meets (Kv over the lock voltages that drift and quantisation allow, the
        reference's duty cycle) are not measured.
      - high
      - The gain window becomes the measured spread within the corner, with the reference at 45 and 55% duty.
-     - Not built yet: ``measured_gain_window`` in ``signoff/pending``.
+     - In part: the rows also take the loop locked at each end of the calibration's lock window, with Kv,
+       amplitude and capacitance at VCTRL measured there (model bench, ``window_low_*`` and
+       ``window_high_*``). The drift and duty-cycle cases are not built yet: ``measured_gain_window`` in
+       ``signoff/pending``.
    * - DR21
      - The pump's output copies leave its zero 3.2 to 13.5 ps from the sampling instant in nine of ten
        mismatch samples at tt and near 21 ps in the tenth, so some parts miss the 10 ps lock row.
@@ -302,7 +307,9 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        amplitude come from a bias that the chip does not have.
      - medium
      - Every bench biases its blocks from ``bias``, as ``lulsa_top`` does.
-     - Not built yet: ``benches_on_bias`` in ``signoff/pending``.
+     - Every bench deck takes its bias currents and VSEARCH from ``bias`` (``benches/bias_block.py``), with a
+       copy of the consumer's input diode on each output whose block a deck leaves out; the vco, bands,
+       divider, detector, model and loop benches in the CI run of the commit that landed it (README).
    * - DR27
      - No transistor run shows the helper acquiring and the handover's switching, since the loop bench ties
        FLL_EN low and starts from a tuned preset.

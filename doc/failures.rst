@@ -536,6 +536,39 @@ Model agreement after the step in lock (model_agreement)
    the drift above dominates. This fits the varactor capacitance at VCTRL and the sampler's memory, which
    the model leaves out. The row stays open.
 
+Filter re-set without the start's transients counted (model_agreement, attempt on the re-set filter)
+   With the model given the capacitance at VCTRL and the sampler's memory and the filter re-set on it, the
+   transistor run gave a model agreement of 13.67% at tt, 302.4% at ss_hot and 74.4% at ff_cold
+   (``signoff sim`` of the loop bench on the three corners). At ff_cold the error still rose by about
+   0.4 ps a cycle through the ten cycles before the step, from 2.4 to 6.3 ps, and the step's response
+   carried that ramp on, and at ss_hot the drift above remained. The baseline was not settled, and the
+   comparison read the ramp as the model's miss.
+
+Preset that left out the varactor gates and the tank's common mode
+   The preset search balanced VCTRL against C1 alone. The varactor gates, AC-coupled from the tank and
+   held at VSS through 3.3 kohm, are left some mV off by the tank's start and return with a time constant
+   of 13 to 19 ns, and they move the oscillator by about 0.8 of what VCTRL does, so the oscillator slowed
+   by up to 1 MHz after the handover. The tank also started at 0.52 of the supply, moved by up to 75 mV as
+   it settled, and the gates and the sampler's coupling nodes carried that step for 100 ns and more. VCTRL
+   is now left above C1 by the gates' share of their bias so that the two returns cancel, the tank starts
+   at the common mode that the bench measured, and from the second start run on the reference is placed as
+   for the lock, since the sampler's phase against the tank moves the oscillator by about 0.1 MHz. The
+   first Jacobian comes from R, C1, C2 and the capacitance at VCTRL instead of the decay of the first run's
+   gap, which had been about two times off, and the search takes 2 to 3 start runs at the three corners
+   instead of 3 to 5. On these starts the model agreement read 36.4% at ss_hot and 7.8% at ff_cold.
+
+Sampler's bias too soft for the tank's start (transistor_drift_ss_hot)
+   The sampler's four coupling resistors share the bias node NB, whose divider of four 65 kohm segments
+   let the tank's start pull it down by about 16 mV and recover over 120 ns or more, and at ss_hot the
+   oscillator followed it for some 300 ns. The divider is now four 5 kohm segments (90 uA), and the
+   coupling nodes recover in about 50 ns. The error before the step at ss_hot fell from 7.56 to 2.69 ps,
+   the periodic jitter there from 7.32 to 1.13 ps, and the model agreement read 9.42, 23.93 and 8.34% at
+   tt, ss_hot and ff_cold (``signoff sim`` of the loop bench on the three corners). At ss_hot the
+   transistors return about 18% more slowly than the model over the first nine edges and do not overshoot.
+   The same bench on the earlier filter (10 kohm, 30 pF, 0.8 pF) read 15.2% at ss_hot, so the re-set
+   filter, whose bandwidth at ss_hot sits 3.7% above the row's low limit, widens the miss. The row stays
+   open at ss_hot.
+
 Detector bench
 --------------
 
@@ -708,6 +741,17 @@ Half-cycle path in the feedback counter
    falling-edge count has half a period through the ripple adder. On the synthesized netlist at the slow
    corner it read -0.97 ns, and the flow's repair brought it to +0.263 ns after routing. It is met, with
    little margin.
+
+Longer preset wait broke the routing and the half-cycle path
+   With the sequencer's wait after PRESET raised from 20 to 30 CLK_REF2 cycles, to keep twice the re-set
+   filter's slowest preset settling, detailed routing stopped on DRT-0218 (a guide not connected for
+   count[0]) in the CI run of 25efa48: global routing's antenna repair had placed diodes after the pin
+   access points that detailed routing reused. Computing the pin access again routed the block, but the
+   half-cycle path of the feedback counter then read -0.186 ns at the slow corner, and -0.153 ns with the
+   repair aimed 0.8 ns beyond zero (flow bench, ``signoff sim``). The wait was put back to 20 cycles, whose
+   netlist routes as in the CI run of 4048740, and registering the falling-edge count on the rising edge
+   before the sum, at the cost of a cycle of the handshake, is the fix that the wait needs
+   (``preset_wait`` in ``signoff/pending``).
 
 Routing above its CPU budget
    The first run took 578 s of CPU, because detailed routing worked out the pins' access points again
@@ -950,8 +994,8 @@ Loop filter re-set on the model with the varactors (attempt at the bandwidth and
    stretch row), the cold start at most 8.648 us (ss_hot) and the relock at most 0.960 us (ff_cold). The
    larger C1 slows its preset from VSEARCH's 500 uA source: the slowest settling within 5 mV grew from 177.6
    to 311 ns at ss, 1.71 V and -40 C, and to 263 ns once C1's preset switches were widened from 10 and 20 um
-   to 16 and 32 um. The sequencer's wait after PRESET went from 20 to 30 CLK_REF2 cycles to keep twice that
-   time, which moves the cold start by 160 ns. Faster or shorter VCTRL ramps would have saved up to 18 s a
+   to 16 and 32 um. The sequencer's first window, 368 ns after PRESET, is then 1.4 times that time rather
+   than twice (below). Faster or shorter VCTRL ramps would have saved up to 18 s a
    corner, but each moved the measured capacitance by 1 to 4%, more than a change of the time step does, so
    only the ramp's tail after its lowest point was cut.
 

@@ -7,9 +7,9 @@ package lulsa_pkg;
 
   // band search
   localparam int BAND_BITS = 3;
-  // the first search window is requested 3 cycles after this wait, 528 ns after PRESET rises, which is twice
-  // the slowest settling of VCTRL and C1 to within 5 mV of VSEARCH (263 ns, ss at 1.71 V and -40 C, from 0 V)
-  localparam int PRESET_CYCLES = 30;
+  // the first search window is requested 3 cycles after this wait, 368 ns after PRESET rises, 1.4 times the
+  // slowest settling of VCTRL and C1 to within 5 mV of VSEARCH (263 ns, ss at 1.71 V and -40 C, from 0 V)
+  localparam int PRESET_CYCLES = 20;
   localparam int BIT_WAIT_CYCLES = 8;
   localparam int WINDOW_CYCLES = 64;
   localparam int COUNT_TARGET = 128;

@@ -22,11 +22,11 @@ def synthetic_cold_start():
 
 def test_cold_start_sequence_timing(synthetic_cold_start):
     seconds, trace = synthetic_cold_start
-    # start-up 32, preset 30 and the search's start of 3, three windows of 64 with two bit waits of 8 and 2
+    # start-up 32, preset 20 and the search's start of 3, three windows of 64 with two bit waits of 8 and 2
     # between them, one FLL window of 64 and the settling wait of 32, each window followed by its handshake,
     # all in CLK_REF2 cycles of 16 ns
     windows = 4 * (64 + HANDSHAKE_CYCLES)
-    assert trace["handover_s"] == pytest.approx((32 + 33 + 2 * 10 + windows + 32) * 16e-9, abs=1e-12)
+    assert trace["handover_s"] == pytest.approx((32 + 23 + 2 * 10 + windows + 32) * 16e-9, abs=1e-12)
     assert trace["handover_s"] < seconds < 12e-6
 
 
@@ -130,8 +130,8 @@ def test_command_line_prints_the_figures():
 
 def test_first_window_sees_the_preset_settling(synthetic_cold_start):
     _, trace = synthetic_cold_start
-    # PRESET_CYCLES (30) and the search's start (3) of 16 ns from 0 V with a 50 ns time constant
-    assert trace["window_vctrl_v"][0] == pytest.approx(0.85 * (1 - math.exp(-33 * 16e-9 / 50e-9)), abs=1e-6)
+    # PRESET_CYCLES (20) and the search's start (3) of 16 ns from 0 V with a 50 ns time constant
+    assert trace["window_vctrl_v"][0] == pytest.approx(0.85 * (1 - math.exp(-23 * 16e-9 / 50e-9)), abs=1e-6)
 
 
 def test_vco_moved_during_the_dropout_falls_back_to_the_fll():

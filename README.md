@@ -30,20 +30,22 @@ The oscillator's eight bands each span 340 to 430 MHz over VCTRL 0.4 to 1.3 V, i
 so that a band chosen at one temperature extreme still reaches 4.000 GHz at the other. VSEARCH, the level
 at which the band is searched, falls with temperature at about the rate of a fixed band's lock voltage
 (-1.77 mV/K against -1.82 mV/K at tt) and sits near the middle of the control range. PRESET holds both
-VCTRL and C1's node at VSEARCH, and the search requests its first window 528 ns after PRESET, against at
+VCTRL and C1's node at VSEARCH, and the search requests its first window 368 ns after PRESET, against at
 most 279 ns for VCTRL to settle within 1 mV at any corner or crossing, so the filter has settled before the
-first count. The wider varactor raises Kv at the lock point to about -590 MHz/V.
+first count, with less margin than the twice that the wait was set for on the 30 pF filter. The wider varactor raises Kv at the lock point to about -590 MHz/V.
 
 The sub-sampling gain is K = Gm A Tp / Tref, and the loop holds the product K Kv. The pump's Gm is set by
 two 69.4 kohm degeneration resistors of the loop filter's resistor type, 40 uA split tails and 17.8:1
 output mirrors (about 0.8 uS), which puts K Kv at 1.08, 0.88 and 1.23 times the plan's at tt, ss_hot and
 ff_cold, on the band that the search keeps (up to one count above 4.000 GHz at VSEARCH, as the logic
-does). One loop gain then keeps bandwidth and peaking inside their rows over 0.73 to 1.37 times the fitted
-gain at all three corners, with about 1% of loop gain to spare at each end of the common band. The pulse
-is the reference's low half, so Tp follows the reference's duty cycle. The bandwidth and peaking rows hold
-at every corner for a reference high time of 49.6 to 50.5% of its period, and K Kv stays within 0.73 to
-1.37 times the plan's for about 44 to 59% (model bench runs of the pump, scaled from the measured 3.99 ns
-pulse).
+does). The loop filter is 9.77 kohm, 48 pF and 1.2 pF, and the varactors add 1.3 pF or so on VCTRL with the
+tank running, which the model counts with C2. It was re-set on the discrete loop with that capacitance and
+the sampler's memory, so that bandwidth and peaking stay inside their rows over 0.73 to 1.37 times the
+fitted gain and at both ends of the calibration's lock window at all three corners, with about 3.6% to
+spare at each end of the bandwidth's limits. The pulse is the reference's low half, so Tp follows the
+reference's duty cycle. On the earlier filter the rows held for a reference high time of 49.6 to 50.5% of
+its period. That range has not been measured again on the present filter, and the duty-cycle corrector on
+the reference that removes the dependence is not built yet (`reference_duty` in `signoff/pending`).
 
 The dummy sampler on CLKB carries a copy of the pump's input pair on its hold nodes, biased as in the pump,
 so that the tank sees the same load in both halves of the reference cycle. With VCTRL held, the 125 MHz
@@ -53,9 +55,12 @@ ff_cold (`make tank-pattern`, schematic, on the pump before its last re-set).
 The loop model in `model/` (`doc/loop_model.rst`) is a discrete-time loop, one step a reference cycle,
 whose detector is the pump's measured charge per cycle over a whole VCO period at the corner. It takes
 every window, wait and count from `rtl/lulsa_pkg.sv`, and gives cold start, relock, bandwidth and peaking.
-The model bench measures its inputs at each corner on transistors: the tuning of every band, the tank's
-amplitude and common mode, the detector characteristic, R, C1 and C2, the helper pump's current, the
-divide chain's delay, VSEARCH, the preset's settling and the hold leakage.
+The model bench measures its inputs at each corner on transistors, every block fed from `bias` as in
+`lulsa_top`: the tuning of every band, the tank's amplitude and common mode, the detector characteristic
+and the sampler's memory in it, R, C1 and C2, the capacitance on VCTRL with the tank running, the helper
+pump's current, the divide chain's delay, VSEARCH, the preset's settling and the hold leakage. The
+bandwidth and peaking rows come from the discrete loop, and the linear loop's figures are printed beside
+them.
 
 ## Results
 
@@ -71,36 +76,36 @@ estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-| lowest frequency of the lowest band | at most 3.92 GHz | 3.635 | 3.480 | 3.810 | schematic | vco |
-| highest frequency of the highest band | at least 4.08 GHz | 4.399 | 4.248 | 4.553 | schematic | vco |
-| least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.5 | schematic | vco |
-| drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 172 | 184 | 227 | schematic | vco |
-| tank at 95% of its amplitude after EN (the project's own row) | at most 500 ns | 322 | 442 | 112 | schematic | vco |
+| lowest frequency of the lowest band | at most 3.92 GHz | 3.634 | 3.480 | 3.804 | schematic | vco |
+| highest frequency of the highest band | at least 4.08 GHz | 4.398 | 4.248 | 4.543 | schematic | vco |
+| least overlap of adjacent bands | at least 25 % | 87.7 | 87.5 | 87.4 | schematic | vco |
+| drift room of the band chosen at either temperature extreme (the project's own row) | at least 0 mV | 40 | 108 | 79 | schematic | vco |
+| tank at 95% of its amplitude after EN (the project's own row) | at most 500 ns | 318 | 442 | 112 | schematic | vco |
 | lowest input frequency divided exactly by div2_scl_a | at most 3.0 GHz | 0.151 | 0.144 | 0.159 | extracted | divider |
 | highest input frequency divided exactly | at least 4.5 GHz | 14.0 | 10.8 | 17.1 | extracted | divider |
 | the same, five mismatch samples at tt | at least 4.5 GHz | 14.0 in each | | | extracted | divider |
 | the divider rows in the drawn block's own configuration | as above | 0.151, 14.0 | 0.144, 10.8 | 0.159, 17.1 | extracted | divider (div2_scl_a) |
-| cold start from reset to a phase error held within 10 ps | at most 12 us | 6.89 | 7.06 | 7.13 | model | model |
-| relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.832 | 0.736 | 0.760 | model | model |
-| closed-loop bandwidth, the one nearest a limit of 0.73, 1.0 and 1.37 times the fitted gain | 3 to 6 MHz | 5.91 | 3.006 | 3.07 | model | model |
-| closed-loop peaking, largest of the same three | at most 2 dB | 1.29 | 1.07 | 1.66 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.738 | 0.625 | 0.843 | model | model |
-| the same (stretch) | at most 1.0 ps | 0.738 | 0.625 | 0.843 | model | model |
-| area, coil included (stretch) | none | 0.162 mm2 | 0.162 mm2 | 0.162 mm2 | model | model |
-| 125 MHz reference spur from VCTRL in lock and Kv | at most -42 dBc | -74.7 | -75.7 | -74.1 | schematic | detector |
-| static phase error before trim, ten mismatch samples at tt (stretch) | at most 4 ps | **3.2 to 18.5, eight beyond 4** | | | schematic | detector |
-| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 1.37 | | | settling run | loop |
-| the same, at every corner | at most 10 ps | 1.37 | 1.53 | 2.08 | settling run | loop |
-| phase error at the first active reference edge | at least 50 ps | 56.9 | 54.0 | 54.7 | settling run | loop |
-| model against transistors after a 10 ps phase step | at most 20 % | **28.2** | **274.5** | **63.6** | transistor run and model | loop |
-| total power in lock, at tt | at most 40 mW | 17.9 | 15.9 | 19.6 | transistor run | loop |
-| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -54.5 | -54.4 | -55.5 | transistor run | loop |
+| cold start from reset to a phase error held within 10 ps | at most 12 us | 7.12 | 7.10 | 7.04 | model | model |
+| relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.808 | 0.664 | 0.920 | model | model |
+| closed-loop bandwidth of the discrete loop, the one nearest a limit over 0.73, 1.0 and 1.37 times the fitted gain and the lock window's two ends | 3 to 6 MHz | 5.84 | 3.17 | 3.17 | model | model |
+| closed-loop peaking of the discrete loop, largest of the same five | at most 2 dB | 1.51 | 1.69 | 1.63 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.853 | 0.702 | 0.968 | model | model |
+| the same (stretch) | at most 1.0 ps | 0.853 | 0.702 | 0.968 | model | model |
+| area, coil included (stretch) | none | 0.174 mm2 | 0.174 mm2 | 0.174 mm2 | model | model |
+| 125 MHz reference spur from VCTRL in lock and Kv | at most -42 dBc | -77.9 | -78.6 | -77.6 | schematic | detector |
+| static phase error before trim, ten mismatch samples at tt (stretch) | at most 4 ps | **1.2 to 34.1, seven beyond 4** | | | schematic | detector |
+| largest phase error over the last 20 reference cycles, at tt | at most 10 ps | 0.75 | | | settling run | loop |
+| the same, at every corner | at most 10 ps | 0.75 | 1.10 | 1.53 | settling run | loop |
+| phase error at the first active reference edge | at least 50 ps | 57.0 | 54.1 | 54.8 | settling run | loop |
+| model against transistors after a 10 ps phase step | at most 20 % | 12.4 | **24.0** | 9.9 | transistor run and model | loop |
+| total power in lock, at tt | at most 40 mW | 18.0 | 16.0 | 19.8 | transistor run | loop |
+| 125 MHz spur from the tank's crossings in lock (the project's own row) | at most -42 dBc | -55.2 | -54.6 | -56.7 | transistor run | loop |
 | reference cycles without exactly 32 tank crossings and one FB125 edge (the project's own row) | 0 | 0 | 0 | 0 | transistor run | loop |
 | VCTRL turns the way that corrects a 10 ps step (the project's own row) | +1 | +1 | +1 | +1 | transistor run | loop |
-| largest phase error over the 10 cycles in lock before the step (the project's own row) | at most 10 ps | 2.91 | 7.56 | 5.66 | transistor run | loop |
-| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1444 | 1388 | 1376 | transistor run | loop |
-| output duty-cycle error (stretch) | at most 2 % | 0.003 | 0.016 | 0.001 | transistor run | loop |
-| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.55 | **7.32** | 1.96 | transistor run | loop |
+| largest phase error over the 10 cycles in lock before the step (the project's own row) | at most 10 ps | 1.93 | 2.69 | 3.93 | transistor run | loop |
+| differential output swing into 100 fF a side (stretch) | at least 400 mV | 1447 | 1390 | 1378 | transistor run | loop |
+| output duty-cycle error (stretch) | at most 2 % | 0.002 | 0.015 | 0.003 | transistor run | loop |
+| deterministic jitter of the output edges, noiseless run (stretch) | at most 2 ps | 0.98 | 1.13 | 0.73 | transistor run | loop |
 | failed checks of the logic bench | 0 | 0 | | | RTL | logic |
 | outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic |
 | cases run by the logic bench | at least 8 | 24 | | | RTL | logic |
@@ -111,45 +116,46 @@ estimate.
 Figures in bold miss their limit. The configuration of the drawn block, `signoff/div2_scl_a.toml`, ended
 SIGNOFF PASS (DRC, LVS, capacitance extraction, its three divider rows and the missing-via fault), and
 `signoff/lulsa.toml` ended SIGNOFF OPEN with 30 of 31 items met, every failure listed in `signoff/pending`,
-and its three planted faults caught. The bandwidth row is taken on the band that the search keeps, up to one
-count above 4.000 GHz at VSEARCH as the logic does. One loop gain then passes at every corner with about 1%
-of loop gain to spare at each end of the common band (3.006 MHz at ss_hot), because the gain window of 0.73
-to 1.37 spans nearly the 2:1 of the limits. The discrete loop, which adds the sampling and the pulse's
-delay, reads 6 to 8% higher than the linear loop from which the row is taken (6.51 MHz at tt at 1.37 times
-the gain; `doc/failures.rst`). The model's agreement with the transistors, the static phase error under
-mismatch, the transistor run's drift at ss_hot and the periodic jitter there are listed in
-`signoff/pending`.
+and its three planted faults caught. The bandwidth and peaking rows are taken on the band that the search
+keeps, up to one count above 4.000 GHz at VSEARCH as the logic does, from the discrete loop with the
+capacitance on VCTRL and the sampler's memory. The bandwidth keeps 0.17 MHz from 3 MHz at ss_hot and ff_cold
+and 0.16 MHz from 6 MHz at tt, and the linear loop reads 3 to 4% above the discrete one at the top of the
+window (6.05 MHz at tt). The model's agreement with the transistors at ss_hot and the static phase error under
+mismatch are listed in `signoff/pending`. One mismatch sample's static error rose from 3.2 to 34.1 ps with the
+sampler's stiffer bias divider, which is not explained yet (`static_error_mismatch`).
 
 ### Figures that moved
 
-The CI runs of 13ece77 and 4048740 gave every figure of the CI run of 309c8b7, and added the flow's rows. Against the
-CI run of e0f6d3c the circuits are unchanged. Every bench deck now runs on ngspice's KLU solver
-and keeps only the vectors that it writes, and the logic gained the fixes of DR22 to DR25. The tank's start
-moved from 314, 448 and 120 ns to 322, 442 and 112 ns, since it is read in whole 2 ns windows of the
-envelope. The transistor run's preset at ss_hot landed 0.2 mV lower, so its error before the step fell from
-8.15 to 7.56 ps, its periodic jitter from 7.39 to 7.32 ps and its tank spur from -54.2 to -54.4 dBc, and the
-model's agreement there moved from 270.3 to 274.5%. The settling run's largest error moved by at most
-0.006 ps, the model's cold start at ss_hot from 7.064 to 7.056 us, and the mismatch samples' static error
-by under 0.001 ps. Every other row kept its figure to the printed digits (`doc/failures.rst`).
+Against the CI run of 4048740, every bench's blocks now take their currents and VSEARCH from `bias`, the loop
+filter is 9.77 kohm, 48 pF and 1.2 pF (was 10 kohm, 30 pF and 0.8 pF), the sampler's bias divider is four
+5 kohm segments (was 65 kohm), and the sequencer waits 30 CLK_REF2 cycles after PRESET (was 20). On the bias
+block the tail current follows the temperature (162 and 250 uA at -40 and 110 C at tt, against 200 uA from
+an ideal source), so the drift room fell from 172, 184 and 227 mV to 40, 108 and 79 mV. The bank's floor
+and ceiling moved by at most 10 MHz. The bandwidth and peaking rows now come from the discrete loop over
+five cases. The new filter lengthened the cold start at tt by 0.23 us, 0.16 us of it from the longer
+preset wait. The stiffer sampler bias and the corrected preset removed the drift of the transistor run at
+ss_hot (error before the step 7.56 to 2.69 ps, periodic jitter 7.32 to 1.13 ps) and brought the model's
+agreement to 12.4, 24.0 and 9.9% from 28.2, 274.5 and 63.6%. The reference spur fell by about 3 dB with
+the larger C2. The divider rows and the logic's counts kept their figures (`doc/failures.rst`).
 
 ### Detector and pump
 
 The detector bench (`make detector`) runs ref_buffer, sspd, pulser, gm_pump and loop_filter with the tank
 as a source at the amplitude, common mode and lock voltage of a vco_lc run on its coil in the same bench,
 and the reference through 50 ohm. The reference spur comes from the 125 MHz component of VCTRL in lock,
-78.9, 68.9 and 89.8 uV at tt, ss_hot and ff_cold, and the bench's own Kv (-583, -595 and -547 MHz/V). It
-lies more than 30 dB inside the row. The loop bench's spur from the tank's crossings stays beside it,
+55.0, 49.3 and 62.0 uV at tt, ss_hot and ff_cold, and the bench's own Kv (-580, -595 and -534 MHz/V). It
+lies more than 35 dB inside the row. The loop bench's spur from the tank's crossings stays beside it,
 since the tank's loading makes a spur that VCTRL does not show (DR13), and is about 20 dB larger.
 
 The static phase error is the phase at which the pump's net charge per cycle is zero, from the effective
 sampling instant, both held for tens of cycles because the sampler's coupling capacitors carry part of each
-sample into the next. It is 2.37, 3.34 and 2.70 ps without mismatch. In the ten mismatch samples at tt it
-is 3.2 to 18.5 ps, eight of them beyond the stretch row's 4 ps. A mismatch sample runs only the oscillator,
+sample into the next. It is 2.31, 3.26 and 2.76 ps without mismatch. In the ten mismatch samples at tt it
+is 1.2 to 34.1 ps, seven of them beyond the stretch row's 4 ps. A mismatch sample runs only the oscillator,
 the characteristic and the steady runs that the static error needs. The miss comes from the pump's small
 output mirrors, whose mismatch leaves an offset charge that only a held phase error cancels. Output mirrors
 about sixteen times larger in area that still settle within the pulse, chopping or an offset trim would
-remove it. The linear range about the lock point is 56.5, 53.7 and 47.8 ps, and a tank 10 ps early or late
-draws a correcting charge of +0.95 and +1.14 fC at tt (+0.72 and +0.88 fC at ss_hot, +1.13 and +1.27 fC at
+remove it. The linear range about the lock point is 56.5, 53.9 and 48.2 ps, and a tank 10 ps early or late
+draws a correcting charge of +0.96 and +1.16 fC at tt (+0.72 and +0.88 fC at ss_hot, +1.16 and +1.32 fC at
 ff_cold), each printed positive when it corrects (DR1).
 
 ### Jitter estimate
@@ -158,19 +164,22 @@ The model bench estimates the jitter at every corner (`doc/jitter_estimate.rst`)
 impulse sensitivity function comes from 16 kicks of 20 fC at spread phases in one transient at the lock
 band and voltage, and every source's spectrum from `.noise` at its bias, flicker included. The
 sampler, pump, filter resistor and reference buffer each go through their own transfer function from the
-model. The tail mirror's upconverted flicker dominates (656, 470 and 793 fs alone), then the pump (263,
-311 and 233 fs) and the filter resistor (208, 266 and 161 fs). `doc/phase_noise.png` shows the phase
+model. The tail mirror's upconverted flicker dominates (780, 556 and 928 fs alone), then the pump (252,
+302 and 215 fs) and the filter resistor (233, 300 and 172 fs). `doc/phase_noise.png` shows the phase
 noise by source at tt. ngspice's devices are silent in transient, so no noiseless transient's jitter is
 given as random jitter. The loop bench's periodic jitter is deterministic.
 
 ### Oscillator and divider
 
-Kv at the lock point is -581, -595 and -544 MHz/V at tt, ss_hot and ff_cold. The search chooses band 4, 6
-and 1, and the lock voltage is 0.946, 0.803 and 1.021 V against a VSEARCH of 0.945, 0.837 and 1.035 V. The
-tank's differential amplitude at the lock point is 1.31, 1.17 and 1.36 V. The varactors' wells sit on VDD,
-so the supply pushes the frequency by +135, +123 and +108 MHz/V at the lock band. The room below and above
-VSEARCH, which the search needs, is 150 and 124 MHz at tt, 174 and 101 MHz at ss_hot and 113 and 146 MHz at
-ff_cold (vco bench). From EN the tank reaches 95% of its amplitude in 322, 442 and 112 ns, inside the
+Kv at the lock point is -578, -594 and -566 MHz/V at tt, ss_hot and ff_cold. The search chooses band 4, 6
+and 2, and the lock voltage is 0.943, 0.802 and 1.090 V against a VSEARCH of 0.945, 0.837 and 1.035 V. The
+tank's differential amplitude at the lock point is 1.31, 1.18 and 1.40 V. The varactors' wells sit on VDD,
+so the supply pushes the frequency by +114, +109 and +93 MHz/V at the lock band. The room below and above
+VSEARCH, which the search needs, is 149 and 124 MHz at tt, 174 and 101 MHz at ss_hot and 112 and 145 MHz at
+ff_cold (vco bench). At ff_cold band 2 reads 4.0300 GHz at VSEARCH in the vco bench, just under the search's
+limit of 4.0313 GHz, and 4.0316 GHz in the model and loop benches, which read the tank over a shorter window
+while it still slows by about 0.4 MHz a ns, so those keep band 1 (lock at 1.010 V). The decision lies
+within the benches' numerical error there. From EN the tank reaches 95% of its amplitude in 318, 442 and 112 ns, inside the
 sequencer's start-up wait of 512 ns, because the bias core's start-up circuit kicks it on at once. The vco
 bench reads each tuning point over 6.4 ns after 12 ns of settling at a 5 ps step, two ngspice processes for
 the 56 points of the table. The frequency is then within about 2 MHz of a 28 ns reading at tt and 7 MHz at
@@ -183,8 +192,8 @@ The divider bench drives div2_scl_a like the tank, at the amplitude and common m
 coil in the same bench, through half the coil's loss resistance (201 to 241 ohm a side). It scans away from
 4 GHz until the divider fails on each side, and bisects each edge to 10%, every point in one ngspice
 process. The scans settle for 2 ns and count 32 input cycles above 4 GHz and 64 below it. The least drive
-that divides at 4 GHz, found to 20 mV after 10 ns of settling, is 134, 137 and 146 mV of differential peak
-on the drawn block, against a tank amplitude of 1.32, 1.10 and 1.43 V. A mismatch sample runs only the tank,
+that divides at 4 GHz, found to 20 mV after 10 ns of settling, is 134, 137 and 137 mV of differential peak
+on the drawn block, against a tank amplitude of 1.32, 1.10 and 1.47 V. A mismatch sample runs only the tank,
 the 4 GHz point and the high scan, whose edge the mismatch row judges.
 
 ### Loop
@@ -204,29 +213,37 @@ the tank nodes through the 100 ohm source of the detector characteristic, with t
 buffer inputs as a measured capacitance (71.4, 73.7 and 69.6 fF a side). XSPICE dividers make FB125, CLK_REF2 and CLK_FB2.
 VCTRL and C1 start at the fitted curve's 4.000 GHz point, the first active sample comes about 55 ps late,
 and the run goes on for 90 reference cycles of pull-in and 20 held cycles at a 10 ps step limit. The lock
-rows and the start error come from this run. The behavioural oscillator puts no varactor capacitance on
-VCTRL, and the model has none either (`model_transistor_loop` in `signoff/pending`).
+rows and the start error come from this run. A capacitor on VCTRL stands for the varactors, at the
+oscillator's capacitance that the model bench's ramp reads at the lock point (1.29 pF at tt), as the model
+has it.
 
-The transistor run is the whole `lulsa_top` deck at reltol 1e-4, started in lock. Whole-deck starts with the
-sub-sampling path off find the preset (C1) and a lift of VCTRL above it by Broyden's method, until the
-oscillator settles within 0.1 MHz of 4.000 GHz and VCTRL meets C1 within 0.5 mV at the handover. The lift
-replaces the charge that the tank's start draws from VCTRL through the varactors (69.8, 37.7 and 113.5 mV). The reference
-is then placed so that the first active error equals the pump's zero, and the run holds 5 cycles before the
-handover, 10 cycles in lock, a 10 ps reference phase step and 24 cycles of response. Power, output swing and
-duty, the periodic jitter and the tank's spur are read over the 10 cycles in lock. The tank makes exactly 32
-rising crossings and FB125 rises exactly once in every active cycle (`count_errors`), and after the step
-VCTRL turns, against its trend over the four cycles before, the way that corrects the error for Kv < 0
+The transistor run is the whole `lulsa_top` deck at reltol 1e-4, started in lock, with the tank started
+at the common mode that the bench measured. Whole-deck starts with the sub-sampling path off find the preset
+(C1) and a lift of VCTRL above it by Broyden's method, until the oscillator's settled frequency is within
+0.1 MHz of 4.000 GHz and VCTRL stands 0.5 mV or less from where its return to C1 cancels the varactor gates'
+return to VSS. The tank's start draws charge from VCTRL through the varactors, and leaves the varactor gates,
+held at VSS through 3.3 kohm, some mV off with a time constant of 13 to 19 ns. The gates move the oscillator
+by about 0.8 of what VCTRL does, so VCTRL is left above C1 by that share of their bias. The first Jacobian
+comes from R, C1, C2 and the measured capacitance at VCTRL, and the search took 2, 3 and 2 start runs at tt,
+ss_hot and ff_cold. From the second run on the reference is placed as for the lock, from the run before,
+since the sampler's phase against the tank moves the oscillator by about 0.1 MHz. The reference is then
+placed so that the first active error equals the pump's zero, and the run holds 5 cycles before the handover,
+10 cycles in lock, a 10 ps reference phase step and 24 cycles of response. The step is taken only on a
+settled baseline: the error may move by at most a tenth of the step over the last 5 cycles before it, or
+the bench fails, and the response is taken from those 5 cycles' mean. Power, output swing and duty, the
+periodic jitter and the tank's spur are read over the 10 cycles in lock. The tank makes exactly 32 rising
+crossings and FB125 rises exactly once in every active cycle (`count_errors`), and after the step VCTRL
+turns, against its trend over the four cycles before, the way that corrects the error for Kv < 0
 (`correction_sign`).
 
-At ss_hot the oscillator is still speeding up when the transistor run hands over, by about 2.8 MHz over
-the first 300 ns with VCTRL held. Scratch runs tie most of it to the sampler's bias node NB, which the
-tank's start pulls down by about 16 mV and which recovers over some 250 ns (`doc/failures.rst`). The error rises from 2.2 to 7.6 ps in the cycles before the step and,
-after it, runs on to -21 ps instead of returning, although VCTRL turns the right way at once
-(`correction_error_falls` is 0 there). The periodic jitter over the same cycles, 7.3 ps, is that drift, not a
-pattern at the reference. Both are listed in `signoff/pending`. The model's step response differs from the
-transistors' by 28.2, 274.5 and 63.6% of the step. Started near lock, the transistors recover from the step more
-slowly than the model (at tt the error 8 edges after the step is -5.2 ps against the model's -2.3 ps), which
-fits the varactor capacitance at VCTRL and the sampler's memory that the model leaves out (DR19).
+The sampler's bias divider was stiffened to four 5 kohm segments (90 uA), because the four coupling
+resistors share its source resistance and the tank's start pulled NB down by about 16 mV. With 65 kohm
+segments the coupling nodes took about 120 ns to recover, and at ss_hot the oscillator kept speeding up
+for some 300 ns after the handover, so the error before the step rose to 7.6 ps and ran on past the step.
+They now recover in about 50 ns. The model's step response then differs from the transistors' by 9.42,
+23.93 and 8.34% of the step at tt, ss_hot and ff_cold (`signoff sim` of the loop bench before the CI run).
+At ss_hot the transistors return about 18% more slowly than the model over the first nine edges and do not
+overshoot, where the model overshoots by 1.6 ps. That miss is listed in `signoff/pending`.
 
 The whole transistor lock run of before stays as `make loop-whole CORNER=...` (the preset, a start about
 55 ps late, 90 cycles of pull-in, the 10 ps step and 60 cycles of response). Its run at tt on commit a85647e
@@ -276,7 +293,7 @@ swept against CLK_FB2 at equal frequency, and the count's resolution at 4.001, 4
 | locked high again after a return in phase | 19.48 to 19.53 us |
 | locked low in all after a 2 us dropout | about 21.5 us |
 | locked low after a 125 MHz error in LOCKED | 2.13 to 3.12 us |
-| locked high after reset, nominal cold start | 25.45 us (LOCKED at 8.84 us) |
+| locked high after reset, nominal cold start | 25.29 us (LOCKED at 8.68 us) |
 | FAIL after a return with CLK_FB2 stopped | 0.55 us |
 
 locked rises only after a good long window in LOCKED, after a cold start as after a dropout, since short

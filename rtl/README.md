@@ -104,8 +104,8 @@ to FAIL.
 
 The search starts from band 4 with PRESET high. For each bit from the top it waits (PRESET_CYCLES for the
 first, BIT_WAIT_CYCLES for the others), counts one short window, and clears the bit if the count exceeds
-COUNT_TARGET. The first window is requested PRESET_CYCLES + 3 cycles (528 ns) after PRESET rises. That is
-twice the slowest settling of VCTRL and C1 to within 5 mV of VSEARCH found on bias and loop_filter, 263 ns
+COUNT_TARGET. The first window is requested PRESET_CYCLES + 3 cycles (368 ns) after PRESET rises. That is
+1.4 times the slowest settling of VCTRL and C1 to within 5 mV of VSEARCH found on bias and loop_filter, 263 ns
 at ss, 1.71 V and -40 C from a discharged filter (`make preset-settling`, schematic, and the crossings). When it ends on band 0 or 7, one more window is counted there, and a count BAND_REACH or more
 above (band 0) or below (band 7) the target ends in FAIL, since no band tunes that far from VSEARCH.
 
