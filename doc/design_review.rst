@@ -208,11 +208,11 @@ loop's lock waveforms and the others by recomputing them.
        preset correction and the lock run use the whole deck, and the lock run's length is fixed in
        reference cycles. The loop bench tunes only the bands it can visit, the sampling instant is found by
        false position, the divider's edges are bisected to 10%, and each vco band runs in one process.
-     - The CPU time of each bench, recorded in the README from the CI run of 4048740, on a machine of its
-       own: 82.8 CPU-minutes with the flow bench (101.7 in the run of 13ece77 with the same benches, 256 in
-       the run of f6aa352), the largest bench run 16.3 CPU-minutes (the loop bench at ff_cold in the run of
-       309c8b7), and 19.6 minutes for the whole CI run on 8 threads, with the loop bench in the
-       specification's two-run form (DR33).
+     - The CPU time of each bench, recorded in the README from the CI run of 25efa48, on a machine of its
+       own: 81.2 CPU-minutes with the flow bench, every bench on the bias block (82.8 in the run of 4048740,
+       101.7 in the run of 13ece77, 256 in the run of f6aa352), the largest bench run 9.1 CPU-minutes there
+       (16.3 at most in earlier runs, the loop bench at ff_cold in the run of 309c8b7), and 18.2 minutes for
+       the whole CI run on 8 threads, with the loop bench in the specification's two-run form (DR33).
 
 Review of the landed loop
 -------------------------
@@ -323,8 +323,9 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
      - medium
      - Hold the sign-off to a CPU budget shown by a CI run on a machine that nothing else shares (100
        CPU-minutes once the loop bench has its two-run form).
-     - The CPU time of each bench, recorded in the README from the CI run of 4048740 on a machine of its
-       own: 82.8 CPU-minutes with the flow bench. Runs with nothing else on the machine spread widely: the
+     - The CPU time of each bench, recorded in the README from the CI run of 25efa48 on a machine of its
+       own, with every bench on the bias block and the model's VCTRL ramp: 81.2 CPU-minutes with the flow
+       bench (82.8 in the CI run of 4048740). Runs with nothing else on the machine spread widely: the
        run of 13ece77, with the same benches, came to 101.7, and the run of 309c8b7 to 93.5 without the
        flow bench (106 in the run of e0f6d3c, before every deck took the KLU solver and kept only its
        written vectors).
@@ -367,4 +368,5 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        at tt on the whole model bench (285 s), and the swapped bits now on the bands bench, every band at
        the two ends of the control range (32 s in the CI run of 13ece77, against 233 s for the whole vco
        bench in the run of 309c8b7). The sign-off came to 82.8 CPU-minutes in the CI run of 4048740 against
-       the 100 held, and to 101.7 in the run of 13ece77 with the same benches.
+       the 100 held, to 101.7 in the run of 13ece77 with the same benches, and to 81.2 in the run of 25efa48
+       with every bench on the bias block and two start runs fewer in the loop bench's preset.

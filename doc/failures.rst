@@ -567,7 +567,28 @@ Sampler's bias too soft for the tank's start (transistor_drift_ss_hot)
    transistors return about 18% more slowly than the model over the first nine edges and do not overshoot.
    The same bench on the earlier filter (10 kohm, 30 pF, 0.8 pF) read 15.2% at ss_hot, so the re-set
    filter, whose bandwidth at ss_hot sits 3.7% above the row's low limit, widens the miss. The row stays
-   open at ss_hot.
+   open at ss_hot. The CI run of 25efa48 read 12.37, 24.01 and 9.91%.
+
+Steps on the way to the preset and the sampler's bias (loop bench at ss_hot)
+   These were taken on the earlier filter. Open-loop scratch runs with SS_EN held low misled at first,
+   because the sampling phase walks there and the hold node's level changes the tank's load, so part of the
+   slow drift they showed was the bench's own. The stiffer divider alone, with the tank started at its
+   common mode, left the baseline moving by 2.46 ps before the step (44.9%). Counting the varactor gates in
+   the offset brought 15%, but the error sat at the bottom of a slow return, which the effective gap
+   removed. The effective gap on the old divider read 24.1%. With the stiffer divider, start runs that
+   sampled at an arbitrary phase left the baseline moving by 1.28 ps at tt and 1.14 ps at ff_cold, which
+   placing the reference as for the lock removed. The step's response was at first taken from the mean of
+   all ten cycles in lock, whose first five still carry the start's own transient. At ss_hot the oscillator
+   was then about 0.1 MHz fast, inside the preset's tolerance, and the baseline drifted by 0.2 ps a cycle,
+   which read 20.01% against 15.21% from the last five cycles' mean. The response is now taken from that
+   mean, the same five cycles whose spread the bench bounds.
+
+Tuning deck without the tank's wire load
+   The first preset step still misses by 0.11 to 0.18 MHz, because the whole deck's lock voltage lies 26 mV
+   (tt) to 69 mV (ff_cold) from the model bench's and Kv differs by 3 to 6%. The tuning deck that the vco
+   and model benches share leaves out the 15 fF a side of wire that ``lulsa_top`` puts on VP and VN, which
+   alone moves the tank by -15.3 MHz at tt (scratch run). It is not mended yet (``tank_wire_load`` in
+   ``signoff/pending``), since it moves every tuning figure.
 
 Detector bench
 --------------

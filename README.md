@@ -64,8 +64,10 @@ them.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4048740 (the CI run of
-2026-12-22, with nothing else on the machine), unless the text names another run. Figures marked schematic
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 545e327 (the CI run of
+2026-12-22), unless the text names another run. Its figures are those of the CI run of 25efa48 except the
+cold start, which follows the sequencer's wait after PRESET, and the flow's rows, which that run did not
+reach. Figures marked schematic
 come from transistors on the kit's models with estimated wire loads, and from div2_scl_a's extracted layout
 (capacitance only, fingers merged) wherever that block is in the deck. Figures marked extracted come from
 the drawn div2_scl_a alone, loaded by div2_scl_b, and figures marked model from the loop model fitted in the
@@ -85,7 +87,7 @@ estimate.
 | highest input frequency divided exactly | at least 4.5 GHz | 14.0 | 10.8 | 17.1 | extracted | divider |
 | the same, five mismatch samples at tt | at least 4.5 GHz | 14.0 in each | | | extracted | divider |
 | the divider rows in the drawn block's own configuration | as above | 0.151, 14.0 | 0.144, 10.8 | 0.159, 17.1 | extracted | divider (div2_scl_a) |
-| cold start from reset to a phase error held within 10 ps | at most 12 us | 7.12 | 7.10 | 7.04 | model | model |
+| cold start from reset to a phase error held within 10 ps | at most 12 us | 6.98 | 9.02 | 7.08 | model | model |
 | relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.808 | 0.664 | 0.920 | model | model |
 | closed-loop bandwidth of the discrete loop, the one nearest a limit over 0.73, 1.0 and 1.37 times the fitted gain and the lock window's two ends | 3 to 6 MHz | 5.84 | 3.17 | 3.17 | model | model |
 | closed-loop peaking of the discrete loop, largest of the same five | at most 2 dB | 1.51 | 1.69 | 1.63 | model | model |
@@ -132,8 +134,9 @@ filter is 9.77 kohm, 48 pF and 1.2 pF (was 10 kohm, 30 pF and 0.8 pF), the sampl
 block the tail current follows the temperature (162 and 250 uA at -40 and 110 C at tt, against 200 uA from
 an ideal source), so the drift room fell from 172, 184 and 227 mV to 40, 108 and 79 mV. The bank's floor
 and ceiling moved by at most 10 MHz. The bandwidth and peaking rows now come from the discrete loop over
-five cases. The new filter lengthened the cold start at tt by 0.23 us, 0.16 us of it from the longer
-preset wait. The stiffer sampler bias and the corrected preset removed the drift of the transistor run at
+five cases. The cold start at ss_hot rose from 7.06 to 9.02 us: with the 48 pF filter the first search
+window, still 368 ns after PRESET, comes at 1.4 times the slowest settling, and with a wait of 30 cycles it
+read 7.10 us (CI run of 25efa48). The stiffer sampler bias and the corrected preset removed the drift of the transistor run at
 ss_hot (error before the step 7.56 to 2.69 ps, periodic jitter 7.32 to 1.13 ps) and brought the model's
 agreement to 12.4, 24.0 and 9.9% from 28.2, 274.5 and 63.6%. The reference spur fell by about 3 dB with
 the larger C2. The divider rows and the logic's counts kept their figures (`doc/failures.rst`).
@@ -203,14 +206,14 @@ machine, 37 to 45 a corner in earlier CI runs and 78 on a slower machine of the 
 corner that the specification allows, so the loop bench takes the specification's two-run form. Both runs start from the block measurements that the bench makes at its own corner (the band
 that the search keeps, its tuning curve, the tank's amplitude and common mode, the sampling instant and the
 detector characteristic), and the phase error is always taken from the detector's effective sampling
-instant, which lies 14.3, 21.7 and 9.1 ps before the sampler gate's VDD/2 crossing.
+instant, which lies 14.3, 21.8 and 9.2 ps before the sampler gate's VDD/2 crossing.
 
 The settling run holds the detector path of `lulsa_top` on transistors (ref_buffer, sspd, pulser, gm_pump
 and loop_filter, fed from `bias`, with the reference through 50 ohm and the pad). The oscillator is the
 Verilog-A `vco_behavioural`, whose frequency is a fourth-order polynomial in VCTRL fitted through the kept
-band's nine measured points (largest miss 0.31, 1.35 and 0.18 MHz), at the measured amplitude and common mode, driving
+band's nine measured points (largest miss 0.29, 1.35 and 0.16 MHz), at the measured amplitude and common mode, driving
 the tank nodes through the 100 ohm source of the detector characteristic, with the divider and output
-buffer inputs as a measured capacitance (71.4, 73.7 and 69.6 fF a side). XSPICE dividers make FB125, CLK_REF2 and CLK_FB2.
+buffer inputs as a measured capacitance (71.3, 73.7 and 69.3 fF a side). XSPICE dividers make FB125, CLK_REF2 and CLK_FB2.
 VCTRL and C1 start at the fitted curve's 4.000 GHz point, the first active sample comes about 55 ps late,
 and the run goes on for 90 reference cycles of pull-in and 20 held cycles at a 10 ps step limit. The lock
 rows and the start error come from this run. A capacitor on VCTRL stands for the varactors, at the
@@ -240,26 +243,33 @@ The sampler's bias divider was stiffened to four 5 kohm segments (90 uA), becaus
 resistors share its source resistance and the tank's start pulled NB down by about 16 mV. With 65 kohm
 segments the coupling nodes took about 120 ns to recover, and at ss_hot the oscillator kept speeding up
 for some 300 ns after the handover, so the error before the step rose to 7.6 ps and ran on past the step.
-They now recover in about 50 ns. The model's step response then differs from the transistors' by 9.42,
-23.93 and 8.34% of the step at tt, ss_hot and ff_cold (`signoff sim` of the loop bench before the CI run).
+They now recover in about 50 ns. The model's step response then differs from the transistors' by 12.4,
+24.0 and 9.9% of the step at tt, ss_hot and ff_cold, and the error moves by 0.17 to 0.52 ps over the 5
+cycles before the step (CI run of 25efa48).
 At ss_hot the transistors return about 18% more slowly than the model over the first nine edges and do not
 overshoot, where the model overshoots by 1.6 ps. That miss is listed in `signoff/pending`.
 
-The whole transistor lock run of before stays as `make loop-whole CORNER=...` (the preset, a start about
-55 ps late, 90 cycles of pull-in, the 10 ps step and 60 cycles of response). Its run at tt on commit a85647e
-(`signoff sim` of the loop bench of that commit, which is the same chain, on a quiet design machine) gave a
-largest error of 4.85 ps over the last 20 cycles, a start of 54.3 ps, 17.9 mW, a tank spur of -54.6 dBc,
-1444 mV of swing, 0.003% of duty error, 0.39 ps of periodic jitter and a model agreement of 21.02%, the
-figures of the CI run of f6aa352, in 1570 s of CPU (1276 s in the lock run). It was not run at ss_hot or
-ff_cold in this version.
+The whole transistor lock run stays as `make loop-whole CORNER=...` (the preset, a start about 55 ps late,
+90 cycles of pull-in, the 10 ps step and 60 cycles of response), outside CI. Its run at tt on commit 545e327
+(`signoff sim`, beside that commit's CI run) started 54.1 ps late and gave a largest error of 4.76 ps over
+the last 20 cycles, settled 4.14 ps late, 18.0 mW, a tank spur of -54.6 dBc, 1447 mV of swing, 0.003% of
+duty error and 0.41 ps of periodic jitter, in 939 s of CPU (697 s in the lock run). After the step the
+model and the transistors differ by 6.0% of the step. Over the pull-in they differ by up to 20.2 ps (37% of
+the start error): the transistors fall by 8 ps in the first cycle against the model's 1 ps, and reach zero
+after 13 cycles without the model's overshoot to -8.8 ps. This run's preset has no lift, so VCTRL starts
+9.0 mV under C1 and returns to it within about 100 ns (`doc/lock_transient.png`), which speeds the oscillator
+by some 5 MHz at first, while the model starts from VCTRL at its lock voltage. The comparison of the
+pull-in therefore needs the transistor run's lifted preset first (`whole_run_start` in `signoff/pending`).
+It was not run at ss_hot or ff_cold.
 
 Every whole-deck run is solved at reltol 1e-4. At ngspice's default of 1e-3 the Newton iterations at VCTRL
 stopped within about 1 mV, and the charge left at each time point acted as a leak of tens of nA, which the
 loop read as several ps of static error that moved with the solver's path (`doc/failures.rst`, loop bench).
-The lock transient at tt in `doc/lock_transient.png` is plotted by `benches/plot_lock.py` from an earlier CI
-run's whole lock run (the run of 3855693, at the default tolerance and on the pump before its last re-set),
+The lock transient at tt in `doc/lock_transient.png` is plotted by `benches/plot_lock.py` from that whole lock
+run, with the model's pull-in and step response beside the transistors',
 and the tuning curves at the three corners in `doc/tuning_curves.png` by `benches/plot_tuning.py` from
-`signoff sim` runs of the vco bench on the same oscillator.
+`signoff sim` runs of the vco bench on the same oscillator, made while the bench still fed the tail from an
+ideal 200 uA (the bias block moved the bank's floor and ceiling by at most 10 MHz).
 
 The loop bench was also run at four corners that cross process, supply, temperature and the passives
 (`make crossings`, `doc/crossings.rst`, on the pump before its last re-set, at the default tolerance and in
@@ -314,7 +324,7 @@ on sky130hd from synthesis (Yosys with read_slang) to detailed routing, and time
 are 62.5 MHz. They are not put in asynchronous clock groups, because OpenSTA drops every `set_max_delay`
 between such groups. Each crossing of the table in `rtl/README.md` is instead bounded to half a period with
 no hold check, and a crossing pattern that matches no register stops the flow. The figures below come from
-the flow bench in the CI run of 4048740, routed only (the flow's fill, GDS and final report are not run, nor
+the flow bench in the CI run of 545e327, the same as in the CI run of 4048740, routed only (the flow's fill, GDS and final report are not run, nor
 DRC or LVS of the routed block).
 
 | Figure | slow | fast |
@@ -332,39 +342,43 @@ repair in a `signoff sim` run of the flow bench on 554fb05.
 The slow Liberty is at 100 C, since the kit gives none at 110 C, and both corners take the kit's one nominal
 wire extraction. The flow's detailed routing reuses the pin access of global routing
 (`DETAILED_ROUTE_ARGS = -no_pin_access`), which gave the same violations at every iteration in half the CPU
-time.
+time. A netlist with the sequencer's wait after PRESET at 30 cycles stopped in detailed routing with that
+setting (DRT-0218), and with the pin access computed again missed setup on the half-cycle path by 0.19 ns, so
+the wait stays at 20 cycles until the sum is registered first (`preset_wait` in `signoff/pending`).
 
 ### CPU time
 
-Each bench's CPU time in the CI run of 4048740, from the figures that the benches print (ngspice, Icarus,
+Each bench's CPU time in the CI run of 25efa48, from the figures that the benches print (ngspice, Icarus,
 OpenROAD and the other tools they start and, for the loop bench, the script as well). Nothing else ran on the
-machine, and signoff ran up to eight bench runs at once on its 8 threads.
+machine, and signoff ran up to eight bench runs at once on its 8 threads. Its benches are those of the
+landed commit except the sequencer's wait after PRESET (30 cycles there, 20 now), and its flow bench
+stopped in detailed routing, so the flow's time comes from the CI run of 545e327, during which the whole
+lock run of `make loop-whole` ran beside it.
 
 | Bench | tt | ss_hot | ff_cold | Runs a sign-off | Share of the sign-off |
 |---|---|---|---|---|---|
-| vco | 249 s | 233 s | 257 s | 3 | 12.3 min |
-| bands | 29 s | | | 1, and 1 more at tt for the swapped-bits fault (28 s) | 1.0 min |
-| divider | 71 s, 18 to 26 s a mismatch sample | 64 s | 87 s | 3 and 5 mismatch samples | 5.5 min |
-| divider, drawn block's configuration | 85 s | 74 s | 103 s | 3 | 4.4 min |
-| detector | 48 s, 35 to 48 s a mismatch sample | 47 s | 50 s | 3 and 10 mismatch samples | 9.4 min |
-| model, with the jitter estimate | 250 s | 252 s | 249 s | 3, and 1 more at tt for the pump-mirror fault (235 s) | 16.4 min |
-| loop | 514 s | 525 s | 636 s | 3 | 27.9 min |
-| logic | 58 s | | | 1, and 1 more for the reversed-search fault (65 s) | 2.0 min |
-| flow | 228 s | | | 1 | 3.8 min |
+| vco | 227 s | 209 s | 235 s | 3 | 11.2 min |
+| bands | 39 s | | | 1, and 1 more at tt for the swapped-bits fault (37 s) | 1.3 min |
+| divider | 70 s, 19 s a mismatch sample | 62 s | 87 s | 3 and 5 mismatch samples | 5.2 min |
+| divider, drawn block's configuration | 70 s | 62 s | 86 s | 3 | 3.6 min |
+| detector | 35 s, 31 to 32 s a mismatch sample | 34 s | 35 s | 3 and 10 mismatch samples | 6.9 min |
+| model, with the jitter estimate | 322 s | 328 s | 323 s | 3, and 1 more at tt for the pump-mirror fault (316 s) | 21.5 min |
+| loop | 503 s | 515 s | 548 s | 3 | 26.1 min |
+| logic | 55 s | | | 1, and 1 more for the reversed-search fault (60 s) | 1.9 min |
+| flow | 208 s | | | 1 | 3.5 min |
 
-The simulation adds up to 82.8 CPU-minutes, inside the 100 to which the sign-off is held. The same benches
-read very differently from one CI run to the next, although nothing else ran on the machine in any of them:
-the CI run of 13ece77, whose benches differ from these only in their unit tests, came to 101.7 CPU-minutes,
-with the loop bench at 707, 718 and 834 s and the vco bench at 296, 275 and 298 s, and the CI run of 309c8b7
-to 93.5 without the flow bench. The whole-deck runs of the loop bench spread most: its transistor run at tt
-took 189 s here, 317 s in the run of 13ece77 and 359 s in the run of 309c8b7. The budget therefore holds with
-little margin for a slower machine. The loop bench's 514 s at tt split into 135 s of block runs, 104 s for the
-settling run of 115 reference cycles, 85 s for three preset runs and 189 s for the transistor run of 39
-cycles. The largest bench run in the three runs was the loop bench at ff_cold, 975 s (16.3 CPU-minutes) in
-the run of 309c8b7. The loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60 minutes, about three
-times that, and every other bench's is three times its slowest run or more. The faults are judged at tt
-alone, on project rows that repeat a row of the specification there. The whole CI run took 19.6 minutes on 8
-threads (the drawn block's configuration 107 s, the loop's 1047 s), and the unit tests 15 s.
+The simulation adds up to 81.2 CPU-minutes, inside the 100 to which the sign-off is held. Feeding every
+block from `bias` made each tank and divider deck 30 to 47% dearer (the block's 26 transistors evaluated at
+every Newton iteration), and the model bench gained the VCTRL ramp (about 38 s a corner), yet the total is
+about that of the CI run of 4048740 (82.8), because the same benches read very differently from one CI run to
+the next although nothing else ran on the machine: the CI run of 13ece77 came to 101.7 CPU-minutes with the
+benches of 4048740. The budget therefore holds with little margin for a slower machine. The loop bench's
+503 s at tt split into 171 s of block runs, 103 s for the settling run of 115 reference cycles, 55 s for two
+preset runs and 174 s for the transistor run of 39 cycles. The largest bench run was the loop bench at
+ff_cold, 548 s (9.1 CPU-minutes). The loop bench's time-out (`minutes` in `signoff/lulsa.toml`) is 60
+minutes, and every other bench's is three times its slowest run or more. The faults are judged at tt
+alone, on project rows that repeat a row of the specification there. The whole CI run of 25efa48 took
+18.2 minutes on 8 threads (the drawn block's configuration 88 s, the loop's 985 s), and the unit tests 16 s.
 
 ## Running it
 
