@@ -164,7 +164,9 @@ on a quieter machine).
 .. image:: phase_noise.png
 
 ``doc/phase_noise.png`` shows L(f) at the output by source at tt, with the free-running oscillator's, from
-the same run's ``phase_noise.json`` (estimate, loop model on schematic spectra).
+the model bench's ``phase_noise.json`` in the CI run of 545e327, on the re-set filter and with every block
+fed from ``bias`` (estimate, loop model on schematic spectra). The tables above come from the earlier runs
+that they name.
 
 The estimate leaves out the dividers' and the output buffer's loading noise on the tank, the helper pump,
 the supply and the reference source itself. The tail's baseband thermal noise is taken through the kicks
