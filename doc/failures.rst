@@ -567,7 +567,8 @@ Sampler's bias too soft for the tank's start (transistor_drift_ss_hot)
    transistors return about 18% more slowly than the model over the first nine edges and do not overshoot.
    The same bench on the earlier filter (10 kohm, 30 pF, 0.8 pF) read 15.2% at ss_hot, so the re-set
    filter, whose bandwidth at ss_hot sits 3.7% above the row's low limit, widens the miss. The row stays
-   open at ss_hot. The CI run of 25efa48 read 12.37, 24.01 and 9.91%.
+   open at ss_hot. The CI run of 25efa48 read 12.37, 24.01 and 9.91%, and with the stiffer divider the model
+bench's worst bandwidths moved to 5.844 MHz at tt and 3.170 and 3.172 MHz at ss_hot and ff_cold.
 
 Steps on the way to the preset and the sampler's bias (loop bench at ss_hot)
    These were taken on the earlier filter. Open-loop scratch runs with SS_EN held low misled at first,

@@ -41,8 +41,8 @@ ff_cold, on the band that the search keeps (up to one count above 4.000 GHz at V
 does). The loop filter is 9.77 kohm, 48 pF and 1.2 pF, and the varactors add 1.3 pF or so on VCTRL with the
 tank running, which the model counts with C2. It was re-set on the discrete loop with that capacitance and
 the sampler's memory, so that bandwidth and peaking stay inside their rows over 0.73 to 1.37 times the
-fitted gain and at both ends of the calibration's lock window at all three corners, with about 3.6% to
-spare at each end of the bandwidth's limits. The pulse is the reference's low half, so Tp follows the
+fitted gain and at both ends of the calibration's lock window at all three corners, with 2.6% to
+spare under 6 MHz at tt and 5.7% above 3 MHz at ss_hot and ff_cold (CI run of 545e327). The pulse is the reference's low half, so Tp follows the
 reference's duty cycle. On the earlier filter the rows held for a reference high time of 49.6 to 50.5% of
 its period. That range has not been measured again on the present filter, and the duty-cycle corrector on
 the reference that removes the dependence is not built yet (`reference_duty` in `signoff/pending`).
