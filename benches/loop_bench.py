@@ -541,20 +541,24 @@ class BaselineError(RuntimeError):
     pass
 
 
-def baseline_spread(errors, cycles=BASELINE_CYCLES):
-    """Largest less least of the last cycles errors before the step."""
+def baseline(errors, cycles=BASELINE_CYCLES):
+    """The last cycles errors before the step."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < cycles or cycles < 2:
         raise ValueError(f"the baseline needs {cycles} errors before the step, and at least two")
     if not np.all(np.isfinite(errors)):
         raise ValueError("the errors before the step hold NaN or inf")
-    return float(np.ptp(errors[-cycles:]))
+    return errors[-cycles:]
+
+
+def baseline_spread(errors, cycles=BASELINE_CYCLES):
+    """Largest less least of the last cycles errors before the step."""
+    return float(np.ptp(baseline(errors, cycles)))
 
 
 def baseline_level(errors, cycles=BASELINE_CYCLES):
     """Mean of the last cycles errors before the step."""
-    baseline_spread(errors, cycles)
-    return float(np.mean(np.asarray(errors, dtype=float)[-cycles:]))
+    return float(np.mean(baseline(errors, cycles)))
 
 
 def check_baseline(spread, step_s, share=BASELINE_SHARE):
