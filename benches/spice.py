@@ -48,10 +48,21 @@ def is_sample():
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
+# ngspice-45 carries on past each of these, often with exit code 0 and a data file. An invalid line or an
+# unknown model parameter is dropped with a message ending in "ignored", and an aborted run keeps its rows
+FAULTS = ("fatal", "timestep too small", "simulation(s) aborted", "simulation interrupted", "ignored",
+          "undefined parameter", "could not find", "parameters for subcircuit type", "formal but")
+
+
 def is_error(line):
     """True for a line of ngspice's output that voids a run."""
     lowered = line.lower()
-    return lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered
+    return lowered.lstrip().startswith("error") or any(fault in lowered for fault in FAULTS)
+
+
+def log_errors(text):
+    """The lines of an ngspice log that void its run."""
+    return [line.strip() for line in text.splitlines() if is_error(line)]
 
 
 # KLU in place of ngspice's default sparse solver: the same waveforms to within a few uV on the whole-loop deck,
@@ -100,8 +111,7 @@ def run(name, circuit, analysis, vectors, folder=None, options="", includes=()):
     with open(log, "w") as stream:
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if is_error(line)]
+    errors = log_errors(log.read_text(errors="replace"))
     if process.returncode != 0 or errors or not data.is_file():
         detail = errors[0] if errors else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice run {name} failed ({detail}); see {log}")
