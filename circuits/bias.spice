@@ -64,8 +64,8 @@ xobuf IBIAS_BUF pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=4 ad=2.9 as
 * over process and supply. a wide shunt in moderate inversion gives a process-stable gate-source
 * voltage with a negative slope, the divider scales it, and a small ptat current pushed into the tap
 * steepens the slope to match.
-* 500 ua at tt, charges the 30 pf filter from 0 v to within 5 mv of vsearch 70 to 180 ns after
-* preset over the corners and temperatures
+* 500 ua at tt, charges the loop filter's 48 pf and 1.2 pf during preset, so that vctrl settles within 1 mv
+* of vsearch at most 279 ns after preset over the corners, before the search's first window at 368 ns
 xosrc VSEARCH pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 0.15 ua/sq, below the zero-temperature-coefficient point at every corner
 xshunt VSEARCH sg VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=32 ad=232 as=246.5 pd=1609 ps=1710

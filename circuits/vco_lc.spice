@@ -36,8 +36,9 @@ xpcore_n VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=1
 * 2.4 pf, scaled with the varactor, so the same share of tuning is lost in series
 xcc_p VP vg_p sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
 xcc_n VN vg_n sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
-* ~3.3 kohm holds the gate bias time constant near 13 ns with the larger varactor, so it settles
-* within 15 ns of a start (27 kohm drifted the band by 7 mhz over 200 ns at ss_hot)
+* about 4.65 kohm on the kit's model at tt and 27 c (0.72 kohm at the ends, and a body of 3.93 kohm at
+* 325 ohm/sq over an effective 3.95 by 0.33 um), so the gate bias returns after a start with a time
+* constant of 13 to 19 ns with the larger varactor (27 kohm drifted the band by 7 mhz over 200 ns at ss_hot)
 xrv_p vg_p VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
 xrv_n vg_n VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.7
 * main share, tuning around vctrl 0.9 to 1.3 v
