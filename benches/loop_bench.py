@@ -5,6 +5,7 @@ import csv
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,21 +47,28 @@ RESPONSE_CYCLES = 60
 HELD_CYCLES = 20
 SPUR_CYCLES = 20
 
-# transistor run started in lock: cycles held in lock before the step, and cycles of the step's response.
-# the model's response to the step crosses zero near edge 13 and reaches the top of its overshoot near edge
-# 25 at tt, so 24 edges hold the fall, the crossing and nearly all of the overshoot, where the two differ most.
+# transistor runs started in lock: cycles held in lock before the step, then the step's response for as many
+# edges as the model needs to settle within a twentieth of the step past the top of its overshoot, which is
+# found from the model at the corner before the runs and may not exceed RESPONSE_MOST_CYCLES. The lock figures
+# are read over the twin's last IN_LOCK_CYCLES cycles.
 IN_LOCK_CYCLES = 10
-STEP_RESPONSE_CYCLES = 24
+SETTLED_SHARE = 0.05
+MODEL_HORIZON_CYCLES = 240
+RESPONSE_MOST_CYCLES = 64
 CORRECTION_CYCLES = 3
 TREND_CYCLES = 4
 
 # settled baseline: the error over the last cycles before the step must hold within a share of the step, and
-# the step's response is taken from its mean. The model, started at the preset's tolerances (0.1 MHz, 0.5 mV),
-# moves by up to 2.4 ps over the first five cycles after the handover and by under 0.7 ps over the next five,
-# while a slow node still recovering from the tank's start carries the error on through the step's response,
-# several times its spread here.
+# its fitted rate within a smaller share a cycle. The model, started at the preset's tolerances (0.1 MHz,
+# 0.5 mV), moves by up to 2.4 ps over the first five cycles after the handover and by under 0.7 ps over the next
+# five. A slow node still recovering from the tank's start carries the error on through the step's response
+# at several times that rate, so the response is taken against a twin run from the same start without the
+# step, in which the same transient runs on. The two runs are the same deck up to the step and must agree
+# there to within TWIN_TOLERANCE.
 BASELINE_CYCLES = 5
 BASELINE_SHARE = 0.1
+BASELINE_RATE_SHARE = 0.02
+TWIN_TOLERANCE = 0.01e-12
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
 PHASE_STEP = 10e-12
@@ -74,13 +82,13 @@ DECK_OPTIONS = "method=trap reltol=1e-4"
 
 TOP_VECTORS = ["v(xtop.vp)", "v(xtop.vn)", "v(xtop.clk)", "v(xtop.vctrl)", "v(outp)", "v(outn)", "i(vsupply)"]
 
-# the varactor gates are AC-coupled from the tank through 2.4 pF and held at VSS through 3.3 kohm (vco_lc), and
+# the varactor gates are AC-coupled from the tank through 2.4 pF and held at VSS through 4.65 kohm (vco_lc), and
 # the tank's start leaves them some mV off it with a time constant of 13 to 19 ns. Their bias moves the
 # oscillator by 0.81 of what VCTRL does, the rest being VCTRL's body bias on the varactors (vco_lc at tt, 5 mV
 # on either).
 GATE_VECTORS = ["v(xtop.xvco.vg_p)", "v(xtop.xvco.vg_n)"]
 GATE_SHARE = 0.8
-GATE_OHMS = 3.3e3
+GATE_OHMS = 4.65e3
 GATE_COUPLING_F = 2.4e-12
 
 # slow nodes recorded in the lock run, one mean a reference cycle, to find what drifts after the start
@@ -483,58 +491,81 @@ def correction_sign(response, before, after, kv, cycles=CORRECTION_CYCLES):
     return 1 if moved * wanted > 0 else -1
 
 
-def in_lock_figures(result, skew, handover, step_time, kv):
-    """Figures of the transistor run started in lock: the cycles before the step, the count over every active
-    cycle, the step's response and the correction's sign."""
+def active_errors(result, skew, handover):
+    """Sampling instants after the handover and the phase error at each."""
     instants, errors = errors_at_edges(result, skew, "xtop.")
     active = instants > handover
-    instants, errors = instants[active], errors[active]
+    return instants[active], errors[active]
+
+
+def in_lock_figures(stepped, twin, skew, handover, step_time, edges, kv):
+    """Figures of the transistor runs started in lock: the baseline before the step, the count over every active
+    cycle of both runs, the lock figures over the twin's last cycles, the step's response and the correction's
+    sign.
+
+    The twin runs without the step, so its last IN_LOCK_CYCLES cycles are the most settled cycles in lock of
+    either run. Its errors come back as well, for the comparison with the model.
+    """
+    instants, errors = active_errors(stepped, skew, handover)
+    twin_instants, twin_errors = active_errors(twin, skew, handover)
     before = instants < step_time
     if np.count_nonzero(before) != IN_LOCK_CYCLES:
         raise ValueError(f"{np.count_nonzero(before)} active instants before the step, not {IN_LOCK_CYCLES}")
+    compared = IN_LOCK_CYCLES + edges
+    if min(errors.size, twin_errors.size) < compared:
+        raise ValueError(f"the runs hold {errors.size} and {twin_errors.size} active edges, not {compared}")
     held = errors[before]
-    time_axis = result["scale"]
-    window = (step_time - IN_LOCK_CYCLES * REFERENCE_PERIOD, step_time)
-    output = result["v(outp)"] - result["v(outn)"]
-    differential = result["v(xtop.vp)"] - result["v(xtop.vn)"]
-    rising = measure.crossings(time_axis, differential)
-    spur_window = rising[(rising >= window[0]) & (rising < window[1])]
+    time_axis = twin["scale"]
+    window = (twin_instants[compared - 1] - IN_LOCK_CYCLES * REFERENCE_PERIOD, twin_instants[compared - 1])
+    output = twin["v(outp)"] - twin["v(outn)"]
+    rising = measure.crossings(time_axis, twin["v(xtop.vp)"] - twin["v(xtop.vn)"])
+    lock_window = rising[(rising >= window[0]) & (rising < window[1])]
 
-    # every active cycle whose windows end inside the record
-    fb_rises = measure.crossings(time_axis, result["v(xtop.fb125)"], spice.vdd() / 2)
-    counted = instants[instants + REFERENCE_PERIOD / 2 < time_axis[-1]]
-    miscounts = count_errors(counted, rising, fb_rises, time_axis[-1])
+    # every active cycle whose windows end inside the record, in both runs
+    miscounts = 0
+    counted_cycles = 0
+    for result, run_instants in ((stepped, instants), (twin, twin_instants)):
+        run_axis = result["scale"]
+        tank_rises = measure.crossings(run_axis, result["v(xtop.vp)"] - result["v(xtop.vn)"])
+        fb_rises = measure.crossings(run_axis, result["v(xtop.fb125)"], spice.vdd() / 2)
+        counted = run_instants[run_instants + REFERENCE_PERIOD / 2 < run_axis[-1]]
+        miscounts += count_errors(counted, tank_rises, fb_rises, run_axis[-1])
+        counted_cycles += counted.size - 1
 
-    spread, level = baseline_spread(held), baseline_level(held)
-    response = errors[~before] - level
-    levels = np.array([detector.window_mean(time_axis, result["v(xtop.vctrl)"], instant - REFERENCE_PERIOD, instant)
-                       for instant in instants])
+    spread, level, rate = baseline_spread(held), baseline_level(held), baseline_rate(held)
+    plain = errors[~before] - level
+    levels = np.array([detector.window_mean(stepped["scale"], stepped["v(xtop.vctrl)"], instant - REFERENCE_PERIOD,
+                                            instant) for instant in instants])
     first = int(np.argmax(~before))
     trend = levels[first - TREND_CYCLES:first]
     control = levels[first:first + CORRECTION_CYCLES + 1]
-    sign = correction_sign(response, trend, control, kv)
+    sign = correction_sign(plain, trend, control, kv)
+    twin_held = twin_errors[:compared]
     figures = {
         "transistor_start_error_ps": errors[0] * 1e12,
-        "transistor_error_ps": measure.largest_magnitude(held) * 1e12,
-        "transistor_mean_error_ps": float(np.mean(held)) * 1e12,
-        "transistor_span_ps": float(np.ptp(held)) * 1e12,
+        "transistor_error_ps": measure.largest_magnitude(twin_held) * 1e12,
+        "transistor_mean_error_ps": float(np.mean(twin_held[-IN_LOCK_CYCLES:])) * 1e12,
+        "transistor_span_ps": float(np.ptp(twin_held[-IN_LOCK_CYCLES:])) * 1e12,
         "baseline_cycles": BASELINE_CYCLES,
         "baseline_span_ps": spread * 1e12,
         "baseline_level_ps": level * 1e12,
+        "baseline_rate_ps": rate * 1e12,
         "baseline_bound_ps": BASELINE_SHARE * abs(PHASE_STEP) * 1e12,
-        "transistor_counted_cycles": counted.size - 1,
+        "baseline_rate_bound_ps": BASELINE_RATE_SHARE * abs(PHASE_STEP) * 1e12,
+        "transistor_counted_cycles": counted_cycles,
         "count_errors": miscounts,
         "correction_sign": sign,
         "correction_vctrl_mv": (control[-1] - control[0]) * 1e3,
-        "correction_error_falls": int(abs(response[CORRECTION_CYCLES]) < abs(response[0])),
+        "correction_error_falls": int(abs(plain[CORRECTION_CYCLES]) < abs(plain[0])),
         "transistor_vctrl_v": float(np.mean(levels[before])),
-        "spur_dbc": spur_dbc(spur_window),
-        "power_mw": measure.average_power(time_axis, -result["i(vsupply)"], spice.vdd(), *window) * 1e3,
+        "transistor_offset_khz": offset_hz(lock_window) / 1e3,
+        "spur_dbc": spur_dbc(lock_window),
+        "power_mw": measure.average_power(time_axis, -twin["i(vsupply)"], spice.vdd(), *window) * 1e3,
         "output_swing_mv": measure.swing_pp(time_axis, output, *window) * 1e3,
         "duty_error_pct": measure.duty_error_pct(time_axis, output, *window),
         "periodic_jitter_ps": measure.periodic_jitter_pp(time_axis, output, *window) * 1e12,
     }
-    return figures, instants, errors, levels, response
+    return figures, instants, errors, levels, plain, twin_errors
 
 
 class BaselineError(RuntimeError):
@@ -561,17 +592,79 @@ def baseline_level(errors, cycles=BASELINE_CYCLES):
     return float(np.mean(baseline(errors, cycles)))
 
 
-def check_baseline(spread, step_s, share=BASELINE_SHARE):
-    """The bound on the baseline's spread; BaselineError when the spread is past it."""
+def baseline_rate(errors, cycles=BASELINE_CYCLES):
+    """Least-squares slope of the last cycles errors before the step, a reference cycle."""
+    held = baseline(errors, cycles)
+    return float(np.polyfit(np.arange(cycles, dtype=float), held, 1)[0])
+
+
+def check_baseline(spread, rate, step_s, share=BASELINE_SHARE, rate_share=BASELINE_RATE_SHARE):
+    """The bounds on the baseline's spread and rate; BaselineError when either is past its bound."""
     if not (math.isfinite(spread) and spread >= 0):
         raise ValueError(f"the baseline's spread {spread} is not a finite, non-negative time")
+    if not math.isfinite(rate):
+        raise ValueError(f"the baseline's rate {rate} is not finite")
     if not (math.isfinite(step_s) and step_s != 0):
         raise ValueError(f"step {step_s} is not a finite, nonzero number")
-    bound = share * abs(step_s)
+    bound, rate_bound = share * abs(step_s), rate_share * abs(step_s)
     if spread > bound:
         raise BaselineError(f"the error moves by {spread * 1e12:.2f} ps over the {BASELINE_CYCLES} cycles before "
                             f"the step, more than {bound * 1e12:.2f} ps: the baseline has not settled")
-    return bound
+    if abs(rate) > rate_bound:
+        raise BaselineError(f"the error moves at {rate * 1e12:.3f} ps a cycle before the step, faster than "
+                            f"{rate_bound * 1e12:.3f} ps: the baseline has not settled")
+    return bound, rate_bound
+
+
+def comparison_edges(predicted, step_s, share=SETTLED_SHARE):
+    """Edges after the step over which the model is compared with the transistors: up to the edge from which the
+    model's response stays within share of the step, and at least one past the top of its overshoot.
+
+    predicted must run at least twice as long as that, so that staying within is seen.
+    """
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.ndim != 1 or predicted.size < 4 or not np.all(np.isfinite(predicted)):
+        raise ValueError("the model's response needs at least four finite edges")
+    if not (math.isfinite(step_s) and step_s != 0):
+        raise ValueError(f"step {step_s} is not a finite, nonzero number")
+    if predicted[0] == 0:
+        raise ValueError("the model's response starts at zero")
+    outside = np.flatnonzero(np.abs(predicted) > share * abs(step_s))
+    settled = int(outside[-1]) + 1 if outside.size else 0
+    if 2 * settled > predicted.size:
+        raise ValueError(f"the model's response is still beyond {share * 100:.0f}% of the step at edge {settled} "
+                         f"of {predicted.size}")
+    overshoot = -math.copysign(1.0, predicted[0]) * predicted
+    peak = int(np.argmax(overshoot)) if overshoot.max() > 0 else 0
+    return max(settled, peak + 1)
+
+
+def twin_response(stepped, twin, before, tolerance=TWIN_TOLERANCE):
+    """The step's response with the start's transient cancelled: the stepped run's errors less its twin's, edge
+    by edge from the step on. The first before edges precede the step, where the two runs must agree."""
+    stepped = np.asarray(stepped, dtype=float)
+    twin = np.asarray(twin, dtype=float)
+    if stepped.ndim != 1 or twin.ndim != 1 or stepped.shape != twin.shape:
+        raise ValueError(f"the runs give {stepped.shape} and {twin.shape} edges, not one row each of one length")
+    if not (isinstance(before, int) and 0 < before < stepped.size):
+        raise ValueError(f"{before} edges before the step, out of {stepped.size}")
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(twin))):
+        raise ValueError("a run's errors hold NaN or inf")
+    apart = float(np.max(np.abs(stepped[:before] - twin[:before])))
+    if apart > tolerance:
+        raise ValueError(f"the twin runs differ by {apart * 1e12:.4f} ps before the step, more than "
+                         f"{tolerance * 1e12:.4f} ps")
+    return stepped[before:] - twin[before:]
+
+
+def offset_hz(crossings, carrier=TARGET_HZ):
+    """The oscillator's mean frequency over its rising crossings, less the carrier."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 2 or not np.all(np.isfinite(crossings)):
+        raise ValueError("the offset needs two finite crossings or more")
+    if np.any(np.diff(crossings) <= 0):
+        raise ValueError("crossings are not rising in time")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0]) - carrier
 
 
 def cycle_means(result, starts):
@@ -671,32 +764,53 @@ def main():
     print(f"tank_common_v = {common:.4f}")
     stages.close("preset")
 
-    # whole deck started in lock, at the pump's zero. the settling run's last cycles still creep towards
-    # their final error by a few hundredths of a ps a cycle, so its mean there is not used.
+    # edges of the step's response to compare, from the model at the corner
+    predicted = model.step_response(corner, PHASE_STEP, MODEL_HORIZON_CYCLES, relative=True)
+    edges = comparison_edges(predicted, PHASE_STEP)
+    print(f"compared_edges = {edges}")
+    if edges > RESPONSE_MOST_CYCLES:
+        raise ValueError(f"the model settles after {edges} edges, more than the runs' {RESPONSE_MOST_CYCLES}")
+    predicted = predicted[:edges]
+
+    # whole deck started in lock, at the pump's zero, with the step and without it. the settling run's last
+    # cycles still creep towards their final error by a few hundredths of a ps a cycle, so its mean there is
+    # not used.
     delay = locked["delay"]
     handover = HANDOVER + delay - REFERENCE_DELAY
     step_time = handover + IN_LOCK_CYCLES * REFERENCE_PERIOD
-    stop = step_time + STEP_RESPONSE_CYCLES * REFERENCE_PERIOD
-    result = run_top("transistor", stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]], band=band,
-                     reference_delay=delay, handover=handover, vctrl=preset + lift, c1=preset, step_time=step_time,
-                     step_s=PHASE_STEP, common=extra["common_mode_v"])
+    stop = step_time + (edges + 1) * REFERENCE_PERIOD
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(run_top, name, stop, vectors=TOP_VECTORS + ["v(xtop.fb125)", PROBES["vc_v"]],
+                                  band=band, reference_delay=delay, handover=handover, vctrl=preset + lift,
+                                  c1=preset, step_time=step_time, step_s=step_s, common=extra["common_mode_v"])
+                for name, step_s in (("transistor", PHASE_STEP), ("twin", 0.0))}
+        runs = {name: job.result() for name, job in jobs.items()}
     stages.close("transistor")
 
-    figures, instants, errors, levels, response = in_lock_figures(result, skew, handover, step_time, kv)
+    figures, instants, errors, levels, plain, twin_errors = in_lock_figures(
+        runs["transistor"], runs["twin"], skew, handover, step_time, edges, kv)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
-    # model against transistors, edge by edge after the step
-    predicted = model.step_response(corner, PHASE_STEP, response.size, relative=True)
+    # model against transistors, edge by edge after the step, on the step run less its twin
+    compared = IN_LOCK_CYCLES + edges
+    response = twin_response(errors[:compared], twin_errors[:compared], IN_LOCK_CYCLES)
+    held = errors[:IN_LOCK_CYCLES]
+    drift = twin_errors[IN_LOCK_CYCLES:compared] - baseline_level(held)
+    print(f"twin_drift_ps = {measure.largest_magnitude(drift) * 1e12:.4f}")
+    print(f"model_error_plain_pct = {model_error_pct(predicted, plain[:edges], PHASE_STEP):.2f}")
     print(f"model_error_pct = {model_error_pct(predicted, response, PHASE_STEP):.2f}")
     stages.close("model")
 
     write_table(folder / "settling_errors.csv", ["time_s", "phase_error_s"],
                 [[f"{t:.6e}", f"{e:.6e}"] for t, e in zip(settling_instants, settling_errors) if t > settling_handover])
     write_records(folder, corner, instants, errors, levels, step_time, response, predicted)
+    write_table(folder / "twin_errors.csv", ["edge", "phase_error_s", "step_run_error_s"],
+                [[index, f"{t:.6e}", f"{e:.6e}"] for index, (t, e) in
+                 enumerate(zip(twin_errors[:compared], errors[:compared]))])
     stages.close("figures")
     stages.report()
-    check_baseline(figures["baseline_span_ps"] * 1e-12, PHASE_STEP)
+    check_baseline(baseline_spread(held), baseline_rate(held), PHASE_STEP)
 
 
 def main_whole():

@@ -98,8 +98,7 @@ def run_raw(name, circuit, steps, options="", includes=()):
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower() or "timestep too small" in line.lower()]
+    errors = spice.log_errors(text)
     if process.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {process.returncode}"
         raise spice.SimulationError(f"ngspice run {name} failed ({detail}); see {log}")

@@ -546,7 +546,7 @@ Filter re-set without the start's transients counted (model_agreement, attempt o
 
 Preset that left out the varactor gates and the tank's common mode
    The preset search balanced VCTRL against C1 alone. The varactor gates, AC-coupled from the tank and
-   held at VSS through 3.3 kohm, are left some mV off by the tank's start and return with a time constant
+   held at VSS through 4.65 kohm, are left some mV off by the tank's start and return with a time constant
    of 13 to 19 ns, and they move the oscillator by about 0.8 of what VCTRL does, so the oscillator slowed
    by up to 1 MHz after the handover. The tank also started at 0.52 of the supply, moved by up to 75 mV as
    it settled, and the gates and the sampler's coupling nodes carried that step for 100 ns and more. VCTRL
@@ -1144,7 +1144,7 @@ Cycle slips at ff_rc_high (loop bench at the crossings)
    but it settled 11.7 MHz slow within 120 ns of the handover (``lock_nodes.csv``). The correction allows
    for VCTRL's return to C1 (a 13.1 mV gap, about 7.9 MHz at Kv -606 MHz/V) and not for the varactor
    gates. Their AC-coupled bias averaged 98 mV over the first reference cycle after the tank's start and
-   decayed through the 3.3 kohm resistors to VSS. With the resistors and capacitors both at their high
+   decayed through the 4.65 kohm resistors to VSS. With the resistors and capacitors both at their high
    corner the time constant was about 19 ns against the 13 ns for which they were sized, and the gates
    still lay about 17 mV above their final level at the handover. That is worth about 10 MHz more. An
    offset that large carries the phase across the detector's linear range within a few reference cycles,

@@ -47,7 +47,7 @@ the tail's path (the tail, its mirror and the bias block), whose noise reaches t
 pair and takes the sign of VP-VN.
 
 The kicks see the first seven cycles after each charge. A slow change of the tail current also moves the
-varactor gate bias, which the 3.3 kohm feeds pull back to its mean over several nanoseconds, and this
+varactor gate bias, which the 4.65 kohm feeds pull back to its mean over several nanoseconds, and this
 moves the frequency well after the kicks' window. The bench therefore measures the pushing by the bias
 current directly. Two transients of 30 ns at 70 steps a cycle share their start with an extra -8 uA into
 the oscillator's bias input (4% of its 200 uA), and in one of them the extra current steps to +8 uA at

@@ -300,16 +300,37 @@ def test_baseline_spread_reads_the_last_cycles_alone():
 
 
 def test_baseline_within_a_tenth_of_the_step_passes():
-    assert loop_bench.check_baseline(0.9 * PS, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
-    assert loop_bench.check_baseline(0.9 * PS, -10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
-    assert loop_bench.check_baseline(0.0, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+    bounds = (pytest.approx(1.0 * PS, rel=1e-9, abs=0), pytest.approx(0.2 * PS, rel=1e-9, abs=0))
+    assert loop_bench.check_baseline(0.9 * PS, 0.19 * PS, 10 * PS) == bounds
+    assert loop_bench.check_baseline(0.9 * PS, -0.19 * PS, -10 * PS) == bounds
+    assert loop_bench.check_baseline(0.0, 0.0, 10 * PS) == bounds
 
 
 def test_baseline_still_moving_fails():
     with pytest.raises(loop_bench.BaselineError, match="has not settled"):
-        loop_bench.check_baseline(1.1 * PS, 10 * PS)
+        loop_bench.check_baseline(1.1 * PS, 0.0, 10 * PS)
     with pytest.raises(loop_bench.BaselineError):
-        loop_bench.check_baseline(0.6 * PS, 5 * PS)
+        loop_bench.check_baseline(0.6 * PS, 0.0, 5 * PS)
+
+
+def test_baseline_moving_steadily_fails_on_its_rate():
+    # 0.21 ps a cycle spans 0.84 ps over five cycles, inside the span's bound
+    errors = 2 * PS + 0.21 * PS * np.arange(10)
+    spread, rate = loop_bench.baseline_spread(errors), loop_bench.baseline_rate(errors)
+    assert spread == pytest.approx(0.84 * PS, rel=1e-9, abs=0)
+    assert rate == pytest.approx(0.21 * PS, rel=1e-9, abs=0)
+    with pytest.raises(loop_bench.BaselineError, match="a cycle"):
+        loop_bench.check_baseline(spread, rate, 10 * PS)
+    with pytest.raises(loop_bench.BaselineError, match="a cycle"):
+        loop_bench.check_baseline(spread, -rate, 10 * PS)
+
+
+def test_baseline_rate_reads_the_last_cycles_alone():
+    errors = np.array([9.0, 6.0, 4.0, 3.0, 2.2, 2.0, 2.2, 2.4, 2.6, 2.8]) * PS
+    assert loop_bench.baseline_rate(errors) == pytest.approx(0.2 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_rate(errors[::-1][:5]) == pytest.approx(-0.2 * PS, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        loop_bench.baseline_rate(errors[:4])
 
 
 @pytest.mark.parametrize("errors, cycles", [
@@ -323,11 +344,91 @@ def test_baseline_spread_refuses_garbled_input(errors, cycles):
         loop_bench.baseline_spread(errors, cycles)
 
 
-@pytest.mark.parametrize("spread, step", [(math.nan, 10 * PS), (-0.1 * PS, 10 * PS), (0.5 * PS, 0.0),
-                                          (0.5 * PS, math.inf)])
-def test_baseline_check_refuses_garbled_input(spread, step):
+@pytest.mark.parametrize("spread, rate, step", [(math.nan, 0.0, 10 * PS), (-0.1 * PS, 0.0, 10 * PS),
+                                                (0.5 * PS, 0.0, 0.0), (0.5 * PS, 0.0, math.inf),
+                                                (0.5 * PS, math.nan, 10 * PS)])
+def test_baseline_check_refuses_garbled_input(spread, rate, step):
     with pytest.raises(ValueError):
-        loop_bench.check_baseline(spread, step)
+        loop_bench.check_baseline(spread, rate, step)
+
+
+# the step's response against its twin run
+
+def test_twin_cancels_a_known_drift():
+    edges = np.arange(40)
+    drift = 3 * PS - 0.25 * PS * edges + 0.001 * PS * edges ** 2
+    known = decaying_response(10 * PS, cycles=30)
+    twin = drift.copy()
+    stepped = drift.copy()
+    stepped[10:] += known
+    response = loop_bench.twin_response(stepped, twin, 10)
+    assert np.max(np.abs(response - known)) < 1e-9 * PS
+    assert loop_bench.model_error_pct(known, response, 10 * PS) < 1e-6
+    # the same record taken against its level before the step carries the drift
+    plain = stepped[10:] - np.mean(stepped[5:10])
+    assert loop_bench.model_error_pct(known, plain, 10 * PS) > 50
+
+
+def test_twin_response_takes_the_step_run_less_the_twin():
+    twin = np.zeros(12)
+    stepped = np.zeros(12)
+    stepped[4:] = -PS * np.arange(1, 9)
+    assert np.array_equal(loop_bench.twin_response(stepped, twin, 4), -PS * np.arange(1, 9))
+    assert np.array_equal(loop_bench.twin_response(twin, stepped, 4), PS * np.arange(1, 9))
+
+
+@pytest.mark.parametrize("stepped, twin, before", [
+    (np.zeros(12), np.zeros(11), 4),
+    (np.zeros(12), np.zeros(12), 0),
+    (np.zeros(12), np.zeros(12), 12),
+    (np.zeros(12), np.zeros(12), 4.0),
+    (np.append(np.zeros(11), np.nan), np.zeros(12), 4),
+    (np.zeros((2, 6)), np.zeros((2, 6)), 2),
+    (np.append(0.02 * PS, np.zeros(11)), np.zeros(12), 4),
+])
+def test_twin_response_refuses_garbled_or_parted_runs(stepped, twin, before):
+    with pytest.raises(ValueError):
+        loop_bench.twin_response(stepped, twin, before)
+
+
+def test_comparison_runs_until_the_model_stays_settled():
+    edges = np.arange(200)
+    # within 5% of a 10 ps step from edge 31 on: exp(-30 / 10) = 0.0498
+    response = -10 * PS * np.exp(-edges / 10.0)
+    assert loop_bench.comparison_edges(response, 10 * PS) == 30
+    assert loop_bench.comparison_edges(-response, -10 * PS) == 30
+    assert loop_bench.comparison_edges(response, 10 * PS, share=0.1) == 24
+
+
+def test_comparison_reaches_past_the_top_of_the_overshoot():
+    response = np.zeros(100)
+    response[:3] = [-10 * PS, -5 * PS, -1 * PS]
+    response[3:9] = [0.2 * PS, 0.3 * PS, 0.45 * PS, 0.4 * PS, 0.3 * PS, 0.1 * PS]
+    assert loop_bench.comparison_edges(response, 10 * PS) == 6
+    assert loop_bench.comparison_edges(-response, 10 * PS) == 6
+    response[5] = 0.6 * PS
+    assert loop_bench.comparison_edges(response, 10 * PS) == 6
+
+
+@pytest.mark.parametrize("response, step", [
+    (-10 * PS * np.exp(-np.arange(50) / 20.0), 10 * PS),
+    (np.zeros(50), 10 * PS),
+    (np.array([-10 * PS, 0.0, 0.0]), 10 * PS),
+    (np.append(-10 * PS * np.exp(-np.arange(49) / 5.0), np.nan), 10 * PS),
+    (-10 * PS * np.exp(-np.arange(50) / 5.0), 0.0),
+])
+def test_comparison_refuses_a_model_that_has_not_settled_or_garbled_input(response, step):
+    with pytest.raises(ValueError):
+        loop_bench.comparison_edges(response, step)
+
+
+def test_offset_of_known_crossings():
+    crossings = np.arange(321) / 4.0001e9
+    assert loop_bench.offset_hz(crossings) == pytest.approx(0.1e6, rel=1e-6, abs=0)
+    assert loop_bench.offset_hz(np.arange(321) / 3.9998e9) == pytest.approx(-0.2e6, rel=1e-6, abs=0)
+    for garbled in (crossings[:1], crossings[::-1], np.append(crossings, np.nan)):
+        with pytest.raises(ValueError):
+            loop_bench.offset_hz(garbled)
 
 
 # settled offset of the preset runs

@@ -225,7 +225,7 @@ at the common mode that the bench measured. Whole-deck starts with the sub-sampl
 (C1) and a lift of VCTRL above it by Broyden's method, until the oscillator's settled frequency is within
 0.1 MHz of 4.000 GHz and VCTRL stands 0.5 mV or less from where its return to C1 cancels the varactor gates'
 return to VSS. The tank's start draws charge from VCTRL through the varactors, and leaves the varactor gates,
-held at VSS through 3.3 kohm, some mV off with a time constant of 13 to 19 ns. The gates move the oscillator
+held at VSS through 4.65 kohm, some mV off with a time constant of 13 to 19 ns. The gates move the oscillator
 by about 0.8 of what VCTRL does, so VCTRL is left above C1 by that share of their bias. The first Jacobian
 comes from R, C1, C2 and the measured capacitance at VCTRL, and the search took 2, 3 and 2 start runs at tt,
 ss_hot and ff_cold. From the second run on the reference is placed as for the lock, from the run before,
