@@ -584,6 +584,17 @@ Steps on the way to the preset and the sampler's bias (loop bench at ss_hot)
    which read 20.01% against 15.21% from the last five cycles' mean. The response is now taken from that
    mean, the same five cycles whose spread the bench bounds.
 
+Start's transient read as the model's miss (model_agreement, met against a twin run)
+   The miss at ss_hot was not the model's. A run from the same start without the step went on moving by
+   -3.15 ps over the edges after the step's time, while the 5 cycles before the step had moved by only
+   0.52 ps, and the step's response, taken against those cycles' mean, carried that transient. The
+   response is now the step run less a twin run from the same start without the step, compared until the
+   model has settled within 5% of the step (49 to 57 edges), and the baseline's fitted rate is bounded as
+   well as its span. The model agreement then read 7.30, 7.93 and 8.22% at tt, ss_hot and ff_cold, against
+   17.79, 24.19 and 9.91% from the same runs taken the old way over the same edges (``signoff sim`` of the
+   loop bench on the three corners). The twin doubles the transistor runs and lengthens each to about 70
+   reference cycles, so the loop bench's CPU time about doubles as well (see CPU time in the README).
+
 Tuning deck without the tank's wire load
    The first preset step still misses by 0.11 to 0.18 MHz, because the whole deck's lock voltage lies 26 mV
    (tt) to 69 mV (ff_cold) from the model bench's and Kv differs by 3 to 6%. The tuning deck that the vco

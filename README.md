@@ -230,24 +230,30 @@ by about 0.8 of what VCTRL does, so VCTRL is left above C1 by that share of thei
 comes from R, C1, C2 and the measured capacitance at VCTRL, and the search took 2, 3 and 2 start runs at tt,
 ss_hot and ff_cold. From the second run on the reference is placed as for the lock, from the run before,
 since the sampler's phase against the tank moves the oscillator by about 0.1 MHz. The reference is then
-placed so that the first active error equals the pump's zero, and the run holds 5 cycles before the handover,
-10 cycles in lock, a 10 ps reference phase step and 24 cycles of response. The step is taken only on a
-settled baseline: the error may move by at most a tenth of the step over the last 5 cycles before it, or
-the bench fails, and the response is taken from those 5 cycles' mean. Power, output swing and duty, the
-periodic jitter and the tank's spur are read over the 10 cycles in lock. The tank makes exactly 32 rising
-crossings and FB125 rises exactly once in every active cycle (`count_errors`), and after the step VCTRL
-turns, against its trend over the four cycles before, the way that corrects the error for Kv < 0
-(`correction_sign`).
+placed so that the first active error equals the pump's zero, and the run holds 5 cycles before the handover
+and 10 cycles in lock before a 10 ps reference phase step. A twin run from the same start, the same deck with
+no step, runs beside it, and the step's response is the step run's error less the twin's at each edge, so
+the start's own slow transient, which both runs carry, cancels. The two runs must agree to within 0.01 ps
+before the step. The response is compared with the model's edge by edge until the model's response stays
+within 5% of the step, at least one edge past the top of its overshoot, which is 55, 49 and 57 edges at tt,
+ss_hot and ff_cold. The step is taken only on a settled baseline: over the last 5 cycles before it the
+error may move by at most a tenth of the step and its fitted rate may not exceed 0.2 ps a cycle, or the bench
+fails. Power, output swing and duty, the periodic jitter, the tank's spur and the oscillator's own frequency
+offset are read over the twin's last 10 compared cycles, and the lock row of the transistor runs over every
+active cycle of the twin. The tank makes exactly 32 rising crossings and FB125 rises exactly once in every
+active cycle of both runs (`count_errors`), and after the step VCTRL turns, against its trend over the four
+cycles before, the way that corrects the error for Kv < 0 (`correction_sign`).
 
 The sampler's bias divider was stiffened to four 5 kohm segments (90 uA), because the four coupling
 resistors share its source resistance and the tank's start pulled NB down by about 16 mV. With 65 kohm
 segments the coupling nodes took about 120 ns to recover, and at ss_hot the oscillator kept speeding up
-for some 300 ns after the handover, so the error before the step rose to 7.6 ps and ran on past the step.
-They now recover in about 50 ns. The model's step response then differs from the transistors' by 12.4,
-24.0 and 9.9% of the step at tt, ss_hot and ff_cold, and the error moves by 0.17 to 0.52 ps over the 5
-cycles before the step (CI run of 25efa48).
-At ss_hot the transistors return about 18% more slowly than the model over the first nine edges and do not
-overshoot, where the model overshoots by 1.6 ps. That miss is listed in `signoff/pending`.
+for some 300 ns after the handover. They now recover in about 50 ns, but the error still moves slowly
+after the start: without the step it goes on by 1.82, 3.15 and 0.40 ps over the compared edges at tt,
+ss_hot and ff_cold. Taken against the mean of the 5 cycles before the step, as before, that drift read as a
+miss of the model at ss_hot (24.19% over its 49 edges). Against the twin the model and the transistors
+differ by 7.30, 7.93 and 8.22% of the step at tt, ss_hot and ff_cold, and the oscillator runs 16.8, 14.3 and
+22.7 kHz slow over the twin's last 10 cycles (`signoff sim` of the loop bench on the three corners, before
+c968889 gave the preset's first Jacobian the gates' 4.65 kohm).
 
 The whole transistor lock run stays as `make loop-whole CORNER=...` (the preset, a start about 55 ps late,
 90 cycles of pull-in, the 10 ps step and 60 cycles of response), outside CI. Its run at tt on commit 545e327
