@@ -73,6 +73,11 @@ CASES = (
     ("feedback_stops_in_hold", "tt"),
     ("return_phases", "tt"),
     ("phase_sweep", "tt"),
+    ("stutter_locked", "tt"),
+    ("stutter_search", "tt"),
+    ("stutter_locked_feedback_stopped", "tt"),
+    ("stutter_search_feedback_stopped", "tt"),
+    ("restart_in_relock", "tt"),
     ("count_resolution", "resolution"),
 )
 WORKERS = 2

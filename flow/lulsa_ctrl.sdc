@@ -1,12 +1,16 @@
 current_design lulsa_ctrl
 
-# a pattern that matches no register must stop the flow, or its crossing would go untimed
+# A pattern that matches no register must stop the flow, or its crossing would go untimed. An entry that is
+# itself a list names one register that synthesis may keep under any of its names.
 proc registers {patterns} {
   set found {}
-  foreach pattern $patterns {
-    set cells [get_cells -quiet $pattern]
+  foreach names $patterns {
+    set cells {}
+    foreach pattern $names {
+      lappend cells {*}[get_cells -quiet $pattern]
+    }
     if {[llength $cells] == 0} {
-      error "lulsa_ctrl.sdc: no register matches $pattern"
+      error "lulsa_ctrl.sdc: no register matches $names"
     }
     lappend found {*}$cells
   }
@@ -59,8 +63,12 @@ crossing [get_ports rst_n] [registers {ref_reset[0]* ref_reset[1]* fb_reset[0]* 
 # Gray pair of ref_monitor into its falling-edge first stage
 crossing [registers {u_ref_monitor.gray[*}] [registers {u_ref_monitor.first_stage[*}]
 
-# lor sets the flag asynchronously, and the flag's own two flops pass it to CLK_REF2
-crossing [registers {u_ref_monitor.lor$*}] [registers {u_ref_monitor.flag$*}]
+# lor sets the flag asynchronously, and the flag's own two flops pass it to CLK_REF2. The setting flop is
+# merged into lor or kept as lor_set, depending on the synthesis.
+crossing [registers {{u_ref_monitor.lor$* u_ref_monitor.lor_set$*}}] [registers {u_ref_monitor.flag$*}]
+
+# CLK_FB2's toggle into its synchroniser on CLK_REF2
+crossing [registers {u_ref_monitor.feedback_toggle$*}] [registers {u_ref_monitor.feedback_sync[0]*}]
 
 # window request of each fb_counter into its synchroniser on each edge of CLK_FB2
 crossing [registers {u_fb_counter.request$* u_check_counter.request$*}] \

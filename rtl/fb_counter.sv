@@ -113,13 +113,14 @@ module fb_counter
 
   logic [1:0] rise_sync;
   logic rise_window_last, open;
-  logic [EDGE_COUNT_BITS-1:0] rise_count;
+  logic [EDGE_COUNT_BITS-1:0] rise_count, fall_held;
 
   always_ff @(posedge clk_fb2 or negedge rst_fb_n)
     if (!rst_fb_n) begin
       rise_sync <= '0;
       rise_window_last <= 1'b0;
       rise_count <= '0;
+      fall_held <= '0;
       open <= 1'b0;
       fb_void <= 1'b0;
       fb_sum <= '0;
@@ -132,16 +133,21 @@ module fb_counter
       else if (rise_sync[1] && rise_count != EDGE_FULL)
         rise_count <= rise_count + 1'b1;
 
-      // a window that lor touched is void; fall_sync is read half a cycle after it changes
+      // The falling edges' count is taken on this edge before it is added, and the window closes only once
+      // fall_window_last is low, a whole cycle after that count's last step. The sum is then a full-cycle path
+      // rather than a half-cycle one.
+      fall_held <= fall_count;
+
+      // a window that lor touched is void; fall_window_last is read half a cycle after it changes
       if (rise_sync[1] && !rise_window_last) begin
         open <= 1'b1;
         fb_void <= lor;
       end else if (open) begin
         if (lor)
           fb_void <= 1'b1;
-        if (!rise_sync[1] && !fall_sync[1]) begin
+        if (!rise_sync[1] && !fall_window_last) begin
           open <= 1'b0;
-          fb_sum <= COUNT_BITS'(rise_count) + COUNT_BITS'(fall_count);
+          fb_sum <= COUNT_BITS'(rise_count) + COUNT_BITS'(fall_held);
           done_toggle <= !done_toggle;
         end
       end

@@ -45,7 +45,7 @@ module lulsa_ctrl
   logic enable, restart, band_override;
   logic [BAND_BITS-1:0] band_value;
   state_t state;
-  logic lor_flag, lor_seen, lor_clear, locked_state;
+  logic lor_flag, lor_seen, lor_clear, feedback_moved, locked_state;
   logic [COUNT_BITS-1:0] count;
 
   regs u_regs (
@@ -58,7 +58,7 @@ module lulsa_ctrl
   // loss of reference
   ref_monitor u_ref_monitor (
     .clk_ref2, .rst_ref_n, .clk_fb2, .rst_fb_n,
-    .clear(lor_clear), .lor, .flag(lor_flag), .lor_seen
+    .clear(lor_clear), .lor, .flag(lor_flag), .lor_seen, .feedback_moved
   );
 
   // feedback count
@@ -121,7 +121,7 @@ module lulsa_ctrl
   sequencer u_sequencer (
     .clk(clk_ref2), .rst_n(rst_ref_n),
     .enable, .restart, .band_override, .band_value,
-    .lor_seen, .lor_clear,
+    .lor_seen, .lor_clear, .feedback_moved,
     .search_band, .search_done, .search_outside, .search_start,
     .busy, .dead, .valid, .close, .slow, .good, .bad,
     .window_start, .window_long, .abort, .detect_clear,

@@ -35,7 +35,7 @@ package lulsa_pkg;
   // CLK_FB2 cycles without a change of the watched pair; a false lor needs CLK_FB2 near three times CLK_REF2
   localparam int LOR_FB2_CYCLES = 3;
   localparam int RELOCK_WAIT_CYCLES = 32;
-  // CLK_REF2 cycles in HOLD with the flag still seen before CLK_FB2 counts as stopped; a return leaves after 4
+  // CLK_REF2 cycles in HOLD without a change of CLK_FB2's toggle before CLK_FB2 counts as stopped
   localparam int HOLD_TIMEOUT_CYCLES = 32;
 
   // feedback counter: CLK_REF2 cycles after a window closes before CLK_FB2 counts as stopped, and the widths

@@ -5,10 +5,11 @@ module ref_monitor
   input  logic rst_ref_n,
   input  logic clk_fb2,
   input  logic rst_fb_n,
-  input  logic clear,      // CLK_REF2 domain, high in HOLD, FAIL and IDLE
-  output logic lor,        // CLK_FB2 domain
-  output logic flag,       // set at once by lor, cleared by clear on CLK_REF2; gates the pumps and locked
-  output logic lor_seen    // flag through two flops on CLK_REF2
+  input  logic clear,           // CLK_REF2 domain, high in HOLD, FAIL and IDLE
+  output logic lor,             // CLK_FB2 domain
+  output logic flag,            // set at once by lor, cleared by clear on CLK_REF2; gates the pumps and locked
+  output logic lor_seen,        // flag through two flops on CLK_REF2
+  output logic feedback_moved   // CLK_REF2 domain, CLK_FB2's toggle seen to change
 );
 
   localparam int QUIET_BITS = $clog2(LOR_FB2_CYCLES + 1);
@@ -89,5 +90,24 @@ module ref_monitor
       flag_sync <= {flag_sync[0], flag};
 
   assign lor_seen = flag_sync[1];
+
+  // CLK_FB2 watched the other way, for HOLD: a toggle through two flops on CLK_REF2, and a third to see it change.
+  // A toggle reads as stopped only with CLK_FB2 near an even multiple of CLK_REF2, which no band reaches.
+  logic feedback_toggle;
+  logic [2:0] feedback_sync;
+
+  always_ff @(posedge clk_fb2 or negedge rst_fb_n)
+    if (!rst_fb_n)
+      feedback_toggle <= 1'b0;
+    else
+      feedback_toggle <= !feedback_toggle;
+
+  always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+    if (!rst_ref_n)
+      feedback_sync <= '0;
+    else
+      feedback_sync <= {feedback_sync[1:0], feedback_toggle};
+
+  assign feedback_moved = feedback_sync[2] != feedback_sync[1];
 
 endmodule

@@ -13,6 +13,7 @@ module sequencer
   // loss of reference, CLK_REF2 domain
   input  logic                 lor_seen,
   output logic                 lor_clear,
+  input  logic                 feedback_moved,
 
   // band search
   input  logic [BAND_BITS-1:0] search_band,
@@ -138,6 +139,7 @@ module sequencer
               band_next = band_value;
               base_next = band_value;
               relapses_next = 1'b0;
+              excused_next = 1'b0;
               next = S_PRESET;
             end else begin
               search_start_next = 1'b1;
@@ -157,6 +159,7 @@ module sequencer
             end else begin
               base_next = search_band;
               relapses_next = 1'b0;
+              excused_next = 1'b0;
               trial_next = '0;
               windows_next = '0;
               next = S_FLL;
@@ -240,8 +243,11 @@ module sequencer
             search_start_next = resume == S_SEARCH;
             // the first return to the FLL after a dropout from lock is not counted, until a good long window
             excused_next = resume == S_RELOCK;
+          end else if (feedback_moved) begin
+            // CLK_FB2 still runs, so a reference that returns in short bursts never adds up to the time-out
+            timer_next = '0;
           end else if (timer == TIMER_BITS'(HOLD_TIMEOUT_CYCLES - 1)) begin
-            // CLK_REF2 runs and lor stays, so CLK_FB2 has stopped
+            // CLK_REF2 runs and CLK_FB2 does not
             next = S_FAIL;
           end else begin
             timer_next = timer + 1'b1;

@@ -69,6 +69,17 @@ module lulsa_tb;
     ref_gate = 1'b1;
   endtask
 
+  // a reference that stops, then returns in bursts of a few rising edges, each burst followed by the same stop,
+  // and then for good
+  task automatic stutter(input int returns, input int edges, input int gap);
+    drop_reference(gap);
+    repeat (returns) begin
+      repeat (edges) @(posedge ref_clk);
+      #1.0;
+      drop_reference(gap);
+    end
+  endtask
+
   // bookkeeping
   string case_name;
   int failures = 0;
@@ -86,6 +97,7 @@ module lulsa_tb;
   assign state = dut.u_sequencer.state;
 
   int hold_entries = 0, fll_rises = 0, lol_rises = 0, lor_rises = 0, locked_falls = 0, locked_rises = 0, ss_rises = 0;
+  int hold_cycles = 0, cal_fail_rises = 0;
   real ss_fall_time = -1.0, fll_fall_time = -1.0, fll_rise_time = -1.0, ss_rise_time = -1.0;
   real locked_fall_time = -1.0, locked_rise_time = -1.0, lor_rise_time = -1.0, hold_time = -1.0;
   int handover_errors = 0;
@@ -98,7 +110,17 @@ module lulsa_tb;
     if (state == S_HOLD) begin
       hold_entries++;
       hold_time = $realtime;
+      hold_cycles = 0;
     end
+
+  // CLK_REF2 cycles in the present HOLD, counted on the state before each edge
+  always @(posedge clk_ref2)
+    if (state == S_HOLD)
+      hold_cycles++;
+  always @(posedge cal_fail)
+    if (rst_n)
+      cal_fail_rises++;
+
   always @(posedge fll_en) begin
     fll_rises++;
     fll_rise_time = $realtime;
@@ -160,13 +182,15 @@ module lulsa_tb;
   endfunction
 
   int illegal_changes = 0;
-  state_t last_state = S_IDLE;
+  state_t last_state = S_IDLE, fail_from = S_IDLE;
 
   always @(state) begin
     if (dut.rst_ref_n === 1'b1 && !legal_change(last_state, state)) begin
       illegal_changes++;
       $display("note %s: state %0d to %0d at %0.1f ns", case_name, last_state, state, $realtime);
     end
+    if (state == S_FAIL)
+      fail_from = last_state;
     last_state = state;
   end
 
@@ -204,8 +228,9 @@ module lulsa_tb;
   localparam real CLK_REF2_NS = 4.0 * REF_HALF;
   // a window's close to the next request, at most
   localparam int HANDSHAKE_LIMIT = 7;
-  // LOCKED to locked: the first long window and its handshake
-  localparam real LOCK_PROOF_NS = (LONG_WINDOW_CYCLES + 2 * HANDSHAKE_LIMIT) * CLK_REF2_NS;
+  // LOCKED to locked, at most: the window in flight dropped on the entry and handed back, the first long window
+  // and its count's return, lock_detect's and the sequencer's registers, and one cycle for the sampling here
+  localparam real LOCK_PROOF_NS = (LONG_WINDOW_CYCLES + 2 * HANDSHAKE_LIMIT + 3) * CLK_REF2_NS;
   // a cold start to locked, with room for one more FLL run
   localparam real START_LOCK_NS = 14000.0 + LOCK_PROOF_NS;
   localparam int LATENCIES = 5;
@@ -560,6 +585,16 @@ module lulsa_tb;
     end
   endtask
 
+  task automatic clear_band_handovers();
+    foreach (band_handovers[b])
+      band_handovers[b] = 0;
+  endtask
+
+  task automatic check_band_handovers();
+    foreach (band_handovers[b])
+      check(band_handovers[b] <= 2, $sformatf("%0d handovers on band %0d, more than two", band_handovers[b], b));
+  endtask
+
   // far: every band far above 4 GHz; edge: band 0 ends 1 to 3 counts of the short window above it, and the
   // rounds through the FLL must end in cal_fail or on a neighbour band that locks, after two returns to the
   // FLL on each band at most. Whether a window of the FLL reads within one count depends on its phase, so the
@@ -571,8 +606,7 @@ module lulsa_tb;
     handed = 0;
     for (int start = 0; start < starts; start++) begin
       vco.shift_divider(9.7 * start);
-      foreach (band_handovers[b])
-        band_handovers[b] = 0;
+      clear_band_handovers();
       rounds = ss_rises;
       reset_pulse();
       `WAIT_FOR(state == S_FLL || cal_fail === 1'b1, 20000.0)
@@ -591,8 +625,7 @@ module lulsa_tb;
         $display("note %s: start %0d, %0d handovers, locked %0.2f us after the reset on band %0d", case_name, start,
                  rounds, ($realtime - reset_time) / 1000.0, band);
       end
-      foreach (band_handovers[b])
-        check(band_handovers[b] <= 2, $sformatf("%0d handovers on band %0d, more than two", band_handovers[b], b));
+      check_band_handovers();
       if (rounds > 0)
         handed++;
     end
@@ -1040,6 +1073,7 @@ module lulsa_tb;
     check(hold_entries == holds + 1 && state == S_FAIL, $sformatf("state %0d, not FAIL through HOLD", state));
     check(fail_time - return_time <= (HOLD_TIMEOUT_CYCLES + 8) * CLK_REF2_NS,
           $sformatf("FAIL %0.2f us after the return", (fail_time - return_time) / 1000.0));
+    check_hold_time_out();
     check(cal_fail === 1'b1 && locked === 1'b0 && ss_en === 1'b0 && fll_en === 1'b0 && lor === 1'b1,
           "outputs in FAIL with CLK_FB2 stopped");
     reg_read(2'd2, status);
@@ -1061,6 +1095,142 @@ module lulsa_tb;
     check(state == S_FAIL && cal_fail === 1'b1, "FAIL left on a dropout");
     check_status_lor_clear("after a dropout in FAIL");
     reg_write(2'd0, 16'h0003);
+    `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
+    check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
+  endtask
+
+  // HOLD ends in FAIL after HOLD_TIMEOUT_CYCLES of CLK_REF2 without a change of CLK_FB2's toggle, and the toggle's
+  // synchroniser may show a change left from before CLK_FB2 stopped in HOLD's first two cycles
+  int fail_cycles_least = 1000000, fail_cycles_latest = 0;
+
+  task automatic check_hold_time_out();
+    check(hold_cycles >= HOLD_TIMEOUT_CYCLES && hold_cycles <= HOLD_TIMEOUT_CYCLES + 2,
+          $sformatf("FAIL after %0d cycles of CLK_REF2 in HOLD with CLK_FB2 stopped", hold_cycles));
+    if (hold_cycles < fail_cycles_least)
+      fail_cycles_least = hold_cycles;
+    if (hold_cycles > fail_cycles_latest)
+      fail_cycles_latest = hold_cycles;
+    $display("note %s: FAIL after %0d cycles of CLK_REF2 in HOLD with CLK_FB2 stopped", case_name, hold_cycles);
+  endtask
+
+  // a reference that returns 12 times in bursts of 4, 6, 8 and 12 edges after stops of 10, 30 and 100 edges, from
+  // LOCKED or during SEARCH. While CLK_FB2 runs, HOLD's cycles must not add up over the bursts to its time-out:
+  // the loop must lock again with cal_fail low. With CLK_FB2 stopped as lor rises, every such return must end
+  // in FAIL through HOLD.
+  localparam int STUTTER_RETURNS = 12;
+
+  task automatic case_stutter(input bit in_search, input bit feedback_stops);
+    real lock_us, least, latest, settle_us;
+    int holds, fails, edges [0:3], gaps [0:2];
+    string where;
+    edges = '{4, 6, 8, 12};
+    gaps = '{10, 30, 100};
+    least = 1.0e9;
+    latest = 0.0;
+    where = in_search ? "SEARCH" : "LOCKED";
+    cold_start(12.0, lock_us);
+    foreach (gaps[g])
+      foreach (edges[e]) begin
+        if (in_search) begin
+          reset_pulse();
+          wait_window_share(S_SEARCH, 0.3, 10000.0);
+        end else begin
+          `WAIT_FOR(locked === 1'b1 && state == S_LOCKED, 2.5 * LONG_WINDOW_CYCLES * CLK_REF2_NS)
+        end
+        check(state == (in_search ? S_SEARCH : S_LOCKED), $sformatf("not in %s before %0d bursts of %0d edges",
+              where, STUTTER_RETURNS, edges[e]));
+        holds = hold_entries;
+        fails = cal_fail_rises;
+        fork
+          stutter(STUTTER_RETURNS, edges[e], gaps[g]);
+          if (feedback_stops) begin
+            wait (lor === 1'b1);
+            vco.fb_stopped = 1'b1;
+          end
+        join
+        check(hold_entries > holds, $sformatf("no HOLD in bursts of %0d edges %0d apart from %s", edges[e], gaps[g],
+              where));
+        if (feedback_stops) begin
+          `WAIT_FOR(state == S_FAIL, (HOLD_TIMEOUT_CYCLES + 8) * CLK_REF2_NS)
+          check(state == S_FAIL && cal_fail === 1'b1 && fail_from == S_HOLD,
+                $sformatf("bursts of %0d edges %0d apart from %s with CLK_FB2 stopped: state %0d, not FAIL",
+                          edges[e], gaps[g], where, state));
+          check_hold_time_out();
+          vco.fb_stopped = 1'b0;
+          if (!in_search) begin
+            reg_write(2'd0, 16'h0003);
+            `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
+            check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
+          end
+        end else begin
+          `WAIT_FOR(locked === 1'b1 || cal_fail === 1'b1, START_LOCK_NS)
+          settle_us = ($realtime - return_time) / 1000.0;
+          check(locked === 1'b1 && cal_fail === 1'b0 && cal_fail_rises == fails,
+                $sformatf("bursts of %0d edges %0d apart from %s: state %0d, cal_fail %b, no lock", edges[e], gaps[g],
+                          where, state, cal_fail));
+          if (settle_us < least)
+            least = settle_us;
+          if (settle_us > latest)
+            latest = settle_us;
+          $display("note %s: %0d bursts of %0d edges %0d apart from %s, locked %0.2f us after the last return",
+                   case_name, STUTTER_RETURNS, edges[e], gaps[g], where, settle_us);
+          // a miss is restarted from, so that the next bursts are judged on their own
+          if (locked !== 1'b1) begin
+            reg_write(2'd0, 16'h0003);
+            `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
+          end
+        end
+      end
+    if (feedback_stops)
+      $display("note %s: FAIL after %0d to %0d cycles of CLK_REF2 in HOLD", case_name, fail_cycles_least,
+               fail_cycles_latest);
+    else
+      $display("note %s: locked %0.2f to %0.2f us after the last return", case_name, least, latest);
+  endtask
+
+  // a restart 4 cycles into RELOCK onto an oscillator whose band 0 starts 1.8 to 1.9 counts above 4 GHz: the new
+  // calibration must not inherit the excuse of the dropout, so no band hands over more than twice
+  task automatic case_restart_in_relock();
+    real lock_us, offset, floor, restart_time, floors [0:2];
+    real saved [];
+    floors = '{4.056e9, 4.060e9, 4.061e9};
+    saved = new[8 * vco.POINTS];
+    foreach (saved[i])
+      saved[i] = vco.table_f[i];
+    cold_start(12.0, lock_us);
+    foreach (floors[f]) begin
+      `WAIT_FOR(locked === 1'b1 && state == S_LOCKED, START_LOCK_NS)
+      check(locked === 1'b1, $sformatf("not locked before the restart onto a floor of %0.3f GHz", floors[f] / 1.0e9));
+      fork
+        drop_reference(250);
+      join_none
+      `WAIT_FOR(state == S_RELOCK, 4000.0)
+      repeat (2) @(posedge clk_ref2);
+      vco.advance();
+      floor = vco.table_f[0];
+      for (int i = 1; i < vco.table_n[0]; i++)
+        if (vco.table_f[i] < floor)
+          floor = vco.table_f[i];
+      offset = floors[f] - floor;
+      foreach (saved[i])
+        vco.table_f[i] = saved[i] + offset;
+      clear_band_handovers();
+      reg_write(2'd0, 16'h0003);
+      restart_time = $realtime;
+      check(state == S_RELOCK && dut.u_sequencer.restart === 1'b1 && dut.u_sequencer.excused === 1'b1,
+            "the restart was not taken in RELOCK after the dropout");
+      `WAIT_FOR(cal_fail === 1'b1 || locked === 1'b1, 150000.0)
+      check(cal_fail === 1'b1 && state == S_FAIL, $sformatf("floor at %0.3f GHz: no cal_fail (state %0d, band %0d)",
+            floors[f] / 1.0e9, state, band));
+      check_band_handovers();
+      $display("note %s: floor at %0.3f GHz, handovers a band %0d %0d %0d %0d %0d %0d %0d %0d, cal_fail %0.2f us after the restart",
+               case_name, floors[f] / 1.0e9, band_handovers[0], band_handovers[1], band_handovers[2],
+               band_handovers[3], band_handovers[4], band_handovers[5], band_handovers[6], band_handovers[7],
+               ($realtime - restart_time) / 1000.0);
+      foreach (saved[i])
+        vco.table_f[i] = saved[i];
+      reg_write(2'd0, 16'h0003);
+    end
     `WAIT_FOR(locked === 1'b1, START_LOCK_NS)
     check(locked === 1'b1 && cal_fail === 1'b0, "no lock after a restart from FAIL");
   endtask
@@ -1208,6 +1378,16 @@ module lulsa_tb;
       case_return_phases();
     else if (case_name == "phase_sweep")
       case_phase_sweep();
+    else if (case_name == "stutter_locked")
+      case_stutter(1'b0, 1'b0);
+    else if (case_name == "stutter_search")
+      case_stutter(1'b1, 1'b0);
+    else if (case_name == "stutter_locked_feedback_stopped")
+      case_stutter(1'b0, 1'b1);
+    else if (case_name == "stutter_search_feedback_stopped")
+      case_stutter(1'b1, 1'b1);
+    else if (case_name == "restart_in_relock")
+      case_restart_in_relock();
     else if (case_name == "count_resolution")
       case_count_resolution();
     else begin

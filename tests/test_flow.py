@@ -1,3 +1,6 @@
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -164,3 +167,75 @@ def test_route_log_without_count_fails(marker):
 def test_garbled_route_line_fails(old, new):
     with pytest.raises(run_flow.FlowError, match="unreadable"):
         run_flow.parse_route_log(ROUTE_LOG.replace(old, new, 1))
+
+
+# the constraints' register patterns, in OpenSTA on a two-flop netlist
+
+CONSTRAINTS = (ROOT / "flow/lulsa_ctrl.sdc").read_text()
+
+LIBERTY = """library (cells) {
+  delay_model : table_lookup;
+  cell (flop) {
+    area : 1;
+    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+}
+"""
+
+
+def registers_proc():
+    start = CONSTRAINTS.index("proc registers")
+    return CONSTRAINTS[start:CONSTRAINTS.index("\n}\n", start) + 3]
+
+
+def flag_crossing_source():
+    lines = [line for line in CONSTRAINTS.splitlines() if "[registers {u_ref_monitor.flag$*}]" in line]
+    assert len(lines) == 1
+    return re.match(r"^crossing \[registers \{(.*?)\}\] \[registers", lines[0]).group(1)
+
+
+NETLIST = r"""module lulsa_ctrl (clk, d, q);
+  input clk, d;
+  output q;
+  wire n;
+  flop \SETTER (.CLK(clk), .D(d), .Q(n));
+  flop \u_ref_monitor.flag$_DFFE_PP1P_ (.CLK(clk), .D(n), .Q(q));
+endmodule
+"""
+
+SCRIPT = """read_liberty cells.lib
+read_verilog top.v
+link_design lulsa_ctrl
+PROC
+if {[catch {registers {PATTERNS}} found]} {
+  puts "refused: $found"
+} else {
+  foreach cell $found { puts "matched [get_full_name $cell]" }
+}
+"""
+
+
+def matched_registers(tmp_path, setter):
+    """What the flag crossing's source takes in a netlist whose setting flop is named setter."""
+    assert shutil.which("sta"), "OpenSTA is needed"
+    (tmp_path / "cells.lib").write_text(LIBERTY)
+    (tmp_path / "top.v").write_text(NETLIST.replace("SETTER", setter))
+    (tmp_path / "run.tcl").write_text(SCRIPT.replace("PROC", registers_proc()).replace("PATTERNS", flag_crossing_source()))
+    result = subprocess.run(["sta", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith(("matched ", "refused: "))]
+    assert result.returncode == 0 and lines, result.stdout + result.stderr
+    return lines
+
+
+@pytest.mark.parametrize("setter", ["u_ref_monitor.lor$_DFFE_PN0P_", "u_ref_monitor.lor_set$_DFF_PN0_"])
+def test_flag_crossing_takes_either_name(tmp_path, setter):
+    assert matched_registers(tmp_path, setter) == [f"matched {setter}"]
+
+
+@pytest.mark.parametrize("setter", ["u_ref_monitor.lor_seen$_DFF_PN0_", "u_ref_monitor.armed$_DFF_PN0_"])
+def test_flag_crossing_without_its_register_stops(tmp_path, setter):
+    found = matched_registers(tmp_path, setter)
+    assert len(found) == 1 and found[0].startswith("refused: lulsa_ctrl.sdc: no register matches")

@@ -358,17 +358,50 @@ def test_rounds_through_the_fll_end_on_the_design(tmp_path):
     assert (name, passed, failed) == ("no_band_edge_4060", True, 0)
 
 
-def test_uncounted_rounds_through_the_fll_are_caught(tmp_path):
+def patched_sequencer(tmp_path, old, new):
+    """A copy of rtl/ with one passage of the sequencer replaced."""
     patched = tmp_path / "patched"
     shutil.copytree(ROOT / "rtl", patched / "rtl")
     sequencer = patched / "rtl/sequencer.sv"
     source = sequencer.read_text()
-    assert source.count(COUNTED_RETURN) == 1
+    assert source.count(old) == 1
+    sequencer.write_text(source.replace(old, new))
+    return patched
+
+
+def test_uncounted_rounds_through_the_fll_are_caught(tmp_path):
     uncounted = "            next = S_FLL;\n          end else if (valid) begin\n"
-    sequencer.write_text(source.replace(COUNTED_RETURN, uncounted))
+    patched = patched_sequencer(tmp_path, COUNTED_RETURN, uncounted)
     table = edge_table_file(tmp_path, 4.06e9)
     (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "no_band_edge_4060", table)
     assert name == "no_band_edge_4060" and not passed and failed > 0
+
+
+# HOLD's timer left running while CLK_FB2 toggles, so that bursts of the reference add up to the time-out
+RESTARTED_HOLD = """          end else if (feedback_moved) begin
+            // CLK_FB2 still runs, so a reference that returns in short bursts never adds up to the time-out
+            timer_next = '0;
+"""
+
+
+def test_bursts_that_add_up_in_hold_are_caught(tmp_path):
+    patched = patched_sequencer(tmp_path, RESTARTED_HOLD, "")
+    (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "stutter_locked", tt_table(tmp_path))
+    assert name == "stutter_locked" and not passed and failed > 0
+
+
+# the excuse of a dropout from lock kept into the next calibration
+CLEARED_EXCUSE = """              base_next = search_band;
+              relapses_next = 1'b0;
+              excused_next = 1'b0;
+"""
+
+
+def test_an_excuse_kept_over_a_restart_is_caught(tmp_path):
+    kept = CLEARED_EXCUSE.replace("              excused_next = 1'b0;\n", "")
+    patched = patched_sequencer(tmp_path, CLEARED_EXCUSE, kept)
+    (name, passed, _, failed), _ = compile_and_run(tmp_path, patched, "restart_in_relock", tt_table(tmp_path))
+    assert name == "restart_in_relock" and not passed and failed > 0
 
 
 def test_testbench_without_vsearch_fails(tmp_path):
