@@ -747,6 +747,33 @@ No handover at 4.060 GHz on the first start
    test the rounds. It now runs four starts with the dividers' phase moved and requires a handover below two
    counts in one of them.
 
+Bursts of the reference latched FAIL (DR34)
+   HOLD's timer was cleared only on the entry into HOLD, so a reference that returned in bursts too short for
+   HOLD to end added up its CLK_REF2 cycles over the separate returns. Twelve bursts of 6 edges, after stops
+   of 10, 30 or 100 edges, reached HOLD_TIMEOUT_CYCLES and latched FAIL with cal_fail from LOCKED and during
+   SEARCH, and so did bursts of 8 edges from LOCKED, although CLK_FB2 ran throughout (the testbench of c5ac3aa
+   on the RTL of 3d387c2, Icarus). A toggle on CLK_FB2, read through two CLK_REF2 flops, now restarts the
+   timer at each change. Every burst case ends in lock with cal_fail low, and the same bursts with CLK_FB2
+   stopped still end in FAIL after 32 cycles in HOLD (logic bench, ``signoff sim`` on c5ac3aa).
+
+Excuse of a dropout kept into a new calibration (DR35)
+   excused was cleared neither with relapses nor by a restart, so after a restart 4 cycles into RELOCK the
+   next calibration's first return to the FLL went uncounted. With band 0's floor at 4.056, 4.060 and 4.061
+   GHz band 0 was handed over three times before cal_fail, against the rule's two (same run as above). excused
+   is now cleared wherever relapses is, and the new case allows two handovers a band at most.
+
+Half-cycle path missed setup with the toggle for HOLD
+   With the toggle added, the flow's repair left the path from the falling-edge count of CLK_FB2 through the
+   ripple adder into the sum, registered on the rising edge, at -0.898 ns of setup slack at the slow corner
+   (``signoff sim`` of the flow bench on the change before it was committed). fb_counter now takes the
+   falling-edge count on the rising edge before it is added, and closes the window a whole cycle after that
+   count's last step, so the sum is a full-cycle path. The setup slack is then 4.055 and 6.747 ns and the hold
+   slack 0.287 and 0.075 ns at the slow and fast corners (flow bench, ``signoff sim`` on c5ac3aa). A window's
+   count returns 5 to 6 cycles after its close (4 to 6 before), so the latest case, which the loop model
+   takes, is unchanged. In the nominal start the later return put locked two cycles past the testbench's bound
+   from LOCKED, which had left out the return of the window dropped on the entry and the two registers after
+   the count. The bound now counts them, and locked rises 25.38 us after reset.
+
 Flow
 ----
 

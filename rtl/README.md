@@ -10,7 +10,7 @@ Every window, wait and count is a constant of `lulsa_pkg.sv`, and the loop model
 | sequencer | CLK_REF2 | states, registered outputs, window requests outside the search |
 | band_search | CLK_REF2 | binary search of BAND with PRESET high, and the range check of bands 0 and 7 |
 | fb_counter | both | window timer and handshake on CLK_REF2, one counter and one window synchroniser on each edge of CLK_FB2 |
-| ref_monitor | both | Gray count on CLK_REF2, lor on CLK_FB2, the loss-of-reference flag and its synchroniser on CLK_REF2 |
+| ref_monitor | both | Gray count on CLK_REF2, lor on CLK_FB2, the loss-of-reference flag and its synchroniser on CLK_REF2, a toggle on CLK_FB2 and its synchroniser on CLK_REF2 |
 | lock_detect | CLK_REF2 | runs of valid windows within the tolerance and off by the error limit |
 | regs | CLK_REF2 | register block |
 
@@ -28,6 +28,7 @@ clock does not run stays in reset, so every output is defined from the moment rs
 | reg_addr, reg_wdata, reg_we | bus | CLK_REF2 | none, the bus must be driven from CLK_REF2 |
 | Gray pair of ref_monitor | CLK_REF2 | CLK_FB2 | Gray count through two flops, the first on the falling edge |
 | lor into the flag | CLK_FB2 | CLK_REF2 | asynchronous set of the flag, then a two-flop synchroniser to lor_seen |
+| toggle of ref_monitor | CLK_FB2 | CLK_REF2 | two-flop synchroniser, and a third flop whose difference restarts HOLD's timer |
 | flag into FLL_EN, SS_EN and locked | CLK_REF2 flag | outputs | asynchronous set, gating registered outputs that are already low whenever the flag can be released |
 | window request of each fb_counter | CLK_REF2 | CLK_FB2 | two-flop synchroniser on each edge, the level held for the whole window |
 | count and void flag of each fb_counter | CLK_FB2 | CLK_REF2 | handshake, a toggle through a two-flop synchroniser and an edge detector, with the data held from the close until the next window opens |
@@ -84,7 +85,7 @@ handover. The loss-of-reference flag clears FLL_EN, SS_EN and locked at once, wh
 | 5 | SETTLE | 1 | 0 | 1 | 0 | 0 | after FLL_SETTLE_CYCLES, to TRACK |
 | 6 | TRACK | 1 | 0 | 0 | 1 | 0 | to LOCKED or back to FLL |
 | 7 | LOCKED | 1 | 0 | 0 | 1 | after a good long window | to FLL on two long or two short windows in error |
-| 8 | HOLD | 1 | 0 | 0 | 0 | 0 | when the loss-of-reference flag has cleared, or to FAIL after HOLD_TIMEOUT_CYCLES |
+| 8 | HOLD | 1 | 0 | 0 | 0 | 0 | when the loss-of-reference flag has cleared, or to FAIL after HOLD_TIMEOUT_CYCLES without a change of the CLK_FB2 toggle |
 | 9 | RELOCK | 1 | 0 | 0 | 1 | 0 | to LOCKED or to FLL |
 | 10 | FAIL | 1 | 1 | 0 | 0 | 0 | on restart or enable cleared |
 
@@ -95,10 +96,12 @@ restart sends every state to STARTUP and clears locked, lol and cal_fail.
 
 A window lasts WINDOW_CYCLES (64) or LONG_WINDOW_CYCLES (1024) cycles of CLK_REF2. Each edge of CLK_FB2 has
 its own synchroniser of the window request and its own counter, so the sum reads 128 (or 2048) at exactly
-4.000 GHz and can be odd. The sum returns by a toggle handshake. A window that lor touched is marked void
-and ignored by the lock detector. Windows in flight when the state changes are discarded. When no handshake
-returns within COUNT_TIMEOUT_CYCLES of the window's end, CLK_FB2 is taken as stopped and the sequencer goes
-to FAIL.
+4.000 GHz and can be odd. The falling-edge count is taken on the rising edge before it is added, and the
+window closes a whole cycle after that count's last step, so the sum is a full-cycle path (the direct
+half-cycle path missed setup at the flow's slow corner). The sum returns by a toggle handshake. A window that
+lor touched is marked void and ignored by the lock detector. Windows in flight when the state changes are
+discarded. When no handshake returns within COUNT_TIMEOUT_CYCLES of the window's end, CLK_FB2 is taken as
+stopped and the sequencer goes to FAIL.
 
 ## Band search
 
@@ -119,7 +122,7 @@ over every window, in every state, so that the search is held to the latest phas
 | Latency | From | To | Measured | Model |
 |---|---|---|---|---|
 | first search window | PRESET rises | the window's request | PRESET_CYCLES + 3 | PRESET_CYCLES + 3 |
-| count return | a window's close | ready | 4 to 6 | |
+| count return | a window's close | ready | 5 to 6 | |
 | next window, outside the search | ready | the next request in the same state | 1 | 7 from a close |
 | next window, in the search | ready | the next bit's request | BIT_WAIT_CYCLES + 3 | 7 + BIT_WAIT_CYCLES + 2 from a close |
 | hold | the first returning reference edge | SS_EN rises in RELOCK | 5.5 to 6.5 | 7 |
@@ -151,9 +154,10 @@ every state that has SS_EN high.
 
 Every return from TRACK, RELOCK or LOCKED to the FLL counts against the band, and the second without a good
 long window in between gives the band up. The first return after a dropout from lock is not counted, until a
-good long window has passed, so dropouts that come back far off never move a good band. This ends the rounds
-of FLL, SETTLE and TRACK on an oscillator pinned one or two counts off, which no window ever reads off by
-RELOCK_ERROR.
+good long window has passed, so dropouts that come back far off never move a good band. A new calibration (the
+end of a search, or PRESET on a band set through the registers) clears that excuse together with the count of
+returns, so a restart in RELOCK starts the next band with neither. This ends the rounds of FLL, SETTLE and
+TRACK on an oscillator pinned one or two counts off, which no window ever reads off by RELOCK_ERROR.
 
 A count error acts only when two valid windows in a row show it, so a few missing reference edges, which
 stretch one window by a count each, leave the lock alone. The FLL is never restarted while the counts are
@@ -183,24 +187,32 @@ dropout. The sequencer then enters HOLD, clears the flag there, and resumes by t
 | FAIL | FAIL, without passing through HOLD |
 
 When CLK_FB2 stops during a dropout, lor stays high and the flag cannot clear. HOLD then ends in FAIL once
-CLK_REF2 has run HOLD_TIMEOUT_CYCLES (32) cycles in it. The flag is also cleared in FAIL and IDLE, so STATUS
-shows lor only while the pin is high.
+CLK_REF2 has run HOLD_TIMEOUT_CYCLES (32) cycles in it without a change of a toggle that CLK_FB2 flips every
+cycle, read through two CLK_REF2 flops. Every change restarts the count, so a reference that returns in
+short bursts, each too short for HOLD to end, never reaches FAIL while the oscillator runs. A toggle sampled
+at CLK_REF2 looks stopped only with CLK_FB2 near an even multiple of CLK_REF2's frequency, far outside every
+band. The flag is also cleared in FAIL and IDLE, so STATUS shows lor only while the pin is high.
 
-In the logic bench's cases (RTL in Icarus, with the seven-point tuning tables and each corner's VSEARCH) the
-figures below were measured. Stops are counted from the first missing reference edge, returns from the first
-returning one, and 100 ns is required for the fall of the pumps.
+In the logic bench's cases (RTL in Icarus, with the seven-point tuning tables and each corner's VSEARCH,
+`signoff sim signoff/lulsa.toml logic` on c5ac3aa) the figures below were measured. Stops are counted from the
+first missing reference edge, returns from the first returning one, and 100 ns is required for the fall of the
+pumps.
 
 | Figure | Measured |
 |---|---|
 | SS_EN low after a stop (40 stops with SS_EN high) | at most 80.0 ns |
 | FLL_EN low after a stop (6 stops with FLL_EN high) | at most 83.8 ns |
 | locked low after a stop (45 stops with locked high) | at most 78.0 ns |
-| locked high again after a return in phase (73 returns from lock) | 19.48 to 19.53 us |
-| locked high again after a return 125, 60 and 20 MHz off | 23.5, 39.2 and 56.6 us |
-| locked low after a 125 MHz step in LOCKED, at 8 points of the short window | 2.13 to 3.12 us |
-| FLL_EN high after a 125 MHz step in TRACK | 2.29 us |
-| FLL_EN high after a return 125 MHz off | 2.88 us |
+| locked high again after a return in phase (73 returns from lock) | 19.48 to 19.59 us |
+| locked high again after a return 125, 60 and 20 MHz off | 23.6, 39.4 and 56.8 us |
+| locked low after a 125 MHz step in LOCKED, at 8 points of the short window | 2.16 to 3.14 us |
+| FLL_EN high after a 125 MHz step in TRACK | 2.32 us |
+| FLL_EN high after a return 125 MHz off | 2.90 us |
 | FAIL after a return with CLK_FB2 stopped | 0.55 us |
+| locked high again after the last of 12 bursts of 4 to 12 edges (12 runs from LOCKED) | 19.56 us |
+| locked high after the last of 12 bursts (12 runs from SEARCH) | 24.76 to 24.86 us |
+| CLK_REF2 cycles in HOLD before FAIL, CLK_FB2 stopped (25 runs) | 32 |
+| cal_fail after a restart 4 cycles into RELOCK, band 0 at 4.056 to 4.061 GHz | 42.4 to 115.4 us, at most two handovers a band |
 
 The helper pump runs on without reference edges and slows the oscillator during the stop, which stretches
 the CLK_FB2 cycles that lor counts, so the margin is kept for that case.
