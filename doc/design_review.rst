@@ -249,8 +249,9 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        take the rows from the discrete loop, and re-set the filter on that model.
      - The model bench's ``vctrl_capacitance_pf``, ``memory_decay`` and ``memory_share`` at each corner,
        the rows ``bandwidth`` and ``peaking`` from the discrete loop with the linear figures beside them,
-       the filter re-set to 9.77 kohm, 48 pF and 1.2 pF, and ``model_agreement`` (met at tt and ff_cold,
-       missed at ss_hot and pending), all in the CI run of the commit that landed them (README).
+       the filter re-set to 9.77 kohm, 48 pF and 1.2 pF, all in the CI run of the commit that landed them
+       (README), and ``model_agreement``, met at every corner since the step's response is taken against a
+       twin run without the step (DR37).
    * - DR20
      - The bandwidth rows are the worst over a fixed 0.73 to 1.37 times each corner's fitted gain, while the
        spreads that the loop meets (Kv over the lock voltages that drift and quantisation allow, the
@@ -370,3 +371,58 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        bench in the run of 309c8b7). The sign-off came to 82.8 CPU-minutes in the CI run of 4048740 against
        the 100 held, to 101.7 in the run of 13ece77 with the same benches, and to 81.2 in the run of 25efa48
        with every bench on the bias block and two start runs fewer in the loop bench's preset.
+
+Review of the loop in its two-run form
+--------------------------------------
+
+Three readers went through the two-run loop bench, the benches on ``bias``, the model with the capacitance
+at VCTRL and the sampler's memory, the re-set filter, the logic's crossing and exits and the flow, one on the
+circuits, one on how the gated figures are obtained and one on the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34
+     - From LOCKED, a reference that returns 12 times in bursts of 6 edges with 10, 30 or 100 missing edges
+       between them adds HOLD's cycles up over the separate returns and reaches FAIL with cal_fail set,
+       although CLK_FB2 runs throughout. The same bursts during SEARCH end in FAIL too.
+     - high
+     - A toggle of CLK_FB2, passed through two CLK_REF2 flops, restarts HOLD's timer whenever it changes, so
+       HOLD goes to FAIL only when CLK_FB2 has stopped.
+     - The logic bench's ``stutter_locked`` and ``stutter_search`` cases (12 returns of 4, 6, 8 and 12 edges
+       after stops of 10, 30 and 100 edges, each ending in lock with cal_fail low) and
+       ``stutter_locked_feedback_stopped`` and ``stutter_search_feedback_stopped`` (the same bursts with
+       CLK_FB2 stopped, each ending in FAIL through HOLD). Run on the earlier RTL, the bursts of 6 and 8
+       edges from LOCKED and of 6 during SEARCH latched FAIL at every stop length.
+   * - DR35
+     - A restart 4 cycles into RELOCK keeps the excuse of the calibration before, so band 0 with its floor at
+       4.056, 4.060 or 4.061 GHz gets three handovers before cal_fail.
+     - low
+     - ``excused`` is cleared wherever ``relapses`` is.
+     - The logic bench's ``restart_in_relock`` case, at most two handovers a band at each floor. On the
+       earlier RTL band 0 got three at all three floors. On the present RTL the 4.061 GHz floor makes no
+       handover at all, so only 4.056 and 4.060 GHz exercise the rule.
+   * - DR36
+     - A row pending for one corner also lets a miss at its other corners end SIGNOFF OPEN, so a row once
+       met there no longer fails CI.
+     - medium
+     - While a row stays pending for some corners, a project row with the same figure and limit gates it at
+       the corners where it is met.
+     - ``model_agreement``, the one row that was pending in part, is met at every corner (DR37) and off the
+       open list, so no row is pending in part now. ``bandwidth_typical`` stays as the fault's row.
+   * - DR37
+     - The transistor run's baseline still moved when the step came: at ss_hot the same start without the
+       step went on by -3.15 ps after the step's time, and the response carried it (24.01%).
+     - high
+     - The step's response is the step run less a twin run from the same start without the step, compared
+       until the model's response stays within 5% of the step past its overshoot. The baseline's fitted rate
+       is bounded as well as its span, and the transistor run's own frequency offset is printed.
+     - ``model_agreement`` at every corner from the twin (README), the loop bench's ``twin_drift_ps``,
+       ``baseline_rate_ps`` and ``transistor_offset_khz``, and the unit tests of the twin comparison, one
+       of them on a record with a known drift that must cancel.

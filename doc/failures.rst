@@ -799,8 +799,9 @@ Crossing bounds dropped by asynchronous clock groups
 Half-cycle path in the feedback counter
    The sum of the rising- and falling-edge counts of CLK_FB2 is registered on the rising edge, so the
    falling-edge count has half a period through the ripple adder. On the synthesized netlist at the slow
-   corner it read -0.97 ns, and the flow's repair brought it to +0.263 ns after routing. It is met, with
-   little margin.
+   corner it read -0.97 ns, and the flow's repair brought it to +0.263 ns after routing, with little
+   margin. The falling-edge count is now registered on the rising edge before the sum (c5ac3aa, with the
+   toggle of CLK_FB2 for HOLD, which had left the path at -0.898 ns), so the sum is a full-cycle path.
 
 Longer preset wait broke the routing and the half-cycle path
    With the sequencer's wait after PRESET raised from 20 to 30 CLK_REF2 cycles, to keep twice the re-set
