@@ -116,6 +116,16 @@ def reference_lines(supply):
     ]
 
 
+def top_order(circuit):
+    """The bias block that feeds circuit, placed ahead of it.
+
+    The kit draws each device's mismatch in the order in which the deck expands, so every sampler deck keeps
+    its blocks in lulsa_top's order (bias, ref_buffer, sspd, pulser, gm_pump, loop_filter, cp_helper) and a
+    seed draws the same devices from one commit to the next.
+    """
+    return "\n".join([bias_block.lines(circuit, "vdd"), circuit])
+
+
 def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
     """The sampler's bench; amplitude is the differential peak of VP-VN, common its mean."""
     peak = amplitude / 2
@@ -132,7 +142,7 @@ def bench(crossing, supply, amplitude=TANK_AMPLITUDE, common=TANK_COMMON):
         "rout out hold 1k",
         f"vout hold 0 {PUMP_OUT_VOLTS}",
     ])
-    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
+    return top_order(circuit)
 
 
 def simulate(name, crossing, tank=(TANK_AMPLITUDE, TANK_COMMON), max_steps=MAX_STEPS, after_fall=None):
@@ -297,7 +307,7 @@ def sweep_bench(points, supply, tank, vctrl, extra=()):
         f".ic v(vctrl)={vctrl:.4f} v(xfilter.vc)={vctrl:.4f}",
         *extra,
     ])
-    return "\n".join([circuit, bias_block.lines(circuit, "vdd")])
+    return top_order(circuit)
 
 
 def sweep(name, delays, tank, vctrl, skew):

@@ -130,7 +130,9 @@ xtspc2 t1 t2 vdd_t 0 div2_tspc
 ikick_a qp 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 ikick_b q2p 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
 """
-    return circuit + "* bias, held enabled as in operation\n" + bias_block.lines(circuit, "vdd") + "\n"
+    # bias first, as in lulsa_top: the kit draws mismatch in the order in which the deck expands, so the blocks
+    # keep lulsa_top's order and a seed draws the same devices from one commit to the next
+    return "* bias, held enabled as in operation\n" + bias_block.lines(circuit, "vdd") + "\n" + circuit
 
 
 def clock_source(frequency, peak, common):
