@@ -34,6 +34,11 @@ HELD_CYCLES = 20
 SETTLING_STEP = 10e-12
 DECK_OPTIONS = "method=trap reltol=1e-4"
 
+# XSPICE bridges on the divide chain: the tank's edge reaches the counter ADC_DELAY after its zero crossing,
+# and FB125 crosses VDD/2 half its ramp after the counter's edge
+ADC_DELAY = 1e-12
+DAC_RAMP = 30e-12
+
 # loads of the divider and output buffer, measured with the tank's drive
 LOAD_STEP = 2e-12
 LOAD_SETTLE = 6e-9
@@ -180,14 +185,14 @@ def vco_model(fit, amplitude, common, rout):
 
 # divider and buffer inputs on the tank
 
-def fundamental_admittance(time, voltage, current, frequency, start, cycles):
-    """current / voltage at frequency, from their Fourier components over whole cycles from start."""
+def fundamental(time, signal, frequency, start, cycles):
+    """Complex peak amplitude of signal's component at frequency over whole cycles from start, by the trapezoidal
+    rule on the record's own grid."""
     time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.shape != current.shape or time.size < 2:
-        raise ValueError("time, voltage and current must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
         raise ValueError("a trace holds NaN or inf")
     stop = start + cycles / frequency
     if cycles < 1 or start < time[0] or stop > time[-1]:
@@ -196,16 +201,18 @@ def fundamental_admittance(time, voltage, current, frequency, start, cycles):
     grid = np.concatenate(([start], time[inside], [stop]))
     if grid.size < 8 * cycles:
         raise ValueError("too few samples a cycle for the fundamental")
-    rotation = np.exp(-2j * np.pi * frequency * grid)
+    product = np.interp(grid, time, signal) * np.exp(-2j * np.pi * frequency * grid)
+    return complex(np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid)) * 2 / (stop - start))
 
-    def component(values):
-        product = np.interp(grid, time, values) * rotation
-        return np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
 
-    base = component(voltage)
-    if abs(base) < 1e-6 * (stop - start) * np.max(np.abs(voltage)):
+def fundamental_admittance(time, voltage, current, frequency, start, cycles):
+    """current / voltage at frequency, from their Fourier components over whole cycles from start."""
+    if np.shape(voltage) != np.shape(current):
+        raise ValueError("voltage and current must be of equal length")
+    base = fundamental(time, voltage, frequency, start, cycles)
+    if abs(base) < 2e-6 * np.max(np.abs(voltage)):
         raise ValueError("the voltage has no component at the frequency")
-    return complex(component(current) / base)
+    return fundamental(time, current, frequency, start, cycles) / base
 
 
 def tank_load_circuit(amplitude, common):
@@ -250,12 +257,26 @@ def tank_load_capacitance(amplitude, common):
 
 # settling deck
 
-def settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f, source_ohms=detector.TANK_SOURCE_OHMS):
+def counter_delay(divider_delay):
+    """The divide-by-32 counter's delay that puts FB125 divider_delay after the tank's zero crossing."""
+    if not 0 < divider_delay < REFERENCE_PERIOD / 2:
+        raise ValueError(f"a divide chain delay of {divider_delay * 1e12:.4g} ps is not plausible")
+    counter = divider_delay - ADC_DELAY - DAC_RAMP / 2
+    if counter < 1e-12:
+        raise ValueError(f"the divide chain's delay of {divider_delay * 1e12:.3g} ps is shorter than its bridges'")
+    return counter
+
+
+def settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f, source_ohms, divider_delay):
     """The detector path as lulsa_top connects it, fed from the bias block, with the behavioural oscillator on
     the tank nodes and XSPICE dividers. SS_EN rises at handover; handover None keeps it low. varactor_f is the
-    oscillator's capacitance at VCTRL with the tank running, as the model bench measures it."""
+    oscillator's capacitance at VCTRL with the tank running, source_ohms the tank's source resistance a side and
+    divider_delay the divide chain's delay from the tank's zero crossing to FB125, all measured at the corner."""
     if not 0 < varactor_f < 10e-12:
         raise ValueError(f"the oscillator's capacitance at VCTRL of {varactor_f * 1e12:.3g} pF is not plausible")
+    if not 1 <= source_ohms <= 10e3:
+        raise ValueError(f"a tank source resistance of {source_ohms:.4g} ohm a side is not plausible")
+    counter = counter_delay(divider_delay)
     supply = spice.vdd()
     amplitude, common = tank
     if handover is None:
@@ -294,19 +315,22 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f, sourc
         "cw_vp vp 0 15f", "cw_vn vn 0 15f", "cw_clk clk 0 8f", "cw_clkb clkb 0 4f", "cw_hp hp 0 2f",
         "cw_hn hn 0 2f", "cw_pulse pulse 0 3f", "cw_pulseb pulseb 0 3f", "cw_vctrl vctrl 0 20f",
         "",
-        "* divide by 32 and the two clocks of the logic; xspice delays default to 1 ns, so each is set",
+        "* divide by 32, FB125 coming the divide chain's measured delay after the tank's crossing. the logic's",
+        "* two clocks drive nothing here and keep 1 ps stages. xspice delays default to 1 ns, so each is set",
         "aadc_vco [%vd(vp vn)] [vco_digital] adc_zero",
         "aadc_ref [clk] [ref_digital] adc_half",
         "adiv32 vco_digital fb_digital divide_32",
         "adiv_ref2 ref_digital ref2_digital divide_2",
         "adiv_fb2 fb_digital fb2_digital divide_2",
         "adac [fb_digital ref2_digital fb2_digital] [fb125 clk_ref2 clk_fb2] dac_rail",
-        ".model adc_zero adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)",
+        f".model adc_zero adc_bridge(in_low=-0.01 in_high=0.01 rise_delay={ADC_DELAY:g} fall_delay={ADC_DELAY:g})",
         f".model adc_half adc_bridge(in_low={supply / 2 - 0.01:.4f} in_high={supply / 2 + 0.01:.4f} "
-        "rise_delay=1p fall_delay=1p)",
-        ".model divide_32 d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay=1p fall_delay=1p)",
+        f"rise_delay={ADC_DELAY:g} fall_delay={ADC_DELAY:g})",
+        f".model divide_32 d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay={counter:.6e} "
+        f"fall_delay={counter:.6e})",
         ".model divide_2 d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)",
-        f".model dac_rail dac_bridge(out_low=0 out_high={supply} out_undef={supply / 2} t_rise=30p t_fall=30p)",
+        f".model dac_rail dac_bridge(out_low=0 out_high={supply} out_undef={supply / 2} t_rise={DAC_RAMP:g} "
+        f"t_fall={DAC_RAMP:g})",
         "cw_fb125 fb125 0 4f", "cw_clk_ref2 clk_ref2 0 4f", "cw_clk_fb2 clk_fb2 0 4f",
         "",
         "* both filter capacitors start at the fitted curve's 4.000 GHz voltage",
@@ -315,11 +339,12 @@ def settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f, sourc
     return "\n".join([circuit, "", "* bias, held enabled", bias_block.lines(circuit, "vdd")])
 
 
-def run_settling(name, fit, tank, load_f, delay, handover, stop, varactor_f, step=SETTLING_STEP):
+def run_settling(name, fitted, delay, handover, stop, step=SETTLING_STEP):
+    """The settling deck's run; fitted holds settling_circuit's corner inputs by name."""
     if not OSDI.is_file():
         raise spice.SimulationError(f"{OSDI} is missing; run make build")
     analysis = f"pre_osdi {OSDI}\ntran {step:.6g} {stop:.6e} 0 {step:.6g}"
-    return spice.run(name, settling_circuit(fit, tank, load_f, delay, handover, stop, varactor_f), analysis,
+    return spice.run(name, settling_circuit(delay=delay, handover=handover, stop=stop, **fitted), analysis,
                      VECTORS, options=DECK_OPTIONS)
 
 
@@ -343,18 +368,20 @@ def settling_figures(instants, errors, handover, held=HELD_CYCLES):
 def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
     """Fit, loads, the placing run and the settling run; returns figures, the run and its instants and errors."""
     extra = corner.extra
+    if corner.divider_delay_s is None or "tank_source_ohms" not in extra:
+        raise ValueError(f"corner {corner.name} lacks the divide chain's delay or the tank's source resistance")
     voltages, frequencies = corner.tuning[0]
-    fit = tuning_fit(voltages, frequencies)
     tank = (extra["amplitude_v"], extra["common_mode_v"])
-    load_f = tank_load_capacitance(*tank)
-    varactor_f = extra["oscillator_capacitance_f"]
+    fitted = {"fit": tuning_fit(voltages, frequencies), "tank": tank, "load_f": tank_load_capacitance(*tank),
+              "varactor_f": extra["oscillator_capacitance_f"], "source_ohms": extra["tank_source_ohms"],
+              "divider_delay": corner.divider_delay_s}
 
-    place = run_settling(f"settling_place{label}", fit, tank, load_f, REFERENCE_DELAY, None,
-                         HANDOVER + REFERENCE_PERIOD * 3 / 4, varactor_f, step)
+    place = run_settling(f"settling_place{label}", fitted, REFERENCE_DELAY, None, HANDOVER + REFERENCE_PERIOD * 3 / 4,
+                         step)
     delay = placed_delay(*errors_at_edges(place, skew), HANDOVER, START_ERROR_AIM)
     handover = HANDOVER + delay - REFERENCE_DELAY
     stop = handover + (cycles + HELD_CYCLES) * REFERENCE_PERIOD
-    result = run_settling(f"settling{label}", fit, tank, load_f, delay, handover, stop, varactor_f, step)
+    result = run_settling(f"settling{label}", fitted, delay, handover, stop, step)
     instants, errors = errors_at_edges(result, skew)
     figures = settling_figures(instants, errors, handover)
     time_axis = result["scale"]
@@ -363,13 +390,15 @@ def settling(corner, skew, step=SETTLING_STEP, cycles=SETTLE_CYCLES, label=""):
                                            measure.crossings(time_axis, result["v(fb125)"], spice.vdd() / 2),
                                            time_axis[-1])
 
-    kv_fit = fit["coefficients"][0]
+    fit = fitted["fit"]
     figures.update({
         "fit_v0_v": fit["v0"],
-        "fit_kv_mhz_per_v": kv_fit / 1e6,
+        "fit_kv_mhz_per_v": fit["coefficients"][0] / 1e6,
         "fit_residual_mhz": fit["residual_hz"] / 1e6,
-        "load_ff": load_f * 1e15,
-        "varactor_pf": varactor_f * 1e12,
+        "load_ff": fitted["load_f"] * 1e15,
+        "varactor_pf": fitted["varactor_f"] * 1e12,
+        "source_ohms": fitted["source_ohms"],
+        "divider_delay_ps": fitted["divider_delay"] * 1e12,
         "vctrl_final_v": detector.window_mean(result["scale"], result["v(vctrl)"], result["scale"][-1] - REFERENCE_PERIOD,
                                               result["scale"][-1]),
     })

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import bias_block  # noqa: E402
 import detector  # noqa: E402
+import loop_settling  # noqa: E402
 import measure  # noqa: E402
 import phase_noise  # noqa: E402
 import spice  # noqa: E402
@@ -66,6 +67,14 @@ RAMP_FIT_SPAN = 0.02
 RAMP_TAIL = 0.005
 RAMP_AGREEMENT = 0.15
 PUMP_AC_HZ = (4e6, 6e6)
+
+# tank's source resistance for the settling run: a conductance across VP and VN, +g from the start and -g after
+# the switch. the amplitude follows the switch within about 1 ns and then creeps by a few mV for some 20 ns with
+# the tank's common mode, so each phase is read over its last cycles
+PROBE_SIEMENS = 1e-4
+PROBE_SWITCH = 24e-9
+PROBE_STOP = 44e-9
+PROBE_CYCLES = 16
 
 # loop filter fit
 FILTER_BIAS_OHMS = 1e9
@@ -234,6 +243,51 @@ def kv_window(runs, vsearch, step_hz, count_hz=TARGET_HZ / 128):
     inside = [v for v in voltages if ends[0] < v < ends[1]]
     slopes = np.abs([table_slope(runs, v) for v in [ends[0], *inside, ends[1]]])
     return float(np.min(slopes)), float(np.max(slopes)), ends[0], ends[1]
+
+
+# the tank's source resistance
+
+def probe_lines(siemens=PROBE_SIEMENS, switch=PROBE_SWITCH):
+    return "\n".join([
+        "* a conductance across the tank, +g and then -g",
+        f"vprobe probe 0 pwl(0 {siemens:g} {switch:.6e} {siemens:g} {switch + 50e-12:.6e} {-siemens:g})",
+        "bprobe vp vn i=v(probe)*(v(vp)-v(vn))",
+    ])
+
+
+def source_ohms(time, differential, siemens=PROBE_SIEMENS, switch=PROBE_SWITCH, stop=PROBE_STOP,
+                cycles=PROBE_CYCLES):
+    """The tank's source resistance a side, as the behavioural oscillator takes it, from the differential
+    amplitude with +siemens across the tank up to switch and -siemens up to stop: a source behind r a side gives
+    A = E / (1 +- 2 r g), so r = (A2 - A1) / (2 g (A1 + A2))."""
+    amplitudes = []
+    try:
+        edges = measure.crossings(time, differential, 0.0, "rise")
+        if np.asarray(time)[-1] < stop * (1 - 1e-9):
+            raise ValueError(f"the record ends before {stop * 1e9:.3f} ns")
+        for end in (switch, stop):
+            before = edges[edges <= end]
+            if before.size < cycles + 1:
+                raise ValueError(f"{before.size} rising crossings before {end * 1e9:.3f} ns, {cycles + 1} needed")
+            begin = before[-cycles - 1]
+            frequency = cycles / (before[-1] - begin)
+            amplitudes.append(abs(loop_settling.fundamental(time, differential, frequency, begin, cycles)))
+    except ValueError as error:
+        raise MeasurementError(f"the tank's probe run: {error}") from None
+    first, second = amplitudes
+    ohms = (second - first) / (2 * siemens * (first + second))
+    if not ohms > 0:
+        raise MeasurementError(f"the tank's amplitude went from {first:.4f} to {second:.4f} V as the conductance "
+                               f"across it fell")
+    return float(ohms)
+
+
+def measure_source_ohms(band, vctrl, loads, includes):
+    """The tank's source resistance a side at the band and VCTRL, with its loads."""
+    circuit = vco_bench.bench_circuit(band, vctrl, loads + probe_lines())
+    result = spice.run("tank_source", circuit, f"tran {TUNING_STEP:.6g} {PROBE_STOP:.6e} 0 {TUNING_STEP:.6g}",
+                       ["v(vp)", "v(vn)"], options="method=trap", includes=includes)
+    return source_ohms(result["scale"], result["v(vp)"] - result["v(vn)"])
 
 
 # capacitance on VCTRL besides the filter
@@ -825,8 +879,7 @@ def measure_corner(lock_only=False):
 
     With lock_only, as the loop bench needs, only the band that the search ends on gets its whole tuning
     curve. The others are run at VSEARCH alone for the search, and the corner's tuning holds that band as band 0,
-    so it serves the step response and the linear limits but not the search or cold start. The divide chain's
-    delay is not measured then.
+    so it serves the step response and the linear limits but not the search or cold start.
     """
     supply = spice.vdd()
     loads = vco_bench.tank_loads("blocks")
@@ -866,8 +919,8 @@ def measure_corner(lock_only=False):
         at_vctrl = [lock["vctrl"]] if lock_only else [lock["vctrl"], window_start, window_stop]
 
         filter_job = pool.submit(measure_filter, lock["vctrl"])
-        # the divide chain serves only the search and the helper loop, which a lock-only corner leaves out
-        divider_job = None if lock_only else pool.submit(measure_divider_delay, tank)
+        divider_job = pool.submit(measure_divider_delay, tank)
+        source_job = pool.submit(measure_source_ohms, band, lock["vctrl"], loads, includes)
         leakage_job = pool.submit(measure_leakage, lock["vctrl"])
         oscillator_job = pool.submit(measure_oscillator_capacitance, band, at_vctrl, loads, includes)
         pump_job = pool.submit(measure_pump_capacitance, at_vctrl)
@@ -876,7 +929,8 @@ def measure_corner(lock_only=False):
         r, c1, c2 = filter_job.result()
         up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
         preset_error, preset_tau = preset_job.result()
-        divider_delay = None if lock_only else divider_job.result()
+        divider_delay = divider_job.result()
+        tank_source = source_job.result()
         leakage = leakage_job.result()
         oscillator_capacitance = oscillator_job.result()
         pump_capacitance = pump_job.result()
@@ -915,6 +969,7 @@ def measure_corner(lock_only=False):
             "lock_window_v": (window_start, window_stop),
             "amplitude_v": lock["amplitude"],
             "common_mode_v": lock["common"],
+            "tank_source_ohms": tank_source,
             "sample_skew_s": skew,
             "pulse_width_s": pulse_width,
             "preset_error_v": preset_error,
@@ -947,6 +1002,7 @@ def measured_figures(corner):
         "lock_window_high_v": extra["lock_window_v"][1],
         "amplitude_v": corner.amplitude_v,
         "common_mode_v": extra["common_mode_v"],
+        "tank_source_ohms": extra["tank_source_ohms"],
         "sample_skew_ps": extra["sample_skew_s"] * 1e12,
         "pulse_width_ns": extra["pulse_width_s"] * 1e9,
         "slope_fc_per_ps": extra["detector_slope_c_per_s"] * 1e15 / 1e12,

@@ -29,8 +29,8 @@ class Corner:
     detector_phase_s: np.ndarray
     detector_charge_c: np.ndarray
 
-    # helper loop: pump current (magnitude, amperes) and the delay of the divide-by-32 chain, seconds; the delay
-    # is None in a corner measured for the lock alone, which serves neither the search nor the helper loop
+    # helper loop: pump current (magnitude, amperes) and the delay of the divide-by-32 chain, seconds; a corner
+    # without the delay (None) serves the lock alone, neither the search nor the helper loop
     helper_current_a: float
     divider_delay_s: float | None
 

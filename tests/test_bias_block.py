@@ -214,7 +214,8 @@ def test_loop_decks(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     check_fed(loop_settling.tank_load_circuit(1.3, 0.93))
     fit = loop_settling.tuning_fit([0.4, 0.7, 1.0, 1.3], [4.3e9, 4.15e9, 4.0e9, 3.85e9])
-    check_fed(loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, 1.3e-12))
+    check_fed(loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, 1.3e-12, 180.0,
+                                             420e-12))
     check_fed(tank_pattern.bench_circuit(4, 0.9), "en")
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -139,17 +140,62 @@ def test_settling_figures_refuse_a_short_run():
         loop_settling.settling_figures(instants, np.zeros(10), 41 * NS)
 
 
+def settling_deck(varactor_f=1.31e-12, source_ohms=180.0, divider_delay=420 * PS):
+    fit = loop_settling.tuning_fit(np.array([0.4, 0.7, 1.0, 1.3]), 4.3e9 - 4e8 * np.array([0.4, 0.7, 1.0, 1.3]))
+    return loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, varactor_f, source_ohms,
+                                          divider_delay)
+
+
+def model_line(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(f".model {name} "))
+    return dict(re.findall(r"(\w+)=(\S+?)[\s)]", line + " "))
+
+
 def test_settling_deck_carries_the_varactors_on_vctrl(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    fit = loop_settling.tuning_fit(np.array([0.4, 0.7, 1.0, 1.3]), 4.3e9 - 4e8 * np.array([0.4, 0.7, 1.0, 1.3]))
-    deck = loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, 1.31e-12)
-    lines = [line.split() for line in deck.splitlines() if line.startswith("cvaractor")]
+    lines = [line.split() for line in settling_deck().splitlines() if line.startswith("cvaractor")]
     assert lines == [["cvaractor", "vctrl", "0", "1.3100e-12"]]
 
 
-@pytest.mark.parametrize("varactor_f", [0.0, -1e-12, 1.3e-9, float("nan")])
-def test_settling_deck_refuses_an_implausible_varactor(monkeypatch, varactor_f):
+@pytest.mark.parametrize("name, value", [("varactor_f", value) for value in (0.0, -1e-12, 1.3e-9, float("nan"))]
+                         + [("source_ohms", value) for value in (0.0, -180.0, 1e5, float("nan"))]
+                         + [("divider_delay", value) for value in (0.0, -400 * PS, 10 * PS, 5 * NS, float("nan"))])
+def test_settling_deck_refuses_an_implausible_corner_input(monkeypatch, name, value):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    fit = loop_settling.tuning_fit(np.array([0.4, 0.7, 1.0, 1.3]), 4.3e9 - 4e8 * np.array([0.4, 0.7, 1.0, 1.3]))
     with pytest.raises(ValueError):
-        loop_settling.settling_circuit(fit, (1.3, 0.93), 20e-15, 1e-9, 100e-9, 300e-9, varactor_f)
+        settling_deck(**{name: value})
+
+
+def test_settling_deck_drives_the_tank_through_the_measured_resistance(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert model_line(settling_deck(source_ohms=180.0), "vco")["rout"] == "180"
+    assert model_line(settling_deck(source_ohms=95.5), "vco")["rout"] == "95.5"
+
+
+def test_fb125_follows_the_tank_by_the_measured_chain_delay(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for chain in (420 * PS, 840 * PS):
+        divider = model_line(settling_deck(divider_delay=chain), "divide_32")
+        bridge = model_line(settling_deck(divider_delay=chain), "dac_rail")
+        adc = model_line(settling_deck(divider_delay=chain), "adc_zero")
+        total = float(adc["rise_delay"]) + float(divider["rise_delay"]) + float(bridge["t_rise"]) / 2
+        assert total == pytest.approx(chain, rel=1e-6, abs=0)
+        assert divider["fall_delay"] == divider["rise_delay"]
+
+
+def test_settling_refuses_a_corner_without_the_chain_delay_or_the_tank_resistance(monkeypatch):
+    import dataclasses
+    from model_cases import synthetic
+
+    def fail(*arguments, **keywords):
+        raise AssertionError("no run may start")
+
+    monkeypatch.setattr(loop_settling, "tank_load_capacitance", fail)
+    monkeypatch.setattr(loop_settling, "run_settling", fail)
+    corner = synthetic()
+    corner = dataclasses.replace(corner, extra={**corner.extra, "tank_source_ohms": 180.0})
+    for broken in (dataclasses.replace(corner, divider_delay_s=None),
+                   dataclasses.replace(corner, extra={key: value for key, value in corner.extra.items()
+                                                      if key != "tank_source_ohms"})):
+        with pytest.raises(ValueError, match="divide chain|source resistance"):
+            loop_settling.settling(broken, -15 * PS)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import model_bench as bench
+from test_spice import stub_corner  # noqa: F401
 
 PS = 1e-12
 NS = 1e-9
@@ -430,6 +431,74 @@ def test_memoryless_refuses_phases_that_do_not_match_the_run():
     parts = sweep_parts(0.87, 0.12)
     with pytest.raises(bench.MeasurementError):
         bench.memoryless(parts[::-1], requested())
+
+
+# tank's source resistance
+
+def probed_tank(ohms, emf=1.4, frequency=3.993e9, settle=1 * NS, step=5 * PS):
+    """A tank of emf behind ohms a side, loaded by +g and then -g as the probe switches, its amplitude moving
+    over settle after each change, with a third harmonic and a common mode that the fundamental ignores."""
+    time = grid(bench.PROBE_STOP, step)
+    gain = 2 * ohms * bench.PROBE_SIEMENS
+    start = emf / (1 + gain)
+    amplitude = start + (emf / (1 - gain) - start) * np.clip((time - bench.PROBE_SWITCH) / settle, 0, 1)
+    angle = 2 * np.pi * frequency * time
+    return time, amplitude * (np.sin(angle) + 0.05 * np.sin(3 * angle)) + 0.9
+
+
+@pytest.mark.parametrize("ohms", [110.0, 55.0, 220.0])
+def test_source_ohms_of_a_known_tank(ohms):
+    time, differential = probed_tank(ohms)
+    assert bench.source_ohms(time, differential - 0.9) == pytest.approx(ohms, rel=2e-3, abs=0)
+
+
+def test_source_ohms_refuses_an_amplitude_that_falls_with_the_conductance():
+    time, differential = probed_tank(110.0)
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time, differential[::-1] - 0.9)
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time, np.sin(2 * np.pi * 4e9 * time))
+
+
+def test_source_ohms_refuses_a_short_or_garbled_record():
+    time, differential = probed_tank(110.0)
+    differential = differential - 0.9
+    end = time <= bench.PROBE_STOP - 2 * NS
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time[end], differential[end])
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time, np.where(time > 30 * NS, np.nan, differential))
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time, differential[:-1])
+    with pytest.raises(bench.MeasurementError):
+        bench.source_ohms(time, np.full_like(time, 0.1))
+
+
+def test_probe_of_a_resistive_source_in_ngspice(stub_corner):
+    circuit = "\n".join(["vtp tp 0 sin(0.9 0.7 4e9)", "vtn tn 0 sin(0.9 -0.7 4e9)", "rtp tp vp 130",
+                         "rtn tn vn 130", bench.probe_lines()])
+    result = bench.spice.run("probe", circuit, f"tran {bench.TUNING_STEP:g} {bench.PROBE_STOP:g} 0 "
+                             f"{bench.TUNING_STEP:g}", ["v(vp)", "v(vn)"], folder=stub_corner)
+    assert bench.source_ohms(result["scale"], result["v(vp)"] - result["v(vn)"]) == pytest.approx(130, rel=0.01)
+
+
+def test_source_run_probes_the_band_at_its_lock_voltage(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    decks = []
+
+    def run(name, circuit, analysis, vectors, folder=None, options="", includes=()):
+        decks.append((circuit, analysis))
+        time, differential = probed_tank(140.0)
+        return {"scale": time, "v(vp)": 0.5 * differential, "v(vn)": -0.5 * differential}
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    loads = bench.vco_bench.tank_loads("blocks")
+    assert bench.measure_source_ohms(5, 0.9463, loads, []) == pytest.approx(140.0, rel=2e-3, abs=0)
+    circuit, analysis = decks[0]
+    lines = circuit.splitlines()
+    assert "vctrl vctrl 0 0.9463" in lines and "vb0 b0 0 {vdd}" in lines and "vb2 b2 0 {vdd}" in lines
+    assert "bprobe vp vn i=v(probe)*(v(vp)-v(vn))" in lines and "xsspd vp vn clk clkb hp hn vdd 0 sspd" in lines
+    assert analysis.split()[2] == f"{bench.PROBE_STOP:.6e}"
 
 
 # capacitance on VCTRL
