@@ -644,6 +644,33 @@ Static phase error under mismatch (first attempt at the stretch row)
    trim at VCTRL, since the row counts before trim. A stronger degeneration for a lower gain raises the
    random part in proportion. The pump itself was not changed.
 
+Mismatch sample read as a change of the circuit
+   Sample 10's static phase error went from 3.2 ps (CI runs of e0f6d3c and 309c8b7) to 34.1 ps (CI run of
+   25efa48), and the rise was put down to the sampler's stiffer bias divider. The kit draws each device's
+   mismatch in the order in which the deck expands. When the benches were put on the bias block, the sampler
+   decks lost the bias block that sat between the pulser and the pump and the helper's own one, and gained
+   one after every other block. From then on the pump of every sample took other draws, so the two figures
+   belong to two different sets of devices.
+
+   Runs of the detector bench at tt with its ten samples (``signoff sim signoff/lulsa.toml detector --corner
+   tt --samples 10``, schematic) tell the two causes apart. With the decks of 3d387c2, sample 10 reads
+   34.1 ps and the ten samples 1.2 to 34.1 ps, seven of them beyond 4 ps, as in the CI run. With the same
+   circuits, the stiffer divider included, and the sampler decks arranged as before the bias block was
+   shared (a scratch copy of 3d387c2), eight samples read 4.6 to 18.5 ps, and the stepped sweeps of samples
+   8 and 10 put the pump's zero 3.3 ps before the instant. That matches the earlier CI runs' 3.2 to 18.5 ps
+   with eight beyond 4 ps. The steady runs of samples 8 and 10 were refused there, because their early
+   phase settled more slowly than 0.98 a cycle. The divider did not move the error.
+
+   The detector and divider benches now build every deck of their own that a sample simulates with its
+   blocks in lulsa_top's order, bias first (commit 3758221). On that commit sample 10 reads 7.6 ps, and the
+   ten samples 0.25 to 25.0 ps with four beyond 4 ps (samples 4, 5, 8 and 10). The detector bench's figures
+   without mismatch did not change. The divider bench's five samples still divide up to 14.0 GHz, and its
+   lowest input frequency at tt without mismatch moved from 0.151 to 0.144 GHz, because the low scan's
+   verdict at 143.9 MHz rests on a single output edge. A transistor added to bias, which comes first, moves
+   every later draw, so a seed draws the same devices only while the blocks ahead of a block keep theirs.
+   The oscillator deck that both benches' samples run for the lock point and the tank's drive still holds
+   bias last and vco_lc ahead of the sampler, and the unit tests list it as an expected failure.
+
 Measurement code
 ----------------
 
