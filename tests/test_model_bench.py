@@ -93,6 +93,21 @@ def test_the_kept_band_renumbered_leaves_the_step_response_as_it_was():
     assert kept == [5]
 
 
+def test_a_lock_only_corner_with_the_chain_delay_is_refused_by_the_search_and_relock():
+    import dataclasses
+    import model
+    from model_cases import package, synthetic
+
+    full = synthetic()
+    at_vsearch = {band: float(np.interp(full.vsearch_v, *points)) for band, points in full.tuning.items()}
+    lock = dataclasses.replace(full, tuning=bench.renumbered(full.tuning, bench.kept_bands(at_vsearch)),
+                               lock_window=[])
+    assert lock.divider_delay_s is not None
+    for run in (model.cold_start, model.relock):
+        with pytest.raises(ValueError, match="bands"):
+            run(lock, package())
+
+
 # lock point and kv
 
 def runs_of(points, band=3):
