@@ -76,6 +76,9 @@ class MeasurementError(RuntimeError):
     pass
 
 
+OSCILLATOR_SLOT = "* oscillator and coil"
+
+
 def tank_loads(kind):
     """Everything hung on the tank besides vco_lc and coil_pi."""
     if kind == "estimated":
@@ -85,17 +88,18 @@ cload_n vn 0 40f
 """
     if kind == "blocks":
         return f"""
-xdiv_a vp vn qa_p qa_n ibias_diva vdd 0 div2_scl_a
-xdiv_b qa_p qa_n qb_p qb_n ibias_divb vdd 0 div2_scl_b
-cqb_p qb_p 0 10f
-cqb_n qb_n 0 10f
-xbuf vp vn out_p out_n ibias_buf vdd 0 cml_buffer
-cout_p out_p 0 100f
-cout_n out_n 0 100f
 * sampler held in track, so its switches load the tank
 vclk clk 0 {{vdd}}
 vclkb clkb 0 0
 xsspd vp vn clk clkb hp hn vdd 0 sspd
+{OSCILLATOR_SLOT}
+xbuf vp vn out_p out_n ibias_buf vdd 0 cml_buffer
+cout_p out_p 0 100f
+cout_n out_n 0 100f
+xdiv_a vp vn qa_p qa_n ibias_diva vdd 0 div2_scl_a
+xdiv_b qa_p qa_n qb_p qb_n ibias_divb vdd 0 div2_scl_b
+cqb_p qb_p 0 10f
+cqb_n qb_n 0 10f
 """
     raise ValueError(f"unknown load set {kind!r}")
 
@@ -106,16 +110,24 @@ def temperature_card(temp):
 
 
 def oscillator_lines(band, vctrl, loads):
-    """vco_lc on coil_pi with its loads, fed from the bias block, all enabled from node en."""
+    """vco_lc on coil_pi with its loads, fed from the bias block, all enabled from node en.
+
+    The kit draws mismatch per instance in the order of the deck, so the blocks stand in lulsa_top's order
+    (bias, sampler, oscillator, coil, buffer, dividers): the loads before OSCILLATOR_SLOT go ahead of vco_lc.
+    """
     bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
+    ahead, slot, after = loads.partition(OSCILLATOR_SLOT)
+    if not slot:
+        ahead, after = "", loads
     circuit = f"""
 vctrl vctrl 0 {vctrl:.6g}
 {bits}
+{ahead}
 xvco vp vn vctrl b0 b1 b2 en ibias_vco vdd_vco 0 vco_lc
 xcoil vp vn 0 coil_pi
-{loads}
+{after}
 """
-    return circuit + bias_block.lines(circuit, "en") + "\n"
+    return "\n" + bias_block.lines(circuit, "en") + circuit
 
 
 def bench_circuit(band, vctrl, loads, temp=None, supply_offset=0.0):

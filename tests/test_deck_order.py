@@ -78,10 +78,15 @@ def divider_deck():
     return divider_bench.bench_circuit(4e9, 1.3, 0.93, 221.0)
 
 
+def oscillator_deck():
+    return vco_bench.oscillator_lines(4, 0.94, vco_bench.tank_loads("blocks"))
+
+
 DECKS = {
     "calibration": (calibration_deck, ("xsampler", "xpulser")),
     "sweep": (sweep_deck, ("xpump", "xhelper")),
     "divider": (divider_deck, ("xdiv_a", "xdiv_b")),
+    "oscillator": (oscillator_deck, ("xvco", "xsspd")),
 }
 
 
@@ -136,10 +141,7 @@ def test_a_top_file_without_lulsa_top_is_refused(tmp_path):
         top_blocks(tmp_path / "missing.spice")
 
 
-# listed miss: the oscillator deck of vco_bench, which the detector and divider samples run for the lock point
-# and the tank's drive, still holds vco_lc ahead of the sampler and the bias block last
-@pytest.mark.xfail(strict=True, reason="vco_bench's oscillator deck is not in lulsa_top's order yet")
-def test_oscillator_deck_follows_lulsa_top(monkeypatch):
+def test_oscillator_bench_deck_follows_lulsa_top(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     deck = vco_bench.bench_circuit(4, 0.94, vco_bench.tank_loads("blocks"))
     assert in_top_order(deck, top_blocks())
