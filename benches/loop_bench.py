@@ -37,6 +37,7 @@ PRESET_TOLERANCE_HZ = 0.5e6
 # a cycle through the cycles before the step at tt
 LOCKED_TOLERANCE_HZ = 0.1e6
 LOCKED_STEPS = 8
+SETTLED_CYCLES = 5
 GAP_TOLERANCE = 0.5e-3
 
 # whole lock run (--whole), in reference cycles from the handover. the pump pulls in from 55 ps in 30 to 90
@@ -236,17 +237,27 @@ def preset_correction(band, vctrl, kv):
 
 
 def settled_offset(offsets, largest_ratio=0.8):
-    """Where a sequence that approaches its limit geometrically ends, from its last three values (Aitken).
+    """Where a sequence that approaches its limit geometrically ends: the limit of the least-squares fit of
+    limit + amplitude * ratio ** k over every value, the ratio taken on a grid from 0 to largest_ratio.
 
-    The ratio of the last two steps is held between 0 and largest_ratio, so a sequence that does not settle
-    is not sent far off.
+    Each value is one reference cycle's frequency, which carries some tens of kHz of its own noise. An
+    extrapolation from the last three alone (Aitken) multiplied that noise up to five times at ff_cold, and
+    the preset search chased it.
     """
     values = np.asarray(offsets, dtype=float)
-    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
-        raise ValueError("the settled offset needs three finite values")
-    first, last = values[-2] - values[-3], values[-1] - values[-2]
-    ratio = float(np.clip(last / first, 0.0, largest_ratio)) if first != 0 else 0.0
-    return float(values[-1] + last * ratio / (1 - ratio))
+    if values.ndim != 1 or values.size < 4 or not np.all(np.isfinite(values)):
+        raise ValueError("the settled offset needs four finite values")
+    if not 0 <= largest_ratio < 1:
+        raise ValueError(f"the largest ratio {largest_ratio} is not within [0, 1)")
+    steps = np.arange(values.size, dtype=float)
+    best = None
+    for ratio in np.linspace(0.0, largest_ratio, int(round(largest_ratio * 100)) + 1):
+        basis = np.column_stack([np.ones_like(steps), ratio ** steps])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(coefficients[0]))
+    return best[1]
 
 
 def cycle_offsets(result, kv, cycles=3, gate_share=GATE_SHARE):
@@ -348,7 +359,7 @@ def locked_preset(corner):
         placed = lock_delay(start, extra["sample_skew_s"], extra["detector_zero_s"], delay)
         gap, gate = handover_levels(start, window, start["scale"][-1])
         effective = gap + GATE_SHARE * gate
-        offset = settled_offset(cycle_offsets(start, kv))
+        offset = settled_offset(cycle_offsets(start, kv, cycles=SETTLED_CYCLES))
         print(f"preset run {attempt}: preset {preset:.5f} V, lift {lift * 1e3:.2f} mV, offset {offset / 1e6:.3f} MHz, "
               f"gap {gap * 1e3:.3f} mV, gates {gate * 1e3:.3f} mV")
         if abs(offset) < LOCKED_TOLERANCE_HZ and abs(effective) < GAP_TOLERANCE:

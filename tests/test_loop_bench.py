@@ -435,22 +435,33 @@ def test_offset_of_known_crossings():
 
 def test_settled_offset_of_a_geometric_approach():
     limit, first, ratio = 1.5e6, -4e6, 0.6
-    values = [limit + first * ratio ** k for k in range(3)]
+    values = [limit + first * ratio ** k for k in range(5)]
     assert loop_bench.settled_offset(values) == pytest.approx(limit, rel=1e-9, abs=0)
-    falling = [-limit - first * ratio ** k for k in range(3)]
+    falling = [-limit - first * ratio ** k for k in range(5)]
     assert loop_bench.settled_offset(falling) == pytest.approx(-limit, rel=1e-9, abs=0)
+    assert loop_bench.settled_offset([2e6] * 4) == pytest.approx(2e6, rel=1e-9, abs=0)
 
 
-def test_settled_offset_holds_a_sequence_that_does_not_settle():
-    assert loop_bench.settled_offset([0.0, 1e6, 3e6]) == pytest.approx(3e6 + 2e6 * 4, rel=1e-6, abs=0)
-    assert loop_bench.settled_offset([0.0, 1e6, 0.5e6]) == pytest.approx(0.5e6, rel=1e-6, abs=0)
-    assert loop_bench.settled_offset([2e6, 2e6, 2e6]) == pytest.approx(2e6, rel=1e-6, abs=0)
+def test_settled_offset_holds_the_noise_of_each_cycle():
+    # the cycles of a preset run at ff_cold, MHz: the last three alone extrapolated to +0.188 MHz
+    values = np.array([-0.499, -0.201, -0.140, -0.107, -0.048]) * 1e6
+    assert loop_bench.settled_offset(values) == pytest.approx(-0.068e6, rel=0, abs=0.01e6)
+    # the same cycles in the other order move away, and are carried on at the largest ratio at most
+    assert -0.499e6 - 0.451e6 * 0.8 / 0.2 < loop_bench.settled_offset(values[::-1]) < -0.499e6
 
 
-@pytest.mark.parametrize("values", [[1e6, 2e6], [1e6, np.nan, 2e6], [[1e6, 2e6, 3e6]]])
-def test_settled_offset_refuses_garbled_input(values):
+def test_settled_offset_keeps_its_ratio_below_the_largest():
+    # a sequence that grows is fitted with the largest ratio, so it is not sent far off
+    values = np.array([0.0, 1.0, 3.0, 6.0]) * 1e6
+    settled = loop_bench.settled_offset(values)
+    assert 6e6 < settled < 6e6 + 3e6 * 0.8 / 0.2 + 1
+
+
+@pytest.mark.parametrize("values, ratio", [([1e6, 2e6, 3e6], 0.8), ([1e6, np.nan, 2e6, 3e6], 0.8),
+                                           ([[1e6, 2e6, 3e6, 4e6]], 0.8), ([1e6, 2e6, 3e6, 4e6], 1.0)])
+def test_settled_offset_refuses_garbled_input(values, ratio):
     with pytest.raises(ValueError):
-        loop_bench.settled_offset(values)
+        loop_bench.settled_offset(values, ratio)
 
 
 # offsets of the preset runs
