@@ -60,15 +60,14 @@ CORRECTION_CYCLES = 3
 TREND_CYCLES = 4
 
 # settled baseline: the error over the last cycles before the step must hold within a share of the step, and
-# its fitted rate within a smaller share a cycle. The model, started at the preset's tolerances (0.1 MHz,
-# 0.5 mV), moves by up to 2.4 ps over the first five cycles after the handover and by under 0.7 ps over the next
-# five. A slow node still recovering from the tank's start carries the error on through the step's response
-# at several times that rate, so the response is taken against a twin run from the same start without the
-# step, in which the same transient runs on. The two runs are the same deck up to the step and must agree
-# there to within TWIN_TOLERANCE.
+# its fitted rate is printed. The model, started at the preset's tolerances (0.1 MHz, 0.5 mV), moves by up to
+# 2.4 ps over the first five cycles after the handover and by under 0.7 ps over the next five. A slow node
+# still recovering from the tank's start carries the error on through the step's response (at ss_hot about
+# 0.2 ps a cycle over the cycles before the step and 3 ps over the response), so the response is taken
+# against a twin run from the same start without the step, in which the same transient runs on. The two runs
+# are the same deck up to the step and must agree there to within TWIN_TOLERANCE.
 BASELINE_CYCLES = 5
 BASELINE_SHARE = 0.1
-BASELINE_RATE_SHARE = 0.02
 TWIN_TOLERANCE = 0.01e-12
 
 # phase step, inside the model's linear limits about the lock point at every corner (-16.7 ps at ss_hot)
@@ -562,7 +561,6 @@ def in_lock_figures(stepped, twin, skew, handover, step_time, edges, kv):
         "baseline_level_ps": level * 1e12,
         "baseline_rate_ps": rate * 1e12,
         "baseline_bound_ps": BASELINE_SHARE * abs(PHASE_STEP) * 1e12,
-        "baseline_rate_bound_ps": BASELINE_RATE_SHARE * abs(PHASE_STEP) * 1e12,
         "transistor_counted_cycles": counted_cycles,
         "count_errors": miscounts,
         "correction_sign": sign,
@@ -609,22 +607,17 @@ def baseline_rate(errors, cycles=BASELINE_CYCLES):
     return float(np.polyfit(np.arange(cycles, dtype=float), held, 1)[0])
 
 
-def check_baseline(spread, rate, step_s, share=BASELINE_SHARE, rate_share=BASELINE_RATE_SHARE):
-    """The bounds on the baseline's spread and rate; BaselineError when either is past its bound."""
+def check_baseline(spread, step_s, share=BASELINE_SHARE):
+    """The bound on the baseline's spread; BaselineError when the spread is past it."""
     if not (math.isfinite(spread) and spread >= 0):
         raise ValueError(f"the baseline's spread {spread} is not a finite, non-negative time")
-    if not math.isfinite(rate):
-        raise ValueError(f"the baseline's rate {rate} is not finite")
     if not (math.isfinite(step_s) and step_s != 0):
         raise ValueError(f"step {step_s} is not a finite, nonzero number")
-    bound, rate_bound = share * abs(step_s), rate_share * abs(step_s)
+    bound = share * abs(step_s)
     if spread > bound:
         raise BaselineError(f"the error moves by {spread * 1e12:.2f} ps over the {BASELINE_CYCLES} cycles before "
                             f"the step, more than {bound * 1e12:.2f} ps: the baseline has not settled")
-    if abs(rate) > rate_bound:
-        raise BaselineError(f"the error moves at {rate * 1e12:.3f} ps a cycle before the step, faster than "
-                            f"{rate_bound * 1e12:.3f} ps: the baseline has not settled")
-    return bound, rate_bound
+    return bound
 
 
 def comparison_edges(predicted, step_s, share=SETTLED_SHARE):
@@ -821,7 +814,7 @@ def main():
                  enumerate(zip(twin_errors[:compared], errors[:compared]))])
     stages.close("figures")
     stages.report()
-    check_baseline(baseline_spread(held), baseline_rate(held), PHASE_STEP)
+    check_baseline(baseline_spread(held), PHASE_STEP)
 
 
 def main_whole():

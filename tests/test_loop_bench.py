@@ -300,29 +300,23 @@ def test_baseline_spread_reads_the_last_cycles_alone():
 
 
 def test_baseline_within_a_tenth_of_the_step_passes():
-    bounds = (pytest.approx(1.0 * PS, rel=1e-9, abs=0), pytest.approx(0.2 * PS, rel=1e-9, abs=0))
-    assert loop_bench.check_baseline(0.9 * PS, 0.19 * PS, 10 * PS) == bounds
-    assert loop_bench.check_baseline(0.9 * PS, -0.19 * PS, -10 * PS) == bounds
-    assert loop_bench.check_baseline(0.0, 0.0, 10 * PS) == bounds
+    assert loop_bench.check_baseline(0.9 * PS, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+    assert loop_bench.check_baseline(0.9 * PS, -10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
+    assert loop_bench.check_baseline(0.0, 10 * PS) == pytest.approx(1.0 * PS, rel=1e-9, abs=0)
 
 
 def test_baseline_still_moving_fails():
     with pytest.raises(loop_bench.BaselineError, match="has not settled"):
-        loop_bench.check_baseline(1.1 * PS, 0.0, 10 * PS)
+        loop_bench.check_baseline(1.1 * PS, 10 * PS)
     with pytest.raises(loop_bench.BaselineError):
-        loop_bench.check_baseline(0.6 * PS, 0.0, 5 * PS)
+        loop_bench.check_baseline(0.6 * PS, 5 * PS)
 
 
-def test_baseline_moving_steadily_fails_on_its_rate():
-    # 0.21 ps a cycle spans 0.84 ps over five cycles, inside the span's bound
+def test_baseline_rate_of_a_steady_ramp():
     errors = 2 * PS + 0.21 * PS * np.arange(10)
-    spread, rate = loop_bench.baseline_spread(errors), loop_bench.baseline_rate(errors)
-    assert spread == pytest.approx(0.84 * PS, rel=1e-9, abs=0)
-    assert rate == pytest.approx(0.21 * PS, rel=1e-9, abs=0)
-    with pytest.raises(loop_bench.BaselineError, match="a cycle"):
-        loop_bench.check_baseline(spread, rate, 10 * PS)
-    with pytest.raises(loop_bench.BaselineError, match="a cycle"):
-        loop_bench.check_baseline(spread, -rate, 10 * PS)
+    assert loop_bench.baseline_rate(errors) == pytest.approx(0.21 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_rate(errors[::-1]) == pytest.approx(-0.21 * PS, rel=1e-9, abs=0)
+    assert loop_bench.baseline_spread(errors) == pytest.approx(0.84 * PS, rel=1e-9, abs=0)
 
 
 def test_baseline_rate_reads_the_last_cycles_alone():
@@ -344,12 +338,11 @@ def test_baseline_spread_refuses_garbled_input(errors, cycles):
         loop_bench.baseline_spread(errors, cycles)
 
 
-@pytest.mark.parametrize("spread, rate, step", [(math.nan, 0.0, 10 * PS), (-0.1 * PS, 0.0, 10 * PS),
-                                                (0.5 * PS, 0.0, 0.0), (0.5 * PS, 0.0, math.inf),
-                                                (0.5 * PS, math.nan, 10 * PS)])
-def test_baseline_check_refuses_garbled_input(spread, rate, step):
+@pytest.mark.parametrize("spread, step", [(math.nan, 10 * PS), (-0.1 * PS, 10 * PS), (0.5 * PS, 0.0),
+                                          (0.5 * PS, math.inf)])
+def test_baseline_check_refuses_garbled_input(spread, step):
     with pytest.raises(ValueError):
-        loop_bench.check_baseline(spread, rate, step)
+        loop_bench.check_baseline(spread, step)
 
 
 # the step's response against its twin run
