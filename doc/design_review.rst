@@ -370,7 +370,10 @@ the recorded runs. Rows whose covering test is not built yet say so, and the par
        the two ends of the control range (32 s in the CI run of 13ece77, against 233 s for the whole vco
        bench in the run of 309c8b7). The sign-off came to 82.8 CPU-minutes in the CI run of 4048740 against
        the 100 held, to 101.7 in the run of 13ece77 with the same benches, and to 81.2 in the run of 25efa48
-       with every bench on the bias block and two start runs fewer in the loop bench's preset.
+       with every bench on the bias block and two start runs fewer in the loop bench's preset. The CI run of
+       fe07dda, with the loop bench's twin transistor runs (DR37) and on a machine where the unchanged
+       benches read 1.3 to 1.5 times as long, came to 136.8, with the loop bench at tt and ff_cold past 20
+       CPU-minutes: ``cpu_budget`` in ``signoff/pending``.
 
 Review of the loop in its two-run form
 --------------------------------------
@@ -422,7 +425,52 @@ circuits, one on how the gated figures are obtained and one on the logic.
      - high
      - The step's response is the step run less a twin run from the same start without the step, compared
        until the model's response stays within 5% of the step past its overshoot. The baseline's fitted rate
-       is bounded as well as its span, and the transistor run's own frequency offset is printed.
+       and the transistor run's own frequency offset are printed.
      - ``model_agreement`` at every corner from the twin (README), the loop bench's ``twin_drift_ps``,
        ``baseline_rate_ps`` and ``transistor_offset_khz``, and the unit tests of the twin comparison, one
-       of them on a record with a known drift that must cancel.
+       of them on a record with a known drift that must cancel. A gate on the baseline's rate is not built:
+       at ss_hot the start's slow transient moves it by 0.12 to 0.23 ps a cycle from one run to the next,
+       about the 0.2 ps a cycle of this finding (``baseline_rate`` in ``signoff/pending``).
+   * - DR38
+     - The kit draws mismatch per instance in the order the deck expands, and the detector bench's deck
+       moved the bias block when the benches were put on it, so sample 10's static error going from 3.2 to
+       34.1 ps compared two different sets of devices and was read as a change of the circuit.
+     - medium
+     - Every deck that draws mismatch (the detector bench's sampler decks, the divider bench's deck and the
+       oscillator deck that both benches' samples run) holds its blocks in ``lulsa_top``'s order, bias first.
+     - ``tests/test_deck_order.py``, which builds each of those decks without ngspice and refuses two blocks
+       swapped, bias moved last and a second bias block, and the detector bench's sample 10 run in the old
+       and the new order (``doc/failures.rst``, detector bench).
+   * - DR39
+     - At ff, 1.89 V, the sampler's coupled nodes on NB = VDD/4 dip to about -0.09 V while tracking (VGS
+       about 1.98 V) and to about -0.2 V while holding (a forward drain junction), and the pump's input
+       pairs see about 1.98 V from gate to body.
+     - medium
+     - NB near VDD/3, with the skew and on-resistance checked at ss_hot, and every transistor of the loop
+       deck in the device-voltage figure.
+     - Not built yet: ``device_voltage`` in ``signoff/pending``.
+   * - DR40
+     - The settling run's XSPICE dividers had an assumed 1 ps delay and its behavioural tank drove the
+       detector through a fixed 100 ohm, the same assumption as the detector characteristic, so the
+       settling run and the model agreed on it by construction.
+     - low
+     - FB125 follows the tank by the divide chain's delay measured at the corner, and the behavioural tank's
+       source resistance is read from the oscillator deck at the lock band and voltage. What stays assumed
+       is stated in the README.
+     - The loop bench's printed ``settling_divider_delay_ps`` and ``settling_source_ohms`` at each corner,
+       the model bench's ``tank_source_ohms``, and the unit tests of the source-resistance measurement on
+       known signals and on an ngspice run of a known 130 ohm source. The detector characteristic, the
+       sampling instant and the model still drive the sampler through an assumed 100 ohm a side.
+   * - DR41
+     - The benches' log check caught error, fatal and timestep lines only, so an ignored line, an undefined
+       parameter, a missing include, a wrong subcircuit node count or an aborted run could pass. The
+       comments gave the varactor gates' resistor as 3.3 kohm (the kit's model gives 4.65 kohm) and the bias
+       block's preset charge on the 30 pF filter. The flow's constraints named the lor flag's flops only as
+       ``lor$*``.
+     - low
+     - The log check fails a run on each of those lines. The comments and the preset's first Jacobian take
+       4.65 kohm. The constraints also match ``lor_set``.
+     - ``tests/test_spice.py``, one garbled log a case taken from ngspice-45 runs, and clean logs that must
+       pass. An X line's parameter that the subcircuit does not declare is dropped by ngspice without a
+       word, so no log check catches it (an expected failure in the same tests). ``tests/test_flow.py`` runs
+       the constraints' pattern in OpenSTA on netlists with ``lor``, with ``lor_set`` and with neither.

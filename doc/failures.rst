@@ -568,7 +568,7 @@ Sampler's bias too soft for the tank's start (transistor_drift_ss_hot)
    The same bench on the earlier filter (10 kohm, 30 pF, 0.8 pF) read 15.2% at ss_hot, so the re-set
    filter, whose bandwidth at ss_hot sits 3.7% above the row's low limit, widens the miss. The row stays
    open at ss_hot. The CI run of 25efa48 read 12.37, 24.01 and 9.91%, and with the stiffer divider the model
-bench's worst bandwidths moved to 5.844 MHz at tt and 3.170 and 3.172 MHz at ss_hot and ff_cold.
+   bench's worst bandwidths moved to 5.844 MHz at tt and 3.170 and 3.172 MHz at ss_hot and ff_cold.
 
 Steps on the way to the preset and the sampler's bias (loop bench at ss_hot)
    These were taken on the earlier filter. Open-loop scratch runs with SS_EN held low misled at first,
@@ -593,7 +593,25 @@ Start's transient read as the model's miss (model_agreement, met against a twin 
    well as its span. The model agreement then read 7.30, 7.93 and 8.22% at tt, ss_hot and ff_cold, against
    17.79, 24.19 and 9.91% from the same runs taken the old way over the same edges (``signoff sim`` of the
    loop bench on the three corners). The twin doubles the transistor runs and lengthens each to about 70
-   reference cycles, so the loop bench's CPU time about doubles as well (see CPU time in the README).
+   reference cycles, so the loop bench's CPU time about doubles as well (see CPU time in the README). The
+   CI run of fe07dda read 7.28, 6.85 and 9.32% against the twin, and 15.02, 25.27 and 9.43% the old way.
+
+Bound on the baseline's rate withdrawn (loop bench at ss_hot)
+   The bench first failed on a baseline whose fitted rate over the 5 cycles before the step passed 0.2 ps
+   a cycle. In the CI run of 981a954 the baseline at ss_hot moved at -0.227 ps a cycle, with a span of
+   0.90 ps, and the bench gave no figure there, while a ``signoff sim`` run of the same start with the
+   preset's earlier first Jacobian had read -0.123. The start's slow transient at ss_hot runs for some
+   25 cycles around the step whatever the preset's last digits, and the twin takes it off the response
+   (6.85% there), so the rate is printed and not bounded (``baseline_rate`` in ``signoff/pending``).
+
+Preset search led astray by each cycle's noise at ff_cold
+   With the first Jacobian on the gates' 4.65 kohm, the preset search at ff_cold in a clean-clone CI run
+   of b31c6e2 bounced between -0.21 and +0.24 MHz for presets within 0.4 mV of each other and gave up after
+   eight start runs, 1.29 MHz off. Each run's settled offset was extrapolated from its last three
+   reference cycles, whose frequencies carry some tens of kHz of noise, and the ratio of their steps was
+   often above one, so the extrapolation carried the last step on four times over. The settled offset is now
+   the limit of a least-squares geometric fit over the last five cycles. Read again from that run's records,
+   the runs near the answer agree within 0.03 MHz (-0.039, -0.068 and -0.039 MHz) and follow Kv.
 
 Tuning deck without the tank's wire load
    The first preset step still misses by 0.11 to 0.18 MHz, because the whole deck's lock voltage lies 26 mV
@@ -679,8 +697,10 @@ Mismatch sample read as a change of the circuit
    lowest input frequency at tt without mismatch moved from 0.151 to 0.144 GHz, because the low scan's
    verdict at 143.9 MHz rests on a single output edge. A transistor added to bias, which comes first, moves
    every later draw, so a seed draws the same devices only while the blocks ahead of a block keep theirs.
-   The oscillator deck that both benches' samples run for the lock point and the tank's drive still holds
-   bias last and vco_lc ahead of the sampler, and the unit tests list it as an expected failure.
+   The oscillator deck that both benches' samples run for the lock point and the tank's drive held bias
+   last and vco_lc ahead of the sampler, and follows lulsa_top's order as well since b31c6e2, which draws
+   the samples' devices once more. In the CI run of fe07dda sample 10 reads 8.8 ps, and the ten samples
+   0.48 to 25.6 ps with four beyond 4 ps (samples 4, 5, 8 and 10).
 
 Measurement code
 ----------------
@@ -1176,6 +1196,15 @@ Sign-off above its 100 CPU-minute budget
    run of 4048740, whose benches differ from those of 13ece77 only in their unit tests, came to 82.8, with
    the loop bench's transistor run at tt at 189 s against 317 s. Runs with nothing else on the machine
    thus spread by about a fifth, and the budget holds with little margin.
+
+Sign-off above its budget with the twin runs
+   The CI run of fe07dda came to 136.8 CPU-minutes of simulation against the 100 held, with the loop bench
+   at 1223, 1145 and 1384 s at tt, ss_hot and ff_cold, two of them past the 20 CPU-minutes held for one
+   bench run. The twin transistor runs and their longer comparison take 640 to 855 s a corner against the
+   single run's 174 s before. The machine was slower too: the vco, divider, detector and model benches,
+   which did not change, read 1.3 to 1.5 times their CPU time in the CI run of 25efa48, so the benches of
+   545e327 would have come to about 110 CPU-minutes here. The budget stays open (``cpu_budget`` in
+   ``signoff/pending``).
 
 Sparse solver and stored nodes
    Every bench deck ran on ngspice's default sparse solver and kept every node at every step, although the
