@@ -430,9 +430,7 @@ def lock_figures(result, skew, handover, step_time):
     The phase error row is read over the last cycles of the run, after the step's response. Power, output,
     jitter and spur are read over the settled cycles just before the step.
     """
-    instants, errors = errors_at_edges(result, skew, "xtop.")
-    active = instants > handover
-    instants, errors = instants[active], errors[active]
+    instants, errors = active_errors(result, skew, handover)
     held = measure.settled_window(errors, HELD_CYCLES)
     time_axis = result["scale"]
     vctrl = result["v(xtop.vctrl)"]
