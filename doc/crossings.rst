@@ -88,7 +88,9 @@ Divider
 ~~~~~~~
 
 The divider bench drives div2_scl_a through 201 to 241 ohm a side (half the coil's parallel loss
-resistance) at the amplitude and common mode of the tank in band 4 at VCTRL = 0.85 V. The
+resistance) at the amplitude and common mode of the tank in band 4 at VCTRL = 0.85 V, and judges
+div2_scl_a's output alone. div2_scl_b, cml2cmos and two TSPC stages are in the deck as its load, but their
+outputs are not counted, so the figures below say nothing of the divide chain behind div2_scl_a. The
 specification asks for a low edge of at most 3.0 GHz and a high edge of at least 4.5 GHz.
 
 ==========  ===========  ==========  ========  =========  ===============  =====
@@ -100,8 +102,8 @@ ss_rc_low   1336 mV      0.806 V     0.106     15.41      298 mV           188 s
 ff_rc_high  1238 mV      1.078 V     0.211     20.76      116 mV           212 s
 ==========  ===========  ==========  ========  =========  ===============  =====
 
-Edges are in GHz and amplitudes are differential peaks. Every divider row is met at every crossing. The
-low edges moved by at most 0.1 GHz and the high edges by at most 0.3 GHz from the run on ef09768, and
+Edges are in GHz and amplitudes are differential peaks. div2_scl_a's output meets every divider row at
+every crossing. The low edges moved by at most 0.1 GHz and the high edges by at most 0.3 GHz from the run on ef09768, and
 the least amplitudes by under 1 mV.
 
 Oscillator
@@ -211,9 +213,10 @@ The loop bench's CPU time split into 386 to 393 s of block runs, 141 to 148 s of
 Summary
 ~~~~~~~
 
-No block stopped working at any crossing, and every row of the tank, divider and oscillator benches was
-met, as was the preset's settling before the first search window. The loop bench missed four rows: the
-lock row at ff_hot (10.50 ps) and at ff_rc_high, where the loop slipped cycles, the periodic jitter at
+The divide chain after div2_scl_a fails to divide by 32 at ss_cold, because cml2cmos's output is too small
+and too slow there for the first TSPC stage. None of the benches of this run counts the chain's output, so
+the run did not show it. Every row of the tank, divider and oscillator benches was met, as was the preset's
+settling before the first search window. The loop bench missed four rows: the lock row at ff_hot (10.50 ps) and at ff_rc_high, where the loop slipped cycles, the periodic jitter at
 ff_rc_high from the same slips, and the model agreement at every crossing. The pfd and cp_helper blocks are in all four lock runs, with the helper loop disabled (FLL_EN
 low) as in lock. ``make crossings`` exits with 1 for these misses.
 

@@ -291,7 +291,9 @@ The loop bench was also run at four corners that cross process, supply, temperat
 (`make crossings`, `doc/crossings.rst`, on the pump before its last re-set, at the default tolerance and in
 its whole form). It locked at ss_cold, ff_hot and ss_rc_low, missed the lock row at ff_hot by 0.5 ps, and
 slipped cycles at ff_rc_high, where the varactor gates' bias was still settling at the handover. Each case is
-listed in `signoff/pending`.
+listed in `signoff/pending`. These runs start near lock from a preset band and VCTRL, with the helper off, so
+they do not exercise the divide chain, the band search or the helper, and they do not show that the loop can
+be brought to lock from power-up at those corners.
 
 ### Logic
 
