@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/lulsa.toml
 SIM := build/signoff/lulsa.sim
 
-.PHONY: all build test signoff loop vco bands divider model detector logic flow plots behavioural transistor-vco pending tank-pattern crossings \
+.PHONY: all build test signoff loop vco bands divider chain model detector logic flow plots behavioural transistor-vco pending tank-pattern crossings \
 	preset-settling layout layout-plot phase-noise-plot loop-whole
 
 all: build test
@@ -42,7 +42,7 @@ build/extracted/div2_scl_a_merged.spice: build/layout/div2_scl_a.gds layout/merg
 layout-plot: build/layout/div2_scl_a.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/div2_scl_a_layout.png
 
-loop vco bands divider model detector:
+loop vco bands divider chain model detector:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # lint, synthesis, the closed-loop testbench and the reset test, as the logic bench runs them

@@ -44,7 +44,7 @@ PRESET_BENCH = {
 }
 # the loop bench runs one ngspice process a corner and takes longest, so its four corners go first
 # and together; the vco bench runs two simulations a corner
-RUNS = [("loop", 4), ("tank", 2), ("divider", 2), ("vco", 1), ("preset", 1)]
+RUNS = [("loop", 4), ("tank", 2), ("divider", 2), ("chain", 2), ("vco", 1), ("preset", 1)]
 
 
 def value(item):

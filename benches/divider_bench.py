@@ -85,13 +85,13 @@ def source_ohms():
     return quality * 2 * math.pi * START_GHZ * 1e9 * COIL_HENRY / 2
 
 
-def tank_drive():
+def tank_drive(includes):
     """Differential peak amplitude, common mode and frequency of vco_lc on coil_pi with its loads."""
     circuit = vco_bench.bench_circuit(TANK_BAND, TANK_VCTRL, vco_bench.tank_loads("blocks"))
     stop = vco_bench.SETTLE_SECONDS + vco_bench.MEASURE_SECONDS
     step = vco_bench.STEP_SECONDS
     data = spice.run("tank", circuit, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", ["v(vp)", "v(vn)"],
-                     options="method=trap", includes=INCLUDES)
+                     options="method=trap", includes=includes)
     time = data["scale"]
     start = vco_bench.SETTLE_SECONDS
     difference = data["v(vp)"] - data["v(vn)"]
@@ -115,10 +115,7 @@ vdd_b vdd vdd_b 0
 vdd_c vdd vdd_c 0
 vdd_t vdd vdd_t 0
 
-vclkp srcp 0 {clock_source(frequency, amplitude / 2, common)}
-vclkn srcn 0 {clock_source(frequency, -amplitude / 2, common)}
-rsrcp srcp ckp {ohms:.6g}
-rsrcn srcn ckn {ohms:.6g}
+{drive_lines(frequency, amplitude, common, ohms, "ckp", "ckn")}
 
 xdiv_a ckp ckn qp qn ibias_diva vdd_a 0 div2_scl_a
 xdiv_b qp qn q2p q2n ibias_divb vdd_b 0 div2_scl_b
@@ -126,13 +123,50 @@ xcml q2p q2n cmos vdd_c 0 cml2cmos
 xtspc1 cmos t1 vdd_t 0 div2_tspc
 xtspc2 t1 t2 vdd_t 0 div2_tspc
 
-* start-up kicks: both scl stages are exactly symmetric and would sit at their balance point without them
-ikick_a qp 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
-ikick_b q2p 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
+{kick_lines("qp", "q2p")}
 """
+    return with_bias(circuit)
+
+
+def with_bias(circuit):
+    """circuit with the bias block, held enabled, ahead of it."""
     # bias first, as in lulsa_top: the kit draws mismatch in the order in which the deck expands, so the blocks
     # keep lulsa_top's order and a seed draws the same devices from one commit to the next
     return "* bias, held enabled as in operation\n" + bias_block.lines(circuit, "vdd") + "\n" + circuit
+
+
+def drive_lines(frequency, amplitude, common, ohms, positive, negative):
+    """The tank's two sides as sine sources, vclkp and vclkn, each through the tank's source resistance."""
+    return f"""vclkp srcp 0 {clock_source(frequency, amplitude / 2, common)}
+vclkn srcn 0 {clock_source(frequency, -amplitude / 2, common)}
+rsrcp srcp {positive} {ohms:.6g}
+rsrcn srcn {negative} {ohms:.6g}"""
+
+
+def kick_lines(first, second):
+    """Current kicks into one output of each scl stage."""
+    return f"""* start-up kicks: both scl stages are exactly symmetric and would sit at their balance point without them
+ikick_a {first} 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)
+ikick_b {second} 0 pwl(0 0 0.1n 50u 0.5n 50u 0.6n 0)"""
+
+
+def chain_lines(scl_a="vdd", scl_b="vdd", level="vdd", tspc="vdd"):
+    """lulsa_top's divide chain from the tank nodes vp and vn to clk_fb2, with the pfd's feedback input on fb125 and
+    lulsa_top's wire loads. The arguments name each block's supply node."""
+    return [
+        f"xdiva vp vn div2p div2n ibias_diva {scl_a} 0 div2_scl_a",
+        f"xdivb div2p div2n div4p div4n ibias_divb {scl_b} 0 div2_scl_b",
+        f"xlevel div4p div4n div4 {level} 0 cml2cmos",
+        f"xdiv8 div4 div8 {tspc} 0 div2_tspc",
+        f"xdiv16 div8 div16 {tspc} 0 div2_tspc",
+        f"xdiv32 div16 fb125 {tspc} 0 div2_tspc",
+        f"xfb2 fb125 clk_fb2 {tspc} 0 div2_tspc",
+        "* the pfd's feedback input, with its reference input and enable held low",
+        "xpfd 0 fb125 up upb dn dnb 0 vdd 0 pfd",
+        "cw_vp vp 0 15f", "cw_vn vn 0 15f",
+        "cw_div2p div2p 0 4f", "cw_div2n div2n 0 4f", "cw_div4p div4p 0 3f", "cw_div4n div4n 0 3f",
+        "cw_div4 div4 0 3f", "cw_div8 div8 0 2f", "cw_div16 div16 0 2f", "cw_fb125 fb125 0 4f",
+    ]
 
 
 def clock_source(frequency, peak, common):
@@ -155,29 +189,33 @@ def run_span(frequency, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
 
 
 class Session:
-    """The divider deck held in one ngspice process; each point alters the clock sources and runs again.
+    """A deck held in one ngspice process; each point alters the clock sources and runs again.
 
     Reading sky130's models takes about 0.8 s of CPU, and the deck is the same at every point. The mismatch of
-    a sample is drawn once, when the deck is read, exactly as in a process of its own.
+    a sample is drawn once, when the deck is read, exactly as in a process of its own. circuit makes the deck
+    from a frequency, amplitude, common mode and source resistance, with the clock sources of drive_lines.
     """
 
-    def __init__(self, common, ohms, folder=None, includes=()):
+    def __init__(self, common, ohms, folder=None, includes=(), circuit=bench_circuit, vectors=VECTORS,
+                 name="divider"):
         self.common = common
+        self.vectors = list(vectors)
+        self.name = name
         self.folder = Path(folder or spice.work_folder())
         self.folder.mkdir(parents=True, exist_ok=True)
         header, netlist = spice.corner_files()
-        lines = ["divider session", f".include {header}", f".include {netlist}"]
+        lines = [f"{name} session", f".include {header}", f".include {netlist}"]
         lines += [f".include {spice.ROOT / path}" for path in includes]
-        lines += [bench_circuit(START_GHZ * 1e9, 0.0, common, ohms).strip(), spice.options_line("method=trap"),
+        lines += [circuit(START_GHZ * 1e9, 0.0, common, ohms).strip(), spice.options_line("method=trap"),
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", ".endc",
                   ".end", ""]
-        deck = self.folder / "divider_session.sp"
+        deck = self.folder / f"{name}_session.sp"
         deck.write_text("\n".join(lines))
-        self.log = open(self.folder / "divider_session.log", "w")
+        self.log = open(self.folder / f"{name}_session.log", "w")
         self.count = 0
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.command(spice.save_line(VECTORS))
+        self.command(spice.save_line(self.vectors))
 
     def command(self, *lines):
         """Send lines and read ngspice's answer up to an echoed marker; an error line raises."""
@@ -207,17 +245,21 @@ class Session:
     def run(self, frequency, amplitude, floor=SETTLE_SECONDS, cycles=COUNTED_CYCLES):
         """Vectors of one run at this clock frequency and differential peak amplitude."""
         step, _, stop = run_span(frequency, floor, cycles)
-        name = f"divider_{frequency / 1e6:.1f}mhz_{amplitude * 1e3:.1f}mv"
-        data = self.folder / f"{name}.dat"
+        return self.transient(frequency, amplitude, step, stop)
+
+    def transient(self, frequency, amplitude, step, stop):
+        """Vectors of one transient to stop at this time step, clock frequency and differential peak amplitude."""
+        label = f"{self.name}_{frequency / 1e6:.1f}mhz_{amplitude * 1e3:.1f}mv"
+        data = self.folder / f"{label}.dat"
         data.unlink(missing_ok=True)
         self.command(clock_alter("vclkp", frequency, amplitude / 2, self.common),
                      clock_alter("vclkn", frequency, -amplitude / 2, self.common),
                      f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                     f"wrdata {data.name} " + " ".join(VECTORS),
+                     f"wrdata {data.name} " + " ".join(self.vectors),
                      "destroy all")
         if not data.is_file():
             raise spice.SimulationError(f"ngspice wrote no {data.name}; see {self.log.name}")
-        return spice.read_columns(data, VECTORS)
+        return spice.read_columns(data, self.vectors)
 
     def close(self):
         if self.process.poll() is None:
@@ -352,7 +394,7 @@ def main(arguments):
     # the configurations do not list bias for this bench
     INCLUDES.extend(bias_block.includes())
 
-    amplitude, common, tank_hz = tank_drive()
+    amplitude, common, tank_hz = tank_drive(INCLUDES)
     ohms = source_ohms()
     print(f"tank_ghz = {tank_hz / 1e9:.4f}")
     print(f"tank_amplitude_mv = {amplitude * 1e3:.1f}")

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import bias_block  # noqa: E402
 import detector  # noqa: E402
+import divider_bench  # noqa: E402
 import loop_settling  # noqa: E402
 import measure  # noqa: E402
 import phase_noise  # noqa: E402
@@ -524,18 +525,7 @@ def divider_circuit(tank):
         f"vtn tn 0 sin({common:.6g} {-amplitude / 2:.6g} {TARGET_HZ} 0 0 0)",
         f"rtp tp vp {detector.TANK_SOURCE_OHMS}",
         f"rtn tn vn {detector.TANK_SOURCE_OHMS}",
-        "xdiva vp vn div2p div2n ibias_diva vdd 0 div2_scl_a",
-        "xdivb div2p div2n div4p div4n ibias_divb vdd 0 div2_scl_b",
-        "xlevel div4p div4n div4 vdd 0 cml2cmos",
-        "xdiv8 div4 div8 vdd 0 div2_tspc",
-        "xdiv16 div8 div16 vdd 0 div2_tspc",
-        "xdiv32 div16 fb125 vdd 0 div2_tspc",
-        "xfb2 fb125 clk_fb2 vdd 0 div2_tspc",
-        "* the pfd's feedback input, with its reference input and enable held low",
-        "xpfd 0 fb125 up upb dn dnb 0 vdd 0 pfd",
-        "cw_vp vp 0 15f", "cw_vn vn 0 15f",
-        "cw_div2p div2p 0 4f", "cw_div2n div2n 0 4f", "cw_div4p div4p 0 3f", "cw_div4n div4n 0 3f",
-        "cw_div4 div4 0 3f", "cw_div8 div8 0 2f", "cw_div16 div16 0 2f", "cw_fb125 fb125 0 4f",
+        *divider_bench.chain_lines(),
         "* the scl stages start from an imbalance, since a noiseless simulation would leave them balanced",
         ".ic v(div2p)=1.45 v(div2n)=1.25 v(div4p)=1.7 v(div4n)=1.5",
     ])

@@ -46,3 +46,11 @@ def test_configuration_holds_loop_bench_and_its_rows_at_the_crossings():
     assert all("corners" not in row for row in written["spec"])
     names = [row["name"] for row in written["spec"]]
     assert len(names) == len(set(names))
+
+
+def test_configuration_holds_the_chain_bench_and_its_count_at_the_crossings():
+    written = tomllib.loads(crossings.configuration())
+    assert "chain" in [bench["name"] for bench in written["bench"]]
+    rows = {row["name"]: row for row in written["spec"]}
+    assert rows["chain_count"]["figure"] == "chain.count_errors" and rows["chain_count"]["max"] == 0
+    assert "ss_cold" in [corner["name"] for corner in written["corner"]]
