@@ -17,6 +17,9 @@ FREQUENCIES_GHZ = (3.4, 4.0, 4.6)
 LEVEL_GHZ = 4.0
 RATIO = 64
 COUNTED_PERIODS = 2
+# a tspc stage can make a stray edge from its start-up state until its input's first real rising edge, so
+# CLK_FB2's edges are real only 4 + 8 + 16 + 32 tank cycles after the scl stages' start
+FLUSH_CYCLES = 64
 # the last counted edge of CLK_FB2 can fall at the very end of the counted periods
 MARGIN_CYCLES = 8
 # CLK_FB2 edges pass from below 30% to above 70% of the supply
@@ -46,8 +49,10 @@ vdd_t vdd vdd_t 0
 
 def run_span(frequency):
     """Time step, start of the counted window and stop time of a run at frequency."""
+    period = 1.0 / frequency
+    settle = divider_bench.SETTLE_SECONDS + FLUSH_CYCLES * period
     cycles = (COUNTED_PERIODS + 1) * RATIO + MARGIN_CYCLES
-    return divider_bench.run_span(frequency, divider_bench.SETTLE_SECONDS, cycles)
+    return divider_bench.run_span(frequency, settle, cycles)
 
 
 def edge_array(edges, name):
@@ -62,8 +67,8 @@ def edge_array(edges, name):
 
 
 def period_counts(tank_edges, output_edges, start, stop):
-    """Tank edges in each whole output period inside [start, stop], each period from one output edge up to the
-    next."""
+    """Tank periods in each whole output period inside [start, stop], to the nearest whole period of the tank's
+    median period there."""
     tank = edge_array(tank_edges, "tank")
     output = edge_array(output_edges, "output")
     if not start < stop:
@@ -71,10 +76,11 @@ def period_counts(tank_edges, output_edges, start, stop):
     inside = tank[(tank >= start) & (tank <= stop)]
     if inside.size < 2:
         raise ValueError(f"only {inside.size} tank edges in the window")
-    if inside[0] - start > np.median(np.diff(inside)) or stop - inside[-1] > np.median(np.diff(inside)):
+    period = float(np.median(np.diff(inside)))
+    if inside[0] - start > period or stop - inside[-1] > period:
         raise ValueError("the tank edges do not cover the window")
     edges = output[(output >= start) & (output <= stop)]
-    return [int(np.count_nonzero((tank >= begin) & (tank < end))) for begin, end in zip(edges[:-1], edges[1:])]
+    return [int(round(length / period)) for length in np.diff(edges)]
 
 
 def count_errors(counts, ratio=RATIO, required=COUNTED_PERIODS):

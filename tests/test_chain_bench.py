@@ -49,11 +49,15 @@ def test_missing_output_edge_fails():
     assert bench.count_errors(counts) == 1
 
 
-def test_missing_tank_edge_fails():
+def test_drift_of_the_output_across_a_tank_edge_still_counts_64():
+    outputs = output_edges(64, delay=1e-9 - 5e-12) + np.array([0.0, 10e-12, 20e-12, 30e-12])
+    assert bench.period_counts(tank_edges(), outputs, *window(outputs)) == [64, 64, 64]
+
+
+def test_output_more_than_half_a_tank_period_late_fails():
     outputs = output_edges(64)
-    edges = tank_edges()
-    edges = np.delete(edges, np.searchsorted(edges, outputs[1] + 5e-9))
-    assert bench.count_errors(bench.period_counts(edges, outputs, *window(outputs))) == 1
+    outputs[2:] += 0.6 * TANK_PERIOD
+    assert bench.count_errors(bench.period_counts(tank_edges(), outputs, *window(outputs))) == 1
 
 
 def test_edges_before_the_window_are_not_counted():
@@ -125,9 +129,10 @@ def test_edge_times_of_a_flat_signal_raise():
 
 # deck
 
-def test_run_covers_three_periods_after_settling():
+def test_run_covers_three_periods_after_the_stages_have_started():
     step, start, stop = bench.run_span(4e9)
     assert step == pytest.approx(250e-12 / 50)
+    assert start >= 2e-9 + (4 + 8 + 16 + 32) * 250e-12
     assert stop - start >= 3 * 64 * 250e-12
 
 
