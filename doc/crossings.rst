@@ -17,8 +17,8 @@ the typical corner (total power) is judged at every crossing, and ``lock_typical
 ``lock_every_corner`` sets the same bar. The tank bench's spur has a row of its own, ``held_tank_spur``.
 
 The loop bench runs first, at all four corners together with one ngspice process each, because it takes
-about 30 CPU-minutes a corner. The tank and divider benches then run two corners at a time, and the vco
-bench one corner at a time with two simulations each, so at most four ngspice processes run at once.
+about 30 CPU-minutes a corner. The tank, divider and chain benches then run two corners at a time, and the
+vco bench one corner at a time with two simulations each, so at most four ngspice processes run at once.
 
 Corners
 -------
@@ -44,6 +44,8 @@ Bench    Blocks
 tank     ref_buffer, sspd, pulser, gm_pump, loop_filter, bias, vco_lc, coil_pi, and as tank loads
          div2_scl_a, div2_scl_b, cml2cmos, div2_tspc and cml_buffer
 divider  div2_scl_a, div2_scl_b, cml2cmos, div2_tspc (driven like the tank measured in the same run)
+chain    div2_scl_a, div2_scl_b, cml2cmos, four div2_tspc and the pfd's feedback input, with bias, driven
+         like the divider
 vco      vco_lc, coil_pi, bias, with div2_scl_a, div2_scl_b, cml_buffer and sspd as loads
 preset   bias and loop_filter, with 2 pF on VCTRL
 loop     every block in the whole transistor loop, pfd and cp_helper included
@@ -102,7 +104,26 @@ ff_rc_high  1238 mV      1.078 V     0.211     20.76      116 mV           212 s
 
 Edges are in GHz and amplitudes are differential peaks. Every divider row is met at every crossing. The
 low edges moved by at most 0.1 GHz and the high edges by at most 0.3 GHz from the run on ef09768, and
-the least amplitudes by under 1 mV.
+the least amplitudes by under 1 mV. These runs came before cml2cmos and div2_tspc were mended for
+ss_cold, and those blocks reach div2_scl_a only through div2_scl_b's load.
+
+The chain bench drives the whole divide chain of ``lulsa_top`` in the same way at 3.4, 4.0 and 4.6 GHz and
+counts the tank periods in each period of CLK_FB2, at least two at each frequency. Its row
+``chain_count`` allows no period other than 64. The run below was made with ``python3 benches/crossings.py
+--bench chain`` on 26d9bbe, whose cml2cmos and div2_tspc were mended for ss_cold.
+
+==========  ============  =================  ================  ========  ====
+Corner      Count errors  cml2cmos output    Rise and fall     cml2cmos  CPU
+==========  ============  =================  ================  ========  ====
+ss_cold     0             -0.048 to 1.770 V  52.5 and 51.8 ps  0.123 mA  58 s
+ff_hot      0             -0.019 to 1.755 V  44.2 and 42.2 ps  0.262 mA  59 s
+ss_rc_low   0             -0.024 to 1.754 V  55.6 and 55.6 ps  0.174 mA  65 s
+ff_rc_high  0             -0.027 to 1.940 V  34.9 and 35.0 ps  0.277 mA  66 s
+==========  ============  =================  ================  ========  ====
+
+The output, its 20-80% edges and the current of cml2cmos are read at 4.0 GHz. Every counted period held
+exactly 64 tank periods at every frequency and crossing. On 3029708, before the mend, the bench counted
+96 at 4.0 GHz and lost CLK_FB2 at 4.6 GHz at ss_cold (``doc/failures.rst``, dividers).
 
 Oscillator
 ~~~~~~~~~~
@@ -211,8 +232,9 @@ The loop bench's CPU time split into 386 to 393 s of block runs, 141 to 148 s of
 Summary
 ~~~~~~~
 
-No block stopped working at any crossing, and every row of the tank, divider and oscillator benches was
-met, as was the preset's settling before the first search window. The loop bench missed four rows: the
+Every row of the tank, divider, chain and oscillator benches was met at every crossing, as was the
+preset's settling before the first search window. The chain's figures are from the mended circuits of
+26d9bbe, and the other blocks' from the runs named above. The loop bench missed four rows: the
 lock row at ff_hot (10.50 ps) and at ff_rc_high, where the loop slipped cycles, the periodic jitter at
 ff_rc_high from the same slips, and the model agreement at every crossing. The pfd and cp_helper blocks are in all four lock runs, with the helper loop disabled (FLL_EN
 low) as in lock. ``make crossings`` exits with 1 for these misses.

@@ -474,3 +474,9 @@ circuits, one on how the gated figures are obtained and one on the logic.
        pass. An X line's parameter that the subcircuit does not declare is dropped by ngspice without a
        word, so no log check catches it (an expected failure in the same tests). ``tests/test_flow.py`` runs
        the constraints' pattern in OpenSTA on netlists with ``lor``, with ``lor_set`` and with neither.
+   * - DR42
+     - At ss, 1.71 V and -40 C the divide chain divided by 48, from slow cml2cmos edges and a slow
+       div2_tspc.
+     - high
+     - Both-phase lvt cml2cmos and 2 um pmos in div2_tspc's input stage.
+     - ``chain_count`` at every corner and crossing.

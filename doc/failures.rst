@@ -117,6 +117,42 @@ div2_tspc lost its state through a 2 us stop
    1 to 2 with it held high. With the keepers it makes none at tt, ss_hot and ff at 110 C, and toggles on
    each of the four clock edges after the stop (scratch decks, run outside sign-off).
 
+Divide chain divided by 48 at ss, 1.71 V and -40 C
+   At that corner (res and cap high, coil Q 10) a scratch run of the whole lulsa_top with VCTRL held
+   counted 96.0 tank periods a CLK_FB2 period in band 4 and 93.4 in band 0, against 64, so the band search,
+   the helper loop and the lock windows would all have acted on a wrong frequency. The chain bench, added
+   for this case, counted 96 at 4.0 GHz and lost CLK_FB2 at 4.6 GHz on 3029708. The SCL stages divided
+   correctly. There were two
+   causes. cml2cmos's self-biased inverter, biased at its trip point, had almost no overdrive at that
+   corner and no gain at 1 GHz (0.38 V in, 0.35 V out), so its output swung from 0 to 1.37 V with 20-80%
+   edges of 175 and 148 ps. And div2_tspc, driven alone by a pulse source, divided by 3 from 1.2 GHz with
+   50 ps edges and from 1.5 GHz with 20 ps edges, because its series pmos pair (1 um) raised node a to
+   only 1.08 V within a 333 ps low half against the node's keeper. Attempts that missed, in scratch decks
+   of the chain bench's deck at that corner:
+
+   - cml2cmos with standard 1/2 um input inverters and the old buffer divided 4.6 GHz by 128.
+   - An lvt input nmos on the old div2_tspc gave full swing and 80 ps edges, but two of the four versions
+     tried (lvt also in the second stage, or an lvt pmos) still divided 4.6 GHz by 96, from div2_tspc's own
+     limit.
+   - div2_tspc's keeper on node a at l = 4 um divided by 3 from 1.2 GHz even with 40 ps edges, and the pmos
+     pair at 1.5 um divided by 3 at 1.8 GHz with 80 ps edges.
+   - The 2 um pmos pair behind the old cml2cmos stopped the chain at 4.6 GHz, since the heavier clock input
+     cut cml2cmos's swing to 0.88 V.
+   - A 1/2 um first buffer stage ahead of the 2/4 um one made cml2cmos's output overshoot to 1.973 V at ff,
+     1.89 V and -40 C, past the devices' 1.95 V.
+   - Without the cross-coupled pair the chain failed at 5.5 GHz, and with 1/2 um input inverters at 5.8 GHz.
+
+   cml2cmos now takes both CML phases through AC-coupled self-biased inverters with an lvt nmos (1.5/3 um),
+   a second inverter each, a weak cross-coupled pair between them and a two-stage buffer from the INN side
+   (0.5/0.7 um, whose small pmos holds the overshoot to 1.941 V, then 2/4 um). div2_tspc's input pmos pair
+   is 2 um, and the stage alone divides by 2 to 2.2 GHz with 80 ps edges at that corner. The chain divides
+   a 5.8 GHz tank there. The chain bench counts 64 in every period at 3.4, 4.0 and 4.6 GHz at the three
+   sign-off corners, at ss and 1.71 V and at ff and 1.89 V at -40, 27 and 110 C, and at the four crossings
+   (``signoff sim`` and ``python3 benches/crossings.py --bench chain`` on the circuits of 26d9bbe).
+   With the reference stopped for 2 us high or low, with either output state, at tt, ss and ff at 110 C,
+   the CLK_REF2 stage made no crossing during the stop and toggled on each of the 8 clock rises after it
+   (scratch deck, run outside sign-off).
+
 Drawn divider
 -------------
 
@@ -715,6 +751,15 @@ Overlap figure blind to a band out of order
 Divider count window past the record
    Floating-point rounding put the end of the counting window after the last sample, and the crossing
    code refused it. The window end is now clamped to the last sample.
+
+Chain bench counted a start-up edge of CLK_FB2
+   Counting from 2 ns took in an edge that the last TSPC stage made from its start-up state before its
+   input's first real rising edge. With a larger cml2cmos tried at ss, 1.71 V and 110 C, CLK_FB2 rose at
+   3.19 ns, 164 ps off the phase of every later edge, and the first period read 65. A TSPC stage's edges
+   are real only once its input has risen once, 4 + 8 + 16 + 32 tank cycles after the SCL stages start, so
+   the count now opens 64 tank cycles after 2 ns. Each period is taken as its length over the tank's
+   median period, rounded, so that the delay's drift while the coupling capacitors settle cannot move a
+   count when CLK_FB2 falls near a tank edge.
 
 Logic
 -----

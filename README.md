@@ -11,6 +11,11 @@ and the reference (`rtl/README.md`).
 Every analog block is a hand-written SPICE subcircuit on the kit's sky130_fd_pr devices, one block a file
 in `circuits/`. The first two divide-by-2 stages are source-coupled-logic master-slave dividers whose
 latches each have a tail current source, a lightened load and a complementary cross-coupled output pair.
+cml2cmos takes both phases of the second stage through AC-coupled self-biased inverters on lvt nmos, which
+keep their gain at ss, 1.71 V and -40 C, and a cross-coupled pair, and its two-stage buffer clocks the
+first of the three TSPC divide-by-2 stages with edges of about 50 ps there. The TSPC stage that makes
+CLK_FB2 from FB125 and the one that makes CLK_REF2 are the same cell, whose keepers hold its state
+through a stopped clock.
 
 ```
 REF --[ref_buffer]--+--> sspd --> pulser-gated gm_pump --+
@@ -196,9 +201,21 @@ The divider bench drives div2_scl_a like the tank, at the amplitude and common m
 coil in the same bench, through half the coil's loss resistance (201 to 241 ohm a side). It scans away from
 4 GHz until the divider fails on each side, and bisects each edge to 10%, every point in one ngspice
 process. The scans settle for 2 ns and count 32 input cycles above 4 GHz and 64 below it. The least drive
-that divides at 4 GHz, found to 20 mV after 10 ns of settling, is 134, 137 and 137 mV of differential peak
-on the drawn block, against a tank amplitude of 1.32, 1.10 and 1.47 V. A mismatch sample runs only the tank,
-the 4 GHz point and the high scan, whose edge the mismatch row judges.
+that divides at 4 GHz, found to 20 mV after 10 ns of settling, is 134, 137 and 149 mV of differential peak
+on the drawn block, against a tank amplitude of 1.32, 1.10 and 1.47 V (`signoff sim` of the drawn block's
+configuration on 26d9bbe). A mismatch sample runs only the tank, the 4 GHz point and the high scan, whose
+edge the mismatch row judges.
+
+The chain bench (`make chain`) drives the whole divide chain of `lulsa_top` in the same way, from
+div2_scl_a through cml2cmos and the four TSPC stages to CLK_FB2, with the PFD's feedback input and the wire
+loads on FB125 and every block on `bias`. It drives the chain at 3.4, 4.0 and 4.6 GHz, which spans every
+band at every corner and crossing, in one ngspice process at 50 steps a tank cycle. Once the start-up state
+of the TSPC stages has passed (2 ns and 64 tank cycles), it counts the tank periods in each CLK_FB2 period,
+at least two at each frequency, and the project's row `chain_count` holds the periods that do not hold
+exactly 64 at 0. It also
+prints cml2cmos's output swing and 20-80% edges at 4.0 GHz, -0.027 to 1.848 V with 43 ps edges at tt and
+-0.048 to 1.770 V with 52 ps edges at ss, 1.71 V and -40 C (`signoff sim` on 26d9bbe). The bench took 56
+and 70 CPU-s at tt in two runs on a machine that other simulations shared.
 
 ### Loop
 
@@ -220,7 +237,7 @@ impedance within a tank cycle, and the detector characteristic, the sampling ins
 drive the sampler through an assumed 100 ohm a side. The divider and output buffer inputs load the tank as a
 measured capacitance (71.3, 73.7 and 69.3 fF a side). XSPICE dividers make FB125, CLK_REF2 and CLK_FB2, and
 FB125 follows the tank's crossing by the divide chain's delay that the model bench measures at the corner
-(705 ps at tt). The divide-by-2 stages of CLK_REF2 and CLK_FB2 keep an assumed 1 ps, since nothing in the run
+(713 ps at tt in the model bench on 26d9bbe). The divide-by-2 stages of CLK_REF2 and CLK_FB2 keep an assumed 1 ps, since nothing in the run
 takes those clocks, and the bridges' thresholds of +-10 mV move an edge by under 1 ps (`signoff sim` of the
 loop and model benches at tt on aec1c69).
 VCTRL and C1 start at the fitted curve's 4.000 GHz point, the first active sample comes about 55 ps late,
@@ -440,7 +457,7 @@ and the unit tests pass with
     python3 -m pip install -r requirements.txt && make test
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run` for every configuration in `signoff/`.
-`make vco`, `make bands`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one
+`make vco`, `make bands`, `make divider`, `make chain`, `make model`, `make detector` and `make loop` run one bench at one
 corner (`CORNER=ss_hot`, for example), `make logic` runs the logic bench and `make flow` the flow bench.
 `make loop-whole` runs the whole transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt
 on a85647e). `make layout` draws div2_scl_a in Magic and extracts it into `build/`
