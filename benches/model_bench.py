@@ -82,7 +82,8 @@ FILTER_START_HZ = 1e4
 FILTER_STOP_HZ = 1e9
 
 # helper pump, divide chain, preset
-HELPER_SWEEP = (0.4, 1.3, 0.05)
+# the helper pump's output from rail to rail in this step, since its first pulses can drive VCTRL to either
+HELPER_STEP_V = 0.05
 DIVIDER_STOP = 34e-9
 DIVIDER_STEP = 5e-12
 PRESET_RISE = 20e-9
@@ -478,11 +479,23 @@ def helper_deck(up):
 
 def helper_sweep(up):
     """OUT against the current that the pump drives into it, with UP (or DN) held on; UP lowers OUT, so it sinks."""
-    start, stop, step = HELPER_SWEEP
-    result = spice.run(f"helper_{'up' if up else 'dn'}", helper_deck(up), f"dc vout {start} {stop} {step}",
+    result = spice.run(f"helper_{'up' if up else 'dn'}", helper_deck(up), f"dc vout 0 {spice.vdd()} {HELPER_STEP_V}",
                        ["i(vout)"])
     # i(vout) flows into the source's positive pin, so it is the current that the pump drives into OUT
     return result["scale"], result["i(vout)"]
+
+
+def helper_curve(levels, up, down_levels, down):
+    """The model's table of the helper's current magnitudes against OUT, from the UP and DN sweeps. A current that
+    has turned at a rail, where the pump no longer drives OUT its way, is taken as none."""
+    levels, up, down_levels, down = (np.asarray(values, dtype=float) for values in (levels, up, down_levels, down))
+    if levels.ndim != 1 or levels.size < 2 or up.shape != levels.shape or not np.array_equal(levels, down_levels) \
+            or down.shape != levels.shape:
+        raise MeasurementError("the helper's UP and DN sweeps do not share one list of levels")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the helper's sweeps hold a value that is not finite or a level out of order")
+    return {"vctrl_v": levels.tolist(), "up_a": np.clip(-up, 0, None).tolist(),
+            "down_a": np.clip(down, 0, None).tolist()}
 
 
 def leakage_deck(vctrl, hold):
@@ -927,7 +940,9 @@ def measure_corner(lock_only=False):
         skew = pool.submit(measure_skew, tank).result()
         phase, charge, memory, pulse_width = characteristic(pool, tank, lock["vctrl"], skew)
         r, c1, c2 = filter_job.result()
-        up, down = (finite("helper current", np.interp(lock["vctrl"], *job.result())) for job in helper_jobs)
+        (levels, up_curve), (down_levels, down_curve) = (job.result() for job in helper_jobs)
+        up = finite("helper current", np.interp(lock["vctrl"], levels, up_curve))
+        down = finite("helper current", np.interp(lock["vctrl"], down_levels, down_curve))
         preset_error, preset_tau = preset_job.result()
         divider_delay = divider_job.result()
         tank_source = source_job.result()
@@ -951,6 +966,7 @@ def measure_corner(lock_only=False):
         "detector_phase_s": phase,
         "detector_charge_c": charge,
         "helper_current_a": (abs(up) + abs(down)) / 2,
+        "helper_curve": helper_curve(levels, up_curve, down_levels, down_curve),
         "divider_delay_s": divider_delay,
         "vsearch_v": vsearch,
         "preset_tau_s": preset_tau,

@@ -54,8 +54,13 @@ In each cycle the sub-sampling pump delivers the charge that the characteristic 
 error, as a constant current over the pulse width from the sampling instant. The helper's tri-state PFD
 compares the reference's rising edge, half a reference period before the next sampling instant, with the
 rising edges of FB125, which fall where the tank's cycle count passes a multiple of 32, delayed by the
-chain. UP lowers VCTRL. Within each interval of constant current the filter is solved exactly. The charge
-sum m and the difference d = VCTRL - V(C1) obey
+chain. UP lowers VCTRL. FLL_EN is a CLK_REF2 register, so it rises just after a reference edge, and the
+PFD misses that edge and every FB125 edge before it. The helper pump's current follows VCTRL on the corner's
+curve (``helper_curve``), the UP and DN currents that the model bench sweeps from rail to rail, so a long first
+pulse stops VCTRL short of the supply. The current is held over pieces of at most 0.25 ns of a pulse, at its
+value for VCTRL at the piece's start. A corner without the curve (the synthetic ones) takes
+``helper_current_a`` at every level. Within each interval of constant current the filter is solved exactly.
+The charge sum m and the difference d = VCTRL - V(C1) obey
 
 .. math::
 
@@ -135,9 +140,12 @@ logic's own description, Latencies).
      - SS_EN rises 8 cycles after the return. The first short window opens RELOCK_WAIT_CYCLES later, and
        the windows then run as in Track.
 
-Cold start is timed from reset. The phase left at the handover depends on delays in the reference buffer
-and the sampler that the model does not hold, so the model sweeps it over one VCO period (15 even points
-and points 0.25, 1 and 4 ps either side of half a period) and reports the longest. Relock is timed from
+Cold start is timed from reset. Nothing before the helper sets the divide chain's phase against the
+reference, so the helper is started 32 times after the search, with the tank moved on by 0 to 31 whole
+cycles, which puts FB125's edge at every 250 ps step of the reference period. The phase left at the handover
+depends on delays in the reference buffer and the sampler that the model does not hold, so from each
+handover the model sweeps it over one VCO period (15 even points and points 0.25, 1 and 4 ps either side of
+half a period). The cold start is the longest of these runs. Relock is timed from
 the first returning reference edge, with the returning reference delayed against the old edge grid by 16
 even points over one VCO period (the point at exactly half a period replaced by the same six points near
 it), and the longest is reported. In both, the phase error is held once it stays within 10 ps to the end
@@ -147,6 +155,21 @@ that is not held within 40 us reads as infinite.
 The sweep is needed because a noiseless loop that holds VCTRL sees an in-phase return, and the
 characteristic's second zero crossing at half a period holds a noiseless loop for as long as it starts
 there.
+
+The helper's first pulses, from its start against the reference, leave charge on C1 that flows back through R
+while the PFD holds VCTRL at the frequency. At the handover C1 still lies some mV from VCTRL, and once FLL_EN
+has fallen VCTRL settles onto it within a few tens of ns. The tank's offset that this leaves is read from the
+level at which the two share their charge, (C1 V(C1) + C2 VCTRL) / (C1 + C2), on the tuning table. For each
+of the helper's starts the model keeps VCTRL, C1 and that offset at the handover, and the model bench prints
+the start that leaves the tank furthest from 4.000 GHz (``handover_offset_mhz``, its magnitude
+``handover_error_mhz``, and ``handover_vctrl_v``, ``handover_c1_v`` and ``handover_gap_mv``), with the least
+and most offset over the starts.
+
+``release`` starts the sub-sampling path from a given VCTRL, C1, band and phase error, after 32 reference
+cycles with both pumps off and the sampler running, so that the sampler's memory holds the tank's drift. It
+is the model's side of the handover bench (``make handover``), which releases the whole transistor deck from
+a held state, and ``slips`` counts the reference cycles in which the phase error wraps by more than half a
+period, a tank cycle gained or lost.
 
 Area
 ----

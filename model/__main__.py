@@ -4,6 +4,7 @@ import sys
 import time
 from pathlib import Path
 
+from .figures import handover_figures
 from . import (area_mm2, bandwidth_and_peaking, centred_gain, cold_start, linear, linear_limits_s, linear_worst,
                load_corner, read_package, relock)
 
@@ -61,6 +62,8 @@ def main():
     (area, _), area_cpu = timed(area_mm2, arguments.netlists, arguments.coil_mm2)
     print(f"first_window_vctrl_v = {trace['window_vctrl_v'][0]:.4f}")
     print(f"handover_us = {trace['handover_s'] * 1e6:.3f}")
+    for name, value in handover_figures(trace["handovers"]).items():
+        print(f"{name} = {value:.4f}")
     print(f"cold_start_us = {cold * 1e6:.3f}")
     print(f"relock_us = {longest * 1e6:.3f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")

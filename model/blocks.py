@@ -45,6 +45,7 @@ def check_corner(corner):
     if corner.divider_delay_s is not None:
         finite(f"corner {corner.name}: divider_delay_s", corner.divider_delay_s)
     check_vctrl_capacitance(f"corner {corner.name}", corner.vctrl_capacitance_f)
+    check_helper_curve(corner)
     check_memory(corner)
     check_lock_window(corner)
     if not isinstance(corner.ratio, int) or corner.ratio <= 0:
@@ -58,6 +59,29 @@ def check_corner(corner):
 def check_vctrl_capacitance(label, value):
     if finite(f"{label}: vctrl_capacitance_f", value) < 0:
         raise ValueError(f"{label}: vctrl_capacitance_f is {value}, negative")
+
+
+HELPER_CURVE_KEYS = ("vctrl_v", "up_a", "down_a")
+
+
+def check_helper_curve(corner):
+    curve = corner.helper_curve
+    label = f"corner {corner.name}: helper_curve"
+    if not isinstance(curve, dict):
+        raise ValueError(f"{label} is not a table")
+    if not curve:
+        return
+    if sorted(curve) != sorted(HELPER_CURVE_KEYS):
+        raise ValueError(f"{label} does not hold exactly {HELPER_CURVE_KEYS}")
+    columns = [np.asarray(curve[key], dtype=float) for key in HELPER_CURVE_KEYS]
+    if any(column.ndim != 1 or column.size != columns[0].size for column in columns) or columns[0].size < 2:
+        raise ValueError(f"{label}: the columns are not one list each of two points or more, of one length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ValueError(f"{label}: a point is not finite")
+    if np.any(np.diff(columns[0]) <= 0):
+        raise ValueError(f"{label}: VCTRL is not rising")
+    if np.any(columns[1] < 0) or np.any(columns[2] < 0):
+        raise ValueError(f"{label}: a current magnitude is negative")
 
 
 def check_memory(corner):

@@ -61,3 +61,6 @@ class Corner:
     vctrl_start_v: float = 0.0
     # current leaving VCTRL while both pumps are off (positive lowers VCTRL), amperes
     hold_leakage_a: float = 0.0
+    # the helper pump's current magnitudes against VCTRL, as {"vctrl_v", "up_a", "down_a"} with VCTRL rising;
+    # without it the current is helper_current_a at every level
+    helper_curve: dict = field(default_factory=dict)

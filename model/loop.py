@@ -6,6 +6,9 @@ import numpy as np
 
 from .blocks import Detector, Tuning, check_corner
 
+# longest piece of a helper pulse over which its current is held at the value for the piece's start
+HELPER_STEP_S = 0.25e-9
+
 
 @dataclass
 class LoopState:
@@ -24,6 +27,8 @@ class LoopState:
     # at the last sample (None before the first)
     memory_c: float = 0.0
     static_c: float | None = None
+    # FLL_EN rises just after a reference edge, so the PFD misses every edge up to this time
+    helper_enable_s: float = -math.inf
 
     def copy(self):
         return copy.copy(self)
@@ -49,6 +54,8 @@ class Loop:
         self.ratio = corner.ratio
         self.memory_decay = corner.memory_decay
         self.memory_share = corner.memory_share
+        curve = corner.helper_curve
+        self.helper_curve = (curve["vctrl_v"], curve["up_a"], curve["down_a"]) if curve else None
 
     # filter and tank
 
@@ -118,28 +125,38 @@ class Loop:
             index += 1
         return edges
 
+    def helper_current(self, vctrl, raising):
+        """The helper pump's current at VCTRL, DN's (raising) or UP's, as a magnitude."""
+        if not self.helper_curve:
+            return self.corner.helper_current_a
+        voltages, up, down = self.helper_curve
+        return float(np.interp(vctrl, voltages, down if raising else up))
+
     def pfd_intervals(self, state, duration, reference_edge):
-        """Tri-state PFD from the reference's rising edge and FB125's: [(start, stop, current)], UP lowering VCTRL."""
+        """Tri-state PFD from the reference's rising edge and FB125's: [(start, stop, direction)], +1 while DN
+        alone is on and raises VCTRL, -1 while UP alone is on."""
         events = [(time, "feedback", index) for time, index in self.feedback_edges(state, state.time_s + duration)]
         events.append((state.time_s + reference_edge, "reference", None))
         events.sort(key=lambda event: event[0])
 
-        current = self.corner.helper_current_a
         intervals = []
         last = state.time_s
         for time, kind, index in events:
-            level = current * (int(state.pfd_down) - int(state.pfd_up))
+            level = int(state.pfd_down) - int(state.pfd_up)
             if time > last and level:
                 intervals.append((last - state.time_s, time - state.time_s, level))
             last = max(last, time)
+            if kind == "feedback":
+                state.feedback_edge = index
+            if time <= state.helper_enable_s:
+                continue
             if kind == "reference":
                 state.pfd_up = True
             else:
                 state.pfd_down = True
-                state.feedback_edge = index
             if state.pfd_up and state.pfd_down:
                 state.pfd_up = state.pfd_down = False
-        level = current * (int(state.pfd_down) - int(state.pfd_up))
+        level = int(state.pfd_down) - int(state.pfd_up)
         if level and last < state.time_s + duration:
             intervals.append((last - state.time_s, duration, level))
         return intervals
@@ -175,20 +192,30 @@ class Loop:
             return error, 0.0
 
         pieces = []
+        helper_pieces = []
         charge = 0.0
         if sub_sampling:
             charge = held
             pieces.append((0.0, min(self.pulse, duration), charge / self.pulse))
         if helper:
-            pieces += self.pfd_intervals(state, duration, duration - self.reference_period / 2)
+            helper_pieces = self.pfd_intervals(state, duration, duration - self.reference_period / 2)
         else:
             self.skip_feedback(state, duration)
 
-        bounds = sorted({0.0, duration, *(start for start, _, _ in pieces), *(stop for _, stop, _ in pieces)})
+        edges = [edge for start, stop, _ in pieces + helper_pieces for edge in (start, stop)]
+        bounds = sorted({0.0, duration, *edges})
         leakage = -self.corner.hold_leakage_a
         for start, stop in zip(bounds[:-1], bounds[1:]):
             current = leakage + sum(level for a, b, level in pieces if a <= start and stop <= b)
-            self.drive(state, current, stop - start)
+            direction = sum(sign for a, b, sign in helper_pieces if a <= start and stop <= b)
+            if not direction:
+                self.drive(state, current, stop - start)
+                continue
+            # the helper's current follows VCTRL, which a pulse moves by some 60 mV a ns
+            parts = math.ceil((stop - start) / HELPER_STEP_S) if self.helper_curve else 1
+            for _ in range(parts):
+                pump = direction * self.helper_current(state.vctrl_v, direction > 0)
+                self.drive(state, current + pump, (stop - start) / parts)
         return error, charge
 
     def free_run(self, state, duration):

@@ -14,6 +14,9 @@ RELOCK_RUN_S = 5e-6
 SETTLE_LIMIT_S = 40e-6
 LOCKED_SETTLE_CYCLES = 256
 HELD_CHECK_CYCLES = 8
+RELEASE_IDLE_CYCLES = 32
+# the helper's start against the reference, in steps of one tank cycle over the divide-by-32's period
+HELPER_STARTS = 32
 
 # CLK_REF2 is the reference divided by 2
 CLOCK_DIVIDE = 2
@@ -134,6 +137,7 @@ class Sequencer:
         upward = None
         for trial in range(3):
             self.state.pfd_up = self.state.pfd_down = False
+            self.state.helper_enable_s = self.state.time_s + self.loop.reference_period / 2
             for _ in range(sequence.fll_windows):
                 result = self.window(sequence.window, helper=True)
                 if abs(result - sequence.count_target) <= sequence.lock_tolerance:
@@ -217,10 +221,27 @@ def longest(times):
     return int(np.argmax(keys))
 
 
-def cold_start(corner, package):
-    """Seconds from reset to a phase error held within 10 ps, the longest over the phase left at the handover.
+def helper_start(loop, state, shift):
+    """state with the tank moved on by shift whole cycles, so that FB125 meets the reference at another phase
+    when FLL_EN rises. The divider's state against the reference is not set by anything before the helper."""
+    start = state.copy()
+    start.cycles += shift
+    loop.skip_feedback(start, 0.0)
+    return start
 
-    Returns (seconds, trace); seconds is inf when calibration fails or the error is never held.
+
+def settled_offset(loop, state):
+    """The tank's offset from the target once VCTRL has settled onto C1, the two sharing their charge."""
+    level = (loop.c1 * state.c1_v + loop.c2 * state.vctrl_v) / loop.c_total
+    return loop.tuning.frequency(state.band, level) - loop.tank_hz
+
+
+def cold_start(corner, package):
+    """Seconds from reset to a phase error held within 10 ps, the longest over the helper's start against the
+    reference (HELPER_STARTS phases of FB125) and over the phase left at the handover.
+
+    Returns (seconds, trace); seconds is inf when calibration fails or the error is never held. The trace is
+    the longest case's, with the handover's state for each of the helper's starts under "handovers".
     """
     check_corner(corner)
     check_whole(corner)
@@ -233,24 +254,41 @@ def cold_start(corner, package):
 
     sequencer.run(sequence.startup)
     sequencer.band_search()
-    if not sequencer.frequency_lock():
-        return math.inf, as_arrays(trace)
 
+    # every start's handover is kept, and the sweep of the phase at the handover stops at the first that is
+    # never held
+    handovers = []
     settled = []
-    for phase in handover_phases(loop.tank_period):
-        case = Sequencer(loop, sequence, state.copy(), empty_trace())
-        loop.set_phase_error(case.state, phase)
-        index = case.track(0, 0)
-        seconds = None if index is None else case.trace["time_s"][index]
-        settled.append((seconds, phase, case.trace))
-        if seconds is None:
+    for index in range(HELPER_STARTS):
+        shift = index * loop.ratio // HELPER_STARTS
+        helper = Sequencer(loop, sequence, helper_start(loop, state, shift), empty_trace())
+        if not helper.frequency_lock():
+            settled.append((None, None, helper.trace, empty_trace(), helper.state))
             break
-    seconds, phase, case_trace = settled[longest([item[0] for item in settled])]
-    for name in case_trace:
-        trace[name] += case_trace[name]
+        handover = helper.state
+        handovers.append({"shift_cycles": shift, "time_s": handover.time_s, "band": handover.band,
+                          "vctrl_v": handover.vctrl_v, "c1_v": handover.c1_v,
+                          "offset_hz": settled_offset(loop, handover)})
+        if settled and settled[-1][0] is None:
+            continue
+        for phase in handover_phases(loop.tank_period):
+            case = Sequencer(loop, sequence, handover.copy(), empty_trace())
+            loop.set_phase_error(case.state, phase)
+            found = case.track(0, 0)
+            seconds = None if found is None else case.trace["time_s"][found]
+            settled.append((seconds, phase, helper.trace, case.trace, handover))
+            if seconds is None:
+                break
+
+    seconds, phase, helper_trace, case_trace, handover = settled[longest([item[0] for item in settled])]
+    for part in (helper_trace, case_trace):
+        for name in part:
+            trace.setdefault(name, [])
+            trace[name] += part[name]
     trace = as_arrays(trace)
-    trace["handover_s"] = state.time_s
+    trace["handover_s"] = handover.time_s
     trace["handover_phase_s"] = phase
+    trace["handovers"] = handovers
     return (math.inf if seconds is None else seconds), trace
 
 
@@ -333,6 +371,44 @@ def whole_cycles(cycles):
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles <= 0:
         raise ValueError(f"cycles is {cycles!r}, not a positive whole number")
     return int(cycles)
+
+
+def slips(errors, period):
+    """Reference cycles in which the tank gains or loses a whole cycle: the phase error wraps, by more than half
+    a period, from one edge to the next."""
+    errors = np.asarray(errors, dtype=float)
+    period = finite("period", period, positive=True)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("the slips need two finite phase errors or more")
+    if np.any(np.abs(errors) > period / 2 * (1 + 1e-9)):
+        raise ValueError(f"a phase error lies beyond half of the {period * 1e12:.1f} ps period")
+    return int(np.count_nonzero(np.abs(np.diff(errors)) > period / 2))
+
+
+def release(corner, band, vctrl_v, c1_v, error_s, cycles, idle_cycles=RELEASE_IDLE_CYCLES):
+    """The trace of cycles reference cycles after SS_EN rises on a tank at band, with VCTRL at vctrl_v, C1 at
+    c1_v and the phase error at error_s on the first edge. Both pumps are off for idle_cycles before, while the
+    sampler runs, so its memory carries the tank's drift into the first samples."""
+    for name, value in (("vctrl_v", vctrl_v), ("c1_v", c1_v), ("error_s", error_s)):
+        finite(name, value)
+    cycles = whole_cycles(cycles)
+    loop = Loop(corner)
+    if band not in loop.tuning.bands:
+        raise ValueError(f"band {band} is not in the tuning table")
+
+    def idle(start_error):
+        state = LoopState(time_s=0.0, vctrl_v=vctrl_v, c1_v=c1_v, band=band)
+        loop.set_phase_error(state, start_error)
+        simulate(loop, state, idle_cycles)
+        return state
+
+    # the tank's phase takes the same path from any start while both pumps are off, so one correction of the
+    # start lands on error_s; VCTRL and C1 are then set back to their levels at the release
+    state = idle(error_s)
+    state = idle(error_s + loop.detector.wrap(error_s - loop.phase_error(state)))
+    state.time_s = 0.0
+    state.vctrl_v, state.c1_v = vctrl_v, c1_v
+    return as_arrays(simulate(loop, state, cycles, sub_sampling=True))
 
 
 def pull_in(corner, start_error_s, cycles):

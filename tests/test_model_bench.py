@@ -713,3 +713,25 @@ def test_jitter_figures_without_a_source_fail():
     del result["jitter_s"]["pump"]
     with pytest.raises(KeyError):
         bench.jitter_figures(result)
+
+
+# helper pump's curve
+
+def test_helper_curve_takes_magnitudes_and_stops_at_the_rails():
+    levels = [0.0, 0.9, 1.71]
+    up = [1e-6, -150e-6, -151e-6]
+    down = [150.8e-6, 150.3e-6, -2e-6]
+    curve = bench.helper_curve(levels, up, levels, down)
+    assert curve["vctrl_v"] == levels
+    assert curve["up_a"] == pytest.approx([0.0, 150e-6, 151e-6], rel=1e-12, abs=0)
+    assert curve["down_a"] == pytest.approx([150.8e-6, 150.3e-6, 0.0], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("change", [{"down_levels": [0.0, 0.9, 1.7]}, {"up": [0.0, np.nan, 1e-4]},
+                                    {"levels": [0.0, 1.0, 0.5], "down_levels": [0.0, 1.0, 0.5]},
+                                    {"down": [1e-4, 1e-4]}])
+def test_helper_curve_refuses_sweeps_that_do_not_match(change):
+    values = {"levels": [0.0, 0.9, 1.71], "up": [0.0, -1e-4, -1e-4], "down_levels": [0.0, 0.9, 1.71],
+              "down": [1e-4, 1e-4, 0.0], **change}
+    with pytest.raises(bench.MeasurementError):
+        bench.helper_curve(values["levels"], values["up"], values["down_levels"], values["down"])

@@ -23,10 +23,11 @@ def synthetic_cold_start():
 def test_cold_start_sequence_timing(synthetic_cold_start):
     seconds, trace = synthetic_cold_start
     # start-up 32, preset 20 and the search's start of 3, three windows of 64 with two bit waits of 8 and 2
-    # between them, one FLL window of 64 and the settling wait of 32, each window followed by its handshake,
-    # all in CLK_REF2 cycles of 16 ns
+    # between them, one FLL window of 64 and the settling wait, each window followed by its handshake, all in
+    # CLK_REF2 cycles of 16 ns
     windows = 4 * (64 + HANDSHAKE_CYCLES)
-    assert trace["handover_s"] == pytest.approx((32 + 23 + 2 * 10 + windows + 32) * 16e-9, abs=1e-12)
+    settle = package()["FLL_SETTLE_CYCLES"]
+    assert trace["handover_s"] == pytest.approx((32 + 23 + 2 * 10 + windows + settle) * 16e-9, abs=1e-12)
     assert trace["handover_s"] < seconds < 12e-6
 
 
@@ -157,7 +158,9 @@ def test_model_figures():
     figures = model_figures(synthetic(), package(), [CASES / "model_area.spice"], 0.04)
     cases = ("low_gain", "fitted", "high_gain", "window_low", "window_high")
     assert set(figures) == ({"cold_start_us", "relock_us", "bandwidth_mhz", "peaking_db", "linear_bandwidth_mhz",
-                             "linear_peaking_db", "area_mm2", "window_low_kv_mhz_per_v", "window_high_kv_mhz_per_v"}
+                             "linear_peaking_db", "area_mm2", "window_low_kv_mhz_per_v", "window_high_kv_mhz_per_v",
+                             "handover_vctrl_v", "handover_c1_v", "handover_gap_mv", "handover_offset_mhz",
+                             "handover_error_mhz", "handover_least_mhz", "handover_most_mhz"}
                             | {f"{case}_bandwidth_mhz" for case in cases} | {f"{case}_peaking_db" for case in cases})
     assert 5.76 < figures["cold_start_us"] < 12
     assert figures["bandwidth_mhz"] == figures["high_gain_bandwidth_mhz"]
