@@ -20,7 +20,9 @@ package lulsa_pkg;
 
   // frequency-locked helper
   localparam int LOCK_TOLERANCE = 1;
-  localparam int FLL_SETTLE_CYCLES = 32;
+  // the helper's first pulses leave C1 up to 13 mV from VCTRL at ss_hot, and C1 returns with R C1 (0.62 us
+  // there), so the handover waits 3.3 R C1 and leaves the tank about 0.5 MHz from 4.000 GHz at worst
+  localparam int FLL_SETTLE_CYCLES = 128;
   localparam int FLL_WINDOWS_MAX = 16;
 
   // lock detection

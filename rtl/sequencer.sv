@@ -53,7 +53,14 @@ module sequencer
   output logic                 cal_fail
 );
 
-  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES + 1);
+  // one timer counts every wait of the sequence, so it is as wide as the longest of them
+  function automatic int longer(input int first, input int second);
+    return first > second ? first : second;
+  endfunction
+
+  localparam int LONGEST_WAIT = longer(longer(longer(STARTUP_CYCLES, PRESET_CYCLES), FLL_SETTLE_CYCLES),
+                                       longer(RELOCK_WAIT_CYCLES, HOLD_TIMEOUT_CYCLES));
+  localparam int TIMER_BITS = $clog2(LONGEST_WAIT + 1);
   localparam int WINDOWS_BITS = $clog2(FLL_WINDOWS_MAX + 1);
   localparam logic [BAND_BITS-1:0] BAND_TOP = '1;
 

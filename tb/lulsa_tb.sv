@@ -1193,7 +1193,7 @@ module lulsa_tb;
   task automatic case_restart_in_relock();
     real lock_us, offset, floor, restart_time, floors [0:2];
     real saved [];
-    floors = '{4.056e9, 4.060e9, 4.061e9};
+    floors = '{4.050e9, 4.055e9, 4.059e9};
     saved = new[8 * vco.POINTS];
     foreach (saved[i])
       saved[i] = vco.table_f[i];

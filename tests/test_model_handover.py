@@ -157,7 +157,7 @@ def test_settled_offset_shares_the_charge():
 
 def test_cold_start_gives_a_handover_for_every_start_of_the_helper():
     # after a wait of 32 cycles the helper's start against the reference still moves C1 at the handover by
-    # some mV
+    # some mV, and the design's longer wait lets the gap decay at least as fast as R C1 (0.3 us here)
     short = dict(package(), FLL_SETTLE_CYCLES=32)
     handovers = cold_start(synthetic(), short)[1]["handovers"]
     assert len(handovers) == HELPER_STARTS
@@ -165,6 +165,11 @@ def test_cold_start_gives_a_handover_for_every_start_of_the_helper():
     assert all(handover["band"] == 4 for handover in handovers)
     offsets = np.array([handover["offset_hz"] for handover in handovers])
     assert np.ptp(offsets) > 0.1e6
+    settle = package()["FLL_SETTLE_CYCLES"]
+    assert settle > 32
+    settled = np.array([handover["offset_hz"] for handover in cold_start(synthetic(), package())[1]["handovers"]])
+    decay = np.exp(-(settle - 32) * 16e-9 / (10e3 * 30e-12))
+    assert 0 < np.max(np.abs(settled)) < np.max(np.abs(offsets)) * decay
 
 
 def test_a_corner_without_the_curve_keeps_the_constant_current():
