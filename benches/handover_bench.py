@@ -22,7 +22,6 @@ import spice  # noqa: E402
 from loop_settling import count_errors, errors_at_edges  # noqa: E402
 
 REFERENCE_PERIOD = loop_bench.REFERENCE_PERIOD
-TANK_PERIOD = 1 / loop_bench.TARGET_HZ
 
 # both pumps are off for HOLD_CYCLES reference cycles while the tank's start settles (the varactor gates and
 # VCTRL within some 20 ns, the sampler's coupling within about 50 ns), then SS_EN rises for RUN_CYCLES
@@ -30,8 +29,7 @@ HOLD_CYCLES = 64
 RUN_CYCLES = 128
 # two reference phases half a tank period apart
 PHASES_S = (0.0, 125e-12)
-# the tank 6.9 MHz fast, with VCTRL and C1 held together: a whole-deck run slipped a cycle every 21 to 28
-# reference cycles from there
+# the tank 6.9 MHz fast, beyond what the sub-sampling loop pulls in at ss_hot (six slips in 128 cycles there)
 FAST_OFFSET_HZ = 6.9e6
 
 # the offset at the release is read over the hold's last OFFSET_CYCLES, and its drift against the same span
