@@ -118,7 +118,7 @@ loop-whole: build/whole/lulsa_whole.toml
 
 # the sub-sampling loop released with a frequency error on the whole transistor deck, beside the model, outside CI:
 # the handover that the model's cold start leaves furthest from 4.000 GHz and the tank 6.9 MHz fast, each from two
-# reference phases, or the offsets in OFFSETS (MHz) instead (40 to 60 CPU-minutes a run at ss_hot, four at once)
+# reference phases, or the offsets in OFFSETS (MHz) instead (19 to 33 CPU-minutes a whole-deck run at ss_hot, four at once)
 HANDOVER_OPTIONS = $(if $(OFFSETS),--offsets-mhz $(OFFSETS))
 
 build/handover/lulsa_handover.toml: signoff/lulsa.toml FORCE

@@ -409,8 +409,8 @@ circuits, one on how the gated figures are obtained and one on the logic.
      - low
      - ``excused`` is cleared wherever ``relapses`` is.
      - The logic bench's ``restart_in_relock`` case, at most two handovers a band at each floor. On the
-       earlier RTL band 0 got three at all three floors. On the present RTL the 4.061 GHz floor makes no
-       handover at all, so only 4.056 and 4.060 GHz exercise the rule.
+       earlier RTL band 0 got three at all three floors. Since the longer settling wait (DR42) the floors are
+       4.050, 4.055 and 4.059 GHz, where the present RTL hands band 0 over twice each.
    * - DR36
      - A row pending for one corner also lets a miss at its other corners end SIGNOFF OPEN, so a row once
        met there no longer fails CI.
@@ -474,3 +474,9 @@ circuits, one on how the gated figures are obtained and one on the logic.
        pass. An X line's parameter that the subcircuit does not declare is dropped by ngspice without a
        word, so no log check catches it (an expected failure in the same tests). ``tests/test_flow.py`` runs
        the constraints' pattern in OpenSTA on netlists with ``lor``, with ``lor_set`` and with neither.
+   * - DR42
+     - At ss_hot the handover left C1 up to 12.8 mV above VCTRL, the tank 6.9 MHz slow, beyond the 1.8 MHz
+       the transistors slipped from.
+     - high
+     - FLL_SETTLE_CYCLES 128, 3.3 R C1.
+     - ``handover_offset`` (model) and ``make handover``.

@@ -293,6 +293,34 @@ XSPICE instance read as a diode
    An XSPICE instance named ``dbridge`` was read as a diode, because ngspice takes the element type from
    the first letter. Every XSPICE instance now starts with ``a``.
 
+Handover outside the sub-sampling loop's pull-in at ss_hot (cold start)
+   The helper's first pulses, from whatever phase FB125 has against the reference when FLL_EN rises, carry
+   VCTRL by up to 0.8 V and leave charge on C1, which flows back through R while the PFD holds VCTRL at the
+   frequency. With FLL_SETTLE_CYCLES at 32 (0.51 us) against R C1 of 0.62 us at ss_hot, the handover left C1
+   2.4 to 12.8 mV above VCTRL over the helper's 32 starts, and once VCTRL had settled onto it the tank was 1.3
+   to 6.9 MHz slow (3.5 MHz at tt and 1.3 MHz at ff_cold at worst; ``python3 -m model`` with the package of
+   9c5bf03 on the corners of the model bench run on af33159). The whole transistor deck, held for 64
+   reference cycles with both pumps off and then released into the sub-sampling loop (``make handover`` at
+   ss_hot), slipped 5 and 6 times in 128 cycles from 4.89 MHz slow and 6 times from 6.99 MHz fast, from two
+   reference phases each, and never held its error within 10 ps (baf1dba with the bench of 99f7edf). From
+   1.80 MHz slow it slipped once from a start 89 ps late and was still 12.6 ps off after 128 cycles, while
+   from 2.08 MHz fast it held within 7.0 ps without a slip (99f7edf). The model released from the same states
+   slipped and held exactly where the transistors did in all eight runs, so its account of slipping is not
+   kinder than theirs. The cold start of 9.02 us that the model gave at ss_hot came from the one start of the
+   helper that the tank's count since reset gave, and from a PFD started half a reference period early (Loop
+   model, below). With the starts swept, the model never holds the error within 10 ps at ss_hot. The pump's
+   mean charge over a VCO period (+0.45 fC a cycle at ss_hot, +4.0 fC at most and -2.7 fC at least, in the
+   characteristic of the model bench run on af33159) was left as it is, because the handover now leaves the
+   tank well inside the pull-in.
+
+   FLL_SETTLE_CYCLES is now 128 (2.05 us, 3.3 R C1 at ss_hot). The worst handover leaves C1 0.19, 0.94 and
+   0.02 mV above VCTRL and the tank 0.10, 0.51 and 0.01 MHz slow at tt, ss_hot and ff_cold, the cold start is
+   8.85, 8.45 and 8.49 us and the relock 0.808, 0.664 and 0.920 us (model bench, ``signoff sim`` on
+   af33159). Released at ss_hot from the state of the mended handover (``make handover`` on af33159, aimed at
+   the model's 0.51 MHz slow and read 0.14 and 0.15 MHz slow at the release, where the tank still moved by
+   0.43 to 0.45 MHz over the hold's last 32 cycles), the whole deck locked without a slip from both phases
+   and held within 6.8 and 3.8 ps over the last 20 of 128 cycles, as the model did.
+
 Loop bench
 ----------
 
@@ -820,6 +848,13 @@ Excuse of a dropout kept into a new calibration (DR35)
    GHz band 0 was handed over three times before cal_fail, against the rule's two (same run as above). excused
    is now cleared wherever relapses is, and the new case allows two handovers a band at most.
 
+Kept excuse no longer caught with the longer settling wait
+   With FLL_SETTLE_CYCLES at 128 the restart case's floors of 4.056, 4.060 and 4.061 GHz gave band 0 one, two
+   and no handovers, and with the excuse kept over a restart it still got two at most, so the planted change
+   in the logic bench's unit tests passed the case. The floors are now 4.050, 4.055 and 4.059 GHz, where the
+   design hands band 0 over twice at each and the kept excuse three times at each (the testbench in Icarus
+   with the floors changed).
+
 Half-cycle path missed setup with the toggle for HOLD
    With the toggle added, the flow's repair left the path from the falling-edge count of CLK_FB2 through the
    ripple adder into the sum, registered on the rising edge, at -0.898 ns of setup slack at the slow corner
@@ -896,6 +931,19 @@ Search latencies left out of the model
    measured in Icarus). It now adds both, and the model bench reads the preset's settling at the same
    opening. The handshake's 7 cycles and the hold's 8 matched the latest measured cases (6 plus 1, and 7.5
    rounded up).
+
+Helper started half a reference period early, from one phase, and past the supply
+   The model started the PFD at a sampling instant, with the reference's rising edge still ahead, while
+   FLL_EN, a CLK_REF2 register, rises just after that edge and the PFD misses it, so the model's first pulse
+   was UP where the circuit's is DN. The cold start took the one phase of FB125 against the reference that
+   the tank's count since reset gave, and the helper pump drove its current at the lock voltage at every
+   level, so the worst start carried VCTRL to 2.0 V at ss_hot, past the 1.71 V supply. The PFD now misses
+   every edge up to half a reference period after the helper starts, the cold start takes the longest over
+   32 starts one tank cycle apart, and the pump's UP and DN currents follow the curve that the model bench
+   sweeps from rail to rail, on which VCTRL peaks at 1.60 V. With FLL_SETTLE_CYCLES at 32, the gap at the
+   handover at ss_hot went from 5.7 mV for the old model's one start to 2.4 to 12.8 mV over the starts (16.7
+   mV at worst on the constant current; ``python3 -m model`` on the ss_hot corner of a model bench run on
+   baf1dba, with the helper's curve from a scratch sweep of its deck).
 
 Loop gain and model bench
 -------------------------

@@ -211,7 +211,7 @@ is a measurement. In the model a start 55 ps late moves VCTRL over the first ref
 ``synthetic_tt`` and -0.63 mV on ``synthetic_narrow``, against -1.9 mV in the first transistor loop at tt
 (``first_correction_mv`` of the loop bench), so the pump's charge at 55 ps lies between the two.
 
-Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
+Figures of ``python3 -m model`` on the synthetic corners (model, not schematic, on af33159):
 
 .. list-table::
    :header-rows: 1
@@ -242,14 +242,14 @@ Figures of ``python3 -m model`` on the synthetic corners (model, not schematic):
      - 0.898
      - 0.908
    * - VCTRL at the first search window (V)
-     - 0.8500
-     - 0.8500
+     - 0.8495
+     - 0.8495
    * - handover (us)
-     - 6.416
-     - 6.416
+     - 7.792
+     - 7.792
    * - cold start (us)
-     - 6.960
-     - 7.672
+     - 8.352
+     - 9.056
    * - relock after 2 us (us)
      - 0.672
      - 1.376
@@ -262,8 +262,9 @@ linear figures of ``synthetic_tt`` span 3.12 to 5.88 MHz, while the discrete loo
 3.23 to 6.35 MHz. The window of 0.73 to 1.37 spans a bandwidth ratio of about 1.9 in the linear form and
 2.0 in the discrete one, against the limits' ratio of 2.
 
-On this machine one call took 0.35 to 0.4 s of CPU for ``cold_start``, 0.7 to 0.85 s for ``relock``, 0.01 s
-for ``bandwidth_and_peaking`` and about 0.7 s for the three discrete responses.
+On this machine one call on the synthetic corners took 8.7 to 10.2 s of CPU for ``cold_start`` (32 starts of
+the helper), 0.53 s for ``relock`` and 2.1 to 2.8 s for ``bandwidth_and_peaking`` with its discrete
+responses.
 
 With VSEARCH at 0.85 V, a start from 0 V and a 50 ns preset time constant, VCTRL sits 0.54 mV below
 VSEARCH when the first search window opens 23 cycles after PRESET (0.2 MHz at -342 MHz/V, under a hundredth

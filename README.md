@@ -34,6 +34,16 @@ VCTRL and C1's node at VSEARCH, and the search requests its first window 368 ns 
 most 279 ns for VCTRL to settle within 1 mV at any corner or crossing, so the filter has settled before the
 first count, with less margin than the twice that the wait was set for on the 30 pF filter. The wider varactor raises Kv at the lock point to about -590 MHz/V.
 
+After the search the helper runs until a window's count is within one of the target, and stays on for
+FLL_SETTLE_CYCLES (128 cycles of CLK_REF2, 2.05 us) before SS_EN takes over. Its first pulses, from whatever
+phase FB125 has against the reference when FLL_EN rises, leave charge on C1 that returns through R with
+R C1, 0.62 us at ss_hot, while the PFD holds VCTRL at the frequency. The wait is 3.3 R C1 there, so at the
+handover C1 lies at most 0.94 mV from VCTRL, and once VCTRL has settled onto C1 the tank is at most 0.10,
+0.51 and 0.01 MHz slow at tt, ss_hot and ff_cold (model bench, worst of the helper's 32 starts against the
+reference, `signoff sim` on af33159). The whole transistor deck at ss_hot slipped once from 1.8 MHz slow and
+without end from 4.9 MHz slow (`make handover`, below), and the project's row `handover_offset` holds the
+model's figure to 0.9 MHz.
+
 The sub-sampling gain is K = Gm A Tp / Tref, and the loop holds the product K Kv. The pump's Gm is set by
 two 69.4 kohm degeneration resistors of the loop filter's resistor type, 40 uA split tails and 17.8:1
 output mirrors (about 0.8 uS), which puts K Kv at 1.08, 0.88 and 1.23 times the plan's at tt, ss_hot and
@@ -58,9 +68,10 @@ every window, wait and count from `rtl/lulsa_pkg.sv`, and gives cold start, relo
 The model bench measures its inputs at each corner on transistors, every block fed from `bias` as in
 `lulsa_top`: the tuning of every band, the tank's amplitude and common mode, the detector characteristic
 and the sampler's memory in it, R, C1 and C2, the capacitance on VCTRL with the tank running, the helper
-pump's current, the divide chain's delay, VSEARCH, the preset's settling and the hold leakage. The
-bandwidth and peaking rows come from the discrete loop, and the linear loop's figures are printed beside
-them.
+pump's UP and DN currents from rail to rail, the divide chain's delay, VSEARCH, the preset's settling and the
+hold leakage. The bandwidth and peaking rows come from the discrete loop, and the linear loop's figures are
+printed beside them. The cold start is the longest over 32 starts of the helper against the reference and
+over the phase at each handover.
 
 ## Results
 
@@ -293,12 +304,46 @@ its whole form). It locked at ss_cold, ff_hot and ss_rc_low, missed the lock row
 slipped cycles at ff_rc_high, where the varactor gates' bias was still settling at the handover. Each case is
 listed in `signoff/pending`.
 
+The handover bench (`make handover CORNER=...`, outside CI) releases the whole transistor `lulsa_top` into
+the sub-sampling loop with a set frequency error. VCTRL and C1 start together at the level for the case's
+offset, found from the loop bench's preset correction and a run of the hold alone, both pumps stay off for
+64 reference cycles while the start's transient dies away, and SS_EN rises for 128 cycles, from two
+reference phases 125 ps apart. No source stands between the blocks, and the start is set by initial
+conditions alone. The bench counts the cycles without exactly 32 tank crossings and one FB125 edge and reads the phase
+error at each edge from the effective sampling instant. The model, released from the same VCTRL, C1 and
+first error after 32 cycles with both pumps off and the sampler running, does the same beside it. The
+cases are the handover that the model's cold start leaves furthest from 4.000 GHz and the tank 6.9 MHz fast,
+or offsets given in `OFFSETS`, and the configuration's rows ask for no slip and an error within 10 ps over
+the last 20 cycles on the handover case, and for the model to slip and hold where the transistors do. The
+runs at ss_hot (schematic and model, `signoff sim` through the Makefile's configuration):
+
+| Tank at the release | First error (ps) | Slips | Model's slips | Largest error over the last 20 cycles (ps) | Model's (ps) | Run |
+|---|---|---|---|---|---|---|
+| 4.89 MHz slow | -24.1 | 5 | 5 | 123.4 | 121.6 | OFFSETS="-5.0 6.9", baf1dba with the bench of 99f7edf |
+| 4.87 MHz slow | +100.6 | 6 | 6 | 121.0 | 124.8 | the same |
+| 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.0 | the same |
+| 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
+| 1.80 MHz slow | +89.1 | 1 | 1 | 12.6 | 12.0 | OFFSETS="-2.0 2.0", 99f7edf |
+| 1.79 MHz slow | -35.3 | 0 | 0 | 9.7 | 8.8 | the same |
+| 2.08 MHz fast | +72.2 | 0 | 0 | 7.0 | 8.2 | the same |
+| 2.08 MHz fast | -52.1 | 0 | 0 | 3.8 | 3.9 | the same |
+| 0.14 MHz slow, the mended handover | -101.5 | 0 | 0 | 6.8 | 5.4 | af33159 |
+| 0.15 MHz slow, the mended handover | +22.8 | 0 | 0 | 3.8 | 2.4 | the same |
+| 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.2 | the same |
+| 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
+
+The model slipped and held where the transistors did in every run, so it is not kinder than the transistors
+once both start from the same state. The handover case aimed at the model's 0.51 MHz slow read 0.14 MHz,
+since the tank's frequency still moved by 0.43 to 0.45 MHz over the hold's last 32 cycles at that level
+(15 to 175 kHz at the other levels). A bench run of four cases took 91 to 144 CPU-minutes at ss_hot (1150
+to 1950 s a whole-deck run), with four whole-deck runs side by side.
+
 ### Logic
 
 The logic bench (`make logic`) runs Verilator's lint with -Wall and a Yosys synthesis of `lulsa_ctrl`
 (read_slang), which must give no complaint and infer no latch, then the closed-loop testbench in Icarus and
-the reset test. The figures of this section come from `signoff sim signoff/lulsa.toml logic` on c5ac3aa (RTL
-in Icarus), and the CI run of fe07dda gave the same failures, cases and synthesis cells. Lint and synthesis report no complaint, and synthesis gives 1484 generic cells. The testbench
+the reset test. The figures of this section come from `signoff sim signoff/lulsa.toml logic` on af33159 (RTL
+in Icarus). Lint and synthesis report no complaint, and synthesis gives 1496 generic cells. The testbench
 closes the sequencer's loops around a real-number model of the oscillator (each corner's band table and
 VSEARCH in `tests/cases/`, generated by `tb/make_band_tables.py` from the vco bench's tuning tables of
 `signoff sim` runs on ccb1a14), the dividers, both pumps and the filter. It checks every change of state
@@ -314,7 +359,7 @@ CLK_FB2 at equal frequency, and the count's resolution at 4.001, 4.000 and 4.045
 reference and let it return 12 times in bursts of 4, 6, 8 and 12 edges, after stops of 10, 30 and 100
 edges, from LOCKED and during SEARCH, with CLK_FB2 running (each must end in lock with cal_fail low) and
 with CLK_FB2 stopped as lor rises (each must end in FAIL through HOLD). The last case restarts the logic 4
-cycles into RELOCK onto an oscillator whose band 0 starts at 4.056, 4.060 or 4.061 GHz, and allows at most
+cycles into RELOCK onto an oscillator whose band 0 starts at 4.050, 4.055 or 4.059 GHz, and allows at most
 two handovers a band.
 
 | Figure of the testbench | Value |
@@ -325,12 +370,12 @@ two handovers a band.
 | locked high again after a return in phase | 19.48 to 19.59 us |
 | locked low in all after a 2 us dropout | 21.5 to 21.6 us |
 | locked low after a 125 MHz error in LOCKED | 2.16 to 3.14 us |
-| locked high after reset, nominal cold start | 25.38 us (LOCKED at 8.74 us) |
+| locked high after reset, nominal cold start | 26.92 us (LOCKED at 10.28 us) |
 | FAIL after a return with CLK_FB2 stopped | 0.55 us |
 | locked high again after the last of 12 bursts, from LOCKED | 19.56 us |
-| locked high after the last of 12 bursts, from SEARCH | 24.76 to 24.86 us |
+| locked high after the last of 12 bursts, from SEARCH | 26.30 to 26.39 us |
 | CLK_REF2 cycles in HOLD before FAIL, CLK_FB2 stopped | 32 in each of 25 runs |
-| cal_fail after the restart in RELOCK | 42.4 to 115.4 us, at most two handovers a band |
+| cal_fail after the restart in RELOCK | 110.8 to 127.5 us, two handovers a band |
 
 locked rises only after a good long window in LOCKED, after a cold start as after a dropout, since short
 windows within one count pass an oscillator held 30 to 60 MHz off at a rail. Two short windows take at least
@@ -363,17 +408,17 @@ are 62.5 MHz. They are not put in asynchronous clock groups, because OpenSTA dro
 between such groups. Each crossing of the table in `rtl/README.md` is instead bounded to half a period with
 no hold check, and a crossing pattern that matches no register stops the flow. The flop that sets the
 loss-of-reference flag is taken as `lor` or as `lor_set`, since a synthesis may merge it into lor or keep
-it. The figures below come from `signoff sim signoff/lulsa.toml flow` on c5ac3aa, the same in the CI run of fe07dda, routed only (the flow's
+it. The figures below come from `signoff sim signoff/lulsa.toml flow` on af33159, routed only (the flow's
 fill, GDS and final report are not run, nor DRC or LVS of the routed block).
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack | 4.055 ns | 6.747 ns |
-| hold slack | 0.287 ns | 0.075 ns |
+| setup slack | 4.602 ns | 6.761 ns |
+| hold slack | 0.368 ns | 0.083 ns |
 | violations after detailed routing | 0 | |
-| cells, without fill and tap cells | 1631 | |
-| cell area, without fill and tap cells | 17,104 um2 | |
-| die | 228.7 um square | |
+| cells, without fill and tap cells | 1665 | |
+| cell area, without fill and tap cells | 17,368 um2 | |
+| die | 231.3 um square | |
 
 The falling-edge count of CLK_FB2 is taken on the rising edge before the sum, and the window closes a
 whole cycle after that count's last step, so the sum is a full-cycle path. Until then the setup margin at
@@ -443,7 +488,8 @@ and the unit tests pass with
 `make vco`, `make bands`, `make divider`, `make model`, `make detector` and `make loop` run one bench at one
 corner (`CORNER=ss_hot`, for example), `make logic` runs the logic bench and `make flow` the flow bench.
 `make loop-whole` runs the whole transistor lock run at one corner, outside CI (about 26 CPU-minutes at tt
-on a85647e). `make layout` draws div2_scl_a in Magic and extracts it into `build/`
+on a85647e), and `make handover` the whole deck released into the sub-sampling loop with a frequency error
+(91 to 144 CPU-minutes at ss_hot, `OFFSETS` for offsets of one's own). `make layout` draws div2_scl_a in Magic and extracts it into `build/`
 (`doc/div2_scl_a_layout.rst`), and `make build` does the same. `make tank-pattern` runs the sampler's load bench,
 `make crossings` runs the blocks' shortest benches at the corner crossings (`doc/crossings.rst`), and
 `make plots` remakes the PNG files in `doc/` from fresh runs (`make layout-plot` and `make

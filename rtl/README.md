@@ -92,6 +92,12 @@ handover. The loss-of-reference flag clears FLL_EN, SS_EN and locked at once, wh
 BAND is 0 in IDLE and STARTUP, follows the search in SEARCH, and holds the band under trial afterwards.
 restart sends every state to STARTUP and clears locked, lol and cal_fail.
 
+SETTLE keeps the helper on for FLL_SETTLE_CYCLES (128 cycles, 2.05 us) after its good window. The helper's
+first pulses leave charge on C1 that returns through R with R C1, 0.62 us at ss_hot, and once FLL_EN falls
+VCTRL settles onto C1 within some tens of ns, so an earlier handover gives the sub-sampling path a tank that
+is off by the gap times Kv (the document Loop model, Sequence). One timer counts every wait of the sequence
+and is as wide as the longest.
+
 ## Counting
 
 A window lasts WINDOW_CYCLES (64) or LONG_WINDOW_CYCLES (1024) cycles of CLK_REF2. Each edge of CLK_FB2 has
