@@ -319,7 +319,11 @@ Handover outside the sub-sampling loop's pull-in at ss_hot (cold start)
    af33159). Released at ss_hot from the state of the mended handover (``make handover`` on af33159, aimed at
    the model's 0.51 MHz slow and read 0.14 and 0.15 MHz slow at the release, where the tank still moved by
    0.43 to 0.45 MHz over the hold's last 32 cycles), the whole deck locked without a slip from both phases
-   and held within 6.8 and 3.8 ps over the last 20 of 128 cycles, as the model did.
+   and held within 6.8 and 3.8 ps over the last 20 of 128 cycles, as the model did. At tt (5afe579) and
+   ff_cold (8ee877c), released 0.02 to 0.08 MHz slow from the mended handover, it locked without a slip from
+   both phases, within 5.0 ps at tt and 6.3 ps at ff_cold. Aimed at 0.9 MHz slow and fast at ss_hot, the
+   bound of ``handover_offset`` (8ee877c), it was released 0.55 MHz slow and 0.91 MHz fast and locked without
+   a slip from both phases, within 7.0 ps.
 
 Loop bench
 ----------

@@ -40,9 +40,9 @@ phase FB125 has against the reference when FLL_EN rises, leave charge on C1 that
 R C1, 0.62 us at ss_hot, while the PFD holds VCTRL at the frequency. The wait is 3.3 R C1 there, so at the
 handover C1 lies at most 0.94 mV from VCTRL, and once VCTRL has settled onto C1 the tank is at most 0.10,
 0.51 and 0.01 MHz slow at tt, ss_hot and ff_cold (model bench, worst of the helper's 32 starts against the
-reference, `signoff sim` on af33159). The whole transistor deck at ss_hot slipped once from 1.8 MHz slow and
-without end from 4.9 MHz slow (`make handover`, below), and the project's row `handover_offset` holds the
-model's figure to 0.9 MHz.
+reference, `signoff sim` on af33159). The whole transistor deck at ss_hot slipped without end from 4.9 MHz
+slow and once from 1.8 MHz slow, and locked without a slip from 0.55 MHz slow and 0.91 MHz fast (`make
+handover`, below), and the project's row `handover_offset` holds the model's figure to 0.9 MHz.
 
 The sub-sampling gain is K = Gm A Tp / Tref, and the loop holds the product K Kv. The pump's Gm is set by
 two 69.4 kohm degeneration resistors of the loop filter's resistor type, 40 uA split tails and 17.8:1
@@ -315,28 +315,42 @@ first error after 32 cycles with both pumps off and the sampler running, does th
 cases are the handover that the model's cold start leaves furthest from 4.000 GHz and the tank 6.9 MHz fast,
 or offsets given in `OFFSETS`, and the configuration's rows ask for no slip and an error within 10 ps over
 the last 20 cycles on the handover case, and for the model to slip and hold where the transistors do. The
-runs at ss_hot (schematic and model, `signoff sim` through the Makefile's configuration):
+runs (schematic and model, `signoff sim` through the Makefile's configuration):
 
-| Tank at the release | First error (ps) | Slips | Model's slips | Largest error over the last 20 cycles (ps) | Model's (ps) | Run |
-|---|---|---|---|---|---|---|
-| 4.89 MHz slow | -24.1 | 5 | 5 | 123.4 | 121.6 | OFFSETS="-5.0 6.9", baf1dba with the bench of 99f7edf |
-| 4.87 MHz slow | +100.6 | 6 | 6 | 121.0 | 124.8 | the same |
-| 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.0 | the same |
-| 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
-| 1.80 MHz slow | +89.1 | 1 | 1 | 12.6 | 12.0 | OFFSETS="-2.0 2.0", 99f7edf |
-| 1.79 MHz slow | -35.3 | 0 | 0 | 9.7 | 8.8 | the same |
-| 2.08 MHz fast | +72.2 | 0 | 0 | 7.0 | 8.2 | the same |
-| 2.08 MHz fast | -52.1 | 0 | 0 | 3.8 | 3.9 | the same |
-| 0.14 MHz slow, the mended handover | -101.5 | 0 | 0 | 6.8 | 5.4 | af33159 |
-| 0.15 MHz slow, the mended handover | +22.8 | 0 | 0 | 3.8 | 2.4 | the same |
-| 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.2 | the same |
-| 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
+| Corner | Tank at the release | First error (ps) | Slips | Model's slips | Largest error over the last 20 cycles (ps) | Model's (ps) | Run |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 4.89 MHz slow | -24.1 | 5 | 5 | 123.4 | 121.6 | OFFSETS="-5.0 6.9", baf1dba with the bench of 99f7edf |
+| ss_hot | 4.87 MHz slow | +100.6 | 6 | 6 | 121.0 | 124.8 | the same |
+| ss_hot | 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.0 | the same |
+| ss_hot | 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
+| ss_hot | 1.80 MHz slow | +89.1 | 1 | 1 | 12.6 | 12.0 | OFFSETS="-2.0 2.0", 99f7edf |
+| ss_hot | 1.79 MHz slow | -35.3 | 0 | 0 | 9.7 | 8.8 | the same |
+| ss_hot | 2.08 MHz fast | +72.2 | 0 | 0 | 7.0 | 8.2 | the same |
+| ss_hot | 2.08 MHz fast | -52.1 | 0 | 0 | 3.8 | 3.9 | the same |
+| ss_hot | 0.55 MHz slow | -61.4 | 0 | 0 | 7.0 | 5.6 | OFFSETS="-0.9 0.9", 8ee877c |
+| ss_hot | 0.55 MHz slow | +63.3 | 0 | 0 | 4.1 | 2.7 | the same |
+| ss_hot | 0.91 MHz fast | -38.8 | 0 | 0 | 0.4 | 0.9 | the same |
+| ss_hot | 0.91 MHz fast | +85.9 | 0 | 0 | 3.5 | 3.4 | the same |
+| ss_hot | 0.14 MHz slow, the mended handover | -101.5 | 0 | 0 | 6.8 | 5.4 | af33159 |
+| ss_hot | 0.15 MHz slow, the mended handover | +22.8 | 0 | 0 | 3.8 | 2.4 | the same |
+| ss_hot | 6.99 MHz fast | -45.8 | 6 | 6 | 124.2 | 122.2 | the same |
+| ss_hot | 6.99 MHz fast | +78.8 | 6 | 6 | 124.2 | 123.3 | the same |
+| tt | 0.02 MHz slow, the mended handover | -37.8 | 0 | 0 | 5.0 | 2.4 | 5afe579 |
+| tt | 0.03 MHz slow, the mended handover | +87.6 | 0 | 0 | 2.6 | 0.5 | the same |
+| tt | 6.87 MHz fast | +77.0 | 5 | 6 | 111.4 | 122.4 | the same |
+| tt | 6.87 MHz fast | -47.8 | 5 | 6 | 112.3 | 120.9 | the same |
+| ff_cold | 0.07 MHz slow, the mended handover | -45.6 | 0 | 0 | 6.3 | 2.7 | 8ee877c |
+| ff_cold | 0.08 MHz slow, the mended handover | +80.9 | 0 | 0 | 3.9 | 1.4 | the same |
+| ff_cold | 6.53 MHz fast | +102.9 | 5 | 5 | 122.6 | 121.7 | the same |
+| ff_cold | 6.53 MHz fast | -22.0 | 5 | 5 | 122.5 | 121.3 | the same |
 
 The model slipped and held where the transistors did in every run, so it is not kinder than the transistors
-once both start from the same state. The handover case aimed at the model's 0.51 MHz slow read 0.14 MHz,
-since the tank's frequency still moved by 0.43 to 0.45 MHz over the hold's last 32 cycles at that level
-(15 to 175 kHz at the other levels). A bench run of four cases took 91 to 144 CPU-minutes at ss_hot (1150
-to 1950 s a whole-deck run), with four whole-deck runs side by side.
+once both start from the same state (at tt it slipped once more than they did from 6.87 MHz fast). Near
+4.000 GHz the tank was still moving toward it at the end of the hold, by 0.35 to 0.45 MHz over the last 32
+cycles from 0.5 to 0.9 MHz slow at ss_hot (2 to 175 kHz in the other runs), so the mended handover's case,
+aimed at the model's 0.51 MHz slow, was released 0.14 MHz slow, and the case aimed at 0.9 MHz slow 0.55
+MHz slow. A bench run of four cases took 91 to 144 CPU-minutes at ss_hot (1150 to 1950 s a whole-deck run),
+104 at tt and 126 at ff_cold, with four whole-deck runs side by side.
 
 ### Logic
 
