@@ -409,8 +409,8 @@ circuits, one on how the gated figures are obtained and one on the logic.
      - low
      - ``excused`` is cleared wherever ``relapses`` is.
      - The logic bench's ``restart_in_relock`` case, at most two handovers a band at each floor. On the
-       earlier RTL band 0 got three at all three floors. On the present RTL the 4.061 GHz floor makes no
-       handover at all, so only 4.056 and 4.060 GHz exercise the rule.
+       earlier RTL band 0 got three at all three floors. Since the longer settling wait (DR43) the floors are
+       4.050, 4.055 and 4.059 GHz, where the present RTL hands band 0 over twice each.
    * - DR36
      - A row pending for one corner also lets a miss at its other corners end SIGNOFF OPEN, so a row once
        met there no longer fails CI.
@@ -480,3 +480,9 @@ circuits, one on how the gated figures are obtained and one on the logic.
      - high
      - Both-phase lvt cml2cmos and 2 um pmos in div2_tspc's input stage.
      - ``chain_count`` at every corner and crossing.
+   * - DR43
+     - At ss_hot the handover left C1 up to 12.8 mV above VCTRL, the tank 6.9 MHz slow, beyond the 1.8 MHz
+       the transistors slipped from.
+     - high
+     - FLL_SETTLE_CYCLES 128, 3.3 R C1.
+     - ``handover_offset`` (model) and ``make handover``.
