@@ -102,7 +102,7 @@ an estimate.
 | highest input frequency divided exactly | at least 4.5 GHz | 14.0 | 10.8 | 17.1 | extracted | divider |
 | the same, five mismatch samples at tt | at least 4.5 GHz | 14.0 in each | | | extracted | divider |
 | the divider rows in the drawn block's own configuration | as above | 0.144, 14.0 | 0.144, 10.8 | 0.159, 17.1 | extracted | divider (div2_scl_a) |
-| cold start from reset to a phase error held within 10 ps | at most 12 us | 8.85 | 8.45 | 8.49 | model (`signoff sim` of the model bench on af33159, with the helper's 128-cycle wait and the divide chain before its mend of 26d9bbe) | model |
+| cold start from reset to a phase error held within 10 ps | at most 12 us | 8.79 | 8.49 | 8.47 | model (CI run of 122f418, 2026-12-23) | model |
 | relock after 2 us without reference, longest over the returning phase | at most 2 us | 0.808 | 0.664 | 0.920 | model | model |
 | closed-loop bandwidth of the discrete loop, the one nearest a limit over 0.73, 1.0 and 1.37 times the fitted gain and the lock window's two ends | 3 to 6 MHz | 5.84 | 3.17 | 3.17 | model | model |
 | closed-loop peaking of the discrete loop, largest of the same five | at most 2 dB | 1.51 | 1.69 | 1.63 | model | model |
